@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CORNER ?= typical
+export OPENBLAS_NUM_THREADS = 1
+
+.PHONY: setup osdi test check loop ring synth pending clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+osdi:
+	$(MAKE) -C model osdi
+
+test: setup osdi
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; signoff run signoff/gazfa.toml || status=$$?; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status
+
+loop: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/loop/$(CORNER) -- $(PYTHON) benches/loop.py
+	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+ring synth: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/$@.py
+
+pending:
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+clean:
+	rm -rf build

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import sys
+import resource
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ring  # noqa: E402
+import simulate  # noqa: E402
+
+REFERENCE = 250e6
+RATIO = 10
+TARGET = REFERENCE * RATIO
+PHASE_STEP = 30e-12          # FB late by this much at the first reference edge
+EDGE = 15e-12                # reference source edges
+SOURCE_OHMS = 200            # reference source impedance
+RELEASE = 0.5e-9             # divider reset released here
+MAX_STEP = 4e-12             # 100 steps a ring cycle
+RUN = 200e-9
+OPEN_LOOP = 8e-9             # pump off, ring frequency over the second half
+TRIM_STEP = 0.005
+TRIM_ATTEMPTS = 3
+TRIM_TOLERANCE = 0.001
+PROBE = 20e-9                # CPU-time probe of the deck
+LOCK_CYCLES = 20             # locked: this many last cycles within the tolerance
+TOLERANCE = 5e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NETLIST
+def loop_netlist(vdd, band, reference_delay, pump_on=True):
+    """The PLL on transistors: bias, PFD, pump, filter, regulator, ring, eight loaded buffers and the divider."""
+    period = 1 / REFERENCE
+    if reference_delay is None:
+        reference = "vreference reference_source 0 0"
+    else:
+        reference = (f"vreference reference_source 0 pulse(0 {{vdd}} {reference_delay:.6g} {EDGE:.3g} {EDGE:.3g} "
+                     f"{period / 2 - EDGE:.6g} {period:.6g})")
+    lines = [
+        "* SUPPLIES AND CONTROLS",
+        "vsupply vdd 0 {vdd}",
+        "vbuffers vdd_buffers 0 {vdd}",
+        "ven en_source 0 {vdd}",
+        "ren en_source en 1k",
+        "rpump_en en pump_en 1k" if pump_on else "rpump_en 0 pump_en 1k",
+        "vhold hold_source 0 0",
+        "rhold hold_source hold 1k",
+        f"vrstb rstb_source 0 pwl(0 0 {RELEASE:.3g} 0 {RELEASE + 20e-12:.4g} {{vdd}})",
+        "rrstb rstb_source rstb 1k",
+        reference,
+        f"rreference reference_source ref {SOURCE_OHMS}",
+    ]
+    for bit in range(4):
+        lines += [f"vband{bit} band{bit}_source 0 {vdd if band >> bit & 1 else 0}",
+                  f"rband{bit} band{bit}_source b{bit} 1k"]
+    lines += [f"cwire_{net} {net} 0 {{cwire}}" for net in ("en", "pump_en", "hold", "rstb", "ref", "b0", "b1", "b2", "b3")]
+    lines += [
+        "",
+        "* LOOP",
+        "xbias vdd 0 en ipump ireg ibuf vhold bias",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xpump vdd 0 pump_en ipump up upb dn dnb vctrl pump",
+        "xfilter 0 vctrl hold vhold filter",
+        "xregulator vdd 0 en ireg vctrl vreg regulator",
+        "xring vreg 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring",
+        "xdivider vdd 0 iso0 rstb fb divider",
+        "",
+        "* BUFFERS AND THEIR LOADS",
+        "xmux vdd_buffers 0 " + " ".join(f"ph{k}" for k in range(8)) + " vdd_buffers 0 0 0 0 0 0 0 mux_out mux",
+    ]
+    for k in range(8):
+        lines += [f"xbuffer{k} vdd_buffers 0 p{k} p{(k + 4) % 8} ibuf ph{k} buffer",
+                  f"Nisolate_p{k} iso{k} ph{k} vdd_buffers vdd_buffers pmos_lvt l=20n nfin=2",
+                  f"Nisolate_n{k} iso{k} ph{k} 0 0 nmos_lvt l=20n nfin=2",
+                  f"cwire_iso{k} iso{k} 0 {{cwire}}"]
+    return "\n".join(lines)
+
+
+def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True):
+    start = (f".ic v(p0)=0 v(p4)={vctrl:.5f} v(p1)=0 v(p5)={vctrl:.5f} "
+             f"v(vctrl)={vctrl:.5f} v(xfilter.vc1)={vctrl:.5f} v(vreg)={vctrl:.5f}")
+    control = ["set num_threads=1", f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+               "wrdata waves.txt " + " ".join(saved)]
+    return "\n\n".join([f"loop bench: PLL on transistors, band {band}", simulate.header_lines(),
+                        ".options method=trap reltol=1e-4", loop_netlist(vdd, band, reference_delay, pump_on), start,
+                        ".control\n" + "\n".join(control) + "\n.endc\n.end"])
+
+
+def waves(where, count):
+    time, columns = simulate.read_wrdata(where / "waves.txt")
+    if len(columns) != count:
+        raise BenchError(f"{where / 'waves.txt'} holds {len(columns)} waveforms, not {count}")
+    return time, columns
+
+
+# RUNS
+def open_loop(vdd, band, vctrl, where, name):
+    """Ring frequency and the divider's first rising edge with the pump off and no reference."""
+    folder = where / name
+    stop = RELEASE + OPEN_LOOP
+    simulate.run_deck(loop_deck(vdd, band, vctrl, None, stop, ["v(fb)", "v(ph0)"], pump_on=False), folder, name)
+    time, (feedback, output) = waves(folder, 2)
+    edges = measure.crossings(time, feedback, vdd / 2)
+    if edges.size == 0:
+        raise BenchError(f"{name}: the divider gave no rising edge within {OPEN_LOOP * 1e9:.1f} ns")
+    settled = measure.crossings(time, output, vdd / 2)
+    return measure.frequency(settled[settled > stop - OPEN_LOOP / 2]), float(edges[0])
+
+
+def lock_point(vdd, band, vctrl, where):
+    """Trim VCTRL on the loop deck itself, since the loads differ from the ring bench, by secant steps."""
+    points = [(vctrl, *open_loop(vdd, band, vctrl, where, "open_loop_0"))]
+    points.append((vctrl + TRIM_STEP, *open_loop(vdd, band, vctrl + TRIM_STEP, where, "open_loop_1")))
+    for attempt in range(2, 2 + TRIM_ATTEMPTS):
+        (v0, f0, _), (v1, f1, _) = points[-2:]
+        if f1 == f0:
+            raise BenchError("the ring frequency does not move with VCTRL")
+        guess = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        points.append((guess, *open_loop(vdd, band, guess, where, f"open_loop_{attempt}")))
+        if abs(points[-1][1] / TARGET - 1) < TRIM_TOLERANCE:
+            return points[-1]
+    raise BenchError(f"VCTRL trim left the ring at {points[-1][1] / 1e9:.4f} GHz")
+
+
+def lock_run(vdd, band, vctrl, reference_delay, where, stop=RUN):
+    saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate.run_deck(loop_deck(vdd, band, vctrl, reference_delay, stop, saved), where, "loop")
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
+    time, columns = waves(where, len(saved))
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the loop run stopped at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    return time, dict(zip(("ref", "fb", "ph0", "vctrl"), columns)), seconds
+
+
+# FIGURES
+def lock_figures(reference, feedback, output, tolerance=TOLERANCE, cycles=LOCK_CYCLES):
+    """Lock, phase errors and reference spur from the edge times of REF, FB and the 2.5 GHz output."""
+    times, errors = measure.phase_errors(reference, feedback)
+    counts = measure.edge_counts(reference, feedback)
+    if errors.size < cycles + 2 or counts.size < cycles:
+        raise BenchError(f"only {errors.size} reference cycles were paired, {cycles + 2} or more are needed")
+    settled = np.abs(errors[-cycles:]) <= tolerance
+    locked = bool(np.all(settled) and np.all(counts[-cycles:] == 1))
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    settle_time = times[outside[-1] + 1] - times[0] if outside.size and outside[-1] + 1 < times.size else 0.0
+    window = output[output >= times[-cycles]]
+    return {"locked": locked, "times": times, "errors": errors, "settle": settle_time,
+            "spur": measure.spur_dbc(window, REFERENCE)}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--probe", action="store_true", help="time the first 20 ns of the deck and stop")
+    args = parser.parse_args()
+    where = simulate.folder()
+    vdd = simulate.corner_parameter("vdd")
+
+    band, estimate = ring.setting_for(TARGET, where / "search")
+    vctrl, frequency, first = lock_point(vdd, band, estimate, where)
+    reference_delay = first - PHASE_STEP
+    if args.probe:
+        seconds = lock_run(vdd, band, vctrl, reference_delay, where, PROBE)[2]
+        print(f"probe_ns = {PROBE * 1e9:.0f}")
+        print(f"cpu_s_per_ns = {seconds / (PROBE * 1e9):.3f}")
+        return
+    time, wave, seconds = lock_run(vdd, band, vctrl, reference_delay, where)
+
+    level = vdd / 2
+    reference = measure.crossings(time, wave["ref"], level)
+    feedback = measure.crossings(time, wave["fb"], level)
+    output = measure.crossings(time, wave["ph0"], level)
+    found = lock_figures(reference, feedback, output)
+
+    with open(where / "phase_errors.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["time_s", "phase_error_s"])
+        writer.writerows(zip(found["times"], found["errors"]))
+    vctrl_grid = np.linspace(time[0], time[-1], 2000)
+    np.savetxt(where / "vctrl.txt", np.column_stack([vctrl_grid, np.interp(vctrl_grid, time, wave["vctrl"])]),
+               header="time_s vctrl_v")
+
+    print(f"locked = {int(found['locked'])}")
+    print(f"ref_spur_dbc = {found['spur']:.2f}")
+    print(f"band_in_use = {band}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
+    print(f"open_loop_ghz = {frequency / 1e9:.5f}")
+    print(f"vctrl_end_v = {float(np.mean(wave['vctrl'][time > time[-1] - 20e-9])):.4f}")
+    print(f"initial_error_ps = {found['errors'][0] * 1e12:.2f}")
+    print(f"final_error_ps = {found['errors'][-1] * 1e12:.3f}")
+    print(f"worst_locked_error_ps = {np.max(np.abs(found['errors'][-LOCK_CYCLES:])) * 1e12:.3f}")
+    print(f"settle_ns = {found['settle'] * 1e9:.1f}")
+    print(f"run_ns = {RUN * 1e9:.0f}")
+    print(f"cpu_s_per_ns = {seconds / (RUN * 1e9):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ring.BenchError, simulate.SimulationError, measure.MeasureError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

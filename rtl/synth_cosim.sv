@@ -1,0 +1,26 @@
+// Co-simulation wrapper of synth, with its ports packed into one input and one output vector.
+`timescale 1ps / 1ps
+
+module synth_cosim #(
+    parameter int CLOCK_TO_OUTPUT = 40  // ps, stands in for the flip-flops and wires
+) (
+    input  logic [25:0] inputs,  // QUARTER, RSTB, FREQ[23:0]
+    output logic [7:0]  outputs  // I[3:0], C[3:0]
+);
+
+    logic [3:0] integer_part;
+    logic [3:0] carries;
+
+    synth logic_core (
+        .QUARTER(inputs[25]),
+        .RSTB   (inputs[24]),
+        .FREQ   (inputs[23:0]),
+        .I      (integer_part),
+        .C      (carries)
+    );
+
+    // The XSPICE vector lists bits from the most significant, so the bench's
+    // inputs read QUARTER RSTB FREQ23..FREQ0 and its outputs I3..I0 C3..C0.
+    assign #(CLOCK_TO_OUTPUT) outputs = {integer_part, carries};
+
+endmodule

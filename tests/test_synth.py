@@ -1,0 +1,162 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("synth_bench", ROOT / "benches" / "synth.py")
+synth = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(synth)
+
+PHASE = 50e-12
+DELAY = 30e-12  # CLK_OUT to QUARTER
+
+
+def flying_adder(writes, cycles=120, first_word=0xA00000, late=(), phase=PHASE):
+    """Edges of an ideal flying adder whose pointer loads each group one output cycle after its QUARTER edge.
+
+    The first cycle of a hand-off listed in late keeps the old word's integer."""
+    clock, quarter, steps = [0.0], [], {}
+    total, previous = 0, first_word
+    for cycle in range(cycles):
+        if cycle % 4 == 0:
+            edge = clock[-1] + DELAY
+            quarter.append(edge)
+            word = first_word
+            for when, new in writes:
+                if when < edge:
+                    word = new
+            for k in range(4):
+                before, total = total, total + (word & 0xFFFFF)
+                steps[cycle + 1 + k] = (word >> 20) + int((total >> 20) != (before >> 20))
+            for number in late:
+                when = writes[number][0]
+                if when < edge and (len(quarter) == 1 or when >= quarter[-2]):
+                    steps[cycle + 1] = previous >> 20
+            previous = word
+        clock.append(clock[-1] + steps.get(cycle, 10) * phase)
+    return np.array(clock), np.array(quarter)
+
+
+def handoff_run(positions, late=(), words=(0xF80000, 0xA00000, 0xB80000, 0xC80000)):
+    """Hand-offs placed in the given output cycle of a group, every third group from the sixth."""
+    writes, word = [], 0xA00000
+    clock, quarter = flying_adder([])
+    for number, (position, new) in enumerate(zip(positions, words)):
+        clock, quarter = flying_adder(writes)
+        edge = quarter[6 + 3 * number]
+        cycle = (word >> 20) * PHASE
+        writes.append((edge + (0.5 * cycle if position == 3 else (position + 1.5) * cycle), new))
+        word = new
+    clock, quarter = flying_adder(writes, late=late)
+    groups = synth.reference_groups(quarter, writes, 0xA00000)
+    return clock, quarter, [when for when, _ in writes], groups
+
+
+def test_reference_carries():
+    for word, carries in ((0xA80000, (0, 1, 0, 1)), (0xA40000, (0, 0, 0, 1)), (0xF00000, (0, 0, 0, 0))):
+        groups = synth.reference_groups([1e-9, 3e-9], [], word)
+        assert [group[2] for group in groups] == [carries, carries]
+        assert groups[0][1] == word >> 20
+
+
+def test_reference_counts_a_tenth():
+    groups = synth.reference_groups(np.arange(10) * 2e-9, [], 0xA1999A)
+    assert sum(sum(group[2]) for group in groups) == 4
+
+
+def test_reference_takes_write_before_edge():
+    groups = synth.reference_groups([1e-9, 3e-9, 5e-9], [(2e-9, 0xF00000)], 0xA00000)
+    assert [group[1] for group in groups] == [10, 15, 15]
+
+
+def test_one_cycle_hand_off_at_every_position():
+    clock, quarter, handoffs, groups = handoff_run([0, 1, 2, 3])
+    assert synth.positions(clock, quarter, handoffs) == [0, 1, 2, 3]
+    assert synth.switch_cycles(clock, quarter, handoffs, groups, PHASE) == [1, 1, 1, 1]
+
+
+def test_late_hand_off_counts_two_in_either_order():
+    for late, expected in (((0,), [2, 1, 1, 1]), ((1,), [1, 2, 1, 1])):
+        clock, quarter, handoffs, groups = handoff_run([0, 1, 2, 3], late=late)
+        counts = synth.switch_cycles(clock, quarter, handoffs, groups, PHASE)
+        assert counts == expected
+        assert max(counts) == 2
+
+
+def test_wrong_phase_step_is_not_the_new_word():
+    clock, quarter, handoffs, groups = handoff_run([0, 1, 2, 3])
+    assert synth.switch_cycles(clock, quarter, handoffs, groups, PHASE * 1.02) == [1, 1, 1, 1]
+    assert max(synth.switch_cycles(clock, quarter, handoffs, groups, PHASE * 2)) > 2
+
+
+def test_min_period_either_order():
+    regular = np.arange(20) * 500e-12
+    for index in (3, 15):
+        edges = regular.copy()
+        edges[index:] -= 10e-12
+        assert synth.min_period(edges, 0.0) == pytest.approx(490e-12)
+    edges = regular.copy()
+    edges[2:] -= 100e-12
+    assert synth.min_period(edges, 1e-9) == pytest.approx(500e-12)
+
+
+def test_min_period_needs_two_edges():
+    with pytest.raises(synth.BenchError):
+        synth.min_period([1e-9, 2e-9], 1.5e-9)
+
+
+def test_garbled_inputs_fail():
+    clock, quarter, handoffs, groups = handoff_run([0, 1, 2, 3])
+    with pytest.raises(synth.BenchError):
+        synth.switch_cycles(clock, quarter, [], groups, PHASE)
+    with pytest.raises(synth.BenchError):
+        synth.switch_cycles(clock, quarter, handoffs[::-1], groups, PHASE)
+    with pytest.raises(synth.BenchError):
+        synth.switch_cycles(clock, quarter, [clock[-1] + 1e-9], groups, PHASE)
+    with pytest.raises(synth.BenchError):
+        synth.switch_cycles(clock, quarter, handoffs, groups[:10], PHASE)
+
+
+def test_launched_groups_read_bits_in_order():
+    time = np.linspace(0, 4e-9, 401)
+    high = np.full_like(time, 0.7)
+    low = np.zeros_like(time)
+    bits = [high, low, high, low, low, high, low, high]  # I = 1010, C3..C0 = 0101
+    groups = synth.launched_groups([1e-9, 3e-9], time, bits, 0.7)
+    assert groups == [(1e-9, 10, (1, 0, 1, 0))]
+
+
+def test_launched_groups_refuse_a_bit_between_rails():
+    time = np.linspace(0, 4e-9, 401)
+    bits = [np.zeros_like(time)] * 7 + [np.full_like(time, 0.35)]
+    with pytest.raises(synth.BenchError):
+        synth.launched_groups([1e-9, 3e-9], time, bits, 0.7)
+    with pytest.raises(synth.BenchError):
+        synth.launched_groups([1e-9, 3e-9], time, bits[:7], 0.7)
+
+
+def test_schedule_covers_each_position_and_step():
+    entries = synth.schedule(1)
+    assert sorted({entry[3] for entry in entries}) == [0, 1, 2, 3]
+    assert [entry[2] for entry in entries] == synth.WORDS[1:]
+    full = synth.schedule(4)
+    for step in zip(synth.WORDS, synth.WORDS[1:]):
+        seen = set()
+        word = synth.WORDS[0]
+        for entry in full:
+            if (word, entry[2]) == step:
+                seen.add(entry[3])
+            word = entry[2]
+        assert seen == {0, 1, 2, 3}
+
+
+def test_bench_top_writes_on_schedule(tmp_path):
+    entries = synth.schedule(1)
+    image = synth.build_logic(entries, tmp_path)
+    assert image.is_file() and image.parent == tmp_path
+    text = next(tmp_path.glob("*.sv")).read_text()
+    for edge, delay, word, _ in entries:
+        assert f"{edge}: begin freq <= #{delay} 24'h{word:06X};" in text
+    assert synth.build_logic(entries, tmp_path) == image
