@@ -1,14 +1,20 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import os
+import re
 import sys
 import resource
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import gazfa_model  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
 import ring  # noqa: E402
 import simulate  # noqa: E402
 
@@ -84,8 +90,11 @@ def loop_netlist(vdd, band, reference_delay, pump_on=True):
 
 
 def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True):
+    # The PFD starts idle, since at slow and cold the operating point of PFD and pump has no other solution.
+    idle = " ".join([f"v(xpfd.{node})=0" for node in ("ua", "da", "ulb", "dlb")] + ["v(up)=0", "v(dn)=0"]
+                    + [f"v(xpfd.{node})={vdd}" for node in ("upi", "dni", "ul", "dl", "rstd")] + [f"v(upb)={vdd}", f"v(dnb)={vdd}"])
     start = (f".ic v(p0)=0 v(p4)={vctrl:.5f} v(p1)=0 v(p5)={vctrl:.5f} "
-             f"v(vctrl)={vctrl:.5f} v(xfilter.vc1)={vctrl:.5f} v(vreg)={vctrl:.5f}")
+             f"v(vctrl)={vctrl:.5f} v(xfilter.vc1)={vctrl:.5f} v(vreg)={vctrl:.5f} {idle}")
     control = ["set num_threads=1", f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
                "wrdata waves.txt " + " ".join(saved)]
     return "\n\n".join([f"loop bench: PLL on transistors, band {band}", simulate.header_lines(),
@@ -111,7 +120,8 @@ def open_loop(vdd, band, vctrl, where, name):
     if edges.size == 0:
         raise BenchError(f"{name}: the divider gave no rising edge within {OPEN_LOOP * 1e9:.1f} ns")
     settled = measure.crossings(time, output, vdd / 2)
-    return measure.frequency(settled[settled > stop - OPEN_LOOP / 2]), float(edges[0])
+    delay = edges[0] - settled[settled < edges[0]][-1] if np.any(settled < edges[0]) else np.nan
+    return measure.frequency(settled[settled > stop - OPEN_LOOP / 2]), float(edges[0]), float(delay)
 
 
 def lock_point(vdd, band, vctrl, where):
@@ -119,13 +129,13 @@ def lock_point(vdd, band, vctrl, where):
     points = [(vctrl, *open_loop(vdd, band, vctrl, where, "open_loop_0"))]
     points.append((vctrl + TRIM_STEP, *open_loop(vdd, band, vctrl + TRIM_STEP, where, "open_loop_1")))
     for attempt in range(2, 2 + TRIM_ATTEMPTS):
-        (v0, f0, _), (v1, f1, _) = points[-2:]
+        (v0, f0, *_), (v1, f1, *_) = points[-2:]
         if f1 == f0:
             raise BenchError("the ring frequency does not move with VCTRL")
         guess = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
         points.append((guess, *open_loop(vdd, band, guess, where, f"open_loop_{attempt}")))
         if abs(points[-1][1] / TARGET - 1) < TRIM_TOLERANCE:
-            return points[-1]
+            return points
     raise BenchError(f"VCTRL trim left the ring at {points[-1][1] / 1e9:.4f} GHz")
 
 
@@ -157,6 +167,62 @@ def lock_figures(reference, feedback, output, tolerance=TOLERANCE, cycles=LOCK_C
             "spur": measure.spur_dbc(window, REFERENCE)}
 
 
+# MODEL
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SPICE_SCALES.get(match[2] or "", 1.0)
+
+
+def filter_values(netlist):
+    """R, C1 and C2 of the filter in the netlist under test, scaled to the corner."""
+    found = {}
+    for name in ("rzero", "czero", "cpole"):
+        match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", netlist)
+        if not match:
+            raise BenchError(f"the netlist gives no filter value {name}")
+        found[name] = spice_number(match[1])
+    rscale, cscale = simulate.corner_parameter("rscale"), simulate.corner_parameter("cscale")
+    return found["rzero"] * rscale, found["czero"] * cscale, found["cpole"] * cscale
+
+
+def pump_current(vdd, vctrl, where):
+    """Mean pump current and its mismatch (up minus down, of the mean) at VCTRL, from the pump's DC bench deck."""
+    got = simulate.values(simulate.run_deck(pump.static_deck(vdd), where, "pump_static"))
+    levels = pump.WINDOW_V
+    up = np.interp(vctrl, levels, [got[f"up_{round(level * 1000)}"] for level in levels])
+    down = np.interp(vctrl, levels, [got[f"down_{round(level * 1000)}"] for level in levels])
+    return (up + down) / 2, (up - down) / ((up + down) / 2)
+
+
+def fitted_model(vdd, band, trim, where):
+    """Loop parameters measured on the blocks at this corner, about the lock point."""
+    (v0, f0, _, delay0), (v1, f1, _, delay1) = sorted(trim, key=lambda point: abs(point[1] - TARGET))[:2]
+    kvco = (f1 - f0) / (v1 - v0)
+    vctrl = v0 + (TARGET - f0) / kvco
+    icp, mismatch = pump_current(vdd, vctrl, where / "pump")
+    response = ring.lock_run(vdd, band, vctrl, where / "regulator")["response"]
+    r, c1, c2 = filter_values(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    return gazfa_model.LoopParameters(kvco=kvco, f_hold=TARGET, vhold=vctrl, band=band, icp=icp, mismatch=mismatch,
+                                      regulator_pole=0.35 / response, divider_delay=float(np.nanmean([delay0, delay1])),
+                                      r=r, c1=c1, c2=c2, vctrl0=vctrl, vdd=vdd)
+
+
+def model_agreement(vdd, band, trim, errors, where):
+    parameters = fitted_model(vdd, band, trim, where)
+    error_pct, run = gazfa_model.step_agreement(parameters, errors, where / "model")
+    margin, bandwidth = gazfa_model.margin_and_bandwidth(parameters)
+    np.savetxt(where / "model_errors.txt", np.column_stack([run.errors[:errors.size]]), header="model phase error (s)")
+    return {"model_error_pct": error_pct, "model_kvco_ghz_per_v": parameters.kvco / 1e9,
+            "model_icp_ua": parameters.icp * 1e6, "model_regulator_pole_mhz": parameters.regulator_pole / 1e6,
+            "model_divider_delay_ps": parameters.divider_delay * 1e12, "model_margin_deg": margin,
+            "model_bandwidth_mhz": bandwidth / 1e6}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--probe", action="store_true", help="time the first 20 ns of the deck and stop")
@@ -165,7 +231,8 @@ def main():
     vdd = simulate.corner_parameter("vdd")
 
     band, estimate = ring.setting_for(TARGET, where / "search")
-    vctrl, frequency, first = lock_point(vdd, band, estimate, where)
+    trim = lock_point(vdd, band, estimate, where)
+    vctrl, frequency, first, _ = trim[-1]
     reference_delay = first - PHASE_STEP
     if args.probe:
         seconds = lock_run(vdd, band, vctrl, reference_delay, where, PROBE)[2]
@@ -200,6 +267,13 @@ def main():
     print(f"settle_ns = {found['settle'] * 1e9:.1f}")
     print(f"run_ns = {RUN * 1e9:.0f}")
     print(f"cpu_s_per_ns = {seconds / (RUN * 1e9):.3f}")
+
+    # The comparison with the model gates only its own row, so a failure here leaves the lock figures standing.
+    try:
+        for name, value in model_agreement(vdd, band, trim, found["errors"], where).items():
+            print(f"{name} = {value:.3f}")
+    except (BenchError, ring.BenchError, simulate.SimulationError, measure.MeasureError, ValueError) as failure:
+        print(f"loop bench: no model comparison, because {failure}", file=sys.stderr)
 
 
 if __name__ == "__main__":

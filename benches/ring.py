@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -15,13 +14,17 @@ VHOLD = 0.425
 BANDS = range(16)
 TEMPERATURES = (-20.0, 110.0)
 STEPS = (4e-12, 2e-12)        # the second only where ngspice gives up on the first
+RETRIES = [(step, kick) for kick in (True, False) for step in STEPS]
 SETTLE = 4e-9                 # start-up of the regulator and the ring after the operating point
-BAND_SETTLE = 0.8e-9          # after a band change
+UNKICKED = 4e-9               # more, where the kicked operating point fails and the ring starts by itself
+BAND_SETTLE = 0.8e-9          # after a band change of bit 0
+BIT_SETTLE = 0.4e-9           # more for each higher bit
 EDGE = 20e-12                 # band code edges
 MEASURE_PERIODS = 1.6         # periods of the slowest band in a window, three half periods at least
 SLOWEST = {0.35: 0.85e9, 0.425: 1.4e9, 0.50: 1.9e9}  # lowest expected frequency at each VCTRL
 GRAY = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]  # one bit changes from band to band
 FINE_STEPS = (2e-12, 1e-12)   # lock run, 200 steps a cycle
+FINE_RETRIES = [(step, kick) for kick in (True, False) for step in FINE_STEPS]
 RESPONSE = 8e-9               # VREG record after the VCTRL step
 FINE_CYCLES = 8
 CONTROL_STEP = 0.02           # VCTRL step of the regulator response
@@ -47,7 +50,8 @@ def oscillator_netlist(vdd, vctrl, band=0, divider=False):
         f"vcontrol control_source 0 {vctrl:.5f}",
         "rcontrol control_source vctrl 1k",
         "cwire_vctrl vctrl 0 {cwire}",
-        "vrstb rstb 0 {vdd}" if divider else None,
+        "vrstb rstb_source 0 {vdd}" if divider else None,
+        "rrstb rstb_source rstb 1k" if divider else None,
     ]
     for bit in range(4):
         lines += [f"vband{bit} band{bit}_source 0 {vdd if band >> bit & 1 else 0}",
@@ -73,36 +77,42 @@ def oscillator_netlist(vdd, vctrl, band=0, divider=False):
     return "\n".join(line for line in lines if line is not None)
 
 
-
-
-def deck(title, body, control, vctrl):
-    start = f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}"
+def deck(title, body, control, vctrl, kick=True):
+    # Without the kick the operating point is the ring's balanced state, and
+    # the ring starts from numerical noise about 2 ns later.
+    start = f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}" if kick else ""
     return "\n\n".join([title, simulate.header_lines() + "\n.options method=trap reltol=1e-4", body, start,
                         ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end"])
 
 
-def band_levels(vdd, band):
-    return [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
-
-
 # TUNING CURVE
-def slots(vctrl, count):
-    """Start of each band's measurement window and the window's length, for one sweep at VCTRL."""
+def slots(vctrl, bands, settle=SETTLE):
+    """Start of each band's measurement window and the window's length, for one sweep at VCTRL.
+
+    A band change waits longer the higher the bit that it switches, since VREG dips with the capacitance."""
     window = MEASURE_PERIODS / SLOWEST[min(SLOWEST, key=lambda level: abs(level - vctrl))]
-    starts = [SETTLE + index * (BAND_SETTLE + window) for index in range(count)]
+    starts = [settle]
+    for previous, band in zip(bands[:-1], bands[1:]):
+        bit = (previous ^ band).bit_length() - 1
+        starts.append(starts[-1] + window + settling(bit))
     return starts, window
 
 
+def settling(bit):
+    return BAND_SETTLE + BIT_SETTLE * bit
+
+
 def band_sources(vdd, bands, starts):
-    """PWL band code: each band from its window's start less BAND_SETTLE until the next band."""
+    """PWL band code: each band from its window's start, less its settling time, until the next band."""
+    changes = [start - settling((previous ^ band).bit_length() - 1)
+               for previous, band, start in zip(bands[:-1], bands[1:], starts[1:])]
     lines = []
     for bit in range(4):
         level = vdd if bands[0] >> bit & 1 else 0.0
         points = [(0.0, level)]
-        for band, start in zip(bands[1:], starts[1:]):
+        for band, change in zip(bands[1:], changes):
             new = vdd if band >> bit & 1 else 0.0
             if new != level:
-                change = start - BAND_SETTLE
                 points += [(change, level), (change + EDGE, new)]
                 level = new
         text = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
@@ -110,9 +120,9 @@ def band_sources(vdd, bands, starts):
     return lines
 
 
-def sweep_deck(vdd, vctrl, bands, temperature=None, step=STEPS[0]):
+def sweep_deck(vdd, vctrl, bands, temperature=None, step=STEPS[0], kick=True):
     """One transient at one VCTRL that steps the band code through the listed bands."""
-    starts, window = slots(vctrl, len(bands))
+    starts, window = slots(vctrl, bands, SETTLE if kick else SETTLE + UNKICKED)
     stop = starts[-1] + window
     body = oscillator_netlist(vdd, vctrl).split("\n")
     body = [line for line in body if not line.startswith("vband")] + band_sources(vdd, bands, starts)
@@ -120,7 +130,7 @@ def sweep_deck(vdd, vctrl, bands, temperature=None, step=STEPS[0]):
     control += [f"tran {step:.3g} {stop:.5g} 0 {step:.3g}",
                 "wrdata sweep.txt v(p0) v(p4) v(vreg) i(vring_return)"]
     title = f"ring bench: bands at VCTRL {vctrl:.4f} V" + (f", {temperature:g} C" if temperature is not None else "")
-    return deck(title, "\n".join(body), control, vctrl), starts, window
+    return deck(title, "\n".join(body), control, vctrl, kick), starts, window
 
 
 def band_frequencies(time, columns, starts, window):
@@ -155,15 +165,10 @@ def frequencies(points, folder=None, temperature=None):
         # Gray order, so that each band change switches one capacitor bit and disturbs VREG least
         bands = [band for band in GRAY if band in set(bands)]
         name = f"sweep_{vctrl * 1000:.1f}mV" + (f"_{temperature:g}C" if temperature is not None else "")
-        for step in STEPS:
-            text, starts, window = sweep_deck(vdd, vctrl, bands, temperature, step)
-            try:
-                simulate.run_deck(text, where / name, name)
+        for step, kick in RETRIES:
+            text, starts, window = sweep_deck(vdd, vctrl, bands, temperature, step, kick)
+            if run_with_retry(text, where / name, name, step == RETRIES[-1][0] and not kick):
                 break
-            except simulate.SimulationError as failure:
-                if "Timestep too small" not in str(failure) or step == STEPS[-1]:
-                    raise
-                print(f"{name}: time step too small at {step * 1e12:g} ps, run again at a finer step", file=sys.stderr)
         time, columns = simulate.read_wrdata(where / name / "sweep.txt")
         if len(columns) != 4:
             raise BenchError(f"{name}: sweep.txt holds {len(columns)} waveforms, not 4")
@@ -171,6 +176,21 @@ def frequencies(points, folder=None, temperature=None):
             found[band, vctrl] = value
     result = [found[int(band), round(float(vctrl), 5)] for band, vctrl in points]
     return [f for f, _ in result], [p for _, p in result]
+
+
+def run_with_retry(text, where, name, last):
+    """Run a deck; False (and a note) where ngspice gave up in a way that a finer step or an unkicked start may cure."""
+    try:
+        simulate.run_deck(text, where, name)
+        return True
+    except simulate.SimulationError:
+        log = Path(where) / f"{name}.log"
+        report = log.read_text(errors="replace") if log.exists() else ""
+        curable = "Timestep too small" in report or "op failed" in report
+        if last or not curable:
+            raise
+        print(f"{name}: ngspice gave up, run again with a finer step or without the kick", file=sys.stderr)
+        return False
 
 
 def fit(controls, values):
@@ -282,35 +302,32 @@ def step_response(time, vreg, period, start):
 def lock_run(vdd, band, vctrl, where, divider=False, name="lock"):
     """Run at the lock point: edges of every buffer output, then a VCTRL step for the regulator."""
     period = 1 / TARGET
-    measured = SETTLE + (FINE_CYCLES + 1) * period
-    step_at = measured + period
-    stop = step_at + RESPONSE
-    body = oscillator_netlist(vdd, vctrl, band, divider).replace(
-        f"vcontrol control_source 0 {vctrl:.5f}",
-        f"vcontrol control_source 0 pwl(0 {vctrl:.5f} {step_at:.5g} {vctrl:.5f} {step_at + EDGE:.5g} "
-        f"{vctrl + CONTROL_STEP:.5f})")
-    for step in FINE_STEPS:
+    for step, kick in FINE_RETRIES:
+        settle = SETTLE if kick else SETTLE + UNKICKED
+        measured = settle + (FINE_CYCLES + 1) * period
+        step_at = measured + period
+        stop = step_at + RESPONSE
+        body = oscillator_netlist(vdd, vctrl, band, divider).replace(
+            f"vcontrol control_source 0 {vctrl:.5f}",
+            f"vcontrol control_source 0 pwl(0 {vctrl:.5f} {step_at:.5g} {vctrl:.5f} {step_at + EDGE:.5g} "
+            f"{vctrl + CONTROL_STEP:.5f})")
         control = [
             f"tran {step:.3g} {stop:.5g} 0 {step:.3g}",
-            f"meas tran ring_current avg i(vring_return) from={SETTLE:.5g} to={measured:.5g}",
-            f"meas tran ring_supply avg v(vreg) from={SETTLE:.5g} to={measured:.5g}",
-            f"meas tran buffer_current avg i(vbuffers) from={SETTLE:.5g} to={measured:.5g}",
-            f"meas tran regulator_current avg i(vregulator) from={SETTLE:.5g} to={measured:.5g}",
+            f"meas tran ring_current avg i(vring_return) from={settle:.5g} to={measured:.5g}",
+            f"meas tran ring_supply avg v(vreg) from={settle:.5g} to={measured:.5g}",
+            f"meas tran buffer_current avg i(vbuffers) from={settle:.5g} to={measured:.5g}",
+            f"meas tran regulator_current avg i(vregulator) from={settle:.5g} to={measured:.5g}",
             "wrdata waves.txt " + " ".join(f"v(ph{k})" for k in range(8)) + " v(vreg)",
         ]
-        try:
-            report = simulate.run_deck(deck(f"ring bench: lock point, band {band}", body, control, vctrl),
-                                       where / name, name)
+        text = deck(f"ring bench: lock point, band {band}", body, control, vctrl, kick)
+        if run_with_retry(text, where / name, name, (step, kick) == FINE_RETRIES[-1]):
             break
-        except simulate.SimulationError as failure:
-            if "Timestep too small" not in str(failure) or step == FINE_STEPS[-1]:
-                raise
-            print(f"{name}: time step too small at {step * 1e12:g} ps, run again at a finer step", file=sys.stderr)
+    report = (where / name / f"{name}.log").read_text(errors="replace")
     got = simulate.values(report)
     time, columns = simulate.read_wrdata(where / name / "waves.txt")
     if len(columns) != 9:
         raise BenchError(f"waves.txt holds {len(columns)} waveforms, not 9")
-    window = (time > SETTLE) & (time < measured)
+    window = (time > settle) & (time < measured)
     edges = [measure.crossings(time[window], wave[window], vdd / 2) for wave in columns[:8]]
     frequency = measure.frequency(edges[0])
     spacing = adjacent_spacing(edges, 1 / frequency)

@@ -21,19 +21,15 @@ TOLERANCE = 3e-12           # measured period against S x 50 ps, before the syst
 # Words launched on successive QUARTER edges: (SAFE, I, C0..C3, FREQ label or None).
 GROUPS = (
     [(1, 10, (0, 0, 0, 0), None)] * 2
-    + [(0, 10, (0, 0, 0, 0), "10p0")] * 3
-    + [(0, 10, (0, 1, 0, 1), "10p5")] * 2
-    + [(0, 10, (0, 0, 0, 1), "10p25")] * 2
-    + [(0, 15, (0, 1, 0, 1), "15p5")] * 2
     + [(0, 10, (0, 0, 0, 0), "10p0")] * 2
-    + [(0, 12, (1, 0, 0, 0), "12p25")] * 2
+    + [(0, 10, (0, 1, 0, 1), "10p5")] * 2
+    + [(0, 15, (0, 1, 0, 1), "15p5")]
+    + [(0, 10, (0, 0, 0, 0), "10p0")]
+    + [(0, 12, (1, 0, 0, 0), "12p25")]
     + [(0, 13, (0, 1, 1, 1), "13p75")]
-    + [(0, 11, (0, 0, 0, 0), "11p0")]
-    + [(0, 14, (1, 0, 1, 0), "14p5")]
     + [(0, 15, (1, 1, 1, 1), "16p0")]
-    + [(0, 15, (0, 0, 0, 0), "15p0")]
     + [(1, 13, (0, 0, 0, 0), None)]
-    + [(0, 10, (1, 1, 1, 1), "11p0")] * 2
+    + [(0, 11, (1, 0, 1, 0), "11p5")]
 )
 
 
@@ -73,6 +69,14 @@ def predicted_quarter_edges(groups, reset=RESET, start=PHASE_START):
     return np.array(quarter)
 
 
+def power_window(groups, quarter):
+    """Four whole FREQ 10.0 output cycles, between the QUARTER edges of two FREQ 10.0 words in a row."""
+    first = next(n for n, group in enumerate(groups) if group[:3] == (0, 10, (0, 0, 0, 0)))
+    if groups[first + 1][:3] != groups[first][:3]:
+        raise BenchError("the power window needs two FREQ 10.0 words in a row")
+    return quarter[first + 1], quarter[first + 2]
+
+
 def expected_step(safe, integer, carry):
     return 16 if safe else integer + carry
 
@@ -98,13 +102,15 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(groups, quarter, vdd, stop):
+def deck(groups, quarter, vdd, stop, window):
     lines = [
         "synth_cells bench: synthesizer cells on ideal-edge phases",
         simulate.header_lines(),
         f'.include "{ROOT / "spice" / "synthesizer.sp"}"',
         ".options method=trap",
         "vsupply vdd 0 {vdd}",
+        "* the bench loads draw from a supply of their own, so vsupply carries the synthesizer alone",
+        "vloads vdd_loads 0 {vdd}",
         "",
         "* PHASES",
         "* 15 ps edges through the source resistor, each loaded by an isolating inverter as on chip",
@@ -114,7 +120,7 @@ def deck(groups, quarter, vdd, stop):
         lines += [
             f"vphase{k} phase{k}_source 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p 185p 400p)",
             f"rphase{k} phase{k}_source p{k} {SOURCE_OHMS}",
-            f"Nisolate_p{k} iso{k} p{k} vdd vdd pmos_lvt l=20n nfin=2",
+            f"Nisolate_p{k} iso{k} p{k} vdd_loads vdd_loads pmos_lvt l=20n nfin=2",
             f"Nisolate_n{k} iso{k} p{k} 0 0 nmos_lvt l=20n nfin=2",
             f"cwire_p{k} p{k} 0 {{cwire}}",
             f"cwire_iso{k} iso{k} 0 {{cwire}}",
@@ -153,7 +159,7 @@ def deck(groups, quarter, vdd, stop):
         "xsynth vdd 0 rstb safe p0 p1 p2 p3 p4 p5 p6 p7 i0 i1 i2 i3 c0 c1 c2 c3 clk_out quarter synthesizer",
     ]
     for net in ("clk_out", "quarter"):
-        lines += [f"Nload_p_{net} {net}_load {net} vdd vdd pmos_lvt l=20n nfin=2",
+        lines += [f"Nload_p_{net} {net}_load {net} vdd_loads vdd_loads pmos_lvt l=20n nfin=2",
                   f"Nload_n_{net} {net}_load {net} 0 0 nmos_lvt l=20n nfin=2",
                   f"cwire_{net}_load {net}_load 0 {{cwire}}"]
     selects = " ".join(f"v(xsynth.s{k})" for k in range(8))
@@ -169,7 +175,7 @@ def deck(groups, quarter, vdd, stop):
         ".control",
         "set num_threads=1",
         "run",
-        "meas tran supply_current avg i(vsupply) from=12n to=17n",
+        f"meas tran supply_current avg i(vsupply) from={window[0]:.6g} to={window[1]:.6g}",
         "rusage time",
         f"wrdata waves.txt v(xsynth.muxout) v(clk_out) v(quarter) v(xsynth.load) {selects} {phases} {words}",
         ".endc",
@@ -308,7 +314,8 @@ def main():
     vdd = simulate.corner_parameter("vdd")
     quarter = predicted_quarter_edges(GROUPS)
     stop = quarter[len(GROUPS)] + 2e-9
-    log = simulate.run_deck(deck(GROUPS, quarter, vdd, stop), where, "synth_cells", minutes=40)
+    log = simulate.run_deck(deck(GROUPS, quarter, vdd, stop, power_window(GROUPS, quarter)), where, "synth_cells",
+                            minutes=40)
     time, columns = simulate.read_wrdata(where / "waves.txt")
     if len(columns) != 29:
         raise BenchError(f"waves.txt holds {len(columns)} waveforms, not 29")

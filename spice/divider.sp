@@ -83,14 +83,15 @@ Cw5 j VSS {cwire}
 .ends divider_majority
 
 * TSPC PRECHARGE AND OUTPUT LATCH
-* QB dips briefly at a rising CK while y evaluates low. The weak output stack
-* keeps the dip well inside the noise margin of the Q inverter.
+* QB dips at a rising CK while y evaluates low, to about 0.38 V at the slow
+* corner and 4 GHz. The dip lasts a few ps and moves Q by under 25 mV. Only
+* QB5 is used directly, by the first latch, which has closed by then.
 .subckt divider_core VDD VSS X CK RSTB Q QB
 Np3 y CK VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: precharge in the low half at 4 GHz
 Nn2 y X s2 VSS nmos_lvt l=20n nfin=2 ; 2 fins: fast evaluation keeps the QB dip short
 Nn3 s2 CK VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: as above
 Np4 QB y VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: QB rise against the Q inverter and reset
-Nn4 QB y s3 VSS nmos_lvt l=20n nfin=1 ; 1 fin: weak stack, see above
+Nn4 QB y s3 VSS nmos_lvt l=20n nfin=1 ; 1 fin: weak stack keeps the dip short
 Nn5 s3 CK VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as above
 Np5 QB RSTB VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: holds QB high during reset
 Np6 Q QB VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: drives two or three gates

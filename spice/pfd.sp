@@ -88,7 +88,7 @@ Npk1 a b VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: weak latch, aligns a and b
 Nnk1 a b VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as above
 Npk2 b a VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: as above
 Nnk2 b a VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: as above
-Np2 COMPLEMENT a VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: drives a 16-fin pump switch gate
+Np2 COMPLEMENT a VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: drives a pump switch gate of up to 16 fins
 Nn2 COMPLEMENT a VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above
 Np3 TRUE b VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: as above
 Nn3 TRUE b VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: as above

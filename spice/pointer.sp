@@ -210,6 +210,9 @@ Nn5 z b VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: output stage pull-down
 Nn6 qb RST VSS VSS nmos_lvt l=20n nfin=1 $ 1 fin: set only, not timing
 Np6 Q qb VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: static output
 Nn7 Q qb VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: static output
+* LOAD stays low for up to 2.8 ns, so qb gets a keeper against leakage when hot.
+Nk1 qb Q VDD VDD pmos_lvt l=40n nfin=1 $ 1 fin at twice the length: keeper, weaker than the set and output stages
+Nk2 qb Q VSS VSS nmos_lvt l=40n nfin=1 $ 1 fin at twice the length: keeper, weaker than the output stage pull-up
 Cw1 x VSS {cwire}
 Cw2 a VSS {cwire}
 Cw3 b VSS {cwire}

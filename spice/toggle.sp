@@ -32,11 +32,13 @@ Xfl VDD VSS dl ck RSTB l toggle_flop
 Xbo0 VDD VSS hout houtn toggle_inv
 Xbo1 VDD VSS houtn OUT toggle_inv3
 Xbh1 VDD VSS hn HALF toggle_inv
-* QUARTER goes through two more stages than CLK_OUT, so its edge always follows the CLK_OUT edge
-* of the same mux edge and never races it.
+* QUARTER goes through four more stages than CLK_OUT, so its edge follows the CLK_OUT edge of the
+* same mux edge by 15 ps or more and never races it.
 Xbq1 VDD VSS qn qd1 toggle_inv
 Xbq2 VDD VSS qd1 qd2 toggle_inv
-Xbq3 VDD VSS qd2 QUARTER toggle_inv3
+Xbq3 VDD VSS qd2 qd3 toggle_inv
+Xbq4 VDD VSS qd3 qd4 toggle_inv
+Xbq5 VDD VSS qd4 QUARTER toggle_inv3
 Xbl1 VDD VSS l ln toggle_inv
 Xbl2 VDD VSS ln LOAD toggle_inv
 
@@ -63,6 +65,8 @@ Cw24 hout VSS {cwire}
 Cw25 houtn VSS {cwire}
 Cw20 qd1 VSS {cwire}
 Cw21 qd2 VSS {cwire}
+Cw26 qd3 VSS {cwire}
+Cw27 qd4 VSS {cwire}
 Cw17 HALF VSS {cwire}
 Cw18 QUARTER VSS {cwire}
 Cw19 LOAD VSS {cwire}

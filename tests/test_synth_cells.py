@@ -119,3 +119,12 @@ def test_levels_read_at_rails_only():
 def test_pwl_steps_only_on_change():
     text = cells.pwl([(0.0, 0), (1e-9, 0), (2e-9, 1)], 0.7)
     assert text == "pwl(0 0 2e-09 0 2.02e-09 0.7)"
+
+
+def test_power_window_spans_four_cycles_of_freq_10():
+    groups = [SAFE, SAFE] + [(0, 10, (0, 0, 0, 0), None)] * 2 + [(0, 15, (0, 0, 0, 0), None)] * 2
+    quarter = cells.predicted_quarter_edges(groups)
+    start, end = cells.power_window(groups, quarter)
+    assert end - start == pytest.approx(4 * 500e-12)
+    with pytest.raises(cells.BenchError):
+        cells.power_window(groups[:3] + groups[4:], quarter)

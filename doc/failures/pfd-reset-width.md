@@ -10,7 +10,7 @@ Each 1-fin delay inverter adds only about 3.5 ps at the fast corner.
 
 ## Fix
 
-The chain has eight inverters. The overlap is 51 ps at the typical corner (see the results table of the PFD runs for the other corners).
+The chain has eight inverters. With the pump as the load the overlap is 38 ps at the fast corner, 51 ps at typical and 72 ps at slow. Doubling the wire loads raises it to 74 ps at typical, because the 1-fin stages are mostly loaded by wire.
 
 ## Run
 
