@@ -24,10 +24,11 @@ TARGET = REFERENCE * RATIO
 PHASE_STEP = 30e-12          # FB late by this much at the first reference edge
 EDGE = 15e-12                # reference source edges
 SOURCE_OHMS = 200            # reference source impedance
-RELEASE = 0.5e-9             # divider reset released here
-MAX_STEP = 4e-12             # 100 steps a ring cycle
-RUN = 200e-9
-OPEN_LOOP = 8e-9             # pump off, ring frequency over the second half
+RELEASE = 6e-9               # divider reset released once the kicked ring has settled
+MAX_STEP = {"ff": 2e-12}     # 100 steps a ring cycle, 200 at the fast corner
+DEFAULT_STEP = 4e-12
+RUN = 210e-9
+OPEN_LOOP = 6e-9             # after the release, pump off, ring frequency over the second half
 TRIM_STEP = 0.005
 TRIM_ATTEMPTS = 3
 TRIM_TOLERANCE = 0.001
@@ -95,10 +96,13 @@ def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True):
                     + [f"v(xpfd.{node})={vdd}" for node in ("upi", "dni", "ul", "dl", "rstd")] + [f"v(upb)={vdd}", f"v(dnb)={vdd}"])
     start = (f".ic v(p0)=0 v(p4)={vctrl:.5f} v(p1)=0 v(p5)={vctrl:.5f} "
              f"v(vctrl)={vctrl:.5f} v(xfilter.vc1)={vctrl:.5f} v(vreg)={vctrl:.5f} {idle}")
-    control = ["set num_threads=1", f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+    # At the fast corner ngspice stalls on the smallest nodes at a 4 ps step, and finds no operating
+    # point of the whole loop without the 1 Gohm shunts (1 nA a volt, 0.04 ps of static phase error).
+    step = MAX_STEP.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEP)
+    control = ["set num_threads=1", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                "wrdata waves.txt " + " ".join(saved)]
     return "\n\n".join([f"loop bench: PLL on transistors, band {band}", simulate.header_lines(),
-                        ".options method=trap reltol=1e-4", loop_netlist(vdd, band, reference_delay, pump_on), start,
+                        ".options method=trap reltol=1e-4 rshunt=1e9", loop_netlist(vdd, band, reference_delay, pump_on), start,
                         ".control\n" + "\n".join(control) + "\n.endc\n.end"])
 
 
@@ -117,6 +121,7 @@ def open_loop(vdd, band, vctrl, where, name):
     simulate.run_deck(loop_deck(vdd, band, vctrl, None, stop, ["v(fb)", "v(ph0)"], pump_on=False), folder, name)
     time, (feedback, output) = waves(folder, 2)
     edges = measure.crossings(time, feedback, vdd / 2)
+    edges = edges[edges > RELEASE]
     if edges.size == 0:
         raise BenchError(f"{name}: the divider gave no rising edge within {OPEN_LOOP * 1e9:.1f} ns")
     settled = measure.crossings(time, output, vdd / 2)
@@ -128,6 +133,8 @@ def lock_point(vdd, band, vctrl, where):
     """Trim VCTRL on the loop deck itself, since the loads differ from the ring bench, by secant steps."""
     points = [(vctrl, *open_loop(vdd, band, vctrl, where, "open_loop_0"))]
     points.append((vctrl + TRIM_STEP, *open_loop(vdd, band, vctrl + TRIM_STEP, where, "open_loop_1")))
+    if abs(points[0][1] / TARGET - 1) < TRIM_TOLERANCE:
+        return points[::-1]
     for attempt in range(2, 2 + TRIM_ATTEMPTS):
         (v0, f0, *_), (v1, f1, *_) = points[-2:]
         if f1 == f0:
@@ -142,7 +149,7 @@ def lock_point(vdd, band, vctrl, where):
 def lock_run(vdd, band, vctrl, reference_delay, where, stop=RUN):
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulate.run_deck(loop_deck(vdd, band, vctrl, reference_delay, stop, saved), where, "loop")
+    simulate.run_deck(loop_deck(vdd, band, vctrl, reference_delay, stop, saved), where, "loop", minutes=50)
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
     time, columns = waves(where, len(saved))

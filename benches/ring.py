@@ -16,12 +16,12 @@ TEMPERATURES = (-20.0, 110.0)
 STEPS = (4e-12, 2e-12)        # the second only where ngspice gives up on the first
 RETRIES = [(step, kick) for kick in (True, False) for step in STEPS]
 SETTLE = 4e-9                 # start-up of the regulator and the ring after the operating point
-UNKICKED = 4e-9               # more, where the kicked operating point fails and the ring starts by itself
+UNKICKED = 8e-9               # more, where the kicked operating point fails and the ring starts by itself
 BAND_SETTLE = 0.8e-9          # after a band change of bit 0
 BIT_SETTLE = 0.4e-9           # more for each higher bit
-EDGE = 20e-12                 # band code edges
+EDGE = 200e-12                # band code edges; ngspice gave up on 20 ps edges into the band switches
 MEASURE_PERIODS = 1.6         # periods of the slowest band in a window, three half periods at least
-SLOWEST = {0.35: 0.85e9, 0.425: 1.4e9, 0.50: 1.9e9}  # lowest expected frequency at each VCTRL
+SLOWEST = {0.35: 0.6e9, 0.425: 1.2e9, 0.50: 1.8e9}  # lowest expected frequency at each VCTRL, slow-cold
 GRAY = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]  # one bit changes from band to band
 FINE_STEPS = (2e-12, 1e-12)   # lock run, 200 steps a cycle
 FINE_RETRIES = [(step, kick) for kick in (True, False) for step in FINE_STEPS]
@@ -50,7 +50,8 @@ def oscillator_netlist(vdd, vctrl, band=0, divider=False):
         f"vcontrol control_source 0 {vctrl:.5f}",
         "rcontrol control_source vctrl 1k",
         "cwire_vctrl vctrl 0 {cwire}",
-        "vrstb rstb_source 0 {vdd}" if divider else None,
+        # The divider comes out of reset 1 ns in, so its dynamic nodes have a defined operating point.
+        "vrstb rstb_source 0 pwl(0 0 1n 0 1.2n {vdd})" if divider else None,
         "rrstb rstb_source rstb 1k" if divider else None,
     ]
     for bit in range(4):
@@ -79,7 +80,7 @@ def oscillator_netlist(vdd, vctrl, band=0, divider=False):
 
 def deck(title, body, control, vctrl, kick=True):
     # Without the kick the operating point is the ring's balanced state, and
-    # the ring starts from numerical noise about 2 ns later.
+    # the ring starts from numerical noise 2 ns to 9 ns later.
     start = f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}" if kick else ""
     return "\n\n".join([title, simulate.header_lines() + "\n.options method=trap reltol=1e-4", body, start,
                         ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end"])
@@ -94,7 +95,7 @@ def slots(vctrl, bands, settle=SETTLE):
     starts = [settle]
     for previous, band in zip(bands[:-1], bands[1:]):
         bit = (previous ^ band).bit_length() - 1
-        starts.append(starts[-1] + window + settling(bit))
+        starts.append(starts[-1] + window + EDGE + settling(bit))
     return starts, window
 
 
@@ -104,7 +105,7 @@ def settling(bit):
 
 def band_sources(vdd, bands, starts):
     """PWL band code: each band from its window's start, less its settling time, until the next band."""
-    changes = [start - settling((previous ^ band).bit_length() - 1)
+    changes = [start - EDGE - settling((previous ^ band).bit_length() - 1)
                for previous, band, start in zip(bands[:-1], bands[1:], starts[1:])]
     lines = []
     for bit in range(4):
@@ -234,6 +235,22 @@ def band_overlap(ranges, target=TARGET):
     return 100 * max(margins) / target
 
 
+def band_reach(ranges, at_hold):
+    """Least reach (%) of any band from its frequency at VHOLD to either end of its range.
+
+    A band must reach half the band spacing, the counting error of the search, the drift and a
+    reserve on both sides of VHOLD, or a loop that locked at one temperature runs out of window
+    at the other."""
+    if len(ranges) != len(at_hold) or not ranges:
+        raise BenchError("band reach needs a range and a VHOLD frequency for every band")
+    reach = []
+    for (low, high), middle in zip(ranges, at_hold):
+        if not low < middle < high:
+            raise BenchError("a band's VHOLD frequency must lie inside its range")
+        reach.append(min(high - middle, middle - low) / middle)
+    return 100 * min(reach)
+
+
 def band_spacing(at_hold):
     """Largest step (%) between adjacent bands at VHOLD, of the lower frequency of the two."""
     at_hold = np.asarray(at_hold, dtype=float)
@@ -309,7 +326,7 @@ def lock_run(vdd, band, vctrl, where, divider=False, name="lock"):
         stop = step_at + RESPONSE
         body = oscillator_netlist(vdd, vctrl, band, divider).replace(
             f"vcontrol control_source 0 {vctrl:.5f}",
-            f"vcontrol control_source 0 pwl(0 {vctrl:.5f} {step_at:.5g} {vctrl:.5f} {step_at + EDGE:.5g} "
+            f"vcontrol control_source 0 pwl(0 {vctrl:.5f} {step_at:.5g} {vctrl:.5f} {step_at + 20e-12:.5g} "
             f"{vctrl + CONTROL_STEP:.5f})")
         control = [
             f"tran {step:.3g} {stop:.5g} 0 {step:.3g}",
@@ -332,7 +349,7 @@ def lock_run(vdd, band, vctrl, where, divider=False, name="lock"):
     frequency = measure.frequency(edges[0])
     spacing = adjacent_spacing(edges, 1 / frequency)
     response = step_response(time, columns[8], 1 / frequency, step_at)
-    return {"frequency": frequency, "spacing": spacing, "response": response,
+    return {"frequency": frequency, "spacing": spacing, "response": response, "vreg": got["ring_supply"],
             "ring_power": got["ring_current"] * got["ring_supply"], "buffer_power": -got["buffer_current"] * vdd,
             "regulator_power": -got["regulator_current"] * vdd - got["ring_current"] * got["ring_supply"], "edges": edges}
 
@@ -375,11 +392,13 @@ def main():
 
     print(f"band_overlap_pct = {band_overlap(ranges):.3f}")
     print(f"band_spacing_pct = {band_spacing(at_hold):.3f}")
+    print(f"band_reach_pct = {band_reach(ranges, at_hold):.3f}")
     print(f"drift_pct = {drift:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"band_in_use = {band}")
     print(f"vctrl_lock_v = {lock:.4f}")
     print(f"lock_frequency_ghz = {result['frequency'] / 1e9:.4f}")
+    print(f"vreg_lock_v = {result['vreg']:.4f}")
     print(f"ring_power_mw = {result['ring_power'] * 1e3:.4f}")
     print(f"regulator_power_mw = {result['regulator_power'] * 1e3:.4f}")
     print(f"buffer_power_mw = {result['buffer_power'] * 1e3:.4f}")

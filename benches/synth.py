@@ -17,7 +17,7 @@ LOGIC_SOURCES = [ROOT / "rtl" / "synth_cosim.sv", ROOT / "rtl" / "synth.sv"]
 
 PHASE = 50e-12                # nominal ring phase step
 TOLERANCE = 0.4               # phases, between a measured and an expected step
-RING_TOLERANCE = 0.02         # of the nominal phase step, for a run that counts
+RING_TOLERANCE = 0.01         # of the nominal phase step; the loop would hold 2.5 GHz exactly
 WORDS = [0xA00000, 0xF80000, 0xA00000, 0xB80000, 0xC80000, 0xB80000]  # 10.0 15.5 10.0 11.5 12.5 11.5
 FIRST_EDGE = 4                # QUARTER edges after the logic's reset, before the first hand-off
 GROUPS_BETWEEN = 1            # whole groups of each new word before the next hand-off

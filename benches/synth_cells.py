@@ -245,6 +245,15 @@ def select_timing(time, mux_out, selects, phases, vdd):
     return np.array(delays), np.array(margins)
 
 
+def lags(later, earlier):
+    """Each later edge's time after the last earlier edge before it (QUARTER after CLK_OUT)."""
+    later, earlier = np.asarray(later, dtype=float), np.asarray(earlier, dtype=float)
+    found = [edge - earlier[earlier < edge][-1] for edge in later if np.any(earlier < edge)]
+    if not found:
+        raise BenchError("no edge follows an earlier edge")
+    return np.array(found)
+
+
 def runts(time, mux_out, vdd):
     """Rising crossings of the mux output at 20%, 50% and 80% of the supply, which must agree."""
     counts = [measure.crossings(time, mux_out, level * vdd).size for level in (0.2, 0.5, 0.8)]
@@ -305,6 +314,7 @@ def analyse(time, columns, vdd, groups):
         "select_delay_ps": float(np.max(delays)) * 1e12,
         "select_margin_ps": float(np.min(margins)) * 1e12,
         "runt_edges": runts(time, mux_out, vdd),
+        "quarter_lag_ps": float(np.min(lags(quarter_edges, clock_edges))) * 1e12,
         "edges": (mux_edges.size, clock_edges.size),
     }
 
@@ -333,6 +343,7 @@ def main():
     print(f"select_delay_ps = {figures['select_delay_ps']:.1f}")
     print(f"select_margin_ps = {figures['select_margin_ps']:.1f}")
     print(f"runt_edges = {figures['runt_edges']}")
+    print(f"quarter_lag_ps = {figures['quarter_lag_ps']:.1f}")
     print(f"power_mw = {-current * vdd * 1e3:.3f}")
 
 

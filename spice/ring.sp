@@ -14,14 +14,14 @@ X3a VREG VSS P2 P3 P7 ring_nand
 X3b VREG VSS P6 P7 P3 ring_nand
 
 * NODE LOADS
-X0 VSS P0 B0 B1 B2 B3 ring_load
-X1 VSS P1 B0 B1 B2 B3 ring_load
-X2 VSS P2 B0 B1 B2 B3 ring_load
-X3 VSS P3 B0 B1 B2 B3 ring_load
-X4 VSS P4 B0 B1 B2 B3 ring_load
-X5 VSS P5 B0 B1 B2 B3 ring_load
-X6 VSS P6 B0 B1 B2 B3 ring_load
-X7 VSS P7 B0 B1 B2 B3 ring_load
+X0 VREG VSS P0 B0 B1 B2 B3 ring_load
+X1 VREG VSS P1 B0 B1 B2 B3 ring_load
+X2 VREG VSS P2 B0 B1 B2 B3 ring_load
+X3 VREG VSS P3 B0 B1 B2 B3 ring_load
+X4 VREG VSS P4 B0 B1 B2 B3 ring_load
+X5 VREG VSS P5 B0 B1 B2 B3 ring_load
+X6 VREG VSS P6 B0 B1 B2 B3 ring_load
+X7 VREG VSS P7 B0 B1 B2 B3 ring_load
 
 * WIRE LOADS
 Cw0 P0 VSS {cwire}
@@ -47,8 +47,10 @@ Cw1 mid VSS {cwire}
 .ends ring_nand
 
 * Band capacitors switched at their bottom plates, so the switches see VSS at
-* the source and the full band-code swing at the gate.
-.subckt ring_load VSS NODE B0 B1 B2 B3
+* the source and the full band-code swing at the gate. An idle bottom plate is
+* held near VREG by a weak pull-up, so it never swings below VSS and turns its
+* own switch on.
+.subckt ring_load VREG VSS NODE B0 B1 B2 B3
 Cfix NODE VSS {16f*cscale}
 C0 NODE s0 {3f*cscale}
 C1 NODE s1 {6f*cscale}
@@ -58,6 +60,10 @@ Ns0 s0 B0 VSS VSS nmos_lvt l=20n nfin=8 ; 8 fins: RC under 2 ps on 3 fF
 Ns1 s1 B1 VSS VSS nmos_lvt l=20n nfin=16 ; 16 fins: scaled with the capacitor
 Ns2 s2 B2 VSS VSS nmos_lvt l=20n nfin=32 ; 32 fins: scaled with the capacitor
 Ns3 s3 B3 VSS VSS nmos_lvt l=20n nfin=64 ; 64 fins: scaled with the capacitor
+Nu0 s0 B0 VREG VREG pmos_lvt l=80n nfin=1 ; 1 fin, long: weak, so an idle capacitor stays off the node
+Nu1 s1 B1 VREG VREG pmos_lvt l=80n nfin=1 ; as bit 0
+Nu2 s2 B2 VREG VREG pmos_lvt l=80n nfin=1 ; as bit 0
+Nu3 s3 B3 VREG VREG pmos_lvt l=80n nfin=1 ; as bit 0
 Cw1 s0 VSS {cwire}
 Cw2 s1 VSS {cwire}
 Cw3 s2 VSS {cwire}

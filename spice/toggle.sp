@@ -45,31 +45,31 @@ Xbl2 VDD VSS ln LOAD toggle_inv
 * WIRE LOADS
 Cw1 ckb VSS {cwire}
 Cw2 ck VSS {cwire}
-Cw3 h VSS {cwire}
-Cw4 hn VSS {cwire}
-Cw5 dm VSS {cwire}
-Cw6 m VSS {cwire}
-Cw7 mn VSS {cwire}
-Cw8 tq VSS {cwire}
-Cw9 dq VSS {cwire}
-Cw10 q VSS {cwire}
-Cw11 qn VSS {cwire}
-Cw12 dln VSS {cwire}
-Cw13 dl VSS {cwire}
-Cw14 l VSS {cwire}
-Cw15 ln VSS {cwire}
-Cw16 OUT VSS {cwire}
-Cw22 chb VSS {cwire}
-Cw23 ch VSS {cwire}
-Cw24 hout VSS {cwire}
-Cw25 houtn VSS {cwire}
+Cw3 chb VSS {cwire}
+Cw4 ch VSS {cwire}
+Cw5 h VSS {cwire}
+Cw6 hout VSS {cwire}
+Cw7 hn VSS {cwire}
+Cw8 dm VSS {cwire}
+Cw9 m VSS {cwire}
+Cw10 mn VSS {cwire}
+Cw11 tq VSS {cwire}
+Cw12 dq VSS {cwire}
+Cw13 q VSS {cwire}
+Cw14 qn VSS {cwire}
+Cw15 dln VSS {cwire}
+Cw16 dl VSS {cwire}
+Cw17 l VSS {cwire}
+Cw18 ln VSS {cwire}
+Cw19 houtn VSS {cwire}
 Cw20 qd1 VSS {cwire}
 Cw21 qd2 VSS {cwire}
-Cw26 qd3 VSS {cwire}
-Cw27 qd4 VSS {cwire}
-Cw17 HALF VSS {cwire}
-Cw18 QUARTER VSS {cwire}
-Cw19 LOAD VSS {cwire}
+Cw22 qd3 VSS {cwire}
+Cw23 qd4 VSS {cwire}
+Cw24 OUT VSS {cwire}
+Cw25 HALF VSS {cwire}
+Cw26 QUARTER VSS {cwire}
+Cw27 LOAD VSS {cwire}
 .ends toggle
 
 * TSPC FLIP-FLOP, RISING EDGE, CLEARED BY RSTB LOW

@@ -94,7 +94,7 @@ def test_adjacent_spacing_of_known_phases():
     assert found == pytest.approx(spacing, abs=1e-15)
 
 
-def test_adjacent_spacing_refuses_swapped_phases():
+def test_swapped_phases_show_as_a_large_error():
     edges = phase_edges([50e-12] * 8)
     edges[3], edges[4] = edges[4], edges[3]
     found = ring.adjacent_spacing(edges, 400e-12)
@@ -137,3 +137,17 @@ def test_step_response_refuses_a_flat_supply():
 def test_crossings_refuse_a_garbled_record():
     with pytest.raises(measure.MeasureError):
         measure.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+
+
+def test_band_reach_is_the_least_side_of_the_worst_band():
+    ranges = [(2.0e9, 3.0e9), (1.9e9, 2.6e9)]
+    at_hold = [2.5e9, 2.3e9]
+    assert ring.band_reach(ranges, at_hold) == pytest.approx(100 * 0.3 / 2.3)
+    assert ring.band_reach(ranges[::-1], at_hold[::-1]) == pytest.approx(100 * 0.3 / 2.3)
+
+
+def test_band_reach_fails_on_a_band_that_does_not_hold_vhold():
+    with pytest.raises(ring.BenchError):
+        ring.band_reach([(2.0e9, 2.4e9)], [2.5e9])
+    with pytest.raises(ring.BenchError):
+        ring.band_reach([(2.0e9, 3.0e9)], [])

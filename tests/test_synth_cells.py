@@ -128,3 +128,11 @@ def test_power_window_spans_four_cycles_of_freq_10():
     assert end - start == pytest.approx(4 * 500e-12)
     with pytest.raises(cells.BenchError):
         cells.power_window(groups[:3] + groups[4:], quarter)
+
+
+def test_quarter_lag_after_the_clock_edge():
+    clock = np.array([0.0, 500e-12, 1000e-12, 1500e-12])
+    assert cells.lags([520e-12, 1530e-12], clock) * 1e12 == pytest.approx([20, 30])
+    assert cells.lags([1530e-12, 520e-12], clock) * 1e12 == pytest.approx([30, 20])
+    with pytest.raises(cells.BenchError):
+        cells.lags([-1e-12], clock)

@@ -13,7 +13,7 @@ Two things were found by removing parts of the deck one at a time:
 
 ## Fix
 
-The buffer now has one output inverter, with the amplifier inputs swapped so that OUT stays in phase with INP. The band and fixed capacitors are ideal capacitors scaled by cscale, switched at their bottom plates by NMOS devices driven directly by the band code. The decks also use `reltol=1e-4`, and the bench runs a deck again at half the step if ngspice still gives up.
+The buffer now has one output inverter, with the amplifier inputs swapped so that OUT stays in phase with INP. The band and fixed capacitors are ideal capacitors scaled by cscale, switched at their bottom plates by NMOS devices driven directly by the band code. The decks also use `reltol=1e-4`, and the bench runs a deck again at half the step if ngspice still gives up. The idle band capacitors caused a further failure, described in ring-idle-capacitor.md.
 
 ## Run
 

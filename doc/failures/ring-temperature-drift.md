@@ -2,7 +2,13 @@
 
 ## What failed
 
-At a fixed VCTRL of 0.4229 V (band 7, the band in use at typical) the ring runs at 2.418 GHz at -20 C and 2.773 GHz at 110 C, a drift of +14 %. The plan holds the drift under 3 %, so that a loop locked at one end of the range keeps its window at the other.
+At a fixed VCTRL the band in use runs 13 % to 15 % faster at 110 C than at -20 C. The plan holds the drift under 3 %, so that a loop locked at one end of the range keeps its window at the other.
+
+| Corner | Band in use | VCTRL | -20 C | 110 C | drift_pct |
+|---|---|---|---|---|---|
+| typical | 8 | 0.4282 V | 2.354 GHz | 2.722 GHz | +15.0 |
+| slow | 4 | 0.4266 V | 2.137 GHz | 2.469 GHz | +13.4 |
+| fast | 14 | 0.4236 V | 2.525 GHz | 2.899 GHz | +14.8 |
 
 ## Cause
 
@@ -22,8 +28,8 @@ A footer with its gate at VREG sits near its own zero-TC point and does not comp
 
 ## Fix
 
-Not fixed. The drift uses 23 mV of the 150 mV window at the measured Kvco, so a locked loop keeps most of its window, but the 3 % target is missed. The remaining candidate is a temperature-dependent offset in the regulator. An input pair with unequal device sizes in weak inversion gives a PTAT offset, but it lowers VREG by about 50 mV at 25 C and the ring drifts more at the lower supply, so it needs a CTAT term to work.
+Not fixed. The drift uses about 25 mV of the 150 mV window at the measured Kvco, so a locked loop keeps most of its window, but the 3 % target is missed. The remaining candidate is a temperature-dependent offset in the regulator. An input pair with unequal device sizes in weak inversion gives a PTAT offset, but it lowers VREG by about 50 mV at 25 C and the ring drifts more at the lower supply, so it needs a CTAT term to work.
 
 ## Run
 
-`python3 tools/hand_run.py typical build/oscillator/run_typical -- python3 benches/ring.py` (drift_pct), and the variants from scratch decks with an ideal VREG.
+`python3 tools/hand_run.py CORNER build/oscillator/run_CORNER -- python3 benches/ring.py` (drift_pct) at typical, slow and fast, and the variants from scratch decks with an ideal VREG.
