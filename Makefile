@@ -2,7 +2,9 @@ PYTHON ?= python3
 CORNER ?= typical
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: setup osdi test check loop ring synth pending clean
+BENCHES = ring spacing synth synth_cells pump pfd divider
+
+.PHONY: setup osdi test check loop $(BENCHES) pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,7 +23,7 @@ loop: setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/loop/$(CORNER) -- $(PYTHON) benches/loop.py
 	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER) doc/plots/lock_$(CORNER).png
 
-ring synth: setup osdi
+$(BENCHES): setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/$@.py
 
 pending:

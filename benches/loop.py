@@ -28,10 +28,11 @@ RELEASE = 6e-9               # divider reset released once the kicked ring has s
 MAX_STEP = {"ff": 2e-12}     # 100 steps a ring cycle, 200 at the fast corner
 DEFAULT_STEP = 4e-12
 RUN = 210e-9
-OPEN_LOOP = 6e-9             # after the release, pump off, ring frequency over the second half
+OPEN_LOOP = 10e-9            # after the release, pump off, ring frequency over the second half
 TRIM_STEP = 0.005
 TRIM_ATTEMPTS = 3
-TRIM_TOLERANCE = 0.001
+TRIM_TOLERANCE = 3e-5       # a residual frequency error decays with the filter zero, 0.18 us
+TRIM_LIMIT = 1e-4
 PROBE = 20e-9                # CPU-time probe of the deck
 LOCK_CYCLES = 20             # locked: this many last cycles within the tolerance
 TOLERANCE = 5e-12
@@ -79,14 +80,7 @@ def loop_netlist(vdd, band, reference_delay, pump_on=True):
         "xring vreg 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring",
         "xdivider vdd 0 iso0 rstb fb divider",
         "",
-        "* BUFFERS AND THEIR LOADS",
-        "xmux vdd_buffers 0 " + " ".join(f"ph{k}" for k in range(8)) + " vdd_buffers 0 0 0 0 0 0 0 mux_out mux",
-    ]
-    for k in range(8):
-        lines += [f"xbuffer{k} vdd_buffers 0 p{k} p{(k + 4) % 8} ibuf ph{k} buffer",
-                  f"Nisolate_p{k} iso{k} ph{k} vdd_buffers vdd_buffers pmos_lvt l=20n nfin=2",
-                  f"Nisolate_n{k} iso{k} ph{k} 0 0 nmos_lvt l=20n nfin=2",
-                  f"cwire_iso{k} iso{k} 0 {{cwire}}"]
+    ] + ring.phase_buffers("vdd_buffers 0 0 0 0 0 0 0")
     return "\n".join(lines)
 
 
@@ -143,7 +137,10 @@ def lock_point(vdd, band, vctrl, where):
         points.append((guess, *open_loop(vdd, band, guess, where, f"open_loop_{attempt}")))
         if abs(points[-1][1] / TARGET - 1) < TRIM_TOLERANCE:
             return points
-    raise BenchError(f"VCTRL trim left the ring at {points[-1][1] / 1e9:.4f} GHz")
+    best = min(points, key=lambda point: abs(point[1] - TARGET))
+    if abs(best[1] / TARGET - 1) > TRIM_LIMIT:
+        raise BenchError(f"VCTRL trim left the ring at {best[1] / 1e9:.5f} GHz")
+    return [point for point in points if point is not best] + [best]
 
 
 def lock_run(vdd, band, vctrl, reference_delay, where, stop=RUN):

@@ -35,6 +35,19 @@ class BenchError(RuntimeError):
 
 
 # NETLIST
+def phase_buffers(selects="0 0 0 0 0 0 0 0"):
+    """The eight buffers on their own supply, each loaded by a mux input and an isolating inverter."""
+    lines = ["* BUFFERS AND THEIR LOADS",
+             "xmux vdd_buffers 0 " + " ".join(f"ph{k}" for k in range(8)) + f" {selects} mux_out mux"]
+    for k in range(8):
+        lines += [f"xbuffer{k} vdd_buffers 0 p{k} p{(k + 4) % 8} ibuf ph{k} buffer",
+                  f"Nisolate_p{k} iso{k} ph{k} vdd_buffers vdd_buffers pmos_lvt l=20n nfin=2",
+                  f"Nisolate_n{k} iso{k} ph{k} 0 0 nmos_lvt l=20n nfin=2",
+                  f"cwire_ph{k} ph{k} 0 {{cwire}}",
+                  f"cwire_iso{k} iso{k} 0 {{cwire}}"]
+    return lines
+
+
 def oscillator_netlist(vdd, vctrl, band=0, divider=False):
     """Bias, regulator, ring and eight buffers, each loaded by a mux input and an isolating inverter."""
     lines = [
@@ -64,15 +77,7 @@ def oscillator_netlist(vdd, vctrl, band=0, divider=False):
         "xregulator vdd_regulator 0 en ireg vctrl vreg regulator",
         "xring vreg ring_vss b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 ring",
         "",
-        "* BUFFERS AND THEIR LOADS",
-        "xmux vdd_buffers 0 " + " ".join(f"ph{k}" for k in range(8)) + " 0 0 0 0 0 0 0 0 mux_out mux",
-    ]
-    for k in range(8):
-        lines += [f"xbuffer{k} vdd_buffers 0 p{k} p{(k + 4) % 8} ibuf ph{k} buffer",
-                  f"Nisolate_p{k} iso{k} ph{k} vdd_buffers vdd_buffers pmos_lvt l=20n nfin=2",
-                  f"Nisolate_n{k} iso{k} ph{k} 0 0 nmos_lvt l=20n nfin=2",
-                  f"cwire_ph{k} ph{k} 0 {{cwire}}",
-                  f"cwire_iso{k} iso{k} 0 {{cwire}}"]
+    ] + phase_buffers()
     if divider:
         lines += ["xdivider vdd 0 iso0 rstb divided divider", "cwire_divided divided 0 {cwire}"]
     return "\n".join(line for line in lines if line is not None)

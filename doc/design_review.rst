@@ -84,16 +84,19 @@ First review
      - The loop bench did not fit in 30 minutes, and ten cycles from lock never hold the step
        response's peak.
      - blocker
-     - The loop bench measures only what it needs, starts at the lock point with the phase error
-       as the step, and runs about 0.3 us. A probe of 20 ns sets its minutes.
+     - The loop bench measures only what it needs, trims VCTRL on its own deck, starts at the lock
+       point with a 30 ps phase error as the step, and runs 210 ns. A probe of 20 ns set its
+       length.
      - ``benches/loop.py --probe`` and the loop bench at every corner, recorded in
        doc/loop_timing.rst.
    * - R11
      - VHOLD could not precharge 22 to 69 pF within 0.2 us from a small bias cell.
      - minor
      - Buffered VHOLD and hold switches on both capacitor nodes.
-     - ``spice/filter.sp`` holds both nodes, the pump bench prints ``precharge_us``. The model's
-       cold start is pending.
+     - ``spice/filter.sp`` holds both nodes, and the pump bench prints ``precharge_us`` (0.15 us
+       at slow for the first-cut 69 pF). The filter recomputed for the measured ring gain holds
+       354 pF, which the precharge no longer meets, so this case is open again and listed
+       (``filter.precharge``) with the model's cold start.
 
 Second review
 -------------
@@ -127,8 +130,9 @@ Second review
        mixed index and a 450 ps period.
      - major
      - SAFE is sampled by a flip-flop in the pointer on LOAD and acts only at the LOAD edge, in
-       both directions.
-     - ``spice/pointer.sp`` and the synth cells bench.
+       both directions, so it never reaches the index register directly.
+     - ``spice/pointer.sp``. The synth cells bench launches SAFE from QUARTER only. A sweep of an
+       asynchronous SAFE edge across the LOAD edge is listed (``case.safe_sweep``).
    * - C4
      - Bands 6% apart that span only 12% leave no window for a 3% temperature drift.
      - major

@@ -34,8 +34,17 @@ the edges nor the time, so the bench keeps 1e-4.
 
 The bench starts at the lock point, so the run only has to hold the step response and the
 20-cycle lock window. With the filter of the measured ring gain the linear loop brings a 30 ps
-step inside 5 ps within 10 reference cycles, so 200 ns (50 cycles) is enough, and the main run
-costs about 17 minutes at typical and 19 at slow. The band search, the VCTRL trim on the loop deck
-(three open-loop runs of 8 ns), the pump's DC deck and the regulator step for the model add about
-five minutes. A whole corner therefore fits within the 30 minutes that the plan gives it, and the
-settling run on behavioural oscillator and divider is not needed.
+step inside 5 ps within 10 reference cycles, so 210 ns (52 cycles) is enough. The divider is
+released 6 ns in, after the kicked ring has settled, and VCTRL is trimmed on the loop deck itself
+(open-loop runs of 16 ns with the pump off) until the ring is within 0.003% of 2.5 GHz, because a
+residual frequency error decays only with the filter's zero (0.18 us) and a 0.085% error kept the
+phase error near 20 ps to the end of the run.
+
+At the fast corner ngspice stalls on the smallest nodes with a 4 ps step and finds no operating
+point without 1 Gohm shunts (doc/failures/loop-fast-operating-point.md), so that corner runs with
+a 2 ps step and costs about 8.9 s per ns. In the sign-off run the main run took 4.9 s per ns at
+typical and 4.6 s at slow, and a whole corner, with the band search, the trim, the pump's DC deck
+and the regulator step for the model, took about 25 minutes at typical and slow and 45 at fast.
+The fast corner is over the 30 minutes that the plan gives a corner. We kept the whole transistor
+loop there rather than the settling run on a behavioural oscillator, because the whole run still
+fits the CI time, and it is listed as a cost to win back.

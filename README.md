@@ -21,7 +21,47 @@ REF --> PFD -UP/DN-> PUMP --VCTRL--> REGULATOR --VREG--> RING (4 NAND stages, BA
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (ASAP7 has no analog layout here, and the wire load
+{cwire} of 0.15 fF on every local net stands in for it), at the corners of the specification:
+typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast (ff, 0.735 V,
+-20 C, passives -15%/-10%). The ring and synth figures come from `signoff run
+signoff/gazfa.toml` on this tree before the last change to the loop bench's VCTRL trim, which
+touches neither bench. The loop figures come from the loop bench run by hand on this tree
+(`make loop CORNER=...`, through tools/hand_run.py). Nothing here is from mismatch runs, which are
+not built yet.
+
+| Figure | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+LOOP_ROWS
+| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.3% | 33.3% | 49.4% | ring |
+| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.0% | 35.9% | 47.6% | ring |
+| Largest band spacing at VHOLD (ring.band_spacing_pct, printed) | plan 6% | 5.29% | 5.94% | 4.53% | ring |
+| Oscillator gain in the band in use (printed) | plan 3 GHz/V | 15.0 GHz/V | 12.2 GHz/V | 17.1 GHz/V | ring |
+| Drift at fixed VCTRL, -20 C to 110 C (ring.drift_pct, printed) | plan 3% | +15.1% | +13.6% | +15.0% | ring |
+| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.024 ps | 0.001 ps | ring |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 498.9 ps | | | synth |
+| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | | | synth |
+
+Block figures from the block benches (schematic, no row of the specification):
+
+| Block | Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| pump | up / down current at VCTRL 0.425 V | 40.14 / 40.14 uA | 44.47 / 44.47 uA | 40.74 / 40.74 uA | `make pump CORNER=...` |
+| pump | worst up/down mismatch, 0.35 to 0.50 V | 0.012% | 0.30% | 0.010% | `make pump` |
+| bias | VHOLD (0.607 of VDD) | 0.424 V | 0.404 V | 0.444 V | `make pump` |
+| PFD | reset pulse, gain | 51 ps, 1.003 | 72 ps, 1.004 | 38 ps, 1.003 | `make pfd` |
+| divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | `make divider` |
+| synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | `make synth_cells` |
+
+Power at typical, by block (schematic, from the benches above): ring 0.32 mW, regulator 0.24 mW,
+eight buffers 0.41 mW, bias with the VHOLD buffer 0.20 mW, pump 0.08 mW, PFD and divider 0.01 mW,
+synthesizer cells at FREQ 10.0 0.08 mW, 1.34 mW in all without the logic. The power row of the
+specification needs the whole IP with the logic's power, and that bench is not built yet.
+
+What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
+open points of the design are the ring's gain (about five times the plan's, so the filter holds
+354 pF) and its temperature drift (about five times the plan's), the control logic, the model bench
+with its noise budget, the power bench, and the mismatch runs.
 
 ## Use
 
@@ -30,11 +70,18 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the PLL on transistors at the typical corner from the lock point with a 40 ps phase step, and plots the lock transient into doc/plots/lock_typical.png (`CORNER=slow` or `fast` for the others) |
+| `make loop` | Runs the PLL on transistors at the typical corner from its lock point with a 30 ps phase step, and plots the lock transient into doc/plots/lock_typical.png (`CORNER=slow` or `fast` for the others, about 25 to 45 minutes of one core) |
 | `make check` | Runs the unit tests, then `signoff run signoff/gazfa.toml`, then prints the open items |
 
-`make ring` and `make synth` run those benches at one corner (`CORNER=typical` by default), and
-`make pending` prints the open items.
+`make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd` and
+`make divider` run one bench at one corner (`CORNER=typical` by default) through
+tools/hand_run.py, which gives the bench the same environment as signoff does. `make pending`
+prints the open items. `make check` takes about 50 minutes on 8 cores, most of it the loop bench
+at the fast corner (doc/loop_timing.rst).
+
+We closed the loop first on behavioural blocks (model/), which set the filter's form, and then on
+transistors as a whole, which locked at typical on its first run. The blocks were not swapped into
+the behavioural loop one at a time.
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in
