@@ -26,7 +26,11 @@ def main():
     vctrl = np.loadtxt(args.folder / "vctrl.txt", ndmin=2)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(times * 1e9, errors * 1e12, ".-", markersize=3)
+    top.plot(times * 1e9, errors * 1e12, ".-", markersize=3, label="transistors")
+    model = args.folder / "model_errors.txt"
+    if model.is_file():
+        predicted = np.loadtxt(model, ndmin=1)[: times.size]
+        top.plot(times[: predicted.size] * 1e9, predicted * 1e12, "--", label="fitted model")
     top.axhspan(-5, 5, color="tab:green", alpha=0.15, label="+-5 ps lock window")
     top.set_ylabel("FB - REF (ps)")
     top.legend(loc="upper right", fontsize=8)

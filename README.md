@@ -32,15 +32,25 @@ not built yet.
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-LOOP_ROWS
+| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.6 ps) | 1 (worst 1.2 ps) | FAST_LOCK | loop |
+| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.2 dBc | -94.7 dBc | FAST_SPUR | loop |
+| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 4.6% | 8.1% | FAST_MODEL | loop |
+| Phase margin and bandwidth of the linear loop fitted at the corner (printed by the loop bench) | 45 deg (55 typical), 2.5 to 10 MHz | 65.6 deg, 5.02 MHz | 64.5 deg, 5.10 MHz | FAST_PM | loop |
 | 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.3% | 33.3% | 49.4% | ring |
 | Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.0% | 35.9% | 47.6% | ring |
 | Largest band spacing at VHOLD (ring.band_spacing_pct, printed) | plan 6% | 5.29% | 5.94% | 4.53% | ring |
 | Oscillator gain in the band in use (printed) | plan 3 GHz/V | 15.0 GHz/V | 12.2 GHz/V | 17.1 GHz/V | ring |
 | Drift at fixed VCTRL, -20 C to 110 C (ring.drift_pct, printed) | plan 3% | +15.1% | +13.6% | +15.0% | ring |
 | Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.024 ps | 0.001 ps | ring |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 498.9 ps | | | synth |
-| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | | | synth |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 498.9 ps | row at typical | row at typical | synth |
+| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | synth |
+
+![Lock transient at typical](doc/plots/lock_typical.png)
+
+The plot is the typical run above (`make loop`), with the behavioural model fitted to the blocks
+at that corner and started from the same phase error. The phase margin and bandwidth are printed
+for information only, because the rows of the specification on them belong to the model bench,
+which is not built yet.
 
 Block figures from the block benches (schematic, no row of the specification):
 
