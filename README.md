@@ -32,10 +32,10 @@ not built yet.
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.6 ps) | 1 (worst 1.2 ps) | FAST_LOCK | loop |
-| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.2 dBc | -94.7 dBc | FAST_SPUR | loop |
-| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 4.6% | 8.1% | FAST_MODEL | loop |
-| Phase margin and bandwidth of the linear loop fitted at the corner (printed by the loop bench) | 45 deg (55 typical), 2.5 to 10 MHz | 65.6 deg, 5.02 MHz | 64.5 deg, 5.10 MHz | FAST_PM | loop |
+| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.6 ps) | 1 (worst 1.2 ps) | 1 (worst 1.4 ps) | loop |
+| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.2 dBc | -94.7 dBc | -80.5 dBc | loop |
+| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 4.6% | 8.1% | 10.1% | loop |
+| Phase margin and bandwidth of the linear loop fitted at the corner (printed by the loop bench) | 45 deg (55 typical), 2.5 to 10 MHz | 65.6 deg, 5.02 MHz | 64.5 deg, 5.10 MHz | 65.1 deg, 4.86 MHz | loop |
 | 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.3% | 33.3% | 49.4% | ring |
 | Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.0% | 35.9% | 47.6% | ring |
 | Largest band spacing at VHOLD (ring.band_spacing_pct, printed) | plan 6% | 5.29% | 5.94% | 4.53% | ring |
