@@ -44,7 +44,7 @@ At the fast corner ngspice stalls on the smallest nodes with a 4 ps step and fin
 point without 1 Gohm shunts (doc/failures/loop-fast-operating-point.md), so that corner runs with
 a 2 ps step and costs about 8.9 s per ns. In the sign-off run the main run took 4.9 s per ns at
 typical and 4.6 s at slow, and a whole corner, with the band search, the trim, the pump's DC deck
-and the regulator step for the model, took about 25 minutes at typical and slow and 45 at fast.
+and the regulator step for the model, took about 25 minutes at typical and slow and 45 to 55 at fast, depending on the load of the machine.
 The fast corner is over the 30 minutes that the plan gives a corner. We kept the whole transistor
 loop there rather than the settling run on a behavioural oscillator, because the whole run still
 fits the CI time, and it is listed as a cost to win back.
