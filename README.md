@@ -86,7 +86,7 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 `make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd` and
 `make divider` run one bench at one corner (`CORNER=typical` by default) through
 tools/hand_run.py, which gives the bench the same environment as signoff does. `make pending`
-prints the open items. `make check` takes about 50 minutes on 8 cores, most of it the loop bench
+prints the open items. `make check` takes about an hour on 8 cores, most of it the loop bench
 at the fast corner (doc/loop_timing.rst).
 
 We closed the loop first on behavioural blocks (model/), which set the filter's form, and then on
