@@ -14,9 +14,13 @@ RESET_PS = 40
 REFERENCE_NS = 4.0
 PULSES = 6
 ENABLE_NS = 5.0
-HOLD_RELEASE_NS = 400.0
+HOLD_RELEASE_NS = 600.0      # past the 0.4 us slot, so that a slow precharge is still measured
 DROOP_NS = 1000.0
-SETTLE_MV = 5.0
+SETTLE_MV = 1.0
+START_MV = 1.0               # the regulator's bias line within 1 mV, about 2% of its current
+STARTED_MV = 10.0
+TOP_V = 0.50                 # VCTRL left at the window top before a relock
+VHOLD_RATIO = 169 / 279      # the supply divider of the bias cell
 FB_OFFSETS_PS = (0, 0, 0, 20, -20)  # FB late is positive, so UP is the wider pulse
 
 
@@ -63,6 +67,17 @@ def settle_time(time, signals, target, tolerance, start=0.0):
     return float(time[last + 1] - start)
 
 
+def start_time(time, line, expected, start=0.0):
+    """Time after start from which a bias line stays within START_MV of its final value, which must be its DC value."""
+    line = np.asarray(line, dtype=float)
+    if line.ndim != 1 or line.size < 2:
+        raise MeasureError("the bias line needs a waveform")
+    final = float(line[-1])
+    if not np.isfinite(final) or abs(final - expected) > STARTED_MV * 1e-3:
+        raise MeasureError(f"the bias cell did not start ({final:.4f} V against {expected:.4f} V at DC)")
+    return settle_time(time, [line], final, START_MV * 1e-3, start)
+
+
 # DECKS
 def loads():
     # The consumers' pin diodes: the regulator's 2-fin device and eight 1-fin buffer devices
@@ -93,7 +108,7 @@ def static_deck(vdd):
     lines += ["alter Vctrl dc=0.425"] + state(False, False)
     lines += ["let ipump = i(Vipump)", "let ireg = i(Vireg)", "let ibuf = i(Vibuf)",
               "let bias_supply = -i(Vdd)", "let pump_supply = -i(Vpump)", "let vhold = v(vhold)",
-              "print ipump ireg ibuf bias_supply pump_supply vhold"]
+              "let vireg = v(ireg_d)", "print ipump ireg ibuf bias_supply pump_supply vhold vireg"]
     # Pump disabled with both switches closed, the bias still on
     lines += ["alter Vpen dc=0"] + state(True, True)
     lines += ["let leak_on = i(Vctrl)", "print leak_on"]
@@ -160,7 +175,7 @@ def period_charges(time, current, count):
     return [net_charge(time, current, k * period, (k + 1) * period) for k in range(count)]
 
 
-def hold_deck():
+def hold_deck(level=0.0):
     stop = HOLD_RELEASE_NS + DROOP_NS + 20
     # Bias enable through 1 kohm with a 50 ps edge. The tight charge tolerance keeps
     # the BSIM-CMG devices from stalling the time step at the enable edge.
@@ -173,10 +188,22 @@ def hold_deck():
              f"Vhold hold_s 0 PWL(0 {{vdd}} {HOLD_RELEASE_NS}n {{vdd}} {HOLD_RELEASE_NS + 0.05}n 0)",
              "Rhold hold_s hold 1k", "Chold hold 0 {cwire}",
              "Xfilter 0 vctrl hold vhold filter",
-             ".ic v(vctrl)=0 v(xfilter.vc1)=0 v(vhold)=0",
+             f".ic v(vctrl)={level} v(xfilter.vc1)={level} v(vhold)={level}",
              f".tran 10p {stop}n 0 50p",
-             ".control", "run", "wrdata hold.dat v(vhold) v(vctrl) v(xfilter.vc1)", "rusage", ".endc", ".end"]
+             ".control", "run", "wrdata hold.dat v(vhold) v(vctrl) v(xfilter.vc1) v(ireg)", "rusage", ".endc", ".end"]
     return "\n".join(lines)
+
+
+def hold_run(where, level, name):
+    """Precharge from VCTRL = level: VCTRL, the regulator's bias line, the settled VHOLD, and the time
+    from the enable to within SETTLE_MV of it."""
+    run_deck(hold_deck(level), where, name)
+    (where / "hold.dat").replace(where / f"{name}.dat")
+    time, (vhold, vctrl, vc1, line) = read_wrdata(where / f"{name}.dat")
+    held = time < HOLD_RELEASE_NS * 1e-9
+    target = float(vhold[held][-1])
+    precharge = settle_time(time[held], [vctrl[held], vc1[held]], target, SETTLE_MV * 1e-3, ENABLE_NS * 1e-9)
+    return time, vctrl, line, target, precharge
 
 
 # FIGURES
@@ -217,17 +244,18 @@ def main():
         figures["pump_gain_ua"] = (up_gain + down_gain) / 2
         figures["dynamic_mismatch_pct"] = mismatch_pct([up_gain], [down_gain])
 
-        run_deck(hold_deck(), where, "bias_hold")
-        time, (vhold, vctrl, vc1) = read_wrdata(where / "hold.dat")
-        release = HOLD_RELEASE_NS * 1e-9
-        held = time < release
-        target = float(vhold[held][-1])
+        time, vctrl, line, target, precharge = hold_run(where, 0.0, "bias_hold")
+        held = time < HOLD_RELEASE_NS * 1e-9
         figures["vhold_v"] = target
-        figures["precharge_us"] = settle_time(time[held], [vctrl[held], vc1[held]], target,
-                                              SETTLE_MV * 1e-3, ENABLE_NS * 1e-9) * 1e6
-        after = release + 10e-9
-        figures["hold_droop_mv"] = (np.interp(after + DROOP_NS * 1e-9, time, vctrl) - np.interp(after, time, vctrl)) * 1e3
+        figures["vhold_error_mv"] = (target - VHOLD_RATIO * vdd) * 1e3
+        figures["precharge_us"] = precharge * 1e6
+        # The line's voltage, not the current in its 0 V source, which trap rings from step to step
+        figures["bias_start_ns"] = start_time(time[held], line[held], static["vireg"], ENABLE_NS * 1e-9) * 1e9
+        after = (HOLD_RELEASE_NS + 10) * 1e-9
+        droop = np.interp(after + DROOP_NS * 1e-9, time, vctrl) - np.interp(after, time, vctrl)
+        figures["hold_droop_mv"] = droop * 1e3
         figures["hold_step_mv"] = (np.interp(after, time, vctrl) - target) * 1e3
+        figures["precharge_top_us"] = hold_run(where, TOP_V, "bias_hold_top")[4] * 1e6
 
         for name in ("ipump", "ireg", "ibuf"):
             figures[f"{name}_ua"] = static[name] * 1e6

@@ -39,19 +39,31 @@ Rbot vref vrg {169k*rscale}
 Nrg vrg EN VSS VSS nmos_lvt l=20n nfin=4 ; 4 fins: under 1 kohm, 1 mV of divider error
 
 * HOLD BUFFER
-* Current-mirror OTA with the output node as its only high-impedance node, so
-* the hold capacitor and the filter both compensate it. The 32x mirrors give
-* the source current for the precharge.
-Nht tail vbn VSS VSS nmos_lvt l=40n nfin=5 ; 5 fins: 12.5 uA tail
-Nhp da vref tail VSS nmos_lvt l=20n nfin=8 ; 8 fins: weak inversion for the most gm
-Nhn db VHOLD tail VSS nmos_lvt l=20n nfin=8 ; 8 fins: matches the other input
-Nhda da da VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: mirror input of the pull-up
-Nhup VHOLD da VDD VDD pmos_lvt l=20n nfin=64 ; 64 fins: 32x, up to 400 uA into the filter
-Nhdb db db VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: mirror input of the pull-down path
-Nhcp dc db VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins: 1x copy into the NMOS diode
-Nhdc dc dc VSS VSS nmos_lvt l=20n nfin=2 ; 2 fins: mirror input of the pull-down
-Nhdn VHOLD dc VSS VSS nmos_lvt l=20n nfin=59 ; 59 fins: its higher Vds makes up the 32x pull-up
-Chold VHOLD VSS {5p*cscale}
+* Two stages with a class-AB output, compensated at VHOLD. Each input device
+* is split in two, so o1 and o2 both swing with the input difference. o1 drives
+* the pull-up directly, o2 a 1-fin PMOS whose current is mirrored 32x into the
+* pull-down. Far from VHOLD the pull-up gives over 1 mA and the pull-down about
+* 0.4 mA, while at rest the output branch draws about 27 uA.
+Nht tail vbn VSS VSS nmos_lvt l=40n nfin=4 ; 4 fins: 10 uA tail
+Nhp1 o1 vref tail VSS nmos_lvt l=40n nfin=4 ; 4 fins: weak inversion for the most gm
+Nhp2 dp vref tail VSS nmos_lvt l=40n nfin=4 ; 4 fins: as above
+Nhn1 dm VHOLD tail VSS nmos_lvt l=40n nfin=4 ; 4 fins: as above
+Nhn2 o2 VHOLD tail VSS nmos_lvt l=40n nfin=4 ; 4 fins: as above
+Nhdm dm dm VDD VDD pmos_lvt l=20n nfin=12 ; 12 fins: the pull-up's idle current density, so o1 rests where dm does
+Nhmo o1 dm VDD VDD pmos_lvt l=20n nfin=12 ; 12 fins: mirror output
+Nhdp dp dp VDD VDD pmos_lvt l=20n nfin=12 ; 12 fins: as dm
+Nhmp o2 dp VDD VDD pmos_lvt l=20n nfin=12 ; 12 fins: mirror output
+Nhc1 o1 EN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: holds the pull-up off while disabled
+Nhc2 o2 EN VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: holds the pull-down off while disabled
+
+* OUTPUT STAGE
+Nhup VHOLD o1 VDD VDD pmos_lvt l=20n nfin=128 ; 128 fins: over 1 mA at 0.5 V of Vsg when cold
+Nhsk VHOLD vbn VSS VSS nmos_lvt l=40n nfin=8 ; 8 fins: 20 uA, most of the idle current
+Nhpd sd o2 VDD VDD pmos_lvt l=20n nfin=1 ; 1 fin: 0.2 uA at rest, over 10 uA with o2 low
+Nhnd sd sd VSS VSS nmos_lvt l=20n nfin=1 ; 1 fin: mirror input of the pull-down
+Nhdn VHOLD sd VSS VSS nmos_lvt l=20n nfin=32 ; 32 fins: 32x, 7 uA at rest
+Chold VHOLD hc {30p*cscale} ; with the hold switches open this is the whole load, 20 pF peaked 1.3x
+Rc hc VSS {30*rscale} ; zero that matches the switch and C1 seen during the precharge
 
 Cw1 enb VSS {cwire}
 Cw2 vbp VSS {cwire}
@@ -65,9 +77,12 @@ Cw9 IBUF VSS {cwire}
 Cw10 vref VSS {cwire}
 Cw11 vrg VSS {cwire}
 Cw12 tail VSS {cwire}
-Cw13 da VSS {cwire}
-Cw14 db VSS {cwire}
-Cw15 dc VSS {cwire}
-Cw16 VHOLD VSS {cwire}
+Cw13 o1 VSS {cwire}
+Cw14 dm VSS {cwire}
+Cw15 o2 VSS {cwire}
+Cw16 dp VSS {cwire}
+Cw17 sd VSS {cwire}
+Cw18 hc VSS {cwire}
+Cw19 VHOLD VSS {cwire}
 
 .ends bias

@@ -14,8 +14,8 @@ C2 VCTRL VSS {cpole*cscale}
 
 * HOLD SWITCHES
 * NMOS only, since the block has no supply pin. Near the end of the
-* precharge the switches see only 0.24 V of Vgs at 0.665 V, so they are wide.
-Nh1 vc1 HOLD VHOLD VSS nmos_lvt l=20n nfin=256 ; 256 fins: under 250 ohm at 0.26 V Vgs when cold, 18 ns with C1
+* precharge the switches see only 0.26 V of Vgs at 0.665 V, so they are wide.
+Nh1 vc1 HOLD VHOLD VSS nmos_lvt l=20n nfin=1024 ; 1024 fins: about 90 ohm at 0.26 V Vgs when cold, 34 ns with C1
 Nh2 VCTRL HOLD VHOLD VSS nmos_lvt l=20n nfin=16 ; 16 fins: C2 is 30 times smaller than C1, and R helps from vc1
 
 Cw1 vc1 VSS {cwire}

@@ -1,9 +1,9 @@
-.subckt gazfa VDD VSS REF EN HOLD RSTB B0 B1 B2 B3 SAFE I0 I1 I2 I3 C0 C1 C2 C3 CLK_OUT QUARTER FB VCTRL
+.subckt gazfa VDD VSS REF EN HOLD PUMP_EN RSTB B0 B1 B2 B3 SAFE I0 I1 I2 I3 C0 C1 C2 C3 CLK_OUT QUARTER FB VCTRL
 
 * LOOP
 Xbias VDD VSS EN ipump ireg ibuf vhold bias
 Xpfd VDD VSS REF FB up upb dn dnb pfd
-Xpump VDD VSS EN ipump up upb dn dnb VCTRL pump
+Xpump VDD VSS PUMP_EN ipump up upb dn dnb VCTRL pump
 Xfilter VSS VCTRL HOLD vhold filter
 Xregulator VDD VSS EN ireg VCTRL vreg regulator
 Xring vreg VSS B0 B1 B2 B3 p0 p1 p2 p3 p4 p5 p6 p7 ring

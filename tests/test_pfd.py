@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import MeasureError  # noqa: E402
-from pfd import average_power, gain_figures, pulse_after, pulse_figures, tag_of  # noqa: E402
+from pfd import (average_power, charge_gain, clock_pwl, gain_figures, pulse_after, pulse_figures,  # noqa: E402
+                 tag_of, zero_offset)
 
 PS = 1e-12
 
@@ -115,3 +116,68 @@ def test_power_window_must_lie_in_the_run():
         average_power(time, np.zeros_like(time), 3e-9, 5e-9, 0.7)
     with pytest.raises(MeasureError):
         average_power(time, np.zeros_like(time), 2e-9, 1e-9, 0.7)
+
+
+# STATIC OFFSET
+SWEEP = np.array([-8, -4, 0, 4, 8]) * PS
+
+
+def charges_for(zero, gain=40e-6, offsets=SWEEP):
+    return gain * (offsets - zero)
+
+
+@pytest.mark.parametrize("zero", [-2.6 * PS, 3.1 * PS, 0.0])
+def test_zero_of_a_straight_charge_curve(zero):
+    assert zero_offset(SWEEP, charges_for(zero)) == pytest.approx(zero, abs=1e-16)
+
+
+def test_zero_does_not_depend_on_slope_sign_or_order():
+    charges = charges_for(-2.6 * PS)
+    assert zero_offset(SWEEP, -charges) == pytest.approx(-2.6 * PS, abs=1e-16)
+    assert zero_offset(SWEEP[::-1], charges[::-1]) == pytest.approx(-2.6 * PS, abs=1e-16)
+
+
+def test_zero_interpolates_only_between_its_neighbours():
+    # A bent curve: the far points must not pull the answer
+    charges = np.array([-900e-18, -200e-18, -40e-18, 120e-18, 800e-18])
+    assert zero_offset(SWEEP, charges) == pytest.approx(1 * PS, abs=1e-16)
+
+
+def test_zero_on_a_sample_point():
+    assert zero_offset(SWEEP, charges_for(4 * PS)) == pytest.approx(4 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("charges", [charges_for(-12 * PS), charges_for(12 * PS), np.zeros(5) + 1e-18])
+def test_zero_outside_the_sweep_fails(charges):
+    with pytest.raises(MeasureError):
+        zero_offset(SWEEP, charges)
+
+
+def test_two_crossings_fail():
+    with pytest.raises(MeasureError):
+        zero_offset(SWEEP, np.array([1.0, -1.0, -1.0, 1.0, 1.0]) * 1e-16)
+
+
+@pytest.mark.parametrize("offsets, charges", [(SWEEP[:1], charges_for(0.0)[:1]), (SWEEP, charges_for(0.0)[:-1]),
+                                              (SWEEP, np.where(SWEEP > 0, np.nan, -1e-16)),
+                                              (np.array([-4, 0, 0, 4]) * PS, np.array([-1.0, -0.5, 0.5, 1.0]) * 1e-16)])
+def test_zero_rejects_garbled_input(offsets, charges):
+    with pytest.raises(MeasureError):
+        zero_offset(offsets, charges)
+
+
+def test_charge_gain_is_the_pump_current():
+    assert charge_gain(SWEEP, charges_for(-2.6 * PS)) == pytest.approx(40e-6)
+    assert charge_gain(SWEEP, -charges_for(-2.6 * PS)) == pytest.approx(-40e-6)
+    with pytest.raises(MeasureError):
+        charge_gain(np.zeros(3), np.ones(3))
+
+
+def test_clock_rises_where_asked_and_inverts():
+    rises = [1e-9, 5e-9 + 3 * PS]
+    for inverted, before, after in ((False, "0", "{vdd}"), (True, "{vdd}", "0")):
+        pairs = clock_pwl(rises, 15 * PS, inverted)[len("PWL("):-1].split()
+        times, levels = [float(t) for t in pairs[0::2]], pairs[1::2]
+        starts = [times[k - 1] for k in range(1, len(times)) if levels[k - 1] == before and levels[k] == after]
+        assert starts == pytest.approx(rises, abs=1e-16)
+        assert all(b >= a for a, b in zip(times, times[1:]))

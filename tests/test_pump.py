@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import MeasureError  # noqa: E402
-from pump import REFERENCE_NS, clock_edges, mismatch_pct, net_charge, period_charges, settle_time  # noqa: E402
+from pump import (REFERENCE_NS, clock_edges, mismatch_pct, net_charge, period_charges, settle_time,  # noqa: E402
+                  start_time)
 
 
 # MISMATCH
@@ -126,3 +127,26 @@ def test_settle_time_rejects_unsettled_or_missing():
         settle_time(time, [], 0.425, 5e-3)
     with pytest.raises(MeasureError):
         settle_time(time, [np.full(1000, 0.425)], 0.425, 5e-3)
+
+
+# BIAS START
+def test_start_time_of_a_rising_line():
+    time = np.linspace(0, 100e-9, 100001)
+    line = np.where(time < 5e-9, 0.0, 0.3 * (1 - np.exp(-(time - 5e-9) / 2e-9)))
+    # within 1 mV of 0.3 V after tau * ln(300), counted from the enable at 5 ns
+    assert start_time(time, line, 0.3, 5e-9) == pytest.approx(2e-9 * np.log(300), rel=0.01)
+
+
+def test_start_time_fails_when_the_cell_stays_off_or_elsewhere():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        start_time(time, np.zeros_like(time), 0.3)
+    with pytest.raises(MeasureError):
+        start_time(time, 0.25 * (1 - np.exp(-time / 2e-9)), 0.3)
+
+
+def test_start_time_rejects_a_missing_waveform():
+    with pytest.raises(MeasureError):
+        start_time(np.array([0.0]), np.array([0.3]), 0.3)
+    with pytest.raises(MeasureError):
+        start_time(np.linspace(0, 1e-9, 11), np.full(11, np.nan), 0.3)
