@@ -8,21 +8,24 @@ Ncg gate EN VDD VDD pmos_lvt l=20n nfin=4 ; 4 fins: holds the pass device off
 
 * BIAS
 Ndi IREG IREG VSS VSS nmos_lvt l=40n nfin=2 ; 2 fins: 10 uA diode, 5 uA a fin
-Ntl tail IREG VSS VSS nmos_lvt l=40n nfin=16 ; 16 fins: 80 uA tail, 8x the diode
+Ntl tail IREG VSS VSS nmos_lvt l=40n nfin=144 ; 144 fins: 720 uA tail, 72x the diode, buys the pair's gm
 
 * ERROR AMPLIFIER
+* VREG noise is the amplifier's input noise, so the pair runs in weak
+* inversion for the most gm per microamp. A mirror of lower gm would need more
+* Vsg than 0.665 V leaves the pair, so the mirror runs in weak inversion too.
 * The feedback input sits on the diode side, so the gate rises with VREG and
 * the PMOS pass device closes a negative loop.
-Nfb da VREG tail VSS nmos_lvt l=20n nfin=16 ; 16 fins: weak inversion keeps the tail above 50 mV at VCTRL 0.35 V
-Nrf gate VCTRL tail VSS nmos_lvt l=20n nfin=16 ; 16 fins: matches the feedback input
-Nld da da VDD VDD pmos_lvt l=20n nfin=16 ; 16 fins: low Vsg leaves drain room at 0.665 V
-Nlo gate da VDD VDD pmos_lvt l=20n nfin=16 ; 16 fins: mirror of the diode load
+Nfb da VREG tail VSS nmos_lvt l=80n nfin=1536 ; 1536 fins, 4x length: 0.23 uA a fin for gm/Id near 30, gate area for flicker
+Nrf gate VCTRL tail VSS nmos_lvt l=80n nfin=1536 ; 1536 fins: matches the feedback input
+Nld da da VDD VDD pmos_lvt l=80n nfin=1024 ; 1024 fins, 4x length: Vsg of 0.25 V leaves the pair 0.15 V at 0.665 V, gate area for flicker
+Nlo gate da VDD VDD pmos_lvt l=80n nfin=1024 ; 1024 fins: mirror of the diode load
 
 * PASS DEVICE
 * The gate node is the dominant pole. Its capacitor goes to VDD, so a supply
 * step moves the gate with the source and the ring current holds.
 Npass VREG gate VDD VDD pmos_lvt l=20n nfin=1024 ; 1024 fins: small gate swing for ring current steps, 0.165 V drop at 0.665 V
-Cc gate VDD {1p*cscale}
+Cc gate VDD {14p*cscale} ; scaled with the pair's gm, 260 to 540 MHz of loop bandwidth with the ring
 Cdec VREG VSS {2p*cscale}
 
 * WIRE LOADS
