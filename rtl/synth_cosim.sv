@@ -11,12 +11,19 @@ module synth_cosim #(
     logic [3:0] integer_part;
     logic [3:0] carries;
 
-    synth logic_core (
-        .QUARTER(inputs[25]),
-        .RSTB   (inputs[24]),
-        .FREQ   (inputs[23:0]),
-        .I      (integer_part),
-        .C      (carries)
+    // The synth bench releases RSTB between QUARTER edges and reads a word from the first edge after it,
+    // so the reset is not synchronised here, the ramp is bypassed and the dither is off.
+    synth #(.SYNCHRONISE_RESET(1'b0)) logic_core (
+        .QUARTER      (inputs[25]),
+        .RSTB         (inputs[24]),
+        .SAFE         (1'b0),
+        .FREQ         (inputs[23:0]),
+        .RAMP_ENABLE  (1'b0),
+        .RAMP_SHIFT   (5'd0),
+        .DITHER_ENABLE(1'b0),
+        .DITHER       (20'd0),
+        .I            (integer_part),
+        .C            (carries)
     );
 
     // The XSPICE vector lists bits from the most significant, so the bench's

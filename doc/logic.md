@@ -1,0 +1,313 @@
+# Control and synth logic
+
+The logic runs on three clocks. REF (250 MHz) clocks the register port, the sequencer, the band
+search and the lock detector. FB, the divider output, clocks a Gray counter of its own edges and
+the lost-reference watch, which must keep working when REF stops. QUARTER (CLK_OUT / 4) clocks the
+synth logic, which launches I and C[3:0] once a logic cycle. Everything sits under one top,
+`gazfa_logic`, one module a file in rtl/:
+
+| Module | Domain | Function |
+|---|---|---|
+| gazfa_logic | all | Top, pins, and the gates that let ref_lost act without REF |
+| control | REF | Reset synchroniser, ref_lost synchroniser, and the REF-domain blocks below |
+| registers | REF | Register port, sticky status, FREQ range check |
+| sequencer | REF | States, HOLD, PUMP_EN, SAFE, LOCKED, BAND pin, lock timeout |
+| band_search | REF | Binary search and final pair |
+| lock_detect | REF | Lock and loss of lock from FB counts |
+| fb_counter | FB, REF | Gray count of FB edges, sampled on REF's falling edge |
+| ref_watch | FB | FB edges since the last REF edge, ref_lost |
+| freq_sync | REF to QUARTER | Toggle handshake, used twice (target word, synth settings) |
+| synth | QUARTER | Ramp, dither, fraction accumulator, I and C |
+| reset_sync | any | Asynchronous assertion, release on the second clock edge |
+
+rtl/synth_cosim.sv is the synth bench's co-simulation wrapper and is not part of the logic. It
+ties the ramp off, the dither off and SAFE low, and releases the synth's reset without a
+synchroniser, because that bench counts launched words from the first QUARTER edge after its
+reset.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| REF | in | 1 | 250 MHz reference |
+| FB | in | 1 | Divider output |
+| QUARTER | in | 1 | CLK_OUT / 4 |
+| RSTB | in | 1 | Asynchronous reset, active low, released on the second edge of each clock |
+| WRITE | in | 1 | Write strobe, sampled on REF's rising edge |
+| ADDRESS | in | 3 | Register address |
+| WRITE_DATA | in | 24 | Write data |
+| READ_DATA | out | 24 | The register at ADDRESS, combinational |
+| BAND | out | 4 | Band code, 0 is the fastest band |
+| HOLD | out | 1 | Filter held at VHOLD |
+| PUMP_EN | out | 1 | Pump enabled |
+| SAFE | out | 1 | Pointer steps 16, synth logic held in reset |
+| LOCKED | out | 1 | Lock |
+| REF_LOST | out | 1 | Lost reference |
+| I | out | 4 | Integer launched at each QUARTER rising edge |
+| C | out | 4 | Carries launched with I |
+
+BAND, HOLD, PUMP_EN, SAFE and LOCKED come from flip-flops of the sequencer. PUMP_EN, SAFE and
+LOCKED then pass one gate with ref_lost, a flip-flop of the FB domain, so a stopped REF still turns
+the pump off, raises SAFE and drops LOCKED. The sequencer clears ref_lost only in PRECHARGE, where
+SAFE is already high and PUMP_EN and LOCKED low, so the gates can't glitch.
+
+## Registers
+
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0 | CONTROL | [0] enable, [1] auto_relock, [2] dither_enable, [3] ramp_enable, [4] band_override, [5] relock (pulse, reads 0) | 0x000003 |
+| 1 | STATUS | [0] locked, [1] lost_lock (sticky), [2] calibration_failed, [3] ref_lost (sticky), [4] freq_refused (sticky), [11:8] BAND in use, [15:12] sequencer state | 0x000800 in reset |
+| 2 | FREQ | [23:20] I, [19:0] r | 0xA00000 (10.0) |
+| 3 | RAMP | [4:0] k, a step of 2^k LSBs of r each logic cycle | 14 |
+| 4 | DITHER | [19:0] D in LSBs of r | 0 |
+| 5 | BAND | [3:0] override code | 0 |
+| 6 | REACH | [7:0] largest count error of an accepted end code, in counts of 64 | 24 |
+
+Sticky bits are cleared by writing 1 to them, and an event in the same cycle wins. A FREQ write
+with I below 10 is refused, sets freq_refused and leaves the last good word in force. Address 7
+reads 0.
+
+RAMP's reset of 14 moves FREQ by 1/64 each logic cycle, a period change of 0.78 ps every four
+output cycles, so the full range (15.999999 to 10.0) takes 384 logic cycles, about 1 us. A step of
+2^24 or more applies a word at once.
+
+REACH must lie between the count error of the slowest band at VHOLD at the fast-hot end (ff,
+0.735 V, 110 C) and the count at which that band can no longer reach 2.5 GHz at 0.35 V. The plan
+put the first at about 25% and the reset at 30% (19 counts). The ring bench at the fast corner (ff,
+0.735 V, -20 C, schematic, `python3 tools/hand_run.py fast build/ring/ring_fast -- python3
+benches/ring.py`, the run of tests/cases/band_curves_fast.csv) puts the slowest band 11.6% fast at
+the bias cell's VHOLD of 0.4463 V, with 57.2% of reach down, and prints a drift of +13.6% to 110 C.
+Together they give about 27%, 81 counts of 64, two counts inside 19. An earlier run of the same
+bench (build/ring/base_fast) gave 83, on the very edge (failure note "Band search: REACH default on
+the edge at the fast-hot end"). The reset is therefore 24 counts (37.5%), which leaves room for the
+count's own error of one and for the supply, and stays far inside the band's reach. The fast-hot
+band curve files are to confirm it.
+
+## Sequencer
+
+| Code | State | HOLD | PUMP_EN | SAFE | LOCKED | Leaves for |
+|---|---|---|---|---|---|---|
+| 0 | OFF | 1 | 0 | 1 | 0 | PRECHARGE when enable is set |
+| 1 | PRECHARGE | 1 | 0 | 1 | 0 | SEARCH after 100 REF cycles (0.4 us), SETTLE with band_override |
+| 2 | SEARCH | 1 | 0 | 1 | 0 | SETTLE when the search is accepted, FAILED when refused |
+| 3 | SETTLE | 0 | 1 | 1 | 0 | LOCK when lock_detect locks, FAILED after 500 REF cycles (2 us) |
+| 4 | LOCK | 0 | 1 | 0 | 1 | SAFE_WAIT on a loss of lock, ref_lost, CONTROL.relock or enable cleared |
+| 5 | FAILED | 1 | 0 | 1 | 0 | PRECHARGE on CONTROL.relock |
+| 6 | LOST | 0 | 1 | 1 | 0 | PRECHARGE on CONTROL.relock |
+| 7 | SAFE_WAIT | 0 | 1 | 1 | 0 | After 4 REF cycles (16 ns): OFF if enable is clear, else PRECHARGE after a relock write or with auto_relock, else LOST |
+
+Clearing enable sends any other state to OFF at once, and CONTROL.relock sends any other enabled
+state to PRECHARGE. ref_lost in SEARCH or SETTLE also relocks (or parks in LOST). A relock is a
+whole calibration, precharge and search included. ref_watch is held clear through PRECHARGE, so the
+REF_LOST pin and the pump gate are released there. lost_lock is set when LOCK is left on a loss of
+lock or ref_lost, not on a commanded relock or a cleared enable.
+
+During the search BAND follows the search, and after it the band found. With band_override set,
+BAND is the BAND register, except in LOCK and SAFE_WAIT, where the pin keeps its value. An override
+written in lock therefore takes effect at the next relock.
+
+### Leaving lock
+
+SAFE is low only in LOCK. The pointer samples SAFE when LOAD rises, half an output cycle before the
+LOAD edge, so after SAFE rises it keeps stepping I + c for up to four and a half output cycles.
+Each of those steps is at most 16 phases, two ring periods, so the pointer always steps 16 within
+one FB period of SAFE rising. A change of BAND, HOLD or PUMP_EN in that time moves the ring under a
+pointer that still takes short steps. At the fast corner band 8, the start of the search, runs 22%
+faster than band 15, the band in use, and the model gave CLK_OUT periods of 406 ps at a relock
+(failure note "Model: short CLK_OUT periods at a relock from lock").
+
+Every way out of LOCK therefore passes SAFE_WAIT. It raises SAFE and drops LOCKED at once, and keeps
+BAND, HOLD and PUMP_EN as they were for SAFE_CYCLES = 4 REF cycles (16 ns). The pump stays on,
+because turning it off removes its drop across the filter resistor at once (40 uA x 526 ohm =
+21 mV, 10% to 15% of the ring's frequency at 12 to 17.6 GHz/V). 16 ns is one FB period of a ring at
+625 MHz. The band in use runs at 1.19 GHz or more at the bottom of the window (0.35 V) in every
+band curve file written so far (schematic, tests/cases/band_curves_*.csv, each naming its ring
+bench run), so the count has a factor of two in hand there and four in lock. A relock write during
+SAFE_WAIT is kept. Every other state has had SAFE high for at least SAFE_CYCLES, so a relock, a
+calibration restart or a cleared enable acts there at once.
+
+With a lost reference SAFE rises from ref_lost in the FB domain, and PUMP_EN falls with it. REF is
+stopped, so nothing in the REF domain moves, but the ring does. While REF is missing the PFD holds
+DN, and the pump's drop across the filter resistor slows the ring (by 12% to 18% in the safe_entry
+cases, see Results). When the pump stops, the ring returns to the voltage on C1, which has only
+lost charge since lock. It stays below its lock frequency, so the pointer's late SAFE gives only
+longer periods. When REF returns, the sequencer sees ref_lost two REF edges later and leaves LOCK
+through SAFE_WAIT as above.
+
+## Band search
+
+VCTRL sits at VHOLD through the search, with the pump off. The search takes four probes of 32 REF
+cycles (codes 8, then 4 or 12, and so on), each bit kept when the probe still counts more than 32
+FB edges, which ends at the slowest code c that counts fast. It then counts c and c + 1 (14 and
+15 when c is 15) over 64 REF cycles each, and the count nearer 64 wins, c on a tie. The pin takes
+each code on the same edge as the search, and each window opens 3 REF cycles later. The count
+lags FB by 1.5 REF cycles, so the first FB edge of a window comes at least 2 ns after the pin
+changed. The search takes 4 x 35 + 2 x 67 + 1 =
+275 REF cycles (1.1 us).
+
+Calibration fails when the winner is code 0 and counts fewer than 64 - REACH, or code 15 and more
+than 64 + REACH. A fast end code within REACH is accepted, because a part at the fast-hot end can
+only cool, which slows the ring and raises VCTRL.
+
+## Lock detection
+
+The FB count is a 10-bit Gray counter in the FB domain, sampled on REF's falling edge through two
+stages, since in lock every FB edge sits on a rising edge of REF. The count in the REF domain lags
+its FB edges by 1.5 REF cycles, the same for every window, so window counts are exact.
+
+- Lock: two windows of 32 REF cycles in a row with exactly 32 FB edges, 64 cycles (0.26 us) at
+  the earliest.
+- Loss: a window of 256 REF cycles off by more than one count (0.4%), or a net slip of two FB
+  edges against REF cycles since lock. A single wobble of one count, from an edge on the sampling
+  point, is allowed.
+
+A ring 1% off loses lock in about 0.6 us, 2.5% off in about 0.26 us (logic bench, model, see Results).
+
+## Lost reference
+
+ref_watch keeps a 3-bit Gray count of REF's falling edges and samples it on FB through two
+stages. A toggle would not do: sampled by FB edges that sit on its own transitions it can read the
+same value for any number of edges in a row. ref_lost rises on the eighth FB edge after the last
+REF edge, 40 ns in the logic bench's ref_stopped case (model), which turns the pump off after
+4.03 mV of droop on the 354 pF filter. The count restarts at any change, so FB would have to run
+eight times faster than REF for a false alarm.
+
+## Synth logic
+
+The synth takes the target word and its settings from the two handshakes, which no SAFE resets,
+so a FREQ written during a relock is kept. SAFE (or RSTB) resets the synth at once, and the reset
+is released on the second QUARTER edge after both fall. The reset word is I = 15 with all four
+carries, a step of 16 like SAFE's, so the cycles between the pointer leaving SAFE and the first
+word never run faster.
+
+- Ramp: with ramp_enable the launched word is the ramp position, which starts at 15.999999 out of
+  reset and moves toward the target by 2^k LSBs each logic cycle, landing on the target exactly.
+  With the ramp off the target in force at an edge is launched at that edge, and the position
+  follows it.
+- Dither: each cycle's fraction gets r + d with |d| <= min(D, r, 1 - r), so a step is always I or
+  I + 1. The offsets come in pairs of opposite sign, (+u, -u) or (-u, +u) for cycles 1 and 2 and
+  the same with v for cycles 3 and 4, so the mean is exactly r and a group's carry count is the
+  undithered one. Each cycle's offset on its own is still uniform over the bound. u and v are
+  10-bit draws of a 32-bit LFSR (x^32 + x^22 + x^2 + x + 1, stepped 32 times a cycle, reloaded if it
+  ever reads zero) scaled by the bound of the previous word, and clipped to the bound of the word
+  launched. r = 0 gets no dither.
+- Accumulator: acc plus the four dithered fractions, carry k from the integer part of each
+  partial sum.
+
+## Clock crossings
+
+| From | To | Signal | Scheme |
+|---|---|---|---|
+| RSTB | REF, FB, QUARTER | reset | reset_sync in each domain |
+| FB | REF | FB count | Gray code, two stages on REF's falling edge |
+| FB | REF | ref_lost | two stages |
+| REF | FB | REF edge count | Gray code, two stages |
+| REF | FB | clear_ref_lost | asynchronous clear, released by reset_sync on FB |
+| REF | QUARTER | FREQ target, synth settings | freq_sync toggle handshake |
+| REF, FB | QUARTER | SAFE | asynchronous reset of the synth, released by two QUARTER stages |
+
+## Testbench
+
+The logic bench (`benches/logic.py`, command bench `logic`) compiles tests/rtl/logic_tb.sv,
+tests/rtl/loop_model.sv and the logic with `iverilog -g2012`, runs each case as its own `vvp` run
+in $SIGNOFF_DIR, and prints `case_<name> = 1` for a pass or 0 for a miss, then `failures` (cases
+missed) and `unknown_outputs`. It exits non-zero when iverilog or vvp fails or a case line is
+missing or garbled. A band curve file that is missing or can't be read makes its case a miss, named
+on stderr, and the other cases still run. The whole bench takes about 5 minutes of one core.
+
+loop_model closes the loops with behavioural blocks:
+
+- REF, rising edges at 2 ns + k x 4 ns, which a case can stop (it stays low).
+- A tristate PFD whose state sets the pump current between edges, so its charge is exact, and a
+  40 uA pump gated by PUMP_EN.
+- The filter of the filter cell (526 ohm, 343 pF, 11 pF), with hold switches of 90 ohm on C1 and
+  5.8 kohm on C2 to VHOLD, and a VHOLD buffer that gives at most 1 mA.
+- The ring from a band curve file: each band interpolated in VCTRL (shape-preserving between the
+  points, straight past them, never below zero) on a 1 mV grid that benches/logic.py writes.
+- A divider by 10, and FB to the logic with an optional delay and jitter.
+- The synthesizer: each output cycle takes S phases of the ring, the pointer loads I and C one
+  output cycle after the QUARTER edge that launched them, and steps 16 while SAFE, sampled half a
+  cycle before that load, is high. QUARTER rises every fourth output cycle. The model flags the
+  output cycles that step 16 because of SAFE and keeps the shortest output and QUARTER periods.
+
+The model integrates in steps of at most 20 ps, split at every REF and FB edge. Cases that need no
+loop run an ideal ring at 2.5 GHz whose FB edges sit on REF's rising edges, plus an offset and
+jitter where the case asks. A fault that the loop can't correct is a ring forced off by a factor
+until HOLD next rises, which the next precharge clears.
+
+Cold starts and the safe_entry cases run on the ring bench's band curve files
+(tests/cases/band_curves_<setting>.csv), and the other closed-loop cases on synthetic curves in tests/cases/logic_synthetic_*.csv, each of
+which gives its formula in its header. A cold start must pick a band within two counts of the best
+one at VHOLD, which the bench works out from the curves.
+
+A safe_entry case arms a watch before each disturbance of lock. From the rise of SAFE it records
+the first change of BAND, HOLD or the sequencer's PUMP_EN (before the ref_lost gate), compared with
+their values at arming, since a faulty sequencer changes them in the same time step as SAFE. It
+also records the ring's range until the model's pointer steps 16 and 8 ns (two REF cycles) have
+passed. The first change must come after both. The ring must stay within 0.5% of its frequency at
+SAFE, or with REF stopped no more than 0.5% above its frequency in lock.
+
+## Results
+
+Every figure here is from the logic bench, RTL in Icarus 13 around the behavioural loop model, run
+as `python3 tools/hand_run.py typical build/sequencer/logic_3 -- python3 benches/logic.py` (about
+5 minutes of one core). Times are from the release of RSTB.
+
+| Case | Curves | Checks | Result |
+|---|---|---|---|
+| cold_start_typical | band_curves_typical.csv (ring bench, schematic) | Lock within 3 us of RSTB with no register write, a band within two counts of the best (7 or 8), filter within 1 mV of VHOLD at the final pair, 2 us in lock | pass, band 7 with 64 of 64, search done at 1.52 us, lock at 1.90 us, VCTRL 0.424 V |
+| cold_start_fast | band_curves_fast.csv (ring bench, schematic) | The same, band 14 or 15 | pass, band 15 with 72 of 64, lock at 2.03 us, VCTRL 0.430 V |
+| cold_start_slow_cold | band_curves_slow_cold.csv (ring bench, schematic) | The same, band 0 | pass, band 0 with 56 of 64, lock at 1.77 us, VCTRL 0.420 V |
+| cold_start_fast_hot_low | band_curves_fast_hot_low.csv (ring bench, schematic) | The same, band 14 or 15 | pass, band 14 with 65 of 64, lock at 1.90 us, VCTRL 0.401 V |
+| cold_start_fast_hot_high | band_curves_fast_hot_high.csv (ring bench, schematic) | The same, band 14 or 15 | pass, band 15 with 78 of 64, lock at 2.29 us, VCTRL 0.406 V |
+| cold_start_slow | band_curves_slow.csv | The same | miss, the file is missing |
+| safe_entry_typical, _fast, _slow_cold, _fast_hot_low, _fast_hot_high | band_curves_<setting>.csv (ring bench, schematic) | After a cold lock: a band override written in lock leaves BAND alone, then CONTROL.relock, lost lock (ring pulled 2.5% slow), enable cleared and set, REF stopped for 1 us, each followed by a relock and 0.3 us in lock. At each rise of SAFE the watch above. No output period under 490 ps and no QUARTER period under 1.96 ns after the first lock | pass. First change of BAND, HOLD or PUMP_EN 16.0 ns after SAFE (985 ns with REF stopped), pointer at S = 16 0.29 to 3.81 ns after SAFE, ring within 0.23% of its value at SAFE. With REF stopped the ring went from 2.04 to 2.19 GHz at SAFE up to 2.32 to 2.39 GHz. Shortest output period 493.6 ps (slow_cold), shortest QUARTER 1.988 ns |
+| safe_entry_slow | band_curves_slow.csv | The same | miss, the file is missing |
+| reach_13_percent | synthetic fast_hot_low, slowest band 13% fast at VHOLD | Search ends at band 15 and is accepted, lock | pass, 72 of 64, lock at 2.03 us |
+| reach_25_percent | synthetic fast_hot_high, 25% fast | The same | pass, 80 of 64, lock at 2.29 us |
+| band_zero | only band 0 reaches 2.5 GHz | Band 0, lock | pass, 65 of 64, lock at 1.77 us |
+| midway | bands 8.8% apart, 2.5 GHz midway, three FB phases | Band 7 or 8, lock within 3 us each run | pass, band 7 (66 to 67 of 64), lock at 1.77 to 1.90 us |
+| calibration_fails_slow | band 0 counts 38 | FAILED, calibration_failed, pump off, SAFE and HOLD high, no lock for 2 us | pass |
+| calibration_fails_fast | band 15 counts 98 | The same | pass |
+| lock_timeout | no VCTRL gain | FAILED 2 us after the search | pass |
+| oscillator_low | typical, ring 1% low after lock | Loss within two windows of 256, lost_lock, SAFE, automatic relock, lost_lock cleared by a write of 1 | pass, flagged after 0.62 us, relocked at 6.60 us |
+| oscillator_high | typical, ring 1% high, auto_relock clear | Loss, state LOST for 2 us with no relock, relock on CONTROL.relock | pass, flagged after 0.62 us |
+| oscillator_high_2p5 | typical, ring 2.5% high | Loss and automatic relock | pass, flagged after 0.26 us |
+| fb_offset | ideal ring, FB at -60, -30, 0, 30, 60 ps with +-15 ps of jitter | Lock within three windows of 32 after the search, 2 us in lock | pass, 64 REF cycles each |
+| ref_stopped | typical, REF stopped for 2 us | REF_LOST within 60 ns, SAFE high, LOCKED and PUMP_EN low through the stop, relock, sticky bits | pass, REF_LOST after 40 ns, 4.03 mV of droop after 2 us |
+| freq_range | ideal ring | 9.0 and 0.999999 and 0.0 refused and flagged, last good word kept in the synth, 15.0 and 15.999999 accepted | pass |
+| ramp_dither_low | ideal ring, ramp to 10.02, D = 0.1 | 4096 output cycles of 10 or 11 phases, mean within 1e-4, dither within its bound | pass, mean 10.0200005 |
+| ramp_dither_high | ideal ring, ramp to 15.98, D = 0.1 | 15 or 16 phases, mean within 1e-4 | pass, mean 15.9799995 |
+| freq_write_ramp | ideal ring, ramp to 15.5 turned to 12.0 | Every word a ramp step, no step change over one phase | pass |
+| freq_write_relock | ideal ring, FREQ written during a relock | First word the new one with the ramp off, 15.999999 and a ramp with it on | pass |
+| ramp_lost_lock | ideal ring, 2.5% fault halfway down a ramp | After SAFE falls, first word 15.999999, every word a ramp step, no step change over one phase | pass |
+| registers | ideal ring | Reset values, field widths, relock reads 0, enable, band override skips the search | pass |
+| reset_seed_0, 11, 23, 37, 41 | none | Outputs at their reset values 1 ns into RSTB, with the clocks stopped and held; no unknown output to 3 us after the release | pass, unknown_outputs = 0 |
+
+The bench prints `failures = 2` and `unknown_outputs = 0`, the two being cold_start_slow and
+safe_entry_slow, whose curve file the ring bench has not written yet.
+
+Each check was also shown to fail on a changed copy of the RTL (build/logic/mutants, the same
+testbench): FB sampled on REF's rising edge (fb_offset, lock after 192 cycles at 0 ps), the first
+word after SAFE set to 10.0 (ramp_lost_lock, freq_write_relock), REACH of 5 (cold start on the 13%
+set), no loss of lock (oscillator cases), no ref_watch, a pump not gated by ref_lost (ref_stopped),
+dither pairs of one sign (both ramp_dither cases), no FREQ range check (freq_range), no lock
+timeout (lock_timeout) and the pump on in FAILED (calibration_fails_fast).
+
+The safe_entry check was shown to fail the same way (build/sequencer/mutants, fast curves) on the
+sequencer as it was before SAFE_WAIT (BAND 15 to 8 and HOLD up in the same time step as SAFE, the
+ring up to 3.52 GHz before the pointer took SAFE, an output period of 356.4 ps and a QUARTER period
+of 1.740 ns), on SAFE_WAIT skipped
+for a relock write, for lost lock or for a cleared enable alone, on a band override applied in
+lock (output period of 488.4 ps) and on SAFE_CYCLES of 1 (tests/test_logic_rtl.py).
+
+The model bench co-simulates the same logic with the behavioural loop fitted at a corner. At the
+fast corner, `python3 tools/hand_run.py fast build/sequencer/model_fast -- python3 benches/model.py`
+gives min_period_ps = 499.5, quarter_min_safe_ns = 2.337, quarter_min_locked_ns = 1.999,
+quarter_violations = 0, lock_us = 2.03, relock_us = 2.04 and ref_relock_us = 2.046 (model). At its
+forced relock CLK_OUT goes from 500 ps to 800 ps when the pointer takes SAFE, and HOLD and BAND 8
+follow 16 ns after SAFE.
+
+The synth bench still meets its rows with the extended synth logic behind its wrapper:
+`python3 tools/hand_run.py typical build/logic/synth_typical_2 -- python3 benches/synth.py` gives
+min_period_ps = 499.16 and switch_cycles = 1 (schematic, typical, band 7 at 0.4242 V).
