@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import band_curves  # noqa: E402
 import measure  # noqa: E402
 import ring  # noqa: E402
 
@@ -62,24 +63,143 @@ def test_control_for_refuses_a_band_that_misses():
         ring.control_for(curve, 2.5 * GHZ)
 
 
-def differential(frequency, stop, step=2e-12):
+LABEL = "band 0 at VCTRL 0.3500 V"
+
+
+def differential(frequency, stop, step=2e-12, envelope=None, supply=0.42):
+    """P0, P4, VREG and ring current of a ring at a frequency (Hz, or a function of time), full swing
+    unless an envelope is given."""
     time = np.arange(0, stop, step)
-    p0 = 0.2 + 0.2 * np.sin(2 * np.pi * frequency * time)
-    p4 = 0.4 - p0
-    return time, [p0, p4, np.full_like(time, 0.42), np.full_like(time, 1e-3)]
+    rate = frequency(time) if callable(frequency) else np.full_like(time, frequency)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
+    amplitude = envelope(time) if envelope else 1.0
+    p0 = supply / 2 * (1 + amplitude * np.tanh(3 * np.sin(phase)) / np.tanh(3))
+    p4 = supply - p0
+    return time, [p0, p4, np.full_like(time, supply), np.full_like(time, 1e-3)]
 
 
-def test_band_frequency_and_power_from_half_periods():
+def settled(time, columns, start, length, allow_stopped=False):
+    return ring.settled_frequency(time, columns[0] - columns[1], columns[2], start, length, LABEL, allow_stopped)
+
+
+def test_settled_oscillation_passes_with_its_frequency_and_power():
     time, columns = differential(2.5 * GHZ, 6e-9)
-    found = ring.band_frequencies(time, columns, [1e-9, 3e-9], 1.5e-9)
+    found = ring.band_frequencies(time, columns, [1e-9, 3e-9], [1.5e-9, 1.5e-9], [LABEL, LABEL])
     assert found[0][0] == pytest.approx(2.5 * GHZ, rel=1e-3)
     assert found[1][1] == pytest.approx(0.42e-3, rel=1e-3)
 
 
-def test_band_frequency_refuses_a_window_without_two_half_periods():
-    time, columns = differential(0.5 * GHZ, 6e-9)
-    with pytest.raises(ring.BenchError):
-        ring.band_frequencies(time, columns, [1e-9], 0.5e-9)
+def test_growing_oscillation_in_the_first_window_fails_naming_band_and_control():
+    time, columns = differential(1.255 * GHZ, 12e-9, envelope=lambda t: 1 - np.exp(-t / 2e-9))
+    with pytest.raises(ring.BenchError, match="band 0 at VCTRL 0.3500 V.*full swing"):
+        settled(time, columns, 0.2e-9, 3.5e-9)
+    assert settled(time, columns, 8e-9, 3.5e-9) == pytest.approx(1.255 * GHZ, rel=1e-3)
+
+
+def test_slow_first_period_of_a_start_fails():
+    # The slow-cold case: a full-swing ring that speeds up from half its frequency as VREG recovers,
+    # so the window read 0.634 GHz where the band runs at 1.255 GHz.
+    time, columns = differential(lambda t: 1.255 * GHZ * (1 - 0.5 * np.exp(-t / 2e-9)), 20e-9)
+    with pytest.raises(ring.BenchError, match="not settled"):
+        settled(time, columns, 0.0, 4e-9)
+    assert settled(time, columns, 16e-9, 3.5e-9) == pytest.approx(1.255 * GHZ * (1 - 0.5 * np.exp(-8)), rel=1e-3)
+
+
+def test_periods_must_agree_to_half_a_percent():
+    def ramp(change):
+        return lambda t: 2.0 * GHZ * (1 + change * t / 2e-9)
+    time, columns = differential(ramp(0.01), 2e-9)
+    with pytest.raises(ring.BenchError, match="not settled"):
+        settled(time, columns, 0.0, 2e-9)
+    time, columns = differential(ramp(0.002), 2e-9)
+    assert settled(time, columns, 0.0, 2e-9) == pytest.approx(2.002 * GHZ, rel=2e-3)
+
+
+def test_window_with_too_few_periods_fails():
+    time, columns = differential(1.2 * GHZ, 6e-9)
+    with pytest.raises(ring.BenchError, match="half periods"):
+        settled(time, columns, 1e-9, 1.6e-9)
+    assert settled(time, columns, 1e-9, 2.4e-9) == pytest.approx(1.2 * GHZ, rel=1e-3)
+
+
+def test_stopped_ring_reads_zero_only_when_allowed():
+    time, columns = differential(1.0 * GHZ, 6e-9, envelope=lambda t: np.full_like(t, 0.02))
+    assert settled(time, columns, 1e-9, 4e-9, allow_stopped=True) == 0.0
+    with pytest.raises(ring.BenchError, match="does not oscillate"):
+        settled(time, columns, 1e-9, 4e-9)
+    found = ring.band_frequencies(time, columns, [1e-9], [4e-9], [LABEL], allow_stopped=True)
+    assert found[0] == (0.0, pytest.approx(0.42e-3, rel=1e-3))
+
+
+def test_partial_swing_fails_even_when_a_stopped_ring_is_allowed():
+    time, columns = differential(1.0 * GHZ, 6e-9, envelope=lambda t: np.full_like(t, 0.3))
+    with pytest.raises(ring.BenchError, match="full swing"):
+        settled(time, columns, 1e-9, 4e-9, allow_stopped=True)
+
+
+def test_settled_check_refuses_a_missing_or_garbled_record():
+    time, columns = differential(2.5 * GHZ, 4e-9)
+    with pytest.raises(ring.BenchError, match="does not cover"):
+        settled(time, columns, 5e-9, 2e-9)
+    columns[0][100] = np.nan
+    with pytest.raises((ring.BenchError, measure.MeasureError)):
+        settled(time, columns, 0.0, 4e-9)
+
+
+# START-UP
+def test_startup_time_of_a_growing_oscillation():
+    # Numerical noise first, then growth with a 1 ns time constant from 2 ns: full swing (80%) at 2 + ln 5 ns.
+    def envelope(t):
+        return np.where(t < 2e-9, 1e-6, np.minimum(1.0, 1e-6 + 1 - np.exp(-(t - 2e-9) / 1e-9)))
+    time, columns = differential(2.5 * GHZ, 12e-9, envelope=envelope)
+    found = ring.startup_time(time, columns[0] - columns[1], columns[2], LABEL)
+    assert found == pytest.approx(2e-9 + np.log(5) * 1e-9, abs=0.25e-9)
+
+
+def test_startup_fails_when_the_ring_never_reaches_full_swing():
+    time, columns = differential(2.5 * GHZ, 12e-9, envelope=lambda t: 0.5 * (1 - np.exp(-t / 1e-9)))
+    with pytest.raises(ring.BenchError, match="not settled"):
+        ring.startup_time(time, columns[0] - columns[1], columns[2], LABEL)
+    flat = np.zeros_like(time)
+    with pytest.raises(ring.BenchError, match="did not start"):
+        ring.startup_time(time, flat, columns[2], LABEL)
+
+
+# SWEEP TIMING
+def test_schedule_waits_longer_for_a_higher_bit_and_doubles_when_stretched():
+    changes, starts = ring.schedule([0, 1, 9], [1e-9, 2e-9, 1e-9], 0.50)
+    assert starts[0] == pytest.approx(ring.START_SETTLE)
+    assert changes[1] == pytest.approx(ring.START_SETTLE + 1e-9)
+    assert starts[1] - changes[1] == pytest.approx(ring.EDGE + ring.BAND_SETTLE)
+    assert starts[2] - changes[2] == pytest.approx(ring.EDGE + ring.BAND_SETTLE + 3 * ring.BIT_SETTLE)
+    _, stretched = ring.schedule([0, 1, 9], [1e-9, 2e-9, 1e-9], 0.50, stretch=2.0)
+    assert stretched[0] == pytest.approx(2 * ring.START_SETTLE)
+
+
+def test_settling_is_longer_at_a_low_control_voltage():
+    assert ring.settling(0, 0.50) == pytest.approx(ring.BAND_SETTLE)
+    assert ring.settling(0, 0.35) == pytest.approx(ring.BAND_SETTLE * np.exp(0.15 * ring.SLOWING))
+    assert ring.settling(2, 0.425) > ring.settling(1, 0.425) > ring.settling(1, 0.4461)
+
+
+def test_band_code_follows_the_schedule():
+    lines = ring.band_sources(0.7, [0, 1, 3], [0.0, 5e-9, 8e-9])
+    assert lines[0] == "vband0 band0_source 0 pwl(0 0 5e-09 0 5.2e-09 0.7)"
+    assert lines[1] == "vband1 band1_source 0 pwl(0 0 8e-09 0 8.2e-09 0.7)"
+    assert lines[3] == "vband3 band3_source 0 pwl(0 0)"
+
+
+def test_each_kick_carries_its_charge():
+    line = ring.kicks([20e-12, 5e-9])
+    values = np.array([float(value) for value in line[line.index("(") + 1:-1].split()]).reshape(-1, 2)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * ring.KICK_CHARGE)
+    assert np.all(np.diff(values[:, 0]) >= 0)
+
+
+def test_windows_follow_the_lowest_expected_frequency():
+    assert ring.window_for(0.35, 1e9) == pytest.approx(ring.WINDOW_PERIODS / 1e9)
+    assert ring.window_for(0.35) == pytest.approx(ring.WINDOW_PERIODS / ring.SLOWEST[0.35])
+    assert ring.slowest(0.30) < ring.slowest(0.35) < ring.slowest(0.4037) < ring.slowest(0.50)
 
 
 # PHASE SPACING
@@ -151,3 +271,82 @@ def test_band_reach_fails_on_a_band_that_does_not_hold_vhold():
         ring.band_reach([(2.0e9, 2.4e9)], [2.5e9])
     with pytest.raises(ring.BenchError):
         ring.band_reach([(2.0e9, 3.0e9)], [])
+
+
+def test_reach_down_and_up_of_each_band():
+    found = ring.reaches([(2.0e9, 3.0e9), (1.9e9, 2.6e9)], [2.5e9, 2.3e9])
+    assert found[0] == pytest.approx((20.0, 20.0))
+    assert found[1] == pytest.approx((100 * 0.4 / 2.3, 100 * 0.3 / 2.3))
+
+
+def test_count_error_is_positive_for_a_fast_band():
+    assert ring.count_error(2.833e9) == pytest.approx(13.32)
+    assert ring.count_error(2.0e9) == pytest.approx(-20.0)
+    with pytest.raises(ring.BenchError):
+        ring.count_error(0.0)
+
+
+def test_frequency_at_a_real_vhold():
+    controls, values = ring.CONTROLS, [1.0e9, 1.5e9, 2.0e9, 2.5e9, 3.0e9]
+    assert ring.frequency_at(controls, values, ring.HOLDS[0]) == pytest.approx(1.5e9)
+    middle = ring.frequency_at(controls, values, (ring.VHOLD + ring.HOLDS[1]) / 2)
+    assert middle == pytest.approx(np.sqrt(2.0e9 * 2.5e9))
+    with pytest.raises(ring.BenchError):
+        ring.frequency_at(controls, values, 0.30)
+    with pytest.raises(ring.BenchError):
+        ring.frequency_at(controls[::-1], values, 0.40)
+
+
+def test_hold_points_of_both_supply_ends():
+    assert ring.HOLDS == (0.4037, 0.4461)
+    assert ring.CONTROLS == (0.35, 0.4037, 0.425, 0.4461, 0.50)
+
+
+# BAND CURVE FILES
+def run_folder(tmp_path, process="SS", temp=-20.0, vdd=0.665, skip=None, extra=None):
+    folder = tmp_path / "ring_slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f".include /pdk/models/7nm_{process}.pm\n.option seed=1\n.temp {temp}\n"
+                                         f".param vdd={vdd}\n")
+    table = {(band, vctrl): 1e9 * (1 + vctrl - 0.02 * band) for band in ring.BANDS for vctrl in ring.CONTROLS}
+    if skip:
+        del table[skip]
+        rows = [f"{band},{vctrl:.4f},{value:.6e}" for (band, vctrl), value in table.items()]
+        (folder / "tuning.csv").write_text("# vhold_v = 0.4039\nband,vctrl_v,frequency_hz\n" + "\n".join(rows) + "\n")
+    else:
+        ring.write_tuning(folder, table, 0.4039)
+    if extra:
+        with open(folder / "tuning.csv", "a") as handle:
+            handle.write(extra)
+    return folder
+
+
+def test_band_curve_file_from_a_run(tmp_path):
+    text = band_curves.render("slow_cold", run_folder(tmp_path))
+    lines = text.splitlines()
+    assert "from the schematic" in lines[0]
+    assert lines[1].startswith("# Run: python3 tools/hand_run.py slow ")
+    assert lines[1].endswith(" --temp -20 -- python3 benches/ring.py")
+    assert "# vhold_v = 0.4039" in lines
+    rows = lines[lines.index("band,vctrl_v,frequency_hz") + 1:]
+    assert len(rows) == 16 * 5
+    assert rows[0] == "0,0.3500,1.350000e+09"
+    assert rows[-1] == "15,0.5000,1.200000e+09"
+
+
+def test_band_curve_command_of_the_fast_hot_settings(tmp_path):
+    folder = run_folder(tmp_path, process="FF", temp=110.0, vdd=0.665)
+    assert " --vdd 0.665 --temp 110 -- " in band_curves.render("fast_hot_low", folder)
+    with pytest.raises(band_curves.CurveError, match="not at fast_hot_high"):
+        band_curves.render("fast_hot_high", folder)
+
+
+def test_band_curve_file_refuses_a_bad_run(tmp_path):
+    with pytest.raises(band_curves.CurveError, match="missing"):
+        band_curves.render("slow_cold", tmp_path)
+    with pytest.raises(band_curves.CurveError, match="every band"):
+        band_curves.render("slow_cold", run_folder(tmp_path / "a", skip=(3, 0.425)))
+    with pytest.raises(band_curves.CurveError, match="cannot read"):
+        band_curves.render("slow_cold", run_folder(tmp_path / "b", extra="4,0.35,fast\n"))
+    with pytest.raises(band_curves.CurveError, match="repeated"):
+        band_curves.render("slow_cold", run_folder(tmp_path / "c", extra="4,0.3500,1e9\n"))

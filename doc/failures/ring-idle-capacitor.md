@@ -10,7 +10,7 @@ An idle band capacitor had its bottom plate floating, so the plate followed the 
 
 ## Fix
 
-Each bottom plate has a weak pull-up to VREG (one fin, 80 nm) driven by the same band bit, so an idle plate sits near VREG and never reaches VSS. The bench drives the band code with 200 ps edges. The 0.35 V slow-cold sweep then ran to the end at 4 ps. At the slow corner at -20 C the kicked operating point still fails, and the bench runs that deck without the kick. Unkicked, the ring took 9 ns to start at -20 C and band 15 ran at 0.67 GHz at VCTRL 0.35 V, below the window length the bench allowed, so the bench now waits 12 ns for an unkicked start and sizes its windows for 0.6 GHz at 0.35 V. The whole slow-cold bench has not yet been run again with these settings.
+Each bottom plate has a weak pull-up to VREG (one fin, 80 nm) driven by the same band bit, so an idle plate sits near VREG and never reaches VSS. The bench drives the band code with 200 ps edges. The 0.35 V slow-cold sweep then ran to the end at 4 ps. At the slow corner at -20 C the kicked operating point still fails, and the bench runs that deck without the kick. Unkicked, the ring took 9 ns to start at -20 C and band 15 ran at 0.67 GHz at VCTRL 0.35 V, below the window length the bench allowed, so the bench now waits 12 ns for an unkicked start and sizes its windows for 0.6 GHz at 0.35 V. That unkicked start was later found to be measured before it had settled (ring-start-transient.md), and the bench now starts the ring with a charge pulse (ring-kicked-operating-point.md).
 
 ## Run
 
