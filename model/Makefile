@@ -1,7 +1,10 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 OSDI := $(ROOT)/build/osdi
+PYTHON ?= python3
+CORNER ?= typical
+RUN := $(ROOT)/build/model/model_$(CORNER)
 
-.PHONY: all osdi test typical clean
+.PHONY: all osdi test typical bench plot clean
 
 all osdi: $(OSDI)/gazfa_vco.osdi
 
@@ -10,10 +13,18 @@ $(OSDI)/%.osdi: $(ROOT)/model/%.va
 	openvaf $< -o $@
 
 test: osdi
-	cd $(ROOT) && python3 -m pytest -q tests/test_loop_math.py tests/test_model.py
+	cd $(ROOT) && $(PYTHON) -m pytest -q tests/test_loop_math.py tests/test_model.py tests/test_model_fit.py \
+		tests/test_model_figures.py tests/test_model_vco.py tests/test_model_cosim.py
 
 typical: osdi
-	cd $(ROOT) && python3 model/gazfa_model.py
+	cd $(ROOT) && $(PYTHON) model/gazfa_model.py
+
+# The model bench at one corner, then the cold-start plot of its run
+bench: osdi
+	cd $(ROOT) && $(PYTHON) tools/hand_run.py $(CORNER) $(RUN) -- $(PYTHON) benches/model.py
+
+plot:
+	cd $(ROOT) && $(PYTHON) model/plot_cold_start.py $(RUN)/disturbances doc/plots/cold_start_$(CORNER).png
 
 clean:
 	rm -f $(OSDI)/gazfa_vco.osdi

@@ -85,6 +85,23 @@ class LoopRun:
 
 
 # DECK
+def pfd_netlist(vdd, reset_delay):
+    """Two XSPICE flip-flops reset through an AND gate, with UP and DN bridged back to analog."""
+    return f"""* PFD
+APULLUP one logic_one
+.model logic_one d_pullup(load=1e-15)
+APULLDOWN zero logic_zero
+.model logic_zero d_pulldown(load=1e-15)
+AUP one ref_d zero reset_d up_d up_b flop
+ADN one fb_d zero reset_d dn_d dn_b flop
+.model flop d_dff(clk_delay={MIN_DELAY} set_delay={MIN_DELAY} reset_delay={MIN_DELAY} ic=0 rise_delay={MIN_DELAY} fall_delay={MIN_DELAY})
+ARESET [up_d dn_d] reset_d reset_gate
+.model reset_gate d_and(rise_delay={reset_delay - MIN_DELAY:.6e} fall_delay={MIN_DELAY})
+ATOANALOG [up_d dn_d] [up dn] pump_switch
+.model pump_switch dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise={EDGE} t_fall={EDGE})
+"""
+
+
 def deck(parameters, cycles, max_step=1e-12):
     p = parameters
     period = 1 / p.f_ref
@@ -106,19 +123,7 @@ VREF ref 0 PULSE(0 {p.vdd} {ref_delay:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e}
 AREF [ref] [ref_d] to_digital
 .model to_digital adc_bridge(in_low={p.vdd / 2} in_high={p.vdd / 2} rise_delay={MIN_DELAY} fall_delay={MIN_DELAY})
 
-* PFD
-APULLUP one logic_one
-.model logic_one d_pullup(load=1e-15)
-APULLDOWN zero logic_zero
-.model logic_zero d_pulldown(load=1e-15)
-AUP one ref_d zero reset_d up_d up_b flop
-ADN one fb_d zero reset_d dn_d dn_b flop
-.model flop d_dff(clk_delay={MIN_DELAY} set_delay={MIN_DELAY} reset_delay={MIN_DELAY} ic=0 rise_delay={MIN_DELAY} fall_delay={MIN_DELAY})
-ARESET [up_d dn_d] reset_d reset_gate
-.model reset_gate d_and(rise_delay={p.reset_delay - MIN_DELAY:.6e} fall_delay={MIN_DELAY})
-ATOANALOG [up_d dn_d] [up dn] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={p.vdd} out_undef={p.vdd / 2} input_load=1e-15 t_rise={EDGE} t_fall={EDGE})
-
+{pfd_netlist(p.vdd, p.reset_delay)}
 * PUMP
 BPUMP 0 vctrl I = {up:.6e} * v(up) / {p.vdd} - {down:.6e} * v(dn) / {p.vdd}
 
@@ -134,7 +139,7 @@ CREGULATOR vreg 0 {regulator_c:.6e}
 
 * OSCILLATOR
 {bits}
-NVCO vreg 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vco
+NVCO vreg 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 0 vco
 .model vco gazfa_vco f_hold={p.f_hold:.9e} kvco={p.kvco:.6e} kvco2={p.kvco2:.6e} band_fit={int(p.band)} vhold={p.vhold} phase0={phase0} vdd={p.vdd}
 
 * DIVIDER

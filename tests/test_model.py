@@ -215,7 +215,7 @@ def oscillator_frequency(folder, vreg, code, band_fit=8, kvco2=0.0):
 .options method=trap
 VREG vreg 0 {vreg}
 {bits}
-NVCO vreg 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vco
+NVCO vreg 0 b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 0 vco
 .model vco gazfa_vco f_hold=2.5e9 kvco=3e9 kvco2={kvco2} band_fit={band_fit} band_step=0.05 vhold=0.425
 .control
 pre_osdi {behavioural.OSDI}
@@ -281,7 +281,7 @@ def test_divider_edges_follow_oscillator_within_a_step(tmp_path):
 .options method=trap
 VREG vreg 0 0.43
 VB3 b3 0 0.7
-NVCO vreg 0 0 0 0 b3 p0 p1 p2 p3 p4 p5 p6 p7 vco
+NVCO vreg 0 0 0 0 b3 p0 p1 p2 p3 p4 p5 p6 p7 0 vco
 .model vco gazfa_vco f_hold=2.5e9 kvco=3e9 band_fit=8 vhold=0.425 phase0=0.75
 AP0 [p0] [p0_d] to_digital
 .model to_digital adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)

@@ -10,7 +10,7 @@ The XSPICE ADC bridge compares its input with the threshold only at the analog t
 
 ## Fix
 
-The behavioural loop runs with a largest step of 1 ps, which keeps every FB edge within 1 ps of the crossing. The phase error is taken from the event times of REF and FB at the PFD inputs (eprint), so no interpolation of its own is added. A microsecond of loop time costs about 15 s of CPU.
+The behavioural loop runs with a largest step of 1 ps, which keeps every FB edge within 1 ps of the crossing. The phase error is taken from the event times of REF and FB at the PFD inputs (eprint), so no interpolation of its own is added. A microsecond of loop time costs about 15 s of CPU. The model bench's co-simulated loop reaches the same accuracy at a 25 ps largest step, by ending a step just after each phase edge (model-cosim-time.md).
 
 ## Run
 
