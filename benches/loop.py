@@ -25,9 +25,9 @@ PHASE_STEP = 30e-12          # FB late by this much at the first reference edge
 EDGE = 15e-12                # reference source edges
 SOURCE_OHMS = 200            # reference source impedance
 RELEASE = 6e-9               # divider reset released once the kicked ring has settled
-MAX_STEP = {"ff": 2e-12}     # 100 steps a ring cycle, 200 at the fast corner
-DEFAULT_STEP = 4e-12
-RUN = 210e-9
+STEPS = {"ff": (3e-12, 2e-12)}  # 100 steps a ring cycle, 133 at the fast corner, then finer where ngspice gives up
+DEFAULT_STEPS = (4e-12, 3e-12)
+RUN = 150e-9
 OPEN_LOOP = 10e-9            # after the release, pump off, ring frequency over the second half
 TRIM_STEP = 0.005
 TRIM_ATTEMPTS = 3
@@ -84,7 +84,11 @@ def loop_netlist(vdd, band, reference_delay, pump_on=True):
     return "\n".join(lines)
 
 
-def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True):
+def steps():
+    return STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
+
+
+def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True, step=None):
     # The PFD starts idle, since at slow and cold the operating point of PFD and pump has no other solution.
     idle = " ".join([f"v(xpfd.{node})=0" for node in ("ua", "da", "ulb", "dlb")] + ["v(up)=0", "v(dn)=0"]
                     + [f"v(xpfd.{node})={vdd}" for node in ("upi", "dni", "ul", "dl", "rstd")] + [f"v(upb)={vdd}", f"v(dnb)={vdd}"])
@@ -92,7 +96,7 @@ def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True):
              f"v(vctrl)={vctrl:.5f} v(xfilter.vc1)={vctrl:.5f} v(vreg)={vctrl:.5f} {idle}")
     # At the fast corner ngspice stalls on the smallest nodes at a 4 ps step, and finds no operating
     # point of the whole loop without the 1 Gohm shunts (1 nA a volt, 0.04 ps of static phase error).
-    step = MAX_STEP.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEP)
+    step = step or steps()[0]
     control = ["set num_threads=1", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                "wrdata waves.txt " + " ".join(saved)]
     return "\n\n".join([f"loop bench: PLL on transistors, band {band}", simulate.header_lines(),
@@ -108,11 +112,19 @@ def waves(where, count):
 
 
 # RUNS
+def run_steps(deck_at, where, name, minutes=30):
+    """Run a deck at the corner's step, and once more at the finer one where ngspice gives up on a step."""
+    for step in steps():
+        if ring.run_with_retry(deck_at(step), where, name, step == steps()[-1], minutes):
+            return
+
+
 def open_loop(vdd, band, vctrl, where, name):
     """Ring frequency and the divider's first rising edge with the pump off and no reference."""
     folder = where / name
     stop = RELEASE + OPEN_LOOP
-    simulate.run_deck(loop_deck(vdd, band, vctrl, None, stop, ["v(fb)", "v(ph0)"], pump_on=False), folder, name)
+    run_steps(lambda step: loop_deck(vdd, band, vctrl, None, stop, ["v(fb)", "v(ph0)"], pump_on=False, step=step),
+              folder, name)
     time, (feedback, output) = waves(folder, 2)
     edges = measure.crossings(time, feedback, vdd / 2)
     edges = edges[edges > RELEASE]
@@ -146,7 +158,7 @@ def lock_point(vdd, band, vctrl, where):
 def lock_run(vdd, band, vctrl, reference_delay, where, stop=RUN):
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulate.run_deck(loop_deck(vdd, band, vctrl, reference_delay, stop, saved), where, "loop", minutes=50)
+    run_steps(lambda step: loop_deck(vdd, band, vctrl, reference_delay, stop, saved, step=step), where, "loop", 50)
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
     time, columns = waves(where, len(saved))
@@ -203,11 +215,26 @@ def pump_current(vdd, vctrl, where):
     return (up + down) / 2, (up - down) / ((up + down) / 2)
 
 
+def trim_gain(trim):
+    """Oscillator gain and the VCTRL of the target, from a line through the trim points near the lock.
+
+    The last secant steps lie a fraction of a millivolt apart, where the frequency's own error
+    swamps their difference, so the line takes every point within two trim steps of the best one."""
+    best = min(trim, key=lambda point: abs(point[1] - TARGET))
+    near = [(vctrl, frequency) for vctrl, frequency, *_ in trim if abs(vctrl - best[0]) <= 2 * TRIM_STEP]
+    controls = np.array([vctrl for vctrl, _ in near])
+    if len(near) < 2 or np.ptp(controls) < TRIM_STEP / 2:
+        raise BenchError(f"the trim points near the lock span {np.ptp(controls) * 1e3:.2f} mV, too little for a gain")
+    kvco, offset = np.polyfit(controls, [frequency for _, frequency in near], 1)
+    if not kvco > 0:
+        raise BenchError("the ring frequency does not rise with VCTRL over the trim points")
+    return float(kvco), float((TARGET - offset) / kvco)
+
+
 def fitted_model(vdd, band, trim, where):
     """Loop parameters measured on the blocks at this corner, about the lock point."""
-    (v0, f0, _, delay0), (v1, f1, _, delay1) = sorted(trim, key=lambda point: abs(point[1] - TARGET))[:2]
-    kvco = (f1 - f0) / (v1 - v0)
-    vctrl = v0 + (TARGET - f0) / kvco
+    kvco, vctrl = trim_gain(trim)
+    (_, _, _, delay0), (_, _, _, delay1) = sorted(trim, key=lambda point: abs(point[1] - TARGET))[:2]
     icp, mismatch = pump_current(vdd, vctrl, where / "pump")
     response = ring.lock_run(vdd, band, vctrl, where / "regulator")["response"]
     r, c1, c2 = filter_values(Path(os.environ["SIGNOFF_NETLIST"]).read_text())

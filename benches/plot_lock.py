@@ -16,6 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
     parser.add_argument("png", type=Path)
+    parser.add_argument("--corner", help="corner named in the title (default: the run folder's name)")
     args = parser.parse_args()
 
     with open(args.folder / "phase_errors.csv", newline="") as table:
@@ -37,7 +38,7 @@ def main():
     bottom.plot(vctrl[:, 0] * 1e9, vctrl[:, 1] * 1e3)
     bottom.set_ylabel("VCTRL (mV)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Loop on transistors, {args.folder.name} corner", fontsize=10)
+    top.set_title(f"Loop on transistors, {args.corner or args.folder.name} corner", fontsize=10)
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png, dpi=90)

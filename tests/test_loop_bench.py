@@ -83,3 +83,51 @@ def test_phase_errors_are_measured_on_real_edges():
     feedback = 0.7 * (np.mod(time - 12e-12, PERIOD) < PERIOD / 2)
     _, errors = measure.phase_errors(measure.crossings(time, reference, 0.35), measure.crossings(time, feedback, 0.35))
     assert np.allclose(errors, 12e-12, atol=1e-12)
+
+
+def trim_points(gain, lock, controls, noise=()):
+    noise = list(noise) + [0.0] * (len(controls) - len(noise))
+    return [(v, 2.5e9 + gain * (v - lock) + error, 0.0, 240e-12) for v, error in zip(controls, noise)]
+
+
+def test_trim_gain_takes_the_line_through_the_near_points():
+    # The two last points lie 0.1 mV apart and carry 0.5 MHz of error in opposite directions,
+    # which alone would read 5 GHz/V more.
+    points = trim_points(17e9, 0.4260, [0.4230, 0.4280, 0.42595, 0.42605], noise=[0, 0, -0.25e6, 0.25e6])
+    gain, lock = loop.trim_gain(points)
+    assert gain == pytest.approx(17e9, rel=0.01)
+    assert lock == pytest.approx(0.4260, abs=2e-5)
+    assert loop.trim_gain(points[::-1]) == pytest.approx((gain, lock))
+
+
+def test_trim_gain_leaves_out_points_far_from_the_lock():
+    points = trim_points(15e9, 0.4240, [0.4240, 0.4290])
+    points.append((0.3800, 1.0e9, 0.0, 240e-12))
+    assert loop.trim_gain(points)[0] == pytest.approx(15e9, rel=1e-6)
+
+
+def test_trim_gain_refuses_points_too_close_or_falling():
+    with pytest.raises(loop.BenchError):
+        loop.trim_gain(trim_points(17e9, 0.4260, [0.4260, 0.4261]))
+    with pytest.raises(loop.BenchError):
+        loop.trim_gain(trim_points(-17e9, 0.4260, [0.4240, 0.4280]))
+
+
+def test_a_deck_that_ngspice_gives_up_on_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    tried = []
+
+    def run(text, where, name, last, minutes=30):
+        tried.append((text, last))
+        return len(tried) > 1
+
+    monkeypatch.setattr(loop.ring, "run_with_retry", run)
+    loop.run_steps(lambda step: f"step {step:.0e}", tmp_path, "loop")
+    assert tried == [("step 3e-12", False), ("step 2e-12", True)]
+
+
+def test_the_typical_corner_starts_at_four_ps(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert loop.steps()[0] == pytest.approx(4e-12)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert loop.steps()[0] == pytest.approx(3e-12)
