@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 export OPENBLAS_NUM_THREADS = 1
 
-BENCHES = ring spacing synth synth_cells pump pfd divider
+BENCHES = ring spacing synth synth_cells pump pfd divider regulator model logic
 
 .PHONY: setup osdi test check loop $(BENCHES) pending clean
 
@@ -15,8 +15,13 @@ osdi:
 test: setup osdi
 	$(PYTHON) -m pytest -q tests
 
+# signoff queues its runs in the order of the rows, which puts the loop at the fast corner, the
+# longest run, tenth of eleven. Every run is one ngspice thread, so with a slot for each they all
+# start at once and share the cores.
+SLOTS ?= 11
+
 check: test
-	@status=0; signoff run signoff/gazfa.toml || status=$$?; \
+	@status=0; signoff run -j $(SLOTS) signoff/gazfa.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status
 
 loop: setup osdi
