@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by readers who had only the requirements and the
 plan, and who reported only faults that they could show with a failing case. The first review gave
 R1 to R11. A second reading of the plan and the specification gave C1 to C4, which were taken up
-with the first loop. Nothing was simulated in either review, so each case names the test or run
+with the first loop. Nothing was simulated in either of these reviews. The review of the first
+closed loop on transistors then read its runs and gave F1 to F11. Each case names the test or run
 that now covers it, or stands on the pending list (signoff/pending) where its part is not built.
 
 First review
@@ -26,8 +27,8 @@ First review
      - Formula corrected, filter placed for a 70-degree peak (x = 5.67), Icp x Kvco held within
        0.5 to 1.8 of nominal.
      - ``tests/test_loop_math.py`` (20 uA, 3 GHz/V, x = 3.73 gives 22.7 pF and 5.64 kohm, and
-       50.7 degrees with a 50 MHz pole and 2 ns delay). The margin rows of the model bench are
-       pending.
+       50.7 degrees with a 50 MHz pole and 2 ns delay), and the model bench's
+       ``model.phase_margin_deg`` and ``model.bandwidth_mhz`` at every corner.
    * - R2
      - The divider's clock load on buffer 0 alone made phase 0 late by 2.5 to 10 ps.
      - blocker
@@ -41,8 +42,9 @@ First review
      - blocker
      - Final code and its neighbour counted, the closer count wins, calibration fails only at
        code 0 or 15 and far off.
-     - Pending with the band search logic. The ring bench prints the largest band spacing
-       (``ring.band_spacing_pct``).
+     - Logic bench cases ``midway`` (target midway between bands 8.8% apart, random FB phase),
+       ``band_zero`` and ``calibration_fails_slow`` and ``_fast``. The ring bench prints the
+       largest band spacing (``ring.band_spacing_pct``).
    * - R4
      - A new word took two to four output cycles, and a word taken bit by bit could give a
        400 ps period.
@@ -56,36 +58,42 @@ First review
      - major
      - Sample on REF's falling edge, lock after two exact windows, loss after a 256-cycle window
        off by more than one count.
-     - Pending with the lock detector and the logic bench.
+     - Logic bench cases ``oscillator_low``, ``oscillator_high``, ``oscillator_high_2p5`` and
+       ``fb_offset``.
    * - R6
      - The synthesizer ran off an unlocked ring, with periods down to 408 ps.
      - major
      - SAFE makes the pointer step 16 phases, so CLK_OUT is the ring halved, and holds the synth
        logic in reset.
-     - The pointer's SAFE path is in the synth cells bench (``benches/synth_cells.py``). The model
-       run through cold start and relock is pending.
+     - The pointer's SAFE path is in the synth cells bench (``benches/synth_cells.py``), and the
+       model bench gives ``model.min_period_ps`` through cold start, relock and a lost reference
+       at every corner.
    * - R7
      - Losing the reference stopped the ring and froze the status with locked high.
      - major
      - ref_watch in the FB domain turns the pump off and raises ref_lost, the pins leave the IP,
        and the pointer keeps a binary index.
-     - The binary index is in ``spice/pointer.sp``. ref_watch and its tests are pending.
+     - The binary index is in ``spice/pointer.sp``. The logic bench's ``ref_stopped`` case and the
+       model bench's lost-reference run (``model.ref_lost_droop_mv``).
    * - R8
      - Temperature drift after lock could overrun the control window.
      - major
      - Starving bias with a compensating temperature coefficient, drift under 3%.
-     - The ring bench prints ``ring.drift_pct``. The model's temperature ramp is pending.
+     - The ring bench prints ``ring.drift_pct`` (+13% to +15%, far over the plan, listed as
+       ``ring.drift``). The model's ramp from -20 C to 110 C after a cold lock holds lock at every
+       corner (``model.temperature_ramp_locked``).
    * - R9
      - At 20 uA the filter resistor alone filled its jitter line.
      - major
      - Icp raised to 40 uA, the resistor on its own line of the noise book.
-     - The pump runs at 40 uA (``benches/pump.py``). The noise book is pending.
+     - The pump runs at 40 uA (``benches/pump.py``), and the noise book gives the resistor its
+       own line (1.61 to 1.68 ps, doc/noise_budget.md).
    * - R10
      - The loop bench did not fit in 30 minutes, and ten cycles from lock never hold the step
        response's peak.
      - blocker
      - The loop bench measures only what it needs, trims VCTRL on its own deck, starts at the lock
-       point with a 30 ps phase error as the step, and runs 210 ns. A probe of 20 ns set its
+       point with a 30 ps phase error as the step, and runs 150 ns. A probe of 20 ns set its
        length.
      - ``benches/loop.py --probe`` and the loop bench at every corner, recorded in
        doc/loop_timing.rst.
@@ -93,10 +101,8 @@ First review
      - VHOLD could not precharge 22 to 69 pF within 0.2 us from a small bias cell.
      - minor
      - Buffered VHOLD and hold switches on both capacitor nodes.
-     - ``spice/filter.sp`` holds both nodes, and the pump bench prints ``precharge_us`` (0.15 us
-       at slow for the first-cut 69 pF). The filter recomputed for the measured ring gain holds
-       354 pF, which the precharge no longer meets, so this case is open again and listed
-       (``filter.precharge``) with the model's cold start.
+     - ``spice/filter.sp`` holds both nodes, and the pump bench prints ``precharge_us`` on the
+       354 pF filter (see F4 below).
 
 Second review
 -------------
@@ -116,8 +122,8 @@ Second review
      - major
      - ref_lost forces SAFE high and locked low without a REF clock, and only the sequencer's
        relock releases them.
-     - Pending with ref_watch and the sequencer (``logic.ref_watch``). The stopped-reference test
-       must check both pins.
+     - Logic bench case ``ref_stopped``, which checks the SAFE, LOCKED, PUMP_EN and REF_LOST pins
+       while REF is stopped for 2 us and the relock after it.
    * - C2
      - The QUARTER-to-pointer budget counted from QUARTER ignores QUARTER's own delay after the
        mux edge, so a path with zero slack can arrive 100 ps late and load a mixed word.
@@ -139,3 +145,116 @@ Second review
      - Each band must reach 11% on each side of VHOLD (half the spacing, the counting error, the
        drift and a 4% reserve), held by a row of the project's own.
      - ``ring.band_reach_pct`` in the ring bench, row ``band_reach`` of signoff/gazfa.toml.
+
+Review of the first loop
+------------------------
+
+This review read the runs of the first closed loop on transistors, so its cases carry measured
+figures. Figures below come from the schematic unless they are marked as the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The first regulator put 7.3 nV/rtHz on VREG, 4.98 ps through the loop at 15 GHz/V on its
+       own.
+     - blocker
+     - The regulator was redesigned (spice/regulator.sp): a 720 uA tail, a wider and longer input
+       pair and mirror, 14 pF of compensation.
+     - The regulator bench (``benches/regulator.py``, ``make regulator``) and the noise budget in
+       the model bench, which prints ``model.jitter_ps`` with its book by source and the VREG
+       noise at 1 and 10 MHz. The regulator's line is 1.04 to 1.14 ps and the jitter 2.31 to
+       2.70 ps over the corners (doc/noise_budget.md).
+   * - F2
+     - At the fast-hot end the slowest band counts 13% to 25% fast at VHOLD, past the plan's
+       acceptance of a fast end code.
+     - major
+     - A REACH register (reset 24 counts of 64, 37.5%) accepts a fast end code within REACH, the
+       bands are measured at 0.607 x VDD at both supply ends, and the sequencer fails a lock that
+       takes more than 2 us after the search.
+     - Logic bench cases ``cold_start_fast_hot_low`` and ``_high`` on the ring bench's curves at
+       ff, 110 C and both supply ends (the slowest band counts -1.0% and +21.3%), ``reach_13_percent``,
+       ``reach_25_percent``, ``lock_timeout`` and ``calibration_fails_slow`` and ``_fast``. The ring
+       bench prints ``ring.slowest_band_error_pct`` and ``ring.band_reach_own_hold_pct``.
+   * - F3
+     - At slow-cold the ring bench measured a starting ring as a band frequency, and its table
+       passed.
+     - major
+     - A band window counts only a settled oscillation (two whole periods, every half period
+       at 80% of VREG or more, periods within 0.5%), or the bench fails naming the band and VCTRL.
+       The ring is started by a 2 fC charge pulse in place of an ``.ic``, and its start-up from
+       the balanced state is measured on its own (``benches/ring.py startup``).
+     - Unit tests ``test_slow_first_period_of_a_start_fails`` and
+       ``test_growing_oscillation_in_the_first_window_fails_naming_band_and_control`` in
+       tests/test_ring.py. The ring bench at slow-cold (``python3 tools/hand_run.py slow
+       build/ring/ring_slow_cold --temp -20 -- python3 benches/ring.py``) settled every window,
+       with 43.5% of reach from the bias cell's VHOLD. With no kick the ring starts within 22.9 ns
+       in every band at 0.35 V and within 11.9 ns at 0.4037 V at slow-cold (``python3
+       tools/hand_run.py slow build/ring/startup_slow_cold_a --temp -20 -- python3 benches/ring.py
+       startup 0.35 0.4037``). The points from 0.425 V to 0.50 V are listed (``ring.startup``).
+   * - F4
+     - The 354 pF filter could not be precharged in the 0.4 us slot by a buffer and switches
+       sized for 69 pF.
+     - blocker
+     - The VHOLD buffer is class AB (0.9 to 2.6 mA of pull-up), the C1 switch has 1024 fins, and
+       the search probes 32 REF cycles.
+     - The pump bench's ``precharge_us`` to within 1 mV: 0.19 us at slow and 0.20 us at slow-cold.
+       The model bench's ``model.precharge_us`` and ``model.lock_us`` at every corner
+       (``cold_start`` row).
+   * - F5
+     - The pump had no enable of its own, so ref_watch could not turn it off, and VCTRL fell
+       134 mV in 1 us without REF.
+     - major
+     - A PUMP_EN pin of the IP (spice/gazfa.sp), driven by the sequencer, low through precharge
+       and search and forced low by ref_lost, in the transistors, the model and the logic bench.
+     - The model bench's lost-reference run (``model.ref_lost_droop_mv`` under 5 mV at every
+       corner) and the logic bench's ``ref_stopped`` case.
+   * - F6
+     - CI with the loop bench at fast taking 45 to 55 minutes of one core was heading past its
+       time.
+     - major
+     - The loop bench runs 150 ns, at 3 ps at the fast corner, and fits its gain over the whole
+       trim (doc/failures/loop-trim-gain.md). The crossings and the doubled wire loads are make
+       targets outside CI.
+     - .ci/run prints its elapsed minutes, and doc/ci_timing.rst records the time of each bench at
+       each corner in the sign-off run.
+   * - F7
+     - The model's oscillator ran at 5.7 GHz at 0 V, where the ring does not oscillate.
+     - blocker
+     - The model bench measures the band in use below the window (0.31, 0.27 and 0.24 V) and
+       ``gazfa_vco.va`` stops below the lowest running point and is monotonic above it.
+     - tests/test_model_vco.py, and ``model.min_period_ps`` through cold start at every corner. The
+       model has not been set beside a transistor run of the same precharge ramp
+       (``model.precharge_ramp``).
+   * - F8
+     - A bound of 2 ns on every QUARTER period fails a healthy loop at FREQ 10.0.
+     - major
+     - Under 2 ns is checked while SAFE is high, 1.96 ns (4 x 490 ps) in lock.
+     - The model bench's ``model.quarter_min_safe_ns``, ``model.quarter_min_locked_ns`` and
+       ``model.quarter_violations`` through cold start, relock and a lost reference. The flow's
+       QUARTER clock is listed with the flow (``logic.flow``).
+   * - F9
+     - A tile that lost lock during a ramp jumped from 800 ps to 500 ps when SAFE fell.
+     - minor
+     - With ramp_enable the synth leaves reset at the slowest word and ramps to the target.
+     - Logic bench case ``ramp_lost_lock``, which checks every step after SAFE falls.
+   * - F10
+     - Doubling the wire loads barely moves the ring, so it says little about layout.
+     - minor
+     - A report of each block's wire load as a share of its node capacitance, and the band plan
+       with the ring at 0.8 of its speed.
+     - Listed (``report.wire_loads``), with the wire-load work.
+   * - F11
+     - FB sat 2.6 ps before REF in lock, unexplained.
+     - minor
+     - The PFD bench measures the static offset with equal and with real input edges. It is under
+       1 ps at every corner, and the loop's offset is the tail of its own 30 ps step
+       (doc/failures/pfd-static-offset.md). The datasheet is to state it (``doc.datasheet``).
+     - The PFD bench's ``static_offset_ps`` and ``static_offset_real_ps`` (``make pfd``): -0.60
+       and +0.64 ps at typical, -0.50 and +0.35 ps at slow, -0.33 and +0.97 ps at fast.

@@ -3,75 +3,119 @@
 GAZFA is per-tile clock IP for a many-tile accelerator. An integer-N charge-pump PLL multiplies a
 250 MHz reference by 10 to 2.5 GHz, and the eight phases of its ring oscillator, 50 ps apart, feed
 a flying-adder synthesizer. The synthesizer gives each tile its own clock, with a period of
-FREQ x 50 ps for FREQ from 10.0 to 15.99 (2.0 GHz down to 1.25 GHz), and a new FREQ takes effect
-on the next output cycle while the PLL stays locked. The design is pre-layout, on the ASAP7
-low-threshold FinFET models (nmos_lvt, pmos_lvt), at 0.7 V +-5% from -20 C to 110 C.
+FREQ x 50 ps for FREQ from 10.0 to 15.999999 (2.0 GHz down to 1.25 GHz), and a new FREQ takes
+effect on the next output cycle while the PLL stays locked. The IP calibrates itself: from reset it
+precharges its filter, searches the oscillator's 16 bands against the reference, closes the loop
+and raises LOCKED, and it watches for a lost lock or a lost reference. The design is pre-layout, on
+the ASAP7 low-threshold FinFET models (nmos_lvt, pmos_lvt), at 0.7 V +-5% from -20 C to 110 C.
 
 ```
 REF --> PFD -UP/DN-> PUMP --VCTRL--> REGULATOR --VREG--> RING (4 NAND stages, BAND[3:0])
-         ^            ^  FILTER (R, C1, C2, HOLD)                 | P0..P7, 50 ps apart
+         ^            ^ PUMP_EN  FILTER (R, C1, C2, HOLD)         | P0..P7, 50 ps apart
          |           BIAS -> pump, regulator, buffers, VHOLD      v
          +---- DIVIDER /10 <-------------- BUFFER x8 (CML to CMOS)
                                                | eight phases
- CONTROL logic (REF domain)                    v
- sequencer, band search,       SYNTHESIZER: POINTER -> MUX 8:1 -> TOGGLE -> CLK_OUT
- lock detect, registers                  ^ I[3:0], C[3:0]          | CLK_OUT/4
-                               SYNTH logic: ramp, fraction accumulator, dither
+ CONTROL logic (REF and FB domains)            v
+ sequencer, band search, lock   SYNTHESIZER: POINTER -> MUX 8:1 -> TOGGLE -> CLK_OUT
+ detect, ref watch, registers            ^ I[3:0], C[3:0], SAFE     | CLK_OUT/4 (QUARTER)
+ -> BAND, HOLD, PUMP_EN, SAFE,  SYNTH logic: ramp, fraction accumulator, dither
+    LOCKED, REF_LOST
 ```
 
 ## Results
 
-Every figure below is from the schematic (ASAP7 has no analog layout here, and the wire load
-{cwire} of 0.15 fF on every local net stands in for it), at the corners of the specification:
-typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast (ff, 0.735 V,
--20 C, passives -15%/-10%). The ring and synth figures come from `signoff run
-signoff/gazfa.toml` on this tree before the last change to the loop bench's VCTRL trim, which
-touches neither bench. The loop figures come from the loop bench run by hand on this tree
-(`make loop CORNER=...`, through tools/hand_run.py). Nothing here is from mismatch runs, which are
-not built yet.
+Every figure below is from the schematic or from the behavioural model fitted to the schematic
+blocks at the corner, as the last column says. ASAP7 has no analog layout here, and the wire load
+{cwire} of 0.15 fF on every local net stands in for it. The corners are those of the
+specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast
+(ff, 0.735 V, -20 C, passives -15%/-10%). Each figure comes from the run named under the table.
+Nothing here is from mismatch runs, which are not built yet.
 
-| Figure | Limit | Typical | Slow | Fast | Bench |
+| Figure | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.6 ps) | 1 (worst 1.2 ps) | 1 (worst 1.4 ps) | loop |
-| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.2 dBc | -94.7 dBc | -80.5 dBc | loop |
-| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 4.6% | 8.1% | 10.1% | loop |
-| Phase margin and bandwidth of the linear loop fitted at the corner (printed by the loop bench) | 45 deg (55 typical), 2.5 to 10 MHz | 65.6 deg, 5.02 MHz | 64.5 deg, 5.10 MHz | 65.1 deg, 4.86 MHz | loop |
-| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.3% | 33.3% | 49.4% | ring |
-| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.0% | 35.9% | 47.6% | ring |
-| Largest band spacing at VHOLD (ring.band_spacing_pct, printed) | plan 6% | 5.29% | 5.94% | 4.53% | ring |
-| Oscillator gain in the band in use (printed) | plan 3 GHz/V | 15.0 GHz/V | 12.2 GHz/V | 17.1 GHz/V | ring |
-| Drift at fixed VCTRL, -20 C to 110 C (ring.drift_pct, printed) | plan 3% | +15.1% | +13.6% | +15.0% | ring |
-| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.024 ps | 0.001 ps | ring |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 498.9 ps | row at typical | row at typical | synth |
-| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | synth |
+| Cold start, RSTB to LOCKED, band search included (model.lock_us) | <= 3 us | 1.902 us | 1.902 us | 2.030 us | model [1] |
+| Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.0 ps | 498.5 ps | 499.5 ps | model [1] |
+| Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 65.8 deg | 64.1 deg | 65.4 deg | model [1] |
+| Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.08 MHz | 5.56 MHz | 4.93 MHz | model [1] |
+| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.57 ps | 3.00 ps | 2.31 ps | model [1] |
+| Fractional spur at FREQ 10.1 with a dither of +-0.1 (model.frac_spur_dbc, stretch) | <= -35 dBc | -20.05 dBc, missed | -20.05 dBc, missed | -20.05 dBc, missed | model [1] |
+| Relock after a forced relock, and after the reference returns | | 1.91, 1.92 us | 1.78, 1.79 us | 2.04, 2.05 us | model [1] |
+| VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.11 mV | 3.96 mV | 4.62 mV | model [1] |
+| Lock held through a ramp from -20 C to 110 C after a cold lock | 1 | 1 | 1 | 1 | model [1] |
+| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.72 ps) | 1 (worst 1.36 ps) | 1 (worst 2.14 ps) | schematic [2] |
+| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.4 dBc | -87.6 dBc | -80.7 dBc | schematic [2] |
+| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 5.2% | 11.6% | 6.3% | schematic and model [2] |
+| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.2% | 33.1% | 49.5% | schematic [3] |
+| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.6% | 36.2% | 49.2% | schematic [3] |
+| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.002 ps | 0.001 ps | schematic [3] |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 499.2 ps | row at typical | row at typical | schematic [4] |
+| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | schematic [4] |
+| Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | RTL [5] |
+| Outputs unknown after reset, from X and five random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | RTL [5] |
+
+Runs:
+
+1. `signoff sim signoff/gazfa.toml model --corner CORNER --out build/final/model_CORNER`, the model
+   bench: blocks measured on transistors at the corner, the behavioural loop fitted to them and run
+   with the control logic of rtl/ co-simulated in Icarus, and the noise budget
+   (model/README.md, doc/noise_budget.md).
+2. `python3 tools/hand_run.py CORNER build/final/loop_CORNER -- python3 benches/loop.py` (`make loop`).
+3. `python3 tools/hand_run.py CORNER build/ring/ring_CORNER -- python3 benches/ring.py`, the runs
+   ring_typical_final, ring_slow and ring_fast_final.
+4. `signoff sim signoff/gazfa.toml synth --corner typical --out build/final/synth_typical`.
+5. `python3 tools/hand_run.py typical build/coord/logic -- python3 benches/logic.py`, Icarus, on
+   the band curves that the ring bench measured at typical, slow, fast and the three crossings
+   (tests/cases/band_curves_*.csv, each naming its run).
 
 ![Lock transient at typical](doc/plots/lock_typical.png)
 
-The plot is the typical run above (`make loop`), with the behavioural model fitted to the blocks
-at that corner and started from the same phase error. The phase margin and bandwidth are printed
-for information only, because the rows of the specification on them belong to the model bench,
-which is not built yet.
+![Cold start at typical](doc/plots/cold_start_typical.png)
+
+![Phase noise by source at typical](doc/plots/phase_noise_typical.png)
+
+The lock transient is the transistor loop at typical [2] with the fitted model beside it, drawn by
+`python3 benches/plot_lock.py build/final/loop_typical doc/plots/lock_typical.png --corner typical`. The cold start
+is the model bench's run at typical [1], drawn by `python3 model/plot_cold_start.py
+build/final/model_typical/spec/model/typical/disturbances doc/plots/cold_start_typical.png`, and the phase noise is the budget at
+typical (doc/noise_budget.md).
+
+Random jitter by source (ps rms, 10 kHz to 100 MHz, model [1]). The reference is an assumed clean
+source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet will state.
+
+| Source | Typical | Slow | Fast |
+|---|---|---|---|
+| Ring | 1.50 | 2.04 | 1.20 |
+| Regulator | 1.11 | 1.21 | 1.03 |
+| Filter resistor | 1.67 | 1.71 | 1.61 |
+| Pump and bias | 0.40 | 0.56 | 0.32 |
+| Reference (assumed) | 0.38 | 0.39 | 0.38 |
+| Total | 2.57 | 3.00 | 2.31 |
 
 Block figures from the block benches (schematic, no row of the specification):
 
 | Block | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
+| ring | oscillator gain in the band in use | 15.6 GHz/V | 12.7 GHz/V | 17.2 GHz/V | [3] |
+| ring | drift at fixed VCTRL, -20 C to 110 C (plan 3%) | +13.5% | +12.3% | +13.6% | [3] |
+| ring | largest band spacing at VHOLD (plan 6%) | 4.85% | 5.43% | 4.47% | [3] |
 | pump | up / down current at VCTRL 0.425 V | 40.14 / 40.14 uA | 44.47 / 44.47 uA | 40.74 / 40.74 uA | `make pump CORNER=...` |
 | pump | worst up/down mismatch, 0.35 to 0.50 V | 0.012% | 0.30% | 0.010% | `make pump` |
-| bias | VHOLD (0.607 of VDD) | 0.424 V | 0.404 V | 0.444 V | `make pump` |
+| bias | VHOLD (0.607 of VDD), and the filter within 1 mV of it after enable | 0.425 V, 0.12 us | 0.404 V, 0.19 us | 0.446 V, 0.075 us | `make pump` |
 | PFD | reset pulse, gain | 51 ps, 1.003 | 72 ps, 1.004 | 38 ps, 1.003 | `make pfd` |
+| PFD | static phase offset, equal and real input edges | -0.60, +0.64 ps | -0.50, +0.35 ps | -0.33, +0.97 ps | `make pfd` |
+| regulator | VREG noise at 1 MHz, 10% to 90% step response | 1.82 nV/rtHz, 0.87 ns | 2.38 nV/rtHz, 1.25 ns | 1.51 nV/rtHz, 0.64 ns | [1], [3] |
 | divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | `make divider` |
 | synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | `make synth_cells` |
 
-Power at typical, by block (schematic, from the benches above): ring 0.32 mW, regulator 0.24 mW,
-eight buffers 0.41 mW, bias with the VHOLD buffer 0.20 mW, pump 0.08 mW, PFD and divider 0.01 mW,
-synthesizer cells at FREQ 10.0 0.08 mW, 1.34 mW in all without the logic. The power row of the
+Power at typical, by block (schematic, from the benches above): ring 0.29 mW, regulator 0.64 mW,
+eight buffers 0.42 mW, bias with the VHOLD buffer 0.09 mW, pump 0.08 mW, PFD and divider 0.01 mW,
+synthesizer cells at FREQ 10.0 0.08 mW, 1.61 mW in all without the logic. The power row of the
 specification needs the whole IP with the logic's power, and that bench is not built yet.
 
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points of the design are the ring's gain (about five times the plan's, so the filter holds
-354 pF) and its temperature drift (about five times the plan's), the control logic, the model bench
-with its noise budget, the power bench, and the mismatch runs.
+open points are the power bench, the mismatch runs, the logic's OpenROAD flow, the wire-load and
+crossing reports, the fractional spur (a stretch row), and the ring's gain and temperature drift,
+both about five times the plan's.
 
 ## Use
 
@@ -80,18 +124,14 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the PLL on transistors at the typical corner from its lock point with a 30 ps phase step, and plots the lock transient into doc/plots/lock_typical.png (`CORNER=slow` or `fast` for the others, about 25 to 45 minutes of one core) |
+| `make loop` | Runs the PLL on transistors at the typical corner from its lock point with a 30 ps phase step, and plots the lock transient into doc/plots/lock_typical.png (`CORNER=slow` or `fast` for the others, 20 to 40 minutes of one core) |
 | `make check` | Runs the unit tests, then `signoff run signoff/gazfa.toml`, then prints the open items |
 
-`make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd` and
-`make divider` run one bench at one corner (`CORNER=typical` by default) through
-tools/hand_run.py, which gives the bench the same environment as signoff does. `make pending`
-prints the open items. `make check` takes about an hour on 8 cores, most of it the loop bench
-at the fast corner (doc/loop_timing.rst).
-
-We closed the loop first on behavioural blocks (model/), which set the filter's form, and then on
-transistors as a whole, which locked at typical on its first run. The blocks were not swapped into
-the behavioural loop one at a time.
+`make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd`,
+`make divider`, `make regulator`, `make model` and `make logic` run one bench at one corner
+(`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same environment
+as signoff does. `make pending` prints the open items. `make check` gives every run of the
+sign-off a slot of its own (doc/ci_timing.rst has the time of each).
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in
@@ -101,14 +141,35 @@ signoff/pending, which also names every part of the specification that is not bu
 It also needs ngspice 45 with the XSPICE code models and the Icarus co-simulation (d_cosim),
 OpenVAF, Icarus Verilog and the ASAP7 kit under `$PDK_ROOT`.
 
+## Pins
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| REF | in | 250 MHz reference |
+| EN | in | Enables the bias cell and the regulator |
+| RSTB | in | Asynchronous reset of the logic and the divider, active low |
+| HOLD | in | Filter held at VHOLD (from the sequencer) |
+| PUMP_EN | in | Pump enabled (from the sequencer, low without REF) |
+| B0..B3 | in | Band code (from the sequencer) |
+| SAFE | in | Pointer steps 16 phases, CLK_OUT is the ring halved |
+| I0..I3, C0..C3 | in | Integer and carries of the synthesizer's next word |
+| CLK_OUT | out | Tile clock, FREQ x 50 ps |
+| QUARTER | out | CLK_OUT / 4, the synth logic's clock |
+| FB | out | Divider output, to the logic |
+| VCTRL | out | Control voltage, for test |
+
+These are the pins of the analog top (spice/gazfa.sp). The logic's top (rtl/gazfa_logic.sv) drives
+HOLD, PUMP_EN, the band code, SAFE, I and C, and its register port and status pins are in
+doc/logic.md.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One SPICE subcircuit a block, and the parents synthesizer and gazfa |
-| rtl/ | SystemVerilog of the synth logic and its co-simulation wrapper |
+| rtl/ | SystemVerilog of the control and synth logic, one module a file, and the synth bench's co-simulation wrapper |
 | benches/ | Command benches run by signoff, and the measurement code they share |
-| model/ | Linear loop, behavioural loop with the Verilog-A oscillator, and the model's entry point |
-| tests/ | Unit tests of the measurement code, the model and the logic |
-| doc/ | Design review, loop timing, failure notes and design attempts |
+| model/ | Linear loop, behavioural loops with the Verilog-A oscillator, the model bench's corner model and co-simulation, and the noise budget |
+| tests/ | Unit tests of the measurement code, the model and the logic, and the logic's testbenches (tests/rtl) |
+| doc/ | Design review, logic, noise budget, timing, failure notes and design attempts |
 | signoff/ | The sign-off configuration, the locked limits and the open items |

@@ -80,8 +80,11 @@ the bias cell's VHOLD of 0.4463 V, with 57.2% of reach down, and prints a drift 
 Together they give about 27%, 81 counts of 64, two counts inside 19. An earlier run of the same
 bench (build/ring/base_fast) gave 83, on the very edge (failure note "Band search: REACH default on
 the edge at the fast-hot end"). The reset is therefore 24 counts (37.5%), which leaves room for the
-count's own error of one and for the supply, and stays far inside the band's reach. The fast-hot
-band curve files are to confirm it.
+count's own error of one and for the supply, and stays far inside the band's reach. The ring bench at
+the fast-hot end (ff, 0.735 V, 110 C, schematic, the run of tests/cases/band_curves_fast_hot_high.csv)
+puts the slowest band 21.3% fast at the bias cell's VHOLD of 0.4465 V, and the logic bench's cold
+start on those curves ends the search in band 15 with 78 counts of 64, 14 over, and locks at
+2.29 us (model).
 
 ## Sequencer
 
