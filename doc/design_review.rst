@@ -194,10 +194,12 @@ figures. Figures below come from the schematic unless they are marked as the mod
        ``test_growing_oscillation_in_the_first_window_fails_naming_band_and_control`` in
        tests/test_ring.py. The ring bench at slow-cold (``python3 tools/hand_run.py slow
        build/ring/ring_slow_cold --temp -20 -- python3 benches/ring.py``) settled every window,
-       with 43.5% of reach from the bias cell's VHOLD. With no kick the ring starts within 22.9 ns
-       in every band at 0.35 V and within 11.9 ns at 0.4037 V at slow-cold (``python3
-       tools/hand_run.py slow build/ring/startup_slow_cold_a --temp -20 -- python3 benches/ring.py
-       startup 0.35 0.4037``). The points from 0.425 V to 0.50 V are listed (``ring.startup``).
+       with 43.5% of reach from the bias cell's VHOLD. From the balanced state with no kick the ring
+       reaches a settled oscillation at slow-cold in every band within 22.9 ns at 0.35 V, 11.9 ns
+       at 0.4037 V, 9.6 ns at 0.425 V, 8.1 ns at 0.4461 V and 4.6 ns at 0.50 V, against the
+       bench's 30 ns (``python3 tools/hand_run.py slow build/ring/startup_slow_cold_a --temp -20
+       -- python3 benches/ring.py startup 0.35 0.4037``, and ``startup_slow_cold_c`` with
+       ``startup 0.425 0.4461 0.50``).
    * - F4
      - The 354 pF filter could not be precharged in the 0.4 us slot by a buffer and switches
        sized for 69 pF.
@@ -220,10 +222,13 @@ figures. Figures below come from the schematic unless they are marked as the mod
        time.
      - major
      - The loop bench runs 150 ns, at 3 ps at the fast corner, and fits its gain over the whole
-       trim (doc/failures/loop-trim-gain.md). The crossings and the doubled wire loads are make
-       targets outside CI.
-     - .ci/run prints its elapsed minutes, and doc/ci_timing.rst records the time of each bench at
-       each corner in the sign-off run.
+       trim (doc/failures/loop-trim-gain.md). signoff queues its runs in the order of the rows,
+       which put the fast loop tenth of eleven behind eight slots, so ``make check`` gives every
+       run a slot (``signoff run -j 11``) and all start at once. The crossings and the doubled
+       wire loads are to be make targets outside CI.
+     - .ci/run prints its elapsed minutes: 49 in a fresh clone, with the fast loop the longest run
+       at 46 minutes. doc/ci_timing.rst records the time of each bench at each corner in that
+       sign-off run.
    * - F7
      - The model's oscillator ran at 5.7 GHz at 0 V, where the ring does not oscillate.
      - blocker
