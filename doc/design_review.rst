@@ -226,9 +226,10 @@ figures. Figures below come from the schematic unless they are marked as the mod
        which put the fast loop tenth of eleven behind eight slots, so ``make check`` gives every
        run a slot (``signoff run -j 11``) and all start at once. The crossings and the doubled
        wire loads are to be make targets outside CI.
-     - .ci/run prints its elapsed minutes: 49 in a fresh clone, with the fast loop the longest run
-       at 46 minutes. doc/ci_timing.rst records the time of each bench at each corner in that
-       sign-off run.
+     - .ci/run prints its elapsed minutes: 50 in a fresh clone, with the fast loop the longest run
+       at 47 minutes while it shares the cores. doc/ci_timing.rst records the time of each bench at
+       each corner in that sign-off run. The aim of 30 minutes is not reached, since the fast loop
+       alone needs about 38 minutes of one core.
    * - F7
      - The model's oscillator ran at 5.7 GHz at 0 V, where the ring does not oscillate.
      - blocker

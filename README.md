@@ -30,8 +30,8 @@ blocks at the corner, as the last column says. ASAP7 has no analog layout here, 
 specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast
 (ff, 0.735 V, -20 C, passives -15%/-10%). Each figure comes from the run named under the table.
 Nothing here is from mismatch runs, which are not built yet. The sign-off run of `bash .ci/run`
-in a fresh clone of this tree's benches gave the same figure for every row
-(build/signoff/gazfa/spec/values.csv of that run).
+in a fresh clone of this tree gave the same figure for every row (build/signoff/gazfa/spec/values.csv
+of that run).
 
 | Figure | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ in a fresh clone of this tree's benches gave the same figure for every row
 | Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 499.2 ps | row at typical | row at typical | schematic [4] |
 | Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | schematic [4] |
 | Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | RTL [5] |
-| Outputs unknown after reset, from X and five random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | RTL [5] |
+| Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | RTL [5] |
 
 Runs:
 
@@ -65,7 +65,7 @@ Runs:
 3. `python3 tools/hand_run.py CORNER build/ring/ring_CORNER -- python3 benches/ring.py`, the runs
    ring_typical_final, ring_slow and ring_fast_final.
 4. `signoff sim signoff/gazfa.toml synth --corner typical --out build/final/synth_typical`.
-5. `python3 tools/hand_run.py typical build/coord/logic -- python3 benches/logic.py`, Icarus, on
+5. The logic bench (`python3 benches/logic.py`, `make logic`) in that sign-off run, Icarus, on
    the band curves that the ring bench measured at typical, slow, fast and the three crossings
    (tests/cases/band_curves_*.csv, each naming its run).
 
@@ -133,7 +133,7 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 `make divider`, `make regulator`, `make model` and `make logic` run one bench at one corner
 (`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same environment
 as signoff does. `make pending` prints the open items. `make check` gives every run of the
-sign-off a slot of its own, and took 49 minutes on 8 cores (doc/ci_timing.rst has the time of each run).
+sign-off a slot of its own, and took 50 minutes on 8 cores (doc/ci_timing.rst has the time of each run).
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in
