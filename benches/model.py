@@ -16,6 +16,7 @@ import cosim  # noqa: E402
 import gazfa_model  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import pump  # noqa: E402
 import regulator  # noqa: E402
 import ring  # noqa: E402
@@ -350,7 +351,6 @@ def fit(vdd, temperature, where):
     # LOCK POINT AND REGULATOR
     vctrl = model.lock_voltage(TARGET)
     point = lock_point(vdd, band, vctrl, where)
-    noise_axis, density = regulator.vreg_noise(vdd, vctrl, point["load"], where / "regulator")
     pole, peaking = regulator.regulator_bandwidth(vdd, vctrl, point["load"], where / "regulator")
     icp_up, icp_down = (float(np.interp(vctrl, pumped["v"], pumped[side])) for side in ("up", "down"))
     icp = (icp_up + icp_down) / 2
@@ -365,8 +365,6 @@ def fit(vdd, temperature, where):
                "regulator_pole_mhz": pole / 1e6, "regulator_peaking_db": peaking,
                "buffer_delay_ps": point["buffer_delay"] * 1e12, "divider_delay_ps": point["divider_delay"] * 1e12,
                "ring_load_ohm": point["load"], "drift_cold_pct": 100 * (ratio_cold - 1), "drift_hot_pct": 100 * (ratio_hot - 1),
-               "vreg_noise_nv_1mhz": regulator.density_at(noise_axis, density, 1e6) * 1e9,
-               "vreg_noise_nv_10mhz": regulator.density_at(noise_axis, density, 1e7) * 1e9,
                "filter_r_ohm": r, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12}
     for level, value in zip(BELOW, stairs):
         figures[f"below_{round(level * 1000)}mv_ghz"] = value / 1e9
@@ -480,10 +478,6 @@ def main():
     show("quarter_violations", sum(periods["violations"] for periods in clock))
 
     # NOISE BUDGET
-    try:
-        import noise
-    except ImportError as missing:
-        raise BenchError(f"the noise budget can't be imported: {missing}") from None
     started = cpu_seconds()
     try:
         book = noise.budget(linear, where / "noise", vctrl, model.loop.band)

@@ -179,7 +179,8 @@ figures. Figures below come from the schematic unless they are marked as the mod
        bands are measured at 0.607 x VDD at both supply ends, and the sequencer fails a lock that
        takes more than 2 us after the search.
      - Logic bench cases ``cold_start_fast_hot_low`` and ``_high`` on the ring bench's curves at
-       ff, 110 C and both supply ends (the slowest band counts -1.0% and +21.3%), ``reach_13_percent``,
+       ff, 110 C and both supply ends (the slowest band counts -1.0% and +21.3%, in the ring bench runs
+       named in tests/cases/band_curves_fast_hot_low.csv and _high.csv), ``reach_13_percent``,
        ``reach_25_percent``, ``lock_timeout`` and ``calibration_fails_slow`` and ``_fast``. The ring
        bench prints ``ring.slowest_band_error_pct`` and ``ring.band_reach_own_hold_pct``.
    * - F3
@@ -206,7 +207,9 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - blocker
      - The VHOLD buffer is class AB (0.9 to 2.6 mA of pull-up), the C1 switch has 1024 fins, and
        the search probes 32 REF cycles.
-     - The pump bench's ``precharge_us`` to within 1 mV: 0.19 us at slow and 0.20 us at slow-cold.
+     - The pump bench's ``precharge_us`` to within 1 mV: 0.19 us at slow and 0.20 us at slow-cold
+       (``python3 tools/hand_run.py slow build/bias/pump_slow -- python3 benches/pump.py``, and
+       ``build/bias/pump_slowcold`` with ``--temp -20``).
        The model bench's ``model.precharge_us`` and ``model.lock_us`` at every corner
        (``cold_start`` row).
    * - F5

@@ -23,7 +23,7 @@ runs it by hand (`make -C model bench CORNER=slow` does the same), and `make -C 
 | Ring, window ends | `ring.frequencies` at 0.35 V and 0.50 V | the bands that a search can end in, at the corner's temperature or at -20 C, with their neighbours |
 | Ring, below the window | one transient of the band in use, VCTRL stepped to 0.31, 0.27 and 0.24 V | frequency at each step, or stopped |
 | Ring, buffers and divider | one transient at the model's lock point | ring frequency there, buffer and divider delays, the ring's DC load |
-| Regulator | `regulator.regulator_bandwidth` and `regulator.vreg_noise` with that load | -3 dB bandwidth (the model's pole), VREG noise at 1 and 10 MHz |
+| Regulator | `regulator.regulator_bandwidth` with that load | -3 dB bandwidth (the model's pole) |
 
 Every VCTRL in the ring's rows is the regulator's input, so the tuning curve holds the regulator's DC transfer and the model's regulator carries only its pole.
 
@@ -113,7 +113,7 @@ From `signoff sim signoff/gazfa.toml model --corner CORNER --out build/final/mod
 | Shortest QUARTER period, SAFE high | >= 2 ns | 2.832 ns | 3.030 ns | 2.337 ns |
 | Shortest QUARTER period, otherwise | >= 1.96 ns (review F8) | 1.998 ns | 1.996 ns | 1.999 ns |
 | QUARTER periods under their bound | 0 | 0 | 0 | 0 |
-| VREG noise at 1 MHz and 10 MHz (regulator bench's .noise) |  | 1.82, 1.81 nV/rtHz | 2.38, 2.35 nV/rtHz | 1.51, 1.50 nV/rtHz |
+| VREG noise at 1 MHz and 10 MHz (regulator bench's .noise deck in the noise budget, noise_vreg_noise_1mhz_nv and _10mhz_nv) |  | 1.82, 1.81 nV/rtHz | 2.38, 2.35 nV/rtHz | 1.51, 1.50 nV/rtHz |
 | CPU: block measurements, model runs, noise budget, whole bench (bench_cpu_s) |  | 809 s, 232 s, 525 s, 26.1 min | 797 s, 220 s, 518 s, 25.6 min | 726 s, 274 s, 542 s, 25.7 min |
 
 | Fitted | Typical | Slow | Fast |
