@@ -2,9 +2,9 @@ PYTHON ?= python3
 CORNER ?= typical
 export OPENBLAS_NUM_THREADS = 1
 
-BENCHES = ring spacing synth synth_cells pump pfd divider regulator model logic
+BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic
 
-.PHONY: setup osdi test check loop $(BENCHES) pending clean
+.PHONY: setup osdi test check loop $(BENCHES) crossings crossings_report wire_loads wire_loads_report pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,12 +16,17 @@ test: setup osdi
 	$(PYTHON) -m pytest -q tests
 
 # signoff queues its runs in the order of the rows, which puts the loop at the fast corner, the
-# longest run, tenth of eleven. Every run is one ngspice thread, so with a slot for each they all
-# start at once and share the cores.
-SLOTS ?= 11
+# longest run, near the end. Every run is one ngspice thread, so with a slot for each they all
+# start at once and share the cores; the spacing and synth benches run their seeds four at a
+# time at a lower priority. The unit tests run beside the sign-off on the core that it leaves.
+SLOTS ?= 13
 
-check: test
-	@status=0; signoff run -j $(SLOTS) signoff/gazfa.toml || status=$$?; \
+check: setup osdi
+	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/unit_tests.log 2>&1 & tests=$$!; \
+	signoff run -j $(SLOTS) signoff/gazfa.toml || status=$$?; \
+	echo; echo "Unit tests:"; \
+	if wait $$tests; then tail -n 3 build/unit_tests.log; else status=1; cat build/unit_tests.log; fi; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status
 
 loop: setup osdi
@@ -30,6 +35,23 @@ loop: setup osdi
 
 $(BENCHES): setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/$@.py
+
+# SWEEPS OUTSIDE CI
+# Each takes hours of CPU. The runs stay in build/, and the documents are written from them.
+WORKERS ?= 3
+WIRE_BENCHES ?=
+WIRE_REFERENCES ?=
+
+wire_loads: setup osdi
+	@status=0; \
+	$(PYTHON) tools/wire_loads.py run $(WIRE_BENCHES) --workers $(WORKERS) || status=1; \
+	$(PYTHON) tools/wire_loads.py shares || status=1; \
+	$(PYTHON) tools/wire_loads.py bands --workers $(WORKERS) || status=1; \
+	$(PYTHON) tools/wire_loads.py report $(WIRE_REFERENCES) || status=1; \
+	exit $$status
+
+wire_loads_report:
+	$(PYTHON) tools/wire_loads.py report $(WIRE_REFERENCES)
 
 pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'

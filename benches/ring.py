@@ -74,10 +74,11 @@ def phase_buffers(selects="0 0 0 0 0 0 0 0"):
     return lines
 
 
-def oscillator_netlist(vdd, vctrl, band=0, divider=False, loaded=False):
+def oscillator_netlist(vdd, vctrl, band=0, divider=False, loaded=False, phase_load=None):
     """Bias, regulator, ring and eight buffers, each loaded by a mux input and an isolating inverter.
 
-    loaded puts about a divider clock pin on every isolating inverter output, where no divider is."""
+    loaded puts about a divider clock pin on every isolating inverter output, where no divider is.
+    phase_load (F) adds the same capacitor on every ring phase node, to slow the ring as layout would."""
     lines = [
         "* SUPPLIES, BIAS AND CONTROL",
         "vsupply vdd 0 {vdd}",
@@ -112,6 +113,8 @@ def oscillator_netlist(vdd, vctrl, band=0, divider=False, loaded=False):
         # At the fast corner ngspice gave up at a 4 ps step on the bare inverter outputs, which
         # swing rail to rail in about a picosecond.
         lines += [f"cload_iso{k} iso{k} 0 {{{ISOLATE_LOAD}*cscale}}" for k in range(8)]
+    if phase_load is not None:
+        lines += ["", "* EXTRA PHASE LOAD"] + [f"cphase_load{k} p{k} 0 {phase_load:.6g}" for k in range(8)]
     return "\n".join(line for line in lines if line is not None)
 
 
@@ -195,11 +198,12 @@ def sweep_name(vctrl, temperature=None):
     return f"sweep_{vctrl * 1000:.1f}mV" + (f"_{temperature:g}C" if temperature is not None else "")
 
 
-def sweep_deck(vdd, vctrl, bands, windows, temperature=None, step=STEPS[0], stretch=1.0):
+def sweep_deck(vdd, vctrl, bands, windows, temperature=None, step=STEPS[0], stretch=1.0, phase_load=None):
     """One transient at one VCTRL that steps the band code through the listed bands, and the window starts."""
     changes, starts = schedule(bands, windows, vctrl, stretch)
     stop = starts[-1] + windows[-1]
-    body = [line for line in oscillator_netlist(vdd, vctrl, loaded=True).split("\n") if not line.startswith("vband")]
+    body = [line for line in oscillator_netlist(vdd, vctrl, loaded=True, phase_load=phase_load).split("\n")
+            if not line.startswith("vband")]
     body += band_sources(vdd, bands, changes)
     # Every band gets a kick once its code is in, so a band that can oscillate never reads as stopped.
     body.append(kicks([KICK_AT] + [change + EDGE for change in changes[1:]]))
@@ -210,11 +214,11 @@ def sweep_deck(vdd, vctrl, bands, windows, temperature=None, step=STEPS[0], stre
     return transient_deck(title, "\n".join(body), control), starts
 
 
-def run_sweep(vdd, vctrl, bands, windows, folder, name, temperature=None, stretch=1.0):
+def run_sweep(vdd, vctrl, bands, windows, folder, name, temperature=None, stretch=1.0, phase_load=None):
     # ngspice still gives up now and then at 4 ps, once at typical exactly where a band code edge
     # began. A 3 ps step takes a third less time than 2 ps.
     for step in SWEEP_STEPS:
-        text, starts = sweep_deck(vdd, vctrl, bands, windows, temperature, step, stretch)
+        text, starts = sweep_deck(vdd, vctrl, bands, windows, temperature, step, stretch, phase_load)
         if run_with_retry(text, folder, name, step == SWEEP_STEPS[-1]):
             break
     time, columns = simulate.read_wrdata(Path(folder) / "sweep.txt")
@@ -308,7 +312,7 @@ def window_for(vctrl, lowest=None):
     return WINDOW_PERIODS / (lowest if lowest else slowest(vctrl))
 
 
-def probe(vdd, vctrl, bands, where, temperature=None):
+def probe(vdd, vctrl, bands, where, temperature=None, phase_load=None):
     """Rough frequency of each listed band, from a short sweep of the slowest and the fastest.
 
     The period is close to linear in the band code, as the node capacitance is, so the bands
@@ -317,7 +321,8 @@ def probe(vdd, vctrl, bands, where, temperature=None):
     ends = [max(bands), min(bands)]
     windows = [window_for(vctrl)] * 2
     name = "probe_" + sweep_name(vctrl, temperature)
-    time, columns, starts = run_sweep(vdd, vctrl, ends, windows, Path(where) / name, name, temperature, 1 / 3)
+    time, columns, starts = run_sweep(vdd, vctrl, ends, windows, Path(where) / name, name, temperature, 1 / 3,
+                                      phase_load)
     difference = columns[0] - columns[1]
     low, high = (rough_frequency(time, difference, start, window) for start, window in zip(starts, windows))
     if not (low and high):
@@ -325,7 +330,7 @@ def probe(vdd, vctrl, bands, where, temperature=None):
     return {band: PROBE_MARGIN / float(np.interp(band, ends[::-1], [1 / high, 1 / low])) for band in bands}
 
 
-def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=False):
+def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=False, phase_load=None):
     """Frequency and ring power of each band at one VCTRL, each on a settled window.
 
     The bands whose windows fail run once more in a sweep of their own, every settling time doubled
@@ -337,7 +342,7 @@ def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=Fal
     for attempt in range(ATTEMPTS):
         run = name if attempt == 0 else f"{name}_again"
         time, columns, starts = run_sweep(vdd, vctrl, pending, [windows[band] for band in pending],
-                                          Path(where) / run, run, temperature, stretch)
+                                          Path(where) / run, run, temperature, stretch, phase_load)
         failures = {}
         for band, start in zip(pending, starts):
             try:
@@ -356,13 +361,14 @@ def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=Fal
     raise next(iter(failures.values()))
 
 
-def frequencies(points, folder=None, temperature=None, allow_stopped=False, expected=None):
+def frequencies(points, folder=None, temperature=None, allow_stopped=False, expected=None, phase_load=None):
     """Ring frequency (Hz) and ring power (W) at each (band, VCTRL) point, one transient a VCTRL.
 
     The sweeps run from the lowest VCTRL up, and each sizes its windows from the frequencies of the
     one before, since a band runs faster at a higher VCTRL. expected maps a band to a frequency that
     it will not run below. With allow_stopped, a band in which the ring does not oscillate reads
-    0 Hz, while a ring that oscillates but has not settled still fails."""
+    0 Hz, while a ring that oscillates but has not settled still fails. phase_load goes to the
+    netlist of every sweep."""
     where = Path(folder) if folder is not None else simulate.folder()
     vdd = simulate.corner_parameter("vdd")
     by_control = {}
@@ -378,9 +384,10 @@ def frequencies(points, folder=None, temperature=None, allow_stopped=False, expe
         lowest = dict(floor)
         lowest.update({band: value * np.exp(LEAST_GAIN * (vctrl - level)) for band, (level, value) in below.items()})
         if len(bands) >= PROBE_BANDS and any(band not in lowest for band in bands):
-            lowest = probe(vdd, vctrl, bands, where, temperature) | lowest
+            lowest = probe(vdd, vctrl, bands, where, temperature, phase_load) | lowest
         windows = [window_for(vctrl, lowest.get(band)) for band in bands]
-        for band, value in zip(bands, sweep(vdd, vctrl, bands, windows, where, temperature, allow_stopped)):
+        for band, value in zip(bands, sweep(vdd, vctrl, bands, windows, where, temperature, allow_stopped,
+                                            phase_load)):
             found[band, vctrl] = value
             if value[0] > 0:
                 below[band] = (vctrl, value[0])
@@ -428,11 +435,21 @@ def frequency_at(controls, values, vctrl):
 
 def setting_for(frequency=TARGET, folder=None):
     """Band and VCTRL that give the frequency at this corner: the band nearest at VHOLD, then its curve."""
+    band, vctrl, _ = setting_with_gain(frequency, folder)
+    return band, vctrl
+
+
+def setting_with_gain(frequency=TARGET, folder=None):
+    """setting_for, with the band's gain (Hz/V) at the VCTRL found, from the slope of its fitted curve."""
     at_hold, _ = frequencies([(band, VHOLD) for band in BANDS], folder)
     band = int(np.argmin(np.abs(np.asarray(at_hold) - frequency)))
     ends, _ = frequencies([(band, vctrl) for vctrl in WINDOW], folder)
     curve = fit([WINDOW[0], VHOLD, WINDOW[1]], [ends[0], at_hold[band], ends[1]])
-    return band, control_for(curve, frequency)
+    vctrl = control_for(curve, frequency)
+    gain = float(np.polyval(np.polyder(curve), vctrl))
+    if not gain > 0:
+        raise BenchError(f"band {band} does not rise with VCTRL at {vctrl:.4f} V")
+    return band, vctrl, gain
 
 
 # FIGURES

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -321,15 +322,36 @@ def circuit(image, vdd, band, vctrl, times, stop, step):
 
 # BENCH
 ROUNDS = 1
-MAX_STEP = 2e-12
+SEEDS = 10
+# 133 steps a ring cycle. At typical without mismatch this gave the shortest period of the 2 ps
+# step within 0.01 ps (499.18 against 499.19 ps) in 0.64 of its CPU time; 4 ps moved it 0.27 ps.
+MAX_STEP = 3e-12
+TRIM_FROM = 6e-9              # ring frequency of a seed's short run, from SAFE's release
+TRIM_STOP = 9e-9
+TRIM_SPREAD = 0.005           # largest spread of the ring periods in the short run, of their mean
 TIMES = {"reset": 4e-9, "logic": 5e-9, "safe": 6e-9}  # releases of the cells, the logic and SAFE
 TAIL = 6e-9                                            # after the last hand-off
 
 
 def ring_setting(where):
-    """Band and VCTRL for 2.5 GHz at this corner, from the ring bench's tuning curve."""
+    """Band, VCTRL and gain (Hz/V) for 2.5 GHz at this corner, from the ring bench's tuning curve."""
     import ring
-    return ring.setting_for(2.5e9, where / "ring")
+    return ring.setting_with_gain(2.5e9, where / "ring")
+
+
+def trimmed_control(time, wave, vdd, vctrl, gain, label):
+    """VCTRL that brings the ring of a short run to 2.5 GHz, one step along the band's gain, as the
+    loop would hold it: a threshold offset in the regulator or the ring moves the frequency by a percent."""
+    edges = measure.crossings(time, wave, vdd / 2)
+    edges = edges[(edges > TRIM_FROM) & (edges <= TRIM_STOP)]
+    if edges.size < 5:
+        raise BenchError(f"{label}: {max(edges.size - 1, 0)} ring periods in the short run, too few to trim")
+    periods = measure.periods(edges)
+    if np.ptp(periods) > TRIM_SPREAD * np.mean(periods):
+        raise BenchError(f"{label}: the ring has not settled in the short run (periods spread "
+                         f"{np.ptp(periods) / np.mean(periods):.2%})")
+    frequency = 1 / float(np.mean(periods))
+    return vctrl + (1 / (8 * PHASE) - frequency) / gain, frequency
 
 
 def run_length(entries):
@@ -371,33 +393,97 @@ def analyse(time, columns, vdd, entries):
     return shortest, counts, found, phase
 
 
-def main():
-    where = simulate.folder()
-    vdd = simulate.corner_parameter("vdd")
-    entries = schedule(ROUNDS)
-    image = build_logic(entries)
-    band, vctrl = ring_setting(where)
-    stop = run_length(entries)
-    deck = circuit(image, vdd, band, vctrl, TIMES, stop, MAX_STEP)
-    simulate.run_deck(deck, where, "synth", minutes=40)
-    time, columns = simulate.read_wrdata(where / "waves.txt")
+def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
+    """One mismatch seed: a short run that trims VCTRL to 2.5 GHz, then the whole deck, in which every
+    check of the bench must hold. The same seed draws the same offsets in both, device by device."""
+    folder = where / seed
+    extra = [ROOT / "spice" / "synthesizer.sp"]
+    text, _ = mismatch.draw_for_bench(deck_at(vctrl, TRIM_STOP), seed, extra=extra)
+    simulate.run_deck(text, folder / "trim", "trim", minutes=10)
+    time, columns = simulate.read_wrdata(folder / "trim" / "waves.txt")
     if len(columns) != 12:
-        raise BenchError(f"waves.txt holds {len(columns)} waveforms, not 12")
-    shortest, counts, found, phase = analyse(time, columns, vdd, entries)
+        raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 12")
+    trimmed, untrimmed = trimmed_control(time, columns[2], vdd, vctrl, gain, seed)
+
+    text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries)), seed, extra=extra)
+    simulate.run_deck(text, folder, "synth", minutes=40)
+    time, columns = simulate.read_wrdata(folder / "waves.txt")
+    if len(columns) != 12:
+        raise BenchError(f"{seed}: waves.txt holds {len(columns)} waveforms, not 12")
+    try:
+        shortest, counts, found, phase = analyse(time, columns, vdd, entries)
+    except (BenchError, measure.MeasureError) as failure:
+        raise BenchError(f"{seed}: {failure}") from None
 
     rows = ["hand-off  from    to  position  cycles"]
     word = WORDS[0]
     for (_, _, new, _), position, count in zip(entries, found, counts):
         rows.append(f"{len(rows):8d}  {value_of(word):4.1f}  {value_of(new):4.1f}  {position:8d}  {count:6d}")
         word = new
-    rows.append(f"band {band}, VCTRL {vctrl:.4f} V, ring phase step {phase * 1e12:.2f} ps")
-    (where / "handoffs.txt").write_text("\n".join(rows) + "\n")
-    print("\n".join(rows), file=sys.stderr)
+    rows.append(f"ring phase step {phase * 1e12:.2f} ps, shortest period {shortest * 1e12:.2f} ps")
+    rows.append(f"VCTRL trimmed from {vctrl:.5f} to {trimmed:.5f} V, the short run's ring at {untrimmed / 1e9:.4f} GHz")
+    (folder / "handoffs.txt").write_text("\n".join(rows) + "\n")
     if sorted(set(found)) != [0, 1, 2, 3]:
-        raise BenchError(f"the hand-offs landed at positions {sorted(set(found))} only")
+        raise BenchError(f"{seed}: the hand-offs landed at positions {sorted(set(found))} only")
+    return {"seed": seed, "shortest": shortest, "cycles": max(counts), "phase": phase, "devices": devices,
+            "vctrl": trimmed}
 
+
+def write_seeds(where, runs, failures, note):
+    """Table of the seeds in seeds.txt, each failed seed in its place with the reason."""
+    lines = {run["seed"]: f"{run['seed']}  {run['shortest'] * 1e12:11.2f}  {run['cycles']:13d}  "
+                          f"{run['phase'] * 1e12:13.3f}  {run['vctrl']:9.5f}" for run in runs}
+    lines |= {seed: f"{seed}  failed: {failure}" for seed, failure in failures.items()}
+    rows = (["seed      shortest ps  switch cycles  phase step ps  VCTRL V"] + [lines[seed] for seed in sorted(lines)]
+            + [note])
+    (where / "seeds.txt").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows), file=sys.stderr)
+
+
+def worst_figures(runs):
+    """Seed and value of the shortest period and of the most switch cycles over the seeds' runs."""
+    shortest_seed, shortest = mismatch.worst_seed({run["seed"]: run["shortest"] for run in runs}, lowest=True)
+    slowest_seed, cycles = mismatch.worst_seed({run["seed"]: run["cycles"] for run in runs})
+    return shortest_seed, shortest, slowest_seed, cycles
+
+
+def main():
+    where = simulate.folder()
+    vdd = simulate.corner_parameter("vdd")
+    vtsigma = mismatch.vtsigma_from_environment()
+    entries = schedule(ROUNDS)
+    image = build_logic(entries)
+    band, vctrl, gain = ring_setting(where)
+
+    def deck_at(control, stop):
+        return circuit(image, vdd, band, control, TIMES, stop, MAX_STEP)
+
+    # MISMATCH SEEDS
+    seeds = mismatch.seed_names("synth", SEEDS)
+    before = mismatch.children_cpu()
+    try:
+        runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, where, seed, vdd, entries, vctrl, gain), seeds)
+    except mismatch.SeedFailure as failure:
+        write_seeds(where, list(failure.results.values()), failure.failures,
+                    f"band {band}, VCTRL {vctrl:.4f} V, vtsigma {vtsigma * 1e3:.1f} mV for one fin at 20 nm")
+        raise
+    seed_minutes = (mismatch.children_cpu() - before) / 60 / len(seeds)
+    shortest_seed, shortest, slowest_seed, cycles = worst_figures(runs)
+    low, high = mismatch.sigma_range(runs[0]["devices"])
+    write_seeds(where, runs, {}, f"band {band}, VCTRL {vctrl:.4f} V, vtsigma {vtsigma * 1e3:.1f} mV for one fin "
+                f"at 20 nm, {len(runs[0]['devices'])} devices from {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+
+    print(f"band_in_use = {band}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    print(f"vtsigma_mv = {vtsigma * 1e3:.2f}")
+    print(f"device_sigma_min_mv = {low * 1e3:.3f}")
+    print(f"device_sigma_max_mv = {high * 1e3:.3f}")
+    print(f"seeds = {len(runs)}")
+    print(f"min_period_seed = {mismatch.seed_number(shortest_seed)}")
+    print(f"switch_seed = {mismatch.seed_number(slowest_seed)}")
+    print(f"seed_cpu_minutes = {seed_minutes:.2f}")
     print(f"min_period_ps = {shortest * 1e12:.2f}")
-    print(f"switch_cycles = {max(counts)}")
+    print(f"switch_cycles = {cycles}")
 
 
 if __name__ == "__main__":

@@ -258,7 +258,13 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - minor
      - A report of each block's wire load as a share of its node capacitance, and the band plan
        with the ring at 0.8 of its speed.
-     - Listed (``report.wire_loads``), with the wire-load work.
+     - doc/wire_loads.rst, written by ``make wire_loads`` (tools/wire_loads.py). The ring, model and
+       loop benches at 0.30 fF at every corner cost no row more than 6.6% of its limit in margin. The wire
+       is 0.17% of a ring phase node but 38% to 67% of the digital nets (median of the toggle, PFD,
+       pointer, divider and mux). An 18.7 fF load on each phase node slows the ring to 0.8 of its
+       speed, and 2.5 GHz then stays inside two adjacent bands at every corner (overlap 43.7%, 16.8%
+       and 50.0% at typical, slow and fast). The spacing, synth and power benches at 0.30 fF have
+       not run (``report.wire_loads``).
    * - F11
      - FB sat 2.6 ps before REF in lock, unexplained.
      - minor

@@ -1,10 +1,13 @@
 .subckt buffer VDD VSS INP INN IBUF OUT
 
 * BIAS
-Ndi IBUF IBUF VSS VSS nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA share of the IBUF net
-Nmr pb IBUF VSS VSS nmos_lvt l=40n nfin=4 ; 4 fins: 20 uA into the PMOS diode
-Npb pb pb VDD VDD pmos_lvt l=40n nfin=4 ; 4 fins: reference of the tail
-Ntl tail pb VDD VDD pmos_lvt l=40n nfin=16 ; 16 fins: 80 uA tail
+* The tail current sets how fast the amplifier node slews into the output inverter,
+* so a tail or load mirror off by a few percent moves this phase's edge by picoseconds.
+* Every mirror is long and wide for matching, never for speed.
+Ndi IBUF IBUF VSS VSS nmos_lvt l=160n nfin=4 ; 4 fins, long: 5 uA share of the IBUF net, same L as the mirror
+Nmr pb IBUF VSS VSS nmos_lvt l=160n nfin=16 ; 16 fins, long: 20 uA into the PMOS diode, 2.7 mV sigma
+Npb pb pb VDD VDD pmos_lvt l=160n nfin=16 ; 16 fins, long: reference of the tail
+Ntl tail pb VDD VDD pmos_lvt l=160n nfin=64 ; 64 fins, long: 80 uA tail, 1.3 mV sigma
 
 * INPUT STAGE
 * A PMOS pair takes the ring's 0 V to VREG swing with its sources near VDD, so
@@ -13,8 +16,8 @@ Ntl tail pb VDD VDD pmos_lvt l=40n nfin=16 ; 16 fins: 80 uA tail
 * the one inverter after it gives OUT in phase with INP.
 Nin dn INN tail VDD pmos_lvt l=20n nfin=32 ; 32 fins: 5 mV offset sigma, fully steers the tail
 Nip amp INP tail VDD pmos_lvt l=20n nfin=32 ; 32 fins: matches INN
-Nld dn dn VSS VSS nmos_lvt l=20n nfin=8 ; 8 fins: diode load of the INN side
-Nlo amp dn VSS VSS nmos_lvt l=20n nfin=8 ; 8 fins: mirror load, single-ended output
+Nld dn dn VSS VSS nmos_lvt l=160n nfin=16 ; 16 fins, long: diode load of the INN side, 2.7 mV sigma
+Nlo amp dn VSS VSS nmos_lvt l=160n nfin=16 ; 16 fins, long: mirror load, single-ended output
 
 * OUTPUT INVERTER
 * One stage only. A second inverter on the amplifier node left a node so light

@@ -350,3 +350,32 @@ def test_band_curve_file_refuses_a_bad_run(tmp_path):
         band_curves.render("slow_cold", run_folder(tmp_path / "b", extra="4,0.35,fast\n"))
     with pytest.raises(band_curves.CurveError, match="repeated"):
         band_curves.render("slow_cold", run_folder(tmp_path / "c", extra="4,0.3500,1e9\n"))
+
+
+def test_setting_gain_is_the_slope_of_the_chosen_band(monkeypatch):
+    # Band b runs at (2 + 0.1 b) GHz + 10 GHz/V x (VCTRL - 0.425 V) + 20 GHz/V^2 x (VCTRL - 0.425 V)^2.
+    def frequencies(points, folder=None):
+        values = [(2e9 + 0.1e9 * band) + 10e9 * (v - 0.425) + 20e9 * (v - 0.425) ** 2 for band, v in points]
+        return values, [0.0] * len(values)
+
+    monkeypatch.setattr(ring, "frequencies", frequencies)
+    band, vctrl, gain = ring.setting_with_gain(2.5e9)
+    assert band == 5
+    assert vctrl == pytest.approx(0.425, abs=1e-5)
+    assert gain == pytest.approx(10e9, rel=1e-3)
+    band, vctrl, gain = ring.setting_with_gain(2.52e9)
+    assert band == 5
+    expected = 0.425 + (-10 + 101.6 ** 0.5) / 40  # root of 20 x^2 + 10 x = 0.02
+    assert vctrl == pytest.approx(expected, abs=1e-5)
+    assert gain == pytest.approx(10e9 + 40e9 * (expected - 0.425), rel=1e-3)
+    assert ring.setting_for(2.52e9) == (band, pytest.approx(vctrl))
+
+
+def test_setting_fails_on_a_band_that_falls_with_control(monkeypatch):
+    def frequencies(points, folder=None):
+        values = [(2e9 + 0.1e9 * band) - 10e9 * (v - 0.425) for band, v in points]
+        return values, [0.0] * len(values)
+
+    monkeypatch.setattr(ring, "frequencies", frequencies)
+    with pytest.raises(ring.BenchError, match="does not rise"):
+        ring.setting_with_gain(2.5e9)

@@ -160,3 +160,70 @@ def test_bench_top_writes_on_schedule(tmp_path):
     for edge, delay, word, _ in entries:
         assert f"{edge}: begin freq <= #{delay} 24'h{word:06X};" in text
     assert synth.build_logic(entries, tmp_path) == image
+
+
+# MISMATCH SEEDS
+LEAVES = ["bias", "pfd", "pump", "filter", "regulator", "ring", "buffer", "divider", "pointer", "mux", "toggle"]
+
+
+def test_worst_figures_in_either_order():
+    runs = [{"seed": "synth-01", "shortest": 496e-12, "cycles": 1},
+            {"seed": "synth-02", "shortest": 489e-12, "cycles": 1},
+            {"seed": "synth-03", "shortest": 493e-12, "cycles": 2}]
+    for order in (runs, runs[::-1]):
+        assert synth.worst_figures(order) == ("synth-02", pytest.approx(489e-12), "synth-03", 2)
+
+
+def test_seed_deck_draws_the_synthesizer_too(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {ROOT / 'tests' / 'cases' / 'mismatch_models.pm'}\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_VTSIGMA", "0.03")
+    deck = synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP)
+    text, devices = synth.mismatch.draw_for_bench(deck, "synth-01", extra=[ROOT / "spice" / "synthesizer.sp"])
+    assert "synthesizer.sp" not in "".join(line for line in text.splitlines() if line.startswith(".include"))
+    assert any(device["path"].lower().startswith("xsynthesizer.xpointer.") for device in devices)
+    assert any(device["path"].lower().startswith("xsynthesizer.xtoggle.") for device in devices)
+    assert len({device["path"].lower() for device in devices}) == len(devices)
+    top = [line for line in text.split(".ends")[-1].splitlines() if line.startswith("N")]
+    assert top and not any("delvtrand" in line for line in top)
+    assert "alogic [quarter_d logic_rstb_d]" in text
+
+
+def test_seed_table_keeps_a_failed_seed_in_place(tmp_path, capsys):
+    runs = [{"seed": "synth-03", "shortest": 493e-12, "cycles": 1, "phase": 50e-12, "vctrl": 0.42412},
+            {"seed": "synth-01", "shortest": 496e-12, "cycles": 1, "phase": 50.1e-12, "vctrl": 0.42501}]
+    synth.write_seeds(tmp_path, runs, {"synth-02": synth.BenchError("the ring ran at 2.530 GHz")}, "band 7")
+    rows = (tmp_path / "seeds.txt").read_text().splitlines()
+    assert [row.split()[0] for row in rows[1:4]] == ["synth-01", "synth-02", "synth-03"]
+    assert "failed: the ring ran at 2.530 GHz" in rows[2]
+    assert rows[-1] == "band 7"
+    assert rows[1].split()[-1] == "0.42501" and rows[3].split()[-1] == "0.42412"
+
+
+# VCTRL TRIM OF A SEED
+def ring_wave(frequency, stop=synth.TRIM_STOP + 1e-9, wobble=0.0):
+    time = np.arange(0, stop, 0.5e-12)
+    phase = 2 * np.pi * frequency * time + wobble * np.sin(2 * np.pi * 0.3e9 * time)
+    return time, 0.35 + 0.35 * np.sin(phase)
+
+
+def test_trim_moves_a_fast_ring_down_and_a_slow_one_up():
+    for frequency, sign in ((2.53e9, -1), (2.47e9, 1)):
+        time, wave = ring_wave(frequency)
+        trimmed, measured = synth.trimmed_control(time, wave, 0.7, 0.424, 15e9, "synth-01")
+        assert measured == pytest.approx(frequency, rel=1e-4)
+        assert trimmed - 0.424 == pytest.approx((2.5e9 - frequency) / 15e9, rel=1e-3)
+        assert np.sign(trimmed - 0.424) == sign
+
+
+def test_trim_fails_on_an_unsettled_or_missing_ring():
+    time, wave = ring_wave(2.5e9, wobble=0.5)
+    with pytest.raises(synth.BenchError, match="not settled"):
+        synth.trimmed_control(time, wave, 0.7, 0.424, 15e9, "synth-02")
+    time = np.arange(0, synth.TRIM_STOP, 1e-12)
+    with pytest.raises(synth.BenchError, match="too few"):
+        synth.trimmed_control(time, np.zeros_like(time), 0.7, 0.424, 15e9, "synth-03")

@@ -27,6 +27,20 @@ def header(corner, seed):
     return "\n".join(lines) + "\n"
 
 
+def parameters(pairs, known):
+    """NAME=VALUE overrides, each of a parameter that the corner already has."""
+    found = {}
+    for pair in pairs:
+        name, _, text = pair.partition("=")
+        if name not in known:
+            raise SystemExit(f"hand_run: the corner has no parameter {name!r} (it has {', '.join(known)})")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise SystemExit(f"hand_run: {pair!r} is not NAME=NUMBER") from None
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
@@ -34,6 +48,8 @@ def main():
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--temp", type=float, help="override the corner's temperature (crossings)")
     parser.add_argument("--vdd", type=float, help="override the corner's supply (crossings)")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="override one of the corner's parameters, such as cwire or rscale (repeatable)")
     if "--" not in sys.argv:
         raise SystemExit("hand_run: give the bench command after --")
     split = sys.argv.index("--")
@@ -43,6 +59,7 @@ def main():
 
     corner = corner_of(args.corner)
     corner |= {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd)) if value is not None}
+    corner["params"] = dict(corner["params"]) | parameters(args.param, corner["params"])
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner, args.seed))

@@ -1,0 +1,216 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import power  # noqa: E402
+import power_logic  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 4e-9
+
+
+# CYCLE AVERAGE
+def square(cycles, high=3.0, low=1.0, step=0.37e-12):
+    """High for the first half of every REF period and low for the second, on a grid that misses the edges."""
+    time = np.arange(0.0, cycles * PERIOD + step, step)
+    values = np.where((time % PERIOD) < PERIOD / 2, high, low)
+    edges = np.arange(cycles + 1) * PERIOD
+    return time, values, edges
+
+
+def test_whole_cycles_give_the_mean():
+    time, values, edges = square(6)
+    assert power.cycle_average(time, values, edges, 1, 4) == pytest.approx(2.0, abs=2e-3)
+    assert power.cycle_average(time, 2 * values, edges, 1, 4) == pytest.approx(4.0, abs=4e-3)
+
+
+def test_a_half_cycle_too_many_shows():
+    time, values, edges = square(6)
+    late = edges + PERIOD / 2
+    assert power.cycle_average(time, values, late[:5], 0, 4) == pytest.approx(2.0, abs=2e-3)
+    extra = np.array([edges[1], edges[3] + PERIOD / 2])
+    assert power.cycle_average(time, values, extra, 0, 1) == pytest.approx(2.2, abs=3e-3)
+
+
+def test_a_sine_averages_to_its_offset_from_any_phase():
+    time = np.linspace(0, 6 * PERIOD, 20001)
+    values = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD + 0.7)
+    edges = np.arange(7) * PERIOD + 0.3e-9
+    assert power.cycle_average(time, values, edges[:6], 0, 5) == pytest.approx(1e-3, rel=1e-5)
+
+
+def test_a_window_past_the_edges_or_the_record_fails():
+    time, values, edges = square(4)
+    with pytest.raises(power.BenchError):
+        power.cycle_average(time, values, edges, 1, 4)
+    with pytest.raises(power.BenchError):
+        power.cycle_average(time, values, edges + PERIOD, 1, 3)
+    with pytest.raises(power.BenchError):
+        power.cycle_average(time, values, edges, 0, 0)
+
+
+# SUPPLY SPLIT
+def currents(**overrides):
+    """ngspice's sign: the current of a supply that feeds a load is negative."""
+    found = {name: -0.1e-3 for name in power.SUPPLIES} | {"ring_power": 0.3e-3}
+    return found | overrides
+
+
+def test_the_ring_is_charged_its_vreg_power_and_the_regulator_the_rest():
+    found = power.block_powers(currents(regulator=-1.0e-3), 0.7)
+    assert found["ring"] == pytest.approx(0.3e-3)
+    assert found["regulator"] == pytest.approx(0.7e-3 - 0.3e-3)
+    assert found["pump"] == pytest.approx(0.07e-3)
+    assert sum(found.values()) == pytest.approx(0.7 * (1.0e-3 + 6 * 0.1e-3))
+
+
+def test_a_supply_current_of_the_wrong_sign_fails():
+    with pytest.raises(power.BenchError):
+        power.block_powers(currents(pfd=0.1e-3), 0.7)
+
+
+def test_a_ring_drawing_more_than_the_regulator_fails():
+    with pytest.raises(power.BenchError):
+        power.block_powers(currents(regulator=-0.2e-3), 0.7)
+
+
+# SPLIT NETLIST
+def test_every_block_of_the_ip_gets_its_own_supply():
+    text, ports = power.split_supplies((ROOT / "spice" / "gazfa.sp").read_text())
+    assert ports[:7] == [f"VDD_{name.upper()}" for name in power.SUPPLIES]
+    assert ports[-2:] == ["VREG", "VREG_RING"]
+    assert not power.VDD_TOKEN.search(text)
+    lines = {line.split()[0].lower(): line.split() for line in text.splitlines() if line[:1] in ("X", "N")}
+    assert lines["xring"][1] == "VREG_RING"
+    assert lines["xregulator"][1] == "VDD_REGULATOR" and lines["xregulator"][6] == "vreg"
+    assert lines["xbuffer5"][1] == "VDD_BUFFERS"
+    assert lines["np_iso3"][3:5] == ["VDD_BUFFERS", "VDD_BUFFERS"]
+    assert lines["xsynthesizer"][1] == "VDD_SYNTHESIZER"
+    assert lines["xfilter"][1] == "VSS"
+
+
+def test_a_block_on_vdd_outside_the_split_fails():
+    text = (ROOT / "spice" / "gazfa.sp").read_text()
+    extra = text.replace("* WIRE LOADS", "Xspare VDD VSS ref spare_out pfd_inverter\n* WIRE LOADS")
+    with pytest.raises(power.BenchError):
+        power.split_supplies(extra)
+    with pytest.raises(power.BenchError):
+        power.split_supplies(text.replace("Xbuffer7 VDD", "Xbuffer7 VSS"))
+    with pytest.raises(power.BenchError):
+        power.split_supplies(text.replace(".subckt gazfa ", ".subckt other "))
+
+
+# LOCK
+def lock_edges(errors=None, periods=None):
+    reference = 10e-9 + np.arange(10) * PERIOD
+    feedback = reference + (np.zeros(10) if errors is None else np.asarray(errors))
+    clock = 10.1e-9 + np.arange(80) * 500e-12
+    if periods is not None:
+        clock = clock[0] + np.concatenate([[0.0], np.cumsum(periods)])
+    return reference, feedback, clock
+
+
+def test_lock_in_the_window_passes():
+    reference, feedback, clock = lock_edges(errors=np.full(10, 2e-12))
+    worst, off = power.lock_check(reference, feedback, clock, reference[2], reference[7])
+    assert worst == pytest.approx(2e-12)
+    assert off == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("error", [6e-12, -6e-12])
+def test_a_phase_error_over_the_tolerance_fails(error):
+    errors = np.zeros(10)
+    errors[5] = error
+    with pytest.raises(power.BenchError):
+        power.lock_check(*lock_edges(errors=errors), 10e-9 + 2 * PERIOD, 10e-9 + 7 * PERIOD)
+
+
+def test_an_error_outside_the_window_is_not_read():
+    errors = np.zeros(10)
+    errors[0] = 30e-12
+    reference, feedback, clock = lock_edges(errors=errors)
+    power.lock_check(reference, feedback, clock, reference[2], reference[7])
+
+
+def test_a_missing_feedback_edge_fails():
+    reference, feedback, clock = lock_edges()
+    with pytest.raises(power.BenchError):
+        power.lock_check(reference, np.delete(feedback, 4), clock, reference[2], reference[7])
+
+
+@pytest.mark.parametrize("period", [494e-12, 506e-12])
+def test_an_output_period_off_500_ps_fails(period):
+    periods = np.full(79, 500e-12)
+    periods[30] = period
+    reference, feedback, clock = lock_edges(periods=periods)
+    with pytest.raises(power.BenchError):
+        power.lock_check(reference, feedback, clock, reference[2], reference[7])
+
+
+# LOCK POINT
+def test_the_correction_moves_vctrl_against_the_frequency_error():
+    lower, _ = power.corrected_setting(0.425, 16e9, 2.5008e9, 7.7e-9)
+    higher, _ = power.corrected_setting(0.425, 16e9, 2.4992e9, 7.7e-9)
+    assert lower == pytest.approx(0.425 - 0.05e-3)
+    assert higher == pytest.approx(0.425 + 0.05e-3)
+
+
+def test_the_first_feedback_edge_scales_with_the_ring_period():
+    _, edge = power.corrected_setting(0.425, 16e9, 2.5e9 * 1.001, 8e-9)
+    assert edge == pytest.approx(8e-9 * 1.001)
+
+
+def test_the_open_loop_frequency_and_first_edge():
+    time = np.arange(0, 14e-9, 1e-12)
+    output = 0.35 + 0.35 * np.sin(2 * np.pi * 2.501e9 * time)
+    feedback = np.where(time > 7.7e-9, 0.7, 0.0)
+    frequency, first = power.open_loop_edges(time, {"ph0": output, "fb": feedback}, 0.7, 14e-9)
+    assert frequency == pytest.approx(2.501e9, rel=1e-5)
+    assert first == pytest.approx(7.7e-9, abs=1e-12)
+    with pytest.raises(power.BenchError):
+        power.open_loop_edges(time, {"ph0": output, "fb": np.zeros_like(time)}, 0.7, 14e-9)
+
+
+# OPENSTA REPORTS
+def test_the_power_report_is_read():
+    found = power_logic.parse_power((CASES / "power_sta_report.txt").read_text())
+    assert found["total"] == pytest.approx(found["internal"] + found["switching"] + found["leakage"], rel=1e-3)
+    assert 1e-5 < found["total"] < 1e-1
+
+
+@pytest.mark.parametrize("name", ["power_sta_garbled.txt", "power_sta_empty.txt"])
+def test_a_garbled_or_empty_power_report_fails(name):
+    with pytest.raises(power_logic.LogicPowerError):
+        power_logic.parse_power((CASES / name).read_text())
+
+
+def test_the_annotation_report_is_read():
+    found = power_logic.parse_annotation((CASES / "power_sta_report.txt").read_text())
+    assert 0 < found["annotated"] <= found["pins"]
+
+
+def test_an_annotation_of_nothing_fails():
+    with pytest.raises(power_logic.LogicPowerError):
+        power_logic.parse_annotation((CASES / "power_sta_unannotated.txt").read_text())
+    with pytest.raises(power_logic.LogicPowerError):
+        power_logic.parse_annotation("")
+
+
+def test_a_vcd_that_annotates_nothing_fails(tmp_path):
+    if not shutil.which("sta"):
+        pytest.fail("OpenSTA is not installed")
+    libs = power_logic.libraries(tmp_path, ["asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"])
+    netlist = tmp_path / "tiny.v"
+    netlist.write_text((CASES / "power_tiny.v").read_text())
+    vcd = tmp_path / "activity.vcd"
+    vcd.write_text((CASES / "power_tiny_activity.txt").read_text())
+    found = power_logic.sta_power(tmp_path, libs, netlist, vcd, "tiny", "power_tb/dut", {"A": 2000})
+    assert found["annotated"] >= 2
+    with pytest.raises(power_logic.LogicPowerError):
+        power_logic.sta_power(tmp_path, libs, netlist, vcd, "tiny", "power_tb/other", {"A": 2000})

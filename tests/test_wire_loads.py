@@ -1,0 +1,361 @@
+import hashlib
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import ring  # noqa: E402
+import simulate  # noqa: E402
+import wire_loads  # noqa: E402
+
+
+def row(name="gain", figure="gain_db", low=None, high=None, unit="dB", corners=("typical",), stretch=False):
+    return {"name": name, "bench": "amp", "figure": figure, "min": low, "max": high, "unit": unit,
+            "stretch": stretch, "corners": list(corners), "about": ""}
+
+
+def config(rows, benches=("amp",)):
+    return {"corners": ["typical", "slow", "fast"], "rows": rows,
+            "benches": {bench: {"name": bench, "command": f"python3 benches/{bench}.py"} for bench in benches}}
+
+
+def finished_run(out, name, corner, text, exit_code=0):
+    folder = wire_loads.run_folder(out, name, corner)
+    folder.mkdir(parents=True)
+    (folder / "figures.txt").write_text(text)
+    record = {"name": name, "corner": corner, "cwire": 3e-16, "command": "x", "exit": exit_code, "cpu_minutes": 1.0}
+    (folder / "run.json").write_text(json.dumps(record))
+    return folder
+
+
+# MARGIN
+def test_min_row_margin_on_both_sides():
+    assert wire_loads.margin(12.0, low=10.0) == pytest.approx((2.0, 20.0))
+    assert wire_loads.margin(8.0, low=10.0) == pytest.approx((-2.0, -20.0))
+
+
+def test_max_row_margin_on_both_sides():
+    assert wire_loads.margin(3.0, high=5.0) == pytest.approx((2.0, 40.0))
+    assert wire_loads.margin(7.0, high=5.0) == pytest.approx((-2.0, -40.0))
+
+
+def test_negative_limits_keep_the_sign_of_the_margin():
+    # -80 dBc against at most -35 dBc is met by 45 dB, 129% of the limit's size
+    assert wire_loads.margin(-80.0, high=-35.0) == pytest.approx((45.0, 100 * 45 / 35))
+    assert wire_loads.margin(-20.0, high=-35.0) == pytest.approx((-15.0, -100 * 15 / 35))
+
+
+def test_two_sided_row_takes_the_nearer_limit():
+    assert wire_loads.margin(5.5, 4.0, 6.0) == pytest.approx((0.5, 100 * 0.5 / 6))
+    assert wire_loads.margin(4.2, 4.0, 6.0) == pytest.approx((0.2, 5.0))
+    assert wire_loads.margin(7.0, 4.0, 6.0) == pytest.approx((-1.0, -100 / 6))
+    assert wire_loads.margin(3.0, 4.0, 6.0) == pytest.approx((-1.0, -25.0))
+
+
+def test_zero_limit_has_no_share():
+    assert wire_loads.margin(43.2, low=0.0) == (pytest.approx(43.2), None)
+
+
+def test_margin_refuses_a_row_without_limit_or_a_nan():
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.margin(1.0)
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.margin(float("nan"), high=1.0)
+
+
+def test_worst_of_repeated_values_in_either_order():
+    low = row(low=10.0, high=None)
+    high = row(low=None, high=10.0)
+    assert wire_loads.worst([12.0, 11.0], low) == 11.0
+    assert wire_loads.worst([11.0, 12.0], low) == 11.0
+    assert wire_loads.worst([8.0, 9.0], high) == 9.0
+    assert wire_loads.worst([9.0, 8.0], high) == 9.0
+
+
+def test_margin_text_is_signed_with_unit_and_share():
+    assert wire_loads.margin_text(8.0, row(low=10.0)) == "-2 dB (-20.0%)"
+    assert wire_loads.margin_text(43.2, row(low=0.0, unit="%")) == "+43.2 %"
+
+
+# FIGURES
+def test_figures_are_read_with_repeats(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("locked = 1\nref_spur_dbc = -83.40\n\ncpu_s_per_ns = 6.1\ncpu_s_per_ns = 6.3\n")
+    assert wire_loads.read_figures(path) == {"locked": [1.0], "ref_spur_dbc": [-83.4], "cpu_s_per_ns": [6.1, 6.3]}
+
+
+@pytest.mark.parametrize("text", ["locked = 1\nthe loop locked\n", "locked = yes\n", "locked 1\n", "= 3\n"])
+def test_garbled_figures_fail(tmp_path, text):
+    path = tmp_path / "figures.txt"
+    path.write_text(text)
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.read_figures(path)
+
+
+def test_missing_figures_file_fails(tmp_path):
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.read_figures(tmp_path / "figures.txt")
+
+
+def test_values_csv_is_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nband_overlap,typical,43.221,%,schematic\n"
+                    "logic_bench,typical,0.0,,configured\n")
+    assert wire_loads.read_values(path) == {("band_overlap", "typical"): 43.221, ("logic_bench", "typical"): 0.0}
+
+
+@pytest.mark.parametrize("text", [
+    "row,corner,value\nband_overlap,typical,43.2\n",
+    "row,where,value,unit,netlist\nband_overlap,typical,forty,%,schematic\n",
+    "row,where,value,unit,netlist\nband_overlap,typical\n",
+    "row,where,value,unit,netlist\nband_overlap,typical,,%,schematic\n",
+    "row,where,value,unit,netlist\nband_overlap,typical,43.2,%,schematic,extra\n",
+    "row,where,value,unit,netlist\nband_overlap,typical,43.2,%,schematic\nband_overlap,typical,43.3,%,schematic\n",
+    "row,where,value,unit,netlist\n",
+    "",
+])
+def test_garbled_values_csv_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.read_values(path)
+
+
+def test_missing_values_csv_fails(tmp_path):
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.read_values(tmp_path / "values.csv")
+
+
+# ROW ENTRIES
+def test_entries_take_both_figures_and_name_each_miss(tmp_path):
+    rows = [row("gain", "gain_db", low=10.0, corners=["typical", "slow", "fast"]),
+            row("noise", "noise_nv", high=5.0, corners=["typical"])]
+    finished_run(tmp_path, "amp", "typical", "gain_db = 12\n")
+    finished_run(tmp_path, "amp", "slow", "gain_db = 9\n", exit_code=1)
+    baseline = {("gain", "typical"): 13.0, ("gain", "slow"): 11.0, ("noise", "typical"): 4.0}
+    found = {(entry["row"]["name"], entry["corner"]): entry
+             for entry in wire_loads.entries(config(rows), tmp_path, baseline, {})}
+    assert len(found) == 4
+    assert (found["gain", "typical"]["nominal"], found["gain", "typical"]["doubled"]) == (13.0, 12.0)
+    assert found["gain", "slow"]["doubled"] is None
+    assert found["gain", "slow"]["doubled_reason"] == "run failed (exit 1)"
+    assert found["gain", "fast"]["nominal_reason"] == "not in the baseline run"
+    assert found["gain", "fast"]["doubled_reason"] == "not run yet"
+    assert found["noise", "typical"]["doubled_reason"] == "no noise_nv in figures.txt"
+
+
+def test_entries_refuse_a_nan_figure(tmp_path):
+    finished_run(tmp_path, "amp", "typical", "gain_db = 12\ngain_db = nan\n")
+    found = wire_loads.entries(config([row(low=10.0)]), tmp_path, {("gain", "typical"): 13.0}, {})
+    assert found[0]["doubled"] is None and found[0]["doubled_reason"] == "gain_db is not a number"
+
+
+def test_entries_mark_a_garbled_run_and_an_unfinished_one(tmp_path):
+    rows = [row(low=10.0, corners=["typical", "slow"])]
+    finished_run(tmp_path, "amp", "typical", "gain_db = 12\nTraceback\n")
+    folder = finished_run(tmp_path, "amp", "slow", "")
+    (folder / "run.json").write_text(json.dumps({"exit": None}))
+    found = wire_loads.entries(config(rows), tmp_path, {}, {})
+    assert found[0]["doubled_reason"].startswith("garbled figures.txt")
+    assert found[1]["doubled_reason"] == "run did not finish"
+
+
+def test_reference_folder_replaces_the_baseline(tmp_path):
+    rows = [row(high=5.0)]
+    reference = tmp_path / "reference"
+    reference.mkdir()
+    (reference / "figures.txt").write_text("gain_db = 4.5\n")
+    finished_run(tmp_path, "amp", "typical", "gain_db = 4.8\n")
+    found = wire_loads.entries(config(rows), tmp_path, {("gain", "typical"): 3.0}, {("amp", "typical"): reference})
+    assert (found[0]["nominal"], found[0]["doubled"]) == (4.5, 4.8)
+    assert found[0]["nominal_source"] == str(reference)
+
+
+def test_summary_names_the_largest_loss_in_either_order():
+    small = {"row": row("gain", low=10.0), "corner": "typical", "nominal": 13.0, "doubled": 12.5}
+    large = {"row": row("noise", high=5.0), "corner": "slow", "nominal": 3.0, "doubled": 4.0}
+    for found in ([small, large], [large, small]):
+        text = wire_loads.summary(found)
+        assert "Every binding row among them still holds" in text
+        assert "noise at slow, from +2 dB to +1 dB (-20.0% of the limit)" in text
+
+
+def test_summary_lists_a_missed_row():
+    missed = {"row": row("gain", low=10.0), "corner": "fast", "nominal": 11.0, "doubled": 9.0}
+    assert "these binding rows are missed: gain at fast." in wire_loads.summary([missed])
+
+
+def test_rtl_bench_is_listed_and_not_run(tmp_path):
+    rows = [dict(row("logic_bench", "failures", high=0.0, unit=""), bench="logic")]
+    found = wire_loads.entries(config(rows, ("logic",)), tmp_path, {("logic_bench", "typical"): 0.0}, {})
+    assert found[0]["nominal"] == 0.0
+    assert found[0]["doubled"] is None and found[0]["skipped"]
+    assert "no wire" in found[0]["doubled_reason"]
+
+
+def test_report_fails_while_a_row_lacks_its_doubled_figure(tmp_path):
+    configuration = config([row(low=10.0, corners=["typical"], stretch=True)])
+    baseline = tmp_path / "values.csv"
+    baseline.write_text("row,where,value,unit,netlist\ngain,typical,13,dB,schematic\n")
+    document = tmp_path / "wire_loads.rst"
+    assert wire_loads.report(configuration, tmp_path, baseline, {}, document) == 1
+    assert "gain (stretch)" in document.read_text() and "not run yet" in document.read_text()
+    finished_run(tmp_path, "amp", "typical", "gain_db = 12\n")
+    assert wire_loads.report(configuration, tmp_path, baseline, {}, document) == 0
+    assert "+2 dB (+20.0%)" in document.read_text()
+
+
+def test_project_configuration_rows_and_corners():
+    found = wire_loads.configuration()
+    corners = wire_loads.bench_corners(found)
+    assert corners["ring"] == ["typical", "slow", "fast"]
+    assert corners["synth"] == ["typical"]
+    assert wire_loads.skipped(found, "logic")
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.jobs(found, ["logic"])
+
+
+# WIRE SHARES
+CELLS = """
+.subckt inner VDD VSS A Y
+Np Y A VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins
+Cw1 Y VSS {cwire}
+Cw2 s VSS {cwire} $ stack node
+.ends inner
+.subckt buffer VDD VSS IN OUT
+X1 VDD VSS IN mid inner
+X2 VDD VSS mid OUT inner
+Cw1 IN VSS {cwire}
+.ends buffer
+"""
+
+
+def test_wired_nets_follow_ports_and_count_every_level():
+    body = "xbuffer vdd 0 a b buffer\nxbuffer2 vdd 0 b c buffer\ncwire_b b 0 {cwire}\n"
+    cells = wire_loads.subcircuits([CELLS, body])
+    nets = wire_loads.wired_nets(cells)
+    assert nets["a"] == (1, {"buffer"})
+    assert nets["xbuffer.mid"] == (1, {"buffer"})
+    assert nets["xbuffer.x1.s"] == (1, {"buffer"})
+    # b is buffer 1's output, buffer 2's input and a wire of the deck
+    assert nets["b"] == (3, {"buffer", wire_loads.ROUTES})
+    assert nets["c"] == (1, {"buffer"})
+    assert len(nets) == 9
+
+
+def test_wired_nets_refuse_a_missing_subcircuit_or_a_port_count():
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.wired_nets(wire_loads.subcircuits(["xa vdd 0 a nothing\n"]))
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.wired_nets(wire_loads.subcircuits([CELLS, "xbuffer vdd 0 a buffer\n"]))
+
+
+def test_capacitances_need_every_probe_and_a_positive_value():
+    names = ["a", "b"]
+    assert wire_loads.capacitances("node0 = 1.5e-15\nnode1 = 3e-16\n", names) == [1.5e-15, 3e-16]
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.capacitances("node0 = 1.5e-15\n", names)
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.capacitances("node0 = 1.5e-15\nnode1 = -2e-16\n", names)
+
+
+def test_share_summary_of_a_known_set():
+    rows = [("a", 1, ["pfd"], 0.3e-15), ("b", 2, ["pfd", "routes"], 3e-15), ("c", 1, ["pfd"], 1.5e-15)]
+    found = wire_loads.share_summary(rows, 0.15e-15)
+    assert found["pfd"]["nets"] == 3
+    assert found["pfd"]["median_pct"] == pytest.approx(10.0)
+    assert found["pfd"]["least_pct"] == pytest.approx(10.0)
+    assert found["pfd"]["largest_pct"] == pytest.approx(50.0)
+    assert found["pfd"]["largest_net"] == "a"
+    assert found["routes"]["nets"] == 1
+
+
+def test_node_voltages_leave_out_device_nodes_and_need_one():
+    log = "vdd = 7.0e-01\nxring.x0a.mid = 1.2e-01\nvsupply#branch = -1e-3\n"
+    assert wire_loads.node_voltages(log) == {"vdd": 0.7, "xring.x0a.mid": 0.12}
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.node_voltages("no analysis\n")
+
+
+# BAND PLAN
+def test_secant_step_lands_on_a_linear_period():
+    period = lambda load: 400e-12 * (1 + load / 80e-15)  # noqa: E731
+    loads = [0.0, 10e-15]
+    step = wire_loads.next_load(loads, [period(load) for load in loads], period(0.0) / 0.8)
+    assert step == pytest.approx(20e-15)
+
+
+def test_secant_step_refuses_a_ring_that_did_not_slow():
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.next_load([0.0, 10e-15], [400e-12, 399e-12], 500e-12)
+
+
+# RING DECKS
+def ring_decks(phase_load=None):
+    return {
+        "netlist": ring.oscillator_netlist(0.7, 0.425, phase_load=phase_load),
+        "netlist divider": ring.oscillator_netlist(0.665, 0.35, 9, divider=True, phase_load=phase_load),
+        "netlist loaded": ring.oscillator_netlist(0.735, 0.5, 6, loaded=True, phase_load=phase_load),
+        "sweep": ring.sweep_deck(0.7, 0.35, [0, 1, 3, 2], [3e-9, 2.5e-9, 2.5e-9, 2e-9], phase_load=phase_load)[0],
+        "sweep cold": ring.sweep_deck(0.665, 0.425, [7], [2.75e-9], -20.0, 2e-12, 2.0, phase_load=phase_load)[0],
+    }
+
+
+@pytest.fixture
+def bench_environment(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+
+
+def test_default_ring_decks_are_those_of_the_signed_off_bench(bench_environment):
+    # Hashes of the decks that the ring bench wrote before the phase load existed, header left out.
+    # A deliberate change of the ring decks changes them too.
+    expected = {"netlist": "6ce8052e6cc828c2", "netlist divider": "e9c3b064ef485eaf",
+                "netlist loaded": "42fa5c7496f5e18f", "sweep": "6e1ae6b1e159e421", "sweep cold": "2b4b08e231ec9e64"}
+    head = simulate.header_lines()
+    found = {name: hashlib.sha256(text.replace(head, "HEADER").encode()).hexdigest()[:16]
+             for name, text in ring_decks().items()}
+    assert found == expected
+    startup = ring.startup_deck(0.7, 0.4037, 10).replace(head, "HEADER")
+    assert hashlib.sha256(startup.encode()).hexdigest()[:16] == "3b8a33692969cb02"
+
+
+def test_phase_load_adds_one_capacitor_on_each_phase_and_nothing_else(bench_environment):
+    block = "\n\n* EXTRA PHASE LOAD\n" + "\n".join(f"cphase_load{k} p{k} 0 4e-15" for k in range(8))
+    bare, loaded = ring_decks(), ring_decks(4e-15)
+    for name in bare:
+        assert loaded[name].count(block) == 1, name
+        assert loaded[name].replace(block, "") == bare[name], name
+        assert "cphase_load" not in bare[name]
+
+
+def band_runs(out, hold_frequencies):
+    finished_run(out, "band_search", "typical", "band_in_use = 7\nschematic_ghz = 2.51\nslowed_ghz = 2.008\n"
+                 "speed = 0.8\nphase_load_ff = 18.7\ntries = 2\n")
+    folder = finished_run(out, "band_plan", "typical", "band_overlap_pct = 16.8\nband_reach_pct = 37.2\n")
+    rows = ["band,ghz_at_350mv,ghz_at_425mv,ghz_at_500mv"]
+    rows += [f"{band},{0.6 * value:.4f},{value:.4f},{1.4 * value:.4f}" for band, value in enumerate(hold_frequencies)]
+    (folder / "bands.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_band_plan_names_the_band_nearest_the_target(tmp_path):
+    band_runs(tmp_path, [2.9, 2.7, 2.45, 2.3])
+    text = "\n".join(wire_loads.band_section(tmp_path, ["typical"], {("band_overlap", "typical"): 33.1}))
+    assert "2 (2.450 GHz, -2.0%)" in text
+    assert "end code" not in text
+    assert "33.1%" in text and "16.8%" in text
+
+
+def test_band_plan_flags_an_end_code_and_a_garbled_table(tmp_path):
+    folder = band_runs(tmp_path, [2.2, 2.1, 2.0])
+    text = "\n".join(wire_loads.band_section(tmp_path, ["typical"], {}))
+    assert "0 (2.200 GHz, -12.0%)" in text and "end code at typical (band 0" in text
+    (folder / "bands.csv").write_text("band,a,b,c\n0,1.2\n")
+    assert "bands.csv unreadable" in "\n".join(wire_loads.band_section(tmp_path, ["typical"], {}))
