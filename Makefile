@@ -17,8 +17,8 @@ test: setup osdi
 
 # signoff queues its runs in the order of the rows, which puts the loop at the fast corner, the
 # longest run, near the end. Every run is one ngspice thread, so with a slot for each they all
-# start at once and share the cores; the spacing and synth benches run their seeds four at a
-# time at a lower priority. The unit tests run beside the sign-off on the core that it leaves.
+# start at once and share the cores; the spacing bench runs its seeds four at a time and the synth
+# bench all ten at once, at a lower priority. The unit tests run beside the sign-off.
 SLOTS ?= 13
 
 check: setup osdi
@@ -41,6 +41,15 @@ $(BENCHES): setup osdi
 WORKERS ?= 3
 WIRE_BENCHES ?=
 WIRE_REFERENCES ?=
+
+crossings: setup osdi
+	@status=0; \
+	$(PYTHON) tools/crossings.py run --workers $(WORKERS) || status=1; \
+	$(PYTHON) tools/crossings.py write || status=1; \
+	exit $$status
+
+crossings_report:
+	$(PYTHON) tools/crossings.py write
 
 wire_loads: setup osdi
 	@status=0; \

@@ -269,8 +269,8 @@ def draw_for_bench(deck, seed, extra=()):
 
 
 # SEED POOL
-def worker_count():
-    text = os.environ.get("GAZFA_WORKERS", str(WORKERS))
+def worker_count(default=WORKERS):
+    text = os.environ.get("GAZFA_WORKERS", str(default))
     try:
         count = int(text)
     except ValueError:

@@ -45,8 +45,11 @@ def corner_parameter(name):
     return float(text)
 
 
-def run_deck(text, where, name, minutes=30):
-    """Write the deck, run ngspice in batch, and return the log once it shows a finished, clean analysis."""
+def run_deck(text, where, name, minutes=30, benign=None):
+    """Write the deck, run ngspice in batch, and return the log once it shows a finished, clean analysis.
+
+    benign, where given, is told each line that would fail the run and returns True for one that the
+    bench has judged harmless and checks in its own way."""
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
     deck, log = where / f"{name}.sp", where / f"{name}.log"
@@ -57,14 +60,18 @@ def run_deck(text, where, name, minutes=30):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck} ran past {minutes} minutes") from None
     report = log.read_text(errors="replace") if log.exists() else ""
-    check_log(report, str(log))
+    check_log(report, str(log), benign)
     return report
 
 
-def check_log(report, where="log"):
+def check_log(report, where="log", benign=None):
     """Raise unless the log finished its analysis with no error and no failed measure."""
-    if trouble := TROUBLE.search(report):
-        raise SimulationError(f"{where}: {trouble.group(0).strip()[:160]}")
+    for trouble in TROUBLE.finditer(report):
+        start = report.rfind("\n", 0, trouble.end()) + 1
+        end = report.find("\n", trouble.end())
+        line = report[start:end if end >= 0 else len(report)].strip()
+        if benign is None or not benign(line):
+            raise SimulationError(f"{where}: {line[:160]}")
     if failed := FAILED_MEASURE.search(report):
         raise SimulationError(f"{where}: measure {failed.group(1) or failed.group(2)} failed")
     if not FINISHED.search(report):

@@ -12,9 +12,11 @@ import simulate  # noqa: E402
 
 SEEDS = 30
 STRETCHES = (1.0, 2.0)        # settling time of a seed's run, of the lock run's
-# A finer step where ngspice gives up in the transient, then the default sparse solver: with the
-# offsets of seed spacing-23 KLU found no operating point at any step, and SPARSE 1.3 found it.
-ATTEMPTS = ((ring.FINE_STEPS[0], "klu"), (ring.FINE_STEPS[1], "klu"), (ring.FINE_STEPS[0], "sparse"))
+# 133 steps a cycle, which read seed spacing-01's worst error within 0.01 ps of the 2 ps step in
+# two thirds of the time. A finer step where ngspice gives up in the transient, then the default
+# sparse solver: with the offsets of seed spacing-23 KLU found no operating point at any step,
+# and SPARSE 1.3 found it.
+ATTEMPTS = ((3e-12, "klu"), (ring.FINE_STEPS[0], "klu"), (ring.FINE_STEPS[0], "sparse"))
 
 
 class BenchError(RuntimeError):

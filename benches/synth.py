@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import hashlib
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -330,13 +331,27 @@ TRIM_FROM = 6e-9              # ring frequency of a seed's short run, from SAFE'
 TRIM_STOP = 9e-9
 TRIM_SPREAD = 0.005           # largest spread of the ring periods in the short run, of their mean
 TIMES = {"reset": 4e-9, "logic": 5e-9, "safe": 6e-9}  # releases of the cells, the logic and SAFE
-TAIL = 6e-9                                            # after the last hand-off
+TAIL = 2e-9                                            # after the last hand-off; every check held on a record cut 5 ns shorter
 
 
 def ring_setting(where):
     """Band, VCTRL and gain (Hz/V) for 2.5 GHz at this corner, from the ring bench's tuning curve."""
     import ring
     return ring.setting_with_gain(2.5e9, where / "ring")
+
+
+# The Icarus shim cannot step back. When ngspice rejects a time step just after the logic has
+# advanced to an event, the shim reports time reversal and goes on. A back-step under BACKUP_LIMIT is
+# let through, because every launched word is then checked against its reference, and every FREQ
+# write counted, at every QUARTER edge; any other error still fails the run.
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
+BACKUP_LIMIT = 2e-12
+
+
+def cosim_backup(line):
+    """True for the shim's report of a back-step shorter than BACKUP_LIMIT."""
+    found = REVERSAL.match(line.strip())
+    return bool(found) and 0 <= float(found.group(1)) - float(found.group(2)) < BACKUP_LIMIT
 
 
 def trimmed_control(time, wave, vdd, vctrl, gain, label):
@@ -399,14 +414,14 @@ def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
     folder = where / seed
     extra = [ROOT / "spice" / "synthesizer.sp"]
     text, _ = mismatch.draw_for_bench(deck_at(vctrl, TRIM_STOP), seed, extra=extra)
-    simulate.run_deck(text, folder / "trim", "trim", minutes=10)
+    simulate.run_deck(text, folder / "trim", "trim", minutes=10, benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "trim" / "waves.txt")
     if len(columns) != 12:
         raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 12")
     trimmed, untrimmed = trimmed_control(time, columns[2], vdd, vctrl, gain, seed)
 
     text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries)), seed, extra=extra)
-    simulate.run_deck(text, folder, "synth", minutes=40)
+    report = simulate.run_deck(text, folder, "synth", minutes=40, benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "waves.txt")
     if len(columns) != 12:
         raise BenchError(f"{seed}: waves.txt holds {len(columns)} waveforms, not 12")
@@ -422,6 +437,8 @@ def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
         word = new
     rows.append(f"ring phase step {phase * 1e12:.2f} ps, shortest period {shortest * 1e12:.2f} ps")
     rows.append(f"VCTRL trimmed from {vctrl:.5f} to {trimmed:.5f} V, the short run's ring at {untrimmed / 1e9:.4f} GHz")
+    backsteps = sum(cosim_backup(line) for line in report.splitlines())
+    rows.append(f"{backsteps} back-steps of the co-simulation under {BACKUP_LIMIT * 1e12:.0f} ps")
     (folder / "handoffs.txt").write_text("\n".join(rows) + "\n")
     if sorted(set(found)) != [0, 1, 2, 3]:
         raise BenchError(f"{seed}: the hand-offs landed at positions {sorted(set(found))} only")
@@ -459,10 +476,13 @@ def main():
         return circuit(image, vdd, band, control, TIMES, stop, MAX_STEP)
 
     # MISMATCH SEEDS
+    # Every seed at once unless GAZFA_WORKERS says otherwise: the seeds are few and long, and at a
+    # lower priority they fill the cores that the sign-off's other runs leave, and end together.
     seeds = mismatch.seed_names("synth", SEEDS)
     before = mismatch.children_cpu()
     try:
-        runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, where, seed, vdd, entries, vctrl, gain), seeds)
+        runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, where, seed, vdd, entries, vctrl, gain), seeds,
+                                  mismatch.worker_count(default=len(seeds)))
     except mismatch.SeedFailure as failure:
         write_seeds(where, list(failure.results.values()), failure.failures,
                     f"band {band}, VCTRL {vctrl:.4f} V, vtsigma {vtsigma * 1e3:.1f} mV for one fin at 20 nm")

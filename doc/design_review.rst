@@ -200,7 +200,9 @@ figures. Figures below come from the schematic unless they are marked as the mod
        at 0.4037 V, 9.6 ns at 0.425 V, 8.1 ns at 0.4461 V and 4.6 ns at 0.50 V, against the
        bench's 30 ns (``python3 tools/hand_run.py slow build/ring/startup_slow_cold_a --temp -20
        -- python3 benches/ring.py startup 0.35 0.4037``, and ``startup_slow_cold_c`` with
-       ``startup 0.425 0.4461 0.50``).
+       ``startup 0.425 0.4461 0.50``). The ring bench at all five crossing cases of
+       ``make crossings`` (slow-cold, fast-hot at both supplies, passives crossed both ways) again
+       settled every window (build/crossings/ring_CASE).
    * - F4
      - The 354 pF filter could not be precharged in the 0.4 us slot by a buffer and switches
        sized for 69 pF.
@@ -229,10 +231,13 @@ figures. Figures below come from the schematic unless they are marked as the mod
        which put the fast loop tenth of eleven behind eight slots, so ``make check`` gives every
        run a slot (``signoff run -j 11``) and all start at once. The crossings and the doubled
        wire loads are to be make targets outside CI.
-     - .ci/run prints its elapsed minutes: 50 in a fresh clone, with the fast loop the longest run
-       at 47 minutes while it shares the cores. doc/ci_timing.rst records the time of each bench at
-       each corner in that sign-off run. The aim of 30 minutes is not reached, since the fast loop
-       alone needs about 38 minutes of one core.
+     - .ci/run prints its elapsed minutes: 50 in a fresh clone of commit abb7cd9, with the fast
+       loop the longest run at 47 minutes while it shares the cores. doc/ci_timing.rst records the
+       time of each bench at each corner in that sign-off run, before the mismatch seeds and the
+       power bench joined it. The seeds now run at a 3 ps step and a lower priority, the synth
+       bench's ten at once, so that the single runs which set the sign-off's length keep their
+       cores, and the unit tests run beside the sign-off. The aim of 30 minutes is not reached,
+       since the fast loop alone needs about 38 minutes of one core.
    * - F7
      - The model's oscillator ran at 5.7 GHz at 0 V, where the ring does not oscillate.
      - blocker

@@ -216,3 +216,11 @@ def test_worst_seed_in_either_order():
     assert mismatch.worst_seed({"a-02": 1, "a-01": 1}) == ("a-01", 1)
     with pytest.raises(mismatch.MismatchError):
         mismatch.worst_seed({})
+
+
+def test_worker_count_takes_the_bench_default_unless_the_environment_sets_it(monkeypatch):
+    monkeypatch.delenv("GAZFA_WORKERS", raising=False)
+    assert mismatch.worker_count() == mismatch.WORKERS
+    assert mismatch.worker_count(default=10) == 10
+    monkeypatch.setenv("GAZFA_WORKERS", "3")
+    assert mismatch.worker_count(default=10) == 3

@@ -227,3 +227,23 @@ def test_trim_fails_on_an_unsettled_or_missing_ring():
     time = np.arange(0, synth.TRIM_STOP, 1e-12)
     with pytest.raises(synth.BenchError, match="too few"):
         synth.trimmed_control(time, np.zeros_like(time), 0.7, 0.424, 15e9, "synth-03")
+
+
+# CO-SIMULATION BACK-STEPS
+def test_short_cosim_backstep_is_let_through_and_nothing_else():
+    assert synth.cosim_backup("Error: time reversal (2.048e-08->2.047890877e-08) in Icarus Shim VPI!")
+    assert not synth.cosim_backup("Error: time reversal (2.048e-08->2.0470e-08) in Icarus Shim VPI!")   # 10 ps
+    assert not synth.cosim_backup("Error: time reversal (2.047e-08->2.048e-08) in Icarus Shim VPI!")    # forward
+    assert not synth.cosim_backup("Error: no such vector v(clk_out)")
+    assert not synth.cosim_backup("Error: time reversal in Icarus Shim VPI!")
+
+
+def test_log_with_a_short_backstep_passes_and_any_other_error_fails():
+    simulate = synth.simulate
+    finished = "\nNo. of Data Rows : 16584\n"
+    backstep = "Error: time reversal (2.048e-08->2.047890877e-08) in Icarus Shim VPI!\n"
+    simulate.check_log(backstep + finished, benign=synth.cosim_backup)
+    with pytest.raises(simulate.SimulationError, match="time reversal"):
+        simulate.check_log(backstep + finished)
+    with pytest.raises(simulate.SimulationError, match="singular"):
+        simulate.check_log(backstep + "Error: singular matrix\n" + finished, benign=synth.cosim_backup)

@@ -28,32 +28,40 @@ Every figure below is from the schematic or from the behavioural model fitted to
 blocks at the corner, as the last column says. ASAP7 has no analog layout here, and the wire load
 {cwire} of 0.15 fF on every local net stands in for it. The corners are those of the
 specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast
-(ff, 0.735 V, -20 C, passives -15%/-10%). Each figure comes from the run named under the table.
-Nothing here is from mismatch runs, which are not built yet. The sign-off run of `bash .ci/run`
-in a fresh clone of this tree gave the same figure for every row (build/signoff/gazfa/spec/values.csv
-of that run).
+(ff, 0.735 V, -20 C, passives -15%/-10%). The mismatch column is the worst over fixed seeds at
+typical, in which every transistor of the IP carries its own threshold offset drawn from 30 mV /
+sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). The last column
+but one is the worst corner with every wire load doubled to 0.30 fF (doc/wire_loads.rst), and
+"not run" means that bench has not been run with doubled wires. Each figure comes from the run named
+under the table. Runs [1] to [3] and [5], and the doubled wires, were made on the circuits of commit
+6439132, before the phase buffer's mirrors were lengthened for matching (its input pair, which loads
+the ring, and its currents are unchanged, and the ring at the lock point moved by 0.1%); runs [4],
+[6] and [7] are on the present circuits. The sign-off run of `bash .ci/run` in a fresh clone of this
+tree gives every row on the present circuits (build/signoff/gazfa/spec/values.csv of that run).
 
-| Figure | Limit | Typical | Slow | Fast | Source |
-|---|---|---|---|---|---|
-| Cold start, RSTB to LOCKED, band search included (model.lock_us) | <= 3 us | 1.902 us | 1.902 us | 2.030 us | model [1] |
-| Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.0 ps | 498.5 ps | 499.5 ps | model [1] |
-| Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 65.8 deg | 64.1 deg | 65.4 deg | model [1] |
-| Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.08 MHz | 5.56 MHz | 4.93 MHz | model [1] |
-| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.57 ps | 3.00 ps | 2.31 ps | model [1] |
-| Fractional spur at FREQ 10.1 with a dither of +-0.1 (model.frac_spur_dbc, stretch) | <= -35 dBc | -20.05 dBc, missed | -20.05 dBc, missed | -20.05 dBc, missed | model [1] |
-| Relock after a forced relock, and after the reference returns | | 1.91, 1.92 us | 1.78, 1.79 us | 2.04, 2.05 us | model [1] |
-| VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.11 mV | 3.96 mV | 4.62 mV | model [1] |
-| Lock held through a ramp from -20 C to 110 C after a cold lock | 1 | 1 | 1 | 1 | model [1] |
-| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.72 ps) | 1 (worst 1.36 ps) | 1 (worst 2.14 ps) | schematic [2] |
-| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.4 dBc | -87.6 dBc | -80.7 dBc | schematic [2] |
-| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 5.2% | 11.6% | 6.3% | schematic and model [2] |
-| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.2% | 33.1% | 49.5% | schematic [3] |
-| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.6% | 36.2% | 49.2% | schematic [3] |
-| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.002 ps | 0.001 ps | schematic [3] |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | 499.2 ps | row at typical | row at typical | schematic [4] |
-| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | schematic [4] |
-| Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | RTL [5] |
-| Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | RTL [5] |
+| Figure | Limit | Typical | Slow | Fast | Mismatch (typical) | Wires doubled (worst) | Source |
+|---|---|---|---|---|---|---|---|
+| Cold start, RSTB to LOCKED, band search included (model.lock_us) | <= 3 us | 1.902 us | 1.902 us | 2.030 us | | 2.030 us | model [1] |
+| Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.0 ps | 498.5 ps | 499.5 ps | | 498.1 ps | model [1] |
+| Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 65.8 deg | 64.1 deg | 65.4 deg | | 64.1 deg | model [1] |
+| Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.08 MHz | 5.56 MHz | 4.93 MHz | | 4.93 to 5.52 MHz | model [1] |
+| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.57 ps | 3.00 ps | 2.31 ps | | 2.96 ps | model [1] |
+| Fractional spur at FREQ 10.1 with a dither of +-0.1 (model.frac_spur_dbc, stretch) | <= -35 dBc | -20.05 dBc, missed | -20.05 dBc, missed | -20.05 dBc, missed | | -20.05 dBc, missed | model [1] |
+| Relock after a forced relock, and after the reference returns | | 1.91, 1.92 us | 1.78, 1.79 us | 2.04, 2.05 us | | | model [1] |
+| VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.11 mV | 3.96 mV | 4.62 mV | | | model [1] |
+| Lock held through a ramp from -20 C to 110 C after a cold lock | 1 | 1 | 1 | 1 | | | model [1] |
+| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.72 ps) | 1 (worst 1.36 ps) | 1 (worst 2.14 ps) | | 1 (worst 3.22 ps) | schematic [2] |
+| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.4 dBc | -87.6 dBc | -80.7 dBc | | -84.1 dBc | schematic [2] |
+| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 5.2% | 11.6% | 6.3% | | 6.9% | schematic and model [2] |
+| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.2% | 33.1% | 49.5% | | 33.7% | schematic [3] |
+| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.6% | 36.2% | 49.2% | | 36.2% | schematic [3] |
+| Adjacent-phase spacing error at 2.5 GHz, untrimmed (spacing.error_ps; typical without mismatch) | <= 4 ps | 0.006 ps | row at typical | row at typical | 2.97 ps (seed 1, ph2 to ph3) | not run | schematic [6] |
+| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.002 ps | 0.001 ps | | 0.002 ps | schematic [3] |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps; typical without mismatch) | >= 490 ps | 499.2 ps | row at typical | row at typical | 497.19 ps over seeds 1 to 6 (seed 1) | not run | schematic [4] |
+| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | 1 over seeds 1 to 6 | not run | schematic [4] |
+| Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 1.95 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
+| Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
+| Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 
 Runs:
 
@@ -64,10 +72,19 @@ Runs:
 2. `python3 tools/hand_run.py CORNER build/final/loop_CORNER -- python3 benches/loop.py` (`make loop`).
 3. `python3 tools/hand_run.py CORNER build/ring/ring_CORNER -- python3 benches/ring.py`, the runs
    ring_typical_final, ring_slow and ring_fast_final.
-4. `signoff sim signoff/gazfa.toml synth --corner typical --out build/final/synth_typical`.
+4. `GAZFA_WORKERS=3 python3 tools/hand_run.py typical build/coord/synth_typical_b3 -- python3
+   benches/synth.py`, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop would hold it.
+   Seeds 1 to 6 finished and were read by the bench's analysis (497.19, 497.19, 497.84, 497.27, 499.14
+   and 498.77 ps, one cycle each); the run was stopped there to free the machine, and the sign-off run
+   gives all ten. The figure without mismatch is the sign-off run of commit 6439132.
 5. The logic bench (`python3 benches/logic.py`, `make logic`) in that sign-off run, Icarus, on
    the band curves that the ring bench measured at typical, slow, fast and the three crossings
    (tests/cases/band_curves_*.csv, each naming its run).
+6. `GAZFA_WORKERS=4 python3 tools/hand_run.py typical build/coord/spacing_typical_b3 -- python3
+   benches/spacing.py`, the run without mismatch and 30 seeds (doc/attempts/phase_spacing.md, attempt 2).
+7. `python3 tools/hand_run.py typical build/coord/power_typical_b3 -- python3 benches/power.py`, the
+   whole IP in lock, each block on its own supply, and OpenSTA on the Yosys netlist of the logic
+   with the activity of its gate-level simulation at FREQ 10.0.
 
 ![Lock transient at typical](doc/plots/lock_typical.png)
 
@@ -109,15 +126,16 @@ Block figures from the block benches (schematic, no row of the specification):
 | divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | `make divider` |
 | synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | `make synth_cells` |
 
-Power at typical, by block (schematic, from the benches above): ring 0.29 mW, regulator 0.64 mW,
-eight buffers 0.42 mW, bias with the VHOLD buffer 0.09 mW, pump 0.08 mW, PFD and divider 0.01 mW,
-synthesizer cells at FREQ 10.0 0.08 mW, 1.61 mW in all without the logic. The power row of the
-specification needs the whole IP with the logic's power, and that bench is not built yet.
+Power at typical, FREQ 10.0, the whole IP in lock [7]: ring 0.29 mW, regulator 0.64 mW, eight buffers with their isolating
+inverters 0.45 mW, pump 0.08 mW, bias 0.09 mW, synthesizer cells 0.08 mW, divider 0.007 mW, PFD
+0.003 mW, and the control and synth logic 0.33 mW (OpenSTA), 1.95 mW in all. The logic is 5443 cells of
+the platform's typical library, with no clock tree or wire load, so its figure is an estimate
+until the flow's routed netlist replaces it.
 
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points are the power bench, the mismatch runs, the logic's OpenROAD flow, the wire-load and
-crossing reports, the fractional spur (a stretch row), and the ring's gain and temperature drift,
-both about five times the plan's.
+open points are the logic's OpenROAD flow and planted faults, the datasheet, the crossing runs of
+the loop, the fractional spur (a stretch row), and the ring's gain and temperature drift, both
+about five times the plan's.
 
 ## Use
 
@@ -130,10 +148,14 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 | `make check` | Runs the unit tests, then `signoff run signoff/gazfa.toml`, then prints the open items |
 
 `make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd`,
-`make divider`, `make regulator`, `make model` and `make logic` run one bench at one corner
-(`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same environment
-as signoff does. `make pending` prints the open items. `make check` gives every run of the
-sign-off a slot of its own, and took 50 minutes on 8 cores (doc/ci_timing.rst has the time of each run).
+`make divider`, `make regulator`, `make power`, `make model` and `make logic` run one bench at one
+corner (`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same
+environment as signoff does. The spacing bench runs its seeds four at a time and the synth bench
+all ten at once, or as many at a time as GAZFA_WORKERS says. `make pending` prints the open items. `make check` gives every run of
+the sign-off a slot of its own and runs the unit tests beside it (doc/ci_timing.rst has the time of
+each run). Two sweeps stay outside CI because each takes hours of CPU: `make crossings` runs every
+block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and
+`make wire_loads` runs the benches with every wire load doubled (doc/wire_loads.rst).
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in
