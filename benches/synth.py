@@ -330,6 +330,9 @@ MAX_STEP = 3e-12
 TRIM_FROM = 6e-9              # ring frequency of a seed's short run, from SAFE's release
 TRIM_STOP = 9e-9
 TRIM_SPREAD = 0.005           # largest spread of the ring periods in the short run, of their mean
+# Wall minutes after which a seed's run counts as hung. In a sign-off the seeds run at a lower
+# priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
+RUN_MINUTES = 90
 TIMES = {"reset": 4e-9, "logic": 5e-9, "safe": 6e-9}  # releases of the cells, the logic and SAFE
 TAIL = 2e-9                                            # after the last hand-off; every check held on a record cut 5 ns shorter
 
@@ -414,14 +417,14 @@ def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
     folder = where / seed
     extra = [ROOT / "spice" / "synthesizer.sp"]
     text, _ = mismatch.draw_for_bench(deck_at(vctrl, TRIM_STOP), seed, extra=extra)
-    simulate.run_deck(text, folder / "trim", "trim", minutes=10, benign=cosim_backup)
+    simulate.run_deck(text, folder / "trim", "trim", minutes=RUN_MINUTES, benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "trim" / "waves.txt")
     if len(columns) != 12:
         raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 12")
     trimmed, untrimmed = trimmed_control(time, columns[2], vdd, vctrl, gain, seed)
 
     text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries)), seed, extra=extra)
-    report = simulate.run_deck(text, folder, "synth", minutes=40, benign=cosim_backup)
+    report = simulate.run_deck(text, folder, "synth", minutes=RUN_MINUTES, benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "waves.txt")
     if len(columns) != 12:
         raise BenchError(f"{seed}: waves.txt holds {len(columns)} waveforms, not 12")
