@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import csv
 import sys
 from pathlib import Path
 
@@ -17,6 +18,15 @@ RESET = 2.3e-9              # RSTB release, midway between P0 edges
 LAUNCH = 100e-12            # QUARTER to I, C and SAFE, like the synth logic's clock to output
 SOURCE_OHMS = 1000          # buffer output impedance stand-in
 TOLERANCE = 3e-12           # measured period against S x 50 ps, before the systematic figure is taken
+
+# SAFE edge offsets from the LOAD rise that samples SAFE, in ps: 5 ps steps where the SAFE flop
+# decides, 25 ps steps out to 150 ps on either side.
+SWEEP_OFFSETS = (-150, -125, -100, -75) + tuple(range(-50, 55, 5)) + (75, 100, 125, 150)
+SWEEP_WORD = (10, (0, 0, 0, 0))   # shortest word, against S = 16 under SAFE
+SWEEP_RUNS = 4                    # grid transients, reruns included
+BISECT_STEPS = 3                  # single-point transients per direction at the threshold
+EDGE_TOLERANCE = 5e-12            # SAFE edge and LOAD rise against where the plan put them
+SLIP = 25e-12                     # a LOAD rise further than this from the plan follows an unexpected outcome
 
 # Words launched on successive QUARTER edges: (SAFE, I, C0..C3, FREQ label or None).
 GROUPS = (
@@ -42,20 +52,24 @@ def majority(a, b, c):
     return int(a + b + c >= 2)
 
 
-def predicted_quarter_edges(groups, reset=RESET, start=PHASE_START):
-    """Times of the QUARTER rising edges of an ideal synthesizer, without circuit delay.
+def ideal_edges(groups, samples=None, reset=RESET, start=PHASE_START):
+    """QUARTER rises, LOAD rises and LOAD edges of an ideal synthesizer, without circuit delay.
 
     Each mux edge is handled as the cells do: toggle counter (h, m, q, l), group position, SAFE taken
-    when LOAD rises and the word taken through the latches at the LOAD edge."""
+    when LOAD rises and the word taken through the latches at the LOAD edge. The pins change to the
+    next group at each QUARTER edge. With samples, SAFE at the n-th LOAD rise is samples[n] in place of
+    the pin, and the run ends at the LOAD edge of the last sample."""
     edge = start + RING * np.ceil((reset - start) / RING)
     h = m = q = l = position = 0
-    safe, pins, latched, quarter = 1, (1, 0, (0, 0, 0, 0)), (1, 0, (0, 0, 0, 0)), []
-    while len(quarter) <= len(groups):
+    safe, pins, latched = 1, (1, 0, (0, 0, 0, 0)), (1, 0, (0, 0, 0, 0))
+    quarter, rises, loads = [], [], []
+    while (len(quarter) <= len(groups)) if samples is None else (len(loads) < len(samples)):
         used = pins if l else latched
         carry = used[2][0 if l else position]
         step = 0 if safe else (used[1] >> 1) + majority(used[1] & 1, carry, h)
         if l:
             latched = pins
+            loads.append(edge)
         position = 0 if l else (position + h) % 4
         rise_q = (1 - q) & (1 - h) & m
         rise_l = (1 - l) & h & (1 - m) & q
@@ -64,9 +78,15 @@ def predicted_quarter_edges(groups, reset=RESET, start=PHASE_START):
             quarter.append(edge)
             pins = groups[min(len(quarter) - 1, len(groups) - 1)][:3]
         if rise_l:
-            safe = pins[0]
+            rises.append(edge)
+            safe = pins[0] if samples is None else samples[len(rises) - 1]
         edge += (step or 8) * PHASE
-    return np.array(quarter)
+    return np.array(quarter), np.array(rises), np.array(loads)
+
+
+def predicted_quarter_edges(groups, reset=RESET, start=PHASE_START):
+    """Times of the QUARTER rising edges of an ideal synthesizer, without circuit delay."""
+    return ideal_edges(groups, reset=reset, start=start)[0]
 
 
 def power_window(groups, quarter):
@@ -93,18 +113,18 @@ def targets(groups, quarter):
     return bits
 
 
-def pwl(points, vdd):
+def pwl(points, vdd, digits=6):
     last, text = points[0][1], [f"0 {points[0][1] * vdd:.4g}"]
     for when, level in points[1:]:
         if level != last:
-            text += [f"{when:.6g} {last * vdd:.4g}", f"{when + 20e-12:.6g} {level * vdd:.4g}"]
+            text += [f"{when:.{digits}g} {last * vdd:.4g}", f"{when + 20e-12:.{digits}g} {level * vdd:.4g}"]
             last = level
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(groups, quarter, vdd, stop, window):
-    lines = [
-        "synth_cells bench: synthesizer cells on ideal-edge phases",
+def supply_lines(title):
+    return [
+        title,
         simulate.header_lines(),
         f'.include "{ROOT / "spice" / "synthesizer.sp"}"',
         ".options method=trap",
@@ -115,6 +135,10 @@ def deck(groups, quarter, vdd, stop, window):
         "* PHASES",
         "* 15 ps edges through the source resistor, each loaded by an isolating inverter as on chip",
     ]
+
+
+def phase_lines():
+    lines = []
     for k in range(8):
         delay = PHASE_START + k * PHASE - 7.5e-12
         lines += [
@@ -125,11 +149,30 @@ def deck(groups, quarter, vdd, stop, window):
             f"cwire_p{k} p{k} 0 {{cwire}}",
             f"cwire_iso{k} iso{k} 0 {{cwire}}",
         ]
-    lines += [
+    return lines + [
         "",
         "* RESET",
         f"vrstb rstb_source 0 pwl(0 0 {RESET:.6g} 0 {RESET + 15e-12:.6g} {{vdd}})",
         f"rrstb rstb_source rstb {SOURCE_OHMS}",
+    ]
+
+
+def synthesizer_lines():
+    lines = [
+        "",
+        "* SYNTHESIZER AND ITS LOADS",
+        "xsynth vdd 0 rstb safe p0 p1 p2 p3 p4 p5 p6 p7 i0 i1 i2 i3 c0 c1 c2 c3 clk_out quarter synthesizer",
+    ]
+    for net in ("clk_out", "quarter"):
+        lines += [f"Nload_p_{net} {net}_load {net} vdd_loads vdd_loads pmos_lvt l=20n nfin=2",
+                  f"Nload_n_{net} {net}_load {net} 0 0 nmos_lvt l=20n nfin=2",
+                  f"cwire_{net}_load {net}_load 0 {{cwire}}"]
+    return lines
+
+
+def deck(groups, quarter, vdd, stop, window):
+    lines = supply_lines("synth_cells bench: synthesizer cells on ideal-edge phases") + phase_lines()
+    lines += [
         "",
         "* WORD LAUNCH",
         "* Flops on QUARTER stand in for the synth logic and launch each word LAUNCH after the edge.",
@@ -153,15 +196,7 @@ def deck(groups, quarter, vdd, stop, window):
     ]
     for name in names:
         lines += [f"rdrive_{name} drive_{name} {name} {SOURCE_OHMS}", f"cwire_{name} {name} 0 {{cwire}}"]
-    lines += [
-        "",
-        "* SYNTHESIZER AND ITS LOADS",
-        "xsynth vdd 0 rstb safe p0 p1 p2 p3 p4 p5 p6 p7 i0 i1 i2 i3 c0 c1 c2 c3 clk_out quarter synthesizer",
-    ]
-    for net in ("clk_out", "quarter"):
-        lines += [f"Nload_p_{net} {net}_load {net} vdd_loads vdd_loads pmos_lvt l=20n nfin=2",
-                  f"Nload_n_{net} {net}_load {net} 0 0 nmos_lvt l=20n nfin=2",
-                  f"cwire_{net}_load {net}_load 0 {{cwire}}"]
+    lines += synthesizer_lines()
     selects = " ".join(f"v(xsynth.s{k})" for k in range(8))
     phases = " ".join(f"v(p{k})" for k in range(8))
     words = " ".join(f"v({n})" for n in names)
@@ -319,6 +354,319 @@ def analyse(time, columns, vdd, groups):
     }
 
 
+# SAFE SWEEP
+def sweep_points(offsets=SWEEP_OFFSETS):
+    """(rising, offset in ps) for both SAFE edges at every offset, largest offsets first.
+
+    The directions alternate, so each point leaves SAFE where the next one needs it. The points
+    nearest the LOAD rise, whose outcome is the hardest to foresee, come last."""
+    points = []
+    for size in sorted({abs(offset) for offset in offsets}, reverse=True):
+        for offset in sorted({-size, size}):
+            if offset in offsets:
+                points += [(True, offset), (False, offset)]
+    return points
+
+
+def expect_early(rising, offset, outcomes):
+    """Whether a SAFE edge at this offset should be taken at its own LOAD rise, from the outcomes so far.
+
+    outcomes holds (rising, offset, taken) with taken True at its own rise, False at the next one and
+    None when neither. Before anything is known the split is put at the LOAD rise."""
+    early = [seen for edge, seen, taken in outcomes if edge == rising and taken is True]
+    late = [seen for edge, seen, taken in outcomes if edge == rising and taken is False]
+    below, above = max(early, default=-np.inf), min(late, default=np.inf)
+    if np.isfinite(below) and np.isfinite(above):
+        split = (below + above) / 2
+    else:
+        split = min(max(0.0, below), above)
+    return offset < split
+
+
+def sweep_schedule(points, outcomes=()):
+    """SAFE levels to be sampled at successive LOAD rises, the rise of each point and its expected outcome.
+
+    The first rise takes the first point's old level, settled. A point expected at its own rise is
+    followed by the next point at the next rise. One expected at the next rise needs that rise to
+    take its level, so the next point comes a rise later."""
+    level = 0 if points[0][0] else 1
+    samples, rises, expected = [level], [], []
+    for rising, offset in points:
+        new = int(rising)
+        if new == level:
+            raise BenchError("the sweep points must alternate between SAFE rising and SAFE falling")
+        early = expect_early(rising, offset, outcomes)
+        rises.append(len(samples))
+        expected.append(early)
+        samples += [new] if early else [level, new]
+        level = new
+    samples.append(level)
+    return samples, rises, expected
+
+
+def sweep_plan(points, outcomes, delay, word=SWEEP_WORD):
+    """Times of the LOAD rises and of the SAFE edges for a chain of points, from the ideal synthesizer
+    and the LOAD rise delay of the nominal run."""
+    samples, rises, expected = sweep_schedule(points, outcomes)
+    _, ideal_rises, ideal_loads = ideal_edges([(0, *word, None)], samples)
+    rise_times = ideal_rises + delay
+    edges = np.array([rise_times[index] + offset * 1e-12 for index, (_, offset) in zip(rises, points)])
+    return {"points": list(points), "samples": samples, "expected": expected, "rise_times": rise_times,
+            "point_rises": rise_times[rises], "edges": edges, "stop": ideal_loads[-1] + delay + 2.5e-9}
+
+
+def load_delay(measured, ideal):
+    """LOAD rises of a run against the ideal synthesizer's, which must agree to within EDGE_TOLERANCE."""
+    measured, ideal = np.asarray(measured, dtype=float), np.asarray(ideal, dtype=float)
+    if measured.size == 0 or ideal.size == 0:
+        raise BenchError("no LOAD rise to set the sweep from")
+    nearest = measured[np.abs(measured[:, None] - ideal[None, :]).argmin(axis=0)]
+    shift = nearest - ideal
+    if np.ptp(shift) > EDGE_TOLERANCE:
+        raise BenchError(f"the LOAD rises move by {np.ptp(shift) * 1e12:.1f} ps against the ideal synthesizer")
+    return float(np.median(shift))
+
+
+def sweep_deck(plan, vdd, name):
+    lines = supply_lines(f"synth_cells SAFE sweep: {name}") + phase_lines()
+    steps = [(0.0, plan["samples"][0])] + [(edge - 10e-12, int(rising))
+                                            for (rising, _), edge in zip(plan["points"], plan["edges"])]
+    integer, carries = SWEEP_WORD
+    levels = [integer >> k & 1 for k in range(4)] + list(carries)
+    names = ("i0", "i1", "i2", "i3", "c0", "c1", "c2", "c3")
+    lines += [
+        "",
+        "* SAFE AND WORD",
+        "* SAFE steps at fixed times, asynchronous to QUARTER, and the word is held.",
+        f"vdrive_safe drive_safe 0 {pwl(steps, vdd, digits=12)}",
+    ]
+    lines += [f"vdrive_{bit} drive_{bit} 0 {level * vdd:.4g}" for bit, level in zip(names, levels)]
+    for bit in ("safe",) + names:
+        lines += [f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}", f"cwire_{bit} {bit} 0 {{cwire}}"]
+    lines += synthesizer_lines()
+    saved = ["xsynth.muxout", "clk_out", "xsynth.load", "safe", "xsynth.xpointer.safe_held"]
+    saved += [f"xsynth.s{k}" for k in range(8)]
+    vectors = " ".join(f"v({net})" for net in saved)
+    lines += [
+        "",
+        "* RUN",
+        ".save " + vectors,
+        f".tran 1p {plan['stop']:.6g} 0 1p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "rusage time",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def runt_times(time, wave, vdd):
+    """Start of every pulse that crosses 20% of the supply and falls back without reaching 80%, and of
+    every dip that crosses 80% and comes back without reaching 20%."""
+    found = []
+    for low, high, edge, back in ((0.2, 0.8, "rise", "fall"), (0.8, 0.2, "fall", "rise")):
+        starts = measure.crossings(time, wave, low * vdd, edge)
+        ends = measure.crossings(time, wave, low * vdd, back)
+        full = measure.crossings(time, wave, high * vdd, edge)
+        for start in starts:
+            end = ends[ends > start]
+            if end.size and not np.any((full > start) & (full < end[0])):
+                found.append(start)
+    return np.sort(np.array(found))
+
+
+def select_faults(time, selects, moments, vdd):
+    """Moments at which the selects are not exactly one at the supply and the rest at ground."""
+    moments = np.asarray(moments, dtype=float)
+    values = np.array([np.interp(moments, time, select) for select in selects])
+    high = np.sum(values > 0.8 * vdd, axis=0)
+    low = np.sum(values < 0.2 * vdd, axis=0)
+    return moments[(high != 1) | (low != len(selects) - 1)]
+
+
+def taken_at(wanted, other, rise, end, load_rises, load_edges):
+    """How a SAFE level reached the pointer: (taken, LOAD rise to safe_held, safe_held to LOAD edge).
+
+    wanted and other are the changes of safe_held toward the new level and back, up to `end`, where
+    the next SAFE edge takes over. taken is True for one change between this LOAD rise and its LOAD
+    edge, and False for none before that LOAD edge and one between the next rise and its LOAD edge,
+    or none at all when `end` comes before the next LOAD edge could show it. Anything else is None:
+    a change after the LOAD edge that should have used it, a change back, or more than one change."""
+    wanted, other = np.asarray(wanted, dtype=float), np.asarray(other, dtype=float)
+    edge = load_edges[load_edges > rise]
+    later = load_rises[load_rises > rise]
+    if other.size or wanted.size > 1 or edge.size == 0:
+        return None, np.nan, np.nan
+    if wanted.size and rise < wanted[0] < edge[0]:
+        return True, wanted[0] - rise, edge[0] - wanted[0]
+    if later.size == 0 or later[0] < edge[0]:
+        return None, np.nan, np.nan
+    next_edge = load_edges[load_edges > later[0]]
+    if wanted.size == 0:
+        return (False, np.nan, np.nan) if next_edge.size == 0 or end < next_edge[0] else (None, np.nan, np.nan)
+    if next_edge.size and later[0] < wanted[0] < next_edge[0]:
+        return False, wanted[0] - later[0], next_edge[0] - wanted[0]
+    return None, np.nan, np.nan
+
+
+def sweep_records(time, columns, plan, vdd):
+    """One record a point of the chain, up to the first point whose outcome was not the expected one.
+
+    Each point owns the time from its SAFE edge to the next one. A point whose LOAD rise is not where
+    the plan put it follows an outcome that moved the chain, and it and all later points are left for
+    another run."""
+    mux, clock, load, safe, held = columns[:5]
+    selects = columns[5:13]
+    mux_edges = measure.crossings(time, mux, vdd / 2)
+    clock_edges = measure.crossings(time, clock, vdd / 2)
+    load_rises = measure.crossings(time, load, vdd / 2)
+    load_falls = measure.crossings(time, load, vdd / 2, "fall")
+    load_edges = np.array([mux_edges[mux_edges < fall][-1] for fall in load_falls if np.any(mux_edges < fall)])
+    safe_edges = {True: measure.crossings(time, safe, vdd / 2), False: measure.crossings(time, safe, vdd / 2, "fall")}
+    held_edges = {True: measure.crossings(time, held, vdd / 2), False: measure.crossings(time, held, vdd / 2, "fall")}
+    runt_starts = np.concatenate([runt_times(time, mux, vdd), runt_times(time, clock, vdd)])
+    faults = select_faults(time, selects, mux_edges - 20e-12, vdd)
+    if load_rises.size == 0 or clock_edges.size < 2:
+        raise BenchError("the sweep run has no LOAD rise or no output cycle")
+
+    first = load_rises[np.argmin(np.abs(load_rises - plan["rise_times"][0]))]
+    if abs(first - plan["rise_times"][0]) > EDGE_TOLERANCE:
+        raise BenchError(f"the first LOAD rise of the sweep is {(first - plan['rise_times'][0]) * 1e12:.1f} ps "
+                         "from the nominal run's")
+
+    records = []
+    bounds = list(plan["edges"]) + [time[-1]]
+    periods, ends = np.diff(clock_edges), clock_edges[1:]
+    for k, (rising, offset) in enumerate(plan["points"]):
+        predicted = plan["point_rises"][k]
+        rise = load_rises[np.argmin(np.abs(load_rises - predicted))]
+        if abs(rise - predicted) > SLIP:
+            break
+        edges = safe_edges[rising]
+        if edges.size == 0:
+            raise BenchError("SAFE never crossed half the supply")
+        edge = edges[np.argmin(np.abs(edges - plan["edges"][k]))]
+        if abs(edge - plan["edges"][k]) > EDGE_TOLERANCE:
+            raise BenchError(f"the SAFE edge at {plan['edges'][k] * 1e9:.4f} ns crossed at {edge * 1e9:.4f} ns")
+        start, end = bounds[k], bounds[k + 1]
+        inside = (ends >= start) & (ends < end)
+        if not np.any(inside):
+            raise BenchError(f"no output cycle ends between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+        wanted = held_edges[rising][(held_edges[rising] > start) & (held_edges[rising] < end)]
+        other = held_edges[not rising][(held_edges[not rising] > start) & (held_edges[not rising] < end)]
+        taken, held_delay, margin = taken_at(wanted, other, rise, end, load_rises, load_edges)
+        shortest = int(np.argmin(np.where(inside, periods, np.inf)))
+        records.append({
+            "rising": rising, "offset": offset, "measured": (edge - rise) * 1e12, "taken": taken,
+            "expected": plan["expected"][k], "held_delay": held_delay * 1e12, "margin": margin * 1e12,
+            "min_period": periods[shortest] * 1e12, "period_end": ends[shortest],
+            "runts": int(np.sum((runt_starts >= start) & (runt_starts < end))),
+            "select_faults": int(np.sum((faults >= start) & (faults < end))),
+            "held_changes": int(wanted.size + other.size),
+        })
+        if taken is not plan["expected"][k]:
+            break
+    return records
+
+
+def threshold(outcomes, rising):
+    """The two neighbouring offsets between which a SAFE edge stops being taken at its own LOAD rise."""
+    seen = sorted((offset, taken) for edge, offset, taken in outcomes if edge == rising and taken is not None)
+    changes = [(a, b) for (a, first), (b, second) in zip(seen, seen[1:]) if first and not second]
+    wrong = [(a, b) for (a, first), (b, second) in zip(seen, seen[1:]) if not first and second]
+    direction = "rising" if rising else "falling"
+    if len(changes) != 1 or wrong:
+        raise BenchError(f"SAFE {direction}: the outcome does not change once across the sweep")
+    return changes[0]
+
+
+def run_sweep(where, vdd, delay, points=None):
+    """The grid, rerun from the first unexpected outcome until every point has a record, then a
+    bisection of each direction's threshold, one point a transient."""
+    remaining = list(points or sweep_points())
+    records, outcomes, runs = [], [], 0
+
+    def run(chain, label):
+        nonlocal runs
+        plan = sweep_plan(chain, outcomes, delay)
+        name = f"safe_sweep_{runs}"
+        simulate.run_deck(sweep_deck(plan, vdd, name), where, name, minutes=20 + plan["stop"] * 1e9)
+        time, columns = simulate.read_wrdata(where / f"{name}.txt")
+        if len(columns) != 13:
+            raise BenchError(f"{name}.txt holds {len(columns)} waveforms, not 13")
+        runs += 1
+        found = sweep_records(time, columns, plan, vdd)
+        for record in found:
+            record.update(run=runs, stage=label)
+        records.extend(found)
+        outcomes.extend((record["rising"], record["offset"], record["taken"]) for record in found)
+        return found
+
+    # GRID
+    while remaining:
+        if runs == SWEEP_RUNS:
+            raise BenchError(f"{len(remaining)} sweep points left after {SWEEP_RUNS} transients")
+        found = run(remaining, "grid")
+        if not found:
+            raise BenchError("a sweep run placed none of its points")
+        remaining = remaining[len(found):]
+
+    # BISECTION
+    for rising in (True, False):
+        below, above = threshold(outcomes, rising)
+        for _ in range(BISECT_STEPS):
+            middle = (below + above) / 2
+            found = run([(rising, middle)], "bisection")
+            if len(found) != 1:
+                raise BenchError("a bisection run lost its point")
+            if found[0]["taken"] is None:
+                break
+            below, above = (middle, above) if found[0]["taken"] else (below, middle)
+    return records, runs
+
+
+def sweep_figures(records, runs):
+    if not records:
+        raise BenchError("the sweep has no point")
+    worst = min(records, key=lambda record: record["min_period"])
+    taken = [record for record in records if record["taken"] is not None and np.isfinite(record["held_delay"])]
+    held_faults = sum(record["taken"] is None for record in records)
+    figures = {
+        "safe_sweep_points": len(records),
+        "safe_sweep_transients": runs,
+        "safe_sweep_min_period_ps": worst["min_period"],
+        "safe_sweep_worst_offset_ps": worst["measured"],
+        "safe_sweep_worst_rising": int(worst["rising"]),
+        "safe_sweep_runt_edges": sum(record["runts"] for record in records),
+        "safe_sweep_select_faults": sum(record["select_faults"] for record in records),
+        "safe_sweep_held_faults": held_faults,
+    }
+    if taken:
+        figures["safe_sweep_max_held_delay_ps"] = max(record["held_delay"] for record in taken)
+        figures["safe_sweep_min_margin_ps"] = min(record["margin"] for record in taken)
+    for rising, name in ((True, "rise"), (False, "fall")):
+        seen = [(r["measured"], r["taken"]) for r in records if r["rising"] == rising and r["taken"] is not None]
+        early = [offset for offset, was in seen if was]
+        late = [offset for offset, was in seen if not was]
+        if early and late:
+            figures[f"safe_sweep_{name}_threshold_ps"] = (max(early) + min(late)) / 2
+    return figures
+
+
+def write_records(path, records):
+    fields = ("run", "stage", "rising", "offset", "measured", "expected", "taken", "held_delay", "margin",
+              "min_period", "runts", "select_faults", "held_changes")
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(fields)
+        for record in records:
+            writer.writerow([f"{record[name]:.3f}" if isinstance(record[name], float) else record[name]
+                             for name in fields])
+
+
 def main():
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
@@ -345,6 +693,15 @@ def main():
     print(f"runt_edges = {figures['runt_edges']}")
     print(f"quarter_lag_ps = {figures['quarter_lag_ps']:.1f}")
     print(f"power_mw = {-current * vdd * 1e3:.3f}")
+    sys.stdout.flush()
+
+    _, ideal_rises, _ = ideal_edges(GROUPS)
+    rises = measure.crossings(time, columns[3], vdd / 2)
+    delay = load_delay(rises[rises > RESET], ideal_rises[ideal_rises < time[-1] - 1e-9])
+    records, runs = run_sweep(where, vdd, delay)
+    write_records(where / "safe_sweep.csv", records)
+    for name, value in sweep_figures(records, runs).items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -199,3 +200,18 @@ def test_a_failed_or_garbled_start_up_deck_gives_its_message(tmp_path):
     assert set(found) == {(0.35, 0), (0.35, 1)}
     assert all(isinstance(value, str) for value in found.values())
     assert found[0.35, 0].startswith("startup_350.0mV_band0: Error")
+
+
+# NETLIST VERSIONS
+def test_a_comment_alone_makes_no_new_netlist_version_and_a_device_does(tmp_path):
+    first = ".subckt buffer a b\nNtl tail pb VDD VDD pmos_lvt l=40n nfin=16 ; 80 uA tail\n.ends\n.subckt ring a\nR1 a 0 1k\n.ends\n"
+    comment = first.replace("; 80 uA tail", "; 80 uA tail, 1.3 mV sigma") + "* note\n"
+    longer = comment.replace("l=40n nfin=16", "l=160n nfin=64")
+    for number, (case, text) in enumerate([("slow-cold", first), ("fast-hot-low", comment), ("fast-hot-high", longer)]):
+        folder = run_folder(tmp_path, "pfd", case, "gain = 1\n")
+        (folder / "cells.spice").write_text(text)
+        (folder / "header.spice").write_text(".temp 25\n")
+        os.utime(folder / "header.spice", (1000.0 + number, 1000.0 + number))
+    versions = crossings.netlist_versions(tmp_path)
+    assert [changed for changed, _ in versions] == [[], ["buffer"]]
+    assert [[case for _, _, case in runs] for _, runs in versions] == [["slow-cold", "fast-hot-low"], ["fast-hot-high"]]

@@ -1,3 +1,4 @@
+import csv
 import importlib.util
 from pathlib import Path
 
@@ -136,3 +137,222 @@ def test_quarter_lag_after_the_clock_edge():
     assert cells.lags([1530e-12, 520e-12], clock) * 1e12 == pytest.approx([30, 20])
     with pytest.raises(cells.BenchError):
         cells.lags([-1e-12], clock)
+
+
+# SAFE SWEEP SCHEDULE
+def test_sweep_points_cover_both_directions_at_every_offset():
+    points = cells.sweep_points()
+    assert len(points) == 58
+    for rising in (True, False):
+        offsets = [offset for edge, offset in points if edge == rising]
+        assert sorted(offsets) == sorted(cells.SWEEP_OFFSETS)
+    assert min(cells.SWEEP_OFFSETS) == -150 and max(cells.SWEEP_OFFSETS) == 150
+    fine = sorted(offset for offset in cells.SWEEP_OFFSETS if abs(offset) <= 50)
+    assert np.diff(fine).tolist() == [5] * 20
+    assert [edge for edge, _ in points] == [True, False] * 29
+    sizes = [abs(offset) for _, offset in points]
+    assert sizes == sorted(sizes, reverse=True)
+    assert points[0] == (True, -150) and points[-2:] == [(True, 0), (False, 0)]
+
+
+def test_expected_outcome_splits_at_the_load_rise_until_outcomes_are_known():
+    assert cells.expect_early(True, -5, [])
+    assert not cells.expect_early(True, 0, [])
+    seen = [(True, -15, True), (True, -10, False), (False, 20, True)]
+    assert cells.expect_early(True, -12.6, seen)
+    assert not cells.expect_early(True, -12.4, seen)
+    assert cells.expect_early(False, 15, seen)
+    assert not cells.expect_early(True, -5, seen)
+    # a late outcome below the LOAD rise moves the split down to it
+    assert not cells.expect_early(False, -5, [(False, -10, False)])
+    assert cells.expect_early(False, -11, [(False, -10, False)])
+
+
+def test_schedule_gives_a_late_point_one_more_load_rise():
+    points = [(True, -10), (False, -10), (True, 10), (False, 10)]
+    samples, rises, expected = cells.sweep_schedule(points)
+    assert samples == [0, 1, 0, 0, 1, 1, 0, 0]
+    assert rises == [1, 2, 3, 5]
+    assert expected == [True, True, False, False]
+    with pytest.raises(cells.BenchError):
+        cells.sweep_schedule([(True, -10), (True, 10)])
+
+
+def test_ideal_load_rises_follow_the_sampled_safe():
+    _, rises, loads = cells.ideal_edges([(0, 10, (0, 0, 0, 0), None)], [0, 1, 0, 0])
+    # a normal group lasts 2000 ps, a SAFE group 3200 ps, and LOAD rises a half before each LOAD edge
+    assert np.diff(rises) * 1e12 == pytest.approx([2150, 3050, 2150])
+    assert (loads - rises) * 1e12 == pytest.approx([400, 250, 400, 250])
+
+
+def test_plan_puts_each_safe_edge_at_its_offset_from_its_load_rise():
+    points = [(True, -10), (False, 10)]
+    plan = cells.sweep_plan(points, [], -333e-12)
+    samples, rises, _ = cells.sweep_schedule(points)
+    _, ideal, loads = cells.ideal_edges([(0, 10, (0, 0, 0, 0), None)], samples)
+    assert plan["point_rises"] == pytest.approx(ideal[rises] - 333e-12)
+    assert (plan["edges"] - plan["point_rises"]) * 1e12 == pytest.approx([-10, 10])
+    assert plan["stop"] > loads[-1] + 2e-9
+
+
+def test_load_delay_from_the_nominal_run():
+    ideal = np.array([3.7e-9, 6.9e-9, 10.1e-9])
+    assert cells.load_delay(ideal - 333e-12, ideal) == pytest.approx(-333e-12)
+    assert cells.load_delay(ideal + [60e-12, 62e-12, 61e-12], ideal) == pytest.approx(61e-12)
+    with pytest.raises(cells.BenchError):
+        cells.load_delay(ideal + [60e-12, 70e-12, 61e-12], ideal)
+    with pytest.raises(cells.BenchError):
+        cells.load_delay([], ideal)
+
+
+def test_sweep_deck_steps_safe_at_the_planned_times(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    plan = cells.sweep_plan([(True, -10), (False, 10)], [], -333e-12)
+    text = cells.sweep_deck(plan, VDD, "safe_sweep_0")
+    line = next(line for line in text.splitlines() if line.startswith("vdrive_safe"))
+    values = [float(word) for word in line[line.index("pwl(") + 4:-1].split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    rises = cells.measure.crossings(time, level, VDD / 2)
+    falls = cells.measure.crossings(time, level, VDD / 2, "fall")
+    assert rises == pytest.approx([plan["edges"][0]], abs=1e-15)
+    assert falls == pytest.approx([plan["edges"][1]], abs=1e-15)
+    assert "alaunch" not in text and "wrdata safe_sweep_0.txt" in text
+    assert "vdrive_i1 drive_i1 0 0.7" in text and "vdrive_i0 drive_i0 0 0\n" in text
+
+
+# SAFE SWEEP MEASUREMENT
+def test_runt_times_find_short_pulses_and_dips():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    clean = square(time, [0.2e-9, 0.7e-9, 1.2e-9], 200e-12)
+    assert cells.runt_times(time, clean, VDD).size == 0
+    pulse = clean + np.where((time > 1.6e-9) & (time < 1.62e-9), 0.6 * VDD, 0)
+    assert cells.runt_times(time, pulse, VDD) * 1e9 == pytest.approx([1.6], abs=1e-3)
+    dip = clean - np.where((time > 0.75e-9) & (time < 0.77e-9), 0.6 * VDD, 0)
+    assert cells.runt_times(time, dip, VDD) * 1e9 == pytest.approx([0.75], abs=1e-3)
+
+
+def test_select_faults_need_exactly_one_select_high():
+    time = np.array([0.0, 1e-9])
+    high, low, middle = np.full(2, VDD), np.zeros(2), np.full(2, VDD / 2)
+    moments = [0.5e-9]
+    assert cells.select_faults(time, [high] + [low] * 7, moments, VDD).size == 0
+    assert cells.select_faults(time, [high, high] + [low] * 6, moments, VDD).size == 1
+    assert cells.select_faults(time, [low] * 8, moments, VDD).size == 1
+    assert cells.select_faults(time, [high, middle] + [low] * 6, moments, VDD).size == 1
+    assert cells.select_faults(time, [middle] + [low] * 7, moments, VDD).size == 1
+
+
+def test_taken_at_its_own_load_rise_or_the_next():
+    rises = np.array([1.0e-9, 3.0e-9])
+    edges = np.array([1.25e-9, 3.25e-9])
+    taken, delay, margin = cells.taken_at([1.03e-9], [], 1.0e-9, 5e-9, rises, edges)
+    assert taken is True
+    assert (delay * 1e12, margin * 1e12) == pytest.approx((30, 220))
+    taken, delay, margin = cells.taken_at([3.05e-9], [], 1.0e-9, 5e-9, rises, edges)
+    assert taken is False
+    assert (delay * 1e12, margin * 1e12) == pytest.approx((50, 200))
+    # the next SAFE edge came before the next LOAD edge could show the take
+    assert cells.taken_at([], [], 1.0e-9, 3.1e-9, rises, edges)[0] is False
+    # never taken, after its LOAD edge, moved back, or moved twice
+    assert cells.taken_at([], [], 1.0e-9, 5e-9, rises, edges)[0] is None
+    assert cells.taken_at([1.3e-9], [], 1.0e-9, 5e-9, rises, edges)[0] is None
+    assert cells.taken_at([1.03e-9], [1.1e-9], 1.0e-9, 5e-9, rises, edges)[0] is None
+    assert cells.taken_at([1.03e-9, 3.05e-9], [], 1.0e-9, 5e-9, rises, edges)[0] is None
+
+
+def test_threshold_between_the_last_early_and_the_first_late_offset():
+    seen = [(True, -10, True), (True, -5, False), (True, -15, True), (True, 0, False), (False, 5, True)]
+    assert cells.threshold(seen, True) == (-10, -5)
+    with pytest.raises(cells.BenchError):
+        cells.threshold(seen + [(True, 5, True)], True)
+    with pytest.raises(cells.BenchError):
+        cells.threshold(seen, False)
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case_plan(shift=0.0):
+    return {"points": [(True, -20), (False, 10)], "expected": [True, False], "samples": [0, 1, 1, 0, 0],
+            "rise_times": np.array([1.0e-9, 2.5e-9, 4.5e-9, 6.5e-9]),
+            "point_rises": np.array([2.5e-9, 4.5e-9 + shift]), "edges": np.array([2.48e-9, 4.51e-9 + shift])}
+
+
+@pytest.mark.parametrize("name, short, rising, offset", [
+    ("safe_short_after_rise.txt", 430, True, -20),
+    ("safe_short_after_fall.txt", 430, False, 10),
+])
+def test_sweep_finds_the_shortest_period_and_its_edge(name, short, rising, offset):
+    time, columns = cells.simulate.read_wrdata(CASES / name)
+    records = cells.sweep_records(time, columns, case_plan(), VDD)
+    assert [record["taken"] for record in records] == [True, False]
+    assert [record["measured"] for record in records] == pytest.approx([-20, 10], abs=0.01)
+    assert records[0]["held_delay"] == pytest.approx(30, abs=0.01)
+    assert records[1]["held_delay"] == pytest.approx(50, abs=0.01)
+    assert sorted(record["min_period"] for record in records) == pytest.approx([430, 470], abs=0.01)
+    figures = cells.sweep_figures(records, 1)
+    assert figures["safe_sweep_min_period_ps"] == pytest.approx(short, abs=0.01)
+    assert figures["safe_sweep_worst_rising"] == int(rising)
+    assert figures["safe_sweep_worst_offset_ps"] == pytest.approx(offset, abs=0.01)
+    assert figures["safe_sweep_runt_edges"] == 0 and figures["safe_sweep_select_faults"] == 0
+    assert figures["safe_sweep_held_faults"] == 0
+    assert "safe_sweep_rise_threshold_ps" not in figures
+
+
+def test_sweep_records_go_to_a_table(tmp_path):
+    time, columns = cells.simulate.read_wrdata(CASES / "safe_short_after_fall.txt")
+    records = cells.sweep_records(time, columns, case_plan(), VDD)
+    for record in records:
+        record.update(run=1, stage="grid")
+    cells.write_records(tmp_path / "safe_sweep.csv", records)
+    rows = list(csv.DictReader(open(tmp_path / "safe_sweep.csv")))
+    assert [row["rising"] for row in rows] == ["True", "False"]
+    assert [float(row["min_period"]) for row in rows] == pytest.approx([470, 430], abs=0.01)
+    assert [row["taken"] for row in rows] == ["True", "False"]
+
+
+def test_thresholds_from_measured_offsets():
+    records = [{"rising": True, "offset": offset, "measured": offset + 0.5, "taken": taken, "held_delay": 30.0,
+                "margin": 180.0, "min_period": 500.0, "runts": 0, "select_faults": 0}
+               for offset, taken in ((-10, True), (-5, True), (0, False), (5, False))]
+    figures = cells.sweep_figures(records, 1)
+    assert figures["safe_sweep_rise_threshold_ps"] == pytest.approx(-2.0)
+    assert "safe_sweep_fall_threshold_ps" not in figures
+
+
+def test_sweep_stops_at_a_moved_chain_and_fails_on_a_misplaced_edge():
+    time, columns = cells.simulate.read_wrdata(CASES / "safe_short_after_rise.txt")
+    plan = case_plan()
+    plan["point_rises"][1] += 1.2e-9
+    assert len(cells.sweep_records(time, columns, plan, VDD)) == 1
+    plan = case_plan()
+    plan["edges"][1] += 8e-12
+    with pytest.raises(cells.BenchError):
+        cells.sweep_records(time, columns, plan, VDD)
+
+
+def test_sweep_counts_a_safe_held_that_never_falls():
+    time, columns = cells.simulate.read_wrdata(CASES / "safe_short_after_rise.txt")
+    columns[4] = np.interp(time, [0, 2.525e-9, 2.535e-9, 1], [0, 0, VDD, VDD])
+    records = cells.sweep_records(time, columns, case_plan(), VDD)
+    assert [record["taken"] for record in records] == [True, None]
+    figures = cells.sweep_figures(records, 1)
+    assert figures["safe_sweep_held_faults"] == 1
+    assert figures["safe_sweep_max_held_delay_ps"] == pytest.approx(30, abs=0.01)
+
+
+def test_sweep_stops_where_a_take_was_not_seen():
+    time, columns = cells.simulate.read_wrdata(CASES / "safe_short_after_rise.txt")
+    columns[4] = np.zeros_like(time)
+    records = cells.sweep_records(time, columns, case_plan(), VDD)
+    assert len(records) == 1 and records[0]["taken"] is False
+    assert cells.sweep_figures(records, 1)["safe_sweep_held_faults"] == 0
+
+
+def test_garbled_sweep_waveform_fails():
+    with pytest.raises(ValueError):
+        cells.simulate.read_wrdata(CASES / "safe_garbled.txt")
+    with pytest.raises(cells.simulate.SimulationError):
+        cells.simulate.read_wrdata(CASES / "safe_missing.txt")

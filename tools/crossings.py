@@ -78,16 +78,38 @@ BENCHES = {
 }
 
 
-# Printed under a bench's table, for what its runs do not show
+# Printed under a bench's table where remarks() finds that they apply
 REMARKS = {
     "synth_cells": "The runs at the crossings picked up a version of the bench, changed in the working tree while "
                    "they went, that ends with a sweep of an asynchronous SAFE edge across the pointer's LOAD edge "
                    "and takes hours a run. Each run was stopped once its ordinary figures had printed, so the "
                    "figures above stand and that sweep was not run at the crossings.",
+    "ring": "The ring runs used the first version of the phase buffer (see Netlist versions). With the second, "
+            "the operating point of the ring bench's band sweep at slow-cold is not found, with or without KLU, "
+            "while 1 Gohm shunts on every node (rshunt=1e9) find it (doc/failures/crossing-regulator-slow-cold.md). "
+            "The ring bench was not run again at slow-cold with that buffer.",
+    "pump": "The pump current follows the bias cell's beta multiplier, whose rise with temperature offsets the "
+            "resistor spread at the sign-off corners but adds to it at the crossings (spice/bias.sp), so the "
+            "crossings hold the lowest and the highest pump currents.",
     "loop": "The loop bench (about 35 to 45 CPU minutes a run) was not run at the crossings. The machine's cores "
             "were shared with other benches, and the runs were ended before the loops were reached, so the "
             "lock, reference spur and model agreement rows stand unchecked at every crossing.",
 }
+
+
+def remarks(results, versions):
+    """The remarks that hold for these runs, by bench."""
+    runs = {bench: [results.get((bench, case)) for case in CASES] for bench in BENCHES}
+    found = {"pump": REMARKS["pump"]}
+    if any(result is not None and result.state == "stopped" for result in runs["synth_cells"]):
+        found["synth_cells"] = REMARKS["synth_cells"]
+    if all(result is None for result in runs["loop"]):
+        found["loop"] = REMARKS["loop"]
+    earlier = [bench for _, used in versions[:-1] for _, bench, _ in used]
+    latest = [bench for _, bench, _ in versions[-1][1]] if versions else []
+    if "ring" in earlier and "ring" not in latest and any("buffer" in changed for changed, _ in versions):
+        found["ring"] = REMARKS["ring"]
+    return found
 
 
 def folder_of(bench, case, build=BUILD):
@@ -139,7 +161,8 @@ def run_one(bench, case, build=BUILD, workers=1):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     command = command_of(bench, case, build)
-    record = {"bench": bench, "case": case, "command": shlex.join(command), "workers": workers} | tree_state()
+    record = {"bench": bench, "case": case, "command": shlex.join(command), "workers": workers,
+              "invocation": shlex.join([PYTHON, "tools/crossings.py", *sys.argv[1:]])} | tree_state()
 
     with open(folder / "figures.txt", "w") as out, open(folder / "bench.err", "w") as err:
         process = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=out, stderr=err)
@@ -223,6 +246,8 @@ def load_run(bench, case, build=BUILD):
     if not (folder / "run.json").is_file():
         return Result(bench, case, "unreadable", {}, {}, "the folder holds no run.json, so the run never finished")
     record = json.loads((folder / "run.json").read_text())
+    header = folder / "header.spice"
+    record.setdefault("start", header.stat().st_mtime if header.is_file() else 0.0)
     try:
         figures = read_figures(folder / "figures.txt")
     except CrossingError as failure:
@@ -232,7 +257,7 @@ def load_run(bench, case, build=BUILD):
         lines = record.get("error") or [quiet_end(code)]
         if lines == [quiet_end(code)] and "signal" in lines[0]:
             return Result(bench, case, "stopped", figures, record, f"ended by signal {256 - code} before it finished")
-        return Result(bench, case, "failed", figures, record, lines[-1])
+        return Result(bench, case, "failed", figures, record, lines[-1].replace(f"{ROOT}/", ""))
     if not figures:
         return Result(bench, case, "unreadable", {}, record, f"{shown(folder / 'figures.txt')} holds no figure")
     return Result(bench, case, "ok", figures, record)
@@ -398,7 +423,8 @@ def failure_cause(bench, case, folder=FAILURES):
     if not note.is_file():
         return ""
     match = re.search(r"(?ms)^## Cause\s*\n+(.+?)(?:\n\s*\n|\Z)", note.read_text())
-    return " ".join(match[1].split()) if match else ""
+    # Markdown code spans become reStructuredText literals.
+    return re.sub(r"(?<!`)`([^`]+)`(?!`)", r"``\1``", " ".join(match[1].split())) if match else ""
 
 
 # DOCUMENT
@@ -511,25 +537,29 @@ def misses(table_rows, results):
 
 
 def tree_text(records):
-    commits = sorted({record.get("commit", "unknown") for record in records})
+    commits = []
+    for record in sorted(records, key=lambda record: record.get("start", 0.0)):
+        if record.get("commit", "unknown") not in commits:
+            commits.append(record.get("commit", "unknown"))
     changed = sorted({path for record in records for path in record.get("changed", [])})
-    text = "commit " + ", ".join(commits)
+    if len(commits) == 1:
+        text = f"the tree of commit {commits[0]}"
+    else:
+        text = "the tree of commits " + ", ".join(commits[:-1]) + f" and {commits[-1]}, in that order, as commits landed"
     if changed:
-        text += (", with local changes to " + ", ".join(f"``{path}``" for path in changed)
-                 + " in the working tree while some of the runs went")
-    cells = sorted({record.get("cells_sha", "") for record in records} - {""})
-    if len(cells) > 1:
-        text += f". The block netlists were not the same in every run ({len(cells)} versions of cells.spice)"
+        text += (", with local changes in the working tree to " + ", ".join(f"``{path}``" for path in changed))
     return text
 
 
 def run_commands(records):
-    """The crossings.py command lines that made the runs, from their records."""
-    found = set()
-    for record in records:
+    """The crossings.py command lines that made the runs, from their records, in the order first used."""
+    found = []
+    for record in sorted(records, key=lambda record: record.get("start", 0.0)):
         cases = " --cases typical slow fast" if record.get("case") in CORNERS else ""
-        found.add(f"python3 tools/crossings.py run --workers {record.get('workers', 1)}{cases}")
-    return sorted(found)
+        line = record.get("invocation") or f"python3 tools/crossings.py run --workers {record.get('workers', 1)}{cases}"
+        if line not in found:
+            found.append(line)
+    return found
 
 
 def document(results, table_rows, signed, startup=(), versions=()):
@@ -555,18 +585,20 @@ def document(results, table_rows, signed, startup=(), versions=()):
                         for name, case in CASES.items()])
     text += ["", "Runs", "----", ""]
     if crossing:
-        text += ["Every bench ran at every case through", ""]
+        text += ["The benches were run at the cases by", ""]
         text += [f"   ``{line}``" for line in run_commands(crossing)]
         text += [
             "",
             "which gives each run a folder of its own (``build/crossings/BENCH_CASE``) and saves the",
             "bench's stdout there as figures.txt and its stderr as bench.err. The slow-cold ring run, for",
             f"example, is ``{shlex.join(command_of('ring', 'slow-cold'))}``.",
-            f"The runs were made on {tree_text(crossing)}, and took",
-            f"{sum(record.get('cpu_s', 0.0) for record in crossing) / 60:.0f} CPU minutes in all, one ngspice thread a run.",
-            "This document is written from the run folders alone by ``python3 tools/crossings.py write``.",
+            "This document is written without running anything, from the run folders, the sign-off values",
+            "and the failure notes, by ``python3 tools/crossings.py write``.",
             "",
         ]
+        text += wrap(f"The runs used {tree_text(crossing)}. They took "
+                     f"{sum(record.get('cpu_s', 0.0) for record in crossing) / 60:.0f} CPU minutes in all, "
+                     "one ngspice thread a run.") + [""]
     else:
         text += ["No crossing run has been made yet.", ""]
     if corner:
@@ -579,7 +611,9 @@ def document(results, table_rows, signed, startup=(), versions=()):
             "",
         ]
     else:
-        text += [f"The columns of the sign-off corners show the sign-off values of {BASELINE_RUN}, marked [s].", ""]
+        text += wrap(f"This tool made no runs at the sign-off corners. In the table of rows the corners show the "
+                     f"sign-off values of {BASELINE_RUN}, marked [s], and the main block figures at the corners "
+                     "are in the block table of the README's Results section.") + [""]
     text += [
         "Every figure comes from the schematic, that is the transistor benches at the case. The loop's",
         "``model_error_pct`` compares the behavioural model, fitted at the case, with the transistor loop.",
@@ -604,7 +638,8 @@ def document(results, table_rows, signed, startup=(), versions=()):
                if case in CASES and result is not None and result.state == "stopped"]
     if stopped:
         text += ["", "These runs were stopped on purpose before they finished, not by a fault of the circuit. What",
-                 "they had printed is in the tables below, and the rest of each bench was not run there:", ""]
+                 "they had printed is in the tables below, with the reason under each bench's table, and the rest",
+                 "of each bench was not run there:", ""]
         text += [f"* {bench} at {case}, {problem}." for bench, case, problem in sorted(stopped)]
     absent = sorted(bench for bench in BENCHES if all(results.get((bench, case)) is None for case in CASES))
     if absent:
@@ -641,14 +676,17 @@ def document(results, table_rows, signed, startup=(), versions=()):
             result = results.get((bench, column))
             line.append(f"{result.record['cpu_s'] / 60:.1f}" if result is not None and "cpu_s" in result.record else "")
         times.append(line)
-    text += list_table(["Bench"] + columns, times)
+    ran = [column for column in columns if column in CASES or any(results.get((bench, column)) for bench in BENCHES)]
+    times = [[line[0]] + [entry for column, entry in zip(columns, line[1:]) if column in ran] for line in times]
+    text += list_table(["Bench"] + ran, times)
+    notes = remarks(results, versions)
     text += ["", "Figures by bench", "----------------", ""]
     for bench in BENCHES:
         text += [bench, "~" * len(bench), "", f"``python3 {' '.join(BENCHES[bench])}``, figures as the bench prints them.", ""]
-        text += bench_table(bench, results, columns)
+        text += bench_table(bench, results, ran)
         text.append("")
-        if bench in REMARKS:
-            text += wrap(REMARKS[bench]) + [""]
+        if bench in notes:
+            text += wrap(notes[bench]) + [""]
     return "\n".join(text) + "\n"
 
 

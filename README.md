@@ -155,7 +155,9 @@ all ten at once, or as many at a time as GAZFA_WORKERS says. `make pending` prin
 the sign-off a slot of its own and runs the unit tests beside it (doc/ci_timing.rst has the time of
 each run). Two sweeps stay outside CI because each takes hours of CPU: `make crossings` runs every
 block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and
-`make wire_loads` runs the benches with every wire load doubled (doc/wire_loads.rst).
+`make wire_loads` runs the benches with every wire load doubled (doc/wire_loads.rst). The
+synthesizer cells bench also sweeps an asynchronous SAFE edge across the pointer's LOAD rise, which
+takes 2.5 to 3 hours of one core a corner.
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in
