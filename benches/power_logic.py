@@ -13,7 +13,6 @@ SOURCES = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "s
 
 # The platform's typical view of its default cell set: ASAP7_USE_VT unset gives RVT, and these are
 # TC_NLDM_LIB_FILES of the platform's config.mk with PLACEHOLDER set to R.
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
 LIBRARIES = ["asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
              "asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz",
              "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"]
@@ -42,13 +41,21 @@ class LogicPowerError(RuntimeError):
 
 
 # LIBRARIES
+def platform():
+    """The ASAP7 platform of the OpenROAD flow scripts under $FLOW_HOME."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise LogicPowerError("FLOW_HOME is not set, so the ASAP7 platform's libraries cannot be found")
+    return Path(home) / "platforms" / "asap7"
+
+
 def libraries(where, names=LIBRARIES):
     """Plain copies of the typical libraries in the run folder, since abc reads no gzip."""
     folder = Path(where) / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     found = []
     for name in names:
-        source = PLATFORM / "lib" / "NLDM" / name
+        source = platform() / "lib" / "NLDM" / name
         if not source.is_file():
             raise LogicPowerError(f"no library {source}")
         target = folder / name.removesuffix(".gz")
@@ -180,7 +187,7 @@ endmodule
 
 def simulate_activity(where, netlist):
     (where / "power_tb.v").write_text(testbench())
-    models = [PLATFORM / "verilog" / "stdcell" / name for name in MODELS]
+    models = [platform() / "verilog" / "stdcell" / name for name in MODELS]
     for path in models:
         if not path.is_file():
             raise LogicPowerError(f"no cell model {path}")

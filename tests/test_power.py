@@ -214,3 +214,11 @@ def test_a_vcd_that_annotates_nothing_fails(tmp_path):
     assert found["annotated"] >= 2
     with pytest.raises(power_logic.LogicPowerError):
         power_logic.sta_power(tmp_path, libs, netlist, vcd, "tiny", "power_tb/other", {"A": 2000})
+
+
+def test_platform_needs_flow_home(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(power_logic.LogicPowerError, match="FLOW_HOME"):
+        power_logic.platform()
+    monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
+    assert power_logic.platform() == Path("/somewhere/flow/platforms/asap7")
