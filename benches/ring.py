@@ -45,6 +45,9 @@ KICK_CHARGE = 2e-15           # into P0, about 40 mV on the node
 KICK_WIDTH = 20e-12
 KICK_AT = 20e-12
 ISOLATE_LOAD = "1f"
+# 1 Gohm from every node to ground. With the buffer's long mirrors, ss at -20 C and some ff sweeps
+# found no operating point, on KLU or the sparse solver; 1 nA/V moves nothing that the benches read.
+SHUNT = "rshunt=1e9"
 
 # DECKS KICKED BY .IC
 RETRIES = [(step, kick) for kick in (True, False) for step in STEPS]
@@ -122,13 +125,13 @@ def deck(title, body, control, vctrl, kick=True):
     # Without the kick the operating point is the ring's balanced state, and
     # the ring starts from numerical noise 2 ns to 9 ns later.
     start = f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}" if kick else ""
-    return "\n\n".join([title, simulate.header_lines() + "\n.options method=trap reltol=1e-4", body, start,
+    return "\n\n".join([title, simulate.header_lines() + f"\n.options method=trap reltol=1e-4 {SHUNT}", body, start,
                         ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end"])
 
 
 def transient_deck(title, body, control):
     """Deck with no initial condition, so the run starts from the ring's balanced operating point."""
-    return "\n\n".join([title, simulate.header_lines() + "\n.options method=trap reltol=1e-4 klu", body,
+    return "\n\n".join([title, simulate.header_lines() + f"\n.options method=trap reltol=1e-4 klu {SHUNT}", body,
                         ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end"])
 
 
