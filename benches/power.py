@@ -178,21 +178,6 @@ def run(deck_at, where, name):
 
 
 # LOCK POINT
-def setting_and_gain(where):
-    """Band, VCTRL and oscillator gain at 2.5 GHz from the ring bench's curves.
-
-    These are the steps of ring.setting_for, with the band's fitted curve kept for its slope."""
-    at_hold, _ = ring.frequencies([(band, ring.VHOLD) for band in ring.BANDS], where)
-    band = int(np.argmin(np.abs(np.asarray(at_hold) - TARGET)))
-    ends, _ = ring.frequencies([(band, vctrl) for vctrl in ring.WINDOW], where)
-    curve = ring.fit([ring.WINDOW[0], ring.VHOLD, ring.WINDOW[1]], [ends[0], at_hold[band], ends[1]])
-    vctrl = ring.control_for(curve, TARGET)
-    gain = float(np.polyval(np.polyder(curve), vctrl))
-    if not gain > 0:
-        raise BenchError(f"band {band} does not rise with VCTRL at {vctrl:.4f} V")
-    return band, vctrl, gain
-
-
 def open_loop_edges(time, wave, vdd, stop):
     """Ring frequency over the end of the open-loop run and the divider's first rising edge after RSTB."""
     output = measure.crossings(time, wave["ph0"], vdd / 2)
@@ -326,7 +311,7 @@ def main():
     vdd = simulate.corner_parameter("vdd")
 
     logic = power_logic.logic_power(where / "logic")
-    band, vctrl, gain = setting_and_gain(where / "search")
+    band, vctrl, gain = ring.setting_with_gain(TARGET, where / "search")
     powers, figures = ip_runs(where, vdd, band, vctrl, gain)
 
     analog = sum(powers.values())
