@@ -330,6 +330,9 @@ MAX_STEP = 3e-12
 TRIM_FROM = 6e-9              # ring frequency of a seed's short run, from SAFE's release
 TRIM_STOP = 9e-9
 TRIM_SPREAD = 0.005           # largest spread of the ring periods in the short run, of their mean
+# Some offsets start the regulator and ring slowly: seed synth-10 still drifted 1.7 ps a cycle at
+# 9 ns. Such a seed runs again with the releases, the trim window and so the settling time doubled.
+STRETCHES = (1.0, 2.0)
 # Wall minutes after which a seed's run counts as hung. In a sign-off the seeds run at a lower
 # priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
 RUN_MINUTES = 90
@@ -357,24 +360,33 @@ def cosim_backup(line):
     return bool(found) and 0 <= float(found.group(1)) - float(found.group(2)) < BACKUP_LIMIT
 
 
-def trimmed_control(time, wave, vdd, vctrl, gain, label):
+def stretched(stretch):
+    """Releases of the cells, the logic and SAFE, with the settling before them scaled by stretch."""
+    return {name: moment * stretch for name, moment in TIMES.items()}
+
+
+class Unsettled(BenchError):
+    pass
+
+
+def trimmed_control(time, wave, vdd, vctrl, gain, label, stretch=1.0):
     """VCTRL that brings the ring of a short run to 2.5 GHz, one step along the band's gain, as the
     loop would hold it: a threshold offset in the regulator or the ring moves the frequency by a percent."""
     edges = measure.crossings(time, wave, vdd / 2)
-    edges = edges[(edges > TRIM_FROM) & (edges <= TRIM_STOP)]
+    edges = edges[(edges > TRIM_FROM * stretch) & (edges <= TRIM_STOP * stretch)]
     if edges.size < 5:
         raise BenchError(f"{label}: {max(edges.size - 1, 0)} ring periods in the short run, too few to trim")
     periods = measure.periods(edges)
     if np.ptp(periods) > TRIM_SPREAD * np.mean(periods):
-        raise BenchError(f"{label}: the ring has not settled in the short run (periods spread "
+        raise Unsettled(f"{label}: the ring has not settled in the short run (periods spread "
                          f"{np.ptp(periods) / np.mean(periods):.2%})")
     frequency = 1 / float(np.mean(periods))
     return vctrl + (1 / (8 * PHASE) - frequency) / gain, frequency
 
 
-def run_length(entries):
+def run_length(entries, times=TIMES):
     group = 4 * PHASE
-    length = TIMES["logic"] + 2 * 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
+    length = times["logic"] + 2 * 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
     word = WORDS[0]
     for _, _, new, _ in entries:
         length += group * value_of(word) + GROUPS_BETWEEN * group * value_of(new)
@@ -382,11 +394,11 @@ def run_length(entries):
     return length + TAIL
 
 
-def analyse(time, columns, vdd, entries):
+def analyse(time, columns, vdd, entries, times=TIMES):
     clock_wave, quarter_wave, phase_wave, *bits, marker_wave = columns
     clock_edges = measure.crossings(time, clock_wave, vdd / 2)
     quarter_edges = measure.crossings(time, quarter_wave, vdd / 2)
-    quarter_edges = quarter_edges[quarter_edges > TIMES["logic"] + 20e-12]
+    quarter_edges = quarter_edges[quarter_edges > times["logic"] + 20e-12]
     handoffs = np.sort(np.concatenate([measure.crossings(time, marker_wave, vdd / 2, edge) for edge in ("rise", "fall")]))
     if handoffs.size != len(entries):
         raise BenchError(f"{handoffs.size} FREQ writes seen, {len(entries)} scheduled")
@@ -400,36 +412,46 @@ def analyse(time, columns, vdd, entries):
                              f"its reference I {wanted[1]} C {wanted[2]}")
 
     ring_edges = measure.crossings(time, phase_wave, vdd / 2)
-    ring_edges = ring_edges[ring_edges > TIMES["safe"]]
+    ring_edges = ring_edges[ring_edges > times["safe"]]
     phase = float(np.mean(measure.periods(ring_edges))) / 8
     if abs(phase / PHASE - 1) > RING_TOLERANCE:
         raise BenchError(f"the ring ran at {1 / (8 * phase) / 1e9:.3f} GHz, not within "
                          f"{RING_TOLERANCE:.0%} of {1 / (8 * PHASE) / 1e9:.1f} GHz")
     counts = switch_cycles(clock_edges, quarter_edges, handoffs, launched, phase)
     found = positions(clock_edges, quarter_edges, handoffs)
-    shortest = min_period(clock_edges, TIMES["safe"])
+    shortest = min_period(clock_edges, times["safe"])
     return shortest, counts, found, phase
 
 
 def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
     """One mismatch seed: a short run that trims VCTRL to 2.5 GHz, then the whole deck, in which every
-    check of the bench must hold. The same seed draws the same offsets in both, device by device."""
+    check of the bench must hold. The same seed draws the same offsets in both, device by device.
+    A seed whose ring has not settled in the short run runs again with every release stretched."""
     folder = where / seed
     extra = [ROOT / "spice" / "synthesizer.sp"]
-    text, _ = mismatch.draw_for_bench(deck_at(vctrl, TRIM_STOP), seed, extra=extra)
-    simulate.run_deck(text, folder / "trim", "trim", minutes=RUN_MINUTES, benign=cosim_backup)
-    time, columns = simulate.read_wrdata(folder / "trim" / "waves.txt")
-    if len(columns) != 12:
-        raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 12")
-    trimmed, untrimmed = trimmed_control(time, columns[2], vdd, vctrl, gain, seed)
+    for stretch in STRETCHES:
+        times = stretched(stretch)
+        trim = folder / ("trim" if stretch == STRETCHES[0] else "trim_again")
+        text, _ = mismatch.draw_for_bench(deck_at(vctrl, TRIM_STOP * stretch, times), seed, extra=extra)
+        simulate.run_deck(text, trim, "trim", minutes=RUN_MINUTES, benign=cosim_backup)
+        time, columns = simulate.read_wrdata(trim / "waves.txt")
+        if len(columns) != 12:
+            raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 12")
+        try:
+            trimmed, untrimmed = trimmed_control(time, columns[2], vdd, vctrl, gain, seed, stretch)
+            break
+        except Unsettled as failure:
+            if stretch == STRETCHES[-1]:
+                raise
+            print(f"{failure}; run again with the releases at {STRETCHES[-1]:g} times", file=sys.stderr)
 
-    text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries)), seed, extra=extra)
+    text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries, times), times), seed, extra=extra)
     report = simulate.run_deck(text, folder, "synth", minutes=RUN_MINUTES, benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "waves.txt")
     if len(columns) != 12:
         raise BenchError(f"{seed}: waves.txt holds {len(columns)} waveforms, not 12")
     try:
-        shortest, counts, found, phase = analyse(time, columns, vdd, entries)
+        shortest, counts, found, phase = analyse(time, columns, vdd, entries, times)
     except (BenchError, measure.MeasureError) as failure:
         raise BenchError(f"{seed}: {failure}") from None
 
@@ -440,13 +462,14 @@ def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
         word = new
     rows.append(f"ring phase step {phase * 1e12:.2f} ps, shortest period {shortest * 1e12:.2f} ps")
     rows.append(f"VCTRL trimmed from {vctrl:.5f} to {trimmed:.5f} V, the short run's ring at {untrimmed / 1e9:.4f} GHz")
+    rows.append(f"releases at {stretch:g} times their times: SAFE at {times['safe'] * 1e9:.1f} ns")
     backsteps = sum(cosim_backup(line) for line in report.splitlines())
     rows.append(f"{backsteps} back-steps of the co-simulation under {BACKUP_LIMIT * 1e12:.0f} ps")
     (folder / "handoffs.txt").write_text("\n".join(rows) + "\n")
     if sorted(set(found)) != [0, 1, 2, 3]:
         raise BenchError(f"{seed}: the hand-offs landed at positions {sorted(set(found))} only")
     return {"seed": seed, "shortest": shortest, "cycles": max(counts), "phase": phase, "devices": devices,
-            "vctrl": trimmed}
+            "vctrl": trimmed, "stretch": stretch}
 
 
 def write_seeds(where, runs, failures, note):
@@ -475,8 +498,8 @@ def main():
     image = build_logic(entries)
     band, vctrl, gain = ring_setting(where)
 
-    def deck_at(control, stop):
-        return circuit(image, vdd, band, control, TIMES, stop, MAX_STEP)
+    def deck_at(control, stop, times=TIMES):
+        return circuit(image, vdd, band, control, times, stop, MAX_STEP)
 
     # MISMATCH SEEDS
     # Every seed at once unless GAZFA_WORKERS says otherwise: the seeds are few and long, and at a

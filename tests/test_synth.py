@@ -229,6 +229,30 @@ def test_trim_fails_on_an_unsettled_or_missing_ring():
         synth.trimmed_control(time, np.zeros_like(time), 0.7, 0.424, 15e9, "synth-03")
 
 
+def slow_start_wave(stop=2 * synth.TRIM_STOP + 1e-9):
+    """A ring whose frequency falls to 2.5 GHz with a 2 ns time constant, 3% fast at 6 ns as seed synth-10's was."""
+    time = np.arange(0, stop, 0.5e-12)
+    frequency = 2.5e9 * (1 + 0.6 * np.exp(-time / 2e-9))
+    phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+    return time, 0.35 + 0.35 * np.sin(phase)
+
+
+def test_a_slowly_settling_ring_is_trimmed_in_the_stretched_window():
+    time, wave = slow_start_wave()
+    with pytest.raises(synth.Unsettled):
+        synth.trimmed_control(time, wave, 0.7, 0.424, 15e9, "synth-10")
+    trimmed, measured = synth.trimmed_control(time, wave, 0.7, 0.424, 15e9, "synth-10", stretch=synth.STRETCHES[-1])
+    assert measured == pytest.approx(2.5e9, rel=2e-3)
+
+
+def test_stretched_releases_keep_their_order_and_lengthen_the_run():
+    entries = synth.schedule(synth.ROUNDS)
+    times = synth.stretched(2.0)
+    assert [times[name] for name in ("reset", "logic", "safe")] == pytest.approx([8e-9, 10e-9, 12e-9])
+    assert synth.stretched(1.0) == synth.TIMES
+    assert synth.run_length(entries, times) - synth.run_length(entries) == pytest.approx(synth.TIMES["logic"])
+
+
 # CO-SIMULATION BACK-STEPS
 def test_short_cosim_backstep_is_let_through_and_nothing_else():
     assert synth.cosim_backup("Error: time reversal (2.048e-08->2.047890877e-08) in Icarus Shim VPI!")
