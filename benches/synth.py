@@ -293,31 +293,58 @@ def synthesizer_netlist(vdd, times):
 RECORDED = "v(clk_out) v(quarter) v(ph0) v(I3) v(I2) v(I1) v(I0) v(C3) v(C2) v(C1) v(C0) v(MARKER)"
 
 
-def transient(stop, start_conditions, step):
+def transient(stop, start_conditions, step, recorded=RECORDED):
     return "\n".join([
         "* RUN",
         start_conditions,
-        f".save {RECORDED}",
+        f".save {recorded}",
         f".tran 1p {stop:.4g} 0 {step:.3g}",
         ".control",
         "set num_threads=1",
         "run",
         "rusage time",
-        f"wrdata waves.txt {RECORDED}",
+        f"wrdata waves.txt {recorded}",
         ".endc",
         ".end",
     ])
+
+
+# KLU gave the same edges as the default sparse solver to 1e-5 ps on a seed's first 4 ns, in 0.88
+# of its time.
+OPTIONS = ".options method=trap klu"
 
 
 def circuit(image, vdd, band, vctrl, times, stop, step):
     """Deck of the regulator, ring, buffers, divider and synthesizer with the logic co-simulated."""
     return "\n\n".join([
         "synth bench: FREQ hand-offs on the transistor synthesizer",
-        simulate.header_lines() + f'\n.include "{ROOT / "spice" / "synthesizer.sp"}"\n.options method=trap',
+        simulate.header_lines() + f'\n.include "{ROOT / "spice" / "synthesizer.sp"}"\n{OPTIONS}',
         oscillator_netlist(vdd, band, vctrl),
         synthesizer_netlist(vdd, times),
         logic_netlist(image, vdd),
         transient(stop, f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}", step),
+    ])
+
+
+def held_logic(vdd):
+    """The logic's pins held low in place of the co-simulated logic, for a run that only reads the ring."""
+    return "\n".join(["* LOGIC PINS HELD LOW"] + [f"v{name}_held {name} 0 0" for name in
+                                                    ("I0", "I1", "I2", "I3", "C0", "C1", "C2", "C3")])
+
+
+def trim_circuit(vdd, band, vctrl, times, stop, step):
+    """The synth deck's oscillator and synthesizer with the synthesizer held in reset and no logic: the
+    ring sees only the buffers' inputs, whose load does not change when the mux switches, so its
+    frequency is the full deck's at a fraction of the time. The devices and their paths are the full
+    deck's, so a seed draws the same offsets in both."""
+    held = dict(times, reset=2 * stop, logic=2 * stop, safe=2 * stop)
+    return "\n\n".join([
+        "synth bench: short run of the ring at a seed's offsets",
+        simulate.header_lines() + f'\n.include "{ROOT / "spice" / "synthesizer.sp"}"\n{OPTIONS}',
+        oscillator_netlist(vdd, band, vctrl),
+        synthesizer_netlist(vdd, held),
+        held_logic(vdd),
+        transient(stop, f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}", step, "v(ph0)"),
     ])
 
 
@@ -337,7 +364,9 @@ STRETCHES = (1.0, 2.0)
 # priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
 RUN_MINUTES = 90
 TIMES = {"reset": 4e-9, "logic": 5e-9, "safe": 6e-9}  # releases of the cells, the logic and SAFE
-TAIL = 2e-9                                            # after the last hand-off; every check held on a record cut 5 ns shorter
+# After the last hand-off. The logic leaves reset in one SAFE group (S = 16, 3.2 ns). Seed synth-01's
+# record of the sign-off run of a43d682 (45.5 ns) gave the same figures cut at 42.3 and 40.3 ns.
+TAIL = 2e-9
 
 
 def ring_setting(where):
@@ -386,7 +415,7 @@ def trimmed_control(time, wave, vdd, vctrl, gain, label, stretch=1.0):
 
 def run_length(entries, times=TIMES):
     group = 4 * PHASE
-    length = times["logic"] + 2 * 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
+    length = times["logic"] + 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
     word = WORDS[0]
     for _, _, new, _ in entries:
         length += group * value_of(word) + GROUPS_BETWEEN * group * value_of(new)
@@ -423,7 +452,7 @@ def analyse(time, columns, vdd, entries, times=TIMES):
     return shortest, counts, found, phase
 
 
-def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
+def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
     """One mismatch seed: a short run that trims VCTRL to 2.5 GHz, then the whole deck, in which every
     check of the bench must hold. The same seed draws the same offsets in both, device by device.
     A seed whose ring has not settled in the short run runs again with every release stretched."""
@@ -432,13 +461,13 @@ def seed_run(deck_at, where, seed, vdd, entries, vctrl, gain):
     for stretch in STRETCHES:
         times = stretched(stretch)
         trim = folder / ("trim" if stretch == STRETCHES[0] else "trim_again")
-        text, _ = mismatch.draw_for_bench(deck_at(vctrl, TRIM_STOP * stretch, times), seed, extra=extra)
-        simulate.run_deck(text, trim, "trim", minutes=RUN_MINUTES, benign=cosim_backup)
+        text, _ = mismatch.draw_for_bench(trim_at(vctrl, TRIM_STOP * stretch, times), seed, extra=extra)
+        simulate.run_deck(text, trim, "trim", minutes=RUN_MINUTES)
         time, columns = simulate.read_wrdata(trim / "waves.txt")
-        if len(columns) != 12:
-            raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 12")
+        if len(columns) != 1:
+            raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 1")
         try:
-            trimmed, untrimmed = trimmed_control(time, columns[2], vdd, vctrl, gain, seed, stretch)
+            trimmed, untrimmed = trimmed_control(time, columns[0], vdd, vctrl, gain, seed, stretch)
             break
         except Unsettled as failure:
             if stretch == STRETCHES[-1]:
@@ -501,13 +530,16 @@ def main():
     def deck_at(control, stop, times=TIMES):
         return circuit(image, vdd, band, control, times, stop, MAX_STEP)
 
+    def trim_at(control, stop, times=TIMES):
+        return trim_circuit(vdd, band, control, times, stop, MAX_STEP)
+
     # MISMATCH SEEDS
     # Every seed at once unless GAZFA_WORKERS says otherwise: the seeds are few and long, and at a
     # lower priority they fill the cores that the sign-off's other runs leave, and end together.
     seeds = mismatch.seed_names("synth", SEEDS)
     before = mismatch.children_cpu()
     try:
-        runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, where, seed, vdd, entries, vctrl, gain), seeds,
+        runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain), seeds,
                                   mismatch.worker_count(default=len(seeds)))
     except mismatch.SeedFailure as failure:
         write_seeds(where, list(failure.results.values()), failure.failures,

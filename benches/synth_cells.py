@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import csv
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +25,11 @@ TOLERANCE = 3e-12           # measured period against S x 50 ps, before the syst
 # decides, 25 ps steps out to 150 ps on either side.
 SWEEP_OFFSETS = (-150, -125, -100, -75) + tuple(range(-50, 55, 5)) + (75, 100, 125, 150)
 SWEEP_WORD = (10, (0, 0, 0, 0))   # shortest word, against S = 16 under SAFE
-SWEEP_RUNS = 4                    # grid transients, reruns included
+SWEEP_RUNS = 4                    # waves of grid transients, reruns included
+# Points a chain: each chain is one transient, and the chains of a wave run at once, one ngspice
+# thread each (GAZFA_WORKERS of them, default 1). One chain of all 58 points took 2.5 CPU-hours at
+# typical with its 1 ps step; eight points a chain cost one more settled LOAD rise each.
+CHAIN_POINTS = 8
 BISECT_STEPS = 3                  # single-point transients per direction at the threshold
 EDGE_TOLERANCE = 5e-12            # SAFE edge and LOAD rise against where the plan put them
 SLIP = 25e-12                     # a LOAD rise further than this from the plan follows an unexpected outcome
@@ -583,45 +589,63 @@ def threshold(outcomes, rising):
     return changes[0]
 
 
-def run_sweep(where, vdd, delay, points=None):
-    """The grid, rerun from the first unexpected outcome until every point has a record, then a
-    bisection of each direction's threshold, one point a transient."""
-    remaining = list(points or sweep_points())
+def chains(points, size=CHAIN_POINTS):
+    """The points cut into chains of an even number of points, in order, so that each chain starts
+    with SAFE rising and its directions alternate."""
+    if size < 2 or size % 2:
+        raise BenchError(f"a chain holds an even number of points, not {size}")
+    return [list(points[start:start + size]) for start in range(0, len(points), size)]
+
+
+def run_sweep(where, vdd, delay, points=None, workers=1):
+    """The grid in chains, run a wave at a time, each chain rerun in the next wave from its first
+    unexpected outcome until every point has a record; then a bisection of each direction's threshold,
+    one point a transient. A wave's plans use only the outcomes of the waves before it, so the runs
+    do not depend on which chain ends first."""
+    pending = chains(list(points or sweep_points()))
     records, outcomes, runs = [], [], 0
 
-    def run(chain, label):
-        nonlocal runs
-        plan = sweep_plan(chain, outcomes, delay)
-        name = f"safe_sweep_{runs}"
+    def run(chain, label, name, known):
+        plan = sweep_plan(chain, known, delay)
         simulate.run_deck(sweep_deck(plan, vdd, name), where, name, minutes=20 + plan["stop"] * 1e9)
         time, columns = simulate.read_wrdata(where / f"{name}.txt")
         if len(columns) != 13:
             raise BenchError(f"{name}.txt holds {len(columns)} waveforms, not 13")
-        runs += 1
         found = sweep_records(time, columns, plan, vdd)
         for record in found:
-            record.update(run=runs, stage=label)
-        records.extend(found)
-        outcomes.extend((record["rising"], record["offset"], record["taken"]) for record in found)
+            record.update(run=name, stage=label)
         return found
 
     # GRID
-    while remaining:
-        if runs == SWEEP_RUNS:
-            raise BenchError(f"{len(remaining)} sweep points left after {SWEEP_RUNS} transients")
-        found = run(remaining, "grid")
-        if not found:
-            raise BenchError("a sweep run placed none of its points")
-        remaining = remaining[len(found):]
+    for wave in range(SWEEP_RUNS + 1):
+        pending = [chain for chain in pending if chain]
+        if not pending:
+            break
+        if wave == SWEEP_RUNS:
+            raise BenchError(f"{sum(map(len, pending))} sweep points left after {SWEEP_RUNS} waves of transients")
+        known = list(outcomes)
+        names = [f"safe_sweep_{runs + k}" for k in range(len(pending))]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            waves = list(pool.map(lambda job: run(job[0], "grid", job[1], known), zip(pending, names)))
+        runs += len(pending)
+        for chain, found in zip(pending, waves):
+            if not found:
+                raise BenchError("a sweep run placed none of its points")
+            records.extend(found)
+            outcomes.extend((record["rising"], record["offset"], record["taken"]) for record in found)
+        pending = [chain[len(found):] for chain, found in zip(pending, waves)]
 
     # BISECTION
     for rising in (True, False):
         below, above = threshold(outcomes, rising)
         for _ in range(BISECT_STEPS):
             middle = (below + above) / 2
-            found = run([(rising, middle)], "bisection")
+            found = run([(rising, middle)], "bisection", f"safe_sweep_{runs}", outcomes)
+            runs += 1
             if len(found) != 1:
                 raise BenchError("a bisection run lost its point")
+            records.extend(found)
+            outcomes.extend((record["rising"], record["offset"], record["taken"]) for record in found)
             if found[0]["taken"] is None:
                 break
             below, above = (middle, above) if found[0]["taken"] else (below, middle)
@@ -698,7 +722,7 @@ def main():
     _, ideal_rises, _ = ideal_edges(GROUPS)
     rises = measure.crossings(time, columns[3], vdd / 2)
     delay = load_delay(rises[rises > RESET], ideal_rises[ideal_rises < time[-1] - 1e-9])
-    records, runs = run_sweep(where, vdd, delay)
+    records, runs = run_sweep(where, vdd, delay, workers=mismatch.worker_count(default=1))
     write_records(where / "safe_sweep.csv", records)
     for name, value in sweep_figures(records, runs).items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")

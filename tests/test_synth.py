@@ -193,6 +193,29 @@ def test_seed_deck_draws_the_synthesizer_too(tmp_path, monkeypatch):
     assert "alogic [quarter_d logic_rstb_d]" in text
 
 
+def test_short_run_holds_the_synthesizer_and_draws_the_same_offsets(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {ROOT / 'tests' / 'cases' / 'mismatch_models.pm'}\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_VTSIGMA", "0.03")
+    extra = [ROOT / "spice" / "synthesizer.sp"]
+    full, full_devices = synth.mismatch.draw_for_bench(
+        synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP), "synth-04", extra=extra)
+    short, short_devices = synth.mismatch.draw_for_bench(
+        synth.trim_circuit(0.7, 7, 0.4242, synth.TIMES, synth.TRIM_STOP, synth.MAX_STEP), "synth-04", extra=extra)
+    assert short_devices == full_devices
+    assert "d_cosim" not in short and "d_cosim" in full
+    assert ".options method=trap klu" in short and ".options method=trap klu" in full
+    assert "wrdata waves.txt v(ph0)\n" in short
+    sources = [line for line in short.splitlines() if line.startswith(("vrstb ", "vlogic_rstb ", "vsafe "))]
+    assert len(sources) == 3
+    for line in sources:   # every release comes after the end of the short run
+        assert float(line.split("pwl(")[1].split()[2]) > synth.TRIM_STOP
+
+
 def test_seed_table_keeps_a_failed_seed_in_place(tmp_path, capsys):
     runs = [{"seed": "synth-03", "shortest": 493e-12, "cycles": 1, "phase": 50e-12, "vctrl": 0.42412},
             {"seed": "synth-01", "shortest": 496e-12, "cycles": 1, "phase": 50.1e-12, "vctrl": 0.42501}]

@@ -356,3 +356,61 @@ def test_garbled_sweep_waveform_fails():
         cells.simulate.read_wrdata(CASES / "safe_garbled.txt")
     with pytest.raises(cells.simulate.SimulationError):
         cells.simulate.read_wrdata(CASES / "safe_missing.txt")
+
+
+# SAFE SWEEP IN CHAINS
+def test_chains_are_even_and_start_with_safe_rising():
+    found = cells.chains(cells.sweep_points())
+    assert sum(map(len, found)) == 58 and [len(chain) for chain in found][:-1] == [cells.CHAIN_POINTS] * 7
+    assert all(chain[0][0] is True and len(chain) % 2 == 0 for chain in found)
+    assert [point for chain in found for point in chain] == cells.sweep_points()
+    with pytest.raises(cells.BenchError):
+        cells.chains(cells.sweep_points(), 3)
+
+
+def fake_sweep(monkeypatch, truth):
+    """run_sweep with every transient replaced by outcomes from truth(rising, offset); the plans seen are kept."""
+    plans = []
+    monkeypatch.setattr(cells, "sweep_deck", lambda plan, vdd, name: name)
+    monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * 13))
+
+    def records(time, columns, plan, vdd):
+        plans.append(plan)
+        found = []
+        for (rising, offset), expected in zip(plan["points"], plan["expected"]):
+            taken = truth(rising, offset)
+            found.append({"rising": rising, "offset": offset, "measured": offset, "taken": taken,
+                          "expected": expected, "min_period": 500.0, "held_delay": 50.0, "margin": 200.0,
+                          "runts": 0, "select_faults": 0, "held_changes": 1})
+            if taken is not expected:
+                break
+        return found
+
+    monkeypatch.setattr(cells, "sweep_records", records)
+    return plans
+
+
+def test_sweep_reruns_a_chain_from_its_first_unexpected_point(tmp_path, monkeypatch):
+    # SAFE rising is taken at its own LOAD rise up to 20 ps after it, falling up to 10 ps before it
+    plans = fake_sweep(monkeypatch, lambda rising, offset: offset < (20 if rising else -10))
+    records, runs = cells.run_sweep(tmp_path, 0.7, -300e-12, workers=3)
+    grid = [record for record in records if record["stage"] == "grid"]
+    assert sorted((r["rising"], r["offset"]) for r in grid) == sorted(cells.sweep_points())
+    # before any outcome the split is at the LOAD rise, so three chains miss once: rising at 15 ps,
+    # falling at -10 ps, rising at 0 ps; the missed point keeps its record, and its chain reruns in
+    # the second wave from the point after it
+    assert runs == len(plans) == 8 + 3 + 2 * cells.BISECT_STEPS
+    second = sorted(plan["points"][0] for plan in plans[8:11])   # a wave's chains end in any order
+    assert second == sorted([(False, 15), (True, 10), (False, 0)])
+    assert sum(r["taken"] is not r["expected"] for r in grid) == 3
+    assert all(r["taken"] == (r["offset"] < (20 if r["rising"] else -10)) for r in records)
+    bisected = [r["offset"] for r in records if r["stage"] == "bisection"]
+    assert bisected[:cells.BISECT_STEPS] == pytest.approx([17.5, 18.75, 19.375])
+
+
+def test_sweep_gives_up_after_its_waves(tmp_path, monkeypatch):
+    calls = []
+    fake_sweep(monkeypatch, lambda rising, offset: calls.append(1) or None)
+    with pytest.raises(cells.BenchError, match="left after"):
+        cells.run_sweep(tmp_path, 0.7, -300e-12, workers=2)
