@@ -47,6 +47,8 @@ KICK_AT = 20e-12
 ISOLATE_LOAD = "1f"
 # 1 Gohm from every node to ground. With the buffer's long mirrors, ss at -20 C and some ff sweeps
 # found no operating point, on KLU or the sparse solver; 1 nA/V moves nothing that the benches read.
+# It cured the ff sweep, but at ss and -20 C KLU still found none, so a sweep's last attempt is on
+# the sparse solver (run_sweep).
 SHUNT = "rshunt=1e9"
 
 # DECKS KICKED BY .IC
@@ -217,12 +219,26 @@ def sweep_deck(vdd, vctrl, bands, windows, temperature=None, step=STEPS[0], stre
     return transient_deck(title, "\n".join(body), control), starts
 
 
+def with_solver(text, solver):
+    """The deck on KLU as written, or on ngspice's default sparse solver."""
+    if solver == "klu":
+        return text
+    if solver != "sparse":
+        raise BenchError(f"no solver named {solver!r}")
+    options = [line for line in text.splitlines() if line.startswith(".options") and " klu" in line]
+    if len(options) != 1:
+        raise BenchError("the deck has no single .options line with klu to drop")
+    return text.replace(options[0], options[0].replace(" klu", ""))
+
+
 def run_sweep(vdd, vctrl, bands, windows, folder, name, temperature=None, stretch=1.0, phase_load=None):
     # ngspice still gives up now and then at 4 ps, once at typical exactly where a band code edge
-    # began. A 3 ps step takes a third less time than 2 ps.
-    for step in SWEEP_STEPS:
+    # began. A 3 ps step takes a third less time than 2 ps. At slow and -20 C, with the buffer's long
+    # mirrors, KLU found no operating point even with the node shunt, and the sparse solver found it.
+    attempts = [(step, "klu") for step in SWEEP_STEPS] + [(SWEEP_STEPS[-1], "sparse")]
+    for number, (step, solver) in enumerate(attempts):
         text, starts = sweep_deck(vdd, vctrl, bands, windows, temperature, step, stretch, phase_load)
-        if run_with_retry(text, folder, name, step == SWEEP_STEPS[-1]):
+        if run_with_retry(with_solver(text, solver), folder, name, number == len(attempts) - 1):
             break
     time, columns = simulate.read_wrdata(Path(folder) / "sweep.txt")
     if len(columns) != 5:

@@ -36,18 +36,6 @@ def seed_deck(vdd, band, vctrl, step, seed, stretch=1.0):
     return text, settle
 
 
-def with_solver(text, solver):
-    """The deck on KLU as written, or on ngspice's default sparse solver."""
-    if solver == "klu":
-        return text
-    if solver != "sparse":
-        raise BenchError(f"no solver named {solver!r}")
-    options = [line for line in text.splitlines() if line.startswith(".options") and " klu" in line]
-    if len(options) != 1:
-        raise BenchError("the deck has no single .options line with klu to drop")
-    return text.replace(options[0], options[0].replace(" klu", ""))
-
-
 def settled_edges(time, columns, level, settle, label):
     """Rising edges of the eight phases after settle, once each phase's periods agree as in the lock run."""
     if len(columns) != 8:
@@ -74,7 +62,7 @@ def seed_run(vdd, band, vctrl, where, seed):
         name = seed if stretch == STRETCHES[0] else f"{seed}_again"
         for number, (step, solver) in enumerate(ATTEMPTS):
             text, settle = seed_deck(vdd, band, vctrl, step, seed, stretch)
-            text, devices = mismatch.draw_for_bench(with_solver(text, solver), seed)
+            text, devices = mismatch.draw_for_bench(ring.with_solver(text, solver), seed)
             if ring.run_with_retry(text, folder, name, number == len(ATTEMPTS) - 1):
                 break
         time, columns = simulate.read_wrdata(folder / "waves.txt")

@@ -379,3 +379,37 @@ def test_setting_fails_on_a_band_that_falls_with_control(monkeypatch):
     monkeypatch.setattr(ring, "frequencies", frequencies)
     with pytest.raises(ring.BenchError, match="does not rise"):
         ring.setting_with_gain(2.5e9)
+
+
+def test_sparse_solver_drops_only_klu_from_the_options():
+    text = "title\n.options method=trap reltol=1e-4 klu\nr1 a 0 1k\n.end\n"
+    assert ring.with_solver(text, "klu") == text
+    assert ring.with_solver(text, "sparse") == "title\n.options method=trap reltol=1e-4\nr1 a 0 1k\n.end\n"
+
+
+def test_sparse_solver_needs_one_klu_options_line():
+    with pytest.raises(ring.BenchError, match="no single"):
+        ring.with_solver("title\n.options method=trap\n.end\n", "sparse")
+    with pytest.raises(ring.BenchError, match="no solver"):
+        ring.with_solver("title\n.options method=trap klu\n.end\n", "gear")
+
+
+def test_a_sweep_falls_back_on_the_sparse_solver(tmp_path, monkeypatch):
+    texts = []
+
+    def refuse_klu(text, where, name, last, minutes=30):
+        texts.append(text)
+        if " klu" in text.split(".options", 1)[1].splitlines()[0]:
+            assert not last
+            return False
+        (Path(where) / "sweep.txt").write_text("0 0 0 0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0 0 0 0\n")
+        return True
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setattr(ring, "run_with_retry", refuse_klu)
+    ring.run_sweep(0.7, 0.425, [0, 1], [1e-9, 1e-9], tmp_path, "sweep_425.0mV", temperature=-20)
+    assert len(texts) == len(ring.SWEEP_STEPS) + 1
+    assert f"tran {ring.SWEEP_STEPS[-1]:.3g} " in texts[-1] and " klu" not in texts[-1]

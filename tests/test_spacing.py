@@ -109,16 +109,3 @@ def test_seed_deck_draws_every_ip_device(ip_environment):
     copies = re.findall(r"(?m)^\.subckt (buffer__\S+)", drawn)
     assert sorted(copies) == [f"buffer__xbuffer{k}" for k in range(8)]
     assert len(re.findall(r"(?m)^\.subckt ring_nand__", drawn)) == 8
-
-
-def test_sparse_solver_drops_only_klu_from_the_options():
-    text = "title\n.options method=trap reltol=1e-4 klu\nr1 a 0 1k\n.end\n"
-    assert spacing.with_solver(text, "klu") == text
-    assert spacing.with_solver(text, "sparse") == "title\n.options method=trap reltol=1e-4\nr1 a 0 1k\n.end\n"
-
-
-def test_sparse_solver_needs_one_klu_options_line():
-    with pytest.raises(spacing.BenchError, match="no single"):
-        spacing.with_solver("title\n.options method=trap\n.end\n", "sparse")
-    with pytest.raises(spacing.BenchError, match="no solver"):
-        spacing.with_solver("title\n.options method=trap klu\n.end\n", "gear")

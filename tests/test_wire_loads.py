@@ -359,3 +359,12 @@ def test_band_plan_flags_an_end_code_and_a_garbled_table(tmp_path):
     assert "0 (2.200 GHz, -12.0%)" in text and "end code at typical (band 0" in text
     (folder / "bands.csv").write_text("band,a,b,c\n0,1.2\n")
     assert "bands.csv unreadable" in "\n".join(wire_loads.band_section(tmp_path, ["typical"], {}))
+
+
+def test_a_run_gives_the_bench_its_seed_workers(tmp_path):
+    command = ["python3", "-c", "import os; print('workers', os.environ['GAZFA_WORKERS'])"]
+    record = wire_loads.run_one(tmp_path, "spacing", "typical", command, 0.3e-15, seed_workers=3)
+    assert record["exit"] == 0 and record["seed_workers"] == 3
+    assert (tmp_path / "spacing_typical" / "figures.txt").read_text().split() == ["workers", "3"]
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.run_pool([("spacing", "typical", command)], 1, tmp_path, 0.3e-15, seed_workers=0)

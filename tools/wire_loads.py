@@ -116,7 +116,7 @@ def jobs(config, benches=None):
     return [(bench, corner) for bench in order for corner in corners[bench]]
 
 
-def run_one(out, name, corner, command, cwire):
+def run_one(out, name, corner, command, cwire, seed_workers=1):
     """One command at one corner through tools/hand_run.py. Returns the record that run.json keeps.
 
     The folder is emptied first. stdout goes to figures.txt and stderr to bench.err, and run.json
@@ -127,14 +127,15 @@ def run_one(out, name, corner, command, cwire):
     folder.mkdir(parents=True)
     line = [sys.executable, str(ROOT / "tools" / "hand_run.py"), corner, str(folder), "--param",
             f"cwire={cwire:.6g}", "--"] + list(command)
-    record = {"name": name, "corner": corner, "cwire": cwire,
+    record = {"name": name, "corner": corner, "cwire": cwire, "seed_workers": seed_workers,
               "command": shlex.join(["python3", "tools/hand_run.py", corner, str(folder.relative_to(ROOT))
                                      if folder.is_relative_to(ROOT) else str(folder), "--param", f"cwire={cwire:.6g}",
                                      "--", *command]), "exit": None}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    # Seed pools inside a bench get one thread, so the worker count is the simulator count.
-    environment = dict(os.environ, GAZFA_WORKERS="1", OPENBLAS_NUM_THREADS="1")
+    # Seed pools inside a bench get seed_workers threads (one unless told), so the simulator count is
+    # the worker count times that.
+    environment = dict(os.environ, GAZFA_WORKERS=str(seed_workers), OPENBLAS_NUM_THREADS="1")
     with open(folder / "figures.txt", "w") as stdout, open(folder / "bench.err", "w") as stderr:
         process = subprocess.Popen(line, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
         _, status, usage = os.wait4(process.pid, 0)
@@ -144,14 +145,14 @@ def run_one(out, name, corner, command, cwire):
     return record
 
 
-def run_pool(todo, workers, out, cwire):
+def run_pool(todo, workers, out, cwire, seed_workers=1):
     """Run (name, corner, command) items on a pool of workers. Returns the records in order."""
-    if workers < 1:
-        raise WireError("at least one worker is needed")
+    if workers < 1 or seed_workers < 1:
+        raise WireError("at least one worker, and one seed worker, are needed")
     lock = threading.Lock()
 
     def job(item):
-        record = run_one(out, *item, cwire)
+        record = run_one(out, *item, cwire, seed_workers)
         with lock:
             state = "finished" if record["exit"] == 0 else f"FAILED (exit {record['exit']})"
             print(f"{item[0]} at {item[1]}: {state}, {record['cpu_minutes']:.1f} CPU minutes", flush=True)
@@ -162,9 +163,9 @@ def run_pool(todo, workers, out, cwire):
         return list(pool.map(job, todo))
 
 
-def run_benches(config, benches, workers, out, cwire=DOUBLED):
+def run_benches(config, benches, workers, out, cwire=DOUBLED, seed_workers=1):
     todo = [(bench, corner, shlex.split(config["benches"][bench]["command"])) for bench, corner in jobs(config, benches)]
-    records = run_pool(todo, workers, out, cwire)
+    records = run_pool(todo, workers, out, cwire, seed_workers)
     return 0 if all(record["exit"] == 0 for record in records) else 1
 
 
@@ -933,6 +934,8 @@ def main(argv=None):
     run = modes.add_parser("run", help="benches at doubled wire loads, one folder a bench and corner")
     run.add_argument("benches", nargs="*", help="benches to run (default every bench with a wire load)")
     run.add_argument("--cwire", type=float, default=DOUBLED)
+    run.add_argument("--seed-workers", type=int, default=1,
+                     help="threads of a bench's own seed pool (GAZFA_WORKERS), each one simulator")
     shares = modes.add_parser("shares", help="wire share of every block's nets at typical")
     bands = modes.add_parser("bands", help="band plan with the ring slowed to 0.8 of its schematic speed")
     bands.add_argument("--load", type=float, help="phase-node load (F), which skips the search")
@@ -961,7 +964,7 @@ def main(argv=None):
     try:
         config = configuration()
         if args.mode == "run":
-            return run_benches(config, args.benches, args.workers, args.out, args.cwire)
+            return run_benches(config, args.benches, args.workers, args.out, args.cwire, args.seed_workers)
         if args.mode == "shares":
             records = run_pool([("shares", "typical", tool_command("share-bench"))], 1, args.out, NOMINAL)
             return 0 if records[0]["exit"] == 0 else 1

@@ -10,7 +10,7 @@ The short run that trims a seed's VCTRL reads the ring between 6 and 9 ns. With 
 
 ## Fix
 
-Not made yet. The trim run needs the spacing bench's retry: once more with the settling time and the window doubled before the seed fails. Until then the shortest_period and switch_latency rows stand on the open-items list.
+In that short run the seed's ring period was still growing by about 1.7 ps every two cycles at 8.9 ns: it settles with a time constant of about 2 ns and was 3% fast at 6 ns. A seed whose short run has not settled now runs again with every release (cells, logic, SAFE) and the trim window doubled (SAFE at 12 ns, the ring read from 12 to 18 ns), and its whole run uses the same doubled releases, so the synthesizer starts on a settled ring as it would in lock (benches/synth.py, STRETCHES; tests/test_synth.py, test_a_slowly_settling_ring_is_trimmed_in_the_stretched_window). The short run now holds the synthesizer in reset with no co-simulated logic, since the ring sees only the buffers' inputs, and draws the same offsets device by device as the whole run.
 
 ## Run
 
