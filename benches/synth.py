@@ -310,8 +310,21 @@ def transient(stop, start_conditions, step, recorded=RECORDED):
 
 
 # KLU gave the same edges as the default sparse solver to 1e-5 ps on a seed's first 4 ns, in 0.88
-# of its time.
-OPTIONS = ".options method=trap klu"
+# of its time. The 1 Gohm node shunts of the ring bench's decks: without the synthesizer the short
+# run found no operating point of the buffers' long mirrors on KLU, and found it with them.
+OPTIONS = ".options method=trap klu rshunt=1e9"
+
+
+def run_on_either_solver(text, where, name, benign=None):
+    """run_deck on KLU, and once more on the sparse solver where KLU found no operating point."""
+    import ring
+    try:
+        return simulate.run_deck(text, where, name, minutes=RUN_MINUTES, benign=benign)
+    except simulate.SimulationError as failure:
+        if "op failed" not in str(failure):
+            raise
+        print(f"{name} in {where}: no operating point on KLU, run again on the sparse solver", file=sys.stderr)
+        return simulate.run_deck(ring.with_solver(text, "sparse"), where, name, minutes=RUN_MINUTES, benign=benign)
 
 
 def circuit(image, vdd, band, vctrl, times, stop, step):
@@ -326,24 +339,26 @@ def circuit(image, vdd, band, vctrl, times, stop, step):
     ])
 
 
-def held_logic(vdd):
-    """The logic's pins held low in place of the co-simulated logic, for a run that only reads the ring."""
-    return "\n".join(["* LOGIC PINS HELD LOW"] + [f"v{name}_held {name} 0 0" for name in
-                                                    ("I0", "I1", "I2", "I3", "C0", "C1", "C2", "C3")])
+def phase_load():
+    """The mux alone on the buffer outputs, its first input selected: the synthesizer's whole load on
+    ph0..ph7, since the phases reach no other cell of it."""
+    phases = " ".join(f"ph{k}" for k in range(8))
+    selects = " ".join(f"select{k}" for k in range(8))
+    lines = ["* PHASE LOAD: THE SYNTHESIZER'S MUX, INPUT 0 SELECTED",
+             f"xload vdd 0 {phases} {selects} load_out mux", "cwire_load_out load_out 0 {cwire}"]
+    lines += [f"vselect{k} select{k} 0 " + ("{vdd}" if k == 0 else "0") for k in range(8)]
+    return "\n".join(lines)
 
 
 def trim_circuit(vdd, band, vctrl, times, stop, step):
-    """The synth deck's oscillator and synthesizer with the synthesizer held in reset and no logic: the
-    ring sees only the buffers' inputs, whose load does not change when the mux switches, so its
-    frequency is the full deck's at a fraction of the time. The devices and their paths are the full
-    deck's, so a seed draws the same offsets in both."""
-    held = dict(times, reset=2 * stop, logic=2 * stop, safe=2 * stop)
+    """The synth deck's oscillator with the synthesizer's mux as its phase load, and no pointer,
+    toggle or logic: the ring sees only the buffers' inputs, so its frequency is the whole deck's at
+    a third of the devices. times is unused, since nothing is released; it keeps the signature of circuit."""
     return "\n\n".join([
         "synth bench: short run of the ring at a seed's offsets",
-        simulate.header_lines() + f'\n.include "{ROOT / "spice" / "synthesizer.sp"}"\n{OPTIONS}',
+        simulate.header_lines() + f"\n{OPTIONS}",
         oscillator_netlist(vdd, band, vctrl),
-        synthesizer_netlist(vdd, held),
-        held_logic(vdd),
+        phase_load(),
         transient(stop, f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}", step, "v(ph0)"),
     ])
 
@@ -461,8 +476,8 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
     for stretch in STRETCHES:
         times = stretched(stretch)
         trim = folder / ("trim" if stretch == STRETCHES[0] else "trim_again")
-        text, _ = mismatch.draw_for_bench(trim_at(vctrl, TRIM_STOP * stretch, times), seed, extra=extra)
-        simulate.run_deck(text, trim, "trim", minutes=RUN_MINUTES)
+        text, _ = mismatch.draw_for_bench(trim_at(vctrl, TRIM_STOP * stretch, times), seed)
+        run_on_either_solver(text, trim, "trim")
         time, columns = simulate.read_wrdata(trim / "waves.txt")
         if len(columns) != 1:
             raise BenchError(f"{seed}: the short run's waves.txt holds {len(columns)} waveforms, not 1")
@@ -475,7 +490,7 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
             print(f"{failure}; run again with the releases at {STRETCHES[-1]:g} times", file=sys.stderr)
 
     text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries, times), times), seed, extra=extra)
-    report = simulate.run_deck(text, folder, "synth", minutes=RUN_MINUTES, benign=cosim_backup)
+    report = run_on_either_solver(text, folder, "synth", benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "waves.txt")
     if len(columns) != 12:
         raise BenchError(f"{seed}: waves.txt holds {len(columns)} waveforms, not 12")

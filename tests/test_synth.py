@@ -193,7 +193,7 @@ def test_seed_deck_draws_the_synthesizer_too(tmp_path, monkeypatch):
     assert "alogic [quarter_d logic_rstb_d]" in text
 
 
-def test_short_run_holds_the_synthesizer_and_draws_the_same_offsets(tmp_path, monkeypatch):
+def test_short_run_loads_the_phases_with_the_mux_and_draws_the_same_offsets(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(f".include {ROOT / 'tests' / 'cases' / 'mismatch_models.pm'}\n")
     cells = tmp_path / "cells.spice"
@@ -205,15 +205,16 @@ def test_short_run_holds_the_synthesizer_and_draws_the_same_offsets(tmp_path, mo
     full, full_devices = synth.mismatch.draw_for_bench(
         synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP), "synth-04", extra=extra)
     short, short_devices = synth.mismatch.draw_for_bench(
-        synth.trim_circuit(0.7, 7, 0.4242, synth.TIMES, synth.TRIM_STOP, synth.MAX_STEP), "synth-04", extra=extra)
-    assert short_devices == full_devices
-    assert "d_cosim" not in short and "d_cosim" in full
+        synth.trim_circuit(0.7, 7, 0.4242, synth.TIMES, synth.TRIM_STOP, synth.MAX_STEP), "synth-04")
+    oscillator = {d["path"]: d["delvtrand"] for d in full_devices if not d["path"].lower().startswith("xsynthesizer.")}
+    short_offsets = {d["path"]: d["delvtrand"] for d in short_devices}
+    assert oscillator and all(short_offsets[path] == offset for path, offset in oscillator.items())
+    load = [path for path in short_offsets if path not in oscillator]
+    assert load and all(path.lower().startswith("xload.") for path in load)
+    assert len(load) == sum(d["path"].lower().startswith("xsynthesizer.xmux.") for d in full_devices)
+    assert "d_cosim" not in short and "d_cosim" in full and "xsynthesizer" not in short.lower()
     assert ".options method=trap klu" in short and ".options method=trap klu" in full
     assert "wrdata waves.txt v(ph0)\n" in short
-    sources = [line for line in short.splitlines() if line.startswith(("vrstb ", "vlogic_rstb ", "vsafe "))]
-    assert len(sources) == 3
-    for line in sources:   # every release comes after the end of the short run
-        assert float(line.split("pwl(")[1].split()[2]) > synth.TRIM_STOP
 
 
 def test_seed_table_keeps_a_failed_seed_in_place(tmp_path, capsys):
@@ -294,3 +295,28 @@ def test_log_with_a_short_backstep_passes_and_any_other_error_fails():
         simulate.check_log(backstep + finished)
     with pytest.raises(simulate.SimulationError, match="singular"):
         simulate.check_log(backstep + "Error: singular matrix\n" + finished, benign=synth.cosim_backup)
+
+
+# SOLVER FALLBACK
+def test_a_lost_operating_point_runs_again_on_the_sparse_solver(tmp_path, monkeypatch):
+    seen = []
+
+    def run_deck(text, where, name, minutes=30, benign=None):
+        seen.append(text)
+        if " klu" in text:
+            raise synth.simulate.SimulationError(f"{name}.log: Error: Transient op failed, timestep too small")
+        return "finished"
+
+    monkeypatch.setattr(synth.simulate, "run_deck", run_deck)
+    text = f"title\n{synth.OPTIONS}\nr1 a 0 1k\n.end\n"
+    assert synth.run_on_either_solver(text, tmp_path, "trim") == "finished"
+    assert len(seen) == 2 and " klu" not in seen[1] and "rshunt=1e9" in seen[1]
+
+
+def test_any_other_error_is_not_retried(tmp_path, monkeypatch):
+    def run_deck(text, where, name, minutes=30, benign=None):
+        raise synth.simulate.SimulationError(f"{name}.log: Error: no such vector v(clk_out)")
+
+    monkeypatch.setattr(synth.simulate, "run_deck", run_deck)
+    with pytest.raises(synth.simulate.SimulationError, match="no such vector"):
+        synth.run_on_either_solver(f"title\n{synth.OPTIONS}\n.end\n", tmp_path, "synth")

@@ -12,6 +12,9 @@ The long mirrors leave the buffer's bias and amplifier nodes weakly tied at the 
 
 Every deck that the ring bench writes (and the model, regulator, spacing and wire-load benches through it) sets rshunt=1e9, 1 nA/V from each node to ground, far below any current that the benches read. The loop bench already used the same shunt at the fast corner.
 
+The shunt alone was not enough. The ring bench at the slow corner with the shunt (commit 9f359e8) lost the operating point of its sweep at 425 mV and -20 C again on KLU, at every step (singular matrix at xregulator.gate, gmin and source stepping failed). The same deck on ngspice's default sparse solver found it and ran to its end. A ring sweep's last attempt is now on the sparse solver (`ring.run_sweep`, test `test_a_sweep_falls_back_on_the_sparse_solver`), as the spacing bench's last attempt already was. With it the ring bench at slow finished with every window settled: band overlap 33.2%, band reach 36.1%, systematic spacing 0.002 ps (schematic).
+
 ## Run
 
-The sign-off run of a43d682 (build/signoff/gazfa/spec/ring/slow and model/slow, model/fast of that run). The fix was committed after it and has not had a whole sign-off run.
+- The sign-off run of a43d682 (build/signoff/gazfa/spec/ring/slow and model/slow, model/fast of that run).
+- `python3 tools/hand_run.py slow build/hand/ring_slow -- python3 benches/ring.py` at 9f359e8 (failed) and at e7c9f62 (finished, the sweep at -20 C on the sparse solver).

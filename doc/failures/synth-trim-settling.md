@@ -10,7 +10,7 @@ The short run that trims a seed's VCTRL reads the ring between 6 and 9 ns. With 
 
 ## Fix
 
-In that short run the seed's ring period was still growing by about 1.7 ps every two cycles at 8.9 ns: it settles with a time constant of about 2 ns and was 3% fast at 6 ns. A seed whose short run has not settled now runs again with every release (cells, logic, SAFE) and the trim window doubled (SAFE at 12 ns, the ring read from 12 to 18 ns), and its whole run uses the same doubled releases, so the synthesizer starts on a settled ring as it would in lock (benches/synth.py, STRETCHES; tests/test_synth.py, test_a_slowly_settling_ring_is_trimmed_in_the_stretched_window). The short run now holds the synthesizer in reset with no co-simulated logic, since the ring sees only the buffers' inputs, and draws the same offsets device by device as the whole run.
+In that short run the seed's ring period was still growing by about 1.7 ps every two cycles at 8.9 ns: it settles with a time constant of about 2 ns and was 3% fast at 6 ns. A seed whose short run has not settled now runs again with every release (cells, logic, SAFE) and the trim window doubled (SAFE at 12 ns, the ring read from 12 to 18 ns), and its whole run uses the same doubled releases, so the synthesizer starts on a settled ring as it would in lock (benches/synth.py, STRETCHES; tests/test_synth.py, test_a_slowly_settling_ring_is_trimmed_in_the_stretched_window). The short run now has the oscillator with the synthesizer's mux alone as the load of the phases (the phases reach no other cell of the synthesizer, and the ring sees only the buffers' inputs), 371 devices against the whole run's 936, and draws the same offsets device by device for the oscillator as the whole run. On seeds synth-01 and synth-04 it read the ring at 2.5183 and 2.4868 GHz, as the short runs with the whole synthesizer held in reset had.
 
 ## Run
 
