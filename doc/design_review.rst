@@ -202,7 +202,8 @@ figures. Figures below come from the schematic unless they are marked as the mod
        -- python3 benches/ring.py startup 0.35 0.4037``, and ``startup_slow_cold_c`` with
        ``startup 0.425 0.4461 0.50``). The ring bench at all five crossing cases of
        ``make crossings`` (slow-cold, fast-hot at both supplies, passives crossed both ways) again
-       settled every window (build/crossings/ring_CASE).
+       settled every window (build/crossings/ring_CASE), in runs made again on the present
+       circuits with the buffer's long mirrors and the node shunts.
    * - F4
      - The 354 pF filter could not be precharged in the 0.4 us slot by a buffer and switches
        sized for 69 pF.
@@ -278,3 +279,34 @@ figures. Figures below come from the schematic unless they are marked as the mod
        (doc/failures/pfd-static-offset.md). The datasheet is to state it (``doc.datasheet``).
      - The PFD bench's ``static_offset_ps`` and ``static_offset_real_ps`` (``make pfd``): -0.60
        and +0.64 ps at typical, -0.50 and +0.35 ps at slow, -0.33 and +0.97 ps at fast.
+
+Crossing cases
+--------------
+
+Every block's shortest bench ran once at the five crossings of the specification's ranges
+(doc/crossings.rst, ``make crossings``). One case failed and was mended; none needed a row of its
+own, since the sign-off corners already reach the failing operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 30 24
+
+   * - Case
+     - What failed
+     - Mend
+     - Covered by
+   * - slow-cold (ss, 0.665 V, -20 C)
+     - The regulator bench's load deck found no operating point, and once the phase buffer's
+       mirrors were lengthened, ring sweeps at ss and -20 C lost it too, on KLU as well
+       (doc/failures/crossing-regulator-slow-cold.md, doc/failures/buffer-operating-point.md).
+     - A 1 Gohm shunt on every node of the ring bench's decks, and the sparse solver as a ring
+       sweep's last attempt.
+     - The ring bench at the slow corner in CI, whose drift sweep at -20 C is the same ss, cold
+       operating point (it failed there before the mend and finished after it,
+       ``build/hand/ring_slow``), and the model bench's drift sweep at slow. The regulator and
+       ring at slow-cold were run again after the mend and finished (build/crossings).
+   * - the other four cases
+     - Nothing: every bench finished and every row it gives was met, the loop locking at each
+       case (locked = 1, reference spur -83.7 to -94.5 dBc, model within 6.4% to 8.9%; at slow-cold it locked too, with -89.4 dBc and 5.8%).
+     - none
+     - doc/crossings.rst

@@ -11,19 +11,6 @@ import spacing  # noqa: E402
 
 PERIOD = 400e-12
 NOMINAL = PERIOD / 8
-LEAVES = ["bias", "pfd", "pump", "filter", "regulator", "ring", "buffer", "divider", "pointer", "mux", "toggle"]
-
-
-@pytest.fixture
-def ip_environment(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* typical\n.include {ROOT / 'tests' / 'cases' / 'mismatch_models.pm'}\n.temp 25\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_VTSIGMA", "0.03")
-    return tmp_path
 
 
 def phase_waves(spacing_list, periods=None, cycles=12, step=1e-12):

@@ -163,9 +163,6 @@ def test_bench_top_writes_on_schedule(tmp_path):
 
 
 # MISMATCH SEEDS
-LEAVES = ["bias", "pfd", "pump", "filter", "regulator", "ring", "buffer", "divider", "pointer", "mux", "toggle"]
-
-
 def test_worst_figures_in_either_order():
     runs = [{"seed": "synth-01", "shortest": 496e-12, "cycles": 1},
             {"seed": "synth-02", "shortest": 489e-12, "cycles": 1},
@@ -174,14 +171,8 @@ def test_worst_figures_in_either_order():
         assert synth.worst_figures(order) == ("synth-02", pytest.approx(489e-12), "synth-03", 2)
 
 
-def test_seed_deck_draws_the_synthesizer_too(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(f".include {ROOT / 'tests' / 'cases' / 'mismatch_models.pm'}\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_VTSIGMA", "0.03")
+def test_seed_deck_draws_the_synthesizer_too(ip_environment):
+    tmp_path = ip_environment
     deck = synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP)
     text, devices = synth.mismatch.draw_for_bench(deck, "synth-01", extra=[ROOT / "spice" / "synthesizer.sp"])
     assert "synthesizer.sp" not in "".join(line for line in text.splitlines() if line.startswith(".include"))
@@ -193,14 +184,8 @@ def test_seed_deck_draws_the_synthesizer_too(tmp_path, monkeypatch):
     assert "alogic [quarter_d logic_rstb_d]" in text
 
 
-def test_short_run_loads_the_phases_with_the_mux_and_draws_the_same_offsets(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(f".include {ROOT / 'tests' / 'cases' / 'mismatch_models.pm'}\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_VTSIGMA", "0.03")
+def test_short_run_loads_the_phases_with_the_mux_and_draws_the_same_offsets(ip_environment):
+    tmp_path = ip_environment
     extra = [ROOT / "spice" / "synthesizer.sp"]
     full, full_devices = synth.mismatch.draw_for_bench(
         synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP), "synth-04", extra=extra)

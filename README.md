@@ -57,8 +57,8 @@ tree gives every row on the present circuits (build/signoff/gazfa/spec/values.cs
 | Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.6% | 36.2% | 49.2% | | 36.2% | schematic [3] |
 | Adjacent-phase spacing error at 2.5 GHz, untrimmed (spacing.error_ps; typical without mismatch) | <= 4 ps | 0.006 ps | row at typical | row at typical | 2.97 ps (seed 1, ph2 to ph3) | not run | schematic [6] |
 | Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.002 ps | 0.001 ps | | 0.002 ps | schematic [3] |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps; typical without mismatch) | >= 490 ps | 499.2 ps | row at typical | row at typical | 497.19 ps over seeds 1 to 6 (seed 1) | not run | schematic [4] |
-| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | 1 over seeds 1 to 6 | not run | schematic [4] |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps; typical without mismatch) | >= 490 ps | 499.2 ps | row at typical | row at typical | 497.10 ps over 10 seeds (seed 2) | not run | schematic [4] |
+| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | 1 over 10 seeds | not run | schematic [4] |
 | Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 1.95 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
 | Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 | Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
@@ -72,11 +72,12 @@ Runs:
 2. `python3 tools/hand_run.py CORNER build/final/loop_CORNER -- python3 benches/loop.py` (`make loop`).
 3. `python3 tools/hand_run.py CORNER build/ring/ring_CORNER -- python3 benches/ring.py`, the runs
    ring_typical_final, ring_slow and ring_fast_final.
-4. `GAZFA_WORKERS=3 python3 tools/hand_run.py typical build/coord/synth_typical_b3 -- python3
-   benches/synth.py`, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop would hold it.
-   Seeds 1 to 6 finished and were read by the bench's analysis (497.19, 497.19, 497.84, 497.27, 499.14
-   and 498.77 ps, one cycle each); the run was stopped there to free the machine, and the sign-off run
-   gives all ten. The figure without mismatch is the sign-off run of commit 6439132.
+4. `GAZFA_WORKERS=4 python3 tools/hand_run.py typical build/hand/synth_typical -- python3
+   benches/synth.py` at commit 14a9e37, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop
+   would hold it. The ten seeds read 497.36, 497.10, 497.84, 497.28, 499.16, 498.77, 497.34, 498.66,
+   498.45 and 498.66 ps, one switch cycle each; seed synth-10's ring settled slowly, and it ran with
+   its releases at twice their times. The figure without mismatch is the sign-off run of commit
+   6439132.
 5. The logic bench (`python3 benches/logic.py`, `make logic`) in that sign-off run, Icarus, on
    the band curves that the ring bench measured at typical, slow, fast and the three crossings
    (tests/cases/band_curves_*.csv, each naming its run).

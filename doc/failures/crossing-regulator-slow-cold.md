@@ -29,7 +29,11 @@ The phase buffer changed in the working tree while the crossings ran (longer bia
 
 ## Fix
 
-Not applied, because benches/ring.py and benches/regulator.py are outside this work. The proposed mend is to add `rshunt=1e9` to the `.options` line of `ring.deck` and `ring.transient_deck` in benches/ring.py. Every transient deck built on the oscillator then carries the 1 Gohm shunts that the loop bench already uses at the fast corner, where ngspice found no operating point of the whole loop without them. A shunt of 1 nA a volt is negligible beside the microampere currents of these nodes. The regulator bench's load deck is built by `ring.deck`, so it picks up the shunts with no change of its own. The `.noise` decks of the regulator keep the sparse solver and need no shunt, since they solved at slow-cold in the trial below.
+Every deck that `ring.deck` and `ring.transient_deck` write now sets `rshunt=1e9` (commit 60da6c1), so the regulator bench's load deck carries the shunts with no change of its own, and a ring sweep whose operating point KLU cannot find runs last on the sparse solver (commit e7c9f62, doc/failures/buffer-operating-point.md). With both, the regulator bench and the ring bench at slow-cold were run again by `python3 tools/crossings.py run --workers 2 --benches ring regulator` at e7c9f62 and 663ec3e, with the lengthened buffer, and finished with no retry: the regulator in 8.0 CPU minutes (band 1, VREG noise at 1 MHz 1.887 / 1.811 nV/rtHz at 0.35 / 0.425 V, jitter estimate 1.04 ps, as the patched copy below gave), the ring with every window settled and every row met (doc/crossings.rst). The case stays covered in CI by the ring bench at the slow corner, whose sweep at -20 C is the same ss, cold operating point, and by the model bench's drift sweep there.
+
+The earlier proposal and trial, kept as the record of the diagnosis:
+
+The mend first proposed was to add `rshunt=1e9` to the `.options` line of `ring.deck` and `ring.transient_deck` in benches/ring.py. Every transient deck built on the oscillator then carries the 1 Gohm shunts that the loop bench already uses at the fast corner, where ngspice found no operating point of the whole loop without them. A shunt of 1 nA a volt is negligible beside the microampere currents of these nodes. The regulator bench's load deck is built by `ring.deck`, so it picks up the shunts with no change of its own. The `.noise` decks of the regulator keep the sparse solver and need no shunt, since they solved at slow-cold in the trial below.
 
 A copy of benches/regulator.py that wraps both deck builders with `rshunt=1e9` ran the whole bench at slow-cold with the lengthened buffer and finished. Its figures (schematic, from the patched copy, not in doc/crossings.rst):
 
@@ -47,6 +51,7 @@ The ring bench and the other benches that build on its decks (loop, model, spaci
 
 ## Run
 
+- The runs after the fix: build/crossings/regulator_slow-cold and build/crossings/ring_slow-cold (run.json in each names its commit).
 - The failing run: `python3 tools/hand_run.py slow build/crossings/regulator_slow-cold --temp -20 -- python3 benches/regulator.py`, made by `python3 tools/crossings.py run --workers 3`.
 - The operating-point decks: copies of build/crossings/regulator_slow-cold/load/load.sp and of the ring bench's probe sweep deck with the analysis replaced by `op`, run with `ngspice -b` in build/crossings/diagnose.
 - The trial of the mend: `python3 tools/hand_run.py slow build/crossings/diagnose/regulator_rshunt_slow-cold --temp -20 -- python3 build/crossings/diagnose/regulator_rshunt.py`.

@@ -14,4 +14,6 @@ In that short run the seed's ring period was still growing by about 1.7 ps every
 
 ## Run
 
-The sign-off run of a43d682 (build/signoff/gazfa/spec/synth/typical/seeds.txt of that run).
+- The failure: the sign-off run of a43d682 (build/signoff/gazfa/spec/synth/typical/seeds.txt of that run).
+- The retry: `GAZFA_WORKERS=4 python3 tools/hand_run.py typical build/hand/synth_typical -- python3 benches/synth.py` at 14a9e37. Seed synth-10's short run spread 2.16% again, its second short run settled, and its whole run with the releases doubled read 498.66 ps and one switch cycle (schematic). All ten seeds met both rows, 497.10 ps at worst (seed synth-02).
+- The mux-loaded short run: seeds synth-10 and synth-03 through the bench's own `seed_run` at 663ec3e (build/hand/seeds_check): 498.72 and 497.87 ps, one cycle each, synth-10 again with its releases doubled.
