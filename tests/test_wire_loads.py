@@ -209,6 +209,19 @@ def test_report_fails_while_a_row_lacks_its_doubled_figure(tmp_path):
     assert "+2 dB (+20.0%)" in document.read_text()
 
 
+def test_report_names_its_baseline_run_and_notes(tmp_path):
+    configuration = config([row(low=10.0, corners=["typical"])])
+    baseline = tmp_path / "values.csv"
+    baseline.write_text("row,where,value,unit,netlist\ngain,typical,13,dB,schematic\n")
+    finished_run(tmp_path, "amp", "typical", "gain_db = 12\n")
+    document = tmp_path / "wire_loads.rst"
+    assert wire_loads.report(configuration, tmp_path, baseline, {}, document, "``bash .ci/run`` at commit abc1234",
+                             ["Every run at 0.30 fF is on the circuits of commit abc1234."]) == 0
+    text = document.read_text()
+    assert "sign-off run of ``bash .ci/run`` at commit abc1234 (``values.csv``)" in text
+    assert "- Every run at 0.30 fF is on the circuits of commit abc1234." in text
+
+
 def test_project_configuration_rows_and_corners():
     found = wire_loads.configuration()
     corners = wire_loads.bench_corners(found)

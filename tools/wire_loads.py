@@ -25,8 +25,8 @@ import simulate  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "gazfa.toml"
 OUT = ROOT / "build" / "wire_loads"
-BASELINE = ROOT / "build" / "baseline" / "values_6439132.csv"
-BASELINE_RUN = "``bash .ci/run`` at commit 6439132"
+BASELINE = ROOT / "build" / "signoff" / "gazfa" / "spec" / "values.csv"
+BASELINE_RUN = "``bash .ci/run`` in this tree"
 DOCUMENT = ROOT / "doc" / "wire_loads.rst"
 NOMINAL = 0.15e-15
 DOUBLED = 0.30e-15
@@ -825,7 +825,7 @@ def runs_section(out, names):
     return list_table(["Run", "cwire", "State", "CPU minutes", "Command"], rows)
 
 
-def document(config, out, baseline_path, references):
+def document(config, out, baseline_path, references, baseline_run=BASELINE_RUN, notes=()):
     baseline = read_values(baseline_path)
     found = entries(config, out, baseline, references)
     missing = [entry for entry in found if entry["doubled"] is None and not entry.get("skipped")]
@@ -841,7 +841,7 @@ def document(config, out, baseline_path, references):
         "It is 0.15 fF at every corner. We ran every bench that has a wire load again with cwire = 0.30 fF and",
         "set each row of the specification and of the project beside its sign-off figure at 0.15 fF.",
         "",
-        "- The 0.15 fF figures come from the sign-off run of " + BASELINE_RUN + f" (``{Path(baseline_path).name}``)"
+        "- The 0.15 fF figures come from the sign-off run of " + baseline_run + f" (``{Path(baseline_path).name}``)"
         + (f", except {reference_text}, whose benches were rebuilt after it." if names else "."),
         "- The 0.30 fF figures come from ``python3 tools/wire_loads.py run --workers N``, one run of",
         "  tools/hand_run.py with ``--param cwire=3e-16`` for each bench and corner (the Runs table).",
@@ -849,10 +849,7 @@ def document(config, out, baseline_path, references):
         "  It is negative where the row is missed. For a two-sided row it is the distance to the nearer limit.",
         "- Margin moved is the margin at 0.30 fF less the margin at 0.15 fF, so a negative value is margin lost.",
         "- Stretch rows are marked and gate nothing.",
-        "- The ring, model and loop runs at both loads, the wire shares and the band plan were made on the",
-        "  circuits of commit 6439132. The buffer's bias and load mirrors were lengthened after them, for",
-        "  matching; the input pair that loads the ring is unchanged, and the ring's frequency at the lock",
-        "  point moved by about 0.1% (the spacing bench's run without mismatch).",
+        *[f"- {note}" for note in notes],
         "",
         "Rows",
         "----",
@@ -900,8 +897,8 @@ def document(config, out, baseline_path, references):
     return "\n".join(lines), missing
 
 
-def report(config, out, baseline_path, references, destination):
-    text, missing = document(config, out, baseline_path, references)
+def report(config, out, baseline_path, references, destination, baseline_run=BASELINE_RUN, notes=()):
+    text, missing = document(config, out, baseline_path, references, baseline_run, notes)
     Path(destination).write_text(text)
     print(f"wrote {destination}; {len(missing)} row entries without a figure at 0.30 fF")
     return 1 if missing else 0
@@ -949,6 +946,8 @@ def main(argv=None):
     document_mode.add_argument("--reference", nargs=3, action="append", default=[], metavar=("BENCH", "CORNER", "FOLDER"),
                                help="a rebuilt bench's run at 0.15 fF, a folder with figures.txt (repeatable)")
     document_mode.add_argument("--document", type=Path, default=DOCUMENT)
+    document_mode.add_argument("--baseline-run", default=BASELINE_RUN, help="the sign-off run that made --baseline")
+    document_mode.add_argument("--note", action="append", default=[], help="a line for the report's list of sources")
     modes.add_parser("share-bench", help="(under hand_run) measure the wire shares")
     modes.add_parser("band-search", help="(under hand_run) search the phase-node load")
     plan = modes.add_parser("band-plan", help="(under hand_run) every band with the phase-node load")
@@ -970,7 +969,8 @@ def main(argv=None):
             return 0 if records[0]["exit"] == 0 else 1
         if args.mode == "bands":
             return run_bands(config, args.workers, args.out, args.load)
-        return report(config, args.out, args.baseline, references_from(args.reference, config), args.document)
+        return report(config, args.out, args.baseline, references_from(args.reference, config), args.document,
+                      args.baseline_run, args.note)
     except WireError as failure:
         print(f"wire_loads: {failure}", file=sys.stderr)
         return 1

@@ -1,0 +1,24 @@
+# Wire shares: no operating point of the held loop
+
+## What failed
+
+`python3 tools/wire_loads.py shares` at commit a5dbe73 (build/wire_loads/shares_typical) failed in its first deck: the operating point of the loop bench's netlist held still (REF low, pump off, HOLD high so that VCTRL sits at VHOLD, band 7, divider in reset), which the share bench needs before it ties every net to its DC level. ngspice reported "Transient op failed, timestep too small" after dynamic gmin, true gmin and source stepping had all failed, with singular-matrix warnings at the PFD's FB input, the pump's switch nodes and a ring stage's stack node.
+
+## What was tried
+
+Each on the same deck, at typical, each failing the same way:
+
+1. ngspice's default sparse solver instead of KLU.
+2. Node sets of VCTRL, the filter's C1 node and VREG at VHOLD (0.425 V), on both solvers.
+3. The same with the eight ring phases at 0.21 V, half of VREG, where the balanced ring sits.
+4. The same with the ring's kicked start (P0 and P1 at 0 V, P4 and P5 at VHOLD) as node sets.
+5. itl1=1000 with 100 gmin and 100 source steps, on both solvers; gmin raised to 1e-9 S; gear integration for the transient step.
+6. The deck without its eight phase buffers (a diagnosis only): it failed too, so the buffer's long mirrors alone do not explain it.
+
+## Cause
+
+Not found. The share bench needs the ring's balanced operating point, which is unstable: while ngspice ramps the sources or steps in time to reach it, the ring starts to oscillate, so neither source stepping nor the transient operating point can settle, and Newton from the default start does not reach it. The earlier share run, on the circuits before the phase buffer's mirrors were lengthened, had found it.
+
+## Fix
+
+None yet. The wire shares in doc/wire_loads.rst are missing from this run, and the report says so; the figures of the earlier run stand in the design review's F10 entry, named as from those circuits. The item stays in signoff/pending (`report.wire_loads`). A bench that holds the ring stopped in a defined static state, rather than at its balanced point, would give the share bench an operating point that exists on every solver.
