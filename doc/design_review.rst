@@ -137,8 +137,12 @@ Second review
      - major
      - SAFE is sampled by a flip-flop in the pointer on LOAD and acts only at the LOAD edge, in
        both directions, so it never reaches the index register directly.
-     - ``spice/pointer.sp``. The synth cells bench launches SAFE from QUARTER only. A sweep of an
-       asynchronous SAFE edge across the LOAD edge is listed (``case.safe_sweep``).
+     - ``spice/pointer.sp``. The synth cells bench launches SAFE from QUARTER, then sweeps an
+       asynchronous SAFE edge across the LOAD rise in both directions (``make synth_cells``, runs
+       build/safe/chains_CORNER at commit a5dbe73): shortest period 499.98, 499.96 and 500.00 ps
+       at typical, slow and fast, no runt and no select fault. At slow an edge 8.8 ps before the
+       LOAD rise left the SAFE flop undecided until 10 ps after the LOAD edge, which is listed
+       with its fix (``pointer.safe_resolution``, doc/failures/safe-held-late-resolution.md).
    * - C4
      - Bands 6% apart that span only 12% leave no window for a 3% temperature drift.
      - major
@@ -230,15 +234,17 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - The loop bench runs 150 ns, at 3 ps at the fast corner, and fits its gain over the whole
        trim (doc/failures/loop-trim-gain.md). signoff queues its runs in the order of the rows,
        which put the fast loop tenth of eleven behind eight slots, so ``make check`` gives every
-       run a slot (``signoff run -j 11``) and all start at once. The crossings and the doubled
-       wire loads are to be make targets outside CI.
-     - .ci/run prints its elapsed minutes: 50 in a fresh clone of commit abb7cd9, with the fast
-       loop the longest run at 47 minutes while it shares the cores. doc/ci_timing.rst records the
-       time of each bench at each corner in that sign-off run, before the mismatch seeds and the
-       power bench joined it. The seeds now run at a 3 ps step and a lower priority, the synth
-       bench's ten at once, so that the single runs which set the sign-off's length keep their
-       cores, and the unit tests run beside the sign-off. The aim of 30 minutes is not reached,
-       since the fast loop alone needs about 38 minutes of one core.
+       run a slot (``signoff run -j 13``) and all start at once. The crossings, the doubled
+       wire loads and the SAFE sweep are make targets outside CI.
+     - .ci/run prints its elapsed minutes: 41 in a fresh clone of commit 5cdeb1d with the 30
+       spacing seeds, the 10 synth seeds and the power bench in it, on this 8-core machine with
+       nothing else running. doc/ci_timing.rst records the wall time of each bench at each corner
+       in that run; the synth bench's seeds were the longest at 40.2 minutes, the fast loop 39.2.
+       The seeds run at a 3 ps step and a lower priority so that the single runs keep their cores,
+       the synth seeds trim on the oscillator with only the mux as its phase load, and the unit
+       tests run beside the sign-off. The aim of 30 minutes is not reached: the whole sign-off
+       is about 300 CPU-minutes on 8 cores, of which the two seed benches take about 110 (the
+       CPU times of the runs at doubled wires in doc/wire_loads.rst).
    * - F7
      - The model's oscillator ran at 5.7 GHz at 0 V, where the ring does not oscillate.
      - blocker
@@ -264,13 +270,19 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - minor
      - A report of each block's wire load as a share of its node capacitance, and the band plan
        with the ring at 0.8 of its speed.
-     - doc/wire_loads.rst, written by ``make wire_loads`` (tools/wire_loads.py). The ring, model and
-       loop benches at 0.30 fF at every corner cost no row more than 6.6% of its limit in margin. The wire
-       is 0.17% of a ring phase node but 38% to 67% of the digital nets (median of the toggle, PFD,
-       pointer, divider and mux). An 18.7 fF load on each phase node slows the ring to 0.8 of its
-       speed, and 2.5 GHz then stays inside two adjacent bands at every corner (overlap 43.7%, 16.8%
-       and 50.0% at typical, slow and fast). The spacing, synth and power benches at 0.30 fF have
-       not run (``report.wire_loads``).
+     - doc/wire_loads.rst, written by ``make wire_loads`` (tools/wire_loads.py): every bench with a
+       wire load (ring, model and loop at every corner; spacing, synth and power at typical) ran
+       at 0.30 fF at commit a5dbe73 and is set beside the sign-off run of ``bash .ci/run`` at
+       commit 5cdeb1d. Every binding row still holds; the largest loss is phase_spacing, from
+       +1.016 to +0.776 ps of margin (2.984 to 3.224 ps over the 30 seeds, 6.0% of the limit), and
+       the synth's shortest period over its 10 seeds moves from 497.12 to 496.43 ps. An 18.6 fF load
+       on each phase node slows the ring to 0.8 of its speed, and 2.5 GHz then stays inside two
+       adjacent bands at every corner (overlap 43.8%, 16.8% and 50.1% at typical, slow and fast).
+       The wire shares found no operating point of the held loop on the present circuits
+       (doc/failures/wire-shares-operating-point.md, ``report.wire_loads``). On the circuits
+       before the phase buffer's mirrors were lengthened they were 0.17% of ring phase P0 (ring median 1.7%) and
+       38% to 67% of the digital nets (median of the toggle, PFD, pointer, divider and mux), from
+       the same command (doc/wire_loads.rst at commit 663ec3e).
    * - F11
      - FB sat 2.6 ps before REF in lock, unexplained.
      - minor

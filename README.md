@@ -30,62 +30,58 @@ blocks at the corner, as the last column says. ASAP7 has no analog layout here, 
 specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast
 (ff, 0.735 V, -20 C, passives -15%/-10%). The mismatch column is the worst over fixed seeds at
 typical, in which every transistor of the IP carries its own threshold offset drawn from 30 mV /
-sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). The last column
-but one is the worst corner with every wire load doubled to 0.30 fF (doc/wire_loads.rst), and
-"not run" means that bench has not been run with doubled wires. Each figure comes from the run named
-under the table. Runs [1] to [3] and [5], and the doubled wires, were made on the circuits of commit
-6439132, before the phase buffer's mirrors were lengthened for matching (its input pair, which loads
-the ring, and its currents are unchanged, and the ring at the lock point moved by 0.1%); runs [4],
-[6] and [7] are on the present circuits. The sign-off run of `bash .ci/run` in a fresh clone of this
-tree gives every row on the present circuits (build/signoff/gazfa/spec/values.csv of that run).
+sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). Every figure of the
+corner and mismatch columns comes from one sign-off run: `bash .ci/run` in a fresh clone of commit
+5cdeb1d, 41 minutes on 8 cores, SIGNOFF OPEN with only the flow's three rows open
+(build/signoff/gazfa/spec/values.csv of that run, and each bench's output beside it). The last
+column but one is the worst corner with every wire load doubled to 0.30 fF, from the runs of
+doc/wire_loads.rst at commit a5dbe73, whose circuits are the same.
 
 | Figure | Limit | Typical | Slow | Fast | Mismatch (typical) | Wires doubled (worst) | Source |
 |---|---|---|---|---|---|---|---|
-| Cold start, RSTB to LOCKED, band search included (model.lock_us) | <= 3 us | 1.902 us | 1.902 us | 2.030 us | | 2.030 us | model [1] |
-| Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.0 ps | 498.5 ps | 499.5 ps | | 498.1 ps | model [1] |
-| Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 65.8 deg | 64.1 deg | 65.4 deg | | 64.1 deg | model [1] |
-| Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.08 MHz | 5.56 MHz | 4.93 MHz | | 4.93 to 5.52 MHz | model [1] |
-| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.57 ps | 3.00 ps | 2.31 ps | | 2.96 ps | model [1] |
+| Cold start, RSTB to LOCKED, band search included (model.lock_us) | <= 3 us | 1.774 us | 1.774 us | 2.030 us | | 2.030 us | model [1] |
+| Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.3 ps | 498.5 ps | 499.3 ps | | 498.2 ps | model [1] |
+| Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 65.8 deg | 64.0 deg | 65.4 deg | | 64.1 deg | model [1] |
+| Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.09 MHz | 5.57 MHz | 4.95 MHz | | 4.95 to 5.52 MHz | model [1] |
+| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.57 ps | 2.89 ps | 2.32 ps | | 2.96 ps | model [1] |
 | Fractional spur at FREQ 10.1 with a dither of +-0.1 (model.frac_spur_dbc, stretch) | <= -35 dBc | -20.05 dBc, missed | -20.05 dBc, missed | -20.05 dBc, missed | | -20.05 dBc, missed | model [1] |
-| Relock after a forced relock, and after the reference returns | | 1.91, 1.92 us | 1.78, 1.79 us | 2.04, 2.05 us | | | model [1] |
-| VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.11 mV | 3.96 mV | 4.62 mV | | | model [1] |
+| Relock after a forced relock, and after the reference returns | | 1.78, 1.92 us | 1.91, 1.79 us | 2.04, 2.05 us | | | model [1] |
+| VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.12 mV | 4.07 mV | 4.63 mV | | | model [1] |
 | Lock held through a ramp from -20 C to 110 C after a cold lock | 1 | 1 | 1 | 1 | | | model [1] |
-| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.72 ps) | 1 (worst 1.36 ps) | 1 (worst 2.14 ps) | | 1 (worst 3.22 ps) | schematic [2] |
-| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -83.4 dBc | -87.6 dBc | -80.7 dBc | | -84.1 dBc | schematic [2] |
-| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 5.2% | 11.6% | 6.3% | | 6.9% | schematic and model [2] |
-| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.2% | 33.1% | 49.5% | | 33.7% | schematic [3] |
-| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.6% | 36.2% | 49.2% | | 36.2% | schematic [3] |
-| Adjacent-phase spacing error at 2.5 GHz, untrimmed (spacing.error_ps; typical without mismatch) | <= 4 ps | 0.006 ps | row at typical | row at typical | 2.97 ps (seed 1, ph2 to ph3) | not run | schematic [6] |
-| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.001 ps | 0.002 ps | 0.001 ps | | 0.002 ps | schematic [3] |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps; typical without mismatch) | >= 490 ps | 499.2 ps | row at typical | row at typical | 497.10 ps over 10 seeds (seed 2) | not run | schematic [4] |
-| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | 1 | row at typical | row at typical | 1 over 10 seeds | not run | schematic [4] |
+| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 2.56 ps) | 1 (worst 1.72 ps) | 1 (worst 1.55 ps) | | 1 (worst 2.77 ps) | schematic [2] |
+| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -85.5 dBc | -85.2 dBc | -84.2 dBc | | -84.9 dBc | schematic [2] |
+| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 5.6% | 13.3% | 9.1% | | 11.6% | schematic and model [2] |
+| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.5% | 33.2% | 49.7% | | 33.9% | schematic [3] |
+| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 44.9% | 36.1% | 49.1% | | 36.2% | schematic [3] |
+| Adjacent-phase spacing error at 2.5 GHz, untrimmed (spacing.error_ps; typical without mismatch) | <= 4 ps | 0.006 ps | row at typical | row at typical | 2.98 ps (seed 1, ph2 to ph3) | 3.22 ps (seed 1, ph2 to ph3) | schematic [6] |
+| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.002 ps | 0.002 ps | 0.001 ps | | 0.002 ps | schematic [3] |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | row over the seeds | row at typical | row at typical | 497.12 ps over 10 seeds (seed 2) | 496.43 ps (seed 4) | schematic [4] |
+| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | row over the seeds | row at typical | row at typical | 1 over 10 seeds | 1 | schematic [4] |
 | Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 1.95 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
 | Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 | Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 
-Runs:
+Runs, each a bench of that sign-off run (`signoff run -j 13 signoff/gazfa.toml` under `make
+check`), which `signoff sim signoff/gazfa.toml BENCH --corner CORNER` or `make BENCH CORNER=...`
+repeats alone:
 
-1. `signoff sim signoff/gazfa.toml model --corner CORNER --out build/final/model_CORNER`, the model
-   bench: blocks measured on transistors at the corner, the behavioural loop fitted to them and run
-   with the control logic of rtl/ co-simulated in Icarus, and the noise budget
+1. The model bench: blocks measured on transistors at the corner, the behavioural loop fitted to
+   them and run with the control logic of rtl/ co-simulated in Icarus, and the noise budget
    (model/README.md, doc/noise_budget.md).
-2. `python3 tools/hand_run.py CORNER build/final/loop_CORNER -- python3 benches/loop.py` (`make loop`).
-3. `python3 tools/hand_run.py CORNER build/ring/ring_CORNER -- python3 benches/ring.py`, the runs
-   ring_typical_final, ring_slow and ring_fast_final.
-4. `GAZFA_WORKERS=4 python3 tools/hand_run.py typical build/hand/synth_typical -- python3
-   benches/synth.py` at commit 14a9e37, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop
-   would hold it. The ten seeds read 497.36, 497.10, 497.84, 497.28, 499.16, 498.77, 497.34, 498.66,
-   498.45 and 498.66 ps, one switch cycle each; seed synth-10's ring settled slowly, and it ran with
-   its releases at twice their times. The figure without mismatch is the sign-off run of commit
-   6439132.
-5. The logic bench (`python3 benches/logic.py`, `make logic`) in that sign-off run, Icarus, on
-   the band curves that the ring bench measured at typical, slow, fast and the three crossings
-   (tests/cases/band_curves_*.csv, each naming its run).
-6. `GAZFA_WORKERS=4 python3 tools/hand_run.py typical build/coord/spacing_typical_b3 -- python3
-   benches/spacing.py`, the run without mismatch and 30 seeds (doc/attempts/phase_spacing.md, attempt 2).
-7. `python3 tools/hand_run.py typical build/coord/power_typical_b3 -- python3 benches/power.py`, the
-   whole IP in lock, each block on its own supply, and OpenSTA on the Yosys netlist of the logic
-   with the activity of its gate-level simulation at FREQ 10.0.
+2. The loop bench (`make loop`): the PLL on transistors from its lock point, the phase error
+   after the step, and the fitted model beside it.
+3. The ring bench: every band over the control window, drift, gain and the phase spacing without
+   mismatch.
+4. The synth bench, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop would hold it.
+   The ten seeds read 497.23, 497.12, 497.87, 497.29, 499.17, 498.72, 497.32, 498.68, 498.44 and
+   498.72 ps, one switch cycle each.
+5. The logic bench (`python3 benches/logic.py`, `make logic`), Icarus, on the band curves that the
+   ring bench measured at typical, slow, fast and the three crossings (tests/cases/band_curves_*.csv,
+   each naming its run).
+6. The spacing bench: the run without mismatch and 30 seeds. Seeds spacing-06 and spacing-29 ran
+   again with their settling time doubled, and spacing-19 with a finer step.
+7. The power bench: the whole IP in lock, each block on its own supply, and OpenSTA on the Yosys
+   netlist of the logic with the activity of its gate-level simulation at FREQ 10.0.
 
 ![Lock transient at typical](doc/plots/lock_typical.png)
 
@@ -94,30 +90,30 @@ Runs:
 ![Phase noise by source at typical](doc/plots/phase_noise_typical.png)
 
 The lock transient is the transistor loop at typical [2] with the fitted model beside it, drawn by
-`python3 benches/plot_lock.py build/final/loop_typical doc/plots/lock_typical.png --corner typical`. The cold start
-is the model bench's run at typical [1], drawn by `python3 model/plot_cold_start.py
-build/final/model_typical/spec/model/typical/disturbances doc/plots/cold_start_typical.png`, and the phase noise is the budget at
-typical (doc/noise_budget.md).
+`python3 benches/plot_lock.py build/signoff/gazfa/spec/loop/typical doc/plots/lock_typical.png --corner typical`.
+The cold start is the model bench's run at typical [1], drawn by `python3 model/plot_cold_start.py
+build/signoff/gazfa/spec/model/typical/disturbances doc/plots/cold_start_typical.png`, both from the
+sign-off run above. The phase noise is the budget at typical from its own run (doc/noise_budget.md).
 
 Random jitter by source (ps rms, 10 kHz to 100 MHz, model [1]). The reference is an assumed clean
 source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet will state.
 
 | Source | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring | 1.50 | 2.04 | 1.20 |
-| Regulator | 1.11 | 1.21 | 1.03 |
-| Filter resistor | 1.67 | 1.71 | 1.61 |
+| Ring | 1.49 | 1.87 | 1.20 |
+| Regulator | 1.12 | 1.22 | 1.04 |
+| Filter resistor | 1.68 | 1.71 | 1.61 |
 | Pump and bias | 0.40 | 0.56 | 0.32 |
 | Reference (assumed) | 0.38 | 0.39 | 0.38 |
-| Total | 2.57 | 3.00 | 2.31 |
+| Total | 2.57 | 2.89 | 2.32 |
 
 Block figures from the block benches (schematic, no row of the specification):
 
 | Block | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| ring | oscillator gain in the band in use | 15.6 GHz/V | 12.7 GHz/V | 17.2 GHz/V | [3] |
-| ring | drift at fixed VCTRL, -20 C to 110 C (plan 3%) | +13.5% | +12.3% | +13.6% | [3] |
-| ring | largest band spacing at VHOLD (plan 6%) | 4.85% | 5.43% | 4.47% | [3] |
+| ring | oscillator gain in the band in use | 15.7 GHz/V | 12.7 GHz/V | 17.3 GHz/V | [3] |
+| ring | drift at fixed VCTRL, -20 C to 110 C (plan 3%) | +13.4% | +12.2% | +13.5% | [3] |
+| ring | largest band spacing at VHOLD (plan 6%) | 4.87% | 5.44% | 4.46% | [3] |
 | pump | up / down current at VCTRL 0.425 V | 40.14 / 40.14 uA | 44.47 / 44.47 uA | 40.74 / 40.74 uA | `make pump CORNER=...` |
 | pump | worst up/down mismatch, 0.35 to 0.50 V | 0.012% | 0.30% | 0.010% | `make pump` |
 | bias | VHOLD (0.607 of VDD), and the filter within 1 mV of it after enable | 0.425 V, 0.12 us | 0.404 V, 0.19 us | 0.446 V, 0.075 us | `make pump` |
@@ -134,9 +130,10 @@ the platform's typical library, with no clock tree or wire load, so its figure i
 until the flow's routed netlist replaces it.
 
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points are the logic's OpenROAD flow and planted faults, the datasheet, the crossing runs of
-the loop, the fractional spur (a stretch row), and the ring's gain and temperature drift, both
-about five times the plan's.
+open points are the logic's OpenROAD flow and planted faults, the datasheet, the pointer's SAFE
+flop, which at slow resolved 10 ps after the LOAD edge in the SAFE sweep, the wire shares on the
+present circuits, the fractional spur (a stretch row), and the ring's gain and temperature drift,
+both about five times the plan's.
 
 ## Use
 
@@ -157,8 +154,13 @@ the sign-off a slot of its own and runs the unit tests beside it (doc/ci_timing.
 each run). Two sweeps stay outside CI because each takes hours of CPU: `make crossings` runs every
 block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and
 `make wire_loads` runs the benches with every wire load doubled (doc/wire_loads.rst). The
-synthesizer cells bench also sweeps an asynchronous SAFE edge across the pointer's LOAD rise, which
-takes 2.5 to 3 hours of one core a corner.
+synthesizer cells bench (`make synth_cells`) also sweeps an asynchronous SAFE edge across the
+pointer's LOAD rise, in chains of eight points that run at once (GAZFA_WORKERS of them), about 3
+hours of one core a corner. At commit a5dbe73 it ran at typical, slow and fast (schematic,
+build/safe/chains_CORNER): 64, 62 and 64 points in 16 transients each, shortest CLK_OUT period
+499.98, 499.96 and 500.00 ps, no runt edge and no select fault. At slow one SAFE edge 8.8 ps before
+the LOAD rise left the pointer's SAFE flop undecided until 10 ps after the LOAD edge
+(doc/failures/safe-held-late-resolution.md, listed as `pointer.safe_resolution`).
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in
