@@ -14,6 +14,7 @@ Each on the same deck, at typical, each failing the same way:
 4. The same with the ring's kicked start (P0 and P1 at 0 V, P4 and P5 at VHOLD) as node sets.
 5. itl1=1000 with 100 gmin and 100 source steps, on both solvers; gmin raised to 1e-9 S; gear integration for the transient step.
 6. The deck without its eight phase buffers (a diagnosis only): it failed too, so the buffer's long mirrors alone do not explain it.
+7. Continuation: a DC sweep of the main supply from 0.3 V (where the point solved) up to 0.7 V in 2 mV steps before the operating point, on both solvers; the sweep lost the point on the way up.
 
 ## Cause
 
