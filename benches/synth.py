@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import ring  # noqa: E402
 import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -317,7 +318,6 @@ OPTIONS = ".options method=trap klu rshunt=1e9"
 
 def run_on_either_solver(text, where, name, benign=None):
     """run_deck on KLU, and once more on the sparse solver where KLU found no operating point."""
-    import ring
     try:
         return simulate.run_deck(text, where, name, minutes=RUN_MINUTES, benign=benign)
     except simulate.SimulationError as failure:
@@ -350,10 +350,10 @@ def phase_load():
     return "\n".join(lines)
 
 
-def trim_circuit(vdd, band, vctrl, times, stop, step):
+def trim_circuit(vdd, band, vctrl, stop, step):
     """The synth deck's oscillator with the synthesizer's mux as its phase load, and no pointer,
     toggle or logic: the ring sees only the buffers' inputs, so its frequency is the whole deck's at
-    a third of the devices. times is unused, since nothing is released; it keeps the signature of circuit."""
+    a third of the devices."""
     return "\n\n".join([
         "synth bench: short run of the ring at a seed's offsets",
         simulate.header_lines() + f"\n{OPTIONS}",
@@ -386,7 +386,6 @@ TAIL = 2e-9
 
 def ring_setting(where):
     """Band, VCTRL and gain (Hz/V) for 2.5 GHz at this corner, from the ring bench's tuning curve."""
-    import ring
     return ring.setting_with_gain(2.5e9, where / "ring")
 
 
@@ -476,7 +475,7 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
     for stretch in STRETCHES:
         times = stretched(stretch)
         trim = folder / ("trim" if stretch == STRETCHES[0] else "trim_again")
-        text, _ = mismatch.draw_for_bench(trim_at(vctrl, TRIM_STOP * stretch, times), seed)
+        text, _ = mismatch.draw_for_bench(trim_at(vctrl, TRIM_STOP * stretch), seed)
         run_on_either_solver(text, trim, "trim")
         time, columns = simulate.read_wrdata(trim / "waves.txt")
         if len(columns) != 1:
@@ -545,8 +544,8 @@ def main():
     def deck_at(control, stop, times=TIMES):
         return circuit(image, vdd, band, control, times, stop, MAX_STEP)
 
-    def trim_at(control, stop, times=TIMES):
-        return trim_circuit(vdd, band, control, times, stop, MAX_STEP)
+    def trim_at(control, stop):
+        return trim_circuit(vdd, band, control, stop, MAX_STEP)
 
     # MISMATCH SEEDS
     # Every seed at once unless GAZFA_WORKERS says otherwise: the seeds are few and long, and at a

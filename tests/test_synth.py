@@ -190,7 +190,7 @@ def test_short_run_loads_the_phases_with_the_mux_and_draws_the_same_offsets(ip_e
     full, full_devices = synth.mismatch.draw_for_bench(
         synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP), "synth-04", extra=extra)
     short, short_devices = synth.mismatch.draw_for_bench(
-        synth.trim_circuit(0.7, 7, 0.4242, synth.TIMES, synth.TRIM_STOP, synth.MAX_STEP), "synth-04")
+        synth.trim_circuit(0.7, 7, 0.4242, synth.TRIM_STOP, synth.MAX_STEP), "synth-04")
     oscillator = {d["path"]: d["delvtrand"] for d in full_devices if not d["path"].lower().startswith("xsynthesizer.")}
     short_offsets = {d["path"]: d["delvtrand"] for d in short_devices}
     assert oscillator and all(short_offsets[path] == offset for path, offset in oscillator.items())

@@ -107,21 +107,24 @@ source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet will state.
 | Reference (assumed) | 0.38 | 0.39 | 0.38 |
 | Total | 2.57 | 2.89 | 2.32 |
 
-Block figures from the block benches (schematic, no row of the specification):
+Block figures from the block benches (schematic, no row of the specification). [B] is `make pump`,
+`make pfd` and `make divider` at each corner at commit a6067e6, each `python3 tools/hand_run.py CORNER
+build/hand/blocks/BENCH_CORNER -- python3 benches/BENCH.py`; [C] is the synthesizer cells bench's
+figures before its SAFE sweep, in the sweep runs at commit a5dbe73 (build/safe/chains_CORNER).
 
 | Block | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | ring | oscillator gain in the band in use | 15.7 GHz/V | 12.7 GHz/V | 17.3 GHz/V | [3] |
 | ring | drift at fixed VCTRL, -20 C to 110 C (plan 3%) | +13.4% | +12.2% | +13.5% | [3] |
 | ring | largest band spacing at VHOLD (plan 6%) | 4.87% | 5.44% | 4.46% | [3] |
-| pump | up / down current at VCTRL 0.425 V | 40.14 / 40.14 uA | 44.47 / 44.47 uA | 40.74 / 40.74 uA | `make pump CORNER=...` |
-| pump | worst up/down mismatch, 0.35 to 0.50 V | 0.012% | 0.30% | 0.010% | `make pump` |
-| bias | VHOLD (0.607 of VDD), and the filter within 1 mV of it after enable | 0.425 V, 0.12 us | 0.404 V, 0.19 us | 0.446 V, 0.075 us | `make pump` |
-| PFD | reset pulse, gain | 51 ps, 1.003 | 72 ps, 1.004 | 38 ps, 1.003 | `make pfd` |
-| PFD | static phase offset, equal and real input edges | -0.60, +0.64 ps | -0.50, +0.35 ps | -0.33, +0.97 ps | `make pfd` |
+| pump | up / down current at VCTRL 0.425 V | 40.14 / 40.14 uA | 44.47 / 44.47 uA | 40.74 / 40.74 uA | [B] |
+| pump | worst up/down mismatch, 0.35 to 0.50 V | 0.012% | 0.30% | 0.010% | [B] |
+| bias | VHOLD (0.607 of VDD), and the filter within 1 mV of it after enable | 0.425 V, 0.12 us | 0.404 V, 0.19 us | 0.446 V, 0.075 us | [B] |
+| PFD | reset pulse, gain | 51 ps, 1.003 | 72 ps, 1.004 | 38 ps, 1.003 | [B] |
+| PFD | static phase offset, equal and real input edges | -0.60, +0.64 ps | -0.50, +0.35 ps | -0.33, +0.97 ps | [B] |
 | regulator | VREG noise at 1 MHz, 10% to 90% step response | 1.82 nV/rtHz, 0.87 ns | 2.38 nV/rtHz, 1.25 ns | 1.51 nV/rtHz, 0.64 ns | [1], [3] |
-| divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | `make divider` |
-| synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | `make synth_cells` |
+| divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | [B] |
+| synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | [C] |
 
 Power at typical, FREQ 10.0, the whole IP in lock [7]: ring 0.29 mW, regulator 0.64 mW, eight buffers with their isolating
 inverters 0.45 mW, pump 0.08 mW, bias 0.09 mW, synthesizer cells 0.08 mW, divider 0.007 mW, PFD
