@@ -33,7 +33,8 @@ typical, in which every transistor of the IP carries its own threshold offset dr
 sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). Every figure of the
 corner and mismatch columns comes from one sign-off run: `bash .ci/run` in a fresh clone of commit
 5cdeb1d, 41 minutes on 8 cores, SIGNOFF OPEN with only the flow's three rows open
-(build/signoff/gazfa/spec/values.csv of that run, and each bench's output beside it). The last
+(build/signoff/gazfa/spec/values.csv of that run, and each bench's output beside it). The same
+command at commit 80c1ad5 took 42 minutes and gave every row the same figure. The last
 column but one is the worst corner with every wire load doubled to 0.30 fF, from the runs of
 doc/wire_loads.rst at commit a5dbe73, whose circuits are the same.
 
