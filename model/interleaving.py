@@ -17,8 +17,16 @@ NEIGHBOURHOOD = 64               # bins either side for the local median
 LINES_KEPT_DB = 40               # undithered lines within this of the largest are followed
 FLAT_TOP = (0.21557895, -0.41663158, 0.277263158, -0.083578947, 0.006947368)
 MAIN_LOBE = 6                    # bins next to the carrier, where the detrended error's own lobe sits
-KNOWN_PORTS = {"QUARTER", "RSTB", "SAFE", "FREQ", "RAMP_ENABLE", "RAMP_SHIFT", "DITHER_ENABLE", "DITHER", "I", "C"}
+KNOWN_PORTS = {"QUARTER", "RSTB", "SAFE", "FREQ", "RAMP_ENABLE", "RAMP_SHIFT", "DITHER_ENABLE", "DITHER_PAIRED",
+               "DITHER", "I", "C"}
 LEAD_GROUPS = 4                  # groups printed past the reset release
+MODES = ("independent", "paired")
+
+# the synth logic's dither generator
+SEED = 0x9E3779B97F4A7C15
+LFSR_BITS = 64
+LFSR_MASK = 0xD800000000000000   # x^64 + x^63 + x^61 + x^60 + 1, shifted right
+SIZE_BITS = 10
 
 
 class InterleavingError(ValueError):
@@ -42,21 +50,66 @@ def value_of(word):
 
 
 # PERIOD SEQUENCES
-def mirror_steps(word, cycles=CYCLES, dither=0.0, seed=1):
-    """Phase steps of each output cycle from a Python copy of the fraction accumulator.
-
-    With a dither, every cycle's fraction gets its own uniform offset of up to min(D, r, 1 - r),
-    drawn independently (numpy's generator, fixed seed), unlike the synth logic's pairs."""
+def mirror_steps(word, cycles=CYCLES):
+    """Phase steps of each output cycle from a Python copy of the fraction accumulator, without dither."""
     if cycles < 2:
         raise InterleavingError("a sequence needs two cycles or more")
     whole, fraction = word >> FRACTION_BITS, word & ((1 << FRACTION_BITS) - 1)
-    one = 1 << FRACTION_BITS
-    bound = min(round(dither * one), fraction, one - fraction)
     increments = np.full(cycles, fraction, dtype=np.int64)
-    if bound > 0:
-        increments += np.random.default_rng(seed).integers(-bound, bound + 1, cycles)
     carries = np.diff(np.concatenate([[0], np.cumsum(increments) >> FRACTION_BITS]))
     return whole + carries
+
+
+def advance(state):
+    """The dither LFSR one logic cycle on, a whole register of shifts."""
+    for _ in range(LFSR_BITS):
+        state = (state >> 1) ^ (LFSR_MASK if state & 1 else 0)
+    return state
+
+
+def magnitude_of(dither):
+    if not 0 <= dither < 1:
+        raise InterleavingError(f"the dither magnitude must lie from 0 to 1, not {dither!r}")
+    return round(dither * (1 << FRACTION_BITS))
+
+
+def mode_check(mode):
+    if mode not in MODES:
+        raise InterleavingError(f"dither mode {mode!r}, not one of {', '.join(MODES)}")
+    return mode == "paired"
+
+
+def replay_steps(word, cycles=CYCLES, dither=0.0, mode="independent", seed=SEED):
+    """Phase steps of each output cycle from a bit-exact copy of the synth logic at a fixed word, ramp off.
+
+    It follows the logic's registers from the first group after its reset: the LFSR, the four sizes
+    drawn with the last word's bound, their signs, that bound and the accumulator."""
+    if cycles < 2:
+        raise InterleavingError("a sequence needs two cycles or more")
+    paired = mode_check(mode)
+    one = 1 << FRACTION_BITS
+    whole, fraction = word >> FRACTION_BITS, word & (one - 1)
+    bound = min(magnitude_of(dither), fraction, one - fraction)
+    lfsr, limit, accumulator = seed, 0, 0
+    sizes, signs = [0] * 4, [0] * 4
+    steps = []
+    while len(steps) < cycles:
+        total = accumulator
+        for k in range(4):
+            source = k & 2 if paired else k
+            offset = min(sizes[source], bound)
+            lower = signs[source] ^ (k & 1) if paired else signs[k]
+            carried = total >> FRACTION_BITS
+            total += fraction - offset if lower else fraction + offset
+            steps.append(whole + (total >> FRACTION_BITS) - carried)
+        accumulator = total & (one - 1)
+        for k in range(4):
+            draw = lfsr >> (11 * k)
+            sizes[k] = ((2 * (draw & ((1 << SIZE_BITS) - 1)) + 1) * limit) >> (SIZE_BITS + 1)
+            signs[k] = draw >> SIZE_BITS & 1
+        limit = bound
+        lfsr = seed if lfsr == 0 else advance(lfsr)
+    return np.array(steps[:cycles])
 
 
 def synth_ports(source=SYNTH):
@@ -84,6 +137,7 @@ module interleaving_driver;
         .RAMP_ENABLE  (1'b0),
         .RAMP_SHIFT   (5'd0),
         .DITHER_ENABLE(1'b{enable}),
+        .DITHER_PAIRED(1'b{paired}),
         .DITHER       (20'h{dither:05X}),
         .I            (integer_part),
         .C            (carries)
@@ -103,22 +157,22 @@ endmodule
 """
 
 
-def rtl_steps(word, folder, cycles=CYCLES, dither=0.0, source=SYNTH):
+def rtl_steps(word, folder, cycles=CYCLES, dither=0.0, source=SYNTH, mode="independent"):
     """Phase steps of each output cycle from the synth logic itself, run in Icarus, ramp off.
 
     dither is the magnitude D as a fraction of one phase step, and zero turns the dither off."""
     ports = synth_ports(source)
     if ports != KNOWN_PORTS:
         raise InterleavingError(f"module synth has ports {sorted(ports)}, and the driver knows {sorted(KNOWN_PORTS)}")
-    if not 0 <= dither < 1:
-        raise InterleavingError(f"the dither magnitude must lie from 0 to 1, not {dither!r}")
-    magnitude = round(dither * (1 << FRACTION_BITS))
+    paired = mode_check(mode)
+    magnitude = magnitude_of(dither)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     groups = -(-cycles // 4) + LEAD_GROUPS
-    tag = f"{word:06x}_{magnitude:05x}"
+    tag = f"{word:06x}_{magnitude:05x}_{mode}"
     driver = folder / f"interleaving_{tag}.sv"
-    driver.write_text(DRIVER.format(word=word, enable=int(magnitude > 0), dither=magnitude, groups=groups))
+    driver.write_text(DRIVER.format(word=word, enable=int(magnitude > 0), paired=int(paired), dither=magnitude,
+                                    groups=groups))
     image = folder / f"interleaving_{tag}.vvp"
     try:
         subprocess.run(["iverilog", "-g2012", "-o", str(image), str(driver), str(source)],
@@ -223,15 +277,18 @@ def noise_density(error, period, offset, width=0.2):
 
 
 # BOOK
-def book(folder, freq=10.1, dither=0.1, cycles=CYCLES):
-    """The deterministic book at one FREQ: interleaving without dither, and the largest spur with it."""
+def book(folder, freq=10.1, dither=0.1, cycles=CYCLES, mode="independent"):
+    """The deterministic book at one FREQ: interleaving without dither, and the largest spur with the dither
+    of the given mode."""
     word = word_of(freq)
     exact = value_of(word)
     period = exact * PHASE_STEP
     plain = rtl_steps(word, folder, cycles)
     if not np.array_equal(plain, mirror_steps(word, cycles)):
         raise InterleavingError("the synth logic and the Python accumulator disagree without dither")
-    dithered = rtl_steps(word, folder, cycles, dither)
+    dithered = rtl_steps(word, folder, cycles, dither, mode=mode)
+    if not np.array_equal(dithered, replay_steps(word, cycles, dither, mode)):
+        raise InterleavingError(f"the synth logic and its Python replay disagree with the {mode} dither")
     if set(np.unique(dithered)) - {word >> FRACTION_BITS, (word >> FRACTION_BITS) + 1}:
         raise InterleavingError("a dithered step is neither I nor I + 1")
 
@@ -244,6 +301,7 @@ def book(folder, freq=10.1, dither=0.1, cycles=CYCLES):
             "interleave_pp_ps": float(np.ptp(error) * 1e12), "interleave_spur_dbc": spur,
             "interleave_spur_mhz": spur_offset / 1e6, "frac_spur_dbc": frac, "frac_spur_mhz": frac_offset / 1e6,
             "dithered_pp_ps": float(np.ptp(error_dithered) * 1e12),
+            "dithered_mean_error": float(np.mean(dithered) - exact),
             "dither_noise_1mhz_dbc_hz": noise_density(error_dithered, period, 1e6)}
 
 
@@ -251,21 +309,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Deterministic book of the synthesizer at one FREQ.")
     parser.add_argument("--freq", type=float, default=10.1)
     parser.add_argument("--dither", type=float, default=0.1, help="magnitude D, of one phase step")
+    parser.add_argument("--mode", choices=MODES, default="independent", help="dither mode of the synth logic")
     parser.add_argument("--folder", default=str(ROOT / "build" / "interleaving"))
-    parser.add_argument("--independent", action="store_true",
-                        help="dither from the Python copy with an independent offset every cycle")
     args = parser.parse_args(argv)
     try:
-        if args.independent:
-            word = word_of(args.freq)
-            period = value_of(word) * PHASE_STEP
-            plain = time_error(mirror_steps(word), value_of(word))
-            dithered = time_error(mirror_steps(word, dither=args.dither), value_of(word))
-            level, offset = largest_spur(dithered, period, lines_of=plain)
-            figures = {"frac_spur_dbc": level, "frac_spur_mhz": offset / 1e6, "dithered_pp_ps": np.ptp(dithered) * 1e12,
-                       "dither_noise_1mhz_dbc_hz": noise_density(dithered, period, 1e6)}
-        else:
-            figures = {name: value for name, value in book(args.folder, args.freq, args.dither).items() if name != "word"}
+        figures = {name: value for name, value in book(args.folder, args.freq, args.dither, mode=args.mode).items()
+                   if name != "word"}
     except InterleavingError as failure:
         print(f"interleaving failed: {failure}", file=sys.stderr)
         return 1

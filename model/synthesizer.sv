@@ -12,7 +12,8 @@ module model_synthesizer (
     logic [2:0] index;                // selected phase
     logic       middle;               // the toggle's second counter bit
     logic       load;                 // the next CLK_OUT rising edge loads the word
-    logic       safe_held;
+    logic       safe_first;           // first of the two SAFE flops on LOAD
+    logic       safe_held;            // second, the one that acts
     logic [3:0] word_integer;
     logic [3:0] word_carries;
     logic [1:0] position;             // output cycle within the group
@@ -34,7 +35,7 @@ module model_synthesizer (
         if (load) begin
             next_integer = integer_part;
             next_carry   = first_carry;
-            next_safe    = safe;
+            next_safe    = safe_first;
         end else begin
             next_integer = word_integer;
             next_carry   = word_carries[position + 2'd1];
@@ -45,6 +46,7 @@ module model_synthesizer (
     end
 
     // POINTER AND TOGGLE
+    // SAFE passes two flops on LOAD, as in the transistor pointer, so it acts at the second LOAD after it moves.
     always @(posedge mux or negedge rstb) begin
         if (!rstb) begin
             index        <= 3'd0;
@@ -52,6 +54,7 @@ module model_synthesizer (
             middle       <= 1'b0;
             quarter      <= 1'b0;
             load         <= 1'b0;
+            safe_first   <= 1'b1;
             safe_held    <= 1'b1;
             word_integer <= 4'd10;
             word_carries <= 4'd0;
@@ -66,6 +69,7 @@ module model_synthesizer (
                 word_integer <= next_integer;
                 safe_held    <= next_safe;
                 if (load) begin
+                    safe_first   <= safe;
                     word_carries <= carries;
                     position     <= 2'd0;
                 end else begin

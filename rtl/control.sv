@@ -16,13 +16,14 @@ module control (
     output logic        locked,
     output logic        clear_ref_lost,
     output logic [23:0] freq,
-    output logic [26:0] synth_settings  // ramp_enable, dither_enable, ramp shift, dither magnitude
+    output logic [27:0] synth_settings  // dither_paired, ramp_enable, dither_enable, ramp shift, dither magnitude
 );
 
     logic [1:0]  ref_lost_sync;
     logic        enable;
     logic        auto_relock;
     logic        dither_enable;
+    logic        dither_paired;
     logic        ramp_enable;
     logic        band_override;
     logic        relock;
@@ -49,7 +50,7 @@ module control (
         else ref_lost_sync <= {ref_lost_sync[0], ref_lost};
     end
 
-    assign synth_settings = {ramp_enable, dither_enable, ramp_shift, dither};
+    assign synth_settings = {dither_paired, ramp_enable, dither_enable, ramp_shift, dither};
 
     registers register_block (
         .REF               (REF),
@@ -67,6 +68,7 @@ module control (
         .enable            (enable),
         .auto_relock       (auto_relock),
         .dither_enable     (dither_enable),
+        .dither_paired     (dither_paired),
         .ramp_enable       (ramp_enable),
         .band_override     (band_override),
         .relock            (relock),

@@ -26,9 +26,9 @@ module gazfa_logic (
     logic        safe;
     logic        locked;
     logic [23:0] freq;
-    logic [26:0] synth_settings;
+    logic [27:0] synth_settings;
     logic [23:0] target;
-    logic [26:0] settings;
+    logic [27:0] settings;
 
     // REF DOMAIN
     control control_block (
@@ -87,7 +87,7 @@ module gazfa_logic (
         .synced     (target)
     );
 
-    freq_sync #(.WIDTH(27), .RESET({2'b00, 5'd14, 20'd0})) settings_block (
+    freq_sync #(.WIDTH(28), .RESET({3'b000, 5'd14, 20'd0})) settings_block (
         .REF        (REF),
         .ref_reset_n(ref_reset_n),
         .word       (synth_settings),
@@ -103,6 +103,7 @@ module gazfa_logic (
         .FREQ         (target),
         .RAMP_ENABLE  (settings[26]),
         .DITHER_ENABLE(settings[25]),
+        .DITHER_PAIRED(settings[27]),
         .RAMP_SHIFT   (settings[24:20]),
         .DITHER       (settings[19:0]),
         .I            (I),

@@ -22,6 +22,7 @@ module registers #(
     output logic        enable,
     output logic        auto_relock,
     output logic        dither_enable,
+    output logic        dither_paired,
     output logic        ramp_enable,
     output logic        band_override,
     output logic        relock,           // one cycle
@@ -56,6 +57,7 @@ module registers #(
             enable <= 1'b1;
             auto_relock <= 1'b1;
             dither_enable <= 1'b0;
+            dither_paired <= 1'b0;
             ramp_enable <= 1'b0;
             band_override <= 1'b0;
             relock <= 1'b0;
@@ -68,7 +70,10 @@ module registers #(
             relock <= WRITE && ADDRESS == CONTROL && WRITE_DATA[5];
             if (WRITE) begin
                 case (ADDRESS)
-                    CONTROL: {band_override, ramp_enable, dither_enable, auto_relock, enable} <= WRITE_DATA[4:0];
+                    CONTROL: begin
+                        {band_override, ramp_enable, dither_enable, auto_relock, enable} <= WRITE_DATA[4:0];
+                        dither_paired <= WRITE_DATA[6];
+                    end
                     FREQ: if (!refuse) freq <= WRITE_DATA;
                     RAMP: ramp_shift <= WRITE_DATA[4:0];
                     DITHER: dither <= WRITE_DATA[19:0];
@@ -99,7 +104,8 @@ module registers #(
     // READ
     always_comb begin
         case (ADDRESS)
-            CONTROL: READ_DATA = {19'd0, band_override, ramp_enable, dither_enable, auto_relock, enable};
+            CONTROL: READ_DATA = {17'd0, dither_paired, 1'b0, band_override, ramp_enable, dither_enable, auto_relock,
+                                  enable};
             STATUS: READ_DATA = {8'd0, state, band, 3'd0, freq_refused, ref_lost_seen, calibration_failed,
                                  lost_lock, locked};
             FREQ: READ_DATA = freq;

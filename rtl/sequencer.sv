@@ -2,7 +2,7 @@
 module sequencer #(
     parameter int PRECHARGE_CYCLES = 100,  // 0.4 us of bias start and filter precharge
     parameter int LOCK_TIMEOUT     = 500,  // 2 us from the end of the search to lock
-    parameter int SAFE_CYCLES      = 4     // REF cycles from SAFE rising to the first change of the ring
+    parameter int SAFE_CYCLES      = 8     // REF cycles from SAFE rising to the first change of the ring
 ) (
     input  logic       REF,
     input  logic       reset_n,
@@ -49,8 +49,9 @@ module sequencer #(
 
     // NEXT STATE
     // Every way out of LOCK passes SAFE_WAIT, which raises SAFE but leaves BAND, HOLD and PUMP_EN alone. The
-    // pointer takes SAFE at its next LOAD, up to one FB period later, and until then it steps I + c on whatever
-    // the ring does. SAFE_CYCLES of 4 cover that for a ring down to 625 MHz.
+    // pointer passes SAFE through two flops on LOAD, once a group, so it steps 16 only from the second LOAD,
+    // up to two FB periods later, and until then it steps I + c on whatever the ring does. SAFE_CYCLES of 8
+    // cover that for a ring down to 625 MHz.
     always_comb begin
         next_state = state;
         leaving_lock = 1'b0;

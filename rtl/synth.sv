@@ -1,7 +1,7 @@
 // Synth logic: FREQ ramp, dither and the fraction accumulator that launches I and four carries each group.
 module synth #(
     parameter bit          SYNCHRONISE_RESET = 1'b1,
-    parameter logic [31:0] SEED              = 32'h9E3779B9
+    parameter logic [63:0] SEED              = 64'h9E3779B97F4A7C15
 ) (
     input  logic        QUARTER,
     input  logic        RSTB,
@@ -10,6 +10,7 @@ module synth #(
     input  logic        RAMP_ENABLE,
     input  logic [4:0]  RAMP_SHIFT,     // step of 2^RAMP_SHIFT LSBs a logic cycle
     input  logic        DITHER_ENABLE,
+    input  logic        DITHER_PAIRED,  // offsets in pairs of opposite sign
     input  logic [19:0] DITHER,         // magnitude D
     output logic [3:0]  I,
     output logic [3:0]  C
@@ -21,10 +22,10 @@ module synth #(
     logic        reset_n;
     logic [23:0] word;         // ramp position
     logic [19:0] accumulator;
-    logic [31:0] lfsr;
+    logic [63:0] lfsr;
     logic [19:0] limit;        // dither bound of the last word
-    logic [19:0] size [0:1];
-    logic [1:0]  signs;
+    logic [19:0] size [0:3];
+    logic [3:0]  signs;
 
     logic [23:0] launch;
     logic [24:0] step;
@@ -33,15 +34,17 @@ module synth #(
     logic [19:0] fraction;
     logic [19:0] room;
     logic [19:0] bound;
-    logic [19:0] offset [0:1];
+    logic [19:0] offset [0:3];
+    logic [3:0]  lower;
     logic [20:0] dithered [0:3];
     logic [22:0] sum [0:4];
     logic [3:0]  carry;
-    logic [29:0] product [0:1];
+    logic [30:0] product [0:3];
 
-    function automatic logic [31:0] advance(input logic [31:0] state);
-        for (int k = 0; k < 32; k++)
-            state = {1'b0, state[31:1]} ^ (state[0] ? 32'h80200003 : 32'h0);  // x^32 + x^22 + x^2 + x + 1
+    // A whole register of new bits each cycle, so no draw shares a bit with the last cycle's.
+    function automatic logic [63:0] advance(input logic [63:0] state);
+        for (int k = 0; k < 64; k++)
+            state = {1'b0, state[63:1]} ^ (state[0] ? 64'hD800000000000000 : 64'h0);  // x^64 + x^63 + x^61 + x^60 + 1
         return state;
     endfunction
 
@@ -78,18 +81,22 @@ module synth #(
     end
 
     // DITHER
-    // Each cycle's fraction gets r + d with |d| <= min(D, r, 1 - r), so a step is always I or I + 1. The
-    // offsets come in pairs of opposite sign, which removes the mean exactly, and r = 0 gets none.
+    // Each cycle's fraction gets r + d with |d| < min(D, r, 1 - r), so a step is always I or I + 1, and r = 0
+    // gets none. A draw is a sign and a size of (2m + 1) / 2048 of the bound, m from 0 to 1023, so both signs
+    // see the same sizes and the mean is zero. The size is scaled by the last word's bound, which keeps the
+    // multiplier off the launch path, and clipped to the bound of the word launched. In the paired mode cycles 2
+    // and 4 repeat the offsets of cycles 1 and 3 with the other sign.
     assign fraction = launch[19:0];
     assign room = fraction[19] ? ~fraction + 1'b1 : fraction;
     assign bound = DITHER_ENABLE ? smaller(DITHER, room) : '0;
-    assign product[0] = lfsr[9:0] * limit;
-    assign product[1] = lfsr[19:10] * limit;
 
-    for (genvar pair = 0; pair < 2; pair++) begin : g_pair
-        assign offset[pair] = smaller(size[pair], bound);
-        assign dithered[2 * pair] = signs[pair] ? {1'b0, fraction} - offset[pair] : {1'b0, fraction} + offset[pair];
-        assign dithered[2 * pair + 1] = signs[pair] ? {1'b0, fraction} + offset[pair] : {1'b0, fraction} - offset[pair];
+    for (genvar k = 0; k < 4; k++) begin : g_draw
+        localparam int SOURCE = k & 2;
+        localparam bit SECOND = k % 2;
+        assign product[k] = {lfsr[11 * k +: 10], 1'b1} * limit;
+        assign offset[k] = smaller(size[DITHER_PAIRED ? SOURCE : k], bound);
+        assign lower[k] = DITHER_PAIRED ? signs[SOURCE] ^ SECOND : signs[k];
+        assign dithered[k] = lower[k] ? {1'b0, fraction} - offset[k] : {1'b0, fraction} + offset[k];
     end
 
     // CARRIES
@@ -109,8 +116,7 @@ module synth #(
             accumulator <= '0;
             lfsr <= SEED;
             limit <= '0;
-            size[0] <= '0;
-            size[1] <= '0;
+            for (int k = 0; k < 4; k++) size[k] <= '0;
             signs <= '0;
             I <= 4'd15;
             C <= 4'b1111;
@@ -119,9 +125,10 @@ module synth #(
             accumulator <= sum[4][19:0];
             lfsr <= lfsr == '0 ? SEED : advance(lfsr);
             limit <= bound;
-            size[0] <= product[0][29:10];
-            size[1] <= product[1][29:10];
-            signs <= lfsr[21:20];
+            for (int k = 0; k < 4; k++) begin
+                size[k] <= product[k][30:11];
+                signs[k] <= lfsr[11 * k + 10];
+            end
             I <= launch[23:20];
             C <= carry;
         end

@@ -21,6 +21,7 @@ module synth_cosim #(
         .RAMP_ENABLE  (1'b0),
         .RAMP_SHIFT   (5'd0),
         .DITHER_ENABLE(1'b0),
+        .DITHER_PAIRED(1'b0),
         .DITHER       (20'd0),
         .I            (integer_part),
         .C            (carries)

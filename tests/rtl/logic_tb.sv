@@ -855,7 +855,7 @@ module logic_tb;
 
         // enable off parks the loop, on starts it again
         write_register(3'd0, 24'h000002);
-        #(20.0 * NS);
+        #(40.0 * NS);
         check(state() == OFF && HOLD === 1'b1 && PUMP_EN === 1'b0 && SAFE === 1'b1 && LOCKED === 1'b0,
               $sformatf("enable off: state %0d HOLD %b PUMP_EN %b SAFE %b", state(), HOLD, PUMP_EN, SAFE));
         write_register(3'd0, 24'h000003);
@@ -867,7 +867,7 @@ module logic_tb;
         write_register(3'd0, 24'h000033);
         read_register(3'd0, value);
         check(value == 24'h000013, $sformatf("CONTROL reads %h, relock must read 0", value));
-        #(20.0 * NS);
+        #(40.0 * NS);
         check(BAND === 4'd5, $sformatf("BAND %0d with override 5", BAND));
         wait_until_locked(3.0 * US, found);
         check(found && BAND === 4'd5, "no lock on the override band");

@@ -64,6 +64,7 @@ module loop_model (
     // synthesizer
     int     cycles = 0;           // output cycles so far
     int     last_step = 16;
+    bit     safe_first = 1'b1;    // the pointer's two SAFE flops on LOAD
     bit     safe_held = 1'b1;
     int     steps [0:3];
     real    last_cycle_time = 0.0;
@@ -216,7 +217,8 @@ module loop_model (
 
     // SYNTHESIZER
     // Output cycle j takes S x T_ring / 8. QUARTER rises at the start of every fourth cycle, the pointer loads
-    // I and C at the next cycle (LOAD) and samples SAFE half a cycle before that.
+    // I and C at the next cycle (LOAD) and samples SAFE half a cycle before that. SAFE passes two flops on
+    // LOAD, so a sample acts one group after it is taken.
     initial begin
         real duration;
         int  position;
@@ -247,7 +249,8 @@ module loop_model (
             duration = step / (8.0 * frequency) * 1e12;
             if (position == 0) begin
                 #(duration / 2.0);
-                safe_held = SAFE === 1'b1;
+                safe_held = safe_first;
+                safe_first = SAFE === 1'b1;
                 #(duration / 2.0);
             end else #(duration);
             last_period = duration;
