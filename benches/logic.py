@@ -14,7 +14,7 @@ import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-BENCH_SOURCES = [ROOT / "tests" / "rtl" / "logic_tb.sv", ROOT / "tests" / "rtl" / "loop_model.sv"]
+BENCH_SOURCES = [ROOT / "tests" / "rtl" / name for name in ("logic_tb.sv", "loop_model.sv", "dither_replay.sv")]
 RESET_SOURCES = [ROOT / "tests" / "rtl" / "logic_reset_tb.sv"]
 SETTINGS = ["typical", "slow", "fast", "slow_cold", "fast_hot_low", "fast_hot_high"]
 BANDS = 16
@@ -167,6 +167,10 @@ def case_list():
         Case("freq_range", "freq_range", synthetic("typical")),
         Case("ramp_dither_low", "ramp_dither_low", synthetic("typical")),
         Case("ramp_dither_high", "ramp_dither_high", synthetic("typical")),
+        Case("ramp_dither_10p1", "ramp_dither_10p1", synthetic("typical")),
+        Case("ramp_dither_low_paired", "ramp_dither_low_paired", synthetic("typical")),
+        Case("ramp_dither_high_paired", "ramp_dither_high_paired", synthetic("typical")),
+        Case("ramp_dither_10p1_paired", "ramp_dither_10p1_paired", synthetic("typical")),
         Case("freq_write_ramp", "freq_write_ramp", synthetic("typical")),
         Case("freq_write_relock", "freq_write_relock", synthetic("typical")),
         Case("ramp_lost_lock", "ramp_lost_lock", synthetic("typical")),

@@ -310,10 +310,11 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=10.1)
     parser.add_argument("--dither", type=float, default=0.1, help="magnitude D, of one phase step")
     parser.add_argument("--mode", choices=MODES, default="independent", help="dither mode of the synth logic")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="output cycles of the record")
     parser.add_argument("--folder", default=str(ROOT / "build" / "interleaving"))
     args = parser.parse_args(argv)
     try:
-        figures = {name: value for name, value in book(args.folder, args.freq, args.dither, mode=args.mode).items()
+        figures = {name: value for name, value in book(args.folder, args.freq, args.dither, args.cycles, args.mode).items()
                    if name != "word"}
     except InterleavingError as failure:
         print(f"interleaving failed: {failure}", file=sys.stderr)

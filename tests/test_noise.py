@@ -458,11 +458,114 @@ def test_rtl_matches_the_accumulator(tmp_path):
     word = interleaving.word_of(10.1)
     steps = interleaving.rtl_steps(word, tmp_path, 256)
     assert np.array_equal(steps, interleaving.mirror_steps(word, 256))
-    steps = interleaving.rtl_steps(word, tmp_path, 4096)
-    dithered = interleaving.rtl_steps(word, tmp_path, 4096, dither=0.1)
+    assert np.array_equal(steps, interleaving.replay_steps(word, 256))
+
+
+@pytest.mark.parametrize("mode", interleaving.MODES)
+def test_rtl_matches_the_replay_in_either_mode(tmp_path, mode):
+    word = interleaving.word_of(10.1)
+    plain = interleaving.mirror_steps(word, 4096)
+    dithered = interleaving.rtl_steps(word, tmp_path, 4096, dither=0.1, mode=mode)
+    assert np.array_equal(dithered, interleaving.replay_steps(word, 4096, 0.1, mode))
     assert set(np.unique(dithered)) == {10, 11}
-    assert np.count_nonzero(dithered != steps) > 0
-    assert abs(int(np.sum(dithered)) - int(np.sum(steps))) <= 1
+    assert np.count_nonzero(dithered != plain) > 0
+
+
+def test_paired_dither_keeps_each_group_and_independent_does_not():
+    word = interleaving.word_of(10.1)
+    plain = interleaving.mirror_steps(word, 4096).reshape(-1, 4).sum(axis=1)
+    paired = interleaving.replay_steps(word, 4096, 0.1, "paired").reshape(-1, 4).sum(axis=1)
+    independent = interleaving.replay_steps(word, 4096, 0.1, "independent").reshape(-1, 4).sum(axis=1)
+    assert np.array_equal(paired, plain)
+    assert np.count_nonzero(independent != plain) > 100
+
+
+def test_independent_dither_breaks_the_fractional_line():
+    word = interleaving.word_of(10.1)
+    exact = interleaving.value_of(word)
+    plain = interleaving.time_error(interleaving.mirror_steps(word, 1 << 14), exact)
+    levels = {}
+    for mode in interleaving.MODES:
+        error = interleaving.time_error(interleaving.replay_steps(word, 1 << 14, 0.1, mode), exact)
+        levels[mode], _ = interleaving.largest_spur(error, exact * 50e-12, lines_of=plain)
+    assert levels["paired"] > -21
+    assert levels["independent"] < -35
+
+
+def test_dither_mean_and_bound():
+    # 64 records of 4096 cycles at 10.1: each record's mean wanders by b / sqrt(3N), and no step leaves I or I + 1
+    word = interleaving.word_of(10.1)
+    steps = interleaving.replay_steps(word, 64 * 4096, 0.1, "independent")
+    assert set(np.unique(steps)) == {10, 11}
+    spread = np.std(steps.reshape(64, 4096).mean(axis=1))
+    assert spread == pytest.approx(0.1 / math.sqrt(3 * 4096), rel=0.3)
+    assert abs(np.mean(steps) - interleaving.value_of(word)) < 4 * 0.1 / math.sqrt(3 * steps.size)
+    whole = interleaving.word_of(12.0)
+    assert np.array_equal(interleaving.replay_steps(whole, 4096, 0.1), np.full(4096, 12))
+
+
+def berlekamp_massey(bits):
+    """Connection polynomial (bit k is the coefficient of x^k) of the shortest LFSR that gives the bits."""
+    connection, previous, length, shift = 1, 1, 0, 1
+    for n, _ in enumerate(bits):
+        discrepancy = bits[n]
+        for k in range(1, length + 1):
+            discrepancy ^= (connection >> k & 1) & bits[n - k]
+        if discrepancy == 0:
+            shift += 1
+        elif 2 * length <= n:
+            connection, previous, length, shift = connection ^ (previous << shift), connection, n + 1 - length, 1
+        else:
+            connection ^= previous << shift
+            shift += 1
+    return connection, length
+
+
+def multiply_mod(a, b, modulus, degree):
+    product = 0
+    while b:
+        if b & 1:
+            product ^= a
+        b >>= 1
+        a <<= 1
+        if a >> degree & 1:
+            a ^= modulus
+    return product
+
+
+def power_mod(exponent, modulus, degree):
+    result, base = 1, 2
+    while exponent:
+        if exponent & 1:
+            result = multiply_mod(result, base, modulus, degree)
+        base = multiply_mod(base, base, modulus, degree)
+        exponent >>= 1
+    return result
+
+
+def test_dither_lfsr_is_maximal():
+    state, bits = interleaving.SEED, []
+    for _ in range(256):
+        bits.append(state & 1)
+        state = (state >> 1) ^ (interleaving.LFSR_MASK if state & 1 else 0)
+    connection, length = berlekamp_massey(bits)
+    assert length == 64 and connection >> 64 == 1
+    order = (1 << 64) - 1
+    assert power_mod(order, connection, 64) == 1
+    for factor in (3, 5, 17, 257, 641, 65537, 6700417):
+        assert power_mod(order // factor, connection, 64) != 1, factor
+    # one advance is a whole register of shifts
+    shifted = interleaving.SEED
+    for _ in range(64):
+        shifted = (shifted >> 1) ^ (interleaving.LFSR_MASK if shifted & 1 else 0)
+    assert interleaving.advance(interleaving.SEED) == shifted
+
+
+def test_unknown_dither_mode_fails(tmp_path):
+    with pytest.raises(interleaving.InterleavingError):
+        interleaving.replay_steps(interleaving.word_of(10.1), 64, 0.1, "pairs")
+    with pytest.raises(interleaving.InterleavingError):
+        interleaving.rtl_steps(interleaving.word_of(10.1), tmp_path, 64, 0.1, mode="")
 
 
 @pytest.mark.parametrize("freq", [9.99, 16.0, -1.0])

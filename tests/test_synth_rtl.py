@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tests" / "rtl" / "synth_tb.sv", ROOT / "rtl" / "synth_cosim.sv", ROOT / "rtl" / "synth.sv"]
+SOURCES = [ROOT / "tests" / "rtl" / "synth_tb.sv", ROOT / "tests" / "rtl" / "dither_replay.sv",
+           ROOT / "rtl" / "synth_cosim.sv", ROOT / "rtl" / "synth.sv"]
 SPEC = importlib.util.spec_from_file_location("synth_bench", ROOT / "benches" / "synth.py")
 synth = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(synth)
@@ -43,8 +44,12 @@ def test_ramp_follows_reference(output):
     assert count(output, "ramp_failures") == 0, output
 
 
-def test_dither_bounded_with_exact_mean(output):
+def test_dither_bounded_with_its_mean(output):
     assert count(output, "dither_failures") == 0, output
+
+
+def test_every_launched_group_matches_the_replay(output):
+    assert count(output, "replay_failures") == 0, output
 
 
 def test_synth_bench_top_compiles_with_the_wrapper(tmp_path):

@@ -187,6 +187,35 @@ module logic_tb;
         end
     end
 
+    // DITHER REPLAY
+    // Follows every group that the synth logic launches from its reset release. With replay_on set, each launched
+    // I and C must be the replay's, which covers every output cycle's step.
+    dither_replay replay ();
+
+    bit         replay_on = 1'b0;
+    int         replay_groups = 0;
+    int         replay_errors = 0;
+    logic [3:0] replay_integer;
+    logic [3:0] replay_carries;
+
+    always @(posedge QUARTER) begin
+        if (dut.synth_block.reset_n !== 1'b1) replay.clear();
+        else begin
+            replay.launch(dut.synth_block.launch, dut.synth_block.DITHER_ENABLE, dut.synth_block.DITHER,
+                          dut.synth_block.DITHER_PAIRED, replay_integer, replay_carries);
+            #(1.0);
+            if (replay_on) begin
+                replay_groups++;
+                if (I !== replay_integer || C !== replay_carries) begin
+                    replay_errors++;
+                    if (replay_errors <= 5)
+                        $display("launched I %0d C %b at %.3f us, the replay gives I %0d C %b", I, C, $realtime / US,
+                                 replay_integer, replay_carries);
+                end
+            end
+        end
+    end
+
     // SAFE ENTRY
     // Armed before a disturbance of lock. From the rise of SAFE it notes the first change of BAND, HOLD or the
     // sequencer's own PUMP_EN, the first output cycle that the model's pointer steps 16, and the ring's range
@@ -269,6 +298,9 @@ module logic_tb;
         $display("info %s: pointer at S = 16 %.2f ns (%0d output cycles) after SAFE, BAND, HOLD or PUMP_EN %s, ring %.4f to %.4f GHz from %.4f GHz",
                  what, (entry_taken - entry_rise) / NS, entry_cycles, moved, entry_low / 1e9, entry_high / 1e9,
                  entry_frequency / 1e9);
+        check(entry_cycles >= 5 && entry_cycles <= 9,
+              $sformatf("%s: the pointer took SAFE after %0d output cycles, and its two flops on LOAD need 5 to 9", what,
+                        entry_cycles));
         check(!changed || (hold_off >= SAFE_HOLD_OFF && entry_change >= entry_taken),
               $sformatf("%s: BAND %0d to %0d, HOLD %b to %b, PUMP_EN %b to %b %.2f ns after SAFE rose", what, entry_band,
                         changed_band, entry_hold, changed_hold, entry_pump, changed_pump, hold_off / NS));
@@ -666,22 +698,29 @@ module logic_tb;
         check(LOCKED === 1'b1, "lock lost during FREQ writes");
     endtask
 
-    // Ramp to a word with dither, then 4096 output cycles: every step I or I + 1, and the mean word within 1e-4.
-    task automatic ramp_dither(input logic [23:0] word);
+    // Ramp to a word with the dither at D = 0.1, then 4096 output cycles. Every step must be I or I + 1 and every
+    // group the replay's. The independent dither's mean must lie within 4 b / sqrt(3N) of the word, and the paired
+    // dither's within 1e-4 with each group's carry count the undithered one.
+    localparam int DITHER_CYCLES = 4096;
+
+    task automatic ramp_dither(input logic [23:0] word, input bit paired);
         int guard;
         int cycles_start;
-        int steps_total;
         int wrong_steps;
+        int wrong_counts;
         int groups;
         int bound;
         int largest;
+        int expected_count;
         longint carries;
+        longint undithered;
         real accumulator_start;
         real mean;
         real wanted;
+        real tolerance;
         ideal_lock();
         write_register(3'd4, 24'h01999A);
-        write_register(3'd0, 24'h00000F);
+        write_register(3'd0, paired ? 24'h00004F : 24'h00000F);
         watch_words = 1'b1;
         watch_steps = 1'b1;
         write_register(3'd2, word);
@@ -691,34 +730,52 @@ module logic_tb;
             guard++;
         end
         check(launched === word, $sformatf("the ramp did not reach %h", word));
+        check(dut.synth_block.DITHER_PAIRED === paired, $sformatf("dither_paired %b in the synth logic",
+              dut.synth_block.DITHER_PAIRED));
 
         // OUTPUT CYCLES
         bound = word[19:0] < 20'h1999A ? word[19:0] : 20'h1999A;
         if (2**20 - word[19:0] < bound) bound = 2**20 - word[19:0];
         wrong_steps = 0;
+        wrong_counts = 0;
         largest = 0;
         carries = 0;
+        replay_on = 1'b1;
+        replay_groups = 0;
+        replay_errors = 0;
         @(posedge QUARTER);
         #(1.0);
         accumulator_start = dut.synth_block.accumulator;
+        undithered = dut.synth_block.accumulator;
         cycles_start = model.cycles;
-        for (groups = 0; groups < 1024; groups++) begin
+        for (groups = 0; groups < DITHER_CYCLES / 4; groups++) begin
             @(posedge QUARTER);
-            for (int pair = 0; pair < 2; pair++)
-                if (dut.synth_block.offset[pair] > largest) largest = dut.synth_block.offset[pair];
+            for (int k = 0; k < 4; k++)
+                if (dut.synth_block.offset[k] > largest) largest = dut.synth_block.offset[k];
             #(1.0);
             if (I !== word[23:20]) wrong_steps++;
             carries += $countones(C);
+            expected_count = (undithered + 4 * word[19:0]) / 2**20;
+            undithered = (undithered + 4 * word[19:0]) % 2**20;
+            if (paired && $countones(C) != expected_count) wrong_counts++;
         end
-        while (model.cycles < cycles_start + 4096) begin
+        replay_on = 1'b0;
+        while (model.cycles < cycles_start + DITHER_CYCLES) begin
             @(model.cycles);
             if (model.last_step != word[23:20] && model.last_step != word[23:20] + 1) wrong_steps++;
         end
-        mean = word[23:20] + (carries + (dut.synth_block.accumulator - accumulator_start) / 2.0**20) / 4096.0;
+        mean = word[23:20] + (carries + (dut.synth_block.accumulator - accumulator_start) / 2.0**20) / DITHER_CYCLES;
         wanted = word[23:20] + word[19:0] / 2.0**20;
-        $display("info word %h: mean %.7f over 4096 cycles, largest dither %0d of %0d", word, mean, largest, bound);
+        tolerance = paired ? 1e-4 : 4.0 * bound / 2.0**20 / $sqrt(3.0 * DITHER_CYCLES);
+        $display("info word %h, %s dither: mean %.7f over %0d cycles (%.2e from the word, allowed %.2e), largest dither %0d of %0d, %0d groups replayed",
+                 word, paired ? "paired" : "independent", mean, DITHER_CYCLES, mean - wanted, tolerance, largest, bound,
+                 replay_groups);
         check(wrong_steps == 0, $sformatf("%0d steps other than I or I + 1", wrong_steps));
-        check(mean - wanted < 1e-4 && wanted - mean < 1e-4, $sformatf("mean FREQ %.7f, wanted %.7f", mean, wanted));
+        check(replay_errors == 0 && replay_groups >= DITHER_CYCLES / 4,
+              $sformatf("%0d of %0d groups differ from the replay", replay_errors, replay_groups));
+        check(mean - wanted <= tolerance && wanted - mean <= tolerance,
+              $sformatf("mean FREQ %.7f, wanted %.7f within %.2e", mean, wanted, tolerance));
+        check(wrong_counts == 0, $sformatf("%0d paired groups whose carry count is not the undithered one", wrong_counts));
         check(largest <= bound && largest > bound / 2, $sformatf("largest dither %0d, bound %0d", largest, bound));
         check(word_errors == 0 && step_jumps == 0, $sformatf("%0d words off the ramp, %0d steps over one phase",
               word_errors, step_jumps));
@@ -796,6 +853,10 @@ module logic_tb;
         model.disturb(1.025);
         wait_until_unlocked(2.5 * US, found);
         check(found, "lock still flagged with the ring 2.5% fast");
+
+        // The synth's reset word reaches the pointer a group before the pointer's own SAFE does, and its step of
+        // 16 after a ramp word is the entry into SAFE, not a step of the ramp.
+        wait (model.safe_held === 1'b1);
         watch_steps = 1'b1;
         cycles_out_of_safe = 0;
         wait_until_locked(4.0 * US, found);
@@ -852,6 +913,12 @@ module logic_tb;
         read_register(3'd6, value);
         check(value == 24'h00002A, $sformatf("REACH reads %h", value));
         write_register(3'd4, 24'h000000);
+        write_register(3'd0, 24'h000043);
+        read_register(3'd0, value);
+        check(value == 24'h000043, $sformatf("CONTROL reads %h with dither_paired set", value));
+        wait_quarters(20);
+        check(dut.synth_block.DITHER_PAIRED === 1'b1, "dither_paired did not reach the synth logic");
+        write_register(3'd0, 24'h000003);
 
         // enable off parks the loop, on starts it again
         write_register(3'd0, 24'h000002);
@@ -898,8 +965,12 @@ module logic_tb;
         else if (case_name == "fb_offset") fb_offset();
         else if (case_name == "ref_stopped") ref_stopped();
         else if (case_name == "freq_range") freq_range();
-        else if (case_name == "ramp_dither_low") ramp_dither(24'hA051EC);
-        else if (case_name == "ramp_dither_high") ramp_dither(24'hFFAE14);
+        else if (case_name == "ramp_dither_low") ramp_dither(24'hA051EC, 1'b0);
+        else if (case_name == "ramp_dither_high") ramp_dither(24'hFFAE14, 1'b0);
+        else if (case_name == "ramp_dither_10p1") ramp_dither(24'hA1999A, 1'b0);
+        else if (case_name == "ramp_dither_low_paired") ramp_dither(24'hA051EC, 1'b1);
+        else if (case_name == "ramp_dither_high_paired") ramp_dither(24'hFFAE14, 1'b1);
+        else if (case_name == "ramp_dither_10p1_paired") ramp_dither(24'hA1999A, 1'b1);
         else if (case_name == "freq_write_ramp") freq_write_ramp();
         else if (case_name == "freq_write_relock") freq_write_relock();
         else if (case_name == "ramp_lost_lock") ramp_lost_lock();

@@ -19,6 +19,7 @@ module synth_tb;
     logic        ramp_enable = 1'b0;
     logic [4:0]  ramp_shift = 5'd14;
     logic        dither_enable = 1'b0;
+    logic        dither_paired = 1'b0;
     logic [19:0] dither = 20'd0;
     logic [3:0]  ramped_integer;
     logic [3:0]  ramped_carries;
@@ -26,6 +27,7 @@ module synth_tb;
     int failures = 0;
     int ramp_failures = 0;
     int dither_failures = 0;
+    int replay_failures = 0;
     int unknown_outputs = 0;
     longint position = 0;  // every output cycle's r summed, in units of 2^-20
     logic [23:0] words [0:8];
@@ -38,6 +40,7 @@ module synth_tb;
         .RAMP_ENABLE  (1'b0),
         .RAMP_SHIFT   (5'd0),
         .DITHER_ENABLE(1'b0),
+        .DITHER_PAIRED(1'b0),
         .DITHER       (20'd0),
         .I            (integer_part),
         .C            (carries)
@@ -56,6 +59,7 @@ module synth_tb;
         .RAMP_ENABLE  (ramp_enable),
         .RAMP_SHIFT   (ramp_shift),
         .DITHER_ENABLE(dither_enable),
+        .DITHER_PAIRED(dither_paired),
         .DITHER       (dither),
         .I            (ramped_integer),
         .C            (ramped_carries)
@@ -67,6 +71,27 @@ module synth_tb;
     logic [23:0] launched_word;
 
     always @(posedge quarter) launched_word <= ramped.launch;
+
+    // REPLAY
+    // Every group that the ramped instance launches after its reset must be the replay's.
+    dither_replay replay ();
+
+    logic [3:0] replay_integer;
+    logic [3:0] replay_carries;
+
+    always @(posedge quarter) begin
+        if (ramped.reset_n !== 1'b1) replay.clear();
+        else begin
+            replay.launch(ramped.launch, dither_enable, dither, dither_paired, replay_integer, replay_carries);
+            #1;
+            if (ramped_integer !== replay_integer || ramped_carries !== replay_carries) begin
+                replay_failures++;
+                if (replay_failures <= 10)
+                    $display("replay mismatch at %0t: launched I %h C %b, the replay gives I %h C %b", $time,
+                             ramped_integer, ramped_carries, replay_integer, replay_carries);
+            end
+        end
+    end
 
     // REFERENCE
     // The reference steps the fraction one output cycle at a time, so the carry of
@@ -109,7 +134,7 @@ module synth_tb;
 
     // RAMPED INSTANCE CHECKS
     // Leaves SAFE, then follows the ramp for the given edges, checking every launched word against the
-    // reference ramp and, with the dither on, every group's carry count against the undithered one.
+    // reference ramp and, with the paired dither on, every group's carry count against the undithered one.
     task automatic follow_ramp(inout logic [23:0] expected_word, inout longint sum, input int edges,
                                input logic [23:0] new_target, input int change_at);
         logic [3:0] expected;
@@ -121,7 +146,7 @@ module synth_tb;
             reference_carries(expected_word, sum, expected);
             if (ramped_integer !== expected_word[23:20] ||
                 (!dither_enable && ramped_carries !== expected) ||
-                (dither_enable && $countones(ramped_carries) != $countones(expected))) begin
+                (dither_enable && dither_paired && $countones(ramped_carries) != $countones(expected))) begin
                 ramp_failures++;
                 if (ramp_failures <= 10)
                     $display("ramp mismatch at %0t: launched I %h C %b, expected word %h with C %b",
@@ -157,8 +182,9 @@ module synth_tb;
         sum = 0;
     endtask
 
-    // One dithered run of 4096 output cycles at a fixed word, which must launch I or I + 1 only and keep the mean.
-    task automatic dither_run(input logic [23:0] word, input logic [19:0] magnitude);
+    // One dithered run of 4096 output cycles at a fixed word, which must launch I or I + 1 only. The paired dither
+    // keeps the mean within 1e-4, and the independent one within 4 b / sqrt(3N).
+    task automatic dither_run(input logic [23:0] word, input logic [19:0] magnitude, input bit paired);
         logic [23:0] expected_word;
         longint sum;
         longint steps;
@@ -167,9 +193,12 @@ module synth_tb;
         int nonzero;
         int bound;
         real mean;
+        real wanted;
+        real tolerance;
         target = word;
         dither = magnitude;
         dither_enable = 1'b1;
+        dither_paired = paired;
         ramp_enable = 1'b0;
         leave_safe(expected_word, sum);
         bound = magnitude;
@@ -181,17 +210,17 @@ module synth_tb;
         spread = 0;
         for (int n = 0; n < 1024; n++) begin
             @(posedge quarter);
-            for (int pair = 0; pair < 2; pair++) begin
-                if (ramped.offset[pair] > bound) begin
+            for (int k = 0; k < 4; k++) begin
+                if (ramped.offset[k] > bound) begin
                     dither_failures++;
                     if (dither_failures <= 10)
-                        $display("offset %0d over the bound %0d at %h", ramped.offset[pair], bound, word);
+                        $display("offset %0d over the bound %0d at %h", ramped.offset[k], bound, word);
                 end
-                if (ramped.offset[pair] > largest) largest = ramped.offset[pair];
-                if (ramped.offset[pair] != 0) nonzero++;
-                spread += ramped.offset[pair];
+                if (ramped.offset[k] > largest) largest = ramped.offset[k];
+                if (ramped.offset[k] != 0) nonzero++;
+                spread += ramped.offset[k];
             end
-            if (ramped.lfsr == 32'd0) begin
+            if (ramped.lfsr == 64'd0) begin
                 dither_failures++;
                 $display("LFSR at zero at %0t", $time);
             end
@@ -205,20 +234,23 @@ module synth_tb;
 
         // The accumulator's start and end values complete the mean of the dithered fraction.
         mean = (steps + real'(ramped.accumulator) / 2.0**20) / 4096.0;
-        if (mean - (word[23:20] + word[19:0] / 2.0**20) > 1e-4 || (word[23:20] + word[19:0] / 2.0**20) - mean > 1e-4) begin
+        wanted = word[23:20] + word[19:0] / 2.0**20;
+        tolerance = paired ? 1e-4 : 4.0 * bound / 2.0**20 / $sqrt(3.0 * 4096);
+        if (bound == 0) tolerance = 1e-6;
+        if (mean - wanted > tolerance || wanted - mean > tolerance) begin
             dither_failures++;
-            $display("mean FREQ %.7f at word %h", mean, word);
+            $display("mean FREQ %.7f at word %h, allowed %.2e", mean, word, tolerance);
         end
-        if (bound > 0 && (largest < 0.9 * bound || spread < 0.4 * bound * 2048 || spread > 0.6 * bound * 2048)) begin
+        if (bound > 0 && (largest < 0.9 * bound || spread < 0.4 * bound * 4096 || spread > 0.6 * bound * 4096)) begin
             dither_failures++;
-            $display("dither at %h: largest %0d, mean size %.1f, bound %0d", word, largest, spread / 2048.0, bound);
+            $display("dither at %h: largest %0d, mean size %.1f, bound %0d", word, largest, spread / 4096.0, bound);
         end
         if (bound == 0 && nonzero != 0) begin
             dither_failures++;
             $display("dither of %0d cycles at a whole FREQ %h", nonzero, word);
         end
-        $display("dither at %h: bound %0d, largest %0d, mean size %.1f, mean FREQ %.7f",
-                 word, bound, largest, spread / 2048.0, mean);
+        $display("%s dither at %h: bound %0d, largest %0d, mean size %.1f, mean FREQ %.7f (%.2e, allowed %.2e)",
+                 paired ? "paired" : "independent", word, bound, largest, spread / 4096.0, mean, mean - wanted, tolerance);
     endtask
 
     // STIMULUS
@@ -327,25 +359,29 @@ module synth_tb;
         ramp_enable = 1'b0;
 
         // DITHER
-        dither_run(24'hA051EC, 20'h1999A);  // 10.02, D = 0.1
-        dither_run(24'hFFAE14, 20'h1999A);  // 15.98
-        dither_run(24'hC00000, 20'h1999A);  // 12.0, none
-        dither_run(24'hB80000, 20'h1999A);  // 11.5, D sets the bound
-        dither_run(24'hB80000, 20'h00010);  // a small D
+        for (int paired = 0; paired < 2; paired++) begin
+            dither_run(24'hA051EC, 20'h1999A, paired);  // 10.02, D = 0.1
+            dither_run(24'hFFAE14, 20'h1999A, paired);  // 15.98
+            dither_run(24'hA1999A, 20'h1999A, paired);  // 10.1
+            dither_run(24'hC00000, 20'h1999A, paired);  // 12.0, none
+            dither_run(24'hB80000, 20'h1999A, paired);  // 11.5, D sets the bound
+            dither_run(24'hB80000, 20'h00010, paired);  // a small D
+        end
 
         // the LFSR leaves the all-zero state
         @(negedge quarter);
-        force ramped.lfsr = 32'd0;
+        force ramped.lfsr = 64'd0;
         @(posedge quarter);
         release ramped.lfsr;
         @(posedge quarter) #1;
-        if (ramped.lfsr == 32'd0 || $isunknown(ramped.lfsr)) begin
+        if (ramped.lfsr == 64'd0 || $isunknown(ramped.lfsr)) begin
             dither_failures++;
             $display("the LFSR stayed at zero");
         end
 
         $display("ramp_failures = %0d", ramp_failures);
         $display("dither_failures = %0d", dither_failures);
+        $display("replay_failures = %0d", replay_failures);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

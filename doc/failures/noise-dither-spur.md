@@ -12,8 +12,8 @@ A dither drawn independently for every cycle, with the same bound, does remove t
 
 ## Fix
 
-None in the noise budget, which reports the synth logic as it is. The spur needs a change of the dither in the synth logic, and the row stays in signoff/pending until then. Dropping the pairing gives the row, at the cost of the random walk above, which the datasheet would have to state as the synthesizer's jitter at fractional words.
+The synth logic now draws an independent offset for every cycle from a 64-bit LFSR, and this is its reset mode. The paired dither stays as a register choice (CONTROL.dither_paired) for a tile that needs a bounded phase error. On the independent mode the same book gives -47.6 dBc at 198 MHz, the dither's spread line read in one bin, and the time error walks 1290 ps peak to peak over 65536 cycles, -72.3 dBc/Hz at 1 MHz. Both are in doc/noise_budget.md, and the attempts are in doc/attempts/fractional_spur.md.
 
 ## Run
 
-`python3 tools/hand_run.py typical build/noise/budget_typical -- python3 model/noise.py` (frac_spur_dbc, interleave_spur_dbc), the same figures from `python3 model/interleaving.py --folder build/noise/interleaving`, and the independent dither from `python3 model/interleaving.py --independent`.
+`python3 tools/hand_run.py typical build/noise/budget_typical -- python3 model/noise.py` (frac_spur_dbc, interleave_spur_dbc), the same figures from `python3 model/interleaving.py --folder build/noise/interleaving`, and the independent dither of the logic from `python3 model/interleaving.py --folder build/interleaving/independent` at commit 8e4a2bd.
