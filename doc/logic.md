@@ -55,7 +55,7 @@ SAFE is already high and PUMP_EN and LOCKED low, so the gates can't glitch.
 
 | Address | Register | Fields | Reset |
 |---|---|---|---|
-| 0 | CONTROL | [0] enable, [1] auto_relock, [2] dither_enable, [3] ramp_enable, [4] band_override, [5] relock (pulse, reads 0) | 0x000003 |
+| 0 | CONTROL | [0] enable, [1] auto_relock, [2] dither_enable, [3] ramp_enable, [4] band_override, [5] relock (pulse, reads 0), [6] dither_paired | 0x000003 |
 | 1 | STATUS | [0] locked, [1] lost_lock (sticky), [2] calibration_failed, [3] ref_lost (sticky), [4] freq_refused (sticky), [11:8] BAND in use, [15:12] sequencer state | 0x000800 in reset |
 | 2 | FREQ | [23:20] I, [19:0] r | 0xA00000 (10.0) |
 | 3 | RAMP | [4:0] k, a step of 2^k LSBs of r each logic cycle | 14 |
@@ -97,7 +97,7 @@ start on those curves ends the search in band 15 with 78 counts of 64, 14 over, 
 | 4 | LOCK | 0 | 1 | 0 | 1 | SAFE_WAIT on a loss of lock, ref_lost, CONTROL.relock or enable cleared |
 | 5 | FAILED | 1 | 0 | 1 | 0 | PRECHARGE on CONTROL.relock |
 | 6 | LOST | 0 | 1 | 1 | 0 | PRECHARGE on CONTROL.relock |
-| 7 | SAFE_WAIT | 0 | 1 | 1 | 0 | After 4 REF cycles (16 ns): OFF if enable is clear, else PRECHARGE after a relock write or with auto_relock, else LOST |
+| 7 | SAFE_WAIT | 0 | 1 | 1 | 0 | After 8 REF cycles (32 ns): OFF if enable is clear, else PRECHARGE after a relock write or with auto_relock, else LOST |
 
 Clearing enable sends any other state to OFF at once, and CONTROL.relock sends any other enabled
 state to PRECHARGE. ref_lost in SEARCH or SETTLE also relocks (or parks in LOST). A relock is a
@@ -111,19 +111,21 @@ written in lock therefore takes effect at the next relock.
 
 ### Leaving lock
 
-SAFE is low only in LOCK. The pointer samples SAFE when LOAD rises, half an output cycle before the
-LOAD edge, so after SAFE rises it keeps stepping I + c for up to four and a half output cycles.
-Each of those steps is at most 16 phases, two ring periods, so the pointer always steps 16 within
-one FB period of SAFE rising. A change of BAND, HOLD or PUMP_EN in that time moves the ring under a
-pointer that still takes short steps. At the fast corner band 8, the start of the search, runs 22%
+SAFE is low only in LOCK. SAFE is asynchronous to the pointer, which samples it when LOAD rises,
+half an output cycle before the LOAD edge, and passes it through a second flop at the next LOAD
+before it acts, so that a sample taken in the first flop's aperture has a whole group to resolve.
+After SAFE rises the pointer therefore keeps stepping I + c for four and a half to eight and a half
+output cycles. Each of those steps is at most 16 phases, two ring periods, so the pointer always
+steps 16 within 16 ring periods, less than two FB periods, of SAFE rising. A change of BAND, HOLD
+or PUMP_EN in that time moves the ring under a pointer that still takes short steps. At the fast corner band 8, the start of the search, runs 22%
 faster than band 15, the band in use, and the model gave CLK_OUT periods of 406 ps at a relock
 (failure note "Model: short CLK_OUT periods at a relock from lock").
 
 Every way out of LOCK therefore passes SAFE_WAIT. It raises SAFE and drops LOCKED at once, and keeps
-BAND, HOLD and PUMP_EN as they were for SAFE_CYCLES = 4 REF cycles (16 ns). The pump stays on,
+BAND, HOLD and PUMP_EN as they were for SAFE_CYCLES = 8 REF cycles (32 ns). The pump stays on,
 because turning it off removes its drop across the filter resistor at once (40 uA x 526 ohm =
-21 mV, 10% to 15% of the ring's frequency at 12 to 17.6 GHz/V). 16 ns is one FB period of a ring at
-625 MHz. The band in use runs at 1.19 GHz or more at the bottom of the window (0.35 V) in every
+21 mV, 10% to 15% of the ring's frequency at 12 to 17.6 GHz/V). 32 ns is two FB periods of a ring
+at 625 MHz. The band in use runs at 1.19 GHz or more at the bottom of the window (0.35 V) in every
 band curve file written so far (schematic, tests/cases/band_curves_*.csv, each naming its ring
 bench run), so the count has a factor of two in hand there and four in lock. A relock write during
 SAFE_WAIT is kept. Every other state has had SAFE high for at least SAFE_CYCLES, so a relock, a
@@ -179,21 +181,41 @@ eight times faster than REF for a false alarm.
 
 The synth takes the target word and its settings from the two handshakes, which no SAFE resets,
 so a FREQ written during a relock is kept. SAFE (or RSTB) resets the synth at once, and the reset
-is released on the second QUARTER edge after both fall. The reset word is I = 15 with all four
-carries, a step of 16 like SAFE's, so the cycles between the pointer leaving SAFE and the first
-word never run faster.
+is released on the second QUARTER edge after both fall, so the first word is launched at the third
+QUARTER edge and loaded one output cycle later. The pointer leaves S = 16 at the second LOAD after
+SAFE falls, which is one or two groups before that first word, or with it when the first SAFE flop
+takes a whole group to decide. The reset word is I = 15 with all four carries, a step of 16 like
+SAFE's, so those groups never run faster. After RSTB both SAFE flops of the pointer start set, and
+the pointer steps 16 for one group more than it would with one flop, which the reset word covers
+as well. The synth's own reset release needs no change for the second flop.
+
+When SAFE rises the reset word reaches the pointer at the next LOAD, a group before the pointer's
+own SAFE acts, and gives the same step of 16. I and C change to all ones asynchronously to LOAD, so
+a load that catches them half way takes old bits or ones, and its step is never shorter than the
+old word's.
 
 - Ramp: with ramp_enable the launched word is the ramp position, which starts at 15.999999 out of
   reset and moves toward the target by 2^k LSBs each logic cycle, landing on the target exactly.
   With the ramp off the target in force at an edge is launched at that edge, and the position
   follows it.
-- Dither: each cycle's fraction gets r + d with |d| <= min(D, r, 1 - r), so a step is always I or
-  I + 1. The offsets come in pairs of opposite sign, (+u, -u) or (-u, +u) for cycles 1 and 2 and
-  the same with v for cycles 3 and 4, so the mean is exactly r and a group's carry count is the
-  undithered one. Each cycle's offset on its own is still uniform over the bound. u and v are
-  10-bit draws of a 32-bit LFSR (x^32 + x^22 + x^2 + x + 1, stepped 32 times a cycle, reloaded if it
-  ever reads zero) scaled by the bound of the previous word, and clipped to the bound of the word
-  launched. r = 0 gets no dither.
+- Dither: each cycle's fraction gets r + d_k with |d_k| < b = min(D, r, 1 - r), so a step is
+  always I or I + 1, and r = 0 gets no dither. Each logic cycle draws four offsets from a 64-bit
+  LFSR (x^64 + x^63 + x^61 + x^60 + 1, shifted 64 times a cycle so that every draw takes new bits,
+  and reloaded with its seed if it ever reads zero). A draw is a sign bit and a 10-bit m, for an
+  offset of (2m + 1) / 2048 of the bound with that sign, so both signs have the same 1024 sizes and
+  the mean is zero in expectation. The sizes are scaled by the bound of the previous word, which
+  keeps the multipliers off the launch path, and clipped to the bound of the word launched.
+  CONTROL.dither_paired selects one of two modes:
+  - Independent (dither_paired = 0, the reset): every cycle takes its own draw, as in the random
+    dithering of A Novel Flying-Adder-Digital-to-Frequency-Converter-Based Large-N Frequency
+    Multiplier (Section III.A). The accumulator leaves its undithered path, which breaks the
+    carry pattern of a fraction such as 0.1. The mean over N cycles wanders by about
+    b / sqrt(3N), 9.0e-4 for b = 0.1 over 4096 cycles, and the output's time error is a random
+    walk.
+  - Paired (dither_paired = 1): cycles 2 and 4 take the offsets of cycles 1 and 3 with the other
+    sign. The mean over a group is exactly r, a group's carry count is the undithered one and the
+    time error stays within D of its undithered value, but the carry pattern and its spur stay
+    (doc/attempts/fractional_spur.md).
 - Accumulator: acc plus the four dithered fractions, carry k from the integer part of each
   partial sum.
 
@@ -212,7 +234,7 @@ word never run faster.
 ## Testbench
 
 The logic bench (`benches/logic.py`, command bench `logic`) compiles tests/rtl/logic_tb.sv,
-tests/rtl/loop_model.sv and the logic with `iverilog -g2012`, runs each case as its own `vvp` run
+tests/rtl/loop_model.sv, tests/rtl/dither_replay.sv and the logic with `iverilog -g2012`, runs each case as its own `vvp` run
 in $SIGNOFF_DIR, and prints `case_<name> = 1` for a pass or 0 for a miss, then `failures` (cases
 missed) and `unknown_outputs`. It exits non-zero when iverilog or vvp fails or a case line is
 missing or garbled. A band curve file that is missing or can't be read makes its case a miss, named
@@ -228,9 +250,10 @@ loop_model closes the loops with behavioural blocks:
 - The ring from a band curve file: each band interpolated in VCTRL (shape-preserving between the
   points, straight past them, never below zero) on a 1 mV grid that benches/logic.py writes.
 - A divider by 10, and FB to the logic with an optional delay and jitter.
-- The synthesizer: each output cycle takes S phases of the ring, the pointer loads I and C one
-  output cycle after the QUARTER edge that launched them, and steps 16 while SAFE, sampled half a
-  cycle before that load, is high. QUARTER rises every fourth output cycle. The model flags the
+- The synthesizer: each output cycle takes S phases of the ring, and the pointer loads I and C one
+  output cycle after the QUARTER edge that launched them. SAFE is sampled half a cycle before that
+  load and passes a second stage at the next one, so the pointer steps 16 from the second load
+  after a sample finds SAFE high. QUARTER rises every fourth output cycle. The model flags the
   output cycles that step 16 because of SAFE and keeps the shortest output and QUARTER periods.
 
 The model integrates in steps of at most 20 ps, split at every REF and FB edge. Cases that need no
@@ -243,11 +266,31 @@ Cold starts and the safe_entry cases run on the ring bench's band curve files
 which gives its formula in its header. A cold start must pick a band within two counts of the best
 one at VHOLD, which the bench works out from the curves.
 
+dither_replay is a copy of the synth logic's accumulator and dither written apart from rtl/synth.sv,
+with the LFSR shifted one bit at a time through its written-out taps. It follows every group that
+the synth launches from its reset release, with the word, D, dither_enable and dither_paired in
+force at each QUARTER edge. A dither case ramps to its word at D = 0.1 and then runs 4096 output
+cycles (N), in which:
+
+- every launched I and C must equal the replay's, which checks each output cycle's step bit for bit,
+- every step of the loop model's output must be I or I + 1,
+- the largest offset must lie within the bound b = min(D, r, 1 - r) and above half of it,
+- the mean of the steps, completed by the accumulator's start and end values, must lie within
+  4 b / sqrt(3N) of FREQ in the independent mode, which is 3.6e-3 for b = 0.1 and 7.2e-4 for
+  b = 0.02, and within 1e-4 in the paired mode,
+- in the paired mode every group's carry count must be that of the undithered accumulator.
+
+The statistical bound of the independent mode is four standard deviations of the mean of N uniform
+offsets, so a healthy LFSR misses it about once in 16000 records. The seed is fixed, so a record
+either passes or fails every run.
+
 A safe_entry case arms a watch before each disturbance of lock. From the rise of SAFE it records
 the first change of BAND, HOLD or the sequencer's PUMP_EN (before the ref_lost gate), compared with
 their values at arming, since a faulty sequencer changes them in the same time step as SAFE. It
 also records the ring's range until the model's pointer steps 16 and 8 ns (two REF cycles) have
-passed. The first change must come after both. The ring must stay within 0.5% of its frequency at
+passed. The first change must come after both. The pointer must take SAFE 5 to 9 output cycles after
+it rises, counted as the loop model ends them, which is what its two flops on LOAD allow and what
+one flop (1 to 5) would not. The ring must stay within 0.5% of its frequency at
 SAFE, or with REF stopped no more than 0.5% above its frequency in lock.
 
 ## Results

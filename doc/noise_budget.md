@@ -110,15 +110,32 @@ The plot is the typical run above, drawn by `python3 model/plot_noise.py build/n
 
 ## Deterministic book
 
-The period sequence comes from the synth logic itself (`rtl/synth.sv`), run in Icarus by a driver that `model/interleaving.py` writes into the run folder, with the ramp off and SAFE low. The undithered sequence must match a Python copy of the fraction accumulator exactly, or the book fails. The flying adder's edges fall on the 50 ps grid, so the time error of edge n is its time less n x FREQ x 50 ps, the edge of an ideal clock of period FREQ x 50 ps. A line of peak time deviation A at the output period T gives sidebands of pi A / T of the carrier. Lines are read from a flat-top-windowed spectrum of 65536 output cycles. With the dither, the candidates are the undithered sequence's own lines and any bin 15 dB above the median of its 64 neighbours on each side, so that the dither's noise is not taken for a spur.
+The period sequence comes from the synth logic itself (`rtl/synth.sv`), run in Icarus by a driver that `model/interleaving.py` writes into the run folder, with the ramp off and SAFE low. The undithered sequence must match a Python copy of the fraction accumulator exactly, and the dithered one a bit-exact Python replay of the accumulator and its LFSR in the mode asked for, or the book fails. The budget and the model bench use the independent dither, the reset mode of the logic. The flying adder's edges fall on the 50 ps grid, so the time error of edge n is its time less n x FREQ x 50 ps, the edge of an ideal clock of period FREQ x 50 ps.
 
-| Figure (FREQ 10.1, word 0xA1999A) | Value | Limit |
-|---|---|---|
-| T_S, T_L | 500 ps, 550 ps | |
-| Peak-to-peak time error, no dither | 46.2 ps | |
-| Largest spur, no dither | -19.9 dBc at 198 MHz | |
-| Largest spur, dither D = 0.1 (model.frac_spur_dbc) | -20.0 dBc at 198 MHz | -35 dBc (stretch) |
-| Peak-to-peak time error with the dither | 51.2 ps | |
-| Phase noise of the dithered sequence at 1 MHz | -122.5 dBc/Hz | |
+### Spectrum method of model.frac_spur_dbc
 
-The figures are the same at every corner, since they come from the logic alone, and `python3 model/interleaving.py` prints them on their own. The stretch row is missed. The synth logic adds its dither offsets in pairs of opposite sign, which keeps the accumulator within 0.1 of its undithered value, so the ten-cycle carry pattern and its spur survive. An independent offset in every cycle removes the line but makes the time error a random walk (doc/failures/noise-dither-spur.md).
+- Record: 65536 output cycles (N) at FREQ 10.1 (word 0xA1999A) with D = 0.1 (0x1999A), from the first group after the synth's reset release. The bound is b = min(D, r, 1 - r) = 0.1.
+- The time error's least-squares line is removed, so a residual mean frequency of the dither leaves no ramp.
+- Window: the five-term flat-top window, normalised by its sum, so a sinusoid reads its own amplitude within 0.02 dB wherever it falls between bins. Its noise bandwidth is 3.77 bins.
+- Bins: one bin is 1 / (N x T) = 30.2 kHz at T = 505 ps (1.98 GHz), and the first six bins (DC and the window's main lobe around it) are dropped.
+- Carrier and sidebands: a line of peak time deviation A at output period T is a phase deviation 2 pi A / T, and each sideband stands pi A / T below the carrier, which is the level in dBc read from each bin.
+- Spur: the largest bin among the candidates, which are the bins where the undithered sequence has a line within 40 dB of its largest, read in the dithered spectrum, and any bin 15 dB above the median of its 64 neighbours on each side.
+
+With the paired dither the largest candidate is the fractional line at f_out / 10 (198 MHz). With the independent dither that line is gone: the accumulator's phase follows the random walk of the summed offsets, 0.13 rad^2 a cycle at b = 0.1, which spreads the line's power into a hump about 41 MHz wide around 198 MHz, with a peak of about -98 dBc/Hz. The figure then reads that hump in the window's noise bandwidth (114 kHz), about -47.7 dBc, and it falls 3 dB for each doubling of the record. One bin of one record scatters by a few dB around it, as the records of 32768 and 131072 cycles below show.
+
+### Results
+
+| Figure (FREQ 10.1, word 0xA1999A, D = 0.1) | Independent (reset) | Paired | Limit |
+|---|---|---|---|
+| T_S, T_L | 500 ps, 550 ps | 500 ps, 550 ps | |
+| Peak-to-peak time error, no dither | 46.2 ps | 46.2 ps | |
+| Largest spur, no dither | -19.9 dBc at 198 MHz | -19.9 dBc at 198 MHz | |
+| Largest spur with the dither (model.frac_spur_dbc) | -47.6 dBc at 198.0 MHz | -20.1 dBc at 198 MHz | -35 dBc (stretch) |
+| Same, record of 32768 and 131072 cycles | -45.9, -45.8 dBc | | |
+| Peak-to-peak time error with the dither | 1290 ps | 51.2 ps | |
+| Mean of the dithered steps less FREQ, 65536 cycles | -2.8e-4 | -9.5e-6 | |
+| Phase noise of the dithered sequence at 1 MHz | -72.3 dBc/Hz | -118.6 dBc/Hz | |
+
+The figures come from the logic alone, so they are the same at every corner. They were made by `python3 model/interleaving.py --folder build/interleaving/independent` and `python3 model/interleaving.py --mode paired --folder build/interleaving/paired` (add `--cycles 32768` or `--cycles 131072` for the other records), at commit 8e4a2bd of the logic. The model bench at typical gives the same frac_spur_dbc (see Model bench below).
+
+The independent dither meets the fractional_spur stretch row, and the paired one misses it (doc/attempts/fractional_spur.md). The price of the independent mode is the random walk of the time error: the phase noise of the output at a fractional word rises to about -72 dBc/Hz at 1 MHz, against -118.6 dBc/Hz in the paired mode, although every period is still T_S or T_L. The datasheet must state this phase noise with the dither on. A tile that needs a bounded phase error can set dither_paired and keep the spur.
