@@ -296,19 +296,18 @@ SAFE, or with REF stopped no more than 0.5% above its frequency in lock.
 ## Results
 
 Every figure here is from the logic bench, RTL in Icarus 13 around the behavioural loop model, run
-as `python3 tools/hand_run.py typical build/sequencer/logic_3 -- python3 benches/logic.py` (about
-5 minutes of one core). Times are from the release of RSTB.
+as `python3 tools/hand_run.py typical build/logic/final -- python3 benches/logic.py` at commit
+740f498 (about 9 minutes of one core on a shared machine). Times are from the release of RSTB.
 
 | Case | Curves | Checks | Result |
 |---|---|---|---|
-| cold_start_typical | band_curves_typical.csv (ring bench, schematic) | Lock within 3 us of RSTB with no register write, a band within two counts of the best (7 or 8), filter within 1 mV of VHOLD at the final pair, 2 us in lock | pass, band 7 with 64 of 64, search done at 1.52 us, lock at 1.90 us, VCTRL 0.424 V |
+| cold_start_typical | band_curves_typical.csv (ring bench, schematic) | Lock within 3 us of RSTB with no register write, a band within two counts of the best (7 or 8), filter within 1 mV of VHOLD at the final pair, 2 us in lock | pass, band 7 with 64 of 64, search done at 1.52 us, lock at 1.77 us, VCTRL 0.424 V |
+| cold_start_slow | band_curves_slow.csv (ring bench, schematic) | The same | pass, band 1 with 64 of 64, lock at 1.90 us, VCTRL 0.404 V |
 | cold_start_fast | band_curves_fast.csv (ring bench, schematic) | The same, band 14 or 15 | pass, band 15 with 72 of 64, lock at 2.03 us, VCTRL 0.430 V |
 | cold_start_slow_cold | band_curves_slow_cold.csv (ring bench, schematic) | The same, band 0 | pass, band 0 with 56 of 64, lock at 1.77 us, VCTRL 0.420 V |
 | cold_start_fast_hot_low | band_curves_fast_hot_low.csv (ring bench, schematic) | The same, band 14 or 15 | pass, band 14 with 65 of 64, lock at 1.90 us, VCTRL 0.401 V |
 | cold_start_fast_hot_high | band_curves_fast_hot_high.csv (ring bench, schematic) | The same, band 14 or 15 | pass, band 15 with 78 of 64, lock at 2.29 us, VCTRL 0.406 V |
-| cold_start_slow | band_curves_slow.csv | The same | miss, the file is missing |
-| safe_entry_typical, _fast, _slow_cold, _fast_hot_low, _fast_hot_high | band_curves_<setting>.csv (ring bench, schematic) | After a cold lock: a band override written in lock leaves BAND alone, then CONTROL.relock, lost lock (ring pulled 2.5% slow), enable cleared and set, REF stopped for 1 us, each followed by a relock and 0.3 us in lock. At each rise of SAFE the watch above. No output period under 490 ps and no QUARTER period under 1.96 ns after the first lock | pass. First change of BAND, HOLD or PUMP_EN 16.0 ns after SAFE (985 ns with REF stopped), pointer at S = 16 0.29 to 3.81 ns after SAFE, ring within 0.23% of its value at SAFE. With REF stopped the ring went from 2.04 to 2.19 GHz at SAFE up to 2.32 to 2.39 GHz. Shortest output period 493.6 ps (slow_cold), shortest QUARTER 1.988 ns |
-| safe_entry_slow | band_curves_slow.csv | The same | miss, the file is missing |
+| safe_entry_typical, _slow, _fast, _slow_cold, _fast_hot_low, _fast_hot_high | band_curves_<setting>.csv (ring bench, schematic) | After a cold lock: a band override written in lock leaves BAND alone, then CONTROL.relock, lost lock (ring pulled 2.5% slow), enable cleared and set, REF stopped for 1 us, each followed by a relock and 0.3 us in lock. At each rise of SAFE the watch above. No output period under 490 ps and no QUARTER period under 1.96 ns after the first lock | pass. First change of BAND, HOLD or PUMP_EN 32.0 ns after SAFE (1000 to 1003 ns with REF stopped), pointer at S = 16 3.49 to 7.12 ns (5 to 9 output cycles) after SAFE, ring within 0.23% of its value at SAFE. With REF stopped the ring went from 2.04 to 2.19 GHz at SAFE up to 2.32 to 2.39 GHz. Shortest output period 494.1 ps (slow_cold), shortest QUARTER 1.990 ns |
 | reach_13_percent | synthetic fast_hot_low, slowest band 13% fast at VHOLD | Search ends at band 15 and is accepted, lock | pass, 72 of 64, lock at 2.03 us |
 | reach_25_percent | synthetic fast_hot_high, 25% fast | The same | pass, 80 of 64, lock at 2.29 us |
 | band_zero | only band 0 reaches 2.5 GHz | Band 0, lock | pass, 65 of 64, lock at 1.77 us |
@@ -316,43 +315,67 @@ as `python3 tools/hand_run.py typical build/sequencer/logic_3 -- python3 benches
 | calibration_fails_slow | band 0 counts 38 | FAILED, calibration_failed, pump off, SAFE and HOLD high, no lock for 2 us | pass |
 | calibration_fails_fast | band 15 counts 98 | The same | pass |
 | lock_timeout | no VCTRL gain | FAILED 2 us after the search | pass |
-| oscillator_low | typical, ring 1% low after lock | Loss within two windows of 256, lost_lock, SAFE, automatic relock, lost_lock cleared by a write of 1 | pass, flagged after 0.62 us, relocked at 6.60 us |
+| oscillator_low | typical, ring 1% low after lock | Loss within two windows of 256, lost_lock, SAFE, automatic relock, lost_lock cleared by a write of 1 | pass, flagged after 0.62 us, relocked at 6.62 us |
 | oscillator_high | typical, ring 1% high, auto_relock clear | Loss, state LOST for 2 us with no relock, relock on CONTROL.relock | pass, flagged after 0.62 us |
 | oscillator_high_2p5 | typical, ring 2.5% high | Loss and automatic relock | pass, flagged after 0.26 us |
 | fb_offset | ideal ring, FB at -60, -30, 0, 30, 60 ps with +-15 ps of jitter | Lock within three windows of 32 after the search, 2 us in lock | pass, 64 REF cycles each |
 | ref_stopped | typical, REF stopped for 2 us | REF_LOST within 60 ns, SAFE high, LOCKED and PUMP_EN low through the stop, relock, sticky bits | pass, REF_LOST after 40 ns, 4.03 mV of droop after 2 us |
 | freq_range | ideal ring | 9.0 and 0.999999 and 0.0 refused and flagged, last good word kept in the synth, 15.0 and 15.999999 accepted | pass |
-| ramp_dither_low | ideal ring, ramp to 10.02, D = 0.1 | 4096 output cycles of 10 or 11 phases, mean within 1e-4, dither within its bound | pass, mean 10.0200005 |
-| ramp_dither_high | ideal ring, ramp to 15.98, D = 0.1 | 15 or 16 phases, mean within 1e-4 | pass, mean 15.9799995 |
+| ramp_dither_low | ideal ring, ramp to 10.02, D = 0.1, independent | 4096 output cycles of 10 or 11 phases, every group the replay's, mean within 7.2e-4, largest offset within its bound and above half of it | pass, mean 10.0194616 (-5.4e-4), 1024 groups replayed |
+| ramp_dither_high | ideal ring, ramp to 15.98, D = 0.1, independent | The same with 15 or 16 phases | pass, mean 15.9795114 (-4.9e-4) |
+| ramp_dither_10p1 | ideal ring, ramp to 10.1, D = 0.1, independent | The same with 10 or 11 phases, mean within 3.6e-3 | pass, mean 10.0972562 (-2.7e-3) |
+| ramp_dither_low_paired | ideal ring, ramp to 10.02, D = 0.1, paired | 10 or 11 phases, every group the replay's with the undithered carry count, mean within 1e-4 | pass, mean 10.0200005 |
+| ramp_dither_high_paired | ideal ring, ramp to 15.98, D = 0.1, paired | The same with 15 or 16 phases | pass, mean 15.9799995 |
+| ramp_dither_10p1_paired | ideal ring, ramp to 10.1, D = 0.1, paired | The same with 10 or 11 phases | pass, mean 10.1000004 |
 | freq_write_ramp | ideal ring, ramp to 15.5 turned to 12.0 | Every word a ramp step, no step change over one phase | pass |
 | freq_write_relock | ideal ring, FREQ written during a relock | First word the new one with the ramp off, 15.999999 and a ramp with it on | pass |
 | ramp_lost_lock | ideal ring, 2.5% fault halfway down a ramp | After SAFE falls, first word 15.999999, every word a ramp step, no step change over one phase | pass |
-| registers | ideal ring | Reset values, field widths, relock reads 0, enable, band override skips the search | pass |
+| registers | ideal ring | Reset values, field widths, dither_paired read back and passed to the synth logic, relock reads 0, enable, band override skips the search | pass |
 | reset_seed_0, 11, 23, 37, 41 | none | Outputs at their reset values 1 ns into RSTB, with the clocks stopped and held; no unknown output to 3 us after the release | pass, unknown_outputs = 0 |
 
-The bench prints `failures = 2` and `unknown_outputs = 0`, the two being cold_start_slow and
-safe_entry_slow, whose curve file the ring bench has not written yet.
+The bench prints `failures = 0` and `unknown_outputs = 0`.
+
+The three independent cases draw the same first offsets, since the LFSR starts from its seed at
+every reset, and those draws happen to sit about 2.7 standard deviations below zero. Over 64
+records of 4096 cycles at 10.1 from the Python replay of the logic, the record means spread by
+9.07e-4 against the 9.02e-4 of b / sqrt(3N), and all 262144 cycles together lie -1.05e-4 from the
+word, within one standard deviation. tests/test_noise.py (test_dither_mean_and_bound) holds that
+spread within 30% and the overall mean within four standard deviations.
 
 Each check was also shown to fail on a changed copy of the RTL (build/logic/mutants, the same
 testbench): FB sampled on REF's rising edge (fb_offset, lock after 192 cycles at 0 ps), the first
 word after SAFE set to 10.0 (ramp_lost_lock, freq_write_relock), REACH of 5 (cold start on the 13%
 set), no loss of lock (oscillator cases), no ref_watch, a pump not gated by ref_lost (ref_stopped),
-dither pairs of one sign (both ramp_dither cases), no FREQ range check (freq_range), no lock
-timeout (lock_timeout) and the pump on in FAILED (calibration_fails_fast).
+no FREQ range check (freq_range), no lock timeout (lock_timeout) and the pump on in FAILED
+(calibration_fails_fast).
+
+tests/test_logic_rtl.py runs the dither checks on changed copies: an LFSR shifted 63 times a cycle
+(ramp_dither_low misses on the replay), signs that lean one way in both the logic and the replay
+(ramp_dither_10p1 misses on its mean alone) and pairs of one sign in both (ramp_dither_low_paired
+misses on its group carry count alone). It also runs safe_entry on a loop model with one SAFE flop,
+which misses on the pointer's 5 to 9 cycles.
 
 The safe_entry check was shown to fail the same way (build/sequencer/mutants, fast curves) on the
 sequencer as it was before SAFE_WAIT (BAND 15 to 8 and HOLD up in the same time step as SAFE, the
 ring up to 3.52 GHz before the pointer took SAFE, an output period of 356.4 ps and a QUARTER period
 of 1.740 ns), on SAFE_WAIT skipped
 for a relock write, for lost lock or for a cleared enable alone, on a band override applied in
-lock (output period of 488.4 ps) and on SAFE_CYCLES of 1 (tests/test_logic_rtl.py).
+lock (output period of 488.4 ps) and on SAFE_CYCLES of 1 (tests/test_logic_rtl.py, run again with
+SAFE_CYCLES at 8).
 
 The model bench co-simulates the same logic with the behavioural loop fitted at a corner. At the
 fast corner, `python3 tools/hand_run.py fast build/sequencer/model_fast -- python3 benches/model.py`
 gives min_period_ps = 499.5, quarter_min_safe_ns = 2.337, quarter_min_locked_ns = 1.999,
 quarter_violations = 0, lock_us = 2.03, relock_us = 2.04 and ref_relock_us = 2.046 (model). At its
 forced relock CLK_OUT goes from 500 ps to 800 ps when the pointer takes SAFE, and HOLD and BAND 8
-follow 16 ns after SAFE.
+follow 16 ns after SAFE. That run had one SAFE flop in the model's synthesizer and SAFE_CYCLES of 4.
+
+With two SAFE flops on LOAD in model/synthesizer.sv and SAFE_CYCLES of 8, the model bench at
+typical (`python3 tools/hand_run.py typical build/model/typical -- python3 benches/model.py` at
+commit 8e4a2bd, model) gives min_period_ps = 499.3 through cold start, forced relock and a lost
+reference, quarter_min_safe_ns = 2.833, quarter_min_locked_ns = 1.999, quarter_violations = 0,
+lock_us = 1.774, relock_us = 1.80, ref_relock_us = 1.806 and 4.12 mV of droop without REF. The
+slow and fast corners were not run with the second flop.
 
 The synth bench still meets its rows with the extended synth logic behind its wrapper:
 `python3 tools/hand_run.py typical build/logic/synth_typical_2 -- python3 benches/synth.py` gives

@@ -30,5 +30,7 @@ cycles read -45.9 and -45.8 dBc. The time error walks 1290 ps peak to peak over 
 phase noise at 1 MHz is -72.3 dBc/Hz, against -118.6 dBc/Hz for attempt 1.
 
 Run: `python3 model/interleaving.py --folder build/interleaving/independent` at commit 8e4a2bd,
-and the model bench at typical (`python3 tools/hand_run.py typical build/model/typical -- python3
-benches/model.py` on the same commit).
+and the model bench at typical on the same commit (`python3 tools/hand_run.py typical
+build/model/typical -- python3 benches/model.py`), which printed frac_spur_dbc = -47.55. The
+other records are the same command with `--cycles` at commit 740f498. The slow and fast corners
+were not run, and their figure comes from the same logic.
