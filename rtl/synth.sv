@@ -81,7 +81,7 @@ module synth #(
     end
 
     // DITHER
-    // Each cycle's fraction gets r + d with |d| < min(D, r, 1 - r), so a step is always I or I + 1, and r = 0
+    // Each cycle's fraction gets r + d with |d| <= min(D, r, 1 - r), so a step is always I or I + 1, and r = 0
     // gets none. A draw is a sign and a size of (2m + 1) / 2048 of the bound, m from 0 to 1023, so both signs
     // see the same sizes and the mean is zero. The size is scaled by the last word's bound, which keeps the
     // multiplier off the launch path, and clipped to the bound of the word launched. In the paired mode cycles 2

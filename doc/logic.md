@@ -198,7 +198,7 @@ old word's.
   reset and moves toward the target by 2^k LSBs each logic cycle, landing on the target exactly.
   With the ramp off the target in force at an edge is launched at that edge, and the position
   follows it.
-- Dither: each cycle's fraction gets r + d_k with |d_k| < b = min(D, r, 1 - r), so a step is
+- Dither: each cycle's fraction gets r + d_k with |d_k| <= b = min(D, r, 1 - r), so a step is
   always I or I + 1, and r = 0 gets no dither. Each logic cycle draws four offsets from a 64-bit
   LFSR (x^64 + x^63 + x^61 + x^60 + 1, shifted 64 times a cycle so that every draw takes new bits,
   and reloaded with its seed if it ever reads zero). A draw is a sign bit and a 10-bit m, for an

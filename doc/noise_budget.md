@@ -118,10 +118,10 @@ The period sequence comes from the synth logic itself (`rtl/synth.sv`), run in I
 - The time error's least-squares line is removed, so a residual mean frequency of the dither leaves no ramp.
 - Window: the five-term flat-top window, normalised by its sum, so a sinusoid reads its own amplitude within 0.02 dB wherever it falls between bins. Its noise bandwidth is 3.77 bins.
 - Bins: one bin is 1 / (N x T) = 30.2 kHz at T = 505 ps (1.98 GHz), and the first six bins (DC and the window's main lobe around it) are dropped.
-- Carrier and sidebands: a line of peak time deviation A at output period T is a phase deviation 2 pi A / T, and each sideband stands pi A / T below the carrier, which is the level in dBc read from each bin.
+- Carrier and sidebands: a line of peak time deviation A at output period T is a phase deviation 2 pi A / T, and each sideband is pi A / T of the carrier in amplitude, which is the level in dBc read from each bin.
 - Spur: the largest bin among the candidates, which are the bins where the undithered sequence has a line within 40 dB of its largest, read in the dithered spectrum, and any bin 15 dB above the median of its 64 neighbours on each side.
 
-With the paired dither the largest candidate is the fractional line at f_out / 10 (198 MHz). With the independent dither that line is gone: the accumulator's phase follows the random walk of the summed offsets, 0.13 rad^2 a cycle at b = 0.1, which spreads the line's power into a hump about 41 MHz wide around 198 MHz, with a peak of about -98 dBc/Hz. The figure then reads that hump in the window's noise bandwidth (114 kHz), about -47.7 dBc, and it falls 3 dB for each doubling of the record. One bin of one record scatters by a few dB around it, as the records of 32768 and 131072 cycles below show.
+With the paired dither the largest candidate is the fractional line at f_out / 10 (198 MHz). With the independent dither that line is gone: the accumulator's phase follows the random walk of the summed offsets, 0.13 rad^2 a cycle at b = 0.1, which spreads the line's power into a hump about 41 MHz wide around 198 MHz, with a peak of about -98 dBc/Hz. The figure then reads that hump in the window's noise bandwidth (114 kHz), about -48 dBc, so its expected value falls 3 dB for each doubling of the record, while one bin of one record scatters by a few dB around it (the records of 32768 and 131072 cycles below). No bin of the 65536-cycle record stands 15 dB above the median of its neighbours (the largest stands 12.1 dB above, at 802 MHz, in the Python replay of the same record), so the figure is a reading of noise and no line remains.
 
 ### Results
 
