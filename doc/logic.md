@@ -377,7 +377,11 @@ reference, quarter_min_safe_ns = 2.833, quarter_min_locked_ns = 1.999, quarter_v
 lock_us = 1.774, relock_us = 1.80, ref_relock_us = 1.806 and 4.12 mV of droop without REF. The
 same at the fast corner (build/model/fast of the same commit) gives min_period_ps = 499.3,
 quarter_min_safe_ns = 2.333, quarter_min_locked_ns = 1.999, quarter_violations = 0,
-lock_us = 2.03, relock_us = 2.056, ref_relock_us = 2.062 and 4.63 mV of droop. tests/test_model_synthesizer.py drives the
+lock_us = 2.03, relock_us = 2.056, ref_relock_us = 2.062 and 4.63 mV of droop, and at the slow
+corner (build/model/slow) min_period_ps = 498.5, quarter_min_safe_ns = 3.034,
+quarter_min_locked_ns = 1.995, quarter_violations = 0, lock_us = 1.774, relock_us = 1.928,
+ref_relock_us = 1.806 and 4.07 mV. The slow run's drift sweep at -20 C needed a second,
+stretched window, which the ring bench's code takes by itself. tests/test_model_synthesizer.py drives the
 model's synthesizer on an ideal 2.5 GHz ring and checks that either edge of SAFE changes the period
 from the second LOAD edge after it, with the edge in mid group and 20 ps before and 10 ps after a
 LOAD edge, and that a copy with one flop changes it at the first.

@@ -136,6 +136,6 @@ With the paired dither the largest candidate is the fractional line at f_out / 1
 | Mean of the dithered steps less FREQ, 65536 cycles | -2.8e-4 | -9.5e-6 | |
 | Phase noise of the dithered sequence at 1 MHz | -72.3 dBc/Hz | -118.6 dBc/Hz | |
 
-The figures come from the logic alone, so they are the same at every corner. They were made by `python3 model/interleaving.py --folder build/interleaving/independent` and `python3 model/interleaving.py --mode paired --folder build/interleaving/paired` at commit 8e4a2bd, and the other records by the first command with `--cycles 32768` or `--cycles 131072` at commit 740f498, whose synth logic is the same. The model bench at typical on commit 8e4a2bd (`python3 tools/hand_run.py typical build/model/typical -- python3 benches/model.py`, model) printed frac_spur_dbc = -47.55, the same figure, with jitter_ps = 2.566, and the same bench at the fast corner printed -47.55 with jitter_ps = 2.315.
+The figures come from the logic alone, so they are the same at every corner. They were made by `python3 model/interleaving.py --folder build/interleaving/independent` and `python3 model/interleaving.py --mode paired --folder build/interleaving/paired` at commit 8e4a2bd, and the other records by the first command with `--cycles 32768` or `--cycles 131072` at commit 740f498, whose synth logic is the same. The model bench at typical on commit 8e4a2bd (`python3 tools/hand_run.py typical build/model/typical -- python3 benches/model.py`, model) printed frac_spur_dbc = -47.55, the same figure, with jitter_ps = 2.566, and the same bench printed -47.55 at the fast and slow corners, with jitter_ps = 2.315 and 2.892.
 
 The independent dither meets the fractional_spur stretch row, and the paired one misses it (doc/attempts/fractional_spur.md). The price of the independent mode is the random walk of the time error: the phase noise of the output at a fractional word rises to about -72 dBc/Hz at 1 MHz, against -118.6 dBc/Hz in the paired mode, although every period is still T_S or T_L. The datasheet must state this phase noise with the dither on. A tile that needs a bounded phase error can set dither_paired and keep the spur.

@@ -32,5 +32,5 @@ phase noise at 1 MHz is -72.3 dBc/Hz, against -118.6 dBc/Hz for attempt 1.
 Run: `python3 model/interleaving.py --folder build/interleaving/independent` at commit 8e4a2bd,
 and the model bench at typical on the same commit (`python3 tools/hand_run.py typical
 build/model/typical -- python3 benches/model.py`), which printed frac_spur_dbc = -47.55. The
-same bench at the fast corner printed -47.55 as well. The other records are the same command with
+same bench at the fast and slow corners printed -47.55 as well. The other records are the same command with
 `--cycles` at commit 740f498.
