@@ -148,6 +148,37 @@ def launched_groups(quarter_edges, time, bits, vdd):
     return groups
 
 
+RESET_WORD = (15, (1, 1, 1, 1))
+RELEASE_RAMP = 20e-12         # edge of the reset and SAFE sources
+# A QUARTER edge this close to the logic's reset crossing may come before or after the release in the
+# co-simulation, because each bridge adds up to a time step to its edge.
+RELEASE_WINDOW = 20e-12
+
+
+def first_launch(launched, release, window=RELEASE_WINDOW):
+    """Index in launched of the logic's first launch after its reset crosses VDD / 2 at release.
+
+    The first group after reset has no carry in its first cycle, since the accumulator starts at zero,
+    so it always differs from the reset word. The logic must launch at the first QUARTER edge after the
+    release, or at the next one where the first lies within window of the release."""
+    if not launched:
+        raise BenchError("no QUARTER edge to launch a word")
+    changed = [index for index, group in enumerate(launched) if group[1:] != RESET_WORD]
+    if not changed:
+        raise BenchError("the logic never left its reset word")
+    first = changed[0]
+    edge = launched[first][0]
+    if edge < release - window:
+        raise BenchError(f"the logic launched I {launched[first][1]} C {launched[first][2]} at {edge * 1e9:.3f} ns, "
+                         f"before its reset's release at {release * 1e9:.3f} ns")
+    due = [index for index, group in enumerate(launched) if group[0] >= release - window]
+    allowed = due[:2] if launched[due[0]][0] < release + window else due[:1]
+    if first not in allowed:
+        raise BenchError(f"the logic's first launch came at {edge * 1e9:.3f} ns, {first - due[0]} QUARTER edges after "
+                         f"its reset's release at {release * 1e9:.3f} ns")
+    return first
+
+
 def reference_groups(quarter_edges, writes, first_word):
     """I and carries that the fraction accumulator must launch at each QUARTER edge, from the FREQ writes.
 
@@ -285,7 +316,7 @@ def synthesizer_netlist(vdd, times):
     for net, moment, rising in (("rstb", times["reset"], True), ("logic_rstb", times["logic"], True),
                                 ("safe", times["safe"], False)):
         start, end = (0, vdd) if rising else (vdd, 0)
-        lines += [f"v{net} {net}_source 0 pwl(0 {start} {moment:.4g} {start} {moment + 20e-12:.4g} {end})",
+        lines += [f"v{net} {net}_source 0 pwl(0 {start} {moment:.4g} {start} {moment + RELEASE_RAMP:.4g} {end})",
                   f"r{net} {net}_source {net} 1k",
                   f"cwire_{net} {net} 0 {{cwire}}"]
     return "\n".join(lines)
@@ -379,9 +410,12 @@ STRETCHES = (1.0, 2.0)
 # priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
 RUN_MINUTES = 90
 TIMES = {"reset": 4e-9, "logic": 5e-9, "safe": 6e-9}  # releases of the cells, the logic and SAFE
-# After the last hand-off. The logic leaves reset in one SAFE group (S = 16, 3.2 ns). Seed synth-01's
-# record of the sign-off run of a43d682 (45.5 ns) gave the same figures cut at 42.3 and 40.3 ns.
+# After the last hand-off. Seed synth-01's record of the sign-off run of a43d682 (45.5 ns) gave the
+# same figures cut at 42.3 and 40.3 ns.
 TAIL = 2e-9
+# Groups of S = 16 (3.2 ns each) after the logic's release before the pointer takes its words. The
+# pointer's two SAFE flops on LOAD pass SAFE's fall on one group late.
+SAFE_GROUPS = 2
 
 
 def ring_setting(where):
@@ -429,7 +463,7 @@ def trimmed_control(time, wave, vdd, vctrl, gain, label, stretch=1.0):
 
 def run_length(entries, times=TIMES):
     group = 4 * PHASE
-    length = times["logic"] + 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
+    length = times["logic"] + SAFE_GROUPS * 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
     word = WORDS[0]
     for _, _, new, _ in entries:
         length += group * value_of(word) + GROUPS_BETWEEN * group * value_of(new)
@@ -437,22 +471,32 @@ def run_length(entries, times=TIMES):
     return length + TAIL
 
 
-def analyse(time, columns, vdd, entries, times=TIMES):
-    clock_wave, quarter_wave, phase_wave, *bits, marker_wave = columns
-    clock_edges = measure.crossings(time, clock_wave, vdd / 2)
-    quarter_edges = measure.crossings(time, quarter_wave, vdd / 2)
-    quarter_edges = quarter_edges[quarter_edges > times["logic"] + 20e-12]
-    handoffs = np.sort(np.concatenate([measure.crossings(time, marker_wave, vdd / 2, edge) for edge in ("rise", "fall")]))
-    if handoffs.size != len(entries):
-        raise BenchError(f"{handoffs.size} FREQ writes seen, {len(entries)} scheduled")
-
+def checked_launches(time, quarter_edges, bits, vdd, release, writes, first_word):
+    """QUARTER edges from the logic's first launch on, and the words launched at them, each checked
+    against the fraction accumulator started at that launch."""
     launched = launched_groups(quarter_edges, time, bits, vdd)
-    writes = [(when, entry[2]) for when, entry in zip(handoffs, entries)]
-    reference = reference_groups(quarter_edges[:-1], writes, WORDS[0])
+    first = first_launch(launched, release)
+    quarter_edges, launched = quarter_edges[first:], launched[first:]
+    reference = reference_groups(quarter_edges[:-1], writes, first_word)
     for got, wanted in zip(launched, reference):
         if got[1:] != wanted[1:]:
             raise BenchError(f"the logic launched I {got[1]} C {got[2]} at {got[0] * 1e9:.3f} ns, "
                              f"its reference I {wanted[1]} C {wanted[2]}")
+    return quarter_edges, launched
+
+
+def analyse(time, columns, vdd, entries, times=TIMES):
+    clock_wave, quarter_wave, phase_wave, *bits, marker_wave = columns
+    clock_edges = measure.crossings(time, clock_wave, vdd / 2)
+    quarter_edges = measure.crossings(time, quarter_wave, vdd / 2)
+    quarter_edges = quarter_edges[quarter_edges > times["reset"]]
+    handoffs = np.sort(np.concatenate([measure.crossings(time, marker_wave, vdd / 2, edge) for edge in ("rise", "fall")]))
+    if handoffs.size != len(entries):
+        raise BenchError(f"{handoffs.size} FREQ writes seen, {len(entries)} scheduled")
+
+    writes = [(when, entry[2]) for when, entry in zip(handoffs, entries)]
+    quarter_edges, launched = checked_launches(time, quarter_edges, bits, vdd, times["logic"] + RELEASE_RAMP / 2,
+                                               writes, WORDS[0])
 
     ring_edges = measure.crossings(time, phase_wave, vdd / 2)
     ring_edges = ring_edges[ring_edges > times["safe"]]

@@ -305,3 +305,69 @@ def test_any_other_error_is_not_retried(tmp_path, monkeypatch):
     monkeypatch.setattr(synth.simulate, "run_deck", run_deck)
     with pytest.raises(synth.simulate.SimulationError, match="no such vector"):
         synth.run_on_either_solver(f"title\n{synth.OPTIONS}\n.end\n", tmp_path, "synth")
+
+
+# FIRST LAUNCH AFTER THE LOGIC'S RESET
+RELEASE = 5.01e-9
+WORD = 0xDFD70A               # 13.99
+HELD_OUT = [RELEASE + 7e-12, 8.217e-9, 11.417e-9, 13.417e-9, 15.417e-9, 17.417e-9]
+
+
+def logic_waves(quarter_edges, first, word=WORD, vdd=0.7):
+    """Outputs I3..I0, C3..C0 of an ideal logic that holds its reset word until quarter_edges[first] and
+    launches the accumulator's words from there, 40 ps after each edge."""
+    quarter_edges = np.asarray(quarter_edges)
+    time = np.arange(0, quarter_edges[-1] + 2e-9, 1e-12)
+    groups = [(edge, *synth.RESET_WORD) for edge in quarter_edges[:first]]
+    groups += synth.reference_groups(quarter_edges[first:], [], word)
+    bits = np.zeros((8, time.size))
+    for edge, integer, carries in groups:
+        after = time >= edge + 40e-12
+        for k in range(4):
+            bits[3 - k, after] = vdd * (integer >> k & 1)
+            bits[7 - k, after] = vdd * carries[k]
+    return time, list(bits)
+
+
+def test_launch_just_after_the_release_starts_the_reference():
+    time, bits = logic_waves(HELD_OUT, 0)
+    edges, launched = synth.checked_launches(time, np.array(HELD_OUT), bits, 0.7, RELEASE, [], WORD)
+    assert edges[0] == pytest.approx(HELD_OUT[0])
+    assert launched[0][1:] == (13, (0, 1, 1, 1)) and launched[1][1:] == (13, (1, 1, 1, 1))
+    # A reference started one group late, as a fixed cut 20 ps after the release gave it, differs
+    late = synth.reference_groups(HELD_OUT[1:-1], [], WORD)
+    assert late[0][1:] == (13, (0, 1, 1, 1)) != launched[1][1:]
+
+
+def test_an_edge_inside_the_window_may_launch_at_the_next_one():
+    time, bits = logic_waves(HELD_OUT, 1)
+    edges, launched = synth.checked_launches(time, np.array(HELD_OUT), bits, 0.7, RELEASE, [], WORD)
+    assert edges[0] == pytest.approx(HELD_OUT[1]) and launched[0][1:] == (13, (0, 1, 1, 1))
+
+
+def test_a_late_or_early_launch_fails():
+    edges = [RELEASE + 100e-12] + HELD_OUT[1:]
+    time, bits = logic_waves(edges, 1)
+    with pytest.raises(synth.BenchError, match="1 QUARTER edges after"):
+        synth.checked_launches(time, np.array(edges), bits, 0.7, RELEASE, [], WORD)
+    edges = [RELEASE - 3e-9] + HELD_OUT
+    time, bits = logic_waves(edges, 0)
+    with pytest.raises(synth.BenchError, match="before its reset's release"):
+        synth.checked_launches(time, np.array(edges), bits, 0.7, RELEASE, [], WORD)
+
+
+def test_a_wrong_word_or_a_logic_stuck_in_reset_fails():
+    time, bits = logic_waves(HELD_OUT, 0, word=0xDFD70A)
+    with pytest.raises(synth.BenchError, match="its reference"):
+        synth.checked_launches(time, np.array(HELD_OUT), bits, 0.7, RELEASE, [], 0xD80000)
+    time, bits = logic_waves(HELD_OUT, len(HELD_OUT))
+    with pytest.raises(synth.BenchError, match="never left its reset word"):
+        synth.checked_launches(time, np.array(HELD_OUT), bits, 0.7, RELEASE, [], WORD)
+    with pytest.raises(synth.BenchError):
+        synth.first_launch([], RELEASE)
+
+
+def test_run_length_holds_both_safe_groups():
+    entries = synth.schedule(synth.ROUNDS)
+    safe_group = 4 * 16 * synth.PHASE
+    assert synth.run_length(entries) - synth.TIMES["logic"] > synth.SAFE_GROUPS * safe_group + synth.FIRST_EDGE * 2e-9

@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -233,65 +234,128 @@ def test_project_configuration_rows_and_corners():
 
 
 # WIRE SHARES
-CELLS = """
-.subckt inner VDD VSS A Y
-Np Y A VDD VDD pmos_lvt l=20n nfin=2 ; 2 fins
-Cw1 Y VSS {cwire}
-Cw2 s VSS {cwire} $ stack node
-.ends inner
-.subckt buffer VDD VSS IN OUT
-X1 VDD VSS IN mid inner
-X2 VDD VSS mid OUT inner
-Cw1 IN VSS {cwire}
-.ends buffer
-"""
+def test_share_of_a_known_pair_and_in_either_order():
+    assert wire_loads.wire_share(100.0, 110.0) == pytest.approx(10.0)
+    assert wire_loads.wire_share(39.62, 49.39) == pytest.approx(24.66, abs=0.01)
+    assert wire_loads.wire_share(110.0, 100.0) == pytest.approx(-9.0909, abs=1e-4)
+    # a delay that scales with its whole node capacitance: 0.15 fF of wire on 0.6 fF of devices
+    delay = lambda wire: 2.0 * (0.6 + wire)  # noqa: E731
+    assert wire_loads.wire_share(delay(0.15), delay(0.30)) == pytest.approx(100 * 0.15 / 0.75)
 
 
-def test_wired_nets_follow_ports_and_count_every_level():
-    body = "xbuffer vdd 0 a b buffer\nxbuffer2 vdd 0 b c buffer\ncwire_b b 0 {cwire}\n"
-    cells = wire_loads.subcircuits([CELLS, body])
-    nets = wire_loads.wired_nets(cells)
-    assert nets["a"] == (1, {"buffer"})
-    assert nets["xbuffer.mid"] == (1, {"buffer"})
-    assert nets["xbuffer.x1.s"] == (1, {"buffer"})
-    # b is buffer 1's output, buffer 2's input and a wire of the deck
-    assert nets["b"] == (3, {"buffer", wire_loads.ROUTES})
-    assert nets["c"] == (1, {"buffer"})
-    assert len(nets) == 9
+def test_share_refuses_a_missing_or_garbled_delay():
+    for pair in ((None, 1.0), (1.0, float("nan")), (0.0, 1.0), (-1.0, 1.0), ("12", 13.0)):
+        with pytest.raises(wire_loads.WireError):
+            wire_loads.wire_share(*pair)
 
 
-def test_wired_nets_refuse_a_missing_subcircuit_or_a_port_count():
+def test_delay_after_the_last_earlier_edge():
+    found = wire_loads.last_before([1.02e-9, 2.03e-9], [0.5e-9, 1.0e-9, 2.0e-9], 50e-12)
+    assert found == pytest.approx([20e-12, 30e-12])
     with pytest.raises(wire_loads.WireError):
-        wire_loads.wired_nets(wire_loads.subcircuits(["xa vdd 0 a nothing\n"]))
+        wire_loads.last_before([1.2e-9], [1.0e-9], 50e-12)
     with pytest.raises(wire_loads.WireError):
-        wire_loads.wired_nets(wire_loads.subcircuits([CELLS, "xbuffer vdd 0 a buffer\n"]))
+        wire_loads.last_before([0.5e-9], [1.0e-9], 50e-12)
 
 
-def test_capacitances_need_every_probe_and_a_positive_value():
-    names = ["a", "b"]
-    assert wire_loads.capacitances("node0 = 1.5e-15\nnode1 = 3e-16\n", names) == [1.5e-15, 3e-16]
+def ring_waves(period=400e-12, delay=20e-12, stop=8e-9, vdd=0.7):
+    """Eight sine phases 1/8 period apart and full-swing outputs that follow each differential crossing by delay."""
+    time = np.arange(0, stop, 0.25e-12)
+    phases = [0.2 + 0.2 * np.sin(2 * np.pi * (time / period - k / 8)) for k in range(8)]
+    outputs = [vdd / 2 * (1 + np.tanh(20 * np.sin(2 * np.pi * ((time - delay) / period - k / 8)))) for k in range(8)]
+    return time, phases, outputs
+
+
+def test_ring_timing_of_a_known_ring():
+    time, phases, outputs = ring_waves()
+    found = wire_loads.ring_timing_figures(time, phases, outputs, 0.7, 2e-9)
+    assert found["ring_period_ps"] == pytest.approx(400, abs=0.05)
+    assert found["buffer_delay_ps"] == pytest.approx(20, abs=0.3)
+    time, phases, outputs = ring_waves(delay=40e-12)
+    assert wire_loads.ring_timing_figures(time, phases, outputs, 0.7, 2e-9)["buffer_delay_ps"] == pytest.approx(40, abs=0.3)
+
+
+def test_ring_timing_refuses_an_unsettled_or_short_record():
+    time, phases, outputs = ring_waves()
+    chirp = [0.35 * (1 + np.tanh(20 * np.sin(2 * np.pi * (time / 400e-12) * (1 + time / 40e-9))))] + outputs[1:]
+    with pytest.raises(wire_loads.WireError, match="spread"):
+        wire_loads.ring_timing_figures(time, phases, chirp, 0.7, 2e-9)
     with pytest.raises(wire_loads.WireError):
-        wire_loads.capacitances("node0 = 1.5e-15\n", names)
+        wire_loads.ring_timing_figures(time, phases, outputs, 0.7, 7e-9)
+
+
+def pump_waves(on_tau=2e-12, off_tau=3e-12, vdd=0.7, top=40e-6):
+    time = np.arange(0, 1.8e-9, 0.2e-12)
+    rise, fall = wire_loads.PUMP_EDGE_AT + 5e-12, wire_loads.PUMP_EDGE_AT + wire_loads.PUMP_PULSE + 5e-12
+    up = vdd * ((time > rise) & (time < fall))
+    current = np.where(time < rise, 0.0, top * (1 - np.exp(-(time - rise) / on_tau)))
+    current = np.where(time < fall, current, current[np.searchsorted(time, fall)] * np.exp(-(time - fall) / off_tau))
+    return time, up, current
+
+
+def test_pump_timing_of_known_exponentials():
+    found = wire_loads.pump_timing_figures(*pump_waves(), 0.7)
+    assert found["turn_on_ps"] == pytest.approx(2 * np.log(100), abs=0.3)
+    assert found["turn_off_ps"] == pytest.approx(3 * np.log(100), abs=0.3)
+    assert found["pulse_current_ua"] == pytest.approx(40, rel=1e-3)
+    swapped = wire_loads.pump_timing_figures(*pump_waves(on_tau=3e-12, off_tau=2e-12), 0.7)
+    assert swapped["turn_on_ps"] > swapped["turn_off_ps"]
+
+
+def test_pump_timing_refuses_a_dead_pump_or_no_pulse():
+    time, up, current = pump_waves()
+    with pytest.raises(wire_loads.WireError, match="uA"):
+        wire_loads.pump_timing_figures(time, up, -current, 0.7)
+    with pytest.raises(wire_loads.WireError, match="one pulse"):
+        wire_loads.pump_timing_figures(time, np.zeros_like(up), current, 0.7)
+
+
+def share_runs(out, corner="typical", skip=(), garble=()):
+    """Timing runs at both loads whose delays grow by 10% with the doubled wires."""
+    for run in wire_loads.SHARE_RUNS:
+        for cwire, scale in ((wire_loads.NOMINAL, 1.0), (wire_loads.DOUBLED, 1.1)):
+            name = wire_loads.share_run_name(run, cwire)
+            if (run, cwire) in skip:
+                continue
+            figures = [figure for _, source, figure, _ in wire_loads.SHARE_FIGURES if source == run]
+            text = "".join(f"{figure} = {20 * scale}\n" for figure in figures)
+            if (run, cwire) in garble:
+                text = "pfd bench failed\n"
+            finished_run(out, name, corner, text)
+
+
+def test_share_section_of_complete_runs(tmp_path):
+    share_runs(tmp_path)
+    rows = wire_loads.share_rows(tmp_path, ["typical"])
+    assert len(rows) == len(wire_loads.SHARE_FIGURES)
+    assert all(entry["share"] == pytest.approx(10.0) for entry in rows)
+    text = "\n".join(wire_loads.share_section(tmp_path, ["typical"]))
+    assert "10.00%" in text and "missing" not in text
+    assert "share_divider_0p30ff_typical" in text
+
+
+def test_share_section_names_a_missing_or_garbled_run(tmp_path):
+    share_runs(tmp_path, skip={("divider", wire_loads.DOUBLED)}, garble={("pfd", wire_loads.NOMINAL)})
+    rows = {(entry["run"], entry["figure"]): entry for entry in wire_loads.share_rows(tmp_path, ["typical"])}
+    assert rows["divider", "delay_ps"]["share"] is None and rows["divider", "delay_ps"]["reason"] == "not run yet"
+    assert rows["pfd", "reset_ps"]["share"] is None and "garbled" in rows["pfd", "reset_ps"]["reason"]
+    text = "\n".join(wire_loads.share_section(tmp_path, ["typical"]))
+    assert "3 of 10 shares are missing" in text
+
+
+def test_share_section_is_replaced_alone(tmp_path):
+    share_runs(tmp_path)
+    document = tmp_path / "wire_loads.rst"
+    head = "Doubled wire loads\n==================\n\nRows\n----\n\ntable\n\n"
+    tail = "Band plan at 0.8 of schematic speed\n-----------------------------------\n\nbands\n"
+    document.write_text(head + "Wire shares\n-----------\n\nThe wire shares are missing.\n\n" + tail)
+    assert wire_loads.replace_share_section(document, tmp_path, ["typical"]) == 0
+    text = document.read_text()
+    assert text.startswith(head) and text.endswith(tail)
+    assert "The wire shares are missing." not in text and "10.00%" in text
+    document.write_text(head + tail)
     with pytest.raises(wire_loads.WireError):
-        wire_loads.capacitances("node0 = 1.5e-15\nnode1 = -2e-16\n", names)
-
-
-def test_share_summary_of_a_known_set():
-    rows = [("a", 1, ["pfd"], 0.3e-15), ("b", 2, ["pfd", "routes"], 3e-15), ("c", 1, ["pfd"], 1.5e-15)]
-    found = wire_loads.share_summary(rows, 0.15e-15)
-    assert found["pfd"]["nets"] == 3
-    assert found["pfd"]["median_pct"] == pytest.approx(10.0)
-    assert found["pfd"]["least_pct"] == pytest.approx(10.0)
-    assert found["pfd"]["largest_pct"] == pytest.approx(50.0)
-    assert found["pfd"]["largest_net"] == "a"
-    assert found["routes"]["nets"] == 1
-
-
-def test_node_voltages_leave_out_device_nodes_and_need_one():
-    log = "vdd = 7.0e-01\nxring.x0a.mid = 1.2e-01\nvsupply#branch = -1e-3\n"
-    assert wire_loads.node_voltages(log) == {"vdd": 0.7, "xring.x0a.mid": 0.12}
-    with pytest.raises(wire_loads.WireError):
-        wire_loads.node_voltages("no analysis\n")
+        wire_loads.replace_share_section(document, tmp_path, ["typical"])
 
 
 # BAND PLAN

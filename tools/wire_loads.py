@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -116,6 +117,17 @@ def jobs(config, benches=None):
     return [(bench, corner) for bench in order for corner in corners[bench]]
 
 
+def source_commit():
+    """Short hash of HEAD, marked where the circuits, benches or tools differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        changed = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "tools", "model"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
 def run_one(out, name, corner, command, cwire, seed_workers=1):
     """One command at one corner through tools/hand_run.py. Returns the record that run.json keeps.
 
@@ -130,17 +142,19 @@ def run_one(out, name, corner, command, cwire, seed_workers=1):
     record = {"name": name, "corner": corner, "cwire": cwire, "seed_workers": seed_workers,
               "command": shlex.join(["python3", "tools/hand_run.py", corner, str(folder.relative_to(ROOT))
                                      if folder.is_relative_to(ROOT) else str(folder), "--param", f"cwire={cwire:.6g}",
-                                     "--", *command]), "exit": None}
+                                     "--", *command]), "commit": source_commit(), "exit": None}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # Seed pools inside a bench get seed_workers threads (one unless told), so the simulator count is
     # the worker count times that.
     environment = dict(os.environ, GAZFA_WORKERS=str(seed_workers), OPENBLAS_NUM_THREADS="1")
+    started = time.monotonic()
     with open(folder / "figures.txt", "w") as stdout, open(folder / "bench.err", "w") as stderr:
         process = subprocess.Popen(line, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    record |= {"exit": process.returncode, "cpu_minutes": round((usage.ru_utime + usage.ru_stime) / 60, 2)}
+    record |= {"exit": process.returncode, "cpu_minutes": round((usage.ru_utime + usage.ru_stime) / 60, 2),
+               "wall_minutes": round((time.monotonic() - started) / 60, 2)}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -256,215 +270,354 @@ def run_bands(config, workers, out, load=None):
 
 
 # WIRE SHARES
-BLOCKS = ["bias", "pfd", "pump", "filter", "regulator", "ring", "buffer", "divider", "pointer", "mux", "toggle"]
-ROUTES = "routes"             # wires placed outside the blocks, by the parents or the deck
-SHARE_FREQUENCY = 2.5e9
-SHARE_BAND = 7                # band in use at typical
-GROUNDS = {"0", "vss"}
-COMMENT = re.compile(r"(^|\s)[;$].*")
-NODE_VOLTAGE = re.compile(r"(?m)^([A-Za-z_][\w.]*) = ([-+]?\d\S*)$")
-PROBED = re.compile(r"(?m)^node(\d+) = ([-+]?\d\S*)$")
+# Doubling every wire load adds the wires' capacitance again to each node, so a delay that is
+# proportional to its node capacitance moves by the share of that capacitance that the wires hold.
+SHARE_BAND = 7                # band nearest 2.5 GHz at VHOLD at typical
+SHARE_LOADS = (NOMINAL, DOUBLED)
+SETTLE_PERIODS = 16           # ring periods after the kick before the timing window
+TIMING_PERIODS = 12
+TIMING_STEP = 1e-12
+PERIOD_SPREAD = 0.001         # of the mean period, across the timing window
+PUMP_PULSE = 300e-12
+PUMP_EDGE_AT = 1e-9
+PUMP_STEP = 0.2e-12
+PUMP_SETTLE = 0.01            # of the pulse current
+
+# block, run, figure, what the figure times
+SHARE_FIGURES = [
+    ("ring", "ring_timing", "ring_period_ps", f"ring period, band {SHARE_BAND} at VHOLD"),
+    ("buffer", "ring_timing", "buffer_delay_ps", "ring phase crossing to buffer output"),
+    ("divider", "divider", "delay_ps", "clock rise to output rise at 2.5 GHz"),
+    ("pfd", "pfd", "reset_ps", "reset pulse (overlap of UP and DN)"),
+    ("pfd", "pfd", "up_ps_zero", "UP pulse with REF and FB in step"),
+    ("pump", "pump_timing", "turn_on_ps", "UP rise to the current within 1%"),
+    ("pump", "pump_timing", "turn_off_ps", "UP fall to the current within 1% of zero"),
+    ("mux and toggle", "synthesizer_timing", "clk_out_delay_ps", "mux output rise to CLK_OUT"),
+    ("toggle", "synthesizer_timing", "quarter_lag_ps", "CLK_OUT rise to QUARTER"),
+    ("pointer", "synthesizer_timing", "select_delay_ps", "mux output rise to the next select"),
+]
+SHARE_RUNS = {
+    "ring_timing": tool_command("ring-timing"),
+    "synthesizer_timing": tool_command("synthesizer-timing"),
+    "pfd": ["python3", "benches/pfd.py"],
+    "divider": ["python3", "benches/divider.py"],
+    "pump_timing": tool_command("pump-timing"),
+}
 
 
-def subcircuits(texts):
-    """Ports, instances and wire loads of every subcircuit in the SPICE texts, names in lower case.
-
-    Lines outside any subcircuit go to the subcircuit named "", the deck's top level."""
-    found = {"": {"ports": [], "instances": [], "wires": []}}
-    for text in texts:
-        current = found[""]
-        for number, raw in enumerate(text.splitlines(), 1):
-            line = COMMENT.sub("", raw).strip().lower()
-            if not line or line.startswith("*"):
-                continue
-            tokens = line.split()
-            if tokens[0] == ".subckt":
-                current = found.setdefault(tokens[1], {"ports": tokens[2:], "instances": [], "wires": []})
-            elif tokens[0] == ".ends":
-                current = found[""]
-            elif tokens[0].startswith("x"):
-                nodes = [token for token in tokens[1:] if "=" not in token]
-                current["instances"].append((tokens[0], nodes[:-1], nodes[-1]))
-            elif tokens[0].startswith("c") and len(tokens) >= 4 and tokens[3] == "{cwire}":
-                if tokens[2] not in GROUNDS:
-                    raise WireError(f"line {number}: wire load {tokens[0]} does not go to VSS")
-                current["wires"].append(tokens[1])
-    return found
+def load_tag(cwire):
+    return f"{cwire * 1e15:.2f}".replace(".", "p") + "ff"
 
 
-def wired_nets(cells, top=""):
-    """Flattened net of every wire load under top: {net: (wire count, owners)}.
-
-    An owner is the leaf block whose file places the wire, or ROUTES for a wire of a parent or of
-    the deck. A port net of a block is the parent's net, so a net loaded in two places counts both."""
-    if top not in cells:
-        raise WireError(f"no subcircuit {top}")
-    nets = {}
-
-    def walk(cell, mapping, path, block):
-        definition = cells[cell]
-
-        def net(node):
-            if node in mapping or node == "0":
-                return mapping.get(node, "0")
-            return f"{path}.{node}" if path else node
-
-        for node in definition["wires"]:
-            count, owners = nets.get(net(node), (0, set()))
-            nets[net(node)] = (count + 1, owners | {block or ROUTES})
-        for name, nodes, child in definition["instances"]:
-            if child not in cells:
-                raise WireError(f"{path or 'top'}: {name} calls for {child}, which is not defined")
-            ports = cells[child]["ports"]
-            if len(ports) != len(nodes):
-                raise WireError(f"{name}: {len(nodes)} nodes for the {len(ports)} ports of {child}")
-            walk(child, dict(zip(ports, map(net, nodes))), f"{path}.{name}" if path else name,
-                 block or (child if child in BLOCKS else None))
-
-    walk(top, {}, "", None)
-    return nets
+def share_run_name(run, cwire):
+    return f"share_{run}_{load_tag(cwire)}"
 
 
-def node_voltages(log):
-    """Node voltages of an operating point printed by `print all`, device-internal nodes left out."""
-    found = {name: float(value) for name, value in NODE_VOLTAGE.findall(log) if "#" not in name}
+def wire_share(nominal, doubled):
+    """Share (%) of a delay's node capacitance held by the wires, from the delay at 0.15 fF and at 0.30 fF."""
+    for value in (nominal, doubled):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise WireError(f"delay {value!r} is not a positive number")
+    return 100 * (doubled - nominal) / nominal
+
+
+def last_before(later, earlier, limit):
+    """Each later edge's time after the last earlier edge before it, none of them past limit."""
+    later, earlier = np.asarray(later, dtype=float), np.asarray(earlier, dtype=float)
+    found = []
+    for edge in later:
+        before = earlier[earlier < edge]
+        if before.size:
+            found.append(edge - before[-1])
     if not found:
-        raise WireError("the operating point printed no node voltage")
+        raise WireError("no edge follows an earlier one")
+    found = np.array(found)
+    if np.any(found > limit):
+        raise WireError(f"a delay of {found.max() * 1e12:.1f} ps is past its limit of {limit * 1e12:.1f} ps")
     return found
 
 
-def capacitances(log, names):
-    """Capacitance (F) of each probed net, from the node<k> lines of the AC log, in the order of names."""
-    found = {int(k): float(value) for k, value in PROBED.findall(log)}
-    missing = [names[k] for k in range(len(names)) if k not in found]
-    if missing:
-        raise WireError(f"no capacitance for {len(missing)} nets, first {missing[0]}")
-    values = [found[k] for k in range(len(names))]
-    if bad := [name for name, value in zip(names, values) if not value > 0]:
-        raise WireError(f"{bad[0]} has a capacitance of {values[names.index(bad[0])]:.3g} F")
-    return values
+def ring_timing_figures(time, phases, outputs, vdd, start):
+    """Mean ring period from buffer output 0, and the mean delay from each differential ring crossing
+    (P[k] against P[k+4]) to buffer output k, both edges, over the window from start."""
+    window = time >= start
+    time = time[window]
+    phases = [wave[window] for wave in phases]
+    outputs = [wave[window] for wave in outputs]
+    rises = ring.measure.crossings(time, outputs[0], vdd / 2)
+    periods = ring.measure.periods(rises)
+    if periods.size < TIMING_PERIODS // 2:
+        raise WireError(f"{periods.size} ring periods in the timing window")
+    period = float(np.mean(periods))
+    if np.ptp(periods) > PERIOD_SPREAD * period:
+        raise WireError(f"the ring periods spread {np.ptp(periods) / period:.3%} in the timing window")
+    delays = []
+    for k in range(8):
+        difference = phases[k] - phases[(k + 4) % 8]
+        inputs = np.sort(np.concatenate([ring.measure.crossings(time, difference, 0.0, edge) for edge in ("rise", "fall")]))
+        edges = np.concatenate([ring.measure.crossings(time, outputs[k], vdd / 2, edge) for edge in ("rise", "fall")])
+        delays.append(last_before(edges, inputs, period / 4))
+    half = periods.size // 2
+    drift = (np.mean(periods[half:]) - np.mean(periods[:half])) / period
+    return {"ring_period_ps": period * 1e12, "buffer_delay_ps": float(np.mean(np.concatenate(delays))) * 1e12,
+            "period_drift_pct": 100 * drift, "periods": periods.size}
 
 
-def driven(body):
-    """Nets tied to an independent voltage source in the deck body."""
-    nets = set()
-    for line in body.lower().splitlines():
-        tokens = COMMENT.sub("", line).split()
-        if tokens and tokens[0].startswith("v") and len(tokens) >= 3:
-            nets.update(tokens[1:3])
-    return nets - {"0"}
-
-
-def share_decks(title, body, nets, start="", voltages=None, frequency=SHARE_FREQUENCY):
-    """Operating point deck, or with the voltages of one, the AC deck of the wired nets.
-
-    The AC deck ties every free net to a DC source at its operating point, so each net's AC ground
-    is exact. Switching one source to 1 V AC then draws the net's admittance to every other net,
-    and minus its imaginary part over omega is the net's whole capacitance, as an extraction would
-    give it. A capacitor to a floating node (an idle band capacitor) therefore counts in full."""
-    head = [title, simulate.header_lines(), f'.include "{ROOT / "spice" / "synthesizer.sp"}"',
-            ".options klu reltol=1e-4 rshunt=1e9", body]
-    if voltages is None:
-        return "\n".join(head + [start, ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]) + "\n"
-    names = sorted(nets)
-    fixed = driven(body)
-    if clash := [name for name in names if name in fixed or name not in voltages]:
-        raise WireError(f"wired net {clash[0]} is driven by a source or has no operating point")
-    free = sorted(name for name in voltages if name not in fixed)
-    index = {name: k for k, name in enumerate(free)}
-    lines = head + ["", "* EVERY FREE NET HELD AT ITS OPERATING POINT"]
-    lines += [f"vforce{k} {name} 0 dc {voltages[name]:.10g} ac 0" for k, name in enumerate(free)]
-    lines += [".control", "set num_threads=1"]
-    for k, name in enumerate(names):
-        source = f"vforce{index[name]}"
-        lines += [f"alter @{source}[acmag]=1", f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-                  f"let node{k} = -imag(i({source})) / (2 * pi * {frequency:.6g})", f"print node{k}",
-                  f"alter @{source}[acmag]=0", "destroy all"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
-def loop_share_netlist(vdd):
-    """The loop bench's PLL held still: REF low, pump off, HOLD high so VCTRL sits at VHOLD, divider in reset."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import loop
-    body = loop.loop_netlist(vdd, SHARE_BAND, None, pump_on=False)
-    held = body.replace("vhold hold_source 0 0", "vhold hold_source 0 {vdd}")
-    if held == body:
-        raise WireError("the loop netlist has no HOLD source to raise")
-    # The PFD's idle state, as the loop bench starts it; without it ngspice finds no operating point at slow-cold.
-    idle = [f"v(xpfd.{node})=0" for node in ("ua", "da", "ulb", "dlb")] + ["v(up)=0", "v(dn)=0"]
-    idle += [f"v(xpfd.{node})={vdd}" for node in ("upi", "dni", "ul", "dl", "rstd")] + [f"v(upb)={vdd}", f"v(dnb)={vdd}"]
-    return held, ".nodeset " + " ".join(idle)
-
-
-def synthesizer_share_netlist():
-    """The synthesizer in reset with SAFE high and I = 10, its phases frozen with P0 to P3 high."""
-    lines = ["* SUPPLY AND PINS", "vsupply vdd 0 {vdd}"]
-    pins = {f"ph{k}": int(k < 4) for k in range(8)} | {"rstb": 0, "safe": 1, "i0": 0, "i1": 1, "i2": 0, "i3": 1}
-    pins |= {f"c{k}": 0 for k in range(4)}
-    for pin, level in pins.items():
-        lines += [f"v{pin} {pin}_source 0 {{{level}*vdd}}", f"r{pin} {pin}_source {pin} 1k", f"cwire_{pin} {pin} 0 {{cwire}}"]
-    lines += ["", "* SYNTHESIZER AND ITS LOADS",
-              "xsynthesizer vdd 0 rstb safe " + " ".join(f"ph{k}" for k in range(8)) + " i0 i1 i2 i3 c0 c1 c2 c3 "
-              "clk_out quarter synthesizer"]
-    for net in ("clk_out", "quarter"):
-        lines += [f"Nload_p_{net} {net}_load {net} vdd vdd pmos_lvt l=20n nfin=2",
-                  f"Nload_n_{net} {net}_load {net} 0 0 nmos_lvt l=20n nfin=2",
-                  f"cwire_{net} {net} 0 {{cwire}}"]
-    return "\n".join(lines)
-
-
-def measure_shares(where, name, body, start, blocks, cells):
-    """Capacitance of every net that a wire of the listed blocks loads, in one deck's operating point."""
-    nets = {net: value for net, value in wired_nets(subcircuits([*cells, body])).items() if value[1] & set(blocks)}
-    title = f"wire shares: {', '.join(blocks)}"
-    log = simulate.run_deck(share_decks(title + ", operating point", body, nets, start), where / name, "op")
-    voltages = node_voltages(log)
-    text = share_decks(title + f", node capacitance at {SHARE_FREQUENCY / 1e9:g} GHz", body, nets, voltages=voltages)
-    log = simulate.run_deck(text, where / name, "ac")
-    names = sorted(nets)
-    return [(net, nets[net][0], sorted(nets[net][1]), value) for net, value in zip(names, capacitances(log, names))]
-
-
-def share_summary(rows, cwire):
-    """Per owner: wired nets, median, least and largest share (%) of wire in the net's capacitance."""
-    found = {}
-    for net, count, owners, capacitance in rows:
-        for owner in owners:
-            found.setdefault(owner, []).append((100 * count * cwire / capacitance, net))
-    summary = {}
-    for owner, shares in found.items():
-        values = np.array([share for share, _ in shares])
-        summary[owner] = {"nets": len(shares), "median_pct": float(np.median(values)), "least_pct": float(values.min()),
-                          "largest_pct": float(values.max()), "largest_net": max(shares)[1]}
-    return summary
-
-
-def share_bench():
-    """Command bench of the wire shares, run through tools/hand_run.py at one corner."""
-    where = simulate.folder()
+def ring_timing():
+    """Command bench: the ring bench's oscillator at band SHARE_BAND and VHOLD, kicked, and timed once settled."""
+    where = simulate.folder() / "ring_timing"
     vdd = simulate.corner_parameter("vdd")
-    cwire = simulate.corner_parameter("cwire")
-    cells = [(ROOT / "spice" / f"{name}.sp").read_text() for name in BLOCKS + ["synthesizer"]]
-    loop_body, loop_start = loop_share_netlist(vdd)
-    rows = measure_shares(where, "loop", loop_body, loop_start,
-                          ["bias", "pfd", "pump", "filter", "regulator", "ring", "buffer", "divider", ROUTES], cells)
-    rows += measure_shares(where, "synthesizer", synthesizer_share_netlist(), "", ["pointer", "mux", "toggle", ROUTES],
-                           cells)
-    with open(where / "shares.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["net", "wires", "owners", "capacitance_f", "share_pct"])
-        for net, count, owners, capacitance in rows:
-            writer.writerow([net, count, " ".join(owners), f"{capacitance:.5g}", f"{100 * count * cwire / capacitance:.5g}"])
-    summary = share_summary(rows, cwire)
-    for owner in BLOCKS + [ROUTES]:
-        if owner not in summary:
-            raise WireError(f"no wired net of {owner} was measured")
-        entry = summary[owner]
-        print(f"{owner}_nets = {entry['nets']}")
-        for key in ("median_pct", "least_pct", "largest_pct"):
-            print(f"{owner}_{key} = {entry[key]:.4g}")
+    body = ring.oscillator_netlist(vdd, ring.VHOLD, SHARE_BAND, loaded=True)
+    start = SETTLE_PERIODS / ring.TARGET * ring.slowing(ring.VHOLD)
+    stop = start + TIMING_PERIODS / ring.TARGET * 1.3
+    waves = " ".join([f"v(p{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)])
+    control = [f"tran {TIMING_STEP:.3g} {stop:.5g} 0 {TIMING_STEP:.3g}", f"wrdata waves.txt {waves}"]
+    text = ring.deck(f"ring timing, band {SHARE_BAND} at VHOLD", body, control, ring.VHOLD)
+    ring.run_with_retry(text, where, "ring_timing", last=True)
+    time, columns = simulate.read_wrdata(where / "waves.txt")
+    if len(columns) != 16:
+        raise WireError(f"waves.txt holds {len(columns)} waveforms, not 16")
+    figures = ring_timing_figures(time, columns[:8], columns[8:], vdd, start)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
+
+
+def settled_after(time, signal, target, tolerance, start, end):
+    """Time after start from which the signal stays within tolerance of target up to end, interpolated."""
+    inside = (time >= start) & (time <= end)
+    time, error = time[inside], np.abs(signal[inside] - target) - tolerance
+    if time.size < 3 or error[-1] > 0:
+        raise WireError(f"the pump current has not settled {(end - start) * 1e12:.0f} ps after the edge")
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        raise WireError("the pump current was already settled at the edge")
+    k = outside[-1]
+    return float(time[k] + error[k] / (error[k] - error[k + 1]) * (time[k + 1] - time[k]) - start)
+
+
+def pump_timing_figures(time, up, current, vdd):
+    """Time from the UP input's rise to the pump current settling within PUMP_SETTLE of its pulse top, and
+    from its fall to the current settling within PUMP_SETTLE of zero. The top is the mean current over
+    the last fifth of the pulse."""
+    time, up, current = (np.asarray(values, dtype=float) for values in (time, up, current))
+    rise = ring.measure.crossings(time, up, vdd / 2, "rise")
+    fall = ring.measure.crossings(time, up, vdd / 2, "fall")
+    if rise.size != 1 or fall.size != 1 or not fall[0] > rise[0]:
+        raise WireError("the UP input does not hold exactly one pulse")
+    flat = (time > fall[0] - PUMP_PULSE / 5) & (time < fall[0] - PUMP_PULSE / 20)
+    if np.count_nonzero(flat) < 10:
+        raise WireError("too few points on the pulse top")
+    top = float(np.mean(current[flat]))
+    if not top > 1e-6:
+        raise WireError(f"the pump gave {top * 1e6:.3f} uA into VCTRL during UP")
+    tolerance = PUMP_SETTLE * top
+    return {"turn_on_ps": settled_after(time, current, top, tolerance, rise[0], fall[0] - PUMP_PULSE / 20) * 1e12,
+            "turn_off_ps": settled_after(time, current, 0.0, tolerance, fall[0], time[-1]) * 1e12,
+            "pulse_current_ua": top * 1e6}
+
+
+def pump_timing():
+    """Command bench: one UP pulse into the pump, biased and driven as in the pump bench, VCTRL held."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pump
+    where = simulate.folder() / "pump_timing"
+    vdd = simulate.corner_parameter("vdd")
+    start, end = PUMP_EDGE_AT, PUMP_EDGE_AT + PUMP_PULSE
+    # The drivers invert, so UP's source pulses low
+    up = f"PWL(0 {{vdd}} {start:.4g} {{vdd}} {start + 10e-12:.4g} 0 {end:.4g} 0 {end + 10e-12:.4g} {{vdd}})"
+    upb = f"PWL(0 0 {start:.4g} 0 {start + 10e-12:.4g} {{vdd}} {end:.4g} {{vdd}} {end + 10e-12:.4g} 0)"
+    stop = end + 0.5e-9
+    # Gear, as in the pump bench, because trap leaves a false current in the VCTRL source after an edge
+    lines = [".title pump switch timing", simulate.header_lines(), ".options method=gear chgtol=1e-17",
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xbias vdd 0 en ipump ireg ibuf vhold bias", pump.loads(),
+             "Xpump vdd 0 en ipump up upb dn dnb vctrl pump", f"Vctrl vctrl 0 {ring.VHOLD}",
+             pump.driver("up", up), pump.driver("upb", upb), "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             f".tran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}",
+             ".control", "run", "wrdata waves.txt v(up) i(Vctrl)", "rusage", ".endc", ".end"]
+    simulate.run_deck("\n".join(lines), where, "pump_timing")
+    time, columns = simulate.read_wrdata(where / "waves.txt")
+    if len(columns) != 2:
+        raise WireError(f"waves.txt holds {len(columns)} waveforms, not 2")
+    figures = pump_timing_figures(time, columns[0], columns[1], vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def synthesizer_timing():
+    """Command bench: the synthesizer cells bench's word run, with the mux-to-CLK_OUT delay added."""
+    import synth_cells
+    where = simulate.folder() / "synthesizer_timing"
+    vdd = simulate.corner_parameter("vdd")
+    groups = synth_cells.GROUPS
+    quarter = synth_cells.predicted_quarter_edges(groups)
+    stop = quarter[len(groups)] + 2e-9
+    text = synth_cells.deck(groups, quarter, vdd, stop, synth_cells.power_window(groups, quarter))
+    simulate.run_deck(text, where, "synth_cells", minutes=40)
+    time, columns = simulate.read_wrdata(where / "waves.txt")
+    if len(columns) != 29:
+        raise WireError(f"waves.txt holds {len(columns)} waveforms, not 29")
+    figures = synth_cells.analyse(time, columns, vdd, groups)
+    start = synth_cells.RESET + 1e-9
+    mux = ring.measure.crossings(time, columns[0], vdd / 2)
+    clock = np.concatenate([ring.measure.crossings(time, columns[1], vdd / 2, edge) for edge in ("rise", "fall")])
+    delays = last_before(clock[clock > start], mux, 4 * synth_cells.PHASE)
+    print(f"clk_out_delay_ps = {float(np.mean(delays)) * 1e12:.6g}")
+    print(f"clk_out_delay_spread_ps = {float(np.ptp(delays)) * 1e12:.6g}")
+    print(f"quarter_lag_ps = {figures['quarter_lag_ps']:.6g}")
+    print(f"select_delay_ps = {figures['select_delay_ps']:.6g}")
+    return 0
+
+
+def run_shares(corners, workers, out):
+    """Every timing run at both wire loads and each corner."""
+    todo = {cwire: [(share_run_name(run, cwire), corner, command) for corner in corners for run, command in SHARE_RUNS.items()]
+            for cwire in SHARE_LOADS}
+    status = 0
+    for cwire, items in todo.items():
+        records = run_pool(items, workers, out, cwire)
+        status |= any(record["exit"] != 0 for record in records)
+    return int(status)
+
+
+def share_figure(out, run, cwire, corner, figure):
+    """One timing figure of one run, or None and the reason that there is none."""
+    figures, reason = run_state(run_folder(out, share_run_name(run, cwire), corner))
+    if figures is None:
+        return None, reason
+    values = figures.get(figure)
+    if not values:
+        return None, f"no {figure} in figures.txt"
+    if len(values) != 1 or not math.isfinite(values[0]):
+        return None, f"{figure} is not one number"
+    return values[0], None
+
+
+def share_rows(out, corners):
+    """Block, figure, corner, both delays and the share, or the reason that a share is missing."""
+    rows = []
+    for corner in corners:
+        for block, run, figure, what in SHARE_FIGURES:
+            nominal, why_nominal = share_figure(out, run, NOMINAL, corner, figure)
+            doubled, why_doubled = share_figure(out, run, DOUBLED, corner, figure)
+            entry = {"block": block, "run": run, "figure": figure, "what": what, "corner": corner,
+                     "nominal": nominal, "doubled": doubled, "share": None,
+                     "reason": why_nominal or why_doubled}
+            if entry["reason"] is None:
+                try:
+                    entry["share"] = wire_share(nominal, doubled)
+                except WireError as failure:
+                    entry["reason"] = str(failure)
+            rows.append(entry)
+    return rows
+
+
+def run_commits(out, corners):
+    """Commits named in the run records of the timing runs, each once."""
+    found = []
+    for corner in corners:
+        for run in SHARE_RUNS:
+            for cwire in SHARE_LOADS:
+                try:
+                    record = json.loads((run_folder(out, share_run_name(run, cwire), corner) / "run.json").read_text())
+                except (OSError, json.JSONDecodeError):
+                    continue
+                if record.get("commit") and record["commit"] not in found:
+                    found.append(record["commit"])
+    return found
+
+
+def share_corners(out, corners=("typical", "slow", "fast")):
+    """Corners with at least one timing run folder, in the usual order."""
+    return [corner for corner in corners
+            if any(run_folder(out, share_run_name(run, cwire), corner).is_dir() for run in SHARE_RUNS for cwire in SHARE_LOADS)]
+
+
+def share_runs_table(out, corners):
+    rows = []
+    for corner in corners:
+        for run in SHARE_RUNS:
+            for cwire in SHARE_LOADS:
+                folder = run_folder(out, share_run_name(run, cwire), corner)
+                try:
+                    record = json.loads((folder / "run.json").read_text())
+                except (OSError, json.JSONDecodeError):
+                    rows.append([folder.name, f"{cwire * 1e15:.2f} fF", "no readable run.json", "", "", ""])
+                    continue
+                state = "did not finish" if record.get("exit") is None else (
+                    "passed" if record["exit"] == 0 else f"exit {record['exit']}")
+                minutes = [f"{record[key]:.1f}" if key in record else "" for key in ("wall_minutes", "cpu_minutes")]
+                rows.append([folder.name, f"{cwire * 1e15:.2f} fF", state, *minutes, f"``{record['command']}``"])
+    return list_table(["Run", "cwire", "State", "Wall minutes", "CPU minutes", "Command"], rows)
+
+
+def share_section(out, corners=("typical",)):
+    rows = share_rows(out, corners)
+    measured = [entry for entry in rows if entry["share"] is not None]
+    commits = run_commits(out, corners)
+    commit_text = spoken(commits) if commits else "an unrecorded commit"
+    text = [
+        "We read each block's wire share from a delay that its own nodes set. When every wire load doubles,",
+        "the wires' capacitance is added again to each node, so a delay that is proportional to its node",
+        "capacitance moves by the share of that capacitance that the wires hold at 0.15 fF. The share is",
+        "therefore the delay at 0.30 fF less the delay at 0.15 fF, over the delay at 0.15 fF. A delay that",
+        "also carries a fixed part (a slew through a source resistor, a bias that settles) gives a share",
+        "below the node's own, so each share is a lower bound for the nodes on that path.",
+        "",
+        "- Ring and buffer: the ring bench's oscillator (bias, regulator, ring, eight buffers with their mux",
+        f"  and isolating inverter loads) at band {SHARE_BAND} and VHOLD, kicked and timed over {TIMING_PERIODS} periods",
+        f"  after {SETTLE_PERIODS} (``python3 tools/wire_loads.py ring-timing``).",
+        "- Divider and PFD: their own benches (``python3 benches/divider.py``, ``python3 benches/pfd.py``).",
+        "- Pump: one 300 ps UP pulse into the pump, biased and driven as in the pump bench, with VCTRL",
+        "  held at VHOLD (``python3 tools/wire_loads.py pump-timing``).",
+        "- Mux, toggle and pointer: the word run of the synthesizer cells bench on ideal phases, without",
+        "  its SAFE sweep (``python3 tools/wire_loads.py synthesizer-timing``).",
+        "",
+        "Each ran through tools/hand_run.py with ``--param cwire=1.5e-16`` and ``--param cwire=3e-16``, from",
+        "``python3 tools/wire_loads.py shares``, on the circuits of commit " + commit_text + " (schematic).",
+        "The folders and commands are listed below the shares.",
+        "",
+    ]
+    table = []
+    for entry in rows:
+        if entry["share"] is None:
+            table.append([entry["block"], entry["what"], entry["corner"], "", "", f"missing: {entry['reason']}"])
+        else:
+            table.append([entry["block"], entry["what"], entry["corner"], f"{entry['nominal']:.3f}",
+                          f"{entry['doubled']:.3f}", f"{entry['share']:.2f}%"])
+    text.append(list_table(["Block", "Delay", "Corner", "At 0.15 fF (ps)", "At 0.30 fF (ps)", "Wire share"], table))
+    text.append("")
+    if not measured:
+        return text + ["No share was measured.", "", share_runs_table(out, corners)]
+    largest = max(measured, key=lambda entry: entry["share"])
+    least = min(measured, key=lambda entry: entry["share"])
+    text.append(f"The shares run from {least['share']:.2f}% ({least['block']}, {least['what']}, {least['corner']}) to "
+                f"{largest['share']:.2f}% ({largest['block']}, {largest['what']}, {largest['corner']}).")
+    if missing := [entry for entry in rows if entry["share"] is None]:
+        text.append(f"{len(missing)} of {len(rows)} shares are missing, for the reason that the table gives.")
+    return text + ["", "Timing runs:", "", share_runs_table(out, corners)]
+
+
+SECTION = re.compile(r"(?ms)^Wire shares\n-----------\n.*?(?=^\S[^\n]*\n-+\n)")
+
+
+def replace_share_section(document, out, corners):
+    """Rewrite the Wire shares section of an existing report in place, leaving every other section."""
+    path = Path(document)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise WireError(f"{path}: {failure}") from None
+    if len(SECTION.findall(text)) != 1:
+        raise WireError(f"{path} has no single Wire shares section followed by another section")
+    lines = ["Wire shares", "-----------", "", *share_section(out, corners), "",
+             "This section is written on its own by ``python3 tools/wire_loads.py shares-report``, because the run",
+             "folders of the other sections were not kept.", "", ""]
+    path.write_text(SECTION.sub(lambda _: "\n".join(lines), text))
+    missing = [entry for entry in share_rows(out, corners) if entry["share"] is None]
+    print(f"wrote the Wire shares section of {path}; {len(missing)} shares missing")
+    return 1 if missing else 0
 
 
 # FIGURES
@@ -655,10 +808,6 @@ def spoken(items):
     return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
 
 
-def share_text(value):
-    return f"{value:.3g}%" if value >= 0.01 else "under 0.01%"
-
-
 def list_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + rows:
@@ -723,42 +872,6 @@ def summary(found):
     return " ".join(text)
 
 
-def share_section(out):
-    folder = run_folder(out, "shares", "typical")
-    figures, reason = run_state(folder)
-    if figures is None:
-        return [f"The wire shares are missing: {reason}."]
-    least, largest = {}, {}
-    try:
-        with open(folder / "shares.csv", newline="") as handle:
-            for entry in csv.DictReader(handle):
-                share = float(entry["share_pct"])
-                for owner in entry["owners"].split():
-                    if share > largest.get(owner, (-1.0, ""))[0]:
-                        largest[owner] = (share, entry["net"])
-                    if share < least.get(owner, (math.inf, ""))[0]:
-                        least[owner] = (share, entry["net"])
-    except (OSError, KeyError, ValueError) as failure:
-        return [f"The wire shares are unreadable: shares.csv of {folder.name} ({failure})."]
-    rows = []
-    for owner in BLOCKS + [ROUTES]:
-        keys = [f"{owner}_{key}" for key in ("nets", "median_pct", "least_pct", "largest_pct")]
-        if any(key not in figures for key in keys):
-            rows.append([owner, "missing", "", "", ""])
-            continue
-        count, median, low, high = (figures[key][0] for key in keys)
-        rows.append([owner, f"{count:.0f}", share_text(median), f"{share_text(low)} ({least.get(owner, (0, '?'))[1]})",
-                     f"{share_text(high)} ({largest.get(owner, (0, '?'))[1]})"])
-    medians = {owner: figures[f"{owner}_median_pct"][0] for owner in BLOCKS if f"{owner}_median_pct" in figures}
-    text = [list_table(["Block", "Wired nets", "Median share", "Least share (net)", "Largest share (net)"], rows)]
-    if medians:
-        low, high = min(medians, key=medians.get), max(medians, key=medians.get)
-        text += ["", f"The median share runs from {share_text(medians[low])} ({low}) to {share_text(medians[high])} ({high}). "
-                 "A doubled wire adds its share again to a net's capacitance, so a block with a small share "
-                 "barely moves, while one near 50% sees its nets about half as heavy again."]
-    return text
-
-
 def band_section(out, corners, baseline):
     search, reason = run_state(run_folder(out, "band_search", "typical"))
     if search is None:
@@ -813,6 +926,8 @@ def band_section(out, corners, baseline):
 def runs_section(out, names):
     rows = []
     for folder in sorted(Path(out).glob("*_*/run.json")):
+        if folder.parent.name.startswith("share_"):
+            continue
         try:
             record = json.loads(folder.read_text())
         except json.JSONDecodeError:
@@ -864,18 +979,7 @@ def document(config, out, baseline_path, references, baseline_run=BASELINE_RUN, 
         "Wire shares",
         "-----------",
         "",
-        "The share of a net is its wire load over the net's whole capacitance, at typical with cwire = 0.15 fF",
-        "(schematic). Every free net is tied to a DC source at its operating point and one source at a time is",
-        "switched to 1 V AC at 2.5 GHz, so the net's capacitance to every other net is minus the imaginary part",
-        "of the current over omega, as an extraction would report it. A capacitor to a floating node, such as",
-        "an idle band capacitor, therefore counts in full. The loop blocks sit in the loop bench's netlist held",
-        "still, with REF low, the pump off, VCTRL held at VHOLD, band 7 in and the divider in reset, so the ring",
-        "is at its balanced point. The pointer, mux and toggle sit in the synthesizer in reset with SAFE high",
-        "and its phases frozen at the rails. A net that carries wire loads from two levels (such as IBUF) counts",
-        "all of them and belongs to each block that loads it, and routes are the wires that the parents and",
-        "the decks place between the blocks. The run is ``python3 tools/wire_loads.py shares``.",
-        "",
-        *share_section(out),
+        *share_section(out, share_corners(out)),
         "",
         "Band plan at 0.8 of schematic speed",
         "-----------------------------------",
@@ -920,7 +1024,7 @@ def inside(function, *arguments):
     """A mode that runs as a command bench under tools/hand_run.py."""
     try:
         return function(*arguments)
-    except (WireError, ring.BenchError, simulate.SimulationError, ring.measure.MeasureError) as failure:
+    except (RuntimeError, ValueError) as failure:
         print(f"wire_loads: {failure}", file=sys.stderr)
         return 1
 
@@ -933,7 +1037,8 @@ def main(argv=None):
     run.add_argument("--cwire", type=float, default=DOUBLED)
     run.add_argument("--seed-workers", type=int, default=1,
                      help="threads of a bench's own seed pool (GAZFA_WORKERS), each one simulator")
-    shares = modes.add_parser("shares", help="wire share of every block's nets at typical")
+    shares = modes.add_parser("shares", help="timing runs of every block at 0.15 and 0.30 fF")
+    shares.add_argument("--corners", nargs="+", default=["typical"])
     bands = modes.add_parser("bands", help="band plan with the ring slowed to 0.8 of its schematic speed")
     bands.add_argument("--load", type=float, help="phase-node load (F), which skips the search")
     for mode in (run, shares, bands):
@@ -948,14 +1053,19 @@ def main(argv=None):
     document_mode.add_argument("--document", type=Path, default=DOCUMENT)
     document_mode.add_argument("--baseline-run", default=BASELINE_RUN, help="the sign-off run that made --baseline")
     document_mode.add_argument("--note", action="append", default=[], help="a line for the report's list of sources")
-    modes.add_parser("share-bench", help="(under hand_run) measure the wire shares")
+    shares_report = modes.add_parser("shares-report", help="rewrite the Wire shares section of doc/wire_loads.rst alone")
+    shares_report.add_argument("--out", type=Path, default=OUT)
+    shares_report.add_argument("--document", type=Path, default=DOCUMENT)
+    for name in ("ring-timing", "pump-timing", "synthesizer-timing"):
+        modes.add_parser(name, help="(under hand_run) one timing run of the wire shares")
     modes.add_parser("band-search", help="(under hand_run) search the phase-node load")
     plan = modes.add_parser("band-plan", help="(under hand_run) every band with the phase-node load")
     plan.add_argument("load", type=float)
     args = parser.parse_args(argv)
 
-    if args.mode == "share-bench":
-        return inside(share_bench)
+    timing = {"ring-timing": ring_timing, "pump-timing": pump_timing, "synthesizer-timing": synthesizer_timing}
+    if args.mode in timing:
+        return inside(timing[args.mode])
     if args.mode == "band-search":
         return inside(band_search)
     if args.mode == "band-plan":
@@ -965,8 +1075,9 @@ def main(argv=None):
         if args.mode == "run":
             return run_benches(config, args.benches, args.workers, args.out, args.cwire, args.seed_workers)
         if args.mode == "shares":
-            records = run_pool([("shares", "typical", tool_command("share-bench"))], 1, args.out, NOMINAL)
-            return 0 if records[0]["exit"] == 0 else 1
+            return run_shares(args.corners, args.workers, args.out)
+        if args.mode == "shares-report":
+            return replace_share_section(args.document, args.out, share_corners(args.out))
         if args.mode == "bands":
             return run_bands(config, args.workers, args.out, args.load)
         return report(config, args.out, args.baseline, references_from(args.reference, config), args.document,
