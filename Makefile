@@ -15,14 +15,15 @@ osdi:
 test: setup osdi
 	$(PYTHON) -m pytest -q tests
 
-# signoff queues its runs in the order of the rows, which puts the loop at the fast corner, the
-# longest run, near the end. Every run is one ngspice thread, so with a slot for each they all
-# start at once and share the cores; the spacing bench runs its seeds four at a time and the synth
-# bench all ten at once, at a lower priority. The unit tests run beside the sign-off.
-SLOTS ?= 13
+# SIGN-OFF LOAD
+# Nine slots, with the synth seeds five at a time and the spacing seeds two at a time (the benches'
+# own defaults), hold at most 15 runnable processes with the unit tests. More than about twice the
+# cores stretched every run past its time-out once anything else loaded the machine. GAZFA_WORKERS
+# is cleared so that a value left in the shell does not override the two pools.
+SLOTS ?= 9
 
 check: setup osdi
-	@mkdir -p build; status=0; \
+	@mkdir -p build; status=0; unset GAZFA_WORKERS; \
 	$(PYTHON) -m pytest -q tests > build/unit_tests.log 2>&1 & tests=$$!; \
 	signoff run -j $(SLOTS) signoff/gazfa.toml || status=$$?; \
 	echo; echo "Unit tests:"; \

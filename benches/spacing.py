@@ -11,6 +11,7 @@ import ring  # noqa: E402
 import simulate  # noqa: E402
 
 SEEDS = 30
+SEED_WORKERS = 2              # unless GAZFA_WORKERS says otherwise, sized with the sign-off's slots
 STRETCHES = (1.0, 2.0)        # settling time of a seed's run, of the lock run's
 # 133 steps a cycle, which read seed spacing-01's worst error within 0.01 ps of the 2 ps step in
 # two thirds of the time. A finer step where ngspice gives up in the transient, then the default
@@ -142,7 +143,8 @@ def main():
     before = mismatch.children_cpu()
     note = f"band {band}, VCTRL {vctrl:.4f} V, vtsigma {vtsigma * 1e3:.1f} mV for one fin at 20 nm"
     try:
-        runs = mismatch.run_seeds(lambda seed: seed_run(vdd, band, vctrl, where, seed), seeds)
+        runs = mismatch.run_seeds(lambda seed: seed_run(vdd, band, vctrl, where, seed), seeds,
+                                  mismatch.worker_count(default=SEED_WORKERS))
     except mismatch.SeedFailure as failure:
         write_seeds(where, list(failure.results.values()), failure.failures, (result["frequency"], nominal), note)
         raise

@@ -397,6 +397,9 @@ def trim_circuit(vdd, band, vctrl, stop, step):
 # BENCH
 ROUNDS = 1
 SEEDS = 10
+# Seeds at once unless GAZFA_WORKERS says otherwise. Five run the ten in two rounds and keep the
+# sign-off under twice as many runnable processes as cores.
+SEED_WORKERS = 5
 # 133 steps a ring cycle. At typical without mismatch this gave the shortest period of the 2 ps
 # step within 0.01 ps (499.18 against 499.19 ps) in 0.64 of its CPU time; 4 ps moved it 0.27 ps.
 MAX_STEP = 3e-12
@@ -592,13 +595,11 @@ def main():
         return trim_circuit(vdd, band, control, stop, MAX_STEP)
 
     # MISMATCH SEEDS
-    # Every seed at once unless GAZFA_WORKERS says otherwise: the seeds are few and long, and at a
-    # lower priority they fill the cores that the sign-off's other runs leave, and end together.
     seeds = mismatch.seed_names("synth", SEEDS)
     before = mismatch.children_cpu()
     try:
         runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain), seeds,
-                                  mismatch.worker_count(default=len(seeds)))
+                                  mismatch.worker_count(default=SEED_WORKERS))
     except mismatch.SeedFailure as failure:
         write_seeds(where, list(failure.results.values()), failure.failures,
                     f"band {band}, VCTRL {vctrl:.4f} V, vtsigma {vtsigma * 1e3:.1f} mV for one fin at 20 nm")

@@ -20,6 +20,7 @@ def run_folder(spec, bench, corner, start, end, log=True):
         os.utime(folder / "command.log", (end, end))
 
 
+# WALL TIMES
 def test_minutes_of_each_run(tmp_path):
     run_folder(tmp_path, "loop", "fast", 1000.0, 1000.0 + 36 * 60)
     run_folder(tmp_path, "loop", "typical", 1000.0, 1000.0 + 20 * 60)
@@ -27,10 +28,6 @@ def test_minutes_of_each_run(tmp_path):
     found = ci_timing.run_minutes(tmp_path)
     assert found == {("loop", "fast"): pytest.approx(36), ("loop", "typical"): pytest.approx(20),
                      ("logic", "typical"): pytest.approx(1.5)}
-    text = ci_timing.table(found)
-    assert text.index("loop") < text.index("logic")
-    assert text.index("typical") < text.index("fast")
-    assert "no run" in text
 
 
 def test_a_missing_log_or_an_empty_run_fails(tmp_path):
@@ -45,3 +42,148 @@ def test_a_log_older_than_its_command_fails(tmp_path):
     run_folder(tmp_path, "ring", "slow", 2000.0, 1000.0)
     with pytest.raises(ci_timing.TimingError):
         ci_timing.run_minutes(tmp_path)
+
+
+OLD_LAYOUT = """Sign-off run times
+==================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+   * - loop
+     - 36.6
+     - 32.6
+     - 39.2
+   * - logic
+     - 4.5
+     - no run
+     - no run
+"""
+
+
+def test_recorded_minutes_in_either_layout(tmp_path):
+    old = tmp_path / "old.rst"
+    old.write_text(OLD_LAYOUT)
+    found = ci_timing.recorded_minutes(old)
+    assert found == {("loop", "typical"): 36.6, ("loop", "slow"): 32.6, ("loop", "fast"): 39.2,
+                     ("logic", "typical"): 4.5}
+    new = tmp_path / "new.rst"
+    rows = ci_timing.headroom(found, {"loop": 100, "logic": 20})
+    new.write_text(ci_timing.document(rows, "a run", 41))
+    assert ci_timing.recorded_minutes(new) == found
+
+
+def test_the_landed_document_is_read():
+    found = ci_timing.recorded_minutes(ROOT / "doc" / "ci_timing.rst")
+    assert found["synth", "typical"] == 40.2 and found["loop", "fast"] == 39.2
+
+
+def test_a_garbled_or_missing_table_fails(tmp_path):
+    path = tmp_path / "timing.rst"
+    with pytest.raises(ci_timing.TimingError, match="missing"):
+        ci_timing.recorded_minutes(path)
+    path.write_text(OLD_LAYOUT.replace("32.6", "slow-ish"))
+    with pytest.raises(ci_timing.TimingError, match="not a number"):
+        ci_timing.recorded_minutes(path)
+    path.write_text(OLD_LAYOUT.replace("     - 39.2\n", ""))
+    with pytest.raises(ci_timing.TimingError, match="cells"):
+        ci_timing.recorded_minutes(path)
+    path.write_text("Sign-off run times\n==================\n\nNo table.\n")
+    with pytest.raises(ci_timing.TimingError, match="no run table"):
+        ci_timing.recorded_minutes(path)
+
+
+# TIME-OUTS
+def test_time_outs_of_the_project():
+    found = ci_timing.time_outs()
+    assert found["loop"] == 100 and found["logic"] == 20
+
+
+def test_a_bench_without_minutes_or_a_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "gazfa.toml"
+    path.write_text('[[bench]]\nname = "ring"\ncommand = "x"\n')
+    with pytest.raises(ci_timing.TimingError, match="no time-out"):
+        ci_timing.time_outs(path)
+    path.write_text('[[bench]\nname = "ring"\n')
+    with pytest.raises(ci_timing.TimingError):
+        ci_timing.time_outs(path)
+
+
+def test_headroom_flags_under_two_and_a_half_in_either_order():
+    found = {("ring", "slow"): 29.4, ("loop", "fast"): 40.0, ("logic", "typical"): 4.5}
+    limits = {"ring": 45, "loop": 100, "logic": 20}
+    for order in (found, dict(reversed(list(found.items())))):
+        rows = ci_timing.headroom(order, limits)
+        assert [row[:2] for row in rows] == [("ring", "slow"), ("loop", "fast"), ("logic", "typical")]
+        assert rows[0][4] == pytest.approx(45 / 29.4) and rows[1][4] == pytest.approx(2.5)
+    table = ci_timing.list_tables(ci_timing.run_table(rows))[0]
+    assert [row[5] for row in table[1:]] == ["yes", "", ""]
+    assert "1 of 3 runs have a time-out under 2.5 times" in ci_timing.document(rows, "a run", 41)
+
+
+def test_a_run_without_time_out_or_with_no_wall_time_fails():
+    with pytest.raises(ci_timing.TimingError, match="no time-out"):
+        ci_timing.headroom({("regulator", "slow"): 3.0}, {"ring": 45})
+    with pytest.raises(ci_timing.TimingError):
+        ci_timing.headroom({("ring", "slow"): 0.0}, {"ring": 45})
+
+
+# LOAD PLAN
+def test_cores_are_shared_by_weight_and_capped_at_one():
+    assert ci_timing.shares([1024] * 3) == pytest.approx([1, 1, 1])
+    assert ci_timing.shares([1024] * 16) == pytest.approx([0.5] * 16)
+    found = ci_timing.shares([1024] * 8 + [335] * 4)
+    assert sum(found) == pytest.approx(8)
+    assert found[0] == pytest.approx(8 * 1024 / (8 * 1024 + 4 * 335))
+    assert found[-1] == pytest.approx(found[0] * 335 / 1024)
+    found = ci_timing.shares([1024] * 4 + [335] * 8)
+    assert found[:4] == pytest.approx([1] * 4) and found[4:] == pytest.approx([0.5] * 8)
+
+
+def test_load_plan_of_known_queues():
+    runs = [("a", 10.0, [], 0), ("b", 10.0, [], 0)]
+    ended, whole, peak = ci_timing.load_plan(runs, slots=2, cores=1, step=0.01)
+    assert whole == pytest.approx(20, abs=0.05) and peak == 2
+    ended, whole, peak = ci_timing.load_plan(runs, slots=1, cores=1, step=0.01)
+    assert ended["a"] == pytest.approx((0, 10), abs=0.05) and ended["b"] == pytest.approx((10, 20), abs=0.05)
+    assert peak == 1
+    seeds = [("pool", 1.0, [2.0] * 4, 2)]
+    ended, whole, peak = ci_timing.load_plan(seeds, slots=1, cores=8, step=0.01)
+    assert whole == pytest.approx(5, abs=0.05) and peak == 2
+
+
+def test_load_plan_refuses_a_garbled_run():
+    with pytest.raises(ci_timing.TimingError):
+        ci_timing.load_plan([("a", -1.0, [], 0)], slots=1)
+    with pytest.raises(ci_timing.TimingError):
+        ci_timing.load_plan([("a", 1.0, [1.0], 0)], slots=1)
+    with pytest.raises(ci_timing.TimingError):
+        ci_timing.load_plan([("a", 1.0, [], 0)], slots=0)
+
+
+def test_a_garbled_plan_fails(tmp_path):
+    path = tmp_path / "plan.toml"
+    path.write_text('[[run]]\nname = "synth typical"\nsingle = 3\nseeds = 10\nsource = "x"\n'
+                    '[[setting]]\nname = "a"\nslots = 9\n')
+    with pytest.raises(ci_timing.TimingError, match="together"):
+        ci_timing.read_plan(path)
+    path.write_text('[[run]]\nname = "synth typical"\nsingle = 3\nseeds = 10\nseed_minutes = 8\npool = "synth"\n'
+                    'source = "x"\n[[setting]]\nname = "a"\nslots = 9\n')
+    with pytest.raises(ci_timing.TimingError, match="worker count"):
+        ci_timing.read_plan(path)
+
+
+def test_the_proposed_setting_fits_and_matches_the_makefile_and_benches():
+    plan = ci_timing.read_plan(ROOT / "tools" / "ci_plan.toml")
+    proposed = [setting for setting in plan["settings"] if setting.get("proposed")]
+    assert len(proposed) == 1
+    jobs, slots = ci_timing.plan_runs(plan, proposed[0])
+    _, whole, peak = ci_timing.load_plan(jobs, slots, step=0.1)
+    assert whole < ci_timing.CI_MINUTES and peak <= ci_timing.RUNNABLE
+    assert f"SLOTS ?= {proposed[0]['slots']}\n" in (ROOT / "Makefile").read_text()
+    for bench in ("synth", "spacing"):
+        assert f"SEED_WORKERS = {proposed[0][bench]}" in (ROOT / "benches" / f"{bench}.py").read_text()
