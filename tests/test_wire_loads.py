@@ -346,9 +346,11 @@ def test_share_section_names_a_missing_or_garbled_run(tmp_path):
 def test_share_section_is_replaced_alone(tmp_path):
     share_runs(tmp_path)
     document = tmp_path / "wire_loads.rst"
-    head = "Doubled wire loads\n==================\n\nRows\n----\n\ntable\n\n"
+    head = "Doubled wire loads\n==================\n\n- A note.\n\nRows\n----\n\ntable\n\n"
+    stale = "- The wire shares did not run on the present circuits: the held loop found no\n  operating point.\n"
     tail = "Band plan at 0.8 of schematic speed\n-----------------------------------\n\nbands\n"
-    document.write_text(head + "Wire shares\n-----------\n\nThe wire shares are missing.\n\n" + tail)
+    document.write_text(head.replace("- A note.\n", "- A note.\n" + stale)
+                        + "Wire shares\n-----------\n\nThe wire shares are missing.\n\n" + tail)
     assert wire_loads.replace_share_section(document, tmp_path, ["typical"]) == 0
     text = document.read_text()
     assert text.startswith(head) and text.endswith(tail)

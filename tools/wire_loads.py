@@ -528,6 +528,16 @@ def run_commits(out, corners):
     return found
 
 
+def circuit_commit(commit):
+    """The last commit up to commit that changed spice/, or None where git can't tell."""
+    try:
+        result = subprocess.run(["git", "log", "-1", "--format=%h", commit.split()[0], "--", "spice"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return result.stdout.strip() or None
+
+
 def share_corners(out, corners=("typical", "slow", "fast")):
     """Corners with at least one timing run folder, in the usual order."""
     return [corner for corner in corners
@@ -556,7 +566,9 @@ def share_section(out, corners=("typical",)):
     rows = share_rows(out, corners)
     measured = [entry for entry in rows if entry["share"] is not None]
     commits = run_commits(out, corners)
-    commit_text = spoken(commits) if commits else "an unrecorded commit"
+    circuits = sorted({circuit_commit(commit) or "unknown" for commit in commits})
+    commit_text = (f"{spoken(commits)}, whose circuits are those of commit {spoken(circuits)}" if commits
+                   else "an unrecorded commit")
     text = [
         "We read each block's wire share from a delay that its own nodes set. When every wire load doubles,",
         "the wires' capacitance is added again to each node, so a delay that is proportional to its node",
@@ -575,7 +587,7 @@ def share_section(out, corners=("typical",)):
         "  its SAFE sweep (``python3 tools/wire_loads.py synthesizer-timing``).",
         "",
         "Each ran through tools/hand_run.py with ``--param cwire=1.5e-16`` and ``--param cwire=3e-16``, from",
-        "``python3 tools/wire_loads.py shares``, on the circuits of commit " + commit_text + " (schematic).",
+        "``python3 tools/wire_loads.py shares``, at commit " + commit_text + " (schematic).",
         "The folders and commands are listed below the shares.",
         "",
     ]
@@ -600,6 +612,8 @@ def share_section(out, corners=("typical",)):
 
 
 SECTION = re.compile(r"(?ms)^Wire shares\n-----------\n.*?(?=^\S[^\n]*\n-+\n)")
+# A note of the report's source list that spoke for the shares before they had a section of their own
+SHARE_NOTE = re.compile(r"(?m)^- The wire shares .*\n(?:  \S.*\n)*")
 
 
 def replace_share_section(document, out, corners):
@@ -614,7 +628,7 @@ def replace_share_section(document, out, corners):
     lines = ["Wire shares", "-----------", "", *share_section(out, corners), "",
              "This section is written on its own by ``python3 tools/wire_loads.py shares-report``, because the run",
              "folders of the other sections were not kept.", "", ""]
-    path.write_text(SECTION.sub(lambda _: "\n".join(lines), text))
+    path.write_text(SHARE_NOTE.sub("", SECTION.sub(lambda _: "\n".join(lines), text)))
     missing = [entry for entry in share_rows(out, corners) if entry["share"] is None]
     print(f"wrote the Wire shares section of {path}; {len(missing)} shares missing")
     return 1 if missing else 0

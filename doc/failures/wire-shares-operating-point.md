@@ -22,4 +22,5 @@ Not found. The share bench needs the ring's balanced operating point, which is u
 
 ## Fix
 
-None yet. The wire shares in doc/wire_loads.rst are missing from this run, and the report says so; the figures of the earlier run stand in the design review's F10 entry, named as from those circuits. The item stays in signoff/pending (`report.wire_loads`). A bench that holds the ring stopped in a defined static state, rather than at its balanced point, would give the share bench an operating point that exists on every solver.
+The shares no longer need an operating point. Doubling every wire load adds the wires' capacitance again to each node, so a delay set by those nodes moves by the share of their capacitance that the wires hold. `python3 tools/wire_loads.py shares` runs each block's timing at cwire = 0.15 fF and 0.30 fF (the ring period and the buffer delay from a kicked run of the ring bench's oscillator, the divider and PFD benches, a pump pulse, and the synthesizer cells bench's word run), and the Wire shares section of doc/wire_loads.rst gives each share. The AC share bench was removed.
+
