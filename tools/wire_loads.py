@@ -470,9 +470,12 @@ def synthesizer_timing():
     return 0
 
 
-def run_shares(corners, workers, out):
-    """Every timing run at both wire loads and each corner."""
-    todo = {cwire: [(share_run_name(run, cwire), corner, command) for corner in corners for run, command in SHARE_RUNS.items()]
+def run_shares(corners, workers, out, runs=None):
+    """The timing runs (every one unless listed) at both wire loads and each corner."""
+    if unknown := [run for run in runs or () if run not in SHARE_RUNS]:
+        raise WireError(f"no timing run {unknown[0]!r} (there are {', '.join(SHARE_RUNS)})")
+    todo = {cwire: [(share_run_name(run, cwire), corner, command) for corner in corners
+                    for run, command in SHARE_RUNS.items() if not runs or run in runs]
             for cwire in SHARE_LOADS}
     status = 0
     for cwire, items in todo.items():
@@ -567,15 +570,16 @@ def share_section(out, corners=("typical",)):
     measured = [entry for entry in rows if entry["share"] is not None]
     commits = run_commits(out, corners)
     circuits = sorted({circuit_commit(commit) or "unknown" for commit in commits})
-    commit_text = (f"{spoken(commits)}, whose circuits are those of commit {spoken(circuits)}" if commits
-                   else "an unrecorded commit")
+    commit_text = (f"The runs' records name commit {spoken(commits)}, and the circuits of each are those of commit "
+                   f"{spoken(circuits)}." if commits else "The runs' records name no commit.")
     text = [
         "We read each block's wire share from a delay that its own nodes set. When every wire load doubles,",
         "the wires' capacitance is added again to each node, so a delay that is proportional to its node",
         "capacitance moves by the share of that capacitance that the wires hold at 0.15 fF. The share is",
         "therefore the delay at 0.30 fF less the delay at 0.15 fF, over the delay at 0.15 fF. A delay that",
         "also carries a fixed part (a slew through a source resistor, a bias that settles) gives a share",
-        "below the node's own, so each share is a lower bound for the nodes on that path.",
+        "below the node's own, so each share is a lower bound for the nodes on that path. A share also",
+        "counts the wires that the bench places on the block's own inputs and outputs.",
         "",
         "- Ring and buffer: the ring bench's oscillator (bias, regulator, ring, eight buffers with their mux",
         f"  and isolating inverter loads) at band {SHARE_BAND} and VHOLD, kicked and timed over {TIMING_PERIODS} periods",
@@ -586,8 +590,8 @@ def share_section(out, corners=("typical",)):
         "- Mux, toggle and pointer: the word run of the synthesizer cells bench on ideal phases, without",
         "  its SAFE sweep (``python3 tools/wire_loads.py synthesizer-timing``).",
         "",
-        "Each ran through tools/hand_run.py with ``--param cwire=1.5e-16`` and ``--param cwire=3e-16``, from",
-        "``python3 tools/wire_loads.py shares``, at commit " + commit_text + " (schematic).",
+        "Each ran on the schematic through tools/hand_run.py with ``--param cwire=1.5e-16`` and",
+        "``--param cwire=3e-16``, from ``python3 tools/wire_loads.py shares``. " + commit_text,
         "The folders and commands are listed below the shares.",
         "",
     ]
@@ -1053,6 +1057,7 @@ def main(argv=None):
                      help="threads of a bench's own seed pool (GAZFA_WORKERS), each one simulator")
     shares = modes.add_parser("shares", help="timing runs of every block at 0.15 and 0.30 fF")
     shares.add_argument("--corners", nargs="+", default=["typical"])
+    shares.add_argument("--runs", nargs="+", help=f"timing runs to make (default all: {', '.join(SHARE_RUNS)})")
     bands = modes.add_parser("bands", help="band plan with the ring slowed to 0.8 of its schematic speed")
     bands.add_argument("--load", type=float, help="phase-node load (F), which skips the search")
     for mode in (run, shares, bands):
@@ -1089,7 +1094,7 @@ def main(argv=None):
         if args.mode == "run":
             return run_benches(config, args.benches, args.workers, args.out, args.cwire, args.seed_workers)
         if args.mode == "shares":
-            return run_shares(args.corners, args.workers, args.out)
+            return run_shares(args.corners, args.workers, args.out, args.runs)
         if args.mode == "shares-report":
             return replace_share_section(args.document, args.out, share_corners(args.out))
         if args.mode == "bands":
