@@ -14,4 +14,4 @@ The bench reads the logic's first launch from the waves, as the first QUARTER ed
 
 ## Run
 
-tests/test_synth.py, with a QUARTER edge 7 ps after the release and FREQ 13.99. After the change, seed synth-01 alone ran through the bench's own seed run at typical on the bench's word list (build/synth_one, commit 2ef3798): its first QUARTER edge came 21 ps after the release and the logic launched there, and it gave 497.23 ps and 1 cycle. The other nine seeds and the held-out word list were not run.
+tests/test_synth.py, with a QUARTER edge 7 ps after the release and FREQ 13.99. After the change, seed synth-01 alone ran through the bench's own seed run at typical on the bench's word list (build/synth_one, with benches/synth.py as of commit 027979a): its first QUARTER edge came 21 ps after the release and the logic launched there, and it gave 497.23 ps and 1 cycle. The other nine seeds and the held-out word list were not run.
