@@ -23,10 +23,19 @@ Nlo gate da VDD VDD pmos_lvt l=80n nfin=1024 ; 1024 fins: mirror of the diode lo
 
 * PASS DEVICE
 * The gate node is the dominant pole. Its capacitor goes to VDD, so a supply
-* step moves the gate with the source and the ring current holds.
+* step moves the gate with the source and the ring current holds. Rz puts a
+* zero near 114 MHz, under the loop's crossover at every load, because without
+* a running ring the VREG pole falls to 12 to 15 MHz and would leave a second
+* pole below crossover.
 Npass VREG gate VDD VDD pmos_lvt l=20n nfin=1024 ; 1024 fins: small gate swing for ring current steps, 0.165 V drop at 0.665 V
-Cc gate VDD {14p*cscale} ; scaled with the pair's gm, 260 to 540 MHz of loop bandwidth with the ring
+Cc cz VDD {14p*cscale} ; scaled with the pair's gm
+Rz gate cz {100*rscale} ; 100 ohm: 60 degrees or more from no load to the fastest band, 150 left 50 with the ring's DC load at fast
 Cdec VREG VSS {2p*cscale}
+
+* MINIMUM LOAD
+* A stopped ring draws almost nothing, and with no load the pass device's
+* leakage would pull VREG to VDD. The sink keeps the pass device conducting.
+Nsink VREG IREG VSS VSS nmos_lvt l=40n nfin=20 ; 20 fins: 100 uA, off with the tail while disabled
 
 * WIRE LOADS
 Cw1 enb VSS {cwire}
@@ -35,4 +44,5 @@ Cw3 tail VSS {cwire}
 Cw4 da VSS {cwire}
 Cw5 gate VSS {cwire}
 Cw6 VREG VSS {cwire}
+Cw7 cz VSS {cwire}
 .ends regulator
