@@ -29,7 +29,7 @@ Nlo gate da VDD VDD pmos_lvt l=80n nfin=1024 ; 1024 fins: mirror of the diode lo
 * pole below crossover.
 Npass VREG gate VDD VDD pmos_lvt l=20n nfin=1024 ; 1024 fins: small gate swing for ring current steps, 0.165 V drop at 0.665 V
 Cc cz VDD {14p*cscale} ; scaled with the pair's gm
-Rz gate cz {100*rscale} ; 100 ohm: 60 degrees or more from no load to the fastest band, 150 left 50 with the ring's DC load at fast
+Rz gate cz {100*rscale} ; 100 ohm: 56 degrees or more from no load to the fastest band, where 150 ohm left 50 with the ring's DC load at fast
 Cdec VREG VSS {2p*cscale}
 
 * MINIMUM LOAD
