@@ -41,6 +41,9 @@ BUFFER_NEAR = 0.03                      # V, every sweep point kept this near th
 SWITCH_OFFSET = 0.005                   # V, VCTRL below VHOLD for the hold switch resistance
 LOCK_WINDOW = 8.5e-9                    # two FB edges or more
 LOCK_STEPS = {"ff": (2e-12, 1e-12)}     # the divider stalls a 4 ps step at the fast corner, as in the loop bench
+LOAD_STEP = 0.02                        # V, VCTRL step after the lock window for the ring's incremental load
+LOAD_SETTLE = 3e-9
+LOAD_WINDOW = 2.4e-9
 DEFAULT_LOCK_STEPS = (4e-12, 2e-12)
 
 RSTB_CYCLES = 5
@@ -172,14 +175,19 @@ def below_window(vdd, band, where, levels=BELOW):
 def lock_deck(vdd, band, vctrl, kick=True, step=DEFAULT_LOCK_STEPS[0]):
     settle = ring.SETTLE if kick else ring.SETTLE + ring.UNKICKED
     stop = settle + LOCK_WINDOW
-    control = [f"tran {step:.3g} {stop:.5g} 0 {step:.3g}",
+    stepped = stop + LOAD_SETTLE
+    control = [f"tran {step:.3g} {stepped + LOAD_WINDOW:.5g} 0 {step:.3g}",
                f"meas tran ring_current avg i(vring_return) from={settle:.5g} to={stop:.5g}",
                f"meas tran ring_supply avg v(vreg) from={settle:.5g} to={stop:.5g}",
+               f"meas tran stepped_current avg i(vring_return) from={stepped:.5g} to={stepped + LOAD_WINDOW:.5g}",
+               f"meas tran stepped_supply avg v(vreg) from={stepped:.5g} to={stepped + LOAD_WINDOW:.5g}",
                "wrdata lock.txt v(p0) v(p4) v(ph0) v(divided)"]
     # The 1 Gohm shunts give the divider's dynamic nodes an operating point at the fast corner, as in the loop bench.
-    body = ".options rshunt=1e9\n" + ring.oscillator_netlist(vdd, vctrl, band, divider=True)
+    body = ".options rshunt=1e9\n" + ring.oscillator_netlist(vdd, vctrl, band, divider=True).replace(
+        f"vcontrol control_source 0 {vctrl:.5f}",
+        f"vcontrol control_source 0 pwl(0 {vctrl:.5f} {stop:.5g} {vctrl:.5f} {stop + 20e-12:.5g} {vctrl + LOAD_STEP:.5f})")
     text = ring.deck(f"model bench: lock point, band {band}", body, control, vctrl, kick)
-    return text, settle
+    return text, settle, stop
 
 
 def chain_delays(time, difference, buffered, divided, vdd, start):
@@ -211,21 +219,28 @@ def lock_point(vdd, band, vctrl, where):
     steps = LOCK_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_LOCK_STEPS)
     retries = [(step, kick) for kick in (True, False) for step in steps]
     for step, kick in retries:
-        text, settle = lock_deck(vdd, band, vctrl, kick, step)
+        text, settle, stop = lock_deck(vdd, band, vctrl, kick, step)
         if ring.run_with_retry(text, folder, name, (step, kick) == retries[-1]):
             break
     got = simulate.values((folder / f"{name}.log").read_text(errors="replace"))
     time, columns = simulate.read_wrdata(folder / "lock.txt")
     if len(columns) != 4:
         raise BenchError(f"lock.txt holds {len(columns)} waveforms, not 4")
-    p0, p4, buffered, divided = columns
+    locked = time <= stop
+    time, (p0, p4, buffered, divided) = time[locked], [column[locked] for column in columns]
     later = time >= settle
     rises = measure.crossings(time[later], (p0 - p4)[later], 0.0)
     buffer_delay, divider_delay, _ = chain_delays(time, p0 - p4, buffered, divided, vdd, settle)
-    if not got.get("ring_current", 0) > 0:
+    missing = [key for key in ("ring_current", "ring_supply", "stepped_current", "stepped_supply") if key not in got]
+    if missing:
+        raise BenchError(f"lock point: no {', '.join(missing)} in the log")
+    if not got["ring_current"] > 0:
         raise BenchError("the ring draws no current at the lock point")
+    rise, more = got["stepped_supply"] - got["ring_supply"], got["stepped_current"] - got["ring_current"]
+    if not (rise > 0 and more > 0):
+        raise BenchError("the ring's current did not rise with VREG after the VCTRL step")
     return {"frequency": measure.frequency(rises), "buffer_delay": buffer_delay, "divider_delay": divider_delay,
-            "vreg": got["ring_supply"], "load": got["ring_supply"] / got["ring_current"]}
+            "vreg": got["ring_supply"], "load": got["ring_supply"] / got["ring_current"], "incremental": rise / more}
 
 
 # RUN FIGURES
@@ -351,7 +366,8 @@ def fit(vdd, temperature, where):
     # LOCK POINT AND REGULATOR
     vctrl = model.lock_voltage(TARGET)
     point = lock_point(vdd, band, vctrl, where)
-    pole, peaking = regulator.regulator_bandwidth(vdd, vctrl, point["load"], where / "regulator")
+    # The ring's DC and incremental loads, as in the regulator bench, since the closed loop peaks on the DC load alone.
+    pole, peaking = regulator.regulator_bandwidth(vdd, vctrl, point["load"], where / "regulator", point["incremental"])
     icp_up, icp_down = (float(np.interp(vctrl, pumped["v"], pumped[side])) for side in ("up", "down"))
     icp = (icp_up + icp_down) / 2
     model = replace(model, loop=replace(parameters, icp=icp, mismatch=(icp_up - icp_down) / icp, regulator_pole=pole,
@@ -364,7 +380,7 @@ def fit(vdd, temperature, where):
                "switch_vctrl_ohm": held["switch_vctrl"], "vhold_source_ma": held["buffer_i"][0] * 1e3,
                "regulator_pole_mhz": pole / 1e6, "regulator_peaking_db": peaking,
                "buffer_delay_ps": point["buffer_delay"] * 1e12, "divider_delay_ps": point["divider_delay"] * 1e12,
-               "ring_load_ohm": point["load"], "drift_cold_pct": 100 * (ratio_cold - 1), "drift_hot_pct": 100 * (ratio_hot - 1),
+               "ring_load_ohm": point["load"], "ring_incremental_load_ohm": point["incremental"], "drift_cold_pct": 100 * (ratio_cold - 1), "drift_hot_pct": 100 * (ratio_hot - 1),
                "filter_r_ohm": r, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12}
     for level, value in zip(BELOW, stairs):
         figures[f"below_{round(level * 1000)}mv_ghz"] = value / 1e9

@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,29 @@ LOOP = {"icp": 40e-6, "r": 526.0, "c1": 343e-12, "c2": 11e-12}
 KVCO = {"ss": 12.2e9, "tt": 15.0e9, "ff": 17.1e9}
 KVCO_HIGHEST = 17.6e9
 
+# Loop gain and closed loop at every load
+LOOP_SWEEP = (1e4, 20e9, 40)             # start, stop (Hz), points a decade
+FEEDBACK_INPUT = "Nfb"                   # error amplifier input whose gate closes the loop
+STOPPED_OHMS = 10e3                      # a stopped ring
+FASTEST_BAND = 0
+FASTEST_LEVELS = (0.45, 0.50)            # ends at the window top, where the small step gives the incremental load
+
+# Start-up from a cold filter
+RAMP_START = 5e-9
+RAMP_SLOPE = 2.8e6                       # V/s, the bias cell's precharge into the 354 pF filter
+RAMP_HOLD = 20e-9                        # record after the ramp
+RAMP_KICKS = (60e-9, 10e-9)              # first kick and spacing, so that the ring starts as it would on noise
+RISEN = 0.01                             # VREG above this has left 0 V
+SETTLE_TOLERANCE = 1e-3
+SETTLED_FOR = 5e-9                       # the end of the record that must stay within the tolerance
+
+# Broken loop with the ring as load
+RING_TONES = (100e6, 200e6, 300e6, 500e6, 700e6, 1000e6, 1500e6)
+TONE_AMPLITUDE = 2e-3
+TONE_SETTLE = 10e-9
+TONE_RECORD = 20e-9                      # two periods of the 100 MHz grid that every tone sits on
+TONE_STEP = 2e-12
+
 # Transient with the ring as load
 TRAN_STEP = 2e-12
 LEVEL_SETTLE = 3e-9                      # after each VCTRL level change
@@ -45,8 +69,10 @@ class BenchError(RuntimeError):
 
 
 # NETLIST
-def support(vdd, vctrl, enable=True):
-    """Supplies, bias with its other outputs loaded, and VCTRL through a source impedance."""
+def support(vdd, vctrl, enable=True, broken=False):
+    """Supplies, bias with its other outputs loaded, and VCTRL through a source impedance.
+
+    broken opens the loop at the feedback gate for Middlebrook's injections, and VCTRL then carries no AC."""
     return "\n".join([
         "* SUPPLIES, BIAS AND CONTROL",
         f"vsupply vdd 0 {vdd:.5g}",
@@ -58,19 +84,26 @@ def support(vdd, vctrl, enable=True):
         "Nbuffers ibuf ibuf 0 0 nmos_lvt l=40n nfin=8",
         # The source resistor of VCTRL and the stand-in load are noiseless, because the filter
         # resistor and the ring have lines of their own in the jitter budget.
-        f"vcontrol control_source 0 dc {vctrl:.5f} ac 1",
+        f"vcontrol control_source 0 dc {vctrl:.5f}" + ("" if broken else " ac 1"),
         "rcontrol control_source vctrl 1k noisy=0",
         "cwire_vctrl vctrl 0 {cwire}",
         "cwire_en en 0 {cwire}",
         "",
         "* REGULATOR",
+        "xregulator vdd_regulator 0 en ireg vctrl vreg feedback regulator_broken" if broken else
         "xregulator vdd_regulator 0 en ireg vctrl vreg regulator",
+        "vinject feedback vreg dc 0 ac 1" if broken else "",
+        "iinject 0 feedback dc 0 ac 0" if broken else "",
     ])
 
 
 def load_lines(load_ohms, small_signal_ohms=None):
-    """The ring's DC load, and where asked an AC-coupled branch that brings the small-signal load to its value."""
-    if not load_ohms > 0:
+    """The ring's DC load, and where asked an AC-coupled branch that brings the small-signal load to its value.
+
+    No load at all is None, which leaves VREG to the regulator's own minimum load."""
+    if load_ohms is None and small_signal_ohms is None:
+        return "* NO LOAD"
+    if load_ohms is None or not load_ohms > 0:
         raise BenchError(f"the load must be positive, not {load_ohms!r} ohm")
     lines = ["* RING LOAD", f"rload vreg 0 {load_ohms:.6g} noisy=0"]
     if small_signal_ohms is not None:
@@ -166,9 +199,9 @@ def jitter_estimate(frequency, density, kvco, regulator_pole, band=JITTER_BAND, 
 
 
 # SMALL-SIGNAL RESPONSE
-def vreg_response(vdd, vctrl, load_ohms, where, small_signal_ohms=None):
+def vreg_response(vdd, vctrl, load_ohms, where, small_signal_ohms=None, name=None):
     """Frequency (Hz) and complex VREG/VCTRL of the regulator, from an AC run."""
-    name = f"response_{vctrl * 1000:.1f}mV_{vdd * 1000:.0f}mV"
+    name = name or f"response_{vctrl * 1000:.1f}mV_{vdd * 1000:.0f}mV"
     folder = Path(where) / name
     control = ["op", "print v(vreg)", "ac dec 20 1k 10g",
                "let real_part = real(v(vreg))", "let imaginary_part = imag(v(vreg))",
@@ -199,6 +232,269 @@ def bandwidth(frequency, response):
 def regulator_bandwidth(vdd, vctrl, load_ohms, where, small_signal_ohms=None):
     """-3 dB bandwidth (Hz) and peaking (dB) of VREG/VCTRL, for the model's regulator pole."""
     return bandwidth(*vreg_response(vdd, vctrl, load_ohms, where, small_signal_ohms))
+
+
+# LOOP GAIN
+def netlist_text():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise simulate.SimulationError("SIGNOFF_NETLIST is not set to a file; run the bench through signoff or tools/hand_run.py")
+    return Path(path).read_text()
+
+
+@dataclass(frozen=True)
+class Load:
+    name: str
+    vctrl: float
+    ohms: float = None                   # None: no load at all
+    small_signal_ohms: float = None
+
+
+def broken_cell(netlist):
+    """The regulator as regulator_broken, with the feedback input's gate brought out as a last port FEEDBACK."""
+    lines, inside, found, header = [], False, 0, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "regulator":
+            inside, header = True, words
+            lines.append(" ".join([".subckt", "regulator_broken"] + words[2:] + ["FEEDBACK"]))
+            continue
+        if not inside:
+            continue
+        if words and words[0].lower().startswith(".ends"):
+            lines.append(".ends regulator_broken")
+            break
+        if words and words[0].lower() == FEEDBACK_INPUT.lower():
+            if len(words) < 5 or words[2].upper() != "VREG":
+                raise BenchError(f"the feedback input {FEEDBACK_INPUT} does not have VREG on its gate")
+            words[2] = "FEEDBACK"
+            line, found = " ".join(words), found + 1
+        lines.append(line)
+    if header is None:
+        raise BenchError("the netlist holds no regulator subcircuit")
+    if not lines[-1].startswith(".ends"):
+        raise BenchError("the regulator subcircuit has no .ends")
+    if found != 1:
+        raise BenchError(f"the regulator has {found} devices named {FEEDBACK_INPUT}, not one")
+    return "\n".join(lines)
+
+
+def middlebrook(out_voltage, in_voltage, out_current, in_current):
+    """Loop gain from Middlebrook's double injection at one break point.
+
+    The voltage run gives the two sides' voltages, and the current run the currents that leave the
+    injection node towards the output side and towards the input side."""
+    voltage_gain = -np.asarray(out_voltage) / np.asarray(in_voltage)
+    current_gain = np.asarray(out_current) / np.asarray(in_current)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def loop_gain(vdd, load, where):
+    """Frequency (Hz) and complex loop gain of the regulator at VCTRL with a load, broken at the feedback gate."""
+    start, stop, points = LOOP_SWEEP
+    sweep = f"ac dec {points} {start:g} {stop:g}"
+    control = ["op", "print v(vreg)", sweep,
+               "let out_re = real(v(vreg))", "let out_im = imag(v(vreg))",
+               "let in_re = real(v(feedback))", "let in_im = imag(v(feedback))",
+               "wrdata voltage.txt out_re out_im in_re in_im",
+               "alter @vinject[acmag] = 0", "alter @iinject[acmag] = 1", sweep,
+               "let out_re = real(i(vinject))", "let out_im = imag(i(vinject))",
+               "let in_re = 1 - real(i(vinject))", "let in_im = -imag(i(vinject))",
+               "wrdata current.txt out_re out_im in_re in_im"]
+    body = "\n".join([broken_cell(netlist_text()), "", support(vdd, load.vctrl, broken=True),
+                      load_lines(load.ohms, load.small_signal_ohms)])
+    folder = Path(where) / f"loop_{load.name}"
+    simulate.run_deck(small_deck(f"regulator bench: loop gain, {load.name}", body, control), folder, "loop")
+    runs = []
+    for table in ("voltage.txt", "current.txt"):
+        frequency, columns = simulate.read_wrdata(folder / table)
+        if len(columns) != 4:
+            raise BenchError(f"{folder / table} holds {len(columns)} columns, not 4")
+        runs.append((frequency, columns[0] + 1j * columns[1], columns[2] + 1j * columns[3]))
+    (frequency, out_voltage, in_voltage), (again, out_current, in_current) = runs
+    if frequency.shape != again.shape or not np.allclose(frequency, again):
+        raise BenchError(f"{folder}: the two injections were swept over different frequencies")
+    return frequency, middlebrook(out_voltage, in_voltage, out_current, in_current)
+
+
+def phase_margin(frequency, gain, from_dc=True):
+    """Unity-gain frequency (Hz) and phase margin (deg) of a loop gain, worst over its 0 dB crossings.
+
+    A sweep from_dc must start where the loop gain is still positive and real, as for negative feedback."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise BenchError("frequency and loop gain must be equal 1-D arrays of three or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise BenchError("the loop gain holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("frequencies must be positive and rising")
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1:
+        raise BenchError("the loop gain is below 0 dB at the start of the sweep")
+    if from_dc and not gain[0].real > 0:
+        raise BenchError("the loop is not negative feedback at the start of the sweep")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+    level = np.log(magnitude)
+    index = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    if index.size == 0:
+        raise BenchError("the loop gain does not cross 0 dB inside the sweep")
+    found = []
+    for i in index:
+        fraction = level[i] / (level[i] - level[i + 1])
+        crossing = 10 ** (math.log10(frequency[i]) + fraction * math.log10(frequency[i + 1] / frequency[i]))
+        found.append((180 + phase[i] + fraction * (phase[i + 1] - phase[i]), crossing))
+    margin, crossing = min(found)
+    return float(crossing), float(margin)
+
+
+def worst(figures, key, highest=False):
+    """Name and value of the load with the least (or with highest, the largest) figure under key."""
+    if not figures:
+        raise BenchError("no load to choose from")
+    pick = max if highest else min
+    name = pick(figures, key=lambda load: figures[load][key])
+    return name, figures[name][key]
+
+
+def stability(vdd, load, where):
+    """Loop gain and closed-loop figures of one load: crossover (Hz), margin (deg), bandwidth (Hz), peaking and DC loop gain (dB)."""
+    frequency, gain = loop_gain(vdd, load, where)
+    crossing, margin = phase_margin(frequency, gain)
+    corner, peaking = bandwidth(*vreg_response(vdd, load.vctrl, load.ohms, where, load.small_signal_ohms,
+                                               name=f"closed_{load.name}"))
+    return {"crossover": crossing, "margin": margin, "bandwidth": corner, "peaking": peaking,
+            "dc_gain": 20 * math.log10(abs(gain[0]))}
+
+
+def stability_loads(run, fastest):
+    """Every load from no load and a stopped ring to band 0 at the window top, named for the printout."""
+    loads = []
+    for vctrl in CONTROLS:
+        tag = f"{vctrl * 1000:.0f}mv"
+        loads += [Load(f"none_{tag}", vctrl), Load(f"10k_{tag}", vctrl, STOPPED_OHMS),
+                  Load(f"ring_dc_{tag}", vctrl, run["loads"][vctrl]),
+                  Load(f"ring_{tag}", vctrl, run["loads"][vctrl], run["incremental"][vctrl])]
+    top = FASTEST_LEVELS[-1]
+    loads += [Load(f"band{FASTEST_BAND}_dc_{top * 1000:.0f}mv", top, fastest["loads"][top]),
+              Load(f"band{FASTEST_BAND}_{top * 1000:.0f}mv", top, fastest["loads"][top], fastest["incremental"][top])]
+    return loads
+
+
+# START-UP
+def startup_deck(vdd, band):
+    """Regulator and ring alone, VCTRL ramped from 0 V to VHOLD as the precharge drives it."""
+    hold = ring.HOLD_RATIO * vdd
+    ramp_end = RAMP_START + hold / RAMP_SLOPE
+    stop = ramp_end + RAMP_HOLD
+    lines = ring.oscillator_netlist(vdd, 0.0, band).split("\n")
+    # The buffers sit on their own supply and only load the phases, so the run leaves them out.
+    # That cuts its time by three and moved the ring's current by under 1% at typical.
+    body = lines[:lines.index("* BUFFERS AND THEIR LOADS")]
+    body = [line for line in body if not line.startswith("vbuffers ")]
+    body = [f"vcontrol control_source 0 pwl(0 0 {RAMP_START:.6g} 0 {ramp_end:.6g} {hold:.5f})"
+            if line.startswith("vcontrol ") else line for line in body]
+    kicks = np.arange(RAMP_KICKS[0], ramp_end - RAMP_KICKS[1], RAMP_KICKS[1])
+    body += ["Nbuffers ibuf ibuf 0 0 nmos_lvt l=40n nfin=8", ring.kicks(kicks)]
+    control = [f"tran {ring.STEPS[0]:.3g} {stop:.6g} 0 {ring.STEPS[0]:.3g}",
+               "wrdata startup.txt v(p0) v(p4) v(vreg) v(vctrl)"]
+    return ring.transient_deck(f"regulator bench: start-up, band {band}", "\n".join(body), control), ramp_end
+
+
+def startup_run(vdd, band, where, name="startup"):
+    """VCTRL from 0 V to VHOLD with the ring stopped, then running: overshoot, dip and settling of VREG."""
+    folder = Path(where) / name
+    text, ramp_end = startup_deck(vdd, band)
+    simulate.run_deck(text, folder, name)
+    time, columns = simulate.read_wrdata(folder / "startup.txt")
+    if len(columns) != 4:
+        raise BenchError(f"{folder / 'startup.txt'} holds {len(columns)} waveforms, not 4")
+    p0, p4, vreg, vctrl = columns
+    edges = measure.crossings(time, p0 - p4, 0.0)
+    last = edges[edges > time[-1] - RAMP_HOLD / 2]
+    if last.size < 3:
+        raise BenchError(f"start-up, band {band}: the ring is not running at the end of the record")
+    return startup(time, vreg, vctrl, 1 / measure.frequency(last), ramp_end)
+
+
+def startup(time, vreg, vctrl, period, ramp_end, tolerance=SETTLE_TOLERANCE):
+    """Overshoot of VREG over VCTRL (V), dip under it once it has caught up (V), and settling after the ramp (s)."""
+    time, vreg, vctrl = (np.asarray(values, dtype=float) for values in (time, vreg, vctrl))
+    if time.ndim != 1 or not (time.shape == vreg.shape == vctrl.shape) or time.size < 3:
+        raise BenchError("time, VREG and VCTRL must be equal 1-D arrays")
+    if not (np.all(np.isfinite(vreg)) and np.all(np.isfinite(vctrl))):
+        raise BenchError("the start-up record holds a value that is not finite")
+    grid, supply = smoothed(time, vreg, period)
+    _, control = smoothed(time, vctrl, period)
+    error = supply - control
+    # Both sit at 0 V before the ramp, so the loop counts as closed only once VREG has risen and caught up.
+    closed = np.nonzero((error > -tolerance) & (supply > RISEN))[0]
+    if closed.size == 0:
+        raise BenchError(f"VREG never rose to within {tolerance * 1e3:g} mV of VCTRL")
+    overshoot = max(0.0, float(np.max(error)))
+    dip = max(0.0, float(-np.min(error[closed[0]:])))
+    final = np.mean(supply[grid > grid[-1] - 4 * period])
+    late = grid >= ramp_end
+    if not late.any() or grid[-1] - ramp_end < SETTLED_FOR:
+        raise BenchError("the record ends too soon after the ramp")
+    outside = np.nonzero(np.abs(supply[late] - final) > tolerance)[0]
+    settled = grid[late][outside[-1] + 1] if outside.size and outside[-1] + 1 < np.count_nonzero(late) else None
+    if outside.size == 0:
+        settled = ramp_end
+    if settled is None or settled > grid[-1] - SETTLED_FOR:
+        raise BenchError(f"VREG has not stayed within {tolerance * 1e3:g} mV over the last "
+                         f"{SETTLED_FOR * 1e9:g} ns of the start-up record")
+    return {"overshoot": overshoot, "dip": dip, "settle": float(settled - ramp_end), "final": float(final),
+            "offset": float(final - np.mean(control[grid > grid[-1] - 4 * period]))}
+
+
+# BROKEN LOOP WITH THE RING
+def tone_amplitudes(time, wave, tones, start, length):
+    """Complex amplitude of each tone in the record from start over length, Hann-windowed."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time[0] > start or time[-1] < start + length:
+        raise BenchError("the record does not cover the tone window")
+    grid = start + np.arange(0, length, TONE_STEP / 2)
+    samples = np.interp(grid, time, wave)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(grid.size) / grid.size)
+    found = []
+    for tone in tones:
+        turns = tone * length
+        if abs(turns - round(turns)) > 1e-6 or round(turns) < 2:
+            raise BenchError(f"the tone window holds no whole number of periods of {tone / 1e6:g} MHz")
+        found.append(2 * np.sum(samples * window * np.exp(-2j * np.pi * tone * (grid - start))) / np.sum(window))
+    return np.array(found)
+
+
+def ring_loop_gain(vdd, band, vctrl, where, name):
+    """Loop gain at RING_TONES with the transistor ring and buffers as load, by voltage injection at the feedback gate.
+
+    The feedback gate draws next to no current, so voltage injection alone gives the loop gain there
+    (within 1.5 degrees of the double injection on the resistor loads)."""
+    netlist = netlist_text()
+    body = ring.oscillator_netlist(vdd, vctrl, band, loaded=True).replace(
+        "xregulator vdd_regulator 0 en ireg vctrl vreg regulator",
+        "xregulator vdd_regulator 0 en ireg vctrl vreg feedback regulator_broken")
+    sources = [f"vtone{k} {'feedback' if k == 0 else f'tone{k}'} {f'tone{k + 1}' if k + 1 < len(RING_TONES) else 'vreg'} "
+               f"sin(0 {TONE_AMPLITUDE:g} {tone:g})" for k, tone in enumerate(RING_TONES)]
+    stop = TONE_SETTLE + TONE_RECORD + 10 * TONE_STEP
+    control = [f"tran {TONE_STEP:.3g} {stop:.6g} 0 {TONE_STEP:.3g}", "wrdata tones.txt v(vreg) v(feedback) v(p0) v(p4)"]
+    text = ring.deck(f"regulator bench: loop gain with the ring, band {band}",
+                     broken_cell(netlist) + "\n\n" + body + "\n" + "\n".join(sources), control, vctrl)
+    folder = Path(where) / name
+    simulate.run_deck(text, folder, name)
+    time, columns = simulate.read_wrdata(folder / "tones.txt")
+    if len(columns) != 4:
+        raise BenchError(f"{folder / 'tones.txt'} holds {len(columns)} waveforms, not 4")
+    vreg, feedback, p0, p4 = columns
+    edges = measure.crossings(time, p0 - p4, 0.0)
+    running = edges[edges > TONE_SETTLE]
+    if running.size < 10:
+        raise BenchError(f"{name}: the ring is not running in the tone window")
+    gain = -tone_amplitudes(time, vreg, RING_TONES, TONE_SETTLE, TONE_RECORD) / \
+        tone_amplitudes(time, feedback, RING_TONES, TONE_SETTLE, TONE_RECORD)
+    crossing, margin = phase_margin(np.array(RING_TONES), gain, from_dc=False)
+    return {"crossover": crossing, "margin": margin, "frequency": measure.frequency(running), "gain": gain}
 
 
 # RING LOAD AND STEP RESPONSE
@@ -372,6 +668,24 @@ def band_in_use(where):
     return band, at_hold[band]
 
 
+def ring_check(band):
+    """Loop gain with the transistor ring as load: the band in use at VHOLD and band 0 at the window top."""
+    where = simulate.folder()
+    vdd = simulate.corner_parameter("vdd")
+    print(f"loop gain by voltage injection at {', '.join(f'{tone / 1e6:g}' for tone in RING_TONES)} MHz, "
+          "ring and loaded buffers as the load", file=sys.stderr)
+    for name, code, vctrl in (("in_use", band, VHOLD), (f"band{FASTEST_BAND}", FASTEST_BAND, FASTEST_LEVELS[-1])):
+        found = ring_loop_gain(vdd, code, vctrl, where, f"ring_loop_{name}")
+        tag = f"{name}_{vctrl * 1000:.0f}mv"
+        print(f"ring_loop_band_{tag} = {code}")
+        print(f"ring_loop_frequency_{tag}_ghz = {found['frequency'] / 1e9:.3f}")
+        for tone, gain in zip(RING_TONES, found["gain"]):
+            print(f"ring_loop_{tag}_{tone / 1e6:.0f}mhz_db = {20 * math.log10(abs(gain)):.2f}")
+            print(f"ring_loop_{tag}_{tone / 1e6:.0f}mhz_deg = {math.degrees(np.angle(gain)):.1f}")
+        print(f"ring_loop_crossover_{tag}_mhz = {found['crossover'] / 1e6:.1f}")
+        print(f"ring_loop_phase_margin_{tag}_deg = {found['margin']:.1f}")
+
+
 def main():
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
@@ -382,7 +696,18 @@ def main():
     # RING LOAD
     band, frequency = band_in_use(where / "search")
     run = load_run(vdd, band, where)
+    fastest = load_run(vdd, FASTEST_BAND, where, levels=FASTEST_LEVELS, name=f"load_band{FASTEST_BAND}")
     pole = 0.35 / run["rise"]
+
+    # LOOP GAIN AT EVERY LOAD
+    loads = stability_loads(run, fastest)
+    figures = {load.name: stability(vdd, load, where / "stability") for load in loads}
+    weakest, margin = worst(figures, "margin")
+    peaked, peaking = worst(figures, "peaking", highest=True)
+    no_load = dc_point(vdd, VHOLD, None, where, "no_load")
+
+    # START-UP
+    start = startup_run(vdd, band, where)
 
     # NOISE ACROSS THE WINDOW
     spectra, damped = {}, {}
@@ -391,11 +716,11 @@ def main():
         damped[vctrl] = vreg_noise(vdd, vctrl, run["loads"][vctrl], where, run["incremental"][vctrl])
     fits = {vctrl: flicker_fit(*spectrum) for vctrl, spectrum in spectra.items()}
     jitter = {vctrl: jitter_estimate(*spectrum, KVCO[process], pole) for vctrl, spectrum in spectra.items()}
-    worst = max(jitter, key=jitter.get)
+    noisiest = max(jitter, key=jitter.get)
 
     # RESPONSE, HEADROOM, ENABLE
     hold_load = run["loads"][VHOLD]
-    response_bandwidth, peaking = regulator_bandwidth(vdd, VHOLD, hold_load, where, run["small_signal_ohms"])
+    response_bandwidth, _ = regulator_bandwidth(vdd, VHOLD, hold_load, where, run["small_signal_ohms"])
     top_load = run["loads"][CONTROLS[-1]]
     dropout = dc_point(DROPOUT_VDD, CONTROLS[-1], top_load, where, "dropout")
     dropout_step = dc_point(DROPOUT_VDD, CONTROLS[-1] + 0.01, top_load, where, "dropout_step")
@@ -424,9 +749,9 @@ def main():
         print(f"noise_{tag}_1e8hz_incremental_nv = {density_at(frequency_axis, density, 1e8) * 1e9:.3f}")
         print(f"noise_{tag}_floor_max_incremental_nv = {floor * 1e9:.3f}")
         print(f"jitter_estimate_{tag}_incremental_ps = {jitter_estimate(*damped[vctrl], KVCO[process], pole) * 1e12:.3f}")
-    print(f"jitter_estimate_ps = {jitter[worst] * 1e12:.3f}")
-    print(f"jitter_estimate_worst_vctrl_v = {worst:.3f}")
-    print(f"jitter_estimate_17g6_ps = {jitter_estimate(*spectra[worst], KVCO_HIGHEST, pole) * 1e12:.3f}")
+    print(f"jitter_estimate_ps = {jitter[noisiest] * 1e12:.3f}")
+    print(f"jitter_estimate_worst_vctrl_v = {noisiest:.3f}")
+    print(f"jitter_estimate_17g6_ps = {jitter_estimate(*spectra[noisiest], KVCO_HIGHEST, pole) * 1e12:.3f}")
     print(f"rise_ns = {run['rise'] * 1e9:.3f}")
     print(f"regulator_pole_mhz = {pole / 1e6:.1f}")
     print(f"overshoot_pct = {run['overshoot']:.2f}")
@@ -434,7 +759,23 @@ def main():
     print(f"band_step_recovery_ns = {run['recovery'] * 1e9:.3f}")
     print(f"ring_small_signal_ohm = {run['small_signal_ohms']:.1f}")
     print(f"bandwidth_mhz = {response_bandwidth / 1e6:.1f}")
+    print(f"load_band{FASTEST_BAND}_{FASTEST_LEVELS[-1] * 1000:.0f}mv_ohm = {fastest['loads'][FASTEST_LEVELS[-1]]:.1f}")
+    print(f"incremental_load_band{FASTEST_BAND}_{FASTEST_LEVELS[-1] * 1000:.0f}mv_ohm = "
+          f"{fastest['incremental'][FASTEST_LEVELS[-1]]:.1f}")
+    for name, found in figures.items():
+        print(f"phase_margin_{name}_deg = {found['margin']:.1f}")
+        print(f"crossover_{name}_mhz = {found['crossover'] / 1e6:.1f}")
+        print(f"loop_gain_{name}_db = {found['dc_gain']:.1f}")
+        print(f"peaking_{name}_db = {found['peaking']:.2f}")
+        print(f"closed_bandwidth_{name}_mhz = {found['bandwidth'] / 1e6:.1f}")
+    print(f"worst phase margin with load {weakest}, largest peaking with load {peaked}", file=sys.stderr)
+    print(f"phase_margin_deg = {margin:.1f}")
     print(f"peaking_db = {peaking:.2f}")
+    print(f"no_load_error_mv = {(no_load['vreg_v'] - VHOLD) * 1e3:.2f}")
+    print(f"startup_overshoot_mv = {start['overshoot'] * 1e3:.2f}")
+    print(f"startup_dip_mv = {start['dip'] * 1e3:.2f}")
+    print(f"startup_settle_ns = {start['settle'] * 1e9:.2f}")
+    print(f"startup_offset_mv = {start['offset'] * 1e3:.2f}")
     print(f"dropout_error_mv = {(dropout['vreg_v'] - CONTROLS[-1]) * 1e3:.2f}")
     print(f"dropout_gain = {(dropout_step['vreg_v'] - dropout['vreg_v']) / 0.01:.3f}")
     print(f"dropout_gate_v = {dropout['gate_v']:.4f}")
@@ -446,7 +787,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["ring-loop"]:
+            if len(sys.argv) != 3 or not sys.argv[2].isdigit() or int(sys.argv[2]) not in ring.BANDS:
+                raise BenchError("give the band in use after ring-loop, 0 to 15")
+            ring_check(int(sys.argv[2]))
+        else:
+            main()
     except (BenchError, ring.BenchError, simulate.SimulationError, measure.MeasureError, ValueError) as failure:
         print(f"regulator bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -216,3 +216,183 @@ def test_secant_loads_take_the_chord_above_and_the_last_from_below():
 def test_secant_loads_refuse_a_current_that_falls():
     with pytest.raises(regulator.BenchError):
         regulator.secant_loads({0.35: (0.35, 0.7e-3), 0.425: (0.425, 0.3e-3)})
+
+
+# BROKEN LOOP
+def test_broken_cell_brings_the_feedback_gate_out():
+    text = (ROOT / "spice" / "regulator.sp").read_text()
+    broken = regulator.broken_cell("* other cells\n.subckt ring A B\nNfb x VREG y z nmos_lvt\n.ends ring\n" + text)
+    lines = broken.splitlines()
+    assert lines[0] == ".subckt regulator_broken VDD VSS EN IREG VCTRL VREG FEEDBACK"
+    assert lines[-1] == ".ends regulator_broken"
+    feedback = [line for line in lines if "FEEDBACK" in line.split()[1:] and not line.startswith(".subckt")]
+    assert len(feedback) == 1 and feedback[0].split()[:5] == ["Nfb", "da", "FEEDBACK", "tail", "VSS"]
+    assert "Npass VREG gate VDD VDD" in broken
+    assert len(lines) == len(text.strip().splitlines())
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt bias VDD VSS\n.ends bias\n",
+    ".subckt regulator VDD VSS EN IREG VCTRL VREG\nNrf gate VCTRL tail VSS nmos_lvt\n.ends regulator\n",
+    ".subckt regulator VDD VSS EN IREG VCTRL VREG\nNfb da VCTRL tail VSS nmos_lvt\n.ends regulator\n",
+    ".subckt regulator VDD VSS EN IREG VCTRL VREG\nNfb da VREG tail VSS nmos_lvt\n",
+])
+def test_broken_cell_refuses_a_netlist_it_cannot_break(text):
+    with pytest.raises(regulator.BenchError):
+        regulator.broken_cell(text)
+
+
+def test_middlebrook_recovers_the_loop_gain_of_a_loaded_break():
+    # Amplifier of gain A and output impedance Zo driving an input impedance Zi: T = A Zi / (Zi + Zo).
+    frequency = np.logspace(4, 10, 121)
+    s = 2j * np.pi * frequency
+    amplifier = 1e3 / (1 + s / (2 * np.pi * 1e6))
+    inward, outward = 1 / (s * 1e-12) + 2e3, 300 / (1 + s * 300 * 1e-12)
+    found = regulator.middlebrook(-(amplifier + outward / inward), np.ones(frequency.size),
+                                  (1 + amplifier) * inward / outward, np.ones(frequency.size))
+    expected = amplifier * inward / (inward + outward)
+    assert np.allclose(found, expected, rtol=1e-9)
+    # Voltage injection alone reads high where the input impedance comes down to the output's
+    assert not np.allclose(amplifier + outward / inward, expected, rtol=0.01)
+
+
+# PHASE MARGIN
+def two_pole(frequency, dc=1e3, first=1e6, second=100e6):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_margin_of_a_known_two_pole_loop():
+    frequency = np.logspace(4, 10, 241)
+    fine = np.logspace(7, 9, 200001)
+    unity = fine[np.argmin(np.abs(np.abs(two_pole(fine)) - 1))]
+    expected = 180 - math.degrees(math.atan(unity / 1e6) + math.atan(unity / 100e6))
+    crossing, margin = regulator.phase_margin(frequency, two_pole(frequency))
+    assert crossing == pytest.approx(unity, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert 10 < margin < 30
+
+
+def test_margin_of_a_single_pole_loop_is_ninety_degrees():
+    frequency = np.logspace(3, 10, 281)
+    crossing, margin = regulator.phase_margin(frequency, 100 / (1 + 1j * frequency / 1e6))
+    assert crossing == pytest.approx(1e6 * math.sqrt(100**2 - 1), rel=0.01)
+    assert margin == pytest.approx(90.6, abs=0.2)
+
+
+def crossing_twice(margins):
+    """Loop gain that falls through 0 dB at 10 MHz, rises again and falls at 1 GHz, with the given margins."""
+    frequency = np.logspace(5, 10, 501)
+    level = np.interp(np.log10(frequency), [5, 7, 8, 9, 10], [2, 0, 0.5, 0, -1])
+    phase = np.interp(np.log10(frequency), [5, 7, 8, 9, 10], [-90, margins[0] - 180, -150, margins[1] - 180, -200])
+    return frequency, 10**level * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margins", [(40, 70), (70, 40)])
+def test_margin_is_the_worst_crossing(margins):
+    crossing, margin = regulator.phase_margin(*crossing_twice(margins))
+    assert margin == pytest.approx(40, abs=0.5)
+    assert crossing == pytest.approx(1e7 if margins[0] < margins[1] else 1e9, rel=0.02)
+
+
+def test_margin_refuses_a_bad_loop_gain():
+    frequency = np.logspace(4, 10, 121)
+    with pytest.raises(regulator.BenchError):
+        regulator.phase_margin(frequency, two_pole(frequency, dc=1e-3 * 1e6, first=1e12))   # never falls through 0 dB
+    with pytest.raises(regulator.BenchError):
+        regulator.phase_margin(frequency, two_pole(frequency, dc=0.5))                      # below 0 dB from the start
+    with pytest.raises(regulator.BenchError):
+        regulator.phase_margin(frequency, -two_pole(frequency))                              # positive feedback
+    broken = two_pole(frequency)
+    broken[50] = np.nan
+    with pytest.raises(regulator.BenchError):
+        regulator.phase_margin(frequency, broken)
+    with pytest.raises(regulator.BenchError):
+        regulator.phase_margin(frequency[::-1], two_pole(frequency[::-1]))
+    with pytest.raises(regulator.BenchError):
+        regulator.phase_margin(frequency[:-1], two_pole(frequency))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_load_in_both_orders(order):
+    values = {"a": {"margin": 48.0, "peaking": 3.0}, "b": {"margin": 61.0, "peaking": 0.5}}
+    figures = {name: values[name] for name in order}
+    assert regulator.worst(figures, "margin") == ("a", 48.0)
+    assert regulator.worst(figures, "peaking", highest=True) == ("a", 3.0)
+    with pytest.raises(regulator.BenchError):
+        regulator.worst({}, "margin")
+
+
+def test_peaking_of_a_resonant_second_order_response():
+    frequency = np.logspace(3, 10, 2001)
+    s = 1j * frequency / 300e6
+    quality = 2.0
+    _, peaking = regulator.bandwidth(frequency, 1 / (1 + s / quality + s**2))
+    assert peaking == pytest.approx(20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality**2))), abs=0.02)
+
+
+# START-UP
+def startup_record(ringing=0.0, damping=1e-9, tail=2e-3):
+    """VCTRL ramped 5 to 157 ns, VREG closing at 90 ns with an 8 mV overshoot, a 3 mV dip as the ring starts, a tail after the ramp."""
+    time = np.arange(0, 180e-9, 5e-12)
+    ramp_end = 5e-9 + 0.425 / 2.8e6
+    vctrl = np.clip((time - 5e-9) * 2.8e6, 0, 0.425)
+    closing = np.clip(time - 90e-9, 0, None)
+    vreg = np.where(time < 90e-9, 0.0, vctrl + 8e-3 * np.exp(-closing / 1e-9) * (time >= 90e-9))
+    vreg -= 3e-3 * np.exp(-((time - 110e-9) / 1e-9) ** 2)
+    after = np.clip(time - ramp_end, 0, None)
+    vreg += np.where(time > ramp_end, tail * np.exp(-after / 1e-9), 0.0)
+    vreg += ringing * np.sin(2 * np.pi * 120e6 * time) * np.exp(-damping * after) * (time > ramp_end)
+    vreg += 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    return time, vreg, vctrl, ramp_end
+
+
+def test_startup_overshoot_dip_and_settling():
+    time, vreg, vctrl, ramp_end = startup_record()
+    found = regulator.startup(time, vreg, vctrl, PERIOD, ramp_end)
+    # VREG is averaged over a ring period, which takes a little off the 1 ns overshoot
+    assert found["overshoot"] == pytest.approx(8e-3 * 1e-9 / PERIOD * (1 - math.exp(-PERIOD / 1e-9)), rel=0.05)
+    assert found["dip"] == pytest.approx(3e-3, rel=0.1)
+    assert found["settle"] == pytest.approx(1e-9 * math.log(2) + PERIOD / 2, abs=0.1e-9)
+    assert found["offset"] == pytest.approx(0.0, abs=0.1e-3)
+
+
+def test_startup_that_keeps_ringing_fails():
+    time, vreg, vctrl, ramp_end = startup_record(ringing=5e-3)
+    with pytest.raises(regulator.BenchError):
+        regulator.startup(time, vreg, vctrl, PERIOD, ramp_end)
+
+
+def test_startup_that_rings_down_passes():
+    time, vreg, vctrl, ramp_end = startup_record(ringing=5e-3, damping=1 / 2e-9)
+    found = regulator.startup(time, vreg, vctrl, PERIOD, ramp_end)
+    assert 2e-9 < found["settle"] < 10e-9
+
+
+def test_startup_refuses_a_garbled_record():
+    time, vreg, vctrl, ramp_end = startup_record()
+    with pytest.raises(regulator.BenchError):
+        regulator.startup(time, vreg[:-1], vctrl, PERIOD, ramp_end)
+    vreg[1000] = np.nan
+    with pytest.raises(regulator.BenchError):
+        regulator.startup(time, vreg, vctrl, PERIOD, ramp_end)
+    with pytest.raises(regulator.BenchError):
+        regulator.startup(time, np.zeros(time.size), vctrl, PERIOD, ramp_end)          # never closes
+    with pytest.raises(regulator.BenchError):
+        regulator.startup(time, *startup_record()[1:3], PERIOD, time[-1] - 1e-9)      # record ends at the ramp
+
+
+# TONES
+def test_tone_amplitudes_are_read_through_the_ring_ripple():
+    time = np.arange(0, 40e-9, 2e-12)
+    tones = (100e6, 300e6, 1500e6)
+    amplitudes = (2e-3 * np.exp(0.3j), 1e-3 * np.exp(-2.0j), 0.5e-3 * np.exp(1.0j))
+    wave = 0.425 + 4e-3 * np.sin(2 * np.pi * 2.53e9 * time)
+    for tone, amplitude in zip(tones, amplitudes):
+        wave += np.real(amplitude * np.exp(2j * np.pi * tone * (time - 10e-9)))
+    found = regulator.tone_amplitudes(time, wave, tones, 10e-9, 20e-9)
+    assert np.allclose(found, amplitudes, rtol=0.01, atol=2e-6)
+    with pytest.raises(regulator.BenchError):
+        regulator.tone_amplitudes(time, wave, (125e6,), 10e-9, 20e-9)          # 2.5 periods in the window
+    with pytest.raises(regulator.BenchError):
+        regulator.tone_amplitudes(time, wave, tones, 30e-9, 20e-9)             # past the record

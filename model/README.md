@@ -22,10 +22,12 @@ runs it by hand (`make -C model bench CORNER=slow` does the same), and `make -C 
 | Ring, drift | the band in use at -20 C and 110 C, at VHOLD | frequency at each end over that at the corner's temperature |
 | Ring, window ends | `ring.frequencies` at 0.35 V and 0.50 V | the bands that a search can end in, at the corner's temperature or at -20 C, with their neighbours |
 | Ring, below the window | one transient of the band in use, VCTRL stepped to 0.31, 0.27 and 0.24 V | frequency at each step, or stopped |
-| Ring, buffers and divider | one transient at the model's lock point | ring frequency there, buffer and divider delays, the ring's DC load |
-| Regulator | `regulator.regulator_bandwidth` with that load | -3 dB bandwidth (the model's pole) |
+| Ring, buffers and divider | one transient at the model's lock point, then VCTRL 20 mV higher | ring frequency there, buffer and divider delays, the ring's DC load, and its incremental load from the two levels |
+| Regulator | `regulator.regulator_bandwidth` with those two loads | -3 dB bandwidth (the model's pole) |
 
 Every VCTRL in the ring's rows is the regulator's input, so the tuning curve holds the regulator's DC transfer and the model's regulator carries only its pole.
+
+The regulator's AC deck carries the ring as the regulator bench does: its DC resistance, and an AC-coupled branch that brings the small-signal load down to the ring's incremental resistance. With the DC resistance alone the closed loop of the earlier regulator peaked 8 to 10 dB and the model took a pole of 360 to 811 MHz from a response that the running ring never shows. The regulator's own loop, at every load from no load to band 0 at the window top, is judged by the regulator bench (row regulator_margin), not by the model.
 
 Below the window a step counts as running when it holds three whole periods (at least 0.3 GHz in its 10 ns window) that agree within 10%, with P0 - P4 swinging at least 1.5 times VREG. A slower ring, or one that dies away, counts as stopped. The limit is looser than the ring bench's 0.5% in the window, because VREG still rings a little there, and a ring that crawls below 0.3 GHz is taken as stopped, so the model never runs where the transistors don't.
 
