@@ -24,18 +24,21 @@ Nlo gate da VDD VDD pmos_lvt l=80n nfin=1024 ; 1024 fins: mirror of the diode lo
 * PASS DEVICE
 * The gate node is the dominant pole. Its capacitor goes to VDD, so a supply
 * step moves the gate with the source and the ring current holds. Rz puts a
-* zero near 114 MHz, under the loop's crossover at every load, because without
+* zero near 230 MHz, under the loop's crossover at every load, because without
 * a running ring the VREG pole falls to 12 to 15 MHz and would leave a second
-* pole below crossover.
+* pole below crossover. The closed loop keeps a pole near that zero, and a load
+* step settles at its rate, so Rz x Cc is kept short. With 14 pF a ring started
+* from its balanced state left VREG 0.9 mV short after 6 ns.
 Npass VREG gate VDD VDD pmos_lvt l=20n nfin=1024 ; 1024 fins: small gate swing for ring current steps, 0.165 V drop at 0.665 V
-Cc cz VDD {14p*cscale} ; scaled with the pair's gm
-Rz gate cz {100*rscale} ; 100 ohm: 56 degrees or more from no load to the fastest band, where 150 ohm left 50 with the ring's DC load at fast
+Cc cz VDD {7p*cscale} ; 7 pF: VREG within 0.1 mV 4 ns after that start
+Rz gate cz {100*rscale} ; 100 ohm: 53 degrees or more from no load to the fastest band
 Cdec VREG VSS {2p*cscale}
 
 * MINIMUM LOAD
 * A stopped ring draws almost nothing, and with no load the pass device's
-* leakage would pull VREG to VDD. The sink keeps the pass device conducting.
-Nsink VREG IREG VSS VSS nmos_lvt l=40n nfin=20 ; 20 fins: 100 uA, off with the tail while disabled
+* leakage would pull VREG to VDD. The sink keeps the pass device conducting,
+* and its gm sets the loop's crossover with no load.
+Nsink VREG IREG VSS VSS nmos_lvt l=40n nfin=40 ; 40 fins: 200 uA, crossover above 300 MHz with no load, off with the tail while disabled
 
 * WIRE LOADS
 Cw1 enb VSS {cwire}
