@@ -33,8 +33,16 @@ Figure: worst phase margin 33.4 deg with no load, missed, schematic.
 
 Run: as attempt 1, with Rz and the sink in a copy of spice/regulator.sp, build/scratch/typical_40_20 (scratch).
 
-## Attempt 3: 100 ohm in series with Cc and the 100 uA minimum load
+## Attempt 3: 100 ohm in series with 14 pF and the 100 uA minimum load
 
-Tried: Rz = 100 ohm (zero at 114 MHz) with the same sink, the circuit of spice/regulator.sp from commit 5d37874. At 70 ohm the margin with no load was 51.9 deg at typical, and at 150 ohm the ring's DC load alone left 50.5 deg at fast, so 100 ohm sits between the two limits.
+Tried: Rz = 100 ohm (zero at 114 MHz) with the same sink, commit 5d37874. At 70 ohm the margin with no load was 51.9 deg at typical, and at 150 ohm the ring's DC load alone left 50.5 deg at fast, so 100 ohm sat between the two.
 
-Figure: met at every corner, see the failure note "Regulator: no margin without the running ring" for the bench's figures.
+Figure: regulator.phase_margin_deg = 62.4, 62.9 and 56.1 deg at typical, slow and fast, met, schematic. The circuit was withdrawn all the same, because the closed loop's pole near the zero left VREG settling with a 1.75 ns time constant after a ring start, and the model bench's impulse-sensitivity run failed its settling check (failure note "Regulator: slow settling from the pole beside the zero").
+
+Run: `make regulator CORNER=typical`, `slow` and `fast` at commit bc04270 (build/regulator/CORNER, since overwritten).
+
+## Attempt 4: Cc halved to 7 pF and a 200 uA minimum load
+
+Tried: Rz = 100 ohm with Cc = 7 pF, which moves the zero to 227 MHz and halves the settling time constant, and the sink doubled to 200 uA, which raises the crossover with no load above 300 MHz so that it stays well above the zero. This is spice/regulator.sp from commit cbcf8d6.
+
+Figure: see the failure note "Regulator: no margin without the running ring" for the bench's figures.
