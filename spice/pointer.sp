@@ -19,9 +19,11 @@ Xlk2 VDD VSS C2 LOAD loadn k2 k2n pointer_latch
 Xlk3 VDD VSS C3 LOAD loadn k3 k3n pointer_latch
 
 * SAFE
-* Sampled when LOAD rises, half an output cycle before the LOAD edge, so an asynchronous SAFE
-* settles before it can reach the index. Set by clear, so the pointer starts in the S = 16 mode.
-Xfs VDD VSS SAFE LOAD rst safe_held pointer_flopset
+* SAFE is asynchronous to LOAD and passes two flops on the LOAD rise before it reaches the index.
+* The first flop has a whole group to resolve before the second samples it, at the cost of one
+* group of SAFE latency on both edges. Both are set by clear, so the pointer starts in S = 16.
+Xfs1 VDD VSS SAFE LOAD rst safe_first pointer_flopset
+Xfs2 VDD VSS safe_first LOAD rst safe_held pointer_flopset
 Xga0 VDD VSS a0ln safe_held a0 pointer_nor2
 Xga1 VDD VSS a1ln safe_held a1 pointer_nor2
 Xga2 VDD VSS a2ln safe_held a2 pointer_nor2
@@ -169,6 +171,7 @@ Cw71 S4 VSS {cwire}
 Cw72 S5 VSS {cwire}
 Cw73 S6 VSS {cwire}
 Cw74 S7 VSS {cwire}
+Cw75 safe_first VSS {cwire}
 .ends pointer
 
 * TSPC FLIP-FLOP, RISING EDGE, CLEARED BY RSTB LOW

@@ -7,18 +7,27 @@ Xck1 VDD VSS CLK ckb toggle_inv
 Xck2 VDD VSS ckb ck toggle_inv3
 Xch1 VDD VSS CLK chb toggle_inv
 Xch2 VDD VSS chb ch toggle_inv
+Xcf VDD VSS CLK ckfall toggle_inv
+
+* RESET RELEASE
+* RSTB clears both flops at once and is released through them on falling mux edges, so the counter
+* leaves clear while the mux output is low and its first edge is a mux rising edge. The first flop
+* evaluates at once when RSTB rises with the mux output low. That is harmless, because the second
+* flop samples it at the next falling edge, half a ring period later in the SAFE mode of reset.
+Xfr1 VDD VSS VDD ckfall RSTB release_first toggle_flop
+Xfr2 VDD VSS release_first ckfall RSTB release toggle_flop
 
 * COUNTER
 * h is CLK_OUT and flips on every mux edge, m flips when CLK_OUT rises and q flips when CLK_OUT
 * rises with m high, so q is CLK_OUT/4 with its rising edge on a CLK_OUT rising edge.
-Xfh VDD VSS hn ch RSTB h hout toggle_flop2
+Xfh VDD VSS hn ch release h hout toggle_flop2
 Xhn VDD VSS h hn toggle_inv
 Xdm VDD VSS m hn dm toggle_xor2
-Xfm VDD VSS dm ck RSTB m toggle_flop
+Xfm VDD VSS dm ck release m toggle_flop
 Xmn VDD VSS m mn toggle_inv
 Xtq VDD VSS h mn tq toggle_nor2
 Xdq VDD VSS q tq dq toggle_xor2
-Xfq VDD VSS dq ck RSTB q toggle_flop
+Xfq VDD VSS dq ck release q toggle_flop
 
 * LOAD
 * Registered, so it can't glitch. It is high for the half cycle before the first CLK_OUT rising
@@ -26,7 +35,7 @@ Xfq VDD VSS dq ck RSTB q toggle_flop
 Xqn VDD VSS q qn toggle_inv
 Xdln VDD VSS h mn q dln toggle_nand3
 Xdl VDD VSS dln dl toggle_inv
-Xfl VDD VSS dl ck RSTB l toggle_flop
+Xfl VDD VSS dl ck release l toggle_flop
 
 * OUTPUT BUFFERS
 Xbo0 VDD VSS hout houtn toggle_inv
@@ -70,6 +79,9 @@ Cw24 OUT VSS {cwire}
 Cw25 HALF VSS {cwire}
 Cw26 QUARTER VSS {cwire}
 Cw27 LOAD VSS {cwire}
+Cw28 ckfall VSS {cwire}
+Cw29 release_first VSS {cwire}
+Cw30 release VSS {cwire}
 .ends toggle
 
 * TSPC FLIP-FLOP, RISING EDGE, CLEARED BY RSTB LOW
