@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PHASE = 50e-12
 RING = 8 * PHASE
 PHASE_START = 100e-12       # first rising edge of P0
-RESET = 2.3e-9              # RSTB release, midway between P0 edges
+RESET = 2.3e-9              # RSTB release, midway between P0 rising edges
 LAUNCH = 100e-12            # QUARTER to I, C and SAFE, like the synth logic's clock to output
 SOURCE_OHMS = 1000          # buffer output impedance stand-in
 TOLERANCE = 3e-12           # measured period against S x 50 ps, before the systematic figure is taken
@@ -34,19 +35,35 @@ BISECT_STEPS = 3                  # single-point transients per direction at the
 EDGE_TOLERANCE = 5e-12            # SAFE edge and LOAD rise against where the plan put them
 SLIP = 25e-12                     # a LOAD rise further than this from the plan follows an unexpected outcome
 
-# Words launched on successive QUARTER edges: (SAFE, I, C0..C3, FREQ label or None).
+# Words launched on successive QUARTER edges: (SAFE, I, C0..C3, FREQ label or None). SAFE acts one
+# group after its word, so the label names the FREQ of the group that runs the word's I and C.
 GROUPS = (
-    [(1, 10, (0, 0, 0, 0), None)] * 2
+    [(1, 10, (0, 0, 0, 0), None)]
+    + [(0, 10, (0, 0, 0, 0), None)]
     + [(0, 10, (0, 0, 0, 0), "10p0")] * 2
     + [(0, 10, (0, 1, 0, 1), "10p5")] * 2
     + [(0, 15, (0, 1, 0, 1), "15p5")]
     + [(0, 10, (0, 0, 0, 0), "10p0")]
     + [(0, 12, (1, 0, 0, 0), "12p25")]
     + [(0, 13, (0, 1, 1, 1), "13p75")]
-    + [(0, 15, (1, 1, 1, 1), "16p0")]
-    + [(1, 13, (0, 0, 0, 0), None)]
+    + [(1, 15, (1, 1, 1, 1), "16p0")]
+    + [(0, 13, (0, 0, 0, 0), None)]
     + [(0, 11, (1, 0, 1, 0), "11p5")]
 )
+
+# RESET RELEASE SWEEP
+# RSTB rises at RELEASE_POINTS offsets over one ring period from a P0 rising edge, with SAFE high as
+# at power-up, so the mux output is P0. Each point holds RSTB low for RELEASE_LOW and owns
+# RELEASE_SPAN ring periods, several points to a transient.
+RELEASE_POINTS = 16
+RELEASE_SPAN = 8
+RELEASE_LOW = 500e-12
+RELEASE_FIRST = 3                 # ring periods before the first point's reference edge
+RELEASE_CHAIN = 4                 # points a transient
+RELEASE_BISECT = 4                # bisection steps at each mux edge
+RELEASE_LAG = 100e-12             # longest mux edge to CLK_OUT edge delay
+RELEASE_SHORTEST = 245e-12        # high or low time
+RELEASE_SHORT_OFFSETS = (25, 33, 150, 235)   # CI points, ps from the P0 source edge
 
 
 class BenchError(RuntimeError):
@@ -61,13 +78,16 @@ def majority(a, b, c):
 def ideal_edges(groups, samples=None, reset=RESET, start=PHASE_START):
     """QUARTER rises, LOAD rises and LOAD edges of an ideal synthesizer, without circuit delay.
 
-    Each mux edge is handled as the cells do: toggle counter (h, m, q, l), group position, SAFE taken
-    when LOAD rises and the word taken through the latches at the LOAD edge. The pins change to the
-    next group at each QUARTER edge. With samples, SAFE at the n-th LOAD rise is samples[n] in place of
-    the pin, and the run ends at the LOAD edge of the last sample."""
-    edge = start + RING * np.ceil((reset - start) / RING)
+    The toggle leaves reset on the second P0 rising edge after the last one before RSTB rises. Each
+    mux edge is then handled as the cells do: toggle counter (h, m, q, l), group position, SAFE through
+    two flops on the LOAD rise, both set at reset, and the word taken through the latches at the LOAD
+    edge. The pins change to the next group at each QUARTER edge. With samples, the first SAFE flop
+    takes samples[n] at the n-th LOAD rise in place of the pin, and the run ends at the LOAD edge of
+    the last sample."""
+    edge = start + RING * (np.floor((reset - start) / RING) + 2)
     h = m = q = l = position = 0
-    safe, pins, latched = 1, (1, 0, (0, 0, 0, 0)), (1, 0, (0, 0, 0, 0))
+    first = safe = 1
+    pins, latched = (1, 0, (0, 0, 0, 0)), (1, 0, (0, 0, 0, 0))
     quarter, rises, loads = [], [], []
     while (len(quarter) <= len(groups)) if samples is None else (len(loads) < len(samples)):
         used = pins if l else latched
@@ -85,7 +105,7 @@ def ideal_edges(groups, samples=None, reset=RESET, start=PHASE_START):
             pins = groups[min(len(quarter) - 1, len(groups) - 1)][:3]
         if rise_l:
             rises.append(edge)
-            safe = pins[0] if samples is None else samples[len(rises) - 1]
+            safe, first = first, pins[0] if samples is None else samples[len(rises) - 1]
         edge += (step or 8) * PHASE
     return np.array(quarter), np.array(rises), np.array(loads)
 
@@ -95,12 +115,17 @@ def predicted_quarter_edges(groups, reset=RESET, start=PHASE_START):
     return ideal_edges(groups, reset=reset, start=start)[0]
 
 
+def acting_safe(pins):
+    """SAFE in force in each group: the pin of the word before, and set from reset for the first."""
+    return [1] + [int(pin) for pin in pins[:-1]]
+
+
 def power_window(groups, quarter):
     """Four whole FREQ 10.0 output cycles, between the QUARTER edges of two FREQ 10.0 words in a row."""
-    first = next(n for n, group in enumerate(groups) if group[:3] == (0, 10, (0, 0, 0, 0)))
-    if groups[first + 1][:3] != groups[first][:3]:
+    pairs = [n for n in range(len(groups) - 1) if groups[n][3] == groups[n + 1][3] == "10p0"]
+    if not pairs:
         raise BenchError("the power window needs two FREQ 10.0 words in a row")
-    return quarter[first + 1], quarter[first + 2]
+    return quarter[pairs[0] + 1], quarter[pairs[0] + 2]
 
 
 def expected_step(safe, integer, carry):
@@ -155,10 +180,22 @@ def phase_lines():
             f"cwire_p{k} p{k} 0 {{cwire}}",
             f"cwire_iso{k} iso{k} 0 {{cwire}}",
         ]
-    return lines + [
+    return lines
+
+
+def reset_lines(rises, falls=()):
+    """RSTB low from the start, with 15 ps ramps that cross half the supply at the given times."""
+    steps = sorted([(when, 1) for when in rises] + [(when, 0) for when in falls])
+    points, level, value = ["0 0"], 0, ("0", "{vdd}")
+    for when, new in steps:
+        if new == level:
+            raise BenchError("RSTB must rise and fall in turn")
+        points += [f"{when - 7.5e-12:.12g} {value[level]}", f"{when + 7.5e-12:.12g} {value[new]}"]
+        level = new
+    return [
         "",
         "* RESET",
-        f"vrstb rstb_source 0 pwl(0 0 {RESET:.6g} 0 {RESET + 15e-12:.6g} {{vdd}})",
+        "vrstb rstb_source 0 pwl(" + " ".join(points) + ")",
         f"rrstb rstb_source rstb {SOURCE_OHMS}",
     ]
 
@@ -178,6 +215,7 @@ def synthesizer_lines():
 
 def deck(groups, quarter, vdd, stop, window):
     lines = supply_lines("synth_cells bench: synthesizer cells on ideal-edge phases") + phase_lines()
+    lines += reset_lines([RESET + 7.5e-12])
     lines += [
         "",
         "* WORD LAUNCH",
@@ -321,13 +359,17 @@ def analyse(time, columns, vdd, groups):
     word_bits = levels_at(time, words[1:], load_edges, vdd, "a word bit at its LOAD edge")
     rises = np.array([load_rises[load_rises < edge][-1] for edge in load_edges])
     safe_bits = levels_at(time, [words[0]], rises, vdd, "SAFE when LOAD rises")[0]
+    acting = acting_safe(safe_bits)
     for n in range(len(groups)):
         integer = sum(int(word_bits[k, n]) << k for k in range(4))
         carries = tuple(int(word_bits[4 + k, n]) for k in range(4))
-        sampled.append((int(safe_bits[n]), integer, carries))
-    for n, (got, wanted) in enumerate(zip(sampled, groups)):
-        if got[0] != wanted[0] or (not got[0] and got[1:] != wanted[1:3]):
-            raise BenchError(f"word {n} read at its LOAD edge is {got}, launched {wanted[:3]}")
+        sampled.append((acting[n], integer, carries))
+    for n, (pin, got, wanted) in enumerate(zip(safe_bits, sampled, groups)):
+        if pin != wanted[0] or (not got[0] and got[1:] != wanted[1:3]):
+            raise BenchError(f"word {n} read at its LOAD edge is SAFE {pin}, I {got[1]}, C {got[2]}, "
+                             f"launched {wanted[:3]}")
+        if got[0] and wanted[3]:
+            raise BenchError(f"word {n} is labelled {wanted[3]} but its group runs under SAFE")
 
     rows = group_periods(clock_edges, load_edges, sampled)
     measured = np.array([row[0] for row in rows])
@@ -418,7 +460,7 @@ def sweep_plan(points, outcomes, delay, word=SWEEP_WORD):
     rise_times = ideal_rises + delay
     edges = np.array([rise_times[index] + offset * 1e-12 for index, (_, offset) in zip(rises, points)])
     return {"points": list(points), "samples": samples, "expected": expected, "rise_times": rise_times,
-            "point_rises": rise_times[rises], "edges": edges, "stop": ideal_loads[-1] + delay + 2.5e-9}
+            "point_rises": rise_times[rises], "edges": edges, "stop": ideal_loads[-1] + delay + 4e-9}
 
 
 def load_delay(measured, ideal):
@@ -434,7 +476,7 @@ def load_delay(measured, ideal):
 
 
 def sweep_deck(plan, vdd, name):
-    lines = supply_lines(f"synth_cells SAFE sweep: {name}") + phase_lines()
+    lines = supply_lines(f"synth_cells SAFE sweep: {name}") + phase_lines() + reset_lines([RESET + 7.5e-12])
     steps = [(0.0, plan["samples"][0])] + [(edge - 10e-12, int(rising))
                                             for (rising, _), edge in zip(plan["points"], plan["edges"])]
     integer, carries = SWEEP_WORD
@@ -450,7 +492,7 @@ def sweep_deck(plan, vdd, name):
     for bit in ("safe",) + names:
         lines += [f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}", f"cwire_{bit} {bit} 0 {{cwire}}"]
     lines += synthesizer_lines()
-    saved = ["xsynth.muxout", "clk_out", "xsynth.load", "safe", "xsynth.xpointer.safe_held"]
+    saved = ["xsynth.muxout", "clk_out", "xsynth.load", "safe", "xsynth.xpointer.safe_first", "xsynth.xpointer.safe_held"]
     saved += [f"xsynth.s{k}" for k in range(8)]
     vectors = " ".join(f"v({net})" for net in saved)
     lines += [
@@ -493,16 +535,18 @@ def select_faults(time, selects, moments, vdd):
     return moments[(high != 1) | (low != len(selects) - 1)]
 
 
-def taken_at(wanted, other, rise, end, load_rises, load_edges):
-    """How a SAFE level reached the pointer: (taken, LOAD rise to safe_held, safe_held to LOAD edge).
+def taken_at(wanted, other, rise, end, load_rises, deadlines):
+    """How a SAFE level reached the first SAFE flop: (taken, LOAD rise to the change, change to deadline).
 
-    wanted and other are the changes of safe_held toward the new level and back, up to `end`, where
-    the next SAFE edge takes over. taken is True for one change between this LOAD rise and its LOAD
-    edge, and False for none before that LOAD edge and one between the next rise and its LOAD edge,
-    or none at all when `end` comes before the next LOAD edge could show it. Anything else is None:
-    a change after the LOAD edge that should have used it, a change back, or more than one change."""
+    wanted and other are the flop's changes toward the new level and back, up to `end`, where the next
+    SAFE edge takes over. The deadline of a LOAD rise is the first of `deadlines` after it (for the
+    first flop, the next LOAD rise, where the second flop samples it). taken is True for one change
+    between this LOAD rise and its deadline, and False for none before that deadline and one between
+    the next rise and its deadline, or none at all when `end` comes before the next deadline could show
+    it. Anything else is None: a change after the deadline that should have used it, a change back, or
+    more than one change."""
     wanted, other = np.asarray(wanted, dtype=float), np.asarray(other, dtype=float)
-    edge = load_edges[load_edges > rise]
+    edge = deadlines[deadlines > rise]
     later = load_rises[load_rises > rise]
     if other.size or wanted.size > 1 or edge.size == 0:
         return None, np.nan, np.nan
@@ -510,12 +554,30 @@ def taken_at(wanted, other, rise, end, load_rises, load_edges):
         return True, wanted[0] - rise, edge[0] - wanted[0]
     if later.size == 0 or later[0] < edge[0]:
         return None, np.nan, np.nan
-    next_edge = load_edges[load_edges > later[0]]
+    next_edge = deadlines[deadlines > later[0]]
     if wanted.size == 0:
         return (False, np.nan, np.nan) if next_edge.size == 0 or end < next_edge[0] else (None, np.nan, np.nan)
     if next_edge.size and later[0] < wanted[0] < next_edge[0]:
         return False, wanted[0] - later[0], next_edge[0] - wanted[0]
     return None, np.nan, np.nan
+
+
+def held_after(wanted, other, change, load_rises, load_edges):
+    """The second SAFE flop after the first changed at `change`: (taken, LOAD rise to safe_held,
+    safe_held to LOAD edge). It must follow exactly once, toward the new level, between the next LOAD
+    rise and that rise's LOAD edge; anything else is (None, nan, nan)."""
+    wanted, other = np.asarray(wanted, dtype=float), np.asarray(other, dtype=float)
+    rise = load_rises[load_rises > change]
+    if rise.size == 0:
+        return None, np.nan, np.nan
+    edge = load_edges[load_edges > rise[0]]
+    if edge.size == 0:
+        return None, np.nan, np.nan
+    inside = wanted[(wanted > rise[0]) & (wanted < edge[0])]
+    back = other[(other > rise[0]) & (other < edge[0])]
+    if inside.size != 1 or back.size:
+        return None, np.nan, np.nan
+    return True, inside[0] - rise[0], edge[0] - inside[0]
 
 
 def sweep_records(time, columns, plan, vdd):
@@ -524,14 +586,16 @@ def sweep_records(time, columns, plan, vdd):
     Each point owns the time from its SAFE edge to the next one. A point whose LOAD rise is not where
     the plan put it follows an outcome that moved the chain, and it and all later points are left for
     another run."""
-    mux, clock, load, safe, held = columns[:5]
-    selects = columns[5:13]
+    mux, clock, load, safe, first_flop, held = columns[:6]
+    selects = columns[6:14]
     mux_edges = measure.crossings(time, mux, vdd / 2)
     clock_edges = measure.crossings(time, clock, vdd / 2)
     load_rises = measure.crossings(time, load, vdd / 2)
     load_falls = measure.crossings(time, load, vdd / 2, "fall")
     load_edges = np.array([mux_edges[mux_edges < fall][-1] for fall in load_falls if np.any(mux_edges < fall)])
     safe_edges = {True: measure.crossings(time, safe, vdd / 2), False: measure.crossings(time, safe, vdd / 2, "fall")}
+    first_edges = {True: measure.crossings(time, first_flop, vdd / 2),
+                   False: measure.crossings(time, first_flop, vdd / 2, "fall")}
     held_edges = {True: measure.crossings(time, held, vdd / 2), False: measure.crossings(time, held, vdd / 2, "fall")}
     runt_starts = np.concatenate([runt_times(time, mux, vdd), runt_times(time, clock, vdd)])
     faults = select_faults(time, selects, mux_edges - 20e-12, vdd)
@@ -561,17 +625,22 @@ def sweep_records(time, columns, plan, vdd):
         inside = (ends >= start) & (ends < end)
         if not np.any(inside):
             raise BenchError(f"no output cycle ends between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
-        wanted = held_edges[rising][(held_edges[rising] > start) & (held_edges[rising] < end)]
-        other = held_edges[not rising][(held_edges[not rising] > start) & (held_edges[not rising] < end)]
-        taken, held_delay, margin = taken_at(wanted, other, rise, end, load_rises, load_edges)
+        wanted = first_edges[rising][(first_edges[rising] > start) & (first_edges[rising] < end)]
+        other = first_edges[not rising][(first_edges[not rising] > start) & (first_edges[not rising] < end)]
+        taken, first_delay, first_margin = taken_at(wanted, other, rise, end, load_rises, load_rises)
+        held, held_delay, margin = None, np.nan, np.nan
+        if taken is not None and wanted.size:
+            held, held_delay, margin = held_after(held_edges[rising], held_edges[not rising], wanted[0],
+                                                  load_rises, load_edges)
         shortest = int(np.argmin(np.where(inside, periods, np.inf)))
         records.append({
             "rising": rising, "offset": offset, "measured": (edge - rise) * 1e12, "taken": taken,
-            "expected": plan["expected"][k], "held_delay": held_delay * 1e12, "margin": margin * 1e12,
+            "expected": plan["expected"][k], "first_delay": first_delay * 1e12, "first_margin": first_margin * 1e12,
+            "held": held, "held_delay": held_delay * 1e12, "margin": margin * 1e12,
             "min_period": periods[shortest] * 1e12, "period_end": ends[shortest],
             "runts": int(np.sum((runt_starts >= start) & (runt_starts < end))),
             "select_faults": int(np.sum((faults >= start) & (faults < end))),
-            "held_changes": int(wanted.size + other.size),
+            "first_changes": int(wanted.size + other.size),
         })
         if taken is not plan["expected"][k]:
             break
@@ -609,8 +678,8 @@ def run_sweep(where, vdd, delay, points=None, workers=1):
         plan = sweep_plan(chain, known, delay)
         simulate.run_deck(sweep_deck(plan, vdd, name), where, name, minutes=20 + plan["stop"] * 1e9)
         time, columns = simulate.read_wrdata(where / f"{name}.txt")
-        if len(columns) != 13:
-            raise BenchError(f"{name}.txt holds {len(columns)} waveforms, not 13")
+        if len(columns) != 14:
+            raise BenchError(f"{name}.txt holds {len(columns)} waveforms, not 14")
         found = sweep_records(time, columns, plan, vdd)
         for record in found:
             record.update(run=name, stage=label)
@@ -656,8 +725,9 @@ def sweep_figures(records, runs):
     if not records:
         raise BenchError("the sweep has no point")
     worst = min(records, key=lambda record: record["min_period"])
-    taken = [record for record in records if record["taken"] is not None and np.isfinite(record["held_delay"])]
-    held_faults = sum(record["taken"] is None for record in records)
+    changed = [record for record in records if record["taken"] is not None and np.isfinite(record["first_delay"])]
+    taken = [record for record in changed if record["held"]]
+    held_faults = sum(record["taken"] is None for record in records) + len(changed) - len(taken)
     figures = {
         "safe_sweep_points": len(records),
         "safe_sweep_transients": runs,
@@ -668,6 +738,9 @@ def sweep_figures(records, runs):
         "safe_sweep_select_faults": sum(record["select_faults"] for record in records),
         "safe_sweep_held_faults": held_faults,
     }
+    if changed:
+        figures["safe_sweep_max_first_delay_ps"] = max(record["first_delay"] for record in changed)
+        figures["safe_sweep_min_first_margin_ps"] = min(record["first_margin"] for record in changed)
     if taken:
         figures["safe_sweep_max_held_delay_ps"] = max(record["held_delay"] for record in taken)
         figures["safe_sweep_min_margin_ps"] = min(record["margin"] for record in taken)
@@ -681,8 +754,8 @@ def sweep_figures(records, runs):
 
 
 def write_records(path, records):
-    fields = ("run", "stage", "rising", "offset", "measured", "expected", "taken", "held_delay", "margin",
-              "min_period", "runts", "select_faults", "held_changes")
+    fields = ("run", "stage", "rising", "offset", "measured", "expected", "taken", "first_delay", "first_margin",
+              "held", "held_delay", "margin", "min_period", "runts", "select_faults", "first_changes")
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(fields)
@@ -691,9 +764,258 @@ def write_records(path, records):
                              for name in fields])
 
 
+# RESET RELEASE
+def release_count(clock_rises, clock_falls, mux_rises, release, end=np.inf, lag=RELEASE_LAG,
+                  shortest=RELEASE_SHORTEST):
+    """CLK_OUT after one rise of RSTB, from edge times: faults, shortest high and low times, mux edges
+    missed once CLK_OUT runs, and the mux rising edges from the release to the first CLK_OUT edge.
+
+    Only edges between release and end are read. A CLK_OUT edge is a fault when no mux rising edge
+    after the release comes at most lag before it, when that mux edge already gave an edge, or when it
+    is a fall before any rise. Every high or low time under shortest is a fault as well."""
+    arrays = []
+    for name, edges in (("CLK_OUT rises", clock_rises), ("CLK_OUT falls", clock_falls), ("mux rises", mux_rises)):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise BenchError(f"the {name} are not increasing finite times")
+        arrays.append(edges)
+    rises, falls, mux = arrays
+    if not np.isfinite(release) or not end > release:
+        raise BenchError("the release window is empty")
+
+    edges = sorted([(when, True) for when in rises[(rises > release) & (rises < end)]]
+                   + [(when, False) for when in falls[(falls > release) & (falls < end)]])
+    if not any(rising for _, rising in edges):
+        raise BenchError(f"CLK_OUT did not rise after the release at {release * 1e9:.4f} ns")
+
+    faults, used = 0, set()
+    for when, rising in edges:
+        index = int(np.searchsorted(mux, when)) - 1
+        if index < 0 or mux[index] <= release or when - mux[index] > lag or index in used:
+            faults += 1
+        used.add(index)
+    if not edges[0][1]:
+        faults += 1
+
+    highs = [b - a for (a, first), (b, _) in zip(edges, edges[1:]) if first]
+    lows = [b - a for (a, first), (b, _) in zip(edges, edges[1:]) if not first]
+    if not highs or not lows:
+        raise BenchError(f"no whole high and low time of CLK_OUT after the release at {release * 1e9:.4f} ns")
+    faults += sum(width < shortest for width in highs + lows)
+
+    start = next(when for when, rising in edges if rising)
+    running = np.nonzero((mux > start - lag) & (mux < edges[-1][0]))[0]
+    missed = sum(int(index) not in used for index in running)
+    wait = int(np.sum((mux > release) & (mux < start)))
+    return {"faults": faults, "min_high": min(highs), "min_low": min(lows), "missed": missed, "wait": wait}
+
+
+def release_plan(offsets):
+    """RSTB rises at each offset from its own P0 rising edge and falls RELEASE_LOW before the next rise."""
+    references = PHASE_START + RING * (RELEASE_FIRST + RELEASE_SPAN * np.arange(len(offsets)))
+    if not len(offsets):
+        raise BenchError("a release plan needs a point")
+    rises = references + np.asarray(offsets, dtype=float) * 1e-12
+    if np.any(rises <= references - RING / 2) or np.any(rises >= references + RING):
+        raise BenchError("a release offset lies outside its ring period")
+    return {"offsets": list(offsets), "rises": rises, "falls": rises[1:] - RELEASE_LOW,
+            "stop": references[-1] + RELEASE_SPAN * RING - RELEASE_LOW}
+
+
+def release_deck(plan, vdd, name):
+    lines = supply_lines(f"synth_cells reset release: {name}") + phase_lines()
+    lines += reset_lines(plan["rises"], plan["falls"])
+    lines += [
+        "",
+        "* SAFE AND WORD",
+        "* SAFE is high as at power-up, and the word is held.",
+    ]
+    integer, carries = SWEEP_WORD
+    levels = [1] + [integer >> k & 1 for k in range(4)] + list(carries)
+    for bit, level in zip(("safe", "i0", "i1", "i2", "i3", "c0", "c1", "c2", "c3"), levels):
+        lines += [f"vdrive_{bit} drive_{bit} 0 {level * vdd:.4g}", f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}",
+                  f"cwire_{bit} {bit} 0 {{cwire}}"]
+    lines += synthesizer_lines()
+    vectors = "v(xsynth.muxout) v(clk_out) v(rstb)"
+    lines += [
+        "",
+        "* RUN",
+        ".save " + vectors,
+        f".tran 1p {plan['stop']:.6g} 0 1p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "rusage time",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def release_records(time, columns, plan, vdd):
+    """One record a release of the plan, each read from its RSTB rise to the next RSTB fall."""
+    mux, clock, rstb = columns
+    mux_rises = measure.crossings(time, mux, vdd / 2)
+    clock_rises = measure.crossings(time, clock, vdd / 2)
+    clock_falls = measure.crossings(time, clock, vdd / 2, "fall")
+    releases = measure.crossings(time, rstb, vdd / 2)
+    asserts = measure.crossings(time, rstb, vdd / 2, "fall")
+    if releases.size != len(plan["offsets"]):
+        raise BenchError(f"RSTB rose {releases.size} times for {len(plan['offsets'])} releases")
+    records = []
+    for offset, planned, release in zip(plan["offsets"], plan["rises"], releases):
+        if abs(release - planned) > EDGE_TOLERANCE:
+            raise BenchError(f"RSTB rose at {release * 1e9:.4f} ns, planned at {planned * 1e9:.4f} ns")
+        later = asserts[asserts > release]
+        counted = release_count(clock_rises, clock_falls, mux_rises, release, later[0] if later.size else time[-1])
+        before = mux_rises[mux_rises <= release]
+        counted.update(offset=offset, release=release,
+                       after_mux=(release - before[-1]) * 1e12 if before.size else np.nan)
+        records.append(counted)
+    return records
+
+
+def mux_edge_offsets(time, mux, vdd):
+    """Where the mux output rises and falls, in ps from the P0 source edge, while it passes P0."""
+    found = []
+    for edge, low in (("rise", -RING / 2), ("fall", 0.0)):
+        crossed = measure.crossings(time, mux, vdd / 2, edge)
+        if crossed.size == 0:
+            raise BenchError(f"the mux output does not {edge}")
+        found.append(float(np.median((crossed - PHASE_START - low) % RING + low)) * 1e12)
+    return tuple(found)
+
+
+def release_outcome(record):
+    return record["wait"], record["faults"] > 0
+
+
+def release_bracket(records, edge):
+    """The two neighbouring offsets to bisect at one mux edge: the interval around the edge, or the one
+    beside it where the outcome changes."""
+    seen = sorted((record["offset"], release_outcome(record)) for record in records)
+    offsets = [offset for offset, _ in seen]
+    if len(seen) < 3:
+        raise BenchError("the release grid needs three points")
+    index = int(np.searchsorted(offsets, edge)) - 1
+    if index < 0 or index >= len(seen) - 1:
+        raise BenchError(f"the mux edge at {edge:.1f} ps lies outside the release grid")
+    for near in (index, index - 1, index + 1):
+        if 0 <= near < len(seen) - 1 and seen[near][1] != seen[near + 1][1]:
+            return seen[near], seen[near + 1]
+    return seen[index], seen[index + 1]
+
+
+def release_points(count=RELEASE_POINTS):
+    return [k * RING / count * 1e12 for k in range(count)]
+
+
+def run_release(where, vdd, offsets, workers=1, bisect=RELEASE_BISECT):
+    """Releases at the offsets in chains of RELEASE_CHAIN, then a bisection at each mux edge, both edges'
+    steps at once: the half whose ends differ in outcome is kept, or else the half that holds the edge."""
+    runs = []
+
+    def run(chain, stage):
+        name = f"release_{len(runs)}"
+        runs.append(name)
+        plan = release_plan(chain)
+        simulate.run_deck(release_deck(plan, vdd, name), where, name, minutes=20 + plan["stop"] * 2e9)
+        time, columns = simulate.read_wrdata(where / f"{name}.txt")
+        if len(columns) != 3:
+            raise BenchError(f"{name}.txt holds {len(columns)} waveforms, not 3")
+        found = release_records(time, columns, plan, vdd)
+        for record in found:
+            record.update(run=name, stage=stage)
+        return found, time, columns
+
+    chains_of_points = [offsets[start:start + RELEASE_CHAIN] for start in range(0, len(offsets), RELEASE_CHAIN)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda chain: run(chain, "grid"), chains_of_points))
+    records = [record for found, _, _ in done for record in found]
+    if not bisect:
+        return records, len(runs), None
+
+    _, time, columns = done[0]
+    edges = mux_edge_offsets(time, columns[0], vdd)
+    brackets = [release_bracket(records, edge) for edge in edges]
+    for _ in range(bisect):
+        middles = [(low[0] + high[0]) / 2 for low, high in brackets]
+        with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
+            found = list(pool.map(lambda middle: run([middle], "bisection")[0][0], middles))
+        records += found
+        for k, (edge, record) in enumerate(zip(edges, found)):
+            low, high = brackets[k]
+            point = (record["offset"], release_outcome(record))
+            if low[1] != high[1]:
+                brackets[k] = (low, point) if point[1] != low[1] else (point, high)
+            else:
+                brackets[k] = (low, point) if edge < point[0] else (point, high)
+    return records, len(runs), edges
+
+
+def release_figures(records, runs):
+    if not records:
+        raise BenchError("the release sweep has no point")
+    waits = [record["wait"] for record in records]
+    return {
+        "reset_release_points": len(records),
+        "reset_release_transients": runs,
+        "reset_release_faults": sum(record["faults"] for record in records),
+        "reset_release_min_high_ps": min(record["min_high"] for record in records) * 1e12,
+        "reset_release_min_low_ps": min(record["min_low"] for record in records) * 1e12,
+        "reset_release_missed_edges": sum(record["missed"] for record in records),
+        "reset_release_min_wait_edges": min(waits),
+        "reset_release_max_wait_edges": max(waits),
+    }
+
+
+def write_release_records(path, records):
+    fields = ("run", "stage", "offset", "after_mux", "wait", "faults", "missed", "min_high", "min_low")
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(fields)
+        for record in records:
+            row = []
+            for name in fields:
+                value = record[name]
+                value = value * 1e12 if name in ("min_high", "min_low") else value
+                row.append(f"{value:.3f}" if isinstance(value, float) else value)
+            writer.writerow(row)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
+def release_main(where, vdd, short):
+    workers = mismatch.worker_count(default=1)
+    if short:
+        records, runs, edges = run_release(where, vdd, list(RELEASE_SHORT_OFFSETS), workers, bisect=0)
+    else:
+        records, runs, edges = run_release(where, vdd, release_points(), workers)
+    write_release_records(where / "reset_release.csv", records)
+    if edges:
+        print(f"mux_rise_offset_ps = {edges[0]:.2f}")
+        print(f"mux_fall_offset_ps = {edges[1]:.2f}")
+    print_figures(release_figures(records, runs))
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Synthesizer cells on ideal-edge phases.")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--nominal", action="store_true", help="the word schedule only, without the SAFE sweep")
+    choice.add_argument("--release", action="store_true", help="the RSTB release sweep alone")
+    choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
+    args = parser.parse_args()
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
+    if args.release or args.release_short:
+        release_main(where, vdd, args.release_short)
+        return
+
     quarter = predicted_quarter_edges(GROUPS)
     stop = quarter[len(GROUPS)] + 2e-9
     log = simulate.run_deck(deck(GROUPS, quarter, vdd, stop, power_window(GROUPS, quarter)), where, "synth_cells",
@@ -718,6 +1040,8 @@ def main():
     print(f"quarter_lag_ps = {figures['quarter_lag_ps']:.1f}")
     print(f"power_mw = {-current * vdd * 1e3:.3f}")
     sys.stdout.flush()
+    if args.nominal:
+        return
 
     _, ideal_rises, _ = ideal_edges(GROUPS)
     rises = measure.crossings(time, columns[3], vdd / 2)

@@ -13,6 +13,7 @@ SPEC.loader.exec_module(cells)
 PHASE = 50e-12
 VDD = 0.7
 SAFE = (1, 10, (0, 0, 0, 0), None)
+TEN = (0, 10, (0, 0, 0, 0), None)
 
 
 def square(time, rises, high, vdd=VDD, edge=10e-12):
@@ -28,12 +29,23 @@ def square(time, rises, high, vdd=VDD, edge=10e-12):
 # REFERENCE MODEL
 def test_quarter_edges_in_safe_mode_are_four_ring_periods_apart():
     quarter = cells.predicted_quarter_edges([SAFE] * 3, reset=2.3e-9, start=100e-12)
-    assert quarter[0] == pytest.approx(3.3e-9)
+    # the toggle leaves reset on the second P0 rise after 2.1 ns, at 2.9 ns
+    assert quarter[0] == pytest.approx(3.7e-9)
     assert np.diff(quarter) == pytest.approx([3.2e-9] * 3)
 
 
+def test_toggle_starts_on_the_second_mux_edge_after_the_release():
+    for reset, first in ((2.05e-9, 2.5e-9), (2.15e-9, 2.9e-9), (2.45e-9, 2.9e-9), (2.55e-9, 3.3e-9)):
+        assert cells.predicted_quarter_edges([SAFE], reset=reset)[0] == pytest.approx(first + 0.8e-9)
+
+
+def test_safe_acts_one_group_after_its_word():
+    assert cells.acting_safe([1, 0, 0, 1, 0]) == [1, 1, 0, 0, 1]
+    assert cells.acting_safe([0]) == [1]
+
+
 def test_quarter_edges_follow_the_word_one_cycle_late():
-    groups = [SAFE, SAFE] + [(0, 10, (0, 0, 0, 0), None)] * 3 + [(0, 15, (0, 0, 0, 0), None)] * 3
+    groups = [SAFE, TEN] + [(0, 10, (0, 0, 0, 0), None)] * 3 + [(0, 15, (0, 0, 0, 0), None)] * 3
     quarter = cells.predicted_quarter_edges(groups)
     spacing = np.diff(quarter) * 1e12
     # the last cycle of the previous group runs before each group's first three cycles
@@ -45,11 +57,11 @@ def test_quarter_edges_follow_the_word_one_cycle_late():
 
 
 def test_carries_lengthen_their_own_cycles():
-    groups = [SAFE, SAFE] + [(0, 10, (1, 0, 0, 0), None)] * 4
+    groups = [SAFE] + [(0, 10, (1, 0, 0, 0), None)] * 5
     spacing = np.diff(cells.predicted_quarter_edges(groups)) * 1e12
     # a carry in C0 lands inside the next QUARTER interval, one in C3 in the same
     assert spacing[3] == pytest.approx(550 + 500 + 500 + 500)
-    late = [SAFE, SAFE] + [(0, 10, (0, 0, 0, 1), None)] * 4
+    late = [SAFE] + [(0, 10, (0, 0, 0, 1), None)] * 5
     spacing_late = np.diff(cells.predicted_quarter_edges(late)) * 1e12
     assert spacing_late[3] == pytest.approx(550 + 500 + 500 + 500)
     assert spacing_late[2] == pytest.approx(800 + 3 * 500)
@@ -123,7 +135,7 @@ def test_pwl_steps_only_on_change():
 
 
 def test_power_window_spans_four_cycles_of_freq_10():
-    groups = [SAFE, SAFE] + [(0, 10, (0, 0, 0, 0), None)] * 2 + [(0, 15, (0, 0, 0, 0), None)] * 2
+    groups = [SAFE, TEN] + [(0, 10, (0, 0, 0, 0), "10p0")] * 2 + [(0, 15, (0, 0, 0, 0), None)] * 2
     quarter = cells.predicted_quarter_edges(groups)
     start, end = cells.power_window(groups, quarter)
     assert end - start == pytest.approx(4 * 500e-12)
@@ -180,9 +192,16 @@ def test_schedule_gives_a_late_point_one_more_load_rise():
 
 def test_ideal_load_rises_follow_the_sampled_safe():
     _, rises, loads = cells.ideal_edges([(0, 10, (0, 0, 0, 0), None)], [0, 1, 0, 0])
-    # a normal group lasts 2000 ps, a SAFE group 3200 ps, and LOAD rises a half before each LOAD edge
-    assert np.diff(rises) * 1e12 == pytest.approx([2150, 3050, 2150])
-    assert (loads - rises) * 1e12 == pytest.approx([400, 250, 400, 250])
+    # a normal group lasts 2000 ps, a SAFE group 3200 ps, and LOAD rises a half before each LOAD edge;
+    # the samples act one LOAD rise late, after the group that reset holds in SAFE
+    assert np.diff(rises) * 1e12 == pytest.approx([3200, 2150, 3050])
+    assert (loads - rises) * 1e12 == pytest.approx([400, 400, 250, 400])
+
+
+def test_groups_run_safe_only_where_unlabelled():
+    acting = cells.acting_safe([group[0] for group in cells.GROUPS])
+    assert acting[:3] == [1, 1, 0] and sum(acting) == 3
+    assert all(not label for safe, (*_, label) in zip(acting, cells.GROUPS) if safe)
 
 
 def test_plan_puts_each_safe_edge_at_its_offset_from_its_load_rise():
@@ -247,6 +266,7 @@ def test_select_faults_need_exactly_one_select_high():
 def test_taken_at_its_own_load_rise_or_the_next():
     rises = np.array([1.0e-9, 3.0e-9])
     edges = np.array([1.25e-9, 3.25e-9])
+    # against LOAD edges, as for one SAFE flop
     taken, delay, margin = cells.taken_at([1.03e-9], [], 1.0e-9, 5e-9, rises, edges)
     assert taken is True
     assert (delay * 1e12, margin * 1e12) == pytest.approx((30, 220))
@@ -260,6 +280,32 @@ def test_taken_at_its_own_load_rise_or_the_next():
     assert cells.taken_at([1.3e-9], [], 1.0e-9, 5e-9, rises, edges)[0] is None
     assert cells.taken_at([1.03e-9], [1.1e-9], 1.0e-9, 5e-9, rises, edges)[0] is None
     assert cells.taken_at([1.03e-9, 3.05e-9], [], 1.0e-9, 5e-9, rises, edges)[0] is None
+
+
+def test_first_flop_has_until_the_next_load_rise():
+    rises = np.array([1.0e-9, 3.0e-9, 5.0e-9])
+    # a change 420 ps after its rise, past the LOAD edge, is still in time for the second flop
+    taken, delay, margin = cells.taken_at([1.42e-9], [], 1.0e-9, 6e-9, rises, rises)
+    assert taken is True
+    assert (delay * 1e12, margin * 1e12) == pytest.approx((420, 1580))
+    taken, delay, margin = cells.taken_at([3.05e-9], [], 1.0e-9, 6e-9, rises, rises)
+    assert taken is False
+    assert (delay * 1e12, margin * 1e12) == pytest.approx((50, 1950))
+    assert cells.taken_at([5.1e-9], [], 1.0e-9, 6e-9, rises, rises)[0] is None
+
+
+def test_second_flop_follows_at_the_next_load_rise():
+    rises = np.array([1.0e-9, 3.0e-9, 5.0e-9])
+    edges = np.array([1.25e-9, 3.25e-9, 5.25e-9])
+    taken, delay, margin = cells.held_after([3.04e-9], [], 1.42e-9, rises, edges)
+    assert taken is True
+    assert (delay * 1e12, margin * 1e12) == pytest.approx((40, 210))
+    # after its LOAD edge, a rise late, missing, or followed by a change back
+    assert cells.held_after([3.3e-9], [], 1.42e-9, rises, edges)[0] is None
+    assert cells.held_after([5.04e-9], [], 1.42e-9, rises, edges)[0] is None
+    assert cells.held_after([], [], 1.42e-9, rises, edges)[0] is None
+    assert cells.held_after([3.04e-9], [3.1e-9], 1.42e-9, rises, edges)[0] is None
+    assert cells.held_after([3.04e-9], [], 5.1e-9, rises, edges)[0] is None
 
 
 def test_threshold_between_the_last_early_and_the_first_late_offset():
@@ -289,8 +335,11 @@ def test_sweep_finds_the_shortest_period_and_its_edge(name, short, rising, offse
     records = cells.sweep_records(time, columns, case_plan(), VDD)
     assert [record["taken"] for record in records] == [True, False]
     assert [record["measured"] for record in records] == pytest.approx([-20, 10], abs=0.01)
-    assert records[0]["held_delay"] == pytest.approx(30, abs=0.01)
-    assert records[1]["held_delay"] == pytest.approx(50, abs=0.01)
+    assert [record["first_delay"] for record in records] == pytest.approx([30, 50], abs=0.01)
+    assert [record["first_margin"] for record in records] == pytest.approx([1970, 1950], abs=0.01)
+    assert [record["held"] for record in records] == [True, True]
+    assert [record["held_delay"] for record in records] == pytest.approx([40, 40], abs=0.01)
+    assert [record["margin"] for record in records] == pytest.approx([190, 190], abs=0.01)
     assert sorted(record["min_period"] for record in records) == pytest.approx([430, 470], abs=0.01)
     figures = cells.sweep_figures(records, 1)
     assert figures["safe_sweep_min_period_ps"] == pytest.approx(short, abs=0.01)
@@ -298,6 +347,9 @@ def test_sweep_finds_the_shortest_period_and_its_edge(name, short, rising, offse
     assert figures["safe_sweep_worst_offset_ps"] == pytest.approx(offset, abs=0.01)
     assert figures["safe_sweep_runt_edges"] == 0 and figures["safe_sweep_select_faults"] == 0
     assert figures["safe_sweep_held_faults"] == 0
+    assert figures["safe_sweep_max_first_delay_ps"] == pytest.approx(50, abs=0.01)
+    assert figures["safe_sweep_min_first_margin_ps"] == pytest.approx(1950, abs=0.01)
+    assert figures["safe_sweep_min_margin_ps"] == pytest.approx(190, abs=0.01)
     assert "safe_sweep_rise_threshold_ps" not in figures
 
 
@@ -314,8 +366,9 @@ def test_sweep_records_go_to_a_table(tmp_path):
 
 
 def test_thresholds_from_measured_offsets():
-    records = [{"rising": True, "offset": offset, "measured": offset + 0.5, "taken": taken, "held_delay": 30.0,
-                "margin": 180.0, "min_period": 500.0, "runts": 0, "select_faults": 0}
+    records = [{"rising": True, "offset": offset, "measured": offset + 0.5, "taken": taken, "first_delay": 30.0,
+                "first_margin": 1900.0, "held": True, "held_delay": 30.0, "margin": 180.0, "min_period": 500.0,
+                "runts": 0, "select_faults": 0}
                for offset, taken in ((-10, True), (-5, True), (0, False), (5, False))]
     figures = cells.sweep_figures(records, 1)
     assert figures["safe_sweep_rise_threshold_ps"] == pytest.approx(-2.0)
@@ -333,14 +386,27 @@ def test_sweep_stops_at_a_moved_chain_and_fails_on_a_misplaced_edge():
         cells.sweep_records(time, columns, plan, VDD)
 
 
-def test_sweep_counts_a_safe_held_that_never_falls():
+def test_sweep_counts_a_first_flop_that_never_falls():
     time, columns = cells.simulate.read_wrdata(CASES / "safe_short_after_rise.txt")
     columns[4] = np.interp(time, [0, 2.525e-9, 2.535e-9, 1], [0, 0, VDD, VDD])
     records = cells.sweep_records(time, columns, case_plan(), VDD)
     assert [record["taken"] for record in records] == [True, None]
     figures = cells.sweep_figures(records, 1)
     assert figures["safe_sweep_held_faults"] == 1
-    assert figures["safe_sweep_max_held_delay_ps"] == pytest.approx(30, abs=0.01)
+    assert figures["safe_sweep_max_first_delay_ps"] == pytest.approx(30, abs=0.01)
+
+
+@pytest.mark.parametrize("held", [
+    [(0, 0), (4.735e-9, 0), (4.745e-9, VDD), (8.535e-9, VDD), (8.545e-9, 0)],   # past its LOAD edge
+    [(0, 0), (8.535e-9, 0), (8.545e-9, VDD), (1, VDD)],                         # a group late
+])
+def test_sweep_counts_a_second_flop_out_of_step(held):
+    time, columns = cells.simulate.read_wrdata(CASES / "safe_short_after_rise.txt")
+    columns[5] = np.interp(time, *zip(*held))
+    records = cells.sweep_records(time, columns, case_plan(), VDD)
+    assert [record["taken"] for record in records] == [True, False]
+    assert records[0]["held"] is None
+    assert cells.sweep_figures(records, 1)["safe_sweep_held_faults"] >= 1
 
 
 def test_sweep_stops_where_a_take_was_not_seen():
@@ -373,7 +439,7 @@ def fake_sweep(monkeypatch, truth):
     plans = []
     monkeypatch.setattr(cells, "sweep_deck", lambda plan, vdd, name: name)
     monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * 13))
+    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * 14))
 
     def records(time, columns, plan, vdd):
         plans.append(plan)
@@ -414,3 +480,170 @@ def test_sweep_gives_up_after_its_waves(tmp_path, monkeypatch):
     fake_sweep(monkeypatch, lambda rising, offset: calls.append(1) or None)
     with pytest.raises(cells.BenchError, match="left after"):
         cells.run_sweep(tmp_path, 0.7, -300e-12, workers=2)
+
+
+# RESET RELEASE COUNT
+MUX = 0.13e-9 + 0.4e-9 * np.arange(15)
+LAG = 40e-12
+
+
+def toggled(mux, start, count, lag=LAG):
+    """CLK_OUT rises and falls of a toggle that starts on mux[start] and runs for count mux edges."""
+    edges = mux[start:start + count] + lag
+    return edges[0::2], edges[1::2]
+
+
+def test_release_clean_starts_on_the_second_mux_edge():
+    rises, falls = toggled(MUX, 4, 6)
+    found = cells.release_count(rises, falls, MUX, 1.32e-9, 4.2e-9)
+    assert found == {"faults": 0, "min_high": pytest.approx(400e-12), "min_low": pytest.approx(400e-12),
+                     "missed": 0, "wait": 2}
+
+
+def test_release_edge_without_a_mux_edge_and_short_high_time():
+    # RSTB rises 170 ps after a mux edge and CLK_OUT rises 40 ps later, with no mux edge of its own
+    found = cells.release_count([4.34e-9, 4.97e-9, 5.77e-9], [4.57e-9, 5.37e-9], MUX, 4.3e-9)
+    assert found["faults"] == 2 and found["wait"] == 0
+    assert found["min_high"] == pytest.approx(230e-12) and found["min_low"] == pytest.approx(400e-12)
+    # a rise 90 ps after the mux edge but before the release is just as much a fault
+    found = cells.release_count([4.22e-9, 4.97e-9], [4.57e-9, 5.37e-9], MUX, 4.15e-9)
+    assert found["faults"] == 1 and found["min_high"] == pytest.approx(350e-12)
+
+
+def test_release_counts_every_short_time_and_picks_the_shortest_in_either_order():
+    for shift in ((0, -20e-12), (-20e-12, 0)):
+        rises, falls = toggled(MUX, 4, 6)
+        falls = falls + np.array([shift[0], shift[1], 0])
+        found = cells.release_count(rises, falls, MUX, 1.32e-9)
+        assert found["min_high"] == pytest.approx(380e-12)
+        assert found["min_low"] == pytest.approx(400e-12)
+        assert found["faults"] == 0
+    rises, falls = toggled(MUX, 4, 6)
+    found = cells.release_count(rises, falls, MUX, 1.32e-9, shortest=401e-12)
+    assert found["faults"] == 5
+
+
+def test_release_counts_a_mux_edge_used_twice_and_a_missed_one():
+    rises, falls = toggled(MUX, 4, 6)
+    found = cells.release_count(rises, np.sort(np.append(falls, rises[1] + 30e-12)), MUX, 1.32e-9,
+                                shortest=0)
+    assert found["faults"] == 1
+    found = cells.release_count(rises[[0, 2]], falls[[0, 2]], MUX, 1.32e-9)
+    assert found["missed"] == 2 and found["faults"] == 0
+
+
+def test_release_count_fails_on_garbled_or_missing_edges():
+    rises, falls = toggled(MUX, 4, 6)
+    with pytest.raises(cells.BenchError):
+        cells.release_count(rises, [np.nan], MUX, 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_count(rises[::-1], falls, MUX, 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_count([], [], MUX, 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_count(rises[:1], [], MUX, 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_count(rises, falls, MUX, 1.32e-9, 1.0e-9)
+
+
+def release_case_plan():
+    return {"offsets": [-10, 170], "rises": np.array([1.32e-9, 4.3e-9])}
+
+
+def test_release_records_from_waveforms():
+    time, columns = cells.simulate.read_wrdata(CASES / "release_two_points.txt")
+    records = cells.release_records(time, columns, release_case_plan(), VDD)
+    assert [record["faults"] for record in records] == [0, 2]
+    assert [record["wait"] for record in records] == [2, 0]
+    assert [record["after_mux"] for record in records] == pytest.approx([390, 170], abs=0.01)
+    assert [record["min_high"] * 1e12 for record in records] == pytest.approx([400, 230], abs=0.01)
+    for ordered in (records, records[::-1]):
+        figures = cells.release_figures(ordered, 1)
+        assert figures["reset_release_faults"] == 2
+        assert figures["reset_release_min_high_ps"] == pytest.approx(230, abs=0.01)
+        assert figures["reset_release_min_low_ps"] == pytest.approx(400, abs=0.01)
+        assert figures["reset_release_min_wait_edges"] == 0
+
+
+def test_release_records_fail_on_a_misplaced_release_or_garbled_file():
+    time, columns = cells.simulate.read_wrdata(CASES / "release_two_points.txt")
+    plan = release_case_plan()
+    plan["rises"][1] += 10e-12
+    with pytest.raises(cells.BenchError):
+        cells.release_records(time, columns, plan, VDD)
+    plan = release_case_plan()
+    plan["offsets"].append(0)
+    with pytest.raises(cells.BenchError):
+        cells.release_records(time, columns, plan, VDD)
+    with pytest.raises(ValueError):
+        cells.simulate.read_wrdata(CASES / "release_garbled.txt")
+    with pytest.raises(cells.BenchError):
+        cells.release_figures([], 0)
+
+
+def test_release_plan_and_reset_source(monkeypatch, tmp_path):
+    plan = cells.release_plan([0, 375, -5])
+    spacing = cells.RELEASE_SPAN * cells.RING
+    references = cells.PHASE_START + cells.RING * cells.RELEASE_FIRST + spacing * np.arange(3)
+    assert plan["rises"] == pytest.approx(references + np.array([0, 375e-12, -5e-12]))
+    assert plan["falls"] == pytest.approx(plan["rises"][1:] - cells.RELEASE_LOW)
+    assert plan["stop"] == pytest.approx(references[-1] + spacing - cells.RELEASE_LOW)
+    with pytest.raises(cells.BenchError):
+        cells.release_plan([400])
+    with pytest.raises(cells.BenchError):
+        cells.release_plan([])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    text = cells.release_deck(plan, VDD, "release_0")
+    line = next(line for line in text.splitlines() if line.startswith("vrstb"))
+    values = [float(word) if word != "{vdd}" else VDD for word in line[line.index("pwl(") + 4:-1].split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    assert cells.measure.crossings(time, level, VDD / 2) == pytest.approx(plan["rises"], abs=1e-15)
+    assert cells.measure.crossings(time, level, VDD / 2, "fall") == pytest.approx(plan["falls"], abs=1e-15)
+    assert "vdrive_safe drive_safe 0 0.7" in text and "wrdata release_0.txt" in text
+    with pytest.raises(cells.BenchError):
+        cells.reset_lines([1e-9, 2e-9])
+
+
+def test_mux_edge_offsets_fold_into_one_ring_period():
+    time = np.arange(0, 4e-9, 1e-12)
+    mux = square(time, cells.PHASE_START - 10e-12 + cells.RING * np.arange(10), 200e-12)
+    rise, fall = cells.mux_edge_offsets(time, mux, VDD)
+    assert (rise, fall) == pytest.approx((-10, 190), abs=0.1)
+
+
+def fake_release(monkeypatch, truth, edges=(30.0, 230.0)):
+    """run_release with every transient replaced by records from truth(offset) -> faults."""
+    chains = []
+    monkeypatch.setattr(cells, "release_deck", lambda plan, vdd, name: name)
+    monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * 3))
+    monkeypatch.setattr(cells, "mux_edge_offsets", lambda time, mux, vdd: edges)
+
+    def records(time, columns, plan, vdd):
+        chains.append(plan["offsets"])
+        return [{"offset": offset, "after_mux": offset, "faults": truth(offset), "wait": 2, "missed": 0,
+                 "min_high": 400e-12, "min_low": 400e-12} for offset in plan["offsets"]]
+
+    monkeypatch.setattr(cells, "release_records", records)
+    return chains
+
+
+def test_release_bisects_toward_each_mux_edge(monkeypatch, tmp_path):
+    chains = fake_release(monkeypatch, lambda offset: 0)
+    records, runs, _ = cells.run_release(tmp_path, VDD, cells.release_points(), workers=4)
+    assert len(cells.release_points()) == 16 and runs == 4 + 2 * cells.RELEASE_BISECT
+    assert all(len(chain) == cells.RELEASE_CHAIN for chain in chains[:4])
+    rising = [record["offset"] for record in records[16::2]]
+    falling = [record["offset"] for record in records[17::2]]
+    assert rising == pytest.approx([37.5, 31.25, 28.125, 29.6875])
+    assert falling == pytest.approx([237.5, 231.25, 228.125, 229.6875])
+
+
+def test_release_bisects_where_the_outcome_changes(monkeypatch, tmp_path):
+    fake_release(monkeypatch, lambda offset: int(40 <= offset < 60))
+    records, _, _ = cells.run_release(tmp_path, VDD, cells.release_points(), workers=4)
+    rising = [record["offset"] for record in records[16::2]]
+    assert rising == pytest.approx([37.5, 43.75, 40.625, 39.0625])
+    assert cells.release_figures(records, 1)["reset_release_faults"] == 1 + 2
