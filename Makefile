@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic
 
-.PHONY: setup osdi test check loop $(BENCHES) crossings crossings_report wire_loads wire_loads_report pending clean
+.PHONY: setup osdi test check loop $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,6 +35,9 @@ loop: setup osdi
 
 $(BENCHES): setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/$@.py
+
+synth_cells_release: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --release
 
 # SWEEPS OUTSIDE CI
 # Each takes hours of CPU. The runs stay in build/, and the documents are written from them.
