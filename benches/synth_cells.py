@@ -666,12 +666,12 @@ def chains(points, size=CHAIN_POINTS):
     return [list(points[start:start + size]) for start in range(0, len(points), size)]
 
 
-def run_sweep(where, vdd, delay, points=None, workers=1):
+def run_sweep(where, vdd, delay, points=None, workers=1, size=CHAIN_POINTS):
     """The grid in chains, run a wave at a time, each chain rerun in the next wave from its first
     unexpected outcome until every point has a record; then a bisection of each direction's threshold,
     one point a transient. A wave's plans use only the outcomes of the waves before it, so the runs
     do not depend on which chain ends first."""
-    pending = chains(list(points or sweep_points()))
+    pending = chains(list(points or sweep_points()), size)
     records, outcomes, runs = [], [], 0
 
     def run(chain, label, name, known):
@@ -705,19 +705,26 @@ def run_sweep(where, vdd, delay, points=None, workers=1):
         pending = [chain[len(found):] for chain, found in zip(pending, waves)]
 
     # BISECTION
-    for rising in (True, False):
-        below, above = threshold(outcomes, rising)
-        for _ in range(BISECT_STEPS):
-            middle = (below + above) / 2
-            found = run([(rising, middle)], "bisection", f"safe_sweep_{runs}", outcomes)
-            runs += 1
+    # The two directions are independent, since a plan expects only from outcomes of its own direction,
+    # so their steps run side by side.
+    brackets = {rising: threshold(outcomes, rising) for rising in (True, False)}
+    for _ in range(BISECT_STEPS):
+        steps = [(rising, sum(bracket) / 2) for rising, bracket in brackets.items()]
+        if not steps:
+            break
+        known = list(outcomes)
+        names = [f"safe_sweep_{runs + k}" for k in range(len(steps))]
+        with ThreadPoolExecutor(max_workers=min(workers, len(steps))) as pool:
+            done = list(pool.map(lambda job: run([job[0]], "bisection", job[1], known), zip(steps, names)))
+        runs += len(steps)
+        for (rising, middle), found in zip(steps, done):
             if len(found) != 1:
                 raise BenchError("a bisection run lost its point")
             records.extend(found)
             outcomes.extend((record["rising"], record["offset"], record["taken"]) for record in found)
-            if found[0]["taken"] is None:
-                break
-            below, above = (middle, above) if found[0]["taken"] else (below, middle)
+            below, above = brackets.pop(rising)
+            if found[0]["taken"] is not None:
+                brackets[rising] = (middle, above) if found[0]["taken"] else (below, middle)
     return records, runs
 
 
@@ -990,6 +997,12 @@ def print_figures(figures):
     sys.stdout.flush()
 
 
+def sweep_main(where, vdd, delay, offsets, size=CHAIN_POINTS):
+    records, runs = run_sweep(where, vdd, delay, sweep_points(offsets), mismatch.worker_count(default=1), size)
+    write_records(where / "safe_sweep.csv", records)
+    print_figures(sweep_figures(records, runs))
+
+
 def release_main(where, vdd, short):
     workers = mismatch.worker_count(default=1)
     if short:
@@ -1009,11 +1022,23 @@ def main():
     choice.add_argument("--nominal", action="store_true", help="the word schedule only, without the SAFE sweep")
     choice.add_argument("--release", action="store_true", help="the RSTB release sweep alone")
     choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
+    parser.add_argument("--offsets", help="SAFE sweep offsets in ps, comma-separated, in place of the whole grid")
+    parser.add_argument("--chain-points", type=int, default=CHAIN_POINTS, help="SAFE sweep points a transient")
+    parser.add_argument("--load-delay-ps", type=float,
+                        help="skip the word schedule and place the SAFE sweep with this LOAD rise delay, as printed "
+                             "by a nominal run of the same cells at this corner")
     args = parser.parse_args()
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
     if args.release or args.release_short:
         release_main(where, vdd, args.release_short)
+        return
+    try:
+        offsets = tuple(float(text) for text in args.offsets.split(",")) if args.offsets else SWEEP_OFFSETS
+    except ValueError:
+        raise BenchError(f"--offsets {args.offsets!r} is not a list of numbers") from None
+    if args.load_delay_ps is not None:
+        sweep_main(where, vdd, args.load_delay_ps * 1e-12, offsets, args.chain_points)
         return
 
     quarter = predicted_quarter_edges(GROUPS)
@@ -1046,10 +1071,8 @@ def main():
     _, ideal_rises, _ = ideal_edges(GROUPS)
     rises = measure.crossings(time, columns[3], vdd / 2)
     delay = load_delay(rises[rises > RESET], ideal_rises[ideal_rises < time[-1] - 1e-9])
-    records, runs = run_sweep(where, vdd, delay, workers=mismatch.worker_count(default=1))
-    write_records(where / "safe_sweep.csv", records)
-    for name, value in sweep_figures(records, runs).items():
-        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"load_delay_ps = {delay * 1e12:.3f}")
+    sweep_main(where, vdd, delay, offsets, args.chain_points)
 
 
 if __name__ == "__main__":

@@ -471,8 +471,11 @@ def test_sweep_reruns_a_chain_from_its_first_unexpected_point(tmp_path, monkeypa
     assert second == sorted([(False, 15), (True, 10), (False, 0)])
     assert sum(r["taken"] is not r["expected"] for r in grid) == 3
     assert all(r["taken"] == (r["offset"] < (20 if r["rising"] else -10)) for r in records)
-    bisected = [r["offset"] for r in records if r["stage"] == "bisection"]
-    assert bisected[:cells.BISECT_STEPS] == pytest.approx([17.5, 18.75, 19.375])
+    # both directions bisect side by side, a step of each at a time
+    bisected = [r["offset"] for r in records if r["stage"] == "bisection" and r["rising"]]
+    assert bisected == pytest.approx([17.5, 18.75, 19.375])
+    bisected = [r["offset"] for r in records if r["stage"] == "bisection" and not r["rising"]]
+    assert bisected == pytest.approx([-12.5, -11.25, -10.625])
 
 
 def test_sweep_gives_up_after_its_waves(tmp_path, monkeypatch):
@@ -647,3 +650,10 @@ def test_release_bisects_where_the_outcome_changes(monkeypatch, tmp_path):
     rising = [record["offset"] for record in records[16::2]]
     assert rising == pytest.approx([37.5, 43.75, 40.625, 39.0625])
     assert cells.release_figures(records, 1)["reset_release_faults"] == 1 + 2
+
+
+def test_fine_sweep_keeps_the_grid_order_within_its_offsets():
+    points = cells.sweep_points(tuple(float(offset) for offset in range(-20, 25, 5)))
+    assert len(points) == 18 and points[:2] == [(True, -20.0), (False, -20.0)]
+    assert points[-2:] == [(True, 0.0), (False, 0.0)]
+    assert [len(chain) for chain in cells.chains(points, 6)] == [6, 6, 6]
