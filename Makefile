@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic
 
-.PHONY: setup osdi test check loop $(BENCHES) crossings crossings_report wire_loads wire_loads_report pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) crossings crossings_report wire_loads wire_loads_report pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,6 +35,17 @@ loop: setup osdi
 
 $(BENCHES): setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/$@.py
+
+# PRECHARGE RAMP OUTSIDE CI
+# The IP on transistors from power-up through the filter precharge, beside the model's cold start.
+# HAND_OPTIONS go to tools/hand_run.py (--temp -20 with CORNER=slow for the slow-cold crossing, with
+# RUN_NAME=slow_cold), PRECHARGE_OPTIONS to the bench (--transistors-only, --workers 1).
+RUN_NAME ?= $(CORNER)
+HAND_OPTIONS ?=
+PRECHARGE_OPTIONS ?=
+
+precharge: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/precharge/$(RUN_NAME) $(HAND_OPTIONS) -- $(PYTHON) benches/precharge.py $(PRECHARGE_OPTIONS)
 
 # SWEEPS OUTSIDE CI
 # Each takes hours of CPU. The runs stay in build/, and the documents are written from them.

@@ -100,6 +100,13 @@ def test_growing_swing_qualifies_only_once_full():
     assert all(row[5] for row in rows if row[0] > 5e-9)
 
 
+def test_balanced_ring_noise_gives_no_cycle():
+    time = np.arange(0.0, 10e-9, 2e-12)
+    noise = 1e-4 * np.sin(2 * np.pi * 3 * GHZ * time)
+    level = np.full(time.shape, 0.2)
+    assert bench.ring_cycles(time, level + noise, level - noise, 2 * level, 2 * level) == []
+
+
 def test_ring_waves_of_unequal_length_fail():
     time, p0, p4, vreg, vctrl = ring_waves(1 * GHZ, lambda t: np.ones_like(t))
     with pytest.raises(bench.BenchError):
