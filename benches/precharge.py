@@ -20,6 +20,7 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import ring  # noqa: E402
 import simulate  # noqa: E402
+import synth_cells  # noqa: E402
 from behavioural import LoopParameters  # noqa: E402
 
 REFERENCE = 250e6
@@ -39,8 +40,6 @@ STEP = 4e-12                  # 100 steps a cycle at 2.5 GHz
 FINER_STEP = 2e-12            # where ngspice gives up on the first
 SWING_MARGIN = 0.05           # full swing: each phase within 5% of VREG of both rails
 HYSTERESIS = 0.02             # V of P0 - P4 on either side of zero before a ring edge counts
-FOLLOW = 150e-12              # latest CLK_OUT edge after a mux edge that still follows it
-HALF_PERIOD = 245e-12         # shortest CLK_OUT high or low time
 CLOCK_LIMIT = 490e-12         # shortest CLK_OUT period, and QUARTER period, with SAFE high
 QUARTER_LIMIT = 2e-9
 EXCESS_LIMIT = 5.0            # %, the model's ring over the transistors' at the same VREG
@@ -125,7 +124,7 @@ def finished_ramp(where):
     if not log.is_file():
         raise BenchError(f"{log} is missing")
     simulate.check_log(log.read_text(errors="replace"), str(log))
-    return read_ramp(where), 0.0
+    return read_ramp(where), None
 
 
 def read_ramp(where):
@@ -219,34 +218,20 @@ def shortest_period(edges, start, end=np.inf):
     return float(np.min(np.diff(edges))) if edges.size >= 2 else None
 
 
-def reset_release(time, mux, clock, rstb, vdd, follow=FOLLOW, least=HALF_PERIOD):
-    """CLK_OUT after RSTB rises: edges that follow no mux edge, and high or low times under least.
-
-    A CLK_OUT edge, rising or falling, follows a mux rising edge when it comes no more than follow
-    after it, and each mux edge can account for one CLK_OUT edge only. The figures cover every edge
-    after the first RSTB rise."""
+def reset_release(time, mux, clock, rstb, vdd):
+    """The synthesizer cells bench's reset release count, over every edge from the first RSTB rise to
+    the end of the run."""
     time, mux, clock, rstb = (np.asarray(values, dtype=float) for values in (time, mux, clock, rstb))
     released = measure.crossings(time, rstb, vdd / 2)
     if released.size == 0:
         raise BenchError("RSTB never rises")
-    start = released[0]
-    mux_edges = measure.crossings(time, mux, vdd / 2)
-    edges = sorted([(moment, 1) for moment in measure.crossings(time, clock, vdd / 2, "rise") if moment > start]
-                   + [(moment, 0) for moment in measure.crossings(time, clock, vdd / 2, "fall") if moment > start])
-    unmatched, used, delays = 0, set(), []
-    for moment, _ in edges:
-        index = int(np.searchsorted(mux_edges, moment)) - 1
-        if index < 0 or moment - mux_edges[index] > follow or index in used:
-            unmatched += 1
-            continue
-        used.add(index)
-        delays.append(moment - mux_edges[index])
-    high = [later - earlier for (earlier, level), (later, _) in zip(edges, edges[1:]) if level == 1]
-    low = [later - earlier for (earlier, level), (later, _) in zip(edges, edges[1:]) if level == 0]
-    short = sum(value < least for value in high + low)
-    return {"release": float(start), "edges": len(edges), "unmatched": unmatched, "short": int(short),
-            "faults": unmatched + int(short), "high_min": min(high) if high else None,
-            "low_min": min(low) if low else None, "delay_max": max(delays) if delays else None}
+    try:
+        found = synth_cells.release_count(measure.crossings(time, clock, vdd / 2, "rise"),
+                                          measure.crossings(time, clock, vdd / 2, "fall"),
+                                          measure.crossings(time, mux, vdd / 2), float(released[0]), float(time[-1]))
+    except synth_cells.BenchError as failure:
+        raise BenchError(f"reset release: {failure}") from None
+    return found | {"release": float(released[0])}
 
 
 # MODEL COLD START
@@ -427,7 +412,7 @@ def main():
     write_cycles(where / "ramp" / "cycles.csv", ramp["cycles"])
     reset = ramp["reset"]
     show("run_ns", float(time[-1] * 1e9))
-    show("ramp_cpu_s", float(seconds))
+    show("ramp_cpu_s", seconds)
     show("vhold_v", ramp["vhold"])
     show("vctrl_gap_mv", ramp["gap"] * 1e3)
     show("rstb_ns", ramp["release"] * 1e9)
@@ -439,12 +424,10 @@ def main():
     show("safe_clk_out_min_ps", ramp["clock"] * 1e12)
     show("safe_quarter_min_ps", ramp["quarter"] * 1e12)
     show("reset_release_faults", reset["faults"])
-    show("reset_release_unmatched", reset["unmatched"])
-    show("reset_release_short", reset["short"])
-    show("reset_release_edges", reset["edges"])
-    show("reset_release_high_min_ps", picoseconds(reset["high_min"]))
-    show("reset_release_low_min_ps", picoseconds(reset["low_min"]))
-    show("reset_release_delay_max_ps", picoseconds(reset["delay_max"]))
+    show("reset_release_high_min_ps", reset["min_high"] * 1e12)
+    show("reset_release_low_min_ps", reset["min_low"] * 1e12)
+    show("reset_release_wait", reset["wait"])
+    show("reset_release_missed", reset["missed"])
     missed = [name for name, bad in (("safe_clk_out_min_ps", ramp["clock"] < CLOCK_LIMIT),
                                      ("safe_quarter_min_ps", ramp["quarter"] < QUARTER_LIMIT),
                                      ("reset_release_faults", reset["faults"] > 0)) if bad]

@@ -135,29 +135,26 @@ def clock_waves(extra=None, lead=30e-12, release=2e-9, length=12e-9, step=1e-12)
 def test_clean_release_has_no_fault():
     found = bench.reset_release(*clock_waves(), VDD)
     assert found["faults"] == 0
-    assert found["edges"] == 13
-    assert found["high_min"] == pytest.approx(0.8e-9, abs=2e-12)
-    assert found["low_min"] == pytest.approx(0.8e-9, abs=2e-12)
-    assert found["delay_max"] == pytest.approx(30e-12, abs=2e-12)
+    assert found["release"] == pytest.approx(2e-9, abs=1e-12)
+    assert found["min_high"] == pytest.approx(0.8e-9, abs=2e-12)
+    assert found["min_low"] == pytest.approx(0.8e-9, abs=2e-12)
 
 
 def test_an_edge_of_its_own_after_release_is_counted():
     found = bench.reset_release(*clock_waves(extra=(3.2e-9, 0.12e-9)), VDD)
-    assert found["unmatched"] == 2
-    assert found["short"] == 1
     assert found["faults"] == 3
-    assert found["high_min"] == pytest.approx(0.12e-9, abs=2e-12)
+    assert found["min_high"] == pytest.approx(0.12e-9, abs=2e-12)
 
 
 def test_clock_ahead_of_the_mux_is_a_fault():
     found = bench.reset_release(*clock_waves(lead=-30e-12), VDD)
-    assert found["unmatched"] == found["edges"] > 0
+    assert found["faults"] >= 12
 
 
 def test_short_low_time_is_counted():
     found = bench.reset_release(*clock_waves(extra=(6.5e-9, 0.2e-9)), VDD)
-    assert found["short"] >= 1
-    assert min(found["high_min"], found["low_min"]) == pytest.approx(0.2e-9, abs=2e-12)
+    assert found["faults"] >= 1
+    assert min(found["min_high"], found["min_low"]) == pytest.approx(0.2e-9, abs=2e-12)
 
 
 def test_no_release_fails():
