@@ -315,6 +315,14 @@ def model_figures(events, time, waves):
             "vreg_at_rstb": float(np.interp(rstb, time, waves["vreg"])), "stop_vreg": float(cycles[0][3])}
 
 
+def probe_stairs(vdd, model, where):
+    """The first probe's band below the window on the model bench's own stair deck, as (VCTRL,
+    transistor frequency, model frequency) rows."""
+    stairs = model_bench()
+    found = stairs.below_window(vdd, FIRST_PROBE, where, stairs.BELOW)
+    return [(level, frequency, float(model.frequency(level, FIRST_PROBE))) for level, frequency in zip(stairs.BELOW, found)]
+
+
 def model_side(vdd, temperature, where, saved=None):
     """The corner model, fitted here by the model bench's own block measurements or read from a file,
     and its cold start."""
@@ -389,6 +397,8 @@ def main():
     parser.add_argument("--model", metavar="JSON", help="corner model saved by an earlier run at this corner")
     parser.add_argument("--analyse", action="store_true",
                         help="read the transistor run already in the folder in place of running it again")
+    parser.add_argument("--stairs", action="store_true",
+                        help="also run the first probe's band below the window on the model bench's stair deck")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2),
                         help="ngspice runs at once: the transistor run beside the model's fit, or one after the other")
     args = parser.parse_args()
@@ -400,6 +410,8 @@ def main():
         jobs = {"ramp": lambda: finished_ramp(where / "ramp")}
     else:
         jobs = {"ramp": lambda: run_ramp(vdd, where / "ramp", longest_run())}
+    if args.stairs and args.transistors_only:
+        parser.error("--stairs needs the model")
     if not args.transistors_only:
         jobs["model"] = lambda: model_side(vdd, temperature, where / "model", args.model)
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
@@ -453,6 +465,10 @@ def main():
         show("compared_cycles_vctrl", compared_control)
         show("model_excess_vctrl_pct", by_control)
         show("model_excess_vctrl_v", control)
+        if args.stairs:
+            for level, frequency, fitted in probe_stairs(vdd, done["model"][0], where / "stairs"):
+                show(f"stair_{round(level * 1000)}mv_ghz", frequency / 1e9)
+                show(f"model_stair_{round(level * 1000)}mv_ghz", fitted / 1e9)
         if model["clock"] is None or model["quarter"] is None:
             raise BenchError("the model's CLK_OUT or QUARTER gives no whole period in its precharge")
         missed += [name for name, bad in (("model_excess_pct", excess > EXCESS_LIMIT),

@@ -1,0 +1,21 @@
+# precharge_ramp
+
+The limit is the plan's (review G7): on full-swing cycles of the precharge ramp, the model's ring may run at most 5% faster than the transistors' at the same VREG. The figure is `model_excess_pct` of `benches/precharge.py` (doc/precharge_ramp.rst).
+
+## Attempt 1: the model as the model bench fits it, slow corner
+
+Tried: the model bench's block measurements at slow (band in use 1, its curve measured down to 0.24 V, every other band's ratio to it measured at VHOLD only and held flat across and below the window), then its cold start from VCTRL = 0 V, set beside the IP on transistors from power-up. During the precharge the ring runs in band 8, the first probe of the search, which the model reads as 0.7239 of band 1 at every VREG.
+
+Figure: `model_excess_pct` = 6.17% at VREG 0.264 V, the transistors' first full-swing cycle, falling to 1.6% at 0.364 V over 121 cycles (model and schematic). Typical gave 2.04% with band 7 in use, whose band 8 ratio is measured at both window ends.
+
+Run: `make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"` (build/precharge/slow) at commit e61a992 with spice/regulator.sp of regulator b1dead3 and the synthesizer cells of edd1ed5.
+
+## Attempt 2: band 8 measured below the window (scratch model, not committed)
+
+Tried: the model bench's own stair deck run for band 8 at slow gave 0.893, 0.574 and 0.376 GHz at VCTRL 0.31, 0.27 and 0.24 V, against 1.252, 0.811 and 0.534 GHz for band 1. The ratio is 0.713, 0.707 and 0.704 there, under the 0.7239 that the model holds. The corner model of attempt 1 was edited to put band 8's ratio at 0.27 V (table_low 0.27 V, ratio 0.7071) and its cold start run again against the same transistor run.
+
+Figure: `model_excess_pct` = 3.73% at VREG 0.264 V, and 4.82% at the same VCTRL (model and schematic).
+
+Run: `python3 tools/hand_run.py slow build/precharge/slow_stairs -- python3 benches/precharge.py --analyse --stairs --model build/precharge/slow/model/corner_model.json` on a copy of attempt 1's transistor waves (stair deck of band 8, where the model reads 0.906, 0.587 and 0.386 GHz), then `python3 tools/hand_run.py slow build/precharge/slow_band8_ratio -- python3 benches/precharge.py --analyse --model build/precharge/slow_band8_ratio/band8_model.json` with the edited corner model.
+
+The rest of the excess is the regulator's offset. In the model bench's stair deck VREG sits 2.3 to 2.7 mV above VCTRL, and the model's curve is indexed by VCTRL, while its VREG node follows VCTRL. At 0.27 V the ring moves 1.4% a millivolt, so the offset alone reads as about 3.5% at the same VREG.
