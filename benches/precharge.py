@@ -36,8 +36,6 @@ RELEASE_VREG = 0.2            # RSTB must rise with VREG below this, the ring st
 SETTLED = 2e-3                # VCTRL this near VHOLD ends the run
 SHORTEST_RUN = 60e-9
 LONGEST_RUN = {"tt": 260e-9, "ss": 360e-9, "ff": 200e-9}
-STEP = 4e-12                  # 100 steps a cycle at 2.5 GHz
-FINER_STEP = 2e-12            # where ngspice gives up on the first
 SWING_MARGIN = 0.05           # full swing: each phase within 5% of VREG of both rails
 HYSTERESIS = 0.02             # V of P0 - P4 on either side of zero before a ring edge counts
 CLOCK_LIMIT = 490e-12         # shortest CLK_OUT period, and QUARTER period, with SAFE high
@@ -88,7 +86,7 @@ def ramp_netlist():
     return "\n".join(lines)
 
 
-def ramp_deck(vdd, stop, step=STEP):
+def ramp_deck(vdd, stop, step=4e-12):
     pfd = "xgazfa.xpfd"
     idle = " ".join([f"v({pfd}.{node})=0" for node in ("ua", "da", "ulb", "dlb")]
                     + [f"v({pfd}.{node})={vdd}" for node in ("upi", "dni", "ul", "dl", "rstd")]
@@ -110,8 +108,10 @@ def ramp_deck(vdd, stop, step=STEP):
 def run_ramp(vdd, where, stop):
     """The transistor run, once more at the finer step where ngspice gives up; waveforms and CPU seconds."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for step in (STEP, FINER_STEP):
-        if ring.run_with_retry(ramp_deck(vdd, stop, step), where, "ramp", step == FINER_STEP, minutes=240):
+    # The loop bench's steps: 4 ps, 3 ps at the fast corner, where ngspice stalls the whole loop at 4 ps.
+    steps = loop.steps()
+    for step in steps:
+        if ring.run_with_retry(ramp_deck(vdd, stop, step), where, "ramp", step == steps[-1], minutes=240):
             break
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
