@@ -420,6 +420,8 @@ def main():
 
     # TRANSISTORS
     (time, wave), seconds = done["ramp"]
+    if args.workers == 2 and "model" in jobs:
+        seconds = None  # the fit's CPU time is mixed in
     ramp = ramp_figures(time, wave, vdd)
     write_cycles(where / "ramp" / "cycles.csv", ramp["cycles"])
     reset = ramp["reset"]
@@ -460,8 +462,8 @@ def main():
         show("compared_cycles", compared)
         show("model_excess_pct", excess)
         show("model_excess_vreg_v", level)
-        # At the same VCTRL the figure also holds the regulator's start-up, in which VREG lags VCTRL by
-        # tens of millivolts for a few cycles, so it is printed but holds no limit.
+        # At the same VCTRL the figure also holds the regulator's start-up, in which VREG sits several
+        # millivolts off VCTRL for a few cycles, so it is printed but holds no limit.
         show("compared_cycles_vctrl", compared_control)
         show("model_excess_vctrl_pct", by_control)
         show("model_excess_vctrl_v", control)
@@ -482,7 +484,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ring.BenchError, simulate.SimulationError, measure.MeasureError, cosim.CosimError,
-            corner.FitError, ValueError) as failure:
+    except (RuntimeError, ValueError) as failure:
         print(f"precharge bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
