@@ -2,7 +2,7 @@
 
 ## What failed
 
-At the slow corner the model's cold start ran faster than the IP on transistors at the same VREG on every full-swing cycle of the precharge, by 6.17% at VREG 0.264 V (the transistors' first full-swing cycle) and less as VREG rose, 1.6% at 0.364 V. The plan allows 5%. Typical gave 2.04%.
+At the slow corner the model's cold start ran faster than the IP on transistors at the same VREG on every full-swing cycle of the precharge, by 6.17% at VREG 0.264 V (the transistors' first full-swing cycle) and less as VREG rose, 1.6% at 0.364 V. The plan allows 5%. Typical gave 0.98%, and at fast the model was the slower on every cycle compared.
 
 ## Cause
 
