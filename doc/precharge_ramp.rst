@@ -101,9 +101,9 @@ Measurements
 Runs
 ----
 
-Every run is one ngspice thread on a shared 8-core machine. The circuits are those of this branch
-(commit edd1ed5 below the bench's own commits) with three leaf files brought in from other branches
-for the runs and not committed here: spice/regulator.sp of branch ``regulator`` at b1dead3 (its
+Every run is one ngspice thread on a shared 8-core machine. Every circuit file is that of
+edd1ed5, the commit that this branch starts from, except three leaf files brought in from other
+branches for the runs and not committed here: spice/regulator.sp of branch ``regulator`` at b1dead3 (its
 later commit bc04270 leaves the circuit as it is), and spice/toggle.sp and spice/pointer.sp of
 branch ``synthcells`` at d6bf12c (the reset release through two flops on the falling mux edge, and
 the second SAFE flop), with its benches/synth_cells.py for ``release_count``. The model is fitted
@@ -127,8 +127,9 @@ by benches/model.py of edd1ed5, before the regulator branch's change to its regu
      - bench e61a992, regulator b1dead3, synthesizer cells edd1ed5
    * - slow_cold
      - ``make precharge CORNER=slow RUN_NAME=slow_cold HAND_OPTIONS="--temp -20"
-       PRECHARGE_OPTIONS=--transistors-only``, then the same with ``--analyse`` added
-       (figures.txt in the run folder)
+       PRECHARGE_OPTIONS=--transistors-only``, then ``python3 tools/hand_run.py slow
+       build/precharge/slow_cold --temp -20 -- python3 benches/precharge.py --analyse
+       --transistors-only`` (figures.txt in the run folder)
      - ss, 0.665 V, -20 C, passives +15% / +10% (the slow-cold crossing)
      - deck of e61a992, analysed at 5c6b904, regulator b1dead3, synthesizer cells d6bf12c
    * - fast
