@@ -36,16 +36,10 @@ loop: setup osdi
 $(BENCHES): setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/$@.py
 
-# PRECHARGE RAMP OUTSIDE CI
-# The IP on transistors from power-up through the filter precharge, beside the model's cold start.
-# HAND_OPTIONS go to tools/hand_run.py (--temp -20 with CORNER=slow for the slow-cold crossing, with
-# RUN_NAME=slow_cold), PRECHARGE_OPTIONS to the bench (--transistors-only, --workers 1).
-RUN_NAME ?= $(CORNER)
-HAND_OPTIONS ?=
-PRECHARGE_OPTIONS ?=
-
+# Precharge ramp outside CI. HAND_OPTIONS go to tools/hand_run.py (--temp -20 at CORNER=slow for the
+# slow-cold crossing, with RUN_NAME=slow_cold) and PRECHARGE_OPTIONS to the bench.
 precharge: setup osdi
-	$(PYTHON) tools/hand_run.py $(CORNER) build/precharge/$(RUN_NAME) $(HAND_OPTIONS) -- $(PYTHON) benches/precharge.py $(PRECHARGE_OPTIONS)
+	$(PYTHON) tools/hand_run.py $(CORNER) build/precharge/$(or $(RUN_NAME),$(CORNER)) $(HAND_OPTIONS) -- $(PYTHON) benches/precharge.py $(PRECHARGE_OPTIONS)
 
 # SWEEPS OUTSIDE CI
 # Each takes hours of CPU. The runs stay in build/, and the documents are written from them.
