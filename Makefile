@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic
 
-.PHONY: setup osdi test check loop $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,6 +39,11 @@ $(BENCHES): setup osdi
 
 synth_cells_release: setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --release
+
+# Precharge ramp outside CI. HAND_OPTIONS go to tools/hand_run.py (--temp -20 at CORNER=slow for the
+# slow-cold crossing, with RUN_NAME=slow_cold) and PRECHARGE_OPTIONS to the bench.
+precharge: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/precharge/$(or $(RUN_NAME),$(CORNER)) $(HAND_OPTIONS) -- $(PYTHON) benches/precharge.py $(PRECHARGE_OPTIONS)
 
 # SWEEPS OUTSIDE CI
 # Each takes hours of CPU. The runs stay in build/, and the documents are written from them.
