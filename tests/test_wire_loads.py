@@ -343,6 +343,15 @@ def test_share_section_names_a_missing_or_garbled_run(tmp_path):
     assert "3 of 10 shares are missing" in text
 
 
+def test_a_delay_that_falls_is_named_apart(tmp_path):
+    share_runs(tmp_path)
+    folder = wire_loads.run_folder(tmp_path, wire_loads.share_run_name("pump_timing", wire_loads.DOUBLED), "typical")
+    (folder / "figures.txt").write_text("turn_on_ps = 19\nturn_off_ps = 22\n")
+    text = " ".join(wire_loads.share_section(tmp_path, ["typical"]))
+    assert "gives no share: pump, UP rise to the current within 1%, typical (-5.00%)" in text
+    assert "The shares run from 10.00%" in text
+
+
 def test_share_section_is_replaced_alone(tmp_path):
     share_runs(tmp_path)
     document = tmp_path / "wire_loads.rst"

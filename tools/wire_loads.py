@@ -606,10 +606,16 @@ def share_section(out, corners=("typical",)):
     text.append("")
     if not measured:
         return text + ["No share was measured.", "", share_runs_table(out, corners)]
-    largest = max(measured, key=lambda entry: entry["share"])
-    least = min(measured, key=lambda entry: entry["share"])
-    text.append(f"The shares run from {least['share']:.2f}% ({least['block']}, {least['what']}, {least['corner']}) to "
-                f"{largest['share']:.2f}% ({largest['block']}, {largest['what']}, {largest['corner']}).")
+    label = lambda entry: f"{entry['block']}, {entry['what']}, {entry['corner']}"  # noqa: E731
+    growing = [entry for entry in measured if entry["share"] >= 0]
+    if growing:
+        largest = max(growing, key=lambda entry: entry["share"])
+        least = min(growing, key=lambda entry: entry["share"])
+        text.append(f"The shares run from {least['share']:.2f}% ({label(least)}) to {largest['share']:.2f}% "
+                    f"({label(largest)}).")
+    if falling := [entry for entry in measured if entry["share"] < 0]:
+        text.append("A delay that fell with the doubled wires does not grow with its node capacitance, so it gives "
+                    "no share: " + spoken(f"{label(entry)} ({entry['share']:.2f}%)" for entry in falling) + ".")
     if missing := [entry for entry in rows if entry["share"] is None]:
         text.append(f"{len(missing)} of {len(rows)} shares are missing, for the reason that the table gives.")
     return text + ["", "Timing runs:", "", share_runs_table(out, corners)]
