@@ -10,7 +10,7 @@ In the quiet run of the same commit these benches took 27.9 and 25.6 minutes, so
 
 ## Fix
 
-`make check` runs nine slots, with the synth seeds five at a time and the spacing seeds two at a time, which holds at most 15 runnable processes. tools/ci_timing.py writes every run's time-out beside its wall time and flags any under 2.5 times, and it plans the slots and seed workers from each run's CPU minutes. The plan gives about 50 minutes for the whole sign-off, scaled by how far the model fell short of the recorded run. The time-outs must rise to at least 2.5 times the wall time of the next quiet sign-off run.
+`make check` runs nine slots, with the synth seeds five at a time and the spacing seeds two at a time, which holds at most 15 runnable processes. tools/ci_timing.py writes every run's time-out beside its wall time and flags any under 2.5 times, and it plans the slots and seed workers from each run's CPU minutes. The plan gives about 52 minutes for the whole sign-off, scaled by how far the model fell short of the recorded run. The time-outs must rise to at least 2.5 times the wall time of the next quiet sign-off run.
 
 ## Run
 
