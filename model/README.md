@@ -137,7 +137,6 @@ From `signoff sim signoff/gazfa.toml model --corner CORNER --out build/final/mod
 Notes on these runs:
 
 - These runs predate the regulator's zero resistor and the ring's incremental load in the model's regulator deck. With both (commit cbcf8d6), `make model CORNER=typical` fitted a regulator pole of 1509 MHz with no peaking, and gave 66.15 deg, 5.089 MHz, 2.453 ps (1.111 ps from the regulator) and 1.902 us. Slow and fast were not run again.
-
 - Every row of the model bench is met at every corner, and the fractional spur misses its stretch limit at all three (doc/attempts/fractional_spur.md).
 - An earlier set of runs, before the sequencer's SAFE_WAIT state, gave 405.9 ps and a QUARTER period of 1.740 ns at the fast corner's forced relock, because BAND 8 and HOLD moved before the pointer had taken SAFE (doc/failures/model-relock-short-period.md, doc/attempts/no_short_cycle.md).
 - The slow corner's jitter (3.00 ps) is above the hand run of the budget alone (2.70 ps), because the bench fits its own lock point and band (band 1 at 0.4037 V, against band 3 at 0.4222 V), where the ring's sensitivity is higher and its line 2.04 ps.

@@ -30,26 +30,26 @@ Figures from the bench (schematic, `make regulator CORNER=...` at commit cbcf8d6
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Band in use | 7 | 3 | not run |
-| Worst phase margin (regulator.phase_margin_deg) | 56.8 deg | 58.4 deg | not run |
-| Phase margin with no load, at 0.35 / 0.425 / 0.50 V | 56.8 / 57.2 / 57.4 deg | 58.4 / 59.5 / 60.4 deg | not run |
-| Phase margin with 10 kohm, same levels | 59.2 / 59.4 / 59.5 deg | 61.1 / 62.1 / 63.2 deg | not run |
-| Phase margin with the ring's DC load alone, same levels | 65.4 / 62.5 / 60.8 deg | 70.4 / 70.6 / 73.8 deg | not run |
-| Phase margin with the running ring, same levels | 89.1 / 80.8 / 74.5 deg | 91.9 / 87.9 / 87.9 deg | not run |
-| Band 0 at 0.50 V: DC and incremental load | 395 ohm, 120 ohm | 496 ohm, 164 ohm | not run |
-| Phase margin with band 0 at 0.50 V, without and with the incremental load | 60.7 / 77.1 deg | 73.9 / 91.0 deg | not run |
-| Crossover, over every load | 436 to 1635 MHz | 316 to 1012 MHz | not run |
-| Largest closed-loop peaking (regulator.peaking_db) | 2.32 dB | 2.22 dB | not run |
-| VREG less VHOLD with no load | +1.31 mV | +3.42 mV | not run |
-| Start-up: VREG over VCTRL as the loop closes (regulator.startup_overshoot_mv) | 16.4 mV | 9.8 mV | not run |
-| Start-up: largest fall under VCTRL once caught up (regulator.startup_dip_mv) | 2.36 mV | 2.08 mV | not run |
-| Start-up: within 1 mV of the final VREG after the ramp (regulator.startup_settle_ns) | 0.10 ns | 0.24 ns | not run |
-| VREG 10% to 90% after a 20 mV VCTRL step with the ring | 0.50 ns | 0.80 ns | not run |
-| Band change of bit 3: VREG excursion, time to 1 mV | -4.2 mV, 1.23 ns | -6.5 mV, 1.74 ns | not run |
-| Jitter estimate from VREG noise, worst VCTRL (regulator.jitter_estimate_ps) | 1.20 ps | 1.34 ps | not run |
-| Regulator power with the ring at VHOLD | 0.78 mW | 0.76 mW | not run |
+| Band in use | 7 | 3 | 14 |
+| Worst phase margin (regulator.phase_margin_deg) | 56.8 deg | 58.4 deg | 53.1 deg |
+| Phase margin with no load, at 0.35 / 0.425 / 0.50 V | 56.8 / 57.2 / 57.4 deg | 58.4 / 59.5 / 60.4 deg | 54.2 / 53.9 / 53.7 deg |
+| Phase margin with 10 kohm, same levels | 59.2 / 59.4 / 59.5 deg | 61.1 / 62.1 / 63.2 deg | 56.0 / 55.4 / 55.1 deg |
+| Phase margin with the ring's DC load alone, same levels | 65.4 / 62.5 / 60.8 deg | 70.4 / 70.6 / 73.8 deg | 60.0 / 55.5 / 53.1 deg |
+| Phase margin with the running ring, same levels | 89.1 / 80.8 / 74.5 deg | 91.9 / 87.9 / 87.9 deg | 86.1 / 75.6 / 67.9 deg |
+| Band 0 at 0.50 V: DC and incremental load | 395 ohm, 120 ohm | 496 ohm, 164 ohm | 305 ohm, 87 ohm |
+| Phase margin with band 0 at 0.50 V, without and with the incremental load | 60.7 / 77.1 deg | 73.9 / 91.0 deg | 53.1 / 71.0 deg |
+| Crossover, over every load | 436 to 1635 MHz | 316 to 1012 MHz | 587 to 2281 MHz |
+| Largest closed-loop peaking (regulator.peaking_db) | 2.32 dB | 2.22 dB | 2.44 dB |
+| VREG less VHOLD with no load | +1.31 mV | +3.42 mV | +0.85 mV |
+| Start-up: VREG over VCTRL as the loop closes (regulator.startup_overshoot_mv) | 16.4 mV | 9.8 mV | 20.9 mV |
+| Start-up: largest fall under VCTRL once caught up (regulator.startup_dip_mv) | 2.36 mV | 2.08 mV | 3.32 mV |
+| Start-up: within 1 mV of the final VREG after the ramp (regulator.startup_settle_ns) | 0.10 ns | 0.24 ns | 0.01 ns |
+| VREG 10% to 90% after a 20 mV VCTRL step with the ring | 0.50 ns | 0.80 ns | 0.41 ns |
+| Band change of bit 3: VREG excursion, time to 1 mV | -4.2 mV, 1.23 ns | -6.5 mV, 1.74 ns | -0.8 mV, 0.00 ns |
+| Jitter estimate from VREG noise, worst VCTRL (regulator.jitter_estimate_ps) | 1.20 ps | 1.34 ps | 1.06 ps |
+| Regulator power with the ring at VHOLD | 0.78 mW | 0.76 mW | 0.89 mW |
 
-The worst load is no load at 0.35 V at every corner, where the pass device carries only the sink's current. The loop now closes at VCTRL of about 0.25 V, where the input pair leaves its tail enough headroom, and VREG rises 0.2 V in about 2 ns with the overshoot above. The ring starts at that VREG and draws its current smoothly as VCTRL ramps on, so no load step reaches the regulator at VHOLD.
+The worst load is no load at 0.35 V at typical and slow, where the pass device carries only the sink's current, and band 0's DC resistance alone at 0.50 V at fast. The bench took 16.5, 14.9 and 16.8 wall minutes at typical, slow and fast, beside four other engineers' runs. The loop now closes at VCTRL of about 0.25 V, where the input pair leaves its tail enough headroom, and VREG rises 0.2 V in about 2 ns with the overshoot above. The ring starts at that VREG and draws its current smoothly as VCTRL ramps on, so no load step reaches the regulator at VHOLD.
 
 The ring bench at typical with this regulator (`make ring`, commit cbcf8d6) settled every band window and gave ring.band_overlap_pct = 43.6%, ring.band_reach_pct = 45.0%, 15.67 GHz/V in band 7, a drift of 13.2% and a VREG rise of 0.51 ns in its lock run. The model bench at typical (`make model`, commit cbcf8d6) gave model.phase_margin_deg = 66.2 deg, model.bandwidth_mhz = 5.09 MHz, model.jitter_ps = 2.45 ps with 1.11 ps from the regulator, and model.lock_us = 1.902 us, with the model's regulator pole at 1.51 GHz.
 
