@@ -47,7 +47,7 @@ each mux edge. The first CLK_OUT edge came on the second mux rising edge after R
 |---|---|---|---|---|---|
 | typical | 24 | 0 | 407.95 ps | 392.04 ps | 0.9 ps after, 1.4 ps after |
 | slow | 24 | 0 | 411.14 ps | 388.85 ps | 1.3 ps after, 0.2 ps before |
-| fast | FAST_ROW |
+| fast | 24 | 0 | 406.09 ps | 393.90 ps | 0.5 ps after, 1.1 ps after |
 
 The sign-off bench `synth_release` runs four of these releases at typical (25, 33, 150 and 235 ps
 from the P0 edge). `signoff sim signoff/gazfa.toml synth_release --corner typical`, with the bench
