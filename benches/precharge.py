@@ -86,7 +86,7 @@ def ramp_netlist():
     return "\n".join(lines)
 
 
-def ramp_deck(vdd, stop, step=4e-12):
+def ramp_deck(vdd, stop, step=4e-12, klu=False):
     pfd = "xgazfa.xpfd"
     idle = " ".join([f"v({pfd}.{node})=0" for node in ("ua", "da", "ulb", "dlb")]
                     + [f"v({pfd}.{node})={vdd}" for node in ("upi", "dni", "ul", "dl", "rstd")]
@@ -101,17 +101,20 @@ def ramp_deck(vdd, stop, step=4e-12):
     includes = [simulate.header_lines(), f'.include "{ROOT / "spice" / "synthesizer.sp"}"',
                 f'.include "{ROOT / "spice" / "gazfa.sp"}"']
     return "\n\n".join(["precharge bench: the IP from power-up through the filter precharge", "\n".join(includes),
-                        ".options method=trap reltol=1e-4 rshunt=1e9", ramp_netlist(), finish, start,
+                        ".options method=trap reltol=1e-4 rshunt=1e9" + (" klu" if klu else ""), ramp_netlist(), finish, start,
                         ".control\n" + "\n".join(control) + "\n.endc\n.end"])
 
 
 def run_ramp(vdd, where, stop):
-    """The transistor run, once more at the finer step where ngspice gives up; waveforms and CPU seconds."""
+    """The transistor run, again on KLU and then at the finer step where ngspice gives up; waveforms and
+    CPU seconds."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     # The loop bench's steps: 4 ps, 3 ps at the fast corner, where ngspice stalls the whole loop at 4 ps.
+    # At slow with the two-flop reset release the default solver found no operating point and KLU did.
     steps = loop.steps()
-    for step in steps:
-        if ring.run_with_retry(ramp_deck(vdd, stop, step), where, "ramp", step == steps[-1], minutes=240):
+    attempts = [(step, klu) for step in steps for klu in (False, True)]
+    for number, (step, klu) in enumerate(attempts):
+        if ring.run_with_retry(ramp_deck(vdd, stop, step, klu), where, "ramp", number == len(attempts) - 1, minutes=240):
             break
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime

@@ -47,8 +47,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST from tools/hand_run.py.
 
 VCTRL and the C1 node start at 0 V by ``.ic`` and the PFD starts idle. With EN low at the
 operating point VREG is near 0 V and the ring is balanced and stopped. The run uses trap
-integration at a largest step of 4 ps (3 ps at the fast corner), and stops by ``stop when`` once
-VCTRL is within 2 mV of the VHOLD node, but not before 60 ns.
+integration at a largest step of 4 ps (3 ps at the fast corner) on the default solver, again on KLU
+where that finds no operating point, and stops by ``stop when`` once VCTRL is within 2 mV of the
+VHOLD node, but not before 60 ns.
 
 The model side calls the model bench's own block measurements (``fit`` of benches/model.py) at the
 same corner, or reads a corner model saved by an earlier run (``--model``), and runs the model's
@@ -260,7 +261,9 @@ Not run
   that the model takes from the ring's incremental load. The comparison reads the model's
   frequency against its own VREG node, which the pole only delays, so the figure should hardly
   move, but it was not rerun.
-- The slow corner with the synthesizer cells of d6bf12c, so no release count at slow.
+- The slow corner with the synthesizer cells of d6bf12c. That run found no operating point on the
+  default solver (doc/failures/precharge-slow-operating-point.md), and the bench's retry on KLU came
+  too late to run it again, so there is no release count at slow.
 - Fixed-seed mismatch, doubled wire loads and the other crossings.
 - A model that carries band 8 below the window. The slow corner's figure with band 8's ratio put
   in by hand is attempt 2 of doc/attempts/precharge_ramp.md, on a scratch corner model.

@@ -208,3 +208,4 @@ def test_ramp_deck_starts_from_power_up(ip_environment):
                                                             if line.startswith(("vb0 ", "vb3 "))]
     assert ".ic v(vctrl)=0 v(xgazfa.xfilter.vc1)=0" in text
     assert "stop when v(vctrl) > v(finish)" in text
+    assert " klu" not in text and ".options method=trap reltol=1e-4 rshunt=1e9 klu" in bench.ramp_deck(VDD, 200e-9, klu=True)
