@@ -4,7 +4,7 @@ The limit is the plan's (review G7): on full-swing cycles of the precharge ramp,
 
 ## Attempt 1: the model as the model bench fits it, slow corner
 
-Tried: the model bench's block measurements at slow (band in use 1, its curve measured down to 0.24 V, every other band's ratio to it measured at VHOLD only and held flat across and below the window), then its cold start from VCTRL = 0 V, set beside the IP on transistors from power-up. During the precharge the ring runs in band 8, the first probe of the search, which the model reads as 0.7239 of band 1 at every VREG.
+Tried: the model bench's block measurements at slow (band in use 1, its curve measured down to 0.24 V, band 8's ratio to it, like that of every band far from the one in use, measured at VHOLD only and held flat across and below the window), then its cold start from VCTRL = 0 V, set beside the IP on transistors from power-up. During the precharge the ring runs in band 8, the first probe of the search, which the model reads as 0.7239 of band 1 at every VREG.
 
 Figure: `model_excess_pct` = 6.17% at VREG 0.264 V, the transistors' first full-swing cycle, falling to 1.6% at 0.364 V over 121 cycles (model and schematic). Typical gave 0.98% with band 7 in use, whose band 8 ratio is measured at both window ends, and fast -0.03%.
 
