@@ -228,6 +228,8 @@ def reset_release(time, mux, clock, rstb, vdd):
     released = measure.crossings(time, rstb, vdd / 2)
     if released.size == 0:
         raise BenchError("RSTB never rises")
+    if not hasattr(synth_cells, "release_count"):
+        raise BenchError("benches/synth_cells.py has no release_count, which comes with the two-flop reset release")
     try:
         found = synth_cells.release_count(measure.crossings(time, clock, vdd / 2, "rise"),
                                           measure.crossings(time, clock, vdd / 2, "fall"),
