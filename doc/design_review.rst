@@ -322,3 +322,114 @@ own, since the sign-off corners already reach the failing operating point.
        case (locked = 1, reference spur -83.7 to -94.5 dBc, model within 6.4% to 8.9%; at slow-cold it locked too, with -89.4 dBc and 5.8%).
      - none
      - doc/crossings.rst
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop (control logic, model with the logic co-simulated, noise budget, mismatch seeds,
+crossings, doubled wire loads and power) was read block by block, with broken-loop and start-up runs
+of the regulator, held-out spacing and synth seeds, the dither in Icarus and the Yosys netlist from
+an unknown state. It gave G1 to G11. G5 and G11 concern the planted faults, which are not built
+yet (``fault.*`` in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The regulator kept about 61 degrees with the running ring's incremental load, but 19 with
+       the ring's DC resistance alone, 4 to 6 with a stopped ring's 10 kohm, and no regulation with
+       no load, and it rang for about 90 ns at start-up.
+     - major
+     - 100 ohm in series with the compensation capacitor, which went from 14 pF to 7 pF, and a
+       200 uA sink on VREG mirrored from IREG (spice/regulator.sp,
+       doc/failures/regulator-light-load-margin.md, doc/failures/regulator-zero-settling.md).
+     - The regulator bench (``make regulator``) opens the loop by double injection at no load,
+       10 kohm, the ring's DC and incremental loads at 0.35, 0.425 and 0.50 V and band 0 at
+       0.50 V, and prints the closed-loop peaking and a start-up transient from a cold filter. It
+       runs in the sign-off at every corner under the project row ``regulator_margin`` (45 degrees).
+       At commit cbcf8d6 the worst margin was 56.8, 58.4 and 53.1 degrees at typical, slow and fast,
+       with 2.2 to 2.4 dB of peaking, and 53.9 degrees or more at the five crossings on the
+       resistor loads. A broken-loop transient with the transistor ring on VREG gave 81.5 degrees
+       in band 7 and 79.0 in band 0, within 1 degree of the resistor loads. The regulator's line in
+       the noise budget is 1.11 ps at typical (model bench at cbcf8d6).
+   * - G2
+     - CLK_OUT rose with no mux edge when RSTB was released with the mux output high.
+     - major
+     - The toggle takes RSTB through two flops clocked on the falling mux edge, so the counter
+       leaves reset while the mux output is low (spice/toggle.sp,
+       doc/failures/toggle-reset-release.md).
+     - ``make synth_cells_release`` sweeps the RSTB rise over one mux period, 16 points and 8
+       bisections a corner: no fault at typical, slow and fast, shortest high and low 406.1 and
+       388.9 ps (commit 6edb4ae circuits). Four of its points run in the sign-off as bench
+       ``synth_release`` under the project row ``reset_release``; the old toggle gave two faults
+       on the same points. The cold start, with RSTB high before the ring runs, is counted by
+       ``make precharge``: no fault at typical, slow-cold and fast (doc/precharge_ramp.rst).
+   * - G3
+     - One SAFE flop was still deciding 10 ps past the LOAD edge at slow.
+     - minor
+     - A second SAFE flop on LOAD in the pointer, both set at reset, so SAFE acts one group later
+       on both edges. The sequencer's SAFE_WAIT lasts 8 REF cycles, and the model's synthesizer and
+       the logic bench's loop model take both flops.
+     - The SAFE sweep at slow over edges within 20 ps of the LOAD rise (24 points, commit
+       d6bf12c): no held fault, the first flop decided 334.5 ps after its LOAD rise at worst.
+       tests/test_model_synthesizer.py, the logic bench's ``safe_entry`` case, and the model bench's
+       ``model.min_period_ps`` at every corner. The whole sweep at typical and fast is not rerun
+       (``pointer.safe_sweep``).
+   * - G4
+     - The paired dither left the ten-cycle carry pattern of FREQ 10.1 and a -20 dBc spur.
+     - stretch
+     - An independent uniform offset every cycle from a 64-bit LFSR, with the paired mode kept as
+       CONTROL.dither_paired (rtl/synth.sv, doc/logic.md).
+     - The logic bench's dither cases at 10.02, 15.98 and 10.1 in both modes, every group checked
+       against a bit-exact replay, the mean held to four times b / sqrt(3N) (1e-4 and a per-group
+       carry count in the paired mode). ``model.frac_spur_dbc`` is -47.55 dBc at every corner on the
+       independent mode, with its method in doc/noise_budget.md and both attempts in
+       doc/attempts/fractional_spur.md.
+   * - G5
+     - Faults on long benches would break CI's time.
+     - major
+     - The faults go on short runs.
+     - Not built yet (``fault.*``).
+   * - G6
+     - The wire shares of F10 found no operating point.
+     - minor
+     - Each block's share is read from its own delay at 0.15 and 0.30 fF.
+     - doc/wire_loads.rst (``python3 tools/wire_loads.py shares``): at typical the ring period moves
+       0.40%, the phase buffer 7.5%, the divider 24.7%, the PFD reset pulse 44.1%, the pump's
+       turn-off 13.1%, mux to CLK_OUT 28.2% and the pointer's select 21.5%.
+   * - G7
+     - The model's ring below the window had no transistor run beside it.
+     - minor
+     - ``make precharge`` runs the IP on transistors from power-up through the precharge beside the
+       model's cold start, on full-swing periods at the same VREG.
+     - doc/precharge_ramp.rst: the model lies 0.98% above the transistors at typical and -0.03% at
+       fast, but 6.17% at slow against the plan's 5% (``model.precharge_ramp``). No SAFE CLK_OUT
+       period under 490 ps or QUARTER period under 2 ns in either run.
+   * - G8
+     - The spacing sigma of about 1.1 ps leaves 4 ps at only 3.6 to 3.8 sigma.
+     - major for the product
+     - The datasheet states the sigma and the expected fraction of parts over 4 ps.
+     - Not written yet (``doc.datasheet``).
+   * - G9
+     - The synth bench's reference could start one group late.
+     - minor
+     - The bench starts its reference at the logic's first launch read from the waves.
+     - tests/test_synth.py (a QUARTER edge 7 ps after the release with FREQ 13.99), and seed
+       synth-01 at typical, 497.23 ps and one cycle.
+   * - G10
+     - CI failed with anything else loading the machine.
+     - major
+     - Nine slots, five synth and two spacing seed workers, at most about 15 runnable processes,
+       and every time-out at least 2.5 times the quiet wall time.
+     - doc/ci_timing.rst gives each run's wall time beside its time-out, and tests/test_ci_timing.py.
+   * - G11
+     - A layout fault by congestion crashes in global routing.
+     - major
+     - Route with congestion allowed, or a slip that ends in counted violations.
+     - Not built yet (``fault.layout``).

@@ -100,7 +100,7 @@ def test_a_garbled_or_missing_table_fails(tmp_path):
 # TIME-OUTS
 def test_time_outs_of_the_project():
     found = ci_timing.time_outs()
-    assert found["loop"] == 100 and found["logic"] == 20
+    assert found["loop"] == 110 and found["logic"] == 20
 
 
 def test_a_bench_without_minutes_or_a_garbled_configuration_fails(tmp_path):

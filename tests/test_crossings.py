@@ -109,7 +109,7 @@ def test_the_command_line_puts_the_overrides_before_the_bench(tmp_path):
 def test_the_rows_at_every_corner_of_the_listed_benches():
     names = {row.name for row in crossings.rows()}
     assert names == {"band_overlap", "band_reach", "systematic_spacing", "lock_corners", "reference_spur",
-                     "model_agreement"}
+                     "model_agreement", "regulator_margin"}
 
 
 def test_a_row_with_a_min_fails_below_and_passes_above():
