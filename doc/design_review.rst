@@ -251,8 +251,7 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - The model bench measures the band in use below the window (0.31, 0.27 and 0.24 V) and
        ``gazfa_vco.va`` stops below the lowest running point and is monotonic above it.
      - tests/test_model_vco.py, and ``model.min_period_ps`` through cold start at every corner. The
-       model has not been set beside a transistor run of the same precharge ramp
-       (``model.precharge_ramp``).
+       transistor run of the same precharge ramp is G7 below.
    * - F8
      - A bound of 2 ns on every QUARTER period fails a healthy loop at FREQ 10.0.
      - major
@@ -278,11 +277,7 @@ figures. Figures below come from the schematic unless they are marked as the mod
        the synth's shortest period over its 10 seeds moves from 497.12 to 496.43 ps. An 18.6 fF load
        on each phase node slows the ring to 0.8 of its speed, and 2.5 GHz then stays inside two
        adjacent bands at every corner (overlap 43.8%, 16.8% and 50.1% at typical, slow and fast).
-       The wire shares found no operating point of the held loop on the present circuits
-       (doc/failures/wire-shares-operating-point.md, ``report.wire_loads``). On the circuits
-       before the phase buffer's mirrors were lengthened they were 0.17% of ring phase P0 (ring median 1.7%) and
-       38% to 67% of the digital nets (median of the toggle, PFD, pointer, divider and mux), from
-       the same command (doc/wire_loads.rst at commit 663ec3e).
+       The wire shares are read from each block's own delay at 0.15 and 0.30 fF (G6 below).
    * - F11
      - FB sat 2.6 ps before REF in lock, unexplained.
      - minor

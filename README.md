@@ -134,10 +134,10 @@ the platform's typical library, with no clock tree or wire load, so its figure i
 until the flow's routed netlist replaces it.
 
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points are the logic's OpenROAD flow and planted faults, the datasheet, the pointer's SAFE
-flop, which at slow resolved 10 ps after the LOAD edge in the SAFE sweep, the wire shares on the
-present circuits, the fractional spur (a stretch row), and the ring's gain and temperature drift,
-both about five times the plan's.
+open points are the logic's OpenROAD flow and planted faults, the datasheet, the model's ring at
+slow during the precharge (6.17% above the transistors against the plan's 5%,
+doc/precharge_ramp.rst), the SAFE sweep of the two SAFE flops at typical and fast, and the ring's
+gain and temperature drift, both about five times the plan's.
 
 ## Use
 
@@ -152,19 +152,32 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 `make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd`,
 `make divider`, `make regulator`, `make power`, `make model` and `make logic` run one bench at one
 corner (`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same
-environment as signoff does. The spacing bench runs its seeds four at a time and the synth bench
-all ten at once, or as many at a time as GAZFA_WORKERS says. `make pending` prints the open items. `make check` gives every run of
-the sign-off a slot of its own and runs the unit tests beside it (doc/ci_timing.rst has the time of
-each run). Two sweeps stay outside CI because each takes hours of CPU: `make crossings` runs every
-block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst), and
-`make wire_loads` runs the benches with every wire load doubled (doc/wire_loads.rst). The
-synthesizer cells bench (`make synth_cells`) also sweeps an asynchronous SAFE edge across the
-pointer's LOAD rise, in chains of eight points that run at once (GAZFA_WORKERS of them), about 3
-hours of one core a corner. At commit a5dbe73 it ran at typical, slow and fast (schematic,
-build/safe/chains_CORNER): 64, 62 and 64 points in 16 transients each, shortest CLK_OUT period
-499.98, 499.96 and 500.00 ps, no runt edge and no select fault. At slow one SAFE edge 8.8 ps before
-the LOAD rise left the pointer's SAFE flop undecided until 10 ps after the LOAD edge
-(doc/failures/safe-held-late-resolution.md, listed as `pointer.safe_resolution`).
+environment as signoff does. The spacing bench runs its seeds two at a time and the synth bench
+five at a time, or as many at a time as GAZFA_WORKERS says. `make pending` prints the open items.
+`make check` runs the sign-off on nine slots with the unit tests beside it, which holds about 15
+runnable processes on 8 cores (doc/ci_timing.rst has each run's wall time beside its time-out).
+
+Some runs stay outside CI because each takes hours of CPU, and their results are recorded:
+
+- `make crossings` runs every block's shortest bench at the crossings of the specification's
+  ranges (doc/crossings.rst).
+- `make wire_loads` runs the benches with every wire load doubled, and
+  `python3 tools/wire_loads.py shares` reads each block's wire share from its delay at 0.15 and
+  0.30 fF (doc/wire_loads.rst).
+- `make precharge` runs the IP on transistors from power-up through the filter precharge beside the
+  model's cold start, and counts the reset release from a stopped ring (doc/precharge_ramp.rst).
+- `make synth_cells_release` sweeps the RSTB rise over one mux period on the synthesizer cells, about
+  1.5 CPU-hours a corner. At typical, slow and fast (circuits of commit 6edb4ae) no CLK_OUT edge came
+  without a mux edge and no high or low time was under 406.1 and 388.9 ps
+  (doc/failures/toggle-reset-release.md). Four of its points run in the sign-off (bench
+  synth_release, project row reset_release).
+- `make synth_cells` sweeps an asynchronous SAFE edge across the pointer's LOAD rise, in chains of
+  points that run at once (GAZFA_WORKERS of them), about 3 hours of one core a corner. With the
+  pointer's second SAFE flop it ran at slow over SAFE edges within 20 ps of the LOAD rise
+  (build/safe/fine_slow, commit d6bf12c): 24 points, no held fault, shortest period 499.95 ps. The
+  first flop decided 334.5 ps after its LOAD rise at worst, and safe_held settled at least 160.9 ps
+  before its LOAD edge (doc/failures/safe-held-late-resolution.md). The whole sweep at typical and
+  fast has not been run on the two flops (`pointer.safe_sweep`).
 
 The project needs the `signoff` command, which is this design's sign-off. It runs the benches of
 signoff/gazfa.toml at the typical, slow and fast corners and holds each figure to the limits in

@@ -46,7 +46,7 @@ The window ends are measured only for the bands that can leave VHOLD in a run. T
 | Regulator | unity gain and one pole at the measured -3 dB bandwidth |
 | Oscillator | `gazfa_vco.va` with the measured tuning curve, band table and drift, temperature on its `temp` node |
 | Divider | ADC bridge on P0 and an XSPICE divide-by-10, delay of buffer and divider together |
-| Synthesizer | `synthesizer.sv` in the same image as the logic: pointer with SAFE, 8:1 mux and toggle on the eight phases, giving CLK_OUT and QUARTER, with the logic's I and C |
+| Synthesizer | `synthesizer.sv` in the same image as the logic: pointer with SAFE taken through two flops on LOAD, 8:1 mux and toggle on the eight phases, giving CLK_OUT and QUARTER, with the logic's I and C |
 
 Only one Icarus instance can run in a deck, so the top `model_cosim` holds the logic, the synthesizer and the run's own register writes in one image. Its ports are one input vector (REF, FB, the reference source, P7 to P0) and one output vector (BAND, HOLD, PUMP_EN, SAFE, LOCKED, REF_LOST, CLK_OUT, QUARTER, RSTB, REF gate, MARK, DONE, the sequencer state from STATUS and I), and `cosim.INPUTS` and `cosim.OUTPUTS` name their bits from the most significant. The image is compiled into build/model/cosim under a name made from its sources, so corners that run at once share it. Every delay is set in the deck: 1 ps in the ADC bridges, 15 ps edges into the analog model, and 25 ps in d_cosim, the largest step, so that no output of the logic cuts an analog step short. Every output of the top changes at an input edge as well, because ngspice stepped back behind Icarus in both cases (doc/failures/model-cosim-time-reversal.md).
 
@@ -137,7 +137,7 @@ From `signoff sim signoff/gazfa.toml model --corner CORNER --out build/final/mod
 Notes on these runs:
 
 - These runs predate the regulator's zero resistor and the ring's incremental load in the model's regulator deck. With both (commit cbcf8d6), `make model CORNER=typical` fitted a regulator pole of 1509 MHz with no peaking, and gave 66.15 deg, 5.089 MHz, 2.453 ps (1.111 ps from the regulator) and 1.902 us. Slow and fast were not run again.
-- Every row of the model bench is met at every corner, and the fractional spur misses its stretch limit at all three (doc/attempts/fractional_spur.md).
+- Every row of the model bench is met at every corner, and the fractional spur misses its stretch limit at all three (doc/attempts/fractional_spur.md). Those runs had the paired dither. With the independent dither, now the synth logic's default, the model bench gives -47.55 dBc at typical and fast (doc/attempts/fractional_spur.md).
 - An earlier set of runs, before the sequencer's SAFE_WAIT state, gave 405.9 ps and a QUARTER period of 1.740 ns at the fast corner's forced relock, because BAND 8 and HOLD moved before the pointer had taken SAFE (doc/failures/model-relock-short-period.md, doc/attempts/no_short_cycle.md).
 - The slow corner's jitter (3.00 ps) is above the hand run of the budget alone (2.70 ps), because the bench fits its own lock point and band (band 1 at 0.4037 V, against band 3 at 0.4222 V), where the ring's sensitivity is higher and its line 2.04 ps.
 - At slow the band sweep at -20 C found one window unsettled (band 1 at 0.4040 V, periods spread by 0.87%) and settled it in the second sweep with the waits doubled, as the ring bench does.
