@@ -495,20 +495,13 @@ def sweep_deck(plan, vdd, name):
     saved = ["xsynth.muxout", "clk_out", "xsynth.load", "safe", "xsynth.xpointer.safe_first", "xsynth.xpointer.safe_held"]
     saved += [f"xsynth.s{k}" for k in range(8)]
     vectors = " ".join(f"v({net})" for net in saved)
-    lines += [
-        "",
-        "* RUN",
-        ".save " + vectors,
-        f".tran 1p {plan['stop']:.6g} 0 1p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "rusage time",
-        f"wrdata {name}.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
+    return "\n".join(lines + run_lines(vectors, plan["stop"], name))
+
+
+def run_lines(vectors, stop, name):
+    """Transient of a sweep deck, saving only the vectors that its records read."""
+    return ["", "* RUN", ".save " + vectors, f".tran 1p {stop:.6g} 0 1p", ".control", "set num_threads=1", "run",
+            "rusage time", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
 
 
 def runt_times(time, wave, vdd):
@@ -844,20 +837,7 @@ def release_deck(plan, vdd, name):
                   f"cwire_{bit} {bit} 0 {{cwire}}"]
     lines += synthesizer_lines()
     vectors = "v(xsynth.muxout) v(clk_out) v(rstb)"
-    lines += [
-        "",
-        "* RUN",
-        ".save " + vectors,
-        f".tran 1p {plan['stop']:.6g} 0 1p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "rusage time",
-        f"wrdata {name}.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
+    return "\n".join(lines + run_lines(vectors, plan["stop"], name))
 
 
 def release_records(time, columns, plan, vdd):
