@@ -63,6 +63,8 @@ At the crossings the loop gain was read on resistor loads only, from the bench's
 | slow-transistors-fast-passives | 53.9 deg (no load 350 mV) | 2.57 dB |
 | fast-transistors-slow-passives | 56.5 deg (ring DC load 500 mV) | 2.18 dB |
 
+The whole bench then ran at two crossings (commit acb770a). At slow-cold it gave band 1, regulator.phase_margin_deg = 57.7 deg and 2.37 dB of peaking (no load at 0.35 V), a jitter estimate of 1.10 ps, and at start-up 24.9 mV of overshoot, a 3.06 mV dip and 0.23 ns to 1 mV. At fast-hot-low it gave band 15, 54.7 deg and 2.35 dB (no load at 0.35 V), 1.42 ps, and 4.5 mV, 1.46 mV and 0.08 ns. The other three crossings have the resistor-load figures above only.
+
 ## Check against the running ring
 
 The resistor loads stand in for the ring. One broken-loop transient for each load, with the transistor ring and its loaded buffers on VREG, checks them: the regulator broken at the feedback gate, seven tones of 2 mV from 100 MHz to 1.5 GHz injected in series there, and the loop gain read from VREG and the gate over 20 ns, Hann-windowed. The gate draws next to no current, so voltage injection alone gives the loop gain.
@@ -76,5 +78,6 @@ The resistor loads stand in for the ring. One broken-loop transient for each loa
 
 - Bench: `make regulator CORNER=typical`, `slow` and `fast` at commit cbcf8d6 (build/regulator/CORNER). Ring bench and model bench: `make ring` and `make model` at typical, same commit.
 - Ring check: `python3 tools/hand_run.py typical build/ringloop/typical -- python3 benches/regulator.py ring-loop 7`, same commit.
-- Crossings: the bench's `stability` decks at each crossing through `tools/hand_run.py` with the crossing's options, on the loads named above (build/crossings_regulator/ac_CASE, scratch script).
+- Crossings, whole bench: `python3 tools/hand_run.py slow build/crossings_regulator/slow-cold --temp -20 -- python3 benches/regulator.py`, and the same at fast with `--vdd 0.665 --temp 110` (build/crossings_regulator/fast-hot-low).
+- Crossings, resistor loads: the bench's `stability` decks at each crossing through `tools/hand_run.py` with the crossing's options, on the loads named above (build/crossings_regulator/ac_CASE, scratch script).
 - The first regulator's figures: the bench's loop-gain deck on the circuit of commit edd1ed5, by hand in build/scratch (scratch).
