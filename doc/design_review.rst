@@ -349,8 +349,8 @@ yet (``fault.*`` in signoff/pending).
        0.50 V, and prints the closed-loop peaking and a start-up transient from a cold filter. It
        runs in the sign-off at every corner under the project row ``regulator_margin`` (45 degrees).
        At commit cbcf8d6 the worst margin was 56.8, 58.4 and 53.1 degrees at typical, slow and fast,
-       with 2.2 to 2.4 dB of peaking, and 53.9 degrees or more at the five crossings on the
-       resistor loads. A broken-loop transient with the transistor ring on VREG gave 81.5 degrees
+       with 2.2 to 2.4 dB of peaking. The whole bench gave 57.7 degrees at slow-cold and 54.7 at
+       fast-hot-low, and the other three crossings 53.9 degrees or more on the resistor loads. A broken-loop transient with the transistor ring on VREG gave 81.5 degrees
        in band 7 and 79.0 in band 0, within 1 degree of the resistor loads. The regulator's line in
        the noise budget is 1.11 ps at typical (model bench at cbcf8d6).
    * - G2
