@@ -79,7 +79,7 @@ def test_recorded_minutes_in_either_layout(tmp_path):
 
 def test_the_landed_document_is_read():
     found = ci_timing.recorded_minutes(ROOT / "doc" / "ci_timing.rst")
-    assert found["synth", "typical"] == 40.2 and found["loop", "fast"] == 39.2
+    assert found["synth", "typical"] == 74.3 and found["loop", "fast"] == 49.3
 
 
 def test_a_garbled_or_missing_table_fails(tmp_path):
@@ -100,7 +100,7 @@ def test_a_garbled_or_missing_table_fails(tmp_path):
 # TIME-OUTS
 def test_time_outs_of_the_project():
     found = ci_timing.time_outs()
-    assert found["loop"] == 110 and found["logic"] == 20
+    assert found["loop"] == 125 and found["logic"] == 25
 
 
 def test_a_bench_without_minutes_or_a_garbled_configuration_fails(tmp_path):
