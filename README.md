@@ -121,8 +121,8 @@ figures before its SAFE sweep, in the sweep runs at commit a5dbe73 (build/safe/c
 | Block | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | ring | oscillator gain in the band in use | 15.7 GHz/V | 12.7 GHz/V | 17.3 GHz/V | [3] |
-| ring | drift at fixed VCTRL, -20 C to 110 C (plan 3%) | +13.4% | +12.2% | +13.5% | [3] |
-| ring | largest band spacing at VHOLD (plan 6%) | 4.87% | 5.44% | 4.46% | [3] |
+| ring | drift at fixed VCTRL, -20 C to 110 C (plan 3%) | +13.2% | +12.3% | +13.3% | [3] |
+| ring | largest band spacing at VHOLD (plan 6%) | 5.00% | 5.35% | 4.51% | [3] |
 | pump | up / down current at VCTRL 0.425 V | 40.14 / 40.14 uA | 44.47 / 44.47 uA | 40.74 / 40.74 uA | [B] |
 | pump | worst up/down mismatch, 0.35 to 0.50 V | 0.012% | 0.30% | 0.010% | [B] |
 | bias | VHOLD (0.607 of VDD), and the filter within 1 mV of it after enable | 0.425 V, 0.12 us | 0.404 V, 0.19 us | 0.446 V, 0.075 us | [B] |
