@@ -12,4 +12,4 @@
 
 ## Fix
 
-Not yet made. The time-outs were raised to 2.5 times the wall times of this run. The CI time is listed as `ci.time` in signoff/pending. Shortening it needs fewer CPU minutes, not another slot count: the sign-off now holds about 560 CPU minutes, which is 70 minutes on 8 cores even when they are fully used.
+Not yet made. The time-outs were raised to 2.5 times the wall times of this run. The CI time is listed as `ci.time` in signoff/pending. Shortening it needs fewer CPU minutes, not another slot count: the load average stayed near 14 for most of the run, so the eight cores were busy nearly throughout, and another slot count would only move the same CPU minutes around.
