@@ -181,9 +181,43 @@ def test_the_proposed_setting_fits_and_matches_the_makefile_and_benches():
     plan = ci_timing.read_plan(ROOT / "tools" / "ci_plan.toml")
     proposed = [setting for setting in plan["settings"] if setting.get("proposed")]
     assert len(proposed) == 1
-    jobs, slots = ci_timing.plan_runs(plan, proposed[0])
-    _, whole, peak = ci_timing.load_plan(jobs, slots, step=0.1)
+    _, whole, peak = ci_timing.whole_plan(plan, proposed[0])
     assert whole < ci_timing.CI_MINUTES and peak <= ci_timing.RUNNABLE
     assert f"SLOTS ?= {proposed[0]['slots']}\n" in (ROOT / "Makefile").read_text()
     for bench in ("synth", "spacing"):
         assert f"SEED_WORKERS = {proposed[0][bench]}" in (ROOT / "benches" / f"{bench}.py").read_text()
+
+
+# PLANTED FAULTS
+def test_fault_minutes_of_a_rerun_and_of_a_command(tmp_path):
+    run_folder(tmp_path / "pump_ratio" / "run" / "spec", "model", "typical", 1000.0, 1000.0 + 12 * 60)
+    command = tmp_path / "band_bit"
+    command.mkdir()
+    (command / "patch.log").write_text("patching file spice/ring.sp\n")
+    os.utime(command / "patch.log", (500.0, 500.0))
+    (command / "command.log").write_text("caught\n")
+    os.utime(command / "command.log", (500.0 + 3 * 60, 500.0 + 3 * 60))
+    found = ci_timing.fault_minutes(tmp_path)
+    assert found == {("pump_ratio", "model", "typical"): pytest.approx(12), ("band_bit", "command", ""): pytest.approx(3)}
+    table = ci_timing.fault_table(found, {"model": 30.0})
+    assert "   * - pump_ratio\n     - model\n     - typical\n     - 12.0\n     - 30\n     - 2.50" in table
+
+
+def test_a_fault_folder_without_a_run_or_a_bench_without_time_out_fails(tmp_path):
+    with pytest.raises(ci_timing.TimingError):
+        ci_timing.fault_minutes(tmp_path)
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(ci_timing.TimingError, match="neither"):
+        ci_timing.fault_minutes(tmp_path)
+    with pytest.raises(ci_timing.TimingError, match="no time-out"):
+        ci_timing.fault_table({("pump_ratio", "model", "typical"): 12.0}, {"loop": 30.0})
+
+
+def test_the_faults_start_once_the_benches_have_ended():
+    plan = {"runs": [{"name": "ring typical", "single": 10.0, "source": "x"},
+                     {"name": "loop typical", "single": 20.0, "source": "x"},
+                     {"name": "fault model typical", "single": 5.0, "source": "x", "after": True}],
+            "settings": [{"name": "a", "slots": 4}]}
+    ended, whole, peak = ci_timing.whole_plan(plan, plan["settings"][0])
+    assert ended["fault model typical"][0] == pytest.approx(20.0, abs=0.05)
+    assert whole == pytest.approx(25.0, abs=0.1) and peak == 2

@@ -40,6 +40,30 @@ def run_minutes(spec):
     return found
 
 
+def fault_minutes(faults):
+    """Wall minutes of each planted fault's runs: (fault, bench, corner) for a rerun bench, (fault, "command", "")
+    for a fault caught by a command of its own, from its patch to the last write of its log."""
+    found = {}
+    folders = sorted(path for path in Path(faults).glob("*") if path.is_dir())
+    if not folders:
+        raise TimingError(f"no fault folder under {faults}")
+    for folder in folders:
+        if (folder / "run" / "spec").is_dir():
+            for (bench, corner), minutes in run_minutes(folder / "run" / "spec").items():
+                found[folder.name, bench, corner] = minutes
+        elif (folder / "command.log").is_file():
+            start = [path.stat().st_mtime for path in (folder / "patch.log", folder / "build.log") if path.is_file()]
+            if not start:
+                raise TimingError(f"{folder} has no patch or build log to start from")
+            minutes = ((folder / "command.log").stat().st_mtime - min(start)) / 60
+            if minutes < 0:
+                raise TimingError(f"{folder / 'command.log'} is older than its patch")
+            found[folder.name, "command", ""] = minutes
+        else:
+            raise TimingError(f"{folder} holds neither a rerun sign-off nor a command log")
+    return found
+
+
 ROW = re.compile(r"^   \* - (.*)$")
 CELL = re.compile(r"^     - (.*)$")
 
@@ -222,13 +246,27 @@ def read_plan(path):
     return {"runs": runs, "settings": settings, "path": path}
 
 
-def plan_runs(plan, setting, new=True):
-    """load_plan's runs and slots for a setting, the unit tests in a slot of their own."""
-    runs = [run for run in plan["runs"] if new or not run.get("new")]
+def plan_runs(plan, setting, new=True, after=False):
+    """load_plan's runs and slots for a setting, the unit tests in a slot of their own. With after, the
+    planted faults' runs, which signoff starts once every bench has ended."""
+    runs = [run for run in plan["runs"] if (new or not run.get("new")) and bool(run.get("after")) == after]
     outside = [run for run in runs if run.get("outside")]
     queued = outside + [run for run in runs if not run.get("outside")]
     return ([(run["name"], run["single"], [run.get("seed_minutes", 0)] * run.get("seeds", 0), setting.get(run.get("pool"), 0))
              for run in queued], setting["slots"] + len(outside))
+
+
+def whole_plan(plan, setting, new=True):
+    """Start and end of every run, the end of the whole and the most runnable processes, the faults'
+    runs queued on the same slots once the benches have ended."""
+    jobs, slots = plan_runs(plan, setting, new)
+    ended, whole, peak = load_plan(jobs, slots)
+    late, _ = plan_runs(plan, setting, new, after=True)
+    if late:
+        after, end, most = load_plan(late, setting["slots"])
+        ended.update({name: (start + whole, stop + whole) for name, (start, stop) in after.items()})
+        whole, peak = whole + end, max(peak, most)
+    return ended, whole, peak
 
 
 def plan_section(plan, recorded=None, limits=None):
@@ -240,7 +278,8 @@ def plan_section(plan, recorded=None, limits=None):
             "workers with a model of the sign-off: runs start in signoff's queue order as slots free, a seed pool",
             "starts after its bench's single part and runs its seeds at nice 5, and the cores are shared by",
             "scheduler weight (1024 at nice 0, 335 at nice 5), no process getting more than one core. The unit",
-            "tests run beside the sign-off. The CPU minutes of each run on one core:",
+            "tests run beside the sign-off, and the planted faults' runs start once every bench has ended. The CPU",
+            "minutes of each run on one core:",
             "",
             list_table(["Run", "Single part", "Seeds", "CPU minutes a seed", "Source"],
                        [[run["name"] + (" (new)" if run.get("new") else ""), f"{run['single']:g}",
@@ -255,8 +294,7 @@ def plan_section(plan, recorded=None, limits=None):
         pools = ", ".join(f"{pool} {count}" for pool, count in setting.items() if pool not in ("name", "slots", "proposed"))
         results = []
         for new in (False, True):
-            jobs, slots = plan_runs(plan, setting, new)
-            ended, whole, peak = load_plan(jobs, slots)
+            ended, whole, peak = whole_plan(plan, setting, new)
             results.append((whole, peak))
             ends[setting["name"]] = whole
             walls[setting["name"], new] = {name: end - start for name, (start, end) in ended.items()}
@@ -307,7 +345,7 @@ def calibration(plan, planned, recorded):
 def recorded_key(run):
     """(bench, corner) of a planned run, from its bench and the last word of its name."""
     corner = run["name"].split()[-1]
-    return (run["bench"], corner) if "bench" in run and corner in CORNERS else None
+    return (run["bench"], corner) if "bench" in run and corner in CORNERS and not run.get("after") else None
 
 
 def needed_time_outs(plan, planned, recorded, factor=1.0):
@@ -325,7 +363,21 @@ def needed_time_outs(plan, planned, recorded, factor=1.0):
 
 
 # DOCUMENT
-def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.py"):
+def fault_table(found, limits):
+    """The faults' runs with the time-out of the bench that each reruns; a command of its own has signoff's."""
+    cells = []
+    for (fault, bench, corner), wall in sorted(found.items()):
+        if bench == "command":
+            cells.append([fault, "own command", "", f"{wall:.1f}", "signoff's", ""])
+            continue
+        if bench not in limits:
+            raise TimingError(f"fault {fault} reran bench {bench}, which has no time-out in the configuration")
+        ratio = limits[bench] / wall if wall > 0 else math.inf
+        cells.append([fault, bench, corner, f"{wall:.1f}", f"{limits[bench]:.0f}", f"{ratio:.2f}"])
+    return list_table(["Fault", "Rerun", "Corner", "Wall minutes", "Time-out minutes", "Time-out over wall"], cells)
+
+
+def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.py", faults=None, limits=None):
     least = rows[0]
     flagged = [row for row in rows if row[4] < HEADROOM]
     longest = max(rows, key=lambda row: row[2])
@@ -352,6 +404,10 @@ def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.
         lines.append(f"{len(flagged)} of {len(rows)} runs have a time-out under {HEADROOM:g} times their wall time.")
     else:
         lines.append(f"Every time-out is at least {HEADROOM:g} times its run's wall time.")
+    if faults:
+        lines += ["", "Each planted fault runs once every bench has ended, in a copy of the project, and reruns the bench of",
+                  "the row that must catch it at that row's corner, or a command of its own, so its wall time adds to",
+                  "the sign-off's:", "", fault_table(faults, limits), ""]
     return "\n".join(lines + ["", *plan_text]).rstrip() + "\n"
 
 
@@ -362,6 +418,7 @@ def main(argv=None):
     source.add_argument("--recorded", type=Path, help="an earlier doc/ci_timing.rst whose wall times are to be kept")
     parser.add_argument("--run", required=True, help="what was run, for the text")
     parser.add_argument("--elapsed", required=True, type=int, help="minutes that .ci/run printed")
+    parser.add_argument("--faults", type=Path, help="the sign-off run's faults folder, build/signoff/gazfa/faults")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "gazfa.toml")
     parser.add_argument("--plan", type=Path, help="a load plan (TOML) to compute and add")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "ci_timing.rst")
@@ -372,7 +429,8 @@ def main(argv=None):
         rows = headroom(found, limits)
         plan_text = plan_section(read_plan(args.plan), found, limits) if args.plan else ()
         command = shlex.join(["python3", "tools/ci_timing.py", *(argv if argv is not None else sys.argv[1:])])
-        args.out.write_text(document(rows, args.run, args.elapsed, plan_text, command))
+        faults = fault_minutes(args.faults) if args.faults else None
+        args.out.write_text(document(rows, args.run, args.elapsed, plan_text, command, faults, limits))
     except TimingError as failure:
         print(f"ci_timing: {failure}", file=sys.stderr)
         return 1
