@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic
 
-.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report datasheet pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -70,6 +70,17 @@ wire_loads: setup osdi
 
 wire_loads_report:
 	$(PYTHON) tools/wire_loads.py report $(WIRE_REFERENCES)
+
+# DATASHEET
+# RUN is a sign-off run folder, COMMIT the commit that it ran and RUN_COMMAND the command that made it.
+# The sheet and the tuning curves are written from the run alone, so a later run needs no other change.
+RUN ?= build/signoff/gazfa
+RUN_COMMAND ?= bash .ci/run
+
+datasheet: setup
+	@test -n "$(COMMIT)" || { echo "datasheet: give COMMIT, the commit of the run in $(RUN)"; exit 1; }
+	$(PYTHON) tools/plot_tuning.py $(RUN) doc/plots/tuning_curves.png --commit $(COMMIT)
+	$(PYTHON) tools/datasheet.py $(RUN) --commit $(COMMIT) --command '$(RUN_COMMAND)'
 
 pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
