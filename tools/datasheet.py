@@ -158,8 +158,9 @@ def read_configuration(path):
         top = tomllib.load(handle)
     parts = []
     if "include" in top:
-        included = ROOT / top["include"] if not (path.parent / Path(top["include"]).name).is_file() \
-            else path.parent / Path(top["include"]).name
+        included = ROOT / top["include"]
+        if not included.is_file():
+            raise DatasheetError(f"{path}: included {top['include']} is missing")
         with open(included, "rb") as handle:
             parts.append(tomllib.load(handle))
     parts.append(top)
@@ -566,15 +567,22 @@ def operation_section(context):
         "or when lock is not reached within 2 us of the search, and the IP then parks in FAILED with the pump "
         "off and SAFE high.",
         "",
+        "### Lock and loss of lock",
+        "",
+        "The FB count is sampled on the falling edge of REF, because in lock every FB edge sits on a rising "
+        "edge. LOCKED rises after two windows of 32 REF cycles in a row with exactly 32 FB edges, 0.26 us at "
+        "the earliest. Lock is lost after a window of 256 REF cycles off by more than one count (0.4%) or a "
+        "net slip of two FB edges. The logic bench flags a ring 1% off after about 0.6 us and one 2.5% off "
+        "after about 0.26 us.",
+        "",
         "### SAFE and relock",
         "",
         "SAFE is low only in LOCK. While it is high the phase pointer steps 16 phases a cycle, so CLK_OUT is "
         "the ring frequency halved (at most 2.0 GHz for a ring up to 4 GHz), and the synth logic is held in "
         "reset. Every way out of LOCK passes SAFE_WAIT, which raises SAFE at once and keeps BAND, HOLD and "
         "PUMP_EN for 8 REF cycles, because the pointer takes SAFE through two flops on LOAD, 5 to 9 output "
-        "cycles after it rises. A loss of lock is a window of 256 REF cycles off by more than one count "
-        "(0.4%) or a slip of two FB edges. With auto_relock set the IP then runs a whole new calibration, "
-        "and otherwise it waits in LOST for CONTROL.relock. SAFE falls only at a LOAD edge, and with "
+        "cycles after it rises. After a loss of lock with auto_relock set, the IP runs a whole new "
+        "calibration, precharge and search included, and otherwise it waits in LOST for CONTROL.relock. SAFE falls only at a LOAD edge, and with "
         "ramp_enable set the first word after it is the slowest (15.999999), from which the ramp moves to "
         "the target.",
         "",
@@ -608,12 +616,12 @@ def operation_section(context):
     ]
     rows = [
         rule("Cold start, RSTB to LOCKED, band search included (model.lock_us)", "model", "lock_us", "us"),
-        rule("First count window of the band search opens", "model", "first_window_us", "us"),
-        rule("Filter within 1 mV of VHOLD after the precharge starts", "model", "precharge_us", "us"),
-        rule("Relock after CONTROL.relock, RSTB-free", "model", "relock_us", "us"),
-        rule("REF stopped to REF_LOST", "model", "ref_lost_latency_ns", "ns"),
-        rule("VCTRL droop over 1 us without REF", "model", "ref_lost_droop_mv", "mV"),
-        rule("Relock after REF returns", "model", "ref_relock_us", "us"),
+        rule("RSTB to the first count window of the band search", "model", "first_window_us", "us"),
+        rule("RSTB to the filter within 1 mV of VHOLD", "model", "precharge_us", "us"),
+        rule("CONTROL.relock write to LOCKED again", "model", "relock_us", "us"),
+        rule("Last REF edge to REF_LOST", "model", "ref_lost_latency_ns", "ns"),
+        rule("VCTRL droop while REF is stopped", "model", "ref_lost_droop_mv", "mV"),
+        rule("REF back to LOCKED again", "model", "ref_relock_us", "us"),
         rule("Lock held through a ramp from -20 C to 110 C after a cold lock (1 = held)", "model",
              "temperature_ramp_locked", ""),
         rule("Shortest QUARTER period while SAFE is high", "model", "quarter_min_safe_ns", "ns"),
@@ -1000,6 +1008,8 @@ def notes_section(context):
     filter_cells = ", ".join(
         f"{run.text('model', corner, 'filter_r_ohm')} ohm, {run.text('model', corner, 'filter_c1_pf')} pF and "
         f"{run.text('model', corner, 'filter_c2_pf')} pF at {corner}" for corner in names)
+    total_capacitance = round(run.value("model", names[0], "filter_c1_pf") + run.value("model", names[0],
+                                                                                        "filter_c2_pf"), 1)
     fixed = []
     for corner in names:
         header = run.log("regulator", corner).lines[0] if run.log("regulator", corner).lines else ""
@@ -1021,9 +1031,10 @@ def notes_section(context):
         f"- Ring gain. The plan assumed {PLAN_KVCO_GHZ_PER_V:g} GHz/V. The regulated ring runs on VREG near "
         f"threshold, and its gain in the band in use is {min(gains):.1f} to {max(gains):.1f} GHz/V at the "
         f"corners ({min(crossing_gains):.1f} to {max(crossing_gains):.1f} GHz/V at the crossings), schematic, "
-        f"ring bench. The filter is recomputed for it, which gives {filter_cells} (model), "
-        "so the filter holds about 354 pF before spread. The same gain makes the regulator's noise count five "
-        "times more than planned, so the regulator has a noise target of its own.",
+        f"ring bench. The filter is recomputed for it, which gives {filter_cells} (model), so the filter "
+        f"holds {total_capacitance:g} pF at {names[0]}. The same gain makes the regulator's noise count "
+        f"about {gains[0] / PLAN_KVCO_GHZ_PER_V:.0f} times more than planned, and the regulator therefore has a "
+        "noise target of its own.",
         f"- Temperature drift. At fixed VCTRL the ring moves {min(drifts):+.1f}% to {max(drifts):+.1f}% from "
         f"-20 C to 110 C at the corners ({min(crossing_drifts):+.1f}% to {max(crossing_drifts):+.1f}% at the "
         f"crossings) against the {PLAN_DRIFT_PCT:g}% of the plan (schematic, ring bench). At this gain that is "

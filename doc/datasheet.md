@@ -90,9 +90,13 @@ Address 7 reads 0. The sequencer states read in STATUS are:
 
 With EN high and RSTB released, the sequencer holds both filter capacitors at VHOLD (0.607 x VDD) with the pump off, and after 100 REF cycles starts the band search. Four probes of 32 REF cycles find the slowest band that still counts fast at VHOLD, and that band and its neighbour are then counted over 64 REF cycles each. The count nearer 64 wins. The loop is then closed, and LOCKED rises after two windows of 32 REF cycles with exactly 32 FB edges. Calibration fails when the search ends at band 0 or 15 with the count still more than REACH counts on the wrong side of 64, or when lock is not reached within 2 us of the search, and the IP then parks in FAILED with the pump off and SAFE high.
 
+### Lock and loss of lock
+
+The FB count is sampled on the falling edge of REF, because in lock every FB edge sits on a rising edge. LOCKED rises after two windows of 32 REF cycles in a row with exactly 32 FB edges, 0.26 us at the earliest. Lock is lost after a window of 256 REF cycles off by more than one count (0.4%) or a net slip of two FB edges. The logic bench flags a ring 1% off after about 0.6 us and one 2.5% off after about 0.26 us.
+
 ### SAFE and relock
 
-SAFE is low only in LOCK. While it is high the phase pointer steps 16 phases a cycle, so CLK_OUT is the ring frequency halved (at most 2.0 GHz for a ring up to 4 GHz), and the synth logic is held in reset. Every way out of LOCK passes SAFE_WAIT, which raises SAFE at once and keeps BAND, HOLD and PUMP_EN for 8 REF cycles, because the pointer takes SAFE through two flops on LOAD, 5 to 9 output cycles after it rises. A loss of lock is a window of 256 REF cycles off by more than one count (0.4%) or a slip of two FB edges. With auto_relock set the IP then runs a whole new calibration, and otherwise it waits in LOST for CONTROL.relock. SAFE falls only at a LOAD edge, and with ramp_enable set the first word after it is the slowest (15.999999), from which the ramp moves to the target.
+SAFE is low only in LOCK. While it is high the phase pointer steps 16 phases a cycle, so CLK_OUT is the ring frequency halved (at most 2.0 GHz for a ring up to 4 GHz), and the synth logic is held in reset. Every way out of LOCK passes SAFE_WAIT, which raises SAFE at once and keeps BAND, HOLD and PUMP_EN for 8 REF cycles, because the pointer takes SAFE through two flops on LOAD, 5 to 9 output cycles after it rises. After a loss of lock with auto_relock set, the IP runs a whole new calibration, precharge and search included, and otherwise it waits in LOST for CONTROL.relock. SAFE falls only at a LOAD edge, and with ramp_enable set the first word after it is the slowest (15.999999), from which the ramp moves to the target.
 
 ### Lost reference
 
@@ -112,12 +116,12 @@ The dither adds an offset d to the fraction of each output cycle with |d| <= b =
 | Latency | typical | slow | fast | Source |
 |---|---|---|---|---|
 | Cold start, RSTB to LOCKED, band search included (model.lock_us) | 1.902 us | 1.774 us | 1.774 us | model |
-| First count window of the band search opens | 0.41 us | 0.41 us | 0.41 us | model |
-| Filter within 1 mV of VHOLD after the precharge starts | 0.08897 us | 0.154 us | 0.04997 us | model |
-| Relock after CONTROL.relock, RSTB-free | 1.928 us | 1.8 us | 2.056 us | model |
-| REF stopped to REF_LOST | 40.3 ns | 40.51 ns | 40.39 ns | model |
-| VCTRL droop over 1 us without REF | 4.139 mV | 4.092 mV | 4.634 mV | model |
-| Relock after REF returns | 1.806 us | 1.806 us | 2.062 us | model |
+| RSTB to the first count window of the band search | 0.41 us | 0.41 us | 0.41 us | model |
+| RSTB to the filter within 1 mV of VHOLD | 0.08897 us | 0.154 us | 0.04997 us | model |
+| CONTROL.relock write to LOCKED again | 1.928 us | 1.8 us | 2.056 us | model |
+| Last REF edge to REF_LOST | 40.3 ns | 40.51 ns | 40.39 ns | model |
+| VCTRL droop while REF is stopped | 4.139 mV | 4.092 mV | 4.634 mV | model |
+| REF back to LOCKED again | 1.806 us | 1.806 us | 2.062 us | model |
 | Lock held through a ramp from -20 C to 110 C after a cold lock (1 = held) | 1 | 1 | 1 | model |
 | Shortest QUARTER period while SAFE is high | 2.838 ns | 2.9 ns | 2.335 ns | model |
 | Shortest QUARTER period in lock | 1.998 ns | 1.996 ns | 1.999 ns | model |
@@ -366,7 +370,7 @@ Every bench with a wire load ran again with 0.30 fF on every local net, at commi
 
 These depart from the plan, with the figures that show the cost.
 
-- Ring gain. The plan assumed 3 GHz/V. The regulated ring runs on VREG near threshold, and its gain in the band in use is 12.7 to 17.3 GHz/V at the corners (12.7 to 17.9 GHz/V at the crossings), schematic, ring bench. The filter is recomputed for it, which gives 526 ohm, 343 pF and 11 pF at typical, 604.9 ohm, 377.3 pF and 12.1 pF at slow, 447.1 ohm, 308.7 pF and 9.9 pF at fast (model), so the filter holds about 354 pF before spread. The same gain makes the regulator's noise count five times more than planned, so the regulator has a noise target of its own.
+- Ring gain. The plan assumed 3 GHz/V. The regulated ring runs on VREG near threshold, and its gain in the band in use is 12.7 to 17.3 GHz/V at the corners (12.7 to 17.9 GHz/V at the crossings), schematic, ring bench. The filter is recomputed for it, which gives 526 ohm, 343 pF and 11 pF at typical, 604.9 ohm, 377.3 pF and 12.1 pF at slow, 447.1 ohm, 308.7 pF and 9.9 pF at fast (model), so the filter holds 354 pF at typical. The same gain makes the regulator's noise count about 5 times more than planned, and the regulator therefore has a noise target of its own.
 - Temperature drift. At fixed VCTRL the ring moves +12.3% to +13.3% from -20 C to 110 C at the corners (+11.9% to +13.3% at the crossings) against the 3% of the plan (schematic, ring bench). At this gain that is about 25 mV of the 150 mV window, the bands still reach more than 30% each side of VHOLD, and the model holds lock through a ramp from -20 C to 110 C at every corner.
 - Regulator bench gain. The regulator bench turns VREG noise into jitter with a fixed ring gain for each process: 15.0 GHz/V at typical (the ring bench measures 15.665), 12.2 GHz/V at slow (the ring bench measures 12.705), 17.1 GHz/V at fast (the ring bench measures 17.302). At the fast-hot crossings the ring measures about 13 GHz/V, so the bench's jitter estimate there is pessimistic. The model's budget uses the gain that it fits.
 
