@@ -106,6 +106,23 @@ def test_garbled_figure_line_fails(run):
         sheet(run)
 
 
+def test_garbled_line_of_another_tool_is_left_alone(run):
+    edit(run / "spec" / "model" / "typical" / "command.log", "jitter_ps = 2.453", "design = gazfa\njitter_ps = 2.453")
+    assert "| 2.453 ps |" in sheet(run)
+
+
+def test_figure_printed_twice_fails(run):
+    edit(run / "spec" / "model" / "typical" / "command.log", "jitter_ps = 2.453", "jitter_ps = 2.453\njitter_ps = 2.5")
+    with pytest.raises(datasheet.DatasheetError, match="printed twice"):
+        sheet(run)
+
+
+def test_garbled_logic_case_fails(run):
+    edit(run / "spec" / "logic" / "typical" / "command.log", "case_midway = 1", "case_midway = passed")
+    with pytest.raises(datasheet.DatasheetError, match="case_midway"):
+        sheet(run)
+
+
 def test_figure_that_is_not_finite_fails(run):
     edit(run / "spec" / "model" / "typical" / "command.log", "jitter_ps = 2.453", "jitter_ps = nan")
     with pytest.raises(datasheet.DatasheetError, match="not a finite number"):
@@ -227,6 +244,12 @@ def test_sigma_is_computed_when_the_bench_prints_none(run):
     text = sheet(run)
     assert "from the bench's seed table" in text
     assert re.search(r"Random sigma of one adjacent spacing \| 1\.07\d ps", text)
+
+
+def test_garbled_sigma_fails_rather_than_being_computed(run):
+    edit(run / "spec" / "spacing" / "typical" / "command.log", "random_sigma_ps = 1.072", "random_sigma_ps = 1.0.72")
+    with pytest.raises(datasheet.DatasheetError, match="random_sigma_ps"):
+        sheet(run)
 
 
 def test_garbled_seed_line_fails(run):

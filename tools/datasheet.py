@@ -40,13 +40,17 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 
 
 class Log:
-    """Figures of one command.log, each with the text that the bench printed."""
+    """Figures of one command.log, each with the text that the bench printed.
+
+    A name = value line whose value is no finite number, or a name printed twice, fails when the sheet
+    asks for that name. Other tools' lines in the same log (ngspice, OpenROAD) then never stop the sheet."""
 
     def __init__(self, path):
         self.path = Path(path)
         if not self.path.is_file():
             raise DatasheetError(f"{self.path}: missing")
         self.figures = {}
+        self.faults = {}
         self.lines = self.path.read_text().splitlines()
         for number, line in enumerate(self.lines, 1):
             match = FIGURE_LINE.match(line)
@@ -56,22 +60,33 @@ class Log:
             try:
                 value = float(text)
             except ValueError:
-                raise DatasheetError(f"{self.path}:{number}: unparsed figure line {line!r}") from None
+                self.faults[name] = f"{self.path}:{number}: unparsed figure line {line!r}"
+                continue
             if not math.isfinite(value):
-                raise DatasheetError(f"{self.path}:{number}: {name} is not a finite number")
-            if name in self.figures:
-                raise DatasheetError(f"{self.path}:{number}: {name} printed twice")
-            self.figures[name] = (value, text)
+                self.faults[name] = f"{self.path}:{number}: {name} is not a finite number"
+            elif name in self.figures:
+                self.faults[name] = f"{self.path}:{number}: {name} printed twice"
+            else:
+                self.figures[name] = (value, text)
+
+    def figure(self, name):
+        if name in self.faults:
+            raise DatasheetError(self.faults[name])
+        if name not in self.figures:
+            raise DatasheetError(f"{self.path}: no figure {name}")
+        return self.figures[name]
 
     def value(self, name):
-        if name not in self.figures:
-            raise DatasheetError(f"{self.path}: no figure {name}")
-        return self.figures[name][0]
+        return self.figure(name)[0]
 
     def text(self, name):
-        if name not in self.figures:
-            raise DatasheetError(f"{self.path}: no figure {name}")
-        return self.figures[name][1]
+        return self.figure(name)[1]
+
+    def has(self, name):
+        return name in self.figures or name in self.faults
+
+    def names(self):
+        return set(self.figures) | set(self.faults)
 
 
 class Run:
@@ -633,7 +648,7 @@ def operation_section(context):
     lines += table(["Latency"] + names + ["Source"], rows)
     initial = ", ".join(f"{run.text('loop', corner, 'initial_error_ps')} ps at {corner}" for corner in names)
     logic = run.log("logic", names[0])
-    cases = sorted(name for name in logic.figures if name.startswith("case_"))
+    cases = sorted(name for name in logic.names() if name.startswith("case_"))
     passed = [name for name in cases if logic.value(name) == 1]
     missed = [name[len("case_"):] for name in cases if logic.value(name) != 1]
     lines += [
@@ -804,7 +819,7 @@ def spacing_section(context):
     limit = next(row for row in rows if row["figure"] == "spacing.error_ps")["max"]
     seeds, nominal = seed_table(log)
     sample, held = spread(seeds, nominal)
-    if "random_sigma_ps" in log.figures:
+    if log.has("random_sigma_ps"):
         sigma = log.value("random_sigma_ps")
         how = "as the spacing bench prints it (random_sigma_ps)"
     else:
@@ -813,7 +828,7 @@ def spacing_section(context):
                "its value in the run without mismatch, over every seed")
     systematic = [value - 50.0 for value in nominal]
     fractions = [(label, value, part_fraction(value, limit, systematic))
-                 for label, value in (("as printed" if "random_sigma_ps" in log.figures else "from the table",
+                 for label, value in (("as printed" if log.has("random_sigma_ps") else "from the table",
                                        sigma), ("each seed's sum held", held))]
     lines = [
         "## Phase spacing under mismatch",
