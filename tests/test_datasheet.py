@@ -222,6 +222,12 @@ def test_part_fraction_needs_a_positive_sigma():
         datasheet.part_fraction(0.0, 4.0, [0.0] * 8)
 
 
+def test_sigma_for_a_share_inverts_the_share():
+    sigma = datasheet.sigma_for(5.067e-4, 4.0, [0.0] * 8)
+    assert sigma == pytest.approx(1.0, rel=1e-3)
+    assert datasheet.sigma_for(1e-6, 4.0, [0.0] * 8) == pytest.approx(0.756, rel=0.01)
+
+
 def test_spread_known_answer():
     nominal = [50.0] * 8
     seeds = {f"spacing-{k:02d}": [51.0, 49.0] * 4 for k in range(10)}
@@ -243,7 +249,7 @@ def test_sigma_is_computed_when_the_bench_prints_none(run):
     edit(run / "spec" / "spacing" / "typical" / "command.log", "random_sigma_ps = 1.072\n", "")
     text = sheet(run)
     assert "from the bench's seed table" in text
-    assert re.search(r"Random sigma of one adjacent spacing \| 1\.07\d ps", text)
+    assert re.search(r"Random sigma of one adjacent spacing \| 1\.07\d ps \| computed from the seed table", text)
 
 
 def test_garbled_sigma_fails_rather_than_being_computed(run):

@@ -29,6 +29,7 @@ SOURCE_BY_FIGURE = {"loop.model_error_pct": "schematic and model"}
 PLAN_KVCO_GHZ_PER_V = 3.0
 PLAN_DRIFT_PCT = 3.0
 TILES = 1000
+YIELD = 0.999
 
 
 class DatasheetError(Exception):
@@ -820,16 +821,36 @@ def spacing_section(context):
     seeds, nominal = seed_table(log)
     sample, held = spread(seeds, nominal)
     if log.has("random_sigma_ps"):
-        sigma = log.value("random_sigma_ps")
+        sigma, label = log.value("random_sigma_ps"), "the bench's sigma"
         how = "as the spacing bench prints it (random_sigma_ps)"
     else:
-        sigma = sample
+        sigma, label = sample, "the sigma of the seed table"
         how = ("from the bench's seed table, as the sample standard deviation of every adjacent spacing less "
                "its value in the run without mismatch, over every seed")
     systematic = [value - 50.0 for value in nominal]
-    fractions = [(label, value, part_fraction(value, limit, systematic))
-                 for label, value in (("as printed" if log.has("random_sigma_ps") else "from the table",
-                                       sigma), ("each seed's sum held", held))]
+    estimates = [(label, sigma), ("the sigma with sums held", held)]
+    error = 1 / math.sqrt(2 * len(seeds) * 7)
+    target = 1 - YIELD ** (1 / TILES)
+    needed = sigma_for(target, limit, systematic)
+    body = [
+        ["Seeds", str(len(seeds)), "schematic, spacing bench"],
+        ["Worst adjacent spacing error over the seeds (spacing.error_ps)",
+         f"{log.text('error_ps')} ps (seed {log.text('error_seed')}, ph{int(log.value('error_phase'))} to "
+         f"ph{(int(log.value('error_phase')) + 1) % 8})", "schematic, spacing bench"],
+        ["Systematic error, no mismatch", f"{log.text('systematic_error_ps')} ps", "schematic, spacing bench"],
+        ["Random sigma of one adjacent spacing", f"{number(sigma, 4)} ps",
+         "schematic, spacing bench" if log.has("random_sigma_ps") else "computed from the seed table"],
+        ["Random sigma with each seed's eight spacings tied by their sum (sums held)", f"{number(held, 4)} ps",
+         "computed from the seed table"],
+    ]
+    for name, value in estimates:
+        fraction = part_fraction(value, limit, systematic)
+        body.append([f"Share of parts with a spacing over {limit:g} ps, {name}",
+                     f"{number(fraction, 3)} (1 in {number(1 / fraction, 3)})", "computed"])
+        body.append([f"Chance that a chip of {TILES} tiles holds such a tile, {name}",
+                     number(1 - (1 - fraction) ** TILES, 3), "computed"])
+    body.append([f"Sigma at which a chip of {TILES} tiles holds none with {100 * YIELD:g}% probability",
+                 f"{number(needed, 3)} ps", "computed"])
     lines = [
         "## Phase spacing under mismatch",
         "",
@@ -838,41 +859,43 @@ def spacing_section(context):
         "at 20 nm), with no trim. Every spacing is scaled to 2.5 GHz, so a small lock error drops out.",
         "",
     ]
-    lines += table(["Figure", "Value", "Source"], [
-        ["Seeds", str(len(seeds)), "schematic, spacing bench"],
-        ["Worst adjacent spacing error over the seeds (spacing.error_ps)",
-         f"{log.text('error_ps')} ps (seed {log.text('error_seed')}, ph{int(log.value('error_phase'))} to "
-         f"ph{(int(log.value('error_phase')) + 1) % 8})", "schematic, spacing bench"],
-        ["Systematic error, no mismatch", f"{log.text('systematic_error_ps')} ps", "schematic, spacing bench"],
-        ["Random sigma of one adjacent spacing", f"{number(sigma, 4)} ps ({how.split(' (')[0]})",
-         "schematic, spacing bench"],
-        ["Random sigma with each seed's eight spacings tied by their sum", f"{number(held, 4)} ps",
-         "computed from the seed table"],
-    ] + [[f"Expected share of parts with a spacing over {limit:g} ps, sigma {label}",
-          f"{number(fraction, 3)} (1 in {number(1 / fraction, 3)})", "computed"]
-         for label, _, fraction in fractions]
-         + [[f"Chance that a chip of {TILES} tiles holds a tile over {limit:g} ps, sigma {label}",
-             f"{number(1 - (1 - fraction) ** TILES, 3)}", "computed"] for label, _, fraction in fractions])
+    lines += table(["Figure", "Value", "Source"], body)
+    higher = part_fraction(sigma * (1 + error), limit, systematic) / part_fraction(sigma, limit, systematic)
     lines += [
         "",
-        f"The sigma is taken {how}. The second estimate divides the sum of squared offsets by 7 a seed, "
-        "since the eight spacings of a seed always add up to one period, and it is the pessimistic one.",
+        f"The sigma is taken {how}. The second estimate divides the sum of squared offsets by 7 for each "
+        "seed, because the eight spacings of a seed always add up to one period, and it is the pessimistic one.",
         "",
         f"The share of parts over the limit L = {limit:g} ps is",
         "",
         "    P = 1 - prod_k [1 - Q((L - m_k) / sigma) - Q((L + m_k) / sigma)],   k = 0..7",
         "",
         "where Q is the Gaussian upper tail and m_k the systematic error of spacing k in the run without "
-        "mismatch. It assumes that each spacing error is Gaussian with the same sigma, that the eight "
-        "spacings of a part are independent (adjacent spacings share an edge and are in fact negatively "
-        "correlated, so the product errs slightly high), and that the sigma of "
-        f"{len(seeds)} seeds is the population's (its own standard error is about "
-        f"{100 / math.sqrt(2 * len(seeds) * 7):.0f}%, and the tail moves by a factor of two or more for that "
-        "change). The row is met on its seeds. For a chip of many tiles the tail, not the worst seed, "
-        "sets the yield.",
+        "mismatch. It assumes that:",
+        "",
+        "- each spacing error is Gaussian, with the same sigma for all eight spacings,",
+        "- the eight spacings of a part are independent, while adjacent spacings share an edge and are in "
+        "fact negatively correlated, so the product errs slightly high,",
+        f"- the sigma of {len(seeds)} seeds is the population's. Its own standard error is about "
+        f"{100 * error:.0f}%, and a sigma that much higher multiplies P by {higher:.1f}.",
+        "",
+        f"A chip of {TILES} tiles holds no tile over the limit with probability (1 - P)^{TILES}. The row is "
+        "met on its seeds, but for a chip of many tiles the tail, not the worst seed, sets the yield.",
         "",
     ]
     return lines
+
+
+def sigma_for(share, limit, systematic):
+    """Sigma (ps) at which the share of parts over the limit is the given one, by bisection."""
+    low, high = 1e-3, limit
+    for _ in range(100):
+        middle = (low + high) / 2
+        if part_fraction(middle, limit, systematic) > share:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def noise_section(context):

@@ -246,20 +246,27 @@ The spacing bench runs the ring, its buffers and the divider at typical without 
 | Seeds | 30 | schematic, spacing bench |
 | Worst adjacent spacing error over the seeds (spacing.error_ps) | 2.969 ps (seed 1, ph2 to ph3) | schematic, spacing bench |
 | Systematic error, no mismatch | 0.006 ps | schematic, spacing bench |
-| Random sigma of one adjacent spacing | 1.072 ps (as the spacing bench prints it) | schematic, spacing bench |
-| Random sigma with each seed's eight spacings tied by their sum | 1.143 ps | computed from the seed table |
-| Expected share of parts with a spacing over 4 ps, sigma as printed | 0.00152 (1 in 657) | computed |
-| Expected share of parts with a spacing over 4 ps, sigma each seed's sum held | 0.00374 (1 in 267) | computed |
-| Chance that a chip of 1000 tiles holds a tile over 4 ps, sigma as printed | 0.782 | computed |
-| Chance that a chip of 1000 tiles holds a tile over 4 ps, sigma each seed's sum held | 0.976 | computed |
+| Random sigma of one adjacent spacing | 1.072 ps | schematic, spacing bench |
+| Random sigma with each seed's eight spacings tied by their sum (sums held) | 1.143 ps | computed from the seed table |
+| Share of parts with a spacing over 4 ps, the bench's sigma | 0.00152 (1 in 657) | computed |
+| Chance that a chip of 1000 tiles holds such a tile, the bench's sigma | 0.782 | computed |
+| Share of parts with a spacing over 4 ps, the sigma with sums held | 0.00374 (1 in 267) | computed |
+| Chance that a chip of 1000 tiles holds such a tile, the sigma with sums held | 0.976 | computed |
+| Sigma at which a chip of 1000 tiles holds none with 99.9% probability | 0.757 ps | computed |
 
-The sigma is taken as the spacing bench prints it (random_sigma_ps). The second estimate divides the sum of squared offsets by 7 a seed, since the eight spacings of a seed always add up to one period, and it is the pessimistic one.
+The sigma is taken as the spacing bench prints it (random_sigma_ps). The second estimate divides the sum of squared offsets by 7 for each seed, because the eight spacings of a seed always add up to one period, and it is the pessimistic one.
 
 The share of parts over the limit L = 4 ps is
 
     P = 1 - prod_k [1 - Q((L - m_k) / sigma) - Q((L + m_k) / sigma)],   k = 0..7
 
-where Q is the Gaussian upper tail and m_k the systematic error of spacing k in the run without mismatch. It assumes that each spacing error is Gaussian with the same sigma, that the eight spacings of a part are independent (adjacent spacings share an edge and are in fact negatively correlated, so the product errs slightly high), and that the sigma of 30 seeds is the population's (its own standard error is about 5%, and the tail moves by a factor of two or more for that change). The row is met on its seeds. For a chip of many tiles the tail, not the worst seed, sets the yield.
+where Q is the Gaussian upper tail and m_k the systematic error of spacing k in the run without mismatch. It assumes that:
+
+- each spacing error is Gaussian, with the same sigma for all eight spacings,
+- the eight spacings of a part are independent, while adjacent spacings share an edge and are in fact negatively correlated, so the product errs slightly high,
+- the sigma of 30 seeds is the population's. Its own standard error is about 5%, and a sigma that much higher multiplies P by 2.0.
+
+A chip of 1000 tiles holds no tile over the limit with probability (1 - P)^1000. The row is met on its seeds, but for a chip of many tiles the tail, not the worst seed, sets the yield.
 
 ## Jitter and phase noise
 
