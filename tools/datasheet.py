@@ -28,6 +28,7 @@ SOURCES = {
 SOURCE_BY_FIGURE = {"loop.model_error_pct": "schematic and model"}
 PLAN_KVCO_GHZ_PER_V = 3.0
 PLAN_DRIFT_PCT = 3.0
+WINDOW = (0.35, 0.50)
 TILES = 1000
 YIELD = 0.999
 
@@ -378,6 +379,11 @@ def number(value, digits=3):
         mantissa, exponent = text.split("e")
         return f"{mantissa} x 10^{int(exponent)}"
     return text
+
+
+def span(values, style, unit=""):
+    low, high = format(min(values), style), format(max(values), style)
+    return f"{low}{unit}" if low == high else f"{low}{unit} to {high}{unit}"
 
 
 def with_unit(text, unit):
@@ -781,7 +787,7 @@ def block_section(context):
         line("regulator", "VREG noise at 10 MHz, VHOLD", "regulator", "noise_425mv_1e7hz_nv", "nV/rtHz"),
         line("regulator", "Flicker corner, VHOLD", "regulator", "flicker_corner_425mv_khz", "kHz"),
         line("regulator", "Jitter from VREG noise, worst VCTRL (estimate)", "regulator", "jitter_estimate_ps", "ps"),
-        line("regulator", "Pole of the VREG response", "model", "regulator_pole_mhz", "MHz"),
+        line("regulator", "Pole of the VREG response, ring load at VHOLD", "regulator", "regulator_pole_mhz", "MHz"),
         line("regulator", "Start-up overshoot from a cold filter", "regulator", "startup_overshoot_mv", "mV"),
         line("divider", "Delay, clock to output", "model", "divider_delay_ps", "ps"),
         line("buffer", "Delay, ring phase to buffer output", "model", "buffer_delay_ps", "ps"),
@@ -922,6 +928,11 @@ def noise_section(context):
     overlap = ", ".join(f"{run.text('model', corner, 'noise_pfd_overlap_ps')} ps" for corner in names)
     header, dither = dither_table(context["documents"] / "noise_budget.md")
     paired_noise = dither_row(dither, "Phase noise of the dithered sequence at 1 MHz", header, "Paired")
+    independent_noise = {run.value("model", corner, "noise_dither_noise_1mhz_dbc_hz") for corner in names}
+    match = re.match(r"(-?[\d.]+) dBc/Hz", paired_noise)
+    if not match or len(independent_noise) != 1:
+        raise DatasheetError("noise_budget.md: unparsed paired phase noise, or the model's differs by corner")
+    rise = independent_noise.pop() - float(match.group(1))
     paired_spur = dither_row(dither, "Largest spur with the dither (model.frac_spur_dbc)", header, "Paired")
     lines += [
         "",
@@ -958,8 +969,8 @@ def noise_section(context):
     ])
     lines += [
         "",
-        "The independent dither trades the spur for a random walk of the output's time error, about 46 dB "
-        "more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired and keeps "
+        "The independent dither trades the spur for a random walk of the output's time error, "
+        f"{rise:.0f} dB more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired and keeps "
         "the spur.",
         "",
     ]
@@ -1026,8 +1037,8 @@ def wire_section(context):
     lines = [
         "## Doubled wire loads",
         "",
-        f"Every bench with a wire load ran again with 0.30 fF on every local net, at commit {commit}, "
-        "before the regulator, toggle and pointer of later commits. The rows below are from the Doubled wire "
+        f"Every bench with a wire load ran again with 0.30 fF on every local net, at commit {commit}. Blocks "
+        "changed since then are not in these figures, and the open items say which. The rows below are from the Doubled wire "
         "loads document (section Rows), whose 0.15 fF column is an earlier sign-off run. A negative margin "
         "moved is margin lost. The logic's rows carry no wire load and are left out. The band plan with the "
         "ring slowed to 0.8 of its schematic speed is in the section Band plan at 0.8 of schematic speed "
@@ -1060,6 +1071,15 @@ def notes_section(context):
     if "kvco_ghz_per_v" not in ring or "drift_pct" not in ring:
         raise DatasheetError("crossings.rst: no kvco_ghz_per_v or drift_pct in the ring table")
     crossing_gains = [float(value) for value in ring["kvco_ghz_per_v"]]
+    hot_gains = [gain for case, gain in zip(crossing_header[1:], crossing_gains) if case.startswith("fast-hot")]
+    if not hot_gains:
+        raise DatasheetError("crossings.rst: no fast-hot case in the ring table")
+    shifts = [run.value("ring", corner, "drift_pct") / 100 * run.value("ring", corner, "lock_frequency_ghz")
+              / run.value("ring", corner, "kvco_ghz_per_v") * 1000 for corner in names]
+    reaches = [run.value("ring", corner, "band_reach_pct") for corner in names]
+    dropped = [corner for corner in names if run.value("model", corner, "temperature_ramp_locked") != 1]
+    held = ("the model holds lock through a ramp from -20 C to 110 C at every corner" if not dropped else
+            f"the model loses lock in a ramp from -20 C to 110 C at {' and '.join(dropped)}")
     crossing_drifts = [float(value) for value in ring["drift_pct"]]
     lines = [
         "## Design notes",
@@ -1067,21 +1087,21 @@ def notes_section(context):
         "These depart from the plan, with the figures that show the cost.",
         "",
         f"- Ring gain. The plan assumed {PLAN_KVCO_GHZ_PER_V:g} GHz/V. The regulated ring runs on VREG near "
-        f"threshold, and its gain in the band in use is {min(gains):.1f} to {max(gains):.1f} GHz/V at the "
-        f"corners ({min(crossing_gains):.1f} to {max(crossing_gains):.1f} GHz/V at the crossings), schematic, "
+        f"threshold, and its gain in the band in use is {span(gains, '.1f')} GHz/V at the "
+        f"corners ({span(crossing_gains, '.1f')} GHz/V at the crossings), schematic, "
         f"ring bench. The filter is recomputed for it, which gives {filter_cells} (model), so the filter "
         f"holds {total_capacitance:g} pF at {names[0]}. The same gain makes the regulator's noise count "
         f"about {gains[0] / PLAN_KVCO_GHZ_PER_V:.0f} times more than planned, and the regulator therefore has a "
         "noise target of its own.",
-        f"- Temperature drift. At fixed VCTRL the ring moves {min(drifts):+.1f}% to {max(drifts):+.1f}% from "
-        f"-20 C to 110 C at the corners ({min(crossing_drifts):+.1f}% to {max(crossing_drifts):+.1f}% at the "
-        f"crossings) against the {PLAN_DRIFT_PCT:g}% of the plan (schematic, ring bench). At this gain that is "
-        "about 25 mV of the 150 mV window, the bands still reach more than 30% each side of VHOLD, and the "
-        "model holds lock through a ramp from -20 C to 110 C at every corner.",
+        f"- Temperature drift. At fixed VCTRL the ring moves {span(drifts, '+.1f', '%')} from "
+        f"-20 C to 110 C at the corners ({span(crossing_drifts, '+.1f', '%')} at the crossings) against the {PLAN_DRIFT_PCT:g}% of the plan (schematic, ring bench). At the ring's gain that is "
+        f"{span(shifts, '.0f')} mV of the {1000 * (WINDOW[1] - WINDOW[0]):.0f} mV window, the "
+        f"bands still reach at least {min(reaches):.1f}% from VHOLD (band_reach), and "
+        + held + ".",
         "- Regulator bench gain. The regulator bench turns VREG noise into jitter with a fixed ring gain for "
-        "each process: " + ", ".join(fixed) + ". At the fast-hot crossings the ring measures about "
-        f"{min(crossing_gains):.0f} GHz/V, so the bench's jitter estimate there is pessimistic. The model's "
-        "budget uses the gain that it fits.",
+        "each process: " + ", ".join(fixed) + ". At the fast-hot crossings the ring measures "
+        f"{span(hot_gains, '.1f')} GHz/V, so the bench's jitter estimate there is "
+        "pessimistic. The model's budget uses the gain that it fits.",
         "",
     ]
     return lines

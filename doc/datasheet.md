@@ -212,7 +212,7 @@ Figures of the blocks from the benches of the sign-off run.
 | regulator | VREG noise at 10 MHz, VHOLD | 1.800 nV/rtHz | 2.289 nV/rtHz | 1.504 nV/rtHz | schematic, regulator bench |
 | regulator | Flicker corner, VHOLD | 14.2 kHz | 26.9 kHz | 8.5 kHz | schematic, regulator bench |
 | regulator | Jitter from VREG noise, worst VCTRL (estimate) | 1.195 ps | 1.341 ps | 1.063 ps | schematic, regulator bench |
-| regulator | Pole of the VREG response | 1509 MHz | 794.9 MHz | 2208 MHz | model, model bench |
+| regulator | Pole of the VREG response, ring load at VHOLD | 696.9 MHz | 436.6 MHz | 856.2 MHz | schematic, regulator bench |
 | regulator | Start-up overshoot from a cold filter | 16.45 mV | 9.77 mV | 20.92 mV | schematic, regulator bench |
 | divider | Delay, clock to output | 44.13 ps | 56.91 ps | 34.82 ps | model, model bench |
 | buffer | Delay, ring phase to buffer output | 22.12 ps | 21.78 ps | 22.95 ps | model, model bench |
@@ -298,7 +298,7 @@ Phase noise of the synthesizer with the dither on, at a fractional word. The fig
 | Largest fractional spur (model.frac_spur_dbc) | -47.55 dBc | -20.1 dBc at 198 MHz | model; paired from the noise budget document, Deterministic book |
 | Mean of the dithered steps less FREQ, 65536 cycles | -0.0002842 | -9.5e-6 | model; paired from the noise budget document, Deterministic book |
 
-The independent dither trades the spur for a random walk of the output's time error, about 46 dB more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired and keeps the spur.
+The independent dither trades the spur for a random walk of the output's time error, 46 dB more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired and keeps the spur.
 
 ## Crossings
 
@@ -324,7 +324,7 @@ The runs, their commits and commands are in that document's section Runs.
 
 ## Doubled wire loads
 
-Every bench with a wire load ran again with 0.30 fF on every local net, at commit a5dbe73, before the regulator, toggle and pointer of later commits. The rows below are from the Doubled wire loads document (section Rows), whose 0.15 fF column is an earlier sign-off run. A negative margin moved is margin lost. The logic's rows carry no wire load and are left out. The band plan with the ring slowed to 0.8 of its schematic speed is in the section Band plan at 0.8 of schematic speed of the same document, and each block's wire share in its section Wire shares.
+Every bench with a wire load ran again with 0.30 fF on every local net, at commit a5dbe73. Blocks changed since then are not in these figures, and the open items say which. The rows below are from the Doubled wire loads document (section Rows), whose 0.15 fF column is an earlier sign-off run. A negative margin moved is margin lost. The logic's rows carry no wire load and are left out. The band plan with the ring slowed to 0.8 of its schematic speed is in the section Band plan at 0.8 of schematic speed of the same document, and each block's wire share in its section Wire shares.
 
 | Row | Corner | Limit | 0.15 fF | 0.30 fF | Margin moved | Source |
 |---|---|---|---|---|---|---|
@@ -378,8 +378,8 @@ Every bench with a wire load ran again with 0.30 fF on every local net, at commi
 These depart from the plan, with the figures that show the cost.
 
 - Ring gain. The plan assumed 3 GHz/V. The regulated ring runs on VREG near threshold, and its gain in the band in use is 12.7 to 17.3 GHz/V at the corners (12.7 to 17.9 GHz/V at the crossings), schematic, ring bench. The filter is recomputed for it, which gives 526 ohm, 343 pF and 11 pF at typical, 604.9 ohm, 377.3 pF and 12.1 pF at slow, 447.1 ohm, 308.7 pF and 9.9 pF at fast (model), so the filter holds 354 pF at typical. The same gain makes the regulator's noise count about 5 times more than planned, and the regulator therefore has a noise target of its own.
-- Temperature drift. At fixed VCTRL the ring moves +12.3% to +13.3% from -20 C to 110 C at the corners (+11.9% to +13.3% at the crossings) against the 3% of the plan (schematic, ring bench). At this gain that is about 25 mV of the 150 mV window, the bands still reach more than 30% each side of VHOLD, and the model holds lock through a ramp from -20 C to 110 C at every corner.
-- Regulator bench gain. The regulator bench turns VREG noise into jitter with a fixed ring gain for each process: 15.0 GHz/V at typical (the ring bench measures 15.665), 12.2 GHz/V at slow (the ring bench measures 12.705), 17.1 GHz/V at fast (the ring bench measures 17.302). At the fast-hot crossings the ring measures about 13 GHz/V, so the bench's jitter estimate there is pessimistic. The model's budget uses the gain that it fits.
+- Temperature drift. At fixed VCTRL the ring moves +12.3% to +13.3% from -20 C to 110 C at the corners (+11.9% to +13.3% at the crossings) against the 3% of the plan (schematic, ring bench). At the ring's gain that is 19 to 24 mV of the 150 mV window, the bands still reach at least 36.9% from VHOLD (band_reach), and the model holds lock through a ramp from -20 C to 110 C at every corner.
+- Regulator bench gain. The regulator bench turns VREG noise into jitter with a fixed ring gain for each process: 15.0 GHz/V at typical (the ring bench measures 15.665), 12.2 GHz/V at slow (the ring bench measures 12.705), 17.1 GHz/V at fast (the ring bench measures 17.302). At the fast-hot crossings the ring measures 13.1 GHz/V, so the bench's jitter estimate there is pessimistic. The model's budget uses the gain that it fits.
 
 ## Open items
 
