@@ -616,10 +616,13 @@ def operation_section(context):
         "",
         "### Frequency words, ramp and dither",
         "",
-        "A FREQ written with ramp_enable clear is launched at the next QUARTER edge and sets the next output "
-        "cycle. With ramp_enable set, FREQ moves by 2^k LSBs of r each logic cycle (four output cycles), so a "
-        "change of dF takes dF x 2^(20 - k) logic cycles. At the reset k of 14 the whole range takes 384 "
-        "logic cycles, about 1 us. A step of 2^24 or more applies the word at once.",
+        "A FREQ write crosses to the QUARTER domain by a toggle handshake. With ramp_enable clear the word is "
+        "launched at the next QUARTER edge after it arrives, and the pointer loads it one output cycle later, "
+        "so it sets the very next output cycle (synth.switch_cycles). With ramp_enable set, the launched word "
+        "moves toward FREQ by 2^k LSBs of r each logic cycle (four output cycles), so a change of dF takes "
+        "dF x 2^(20 - k) logic cycles. At the reset k of 14 the whole range takes 384 logic cycles, about "
+        "1 us, and a k of 24 or more applies the word at once. A FREQ with I below 10 is refused and flagged, "
+        "and the last good word stays in force.",
         "",
         "The dither adds an offset d to the fraction of each output cycle with |d| <= b = min(D, r, 1 - r), "
         "so every step is I or I + 1 phases, and FREQ = I exactly gets none. The offsets come from a 64-bit "
