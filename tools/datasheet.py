@@ -604,7 +604,8 @@ def operation_section(context):
         "reset. Every way out of LOCK passes SAFE_WAIT, which raises SAFE at once and keeps BAND, HOLD and "
         "PUMP_EN for 8 REF cycles, because the pointer takes SAFE through two flops on LOAD, 5 to 9 output "
         "cycles after it rises. After a loss of lock with auto_relock set, the IP runs a whole new "
-        "calibration, precharge and search included, and otherwise it waits in LOST for CONTROL.relock. SAFE falls only at a LOAD edge, and with "
+        "calibration, precharge and search included, and otherwise it waits in LOST for CONTROL.relock. "
+        "SAFE falls only at a LOAD edge, and with "
         "ramp_enable set the first word after it is the slowest (15.999999), from which the ramp moves to "
         "the target.",
         "",
@@ -973,7 +974,8 @@ def noise_section(context):
     lines += [
         "",
         "The independent dither trades the spur for a random walk of the output's time error, "
-        f"{rise:.0f} dB more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired and keeps "
+        f"{rise:.0f} dB more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired "
+        "and keeps "
         "the spur.",
         "",
     ]
@@ -1041,7 +1043,8 @@ def wire_section(context):
         "## Doubled wire loads",
         "",
         f"Every bench with a wire load ran again with 0.30 fF on every local net, at commit {commit}. Blocks "
-        "changed since then are not in these figures, and the open items say which. The rows below are from the Doubled wire "
+        "changed since then are not in these figures, and the open items say which. The rows below are from "
+        "the Doubled wire "
         "loads document (section Rows), whose 0.15 fF column is an earlier sign-off run. A negative margin "
         "moved is margin lost. The logic's rows carry no wire load and are left out. The band plan with the "
         "ring slowed to 0.8 of its schematic speed is in the section Band plan at 0.8 of schematic speed "
@@ -1097,7 +1100,8 @@ def notes_section(context):
         f"about {gains[0] / PLAN_KVCO_GHZ_PER_V:.0f} times more than planned, and the regulator therefore has a "
         "noise target of its own.",
         f"- Temperature drift. At fixed VCTRL the ring moves {span(drifts, '+.1f', '%')} from "
-        f"-20 C to 110 C at the corners ({span(crossing_drifts, '+.1f', '%')} at the crossings) against the {PLAN_DRIFT_PCT:g}% of the plan (schematic, ring bench). At the ring's gain that is "
+        f"-20 C to 110 C at the corners ({span(crossing_drifts, '+.1f', '%')} at the crossings) against the "
+        f"{PLAN_DRIFT_PCT:g}% of the plan (schematic, ring bench). At the ring's gain that is "
         f"{span(shifts, '.0f')} mV of the {1000 * (WINDOW[1] - WINDOW[0]):.0f} mV window, the "
         f"bands still reach at least {min(reaches):.1f}% from VHOLD (band_reach), and "
         + held + ".",

@@ -60,7 +60,8 @@ def draw(run, output, commit):
             axis.plot(vctrl, curves[band], "o", color=colours[band], markersize=2.5)
         axis.axhline(TARGET_GHZ, color="black", linewidth=0.8, linestyle="--")
         axis.axvline(log.value("vhold_supply_v"), color="grey", linewidth=0.8, linestyle=":")
-        axis.plot(log.value("vctrl_lock_v"), log.value("lock_frequency_ghz"), "x", color="red", markersize=8, markeredgewidth=2)
+        axis.plot(log.value("vctrl_lock_v"), log.value("lock_frequency_ghz"), "x", color="red", markersize=8,
+                  markeredgewidth=2)
         axis.set_title(f"{corner}: band {in_use} in use, {log.text('kvco_ghz_per_v')} GHz/V", fontsize=9)
         axis.set_xlabel("VCTRL (V)")
         axis.grid(True, linewidth=0.3)
