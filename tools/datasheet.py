@@ -291,11 +291,15 @@ def wire_rows(path):
 
 
 def dither_table(path):
+    """Header, rows and the paired run (command, commit) of the dither results in the noise budget."""
     if not path.is_file():
         raise DatasheetError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    header, rows = markdown_table(lines, "Figure (FREQ 10.1, word 0xA1999A, D = 0.1)", path.name)
-    return header, {row[0]: row[1:] for row in rows}
+    text = path.read_text()
+    header, rows = markdown_table(text.splitlines(), "Figure (FREQ 10.1, word 0xA1999A, D = 0.1)", path.name)
+    match = re.search(r"`(python3 model/interleaving.py --mode paired[^`]*)` at commit (\w+)", text)
+    if not match:
+        raise DatasheetError(f"{path.name}: the run of the paired dither is not named")
+    return header, {row[0]: row[1:] for row in rows}, match.groups()
 
 
 # NUMBERS
@@ -930,7 +934,7 @@ def noise_section(context):
         raise DatasheetError("the reference profile differs between corners")
     floor, knee = floor.pop(), knee.pop()
     overlap = ", ".join(f"{run.text('model', corner, 'noise_pfd_overlap_ps')} ps" for corner in names)
-    header, dither = dither_table(context["documents"] / "noise_budget.md")
+    header, dither, (paired_command, paired_commit) = dither_table(context["documents"] / "noise_budget.md")
     paired_noise = dither_row(dither, "Phase noise of the dithered sequence at 1 MHz", header, "Paired")
     independent_noise = {run.value("model", corner, "noise_dither_noise_1mhz_dbc_hz") for corner in names}
     match = re.match(r"(-?[\d.]+) dBc/Hz", paired_noise)
@@ -955,21 +959,22 @@ def noise_section(context):
         "regulator's pole and the PFD's half-period delay.",
         "",
         "Phase noise of the synthesizer with the dither on, at a fractional word. The figures come from the "
-        "synth logic alone, so they are the same at every corner.",
+        "synth logic alone, so they are the same at every corner. The independent mode is the model bench's "
+        f"(model), and the paired mode comes from `{paired_command}` at commit {paired_commit} (Noise budget "
+        "document, section Deterministic book).",
         "",
     ]
-    lines += table(["Figure (FREQ 10.1, D = 0.1)", "Independent", "Paired", "Source"], [
+    lines += table(["Figure (FREQ 10.1, D = 0.1)", "Independent", "Paired"], [
         ["Phase noise at 1 MHz from the carrier"] + [
             " / ".join(f"{cell} dBc/Hz" for cell in sorted(set(per_corner(context, "model",
                                                                           "noise_dither_noise_1mhz_dbc_hz"))))]
-        + [paired_noise, "model; paired from the noise budget document, Deterministic book"],
+        + [paired_noise],
         ["Largest fractional spur (model.frac_spur_dbc)"] + [
             " / ".join(f"{cell} dBc" for cell in sorted(set(per_corner(context, "model", "frac_spur_dbc"))))]
-        + [paired_spur, "model; paired from the noise budget document, Deterministic book"],
+        + [paired_spur],
         ["Mean of the dithered steps less FREQ, 65536 cycles"] + [
             " / ".join(sorted(set(per_corner(context, "model", "noise_dithered_mean_error"))))]
-        + [dither_row(dither, "Mean of the dithered steps less FREQ, 65536 cycles", header, "Paired"),
-           "model; paired from the noise budget document, Deterministic book"],
+        + [dither_row(dither, "Mean of the dithered steps less FREQ, 65536 cycles", header, "Paired")],
     ])
     lines += [
         "",

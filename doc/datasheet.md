@@ -290,13 +290,13 @@ Assumptions of the budget:
 - The pump and bias noise reaches VCTRL only while UP and DN overlap (53.4 ps, 75.12 ps, 39.65 ps at typical, slow, fast), so white noise keeps that share of its power and flicker its square.
 - Each line is integrated from 10 kHz to 100 MHz, one-sided, through the fitted open loop with the regulator's pole and the PFD's half-period delay.
 
-Phase noise of the synthesizer with the dither on, at a fractional word. The figures come from the synth logic alone, so they are the same at every corner.
+Phase noise of the synthesizer with the dither on, at a fractional word. The figures come from the synth logic alone, so they are the same at every corner. The independent mode is the model bench's (model), and the paired mode comes from `python3 model/interleaving.py --mode paired --folder build/interleaving/paired` at commit 8e4a2bd (Noise budget document, section Deterministic book).
 
-| Figure (FREQ 10.1, D = 0.1) | Independent | Paired | Source |
-|---|---|---|---|
-| Phase noise at 1 MHz from the carrier | -72.3 dBc/Hz | -118.6 dBc/Hz | model; paired from the noise budget document, Deterministic book |
-| Largest fractional spur (model.frac_spur_dbc) | -47.55 dBc | -20.1 dBc at 198 MHz | model; paired from the noise budget document, Deterministic book |
-| Mean of the dithered steps less FREQ, 65536 cycles | -0.0002842 | -9.5e-6 | model; paired from the noise budget document, Deterministic book |
+| Figure (FREQ 10.1, D = 0.1) | Independent | Paired |
+|---|---|---|
+| Phase noise at 1 MHz from the carrier | -72.3 dBc/Hz | -118.6 dBc/Hz |
+| Largest fractional spur (model.frac_spur_dbc) | -47.55 dBc | -20.1 dBc at 198 MHz |
+| Mean of the dithered steps less FREQ, 65536 cycles | -0.0002842 | -9.5e-6 |
 
 The independent dither trades the spur for a random walk of the output's time error, 46 dB more phase noise at 1 MHz. A tile that needs a bounded phase error sets dither_paired and keeps the spur.
 
