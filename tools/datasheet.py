@@ -760,9 +760,11 @@ def row_status(row, status, pending, key):
 def block_section(context):
     run, names = context["run"], context["corner_names"]
 
+    # The model bench measures the blocks on transistors before it fits the model.
     def line(block, label, bench, name, unit, **options):
+        source = "schematic" if bench == "model" else SOURCES[bench]
         return [block, label] + [with_unit(cell, unit) for cell in per_corner(context, bench, name, **options)] \
-            + [f"{SOURCES[bench]}, {bench} bench"]
+            + [f"{source}, {bench} bench"]
 
     typical_only = [names[0]]
     rows = [
@@ -806,7 +808,10 @@ def block_section(context):
         line("synthesizer", "Shortest CLK_OUT low time after a reset release", "synth_release",
              "reset_release_min_low_ps", "ps", corners=typical_only),
     ]
-    lines = ["## Block figures", "", "Figures of the blocks from the benches of the sign-off run.", ""]
+    lines = ["## Block figures", "",
+             "Figures of the blocks from the benches of the sign-off run. The model bench measures each block "
+             "on its own transistor deck at the corner before it fits the behavioural loop, and those "
+             "measurements are given here.", ""]
     lines += table(["Block", "Figure"] + names + ["Source"], rows)
     lines += [
         "",

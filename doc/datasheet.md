@@ -181,7 +181,7 @@ Each row of the specification and each project row of the sign-off configuration
 
 ## Block figures
 
-Figures of the blocks from the benches of the sign-off run.
+Figures of the blocks from the benches of the sign-off run. The model bench measures each block on its own transistor deck at the corner before it fits the behavioural loop, and those measurements are given here.
 
 | Block | Figure | typical | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -194,18 +194,18 @@ Figures of the blocks from the benches of the sign-off run.
 | ring | 2.5 GHz from the nearer band edge (band_overlap) | 43.624 % | 33.773 % | 49.820 % | schematic, ring bench |
 | ring | Slowest band at VHOLD, from 2.5 GHz | -23.218 % | -43.288 % | 11.613 % | schematic, ring bench |
 | ring | Fastest band at VHOLD, from 2.5 GHz | 35.316 % | 4.578 % | 84.761 % | schematic, ring bench |
-| ring | VCTRL below which the ring stops | 0.27 V | 0.24 V | 0.31 V | model, model bench |
-| pump | Pump current | 40.14 uA | 44.32 uA | 40.76 uA | model, model bench |
-| pump | Up and down mismatch | -0.0005871 % | -0.01499 % | -0.002392 % | model, model bench |
-| pump | Leakage with the pump off | 0.7798 nA | 42.04 nA | -0.02285 nA | model, model bench |
-| PFD | Overlap of UP and DN in lock (reset pulse) | 53.4 ps | 75.12 ps | 39.65 ps | model, model bench |
+| ring | VCTRL below which the ring stops | 0.27 V | 0.24 V | 0.31 V | schematic, model bench |
+| pump | Pump current | 40.14 uA | 44.32 uA | 40.76 uA | schematic, model bench |
+| pump | Up and down mismatch | -0.0005871 % | -0.01499 % | -0.002392 % | schematic, model bench |
+| pump | Leakage with the pump off | 0.7798 nA | 42.04 nA | -0.02285 nA | schematic, model bench |
+| PFD | Overlap of UP and DN in lock (reset pulse) | 53.4 ps | 75.12 ps | 39.65 ps | schematic, model bench |
 | PFD | Phase error of the last reference cycle in lock, FB against REF (positive: FB late) | -2.561 ps | -0.645 ps | -0.873 ps | schematic, loop bench |
 | PFD | Worst phase error over the last 20 reference cycles | 3.063 ps | 1.043 ps | 1.462 ps | schematic, loop bench |
-| filter | R | 526 ohm | 604.9 ohm | 447.1 ohm | model, model bench |
-| filter | C1 | 343 pF | 377.3 pF | 308.7 pF | model, model bench |
-| filter | C2 | 11 pF | 12.1 pF | 9.9 pF | model, model bench |
-| filter | C1 hold switch | 29.08 ohm | 38.22 ohm | 19.48 ohm | model, model bench |
-| bias | VHOLD | 0.4252 V | 0.404 V | 0.4463 V | model, model bench |
+| filter | R | 526 ohm | 604.9 ohm | 447.1 ohm | schematic, model bench |
+| filter | C1 | 343 pF | 377.3 pF | 308.7 pF | schematic, model bench |
+| filter | C2 | 11 pF | 12.1 pF | 9.9 pF | schematic, model bench |
+| filter | C1 hold switch | 29.08 ohm | 38.22 ohm | 19.48 ohm | schematic, model bench |
+| bias | VHOLD | 0.4252 V | 0.404 V | 0.4463 V | schematic, model bench |
 | regulator | Phase margin, worst over the loads from none to band 0 | 56.8 deg | 58.4 deg | 53.1 deg | schematic, regulator bench |
 | regulator | Closed-loop peaking, worst load | 2.32 dB | 2.22 dB | 2.44 dB | schematic, regulator bench |
 | regulator | VREG noise at 1 MHz, VHOLD | 1.796 nV/rtHz | 2.285 nV/rtHz | 1.502 nV/rtHz | schematic, regulator bench |
@@ -214,8 +214,8 @@ Figures of the blocks from the benches of the sign-off run.
 | regulator | Jitter from VREG noise, worst VCTRL (estimate) | 1.195 ps | 1.341 ps | 1.063 ps | schematic, regulator bench |
 | regulator | Pole of the VREG response, ring load at VHOLD | 696.9 MHz | 436.6 MHz | 856.2 MHz | schematic, regulator bench |
 | regulator | Start-up overshoot from a cold filter | 16.45 mV | 9.77 mV | 20.92 mV | schematic, regulator bench |
-| divider | Delay, clock to output | 44.13 ps | 56.91 ps | 34.82 ps | model, model bench |
-| buffer | Delay, ring phase to buffer output | 22.12 ps | 21.78 ps | 22.95 ps | model, model bench |
+| divider | Delay, clock to output | 44.13 ps | 56.91 ps | 34.82 ps | schematic, model bench |
+| buffer | Delay, ring phase to buffer output | 22.12 ps | 21.78 ps | 22.95 ps | schematic, model bench |
 | synthesizer | Reset releases with a CLK_OUT edge but no mux edge, or a short high or low | 0 | not run | not run | schematic, synth_release bench |
 | synthesizer | Shortest CLK_OUT high time after a reset release | 407.95 ps | not run | not run | schematic, synth_release bench |
 | synthesizer | Shortest CLK_OUT low time after a reset release | 392.04 ps | not run | not run | schematic, synth_release bench |
