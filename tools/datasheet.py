@@ -815,8 +815,9 @@ def block_section(context):
     lines += table(["Block", "Figure"] + names + ["Source"], rows)
     lines += [
         "",
-        "The reset release runs in the sign-off at typical only. The band reach and overlap count from "
-        "VHOLD of the supply, and the pump mismatch is the model's fit of the pump bench at VHOLD.",
+        "The reset release runs in the sign-off at typical only. The band reach counts from VHOLD at the "
+        "nominal 0.425 V, and the pump current and mismatch are those of the pump's DC deck at the lock "
+        "point's VCTRL.",
         "",
     ]
     power = run.log("power", names[0])

@@ -220,7 +220,7 @@ Figures of the blocks from the benches of the sign-off run. The model bench meas
 | synthesizer | Shortest CLK_OUT high time after a reset release | 407.95 ps | not run | not run | schematic, synth_release bench |
 | synthesizer | Shortest CLK_OUT low time after a reset release | 392.04 ps | not run | not run | schematic, synth_release bench |
 
-The reset release runs in the sign-off at typical only. The band reach and overlap count from VHOLD of the supply, and the pump mismatch is the model's fit of the pump bench at VHOLD.
+The reset release runs in the sign-off at typical only. The band reach counts from VHOLD at the nominal 0.425 V, and the pump current and mismatch are those of the pump's DC deck at the lock point's VCTRL.
 
 Power of the whole IP in lock at FREQ 10.0 (2.0 GHz out), typical corner, power bench (schematic, each block on its own supply, and OpenSTA on the synthesised logic with its simulated activity, without clock tree or wires):
 
