@@ -286,7 +286,7 @@ def test_register_table_follows_the_rtl():
 
 # TUNING CURVES
 def test_band_table_of_the_case_run(run):
-    vctrl, curves = plot_tuning.band_table(datasheet.Log(run / "spec" / "ring" / "typical" / "command.log"))
+    vctrl, curves = datasheet.band_table(datasheet.Log(run / "spec" / "ring" / "typical" / "command.log"))
     assert list(vctrl) == pytest.approx([0.35, 0.4037, 0.425, 0.4461, 0.5])
     assert curves[0][0] == pytest.approx(1.862) and curves[15][-1] == pytest.approx(2.864)
 
@@ -294,20 +294,20 @@ def test_band_table_of_the_case_run(run):
 def test_band_table_garbled_fails(run):
     edit(run / "spec" / "ring" / "typical" / "command.log", "   7    1.358    2.168", "   7    1.358")
     with pytest.raises(datasheet.DatasheetError, match="unparsed band line"):
-        plot_tuning.band_table(datasheet.Log(run / "spec" / "ring" / "typical" / "command.log"))
+        datasheet.band_table(datasheet.Log(run / "spec" / "ring" / "typical" / "command.log"))
 
 
 def test_band_table_falling_band_fails(run):
     edit(run / "spec" / "ring" / "typical" / "command.log", "   7    1.358    2.168", "   7    2.358    2.168")
     with pytest.raises(datasheet.DatasheetError, match="band 7 does not rise"):
-        plot_tuning.band_table(datasheet.Log(run / "spec" / "ring" / "typical" / "command.log"))
+        datasheet.band_table(datasheet.Log(run / "spec" / "ring" / "typical" / "command.log"))
 
 
 def test_band_table_missing_band_fails(run):
     path = run / "spec" / "ring" / "typical" / "command.log"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("  12 ")))
     with pytest.raises(datasheet.DatasheetError, match="not 0 to 15"):
-        plot_tuning.band_table(datasheet.Log(path))
+        datasheet.band_table(datasheet.Log(path))
 
 
 def test_tuning_plot_is_small(run, tmp_path):

@@ -30,6 +30,7 @@ PLAN_KVCO_GHZ_PER_V = 3.0
 PLAN_DRIFT_PCT = 3.0
 WINDOW = (0.35, 0.50)
 TILES = 1000
+BANDS = 16
 YIELD = 0.999
 
 
@@ -315,6 +316,32 @@ def part_fraction(sigma, limit, systematic):
     for offset in systematic:
         inside *= 1 - gaussian_tail((limit - offset) / sigma) - gaussian_tail((limit + offset) / sigma)
     return 1 - inside
+
+
+def band_table(log):
+    """VCTRL points (V) and a frequency row (GHz) for each band, from the table that the ring bench prints."""
+    header = None
+    curves = {}
+    for line in log.lines:
+        fields = line.split()
+        if fields and fields[0] == "band" and len(fields) > 1 and fields[1].endswith("V"):
+            header = [float(field[:-1]) for field in fields[1:] if re.fullmatch(r"\d+\.\d+V", field)]
+            continue
+        if header is None or not fields or not fields[0].isdigit():
+            if header is not None and curves:
+                break
+            continue
+        if len(fields) != len(header) + 3:
+            raise DatasheetError(f"{log.path}: unparsed band line {line!r}")
+        curves[int(fields[0])] = [float(value) for value in fields[1:1 + len(header)]]
+    if header is None or len(header) < 2:
+        raise DatasheetError(f"{log.path}: no band table")
+    if sorted(curves) != list(range(BANDS)):
+        raise DatasheetError(f"{log.path}: the band table holds bands {sorted(curves)}, not 0 to {BANDS - 1}")
+    for band, row in curves.items():
+        if any(later <= earlier for earlier, later in zip(row, row[1:])):
+            raise DatasheetError(f"{log.path}: band {band} does not rise with VCTRL")
+    return header, curves
 
 
 def seed_table(log):
@@ -1151,11 +1178,19 @@ EXISTING_PLOTS = [
 
 
 def plots_section(context):
+    changes = []
+    for corner in context["corner_names"]:
+        vctrl, curves = band_table(context["run"].log("ring", corner))
+        for row in curves.values():
+            slopes = [(high - low) / (right - left) for low, high, left, right in zip(row, row[1:], vctrl, vctrl[1:])]
+            changes.append(100 * (max(slopes) - min(slopes)) / (sum(slopes) / len(slopes)))
+    points, change = len(vctrl), max(changes)
     lines = ["## Plots", "",
              f"![Tuning curves of every band at {', '.join(context['corner_names'])}](plots/tuning_curves.png)", "",
              f"Tuning curves of the 16 bands over the control window at {', '.join(context['corner_names'])} "
-             "(schematic, ring bench). The points are the bench's own, five a band, and the lines join them "
-             f"monotonically. Drawn by `python3 tools/plot_tuning.py {context['run_shown']} "
+             f"(schematic, ring bench). The points are the bench's own, {points} a band, and the lines join them "
+             f"monotonically. The slope of a band changes by at most {change:.0f}% across the window, so the "
+             f"points are enough for a curve. Drawn by `python3 tools/plot_tuning.py {context['run_shown']} "
              f"doc/plots/tuning_curves.png --commit {context['commit']}` from the sign-off run of commit "
              f"{context['commit']}.", ""]
     for name, title, caption in EXISTING_PLOTS:

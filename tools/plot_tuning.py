@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import io
-import re
 import sys
 from pathlib import Path
 
@@ -13,37 +12,10 @@ import numpy as np  # noqa: E402
 from scipy.interpolate import PchipInterpolator  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet import DatasheetError, Log  # noqa: E402
+from datasheet import BANDS, DatasheetError, Log, band_table  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
-BANDS = 16
 TARGET_GHZ = 2.5
-
-
-def band_table(log):
-    """VCTRL points (V) and a frequency row (GHz) for each band, from the table that the ring bench prints."""
-    header = None
-    curves = {}
-    for line in log.lines:
-        fields = line.split()
-        if fields and fields[0] == "band" and len(fields) > 1 and fields[1].endswith("V"):
-            header = [float(field[:-1]) for field in fields[1:] if re.fullmatch(r"\d+\.\d+V", field)]
-            continue
-        if header is None or not fields or not fields[0].isdigit():
-            if header is not None and curves:
-                break
-            continue
-        if len(fields) != len(header) + 3:
-            raise DatasheetError(f"{log.path}: unparsed band line {line!r}")
-        curves[int(fields[0])] = [float(value) for value in fields[1:1 + len(header)]]
-    if header is None or len(header) < 2:
-        raise DatasheetError(f"{log.path}: no band table")
-    if sorted(curves) != list(range(BANDS)):
-        raise DatasheetError(f"{log.path}: the band table holds bands {sorted(curves)}, not 0 to {BANDS - 1}")
-    for band, row in curves.items():
-        if any(later <= earlier for earlier, later in zip(row, row[1:])):
-            raise DatasheetError(f"{log.path}: band {band} does not rise with VCTRL")
-    return np.array(header), {band: np.array(row) for band, row in curves.items()}
 
 
 def draw(run, output, commit):
