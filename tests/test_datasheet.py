@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import shutil
@@ -314,3 +315,30 @@ def test_tuning_plot_is_small(run, tmp_path):
     output = tmp_path / "tuning.png"
     assert plot_tuning.main([str(run), str(output), "--commit", "25fe4fe"]) == 0
     assert 0 < output.stat().st_size < 200_000
+
+
+# A LATER RUN
+def set_status(folder, name, status, text):
+    path = folder / "report.json"
+    report = json.loads(path.read_text())
+    item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == name)
+    item.update(status=status, text=text)
+    item.pop("pending", None)
+    path.write_text(json.dumps(report))
+
+
+def test_flow_row_once_measured_is_from_the_routed_layout(run, tmp_path):
+    with open(run / "spec" / "values.csv", "a") as values:
+        values.write("logic_setup_slack,typical,0.041,ns,configured\n")
+    (run / "spec" / "flow" / "typical").mkdir(parents=True)
+    (run / "spec" / "flow" / "typical" / "command.log").write_text("[INFO] stage = cts\nsetup_slack_ns = 0.041\n")
+    set_status(run, "logic_setup_slack", "pass", "0.041 ns (at least 0) at typical")
+    pending = tmp_path / "pending"
+    pending.write_text("ring.gain    the ring's gain is 12 to 18 GHz/V\n")
+    line = row_line(sheet(run, pending=pending), "logic_setup_slack")
+    assert "| 0.041 ns | not run | not run | +0.041 ns (typical) | routed layout | met |" in line
+
+
+def test_row_not_met_says_so(run):
+    set_status(run, "cold_start", "fail", "3.2 us (at most 3) at slow")
+    assert "| not met (3.2 us (at most 3) at slow) |" in row_line(sheet(run), "cold_start")
