@@ -342,3 +342,21 @@ def test_flow_row_once_measured_is_from_the_routed_layout(run, tmp_path):
 def test_row_not_met_says_so(run):
     set_status(run, "cold_start", "fail", "3.2 us (at most 3) at slow")
     assert "| not met (3.2 us (at most 3) at slow) |" in row_line(sheet(run), "cold_start")
+
+
+def test_row_of_a_new_bench_takes_the_netlist_of_values(run, tmp_path):
+    configuration = tmp_path / "gazfa.toml"
+    configuration.write_text(CONFIGURATION.read_text() + '\n[[spec]]\nname = "precharge"\nfigure = "precharge.error_pct"\n'
+                             'max = 5\nunit = "%"\ncorners = ["typical"]\nreason = "outside CI"\nabout = "ramp"\n')
+    with open(run / "spec" / "values.csv", "a") as values:
+        values.write("precharge,typical,0.98,%,schematic\n")
+    (run / "spec" / "precharge" / "typical").mkdir(parents=True)
+    (run / "spec" / "precharge" / "typical" / "command.log").write_text("error_pct = 0.98\n")
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "precharge", "status": "pass", "text": "0.98 %"})
+    (run / "report.json").write_text(json.dumps(report))
+    line = row_line(sheet(run, configuration=configuration), "precharge")
+    assert "| 0.98 % | not run | not run | +4.02 % (typical) | schematic | met |" in line
+    edit(run / "spec" / "values.csv", "precharge,typical,0.98,%,schematic", "precharge,typical,0.98,%,configured")
+    with pytest.raises(datasheet.DatasheetError, match="no source is known for bench precharge"):
+        sheet(run, configuration=configuration)

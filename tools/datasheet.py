@@ -441,12 +441,15 @@ def source_of(row, run):
     if figure in SOURCE_BY_FIGURE:
         return SOURCE_BY_FIGURE[figure]
     bench = bench_of(row)
-    if bench not in SOURCES:
-        raise DatasheetError(f"row {row['name']}: no source is known for bench {bench}")
     netlists = {entry["netlist"] for (name, _), entry in run.values.items() if name == row["name"]}
     if "extracted" in netlists:
         return "extracted layout"
-    return SOURCES[bench]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    # A transistor bench added later is the schematic's, as signoff records it.
+    if netlists == {"schematic"}:
+        return "schematic"
+    raise DatasheetError(f"row {row['name']}: no source is known for bench {bench}")
 
 
 def table(header, rows):
