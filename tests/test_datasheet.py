@@ -346,8 +346,9 @@ def test_row_not_met_says_so(run):
 
 def test_row_of_a_new_bench_takes_the_netlist_of_values(run, tmp_path):
     configuration = tmp_path / "gazfa.toml"
-    configuration.write_text(CONFIGURATION.read_text() + '\n[[spec]]\nname = "precharge"\nfigure = "precharge.error_pct"\n'
-                             'max = 5\nunit = "%"\ncorners = ["typical"]\nreason = "outside CI"\nabout = "ramp"\n')
+    configuration.write_text(CONFIGURATION.read_text() + '\n[[spec]]\nname = "precharge"\n'
+                             'figure = "precharge.error_pct"\nmax = 5\nunit = "%"\ncorners = ["typical"]\n'
+                             'reason = "outside CI"\nabout = "ramp"\n')
     with open(run / "spec" / "values.csv", "a") as values:
         values.write("precharge,typical,0.98,%,schematic\n")
     (run / "spec" / "precharge" / "typical").mkdir(parents=True)
