@@ -10,9 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "datasheet.md"
-TUNING_PLOT = "doc/plots/tuning_curves.png"
 
-# Only these benches print figures that the sheet places. The source says what made the figure.
+# SOURCE OF EACH BENCH
 SOURCES = {
     "ring": "schematic",
     "spacing": "schematic",
