@@ -157,6 +157,8 @@ def read_report(path):
         raise DatasheetError(f"{path}: unreadable ({error})") from None
     status = {}
     for item in items:
+        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+            raise DatasheetError(f"{path}: unreadable row {item!r}")
         status[item["name"]] = {"status": item["status"], "text": item.get("text", ""),
                                 "pending": item.get("pending")}
     for note in notes:
@@ -266,23 +268,23 @@ def markdown_table(lines, first_cell, name):
     raise DatasheetError(f"{name}: no table starting with {first_cell!r}")
 
 
-def crossing_rows(path):
-    text = path.read_text() if path.is_file() else None
-    if text is None:
+def document(path):
+    if not path.is_file():
         raise DatasheetError(f"{path}: missing")
-    return rst_list_table(rst_section(text, "Rows", path.name), path.name)
+    return path.read_text()
+
+
+def crossing_rows(path):
+    return rst_list_table(rst_section(document(path), "Rows", path.name), path.name)
 
 
 def crossing_bench(path, bench):
-    text = path.read_text()
-    header, rows = rst_list_table(rst_section(text, bench, path.name), path.name)
+    header, rows = rst_list_table(rst_section(document(path), bench, path.name), path.name)
     return header, {row[0].strip("`"): row[1:] for row in rows}
 
 
 def wire_rows(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    text = path.read_text()
+    text = document(path)
     match = re.search(r"were made at commit (\w+)", text)
     if not match:
         raise DatasheetError(f"{path}: the commit of the 0.30 fF runs is not given")
@@ -292,9 +294,7 @@ def wire_rows(path):
 
 def dither_table(path):
     """Header, rows and the paired run (command, commit) of the dither results in the noise budget."""
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    text = path.read_text()
+    text = document(path)
     header, rows = markdown_table(text.splitlines(), "Figure (FREQ 10.1, word 0xA1999A, D = 0.1)", path.name)
     match = re.search(r"`(python3 model/interleaving.py --mode paired[^`]*)` at commit (\w+)", text)
     if not match:
