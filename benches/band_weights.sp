@@ -1,7 +1,8 @@
 GAZFA ring band weights
 
-* The rings run from a fixed VREG at the nominal VHOLD and drive no buffers. Both leave the
-* steps between codes as they are, and the weights agree with the loaded ring bench's band curves.
+* The rings run from a fixed VREG at the nominal VHOLD and drive no buffers, because only the
+* steps between codes are judged. The weights lie within 2 points of those of the ring bench's
+* band curves, which have the regulator and the loaded buffers.
 
 .param vreg=0.425
 
@@ -32,7 +33,7 @@ X8 vreg 0 0 0 0 high p8_0 p8_1 p8_2 p8_3 p8_4 p8_5 p8_6 p8_7 ring
 .meas tran t8 trig v(p8_0) val={vreg/2} rise=4 targ v(p8_0) val={vreg/2} rise=8
 
 * WEIGHTS
-* Each bit's period step over its binary share of the bit-0 step.
+* Each bit's period step against its binary share of the bit-0 step.
 .meas tran lsb_ps param='(t1 - t0) / 4 * 1e12'
 .meas tran weight1 param='(t2 - t0) / (t1 - t0)'
 .meas tran weight2 param='(t4 - t0) / (t1 - t0)'
