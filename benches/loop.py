@@ -27,7 +27,10 @@ SOURCE_OHMS = 200            # reference source impedance
 RELEASE = 6e-9               # divider reset released once the kicked ring has settled
 STEPS = {"ff": (3e-12, 2e-12)}  # 100 steps a ring cycle, 133 at the fast corner, then finer where ngspice gives up
 DEFAULT_STEPS = (4e-12, 3e-12)
-RUN = 150e-9
+# The bench's own decks run at 3.5 ps at the fast corner, which got through the kicked start where
+# 4 ps stopped, and fall back on 3 ps. The other benches that build on this deck keep STEPS.
+OWN_STEPS = {"ff": (3.5e-12, 3e-12)}
+RUN = 136e-9                 # settled by 48 ns, then three spare cycles and the 20-cycle lock window
 OPEN_LOOP = 10e-9            # after the release, pump off, ring frequency over the second half
 TRIM_STEP = 0.005
 TRIM_ATTEMPTS = 3
@@ -84,8 +87,8 @@ def loop_netlist(vdd, band, reference_delay, pump_on=True):
     return "\n".join(lines)
 
 
-def steps():
-    return STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
+def steps(table=STEPS):
+    return table.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEPS)
 
 
 def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True, step=None):
@@ -96,7 +99,7 @@ def loop_deck(vdd, band, vctrl, reference_delay, stop, saved, pump_on=True, step
              f"v(vctrl)={vctrl:.5f} v(xfilter.vc1)={vctrl:.5f} v(vreg)={vctrl:.5f} {idle}")
     # At the fast corner ngspice stalls on the smallest nodes at a 4 ps step, and finds no operating
     # point of the whole loop without the 1 Gohm shunts (1 nA a volt, 0.04 ps of static phase error).
-    step = step or steps()[0]
+    step = step or steps(OWN_STEPS)[0]
     control = ["set num_threads=1", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                "wrdata waves.txt " + " ".join(saved)]
     return "\n\n".join([f"loop bench: PLL on transistors, band {band}", simulate.header_lines(),
@@ -112,10 +115,11 @@ def waves(where, count):
 
 
 # RUNS
-def run_steps(deck_at, where, name, minutes=30):
+def run_steps(deck_at, where, name, minutes=30, table=STEPS):
     """Run a deck at the corner's step, and once more at the finer one where ngspice gives up on a step."""
-    for step in steps():
-        if ring.run_with_retry(deck_at(step), where, name, step == steps()[-1], minutes):
+    choices = steps(table)
+    for step in choices:
+        if ring.run_with_retry(deck_at(step), where, name, step == choices[-1], minutes):
             return
 
 
@@ -124,7 +128,7 @@ def open_loop(vdd, band, vctrl, where, name):
     folder = where / name
     stop = RELEASE + OPEN_LOOP
     run_steps(lambda step: loop_deck(vdd, band, vctrl, None, stop, ["v(fb)", "v(ph0)"], pump_on=False, step=step),
-              folder, name)
+              folder, name, table=OWN_STEPS)
     time, (feedback, output) = waves(folder, 2)
     edges = measure.crossings(time, feedback, vdd / 2)
     edges = edges[edges > RELEASE]
@@ -146,6 +150,9 @@ def lock_point(vdd, band, vctrl, where):
         if f1 == f0:
             raise BenchError("the ring frequency does not move with VCTRL")
         guess = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        # The deck gives VCTRL to 10 uV. A guess that rounds onto a point already run would only repeat that run.
+        if any(round(guess, 5) == round(point[0], 5) for point in points):
+            break
         points.append((guess, *open_loop(vdd, band, guess, where, f"open_loop_{attempt}")))
         if abs(points[-1][1] / TARGET - 1) < TRIM_TOLERANCE:
             return points
@@ -158,7 +165,8 @@ def lock_point(vdd, band, vctrl, where):
 def lock_run(vdd, band, vctrl, reference_delay, where, stop=RUN):
     saved = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)"]
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_steps(lambda step: loop_deck(vdd, band, vctrl, reference_delay, stop, saved, step=step), where, "loop", 50)
+    run_steps(lambda step: loop_deck(vdd, band, vctrl, reference_delay, stop, saved, step=step), where, "loop", 50,
+              table=OWN_STEPS)
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
     time, columns = waves(where, len(saved))
@@ -236,7 +244,7 @@ def fitted_model(vdd, band, trim, where):
     kvco, vctrl = trim_gain(trim)
     (_, _, _, delay0), (_, _, _, delay1) = sorted(trim, key=lambda point: abs(point[1] - TARGET))[:2]
     icp, mismatch = pump_current(vdd, vctrl, where / "pump")
-    response = ring.lock_run(vdd, band, vctrl, where / "regulator")["response"]
+    response = ring.lock_run(vdd, band, vctrl, where / "regulator", steps=ring.STEPS)["response"]
     r, c1, c2 = filter_values(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     return gazfa_model.LoopParameters(kvco=kvco, f_hold=TARGET, vhold=vctrl, band=band, icp=icp, mismatch=mismatch,
                                       regulator_pole=0.35 / response, divider_delay=float(np.nanmean([delay0, delay1])),
@@ -261,7 +269,7 @@ def main():
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
 
-    band, estimate = ring.setting_for(TARGET, where / "search")
+    band, estimate = ring.setting_near(TARGET, where / "search")
     trim = lock_point(vdd, band, estimate, where)
     vctrl, frequency, first, _ = trim[-1]
     reference_delay = first - PHASE_STEP

@@ -47,6 +47,7 @@ RAMP_SLOPE = 2.8e6                       # V/s, the bias cell's precharge into t
 RAMP_HOLD = 20e-9                        # record after the ramp
 RAMP_KICKS = (60e-9, 10e-9)              # first kick and spacing, so that the ring starts as it would on noise
 RISEN = 0.01                             # VREG above this has left 0 V
+STARTUP_STEPS = (8e-12, 4e-12)           # 50 steps a ring cycle; the second only where ngspice gives up
 SETTLE_TOLERANCE = 1e-3
 SETTLED_FOR = 5e-9                       # the end of the record that must stay within the tolerance
 
@@ -382,7 +383,7 @@ def stability_loads(run, fastest):
 
 
 # START-UP
-def startup_deck(vdd, band):
+def startup_deck(vdd, band, step=STARTUP_STEPS[0]):
     """Regulator and ring alone, VCTRL ramped from 0 V to VHOLD as the precharge drives it."""
     hold = ring.HOLD_RATIO * vdd
     ramp_end = RAMP_START + hold / RAMP_SLOPE
@@ -396,16 +397,18 @@ def startup_deck(vdd, band):
             if line.startswith("vcontrol ") else line for line in body]
     kicks = np.arange(RAMP_KICKS[0], ramp_end - RAMP_KICKS[1], RAMP_KICKS[1])
     body += ["Nbuffers ibuf ibuf 0 0 nmos_lvt l=40n nfin=8", ring.kicks(kicks)]
-    control = [f"tran {ring.STEPS[0]:.3g} {stop:.6g} 0 {ring.STEPS[0]:.3g}",
-               "wrdata startup.txt v(p0) v(p4) v(vreg) v(vctrl)"]
+    control = [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", "wrdata startup.txt v(p0) v(p4) v(vreg) v(vctrl)"]
     return ring.transient_deck(f"regulator bench: start-up, band {band}", "\n".join(body), control), ramp_end
 
 
 def startup_run(vdd, band, where, name="startup"):
     """VCTRL from 0 V to VHOLD with the ring stopped, then running: overshoot, dip and settling of VREG."""
     folder = Path(where) / name
-    text, ramp_end = startup_deck(vdd, band)
-    simulate.run_deck(text, folder, name)
+    # Without the buffers the deck runs at 8 ps at every corner, where the ring bench needs 4 ps.
+    for step in STARTUP_STEPS:
+        text, ramp_end = startup_deck(vdd, band, step)
+        if ring.run_with_retry(text, folder, name, step == STARTUP_STEPS[-1]):
+            break
     time, columns = simulate.read_wrdata(folder / "startup.txt")
     if len(columns) != 4:
         raise BenchError(f"{folder / 'startup.txt'} holds {len(columns)} waveforms, not 4")
@@ -509,15 +512,15 @@ def levels_source(vctrl_levels, lead, step_at):
     return "vcontrol control_source 0 pwl(" + " ".join(f"{t:.6g} {v:.5f}" for t, v in points) + ")"
 
 
-def load_deck(vdd, band, levels, kick):
-    """Deck and its times: measurement windows, VCTRL step, band step."""
+def load_deck(vdd, band, levels, kick, with_band_step=True):
+    """Deck and its times: measurement windows, VCTRL step, band step (left out without with_band_step)."""
     # An unkicked ring starts from numerical noise, so it gets the ring bench's extra start-up time.
     lead = 0.0 if kick else ring.UNKICKED
     windows = [(lead + k * (LEVEL_SETTLE + LEVEL_MEASURE) + LEVEL_SETTLE, lead + (k + 1) * (LEVEL_SETTLE + LEVEL_MEASURE))
                for k in range(len(levels))]
     step_at = windows[-1][1] + 0.2e-9
     band_at = step_at + RESPONSE
-    stop = band_at + RESPONSE
+    stop = band_at + RESPONSE if with_band_step else band_at
     stepped = band ^ (1 << STEP_BIT)
     body = ring.oscillator_netlist(vdd, levels[0], band).split("\n")
     body = [levels_source(levels, lead, step_at) if line.startswith("vcontrol") else line for line in body]
@@ -535,13 +538,14 @@ def load_deck(vdd, band, levels, kick):
     return text, windows, step_at, band_at
 
 
-def load_run(vdd, band, where, levels=LOAD_ORDER, name="load"):
+def load_run(vdd, band, where, levels=LOAD_ORDER, name="load", with_band_step=True):
     """Regulator, ring and buffers: the ring's current at each VCTRL level, then a VCTRL step and a band step.
 
-    The ring is the load, so this is the only place where the regulator meets its current steps."""
+    The ring is the load, so this is the only place where the regulator meets its current steps.
+    Without with_band_step the run stops before the band step, and dip and recovery are None."""
     folder = Path(where) / name
     for kick in (True, False):
-        text, windows, step_at, band_at = load_deck(vdd, band, levels, kick)
+        text, windows, step_at, band_at = load_deck(vdd, band, levels, kick, with_band_step)
         if ring.run_with_retry(text, folder, name, not kick):
             break
     got = simulate.values((folder / f"{name}.log").read_text(errors="replace"))
@@ -569,7 +573,7 @@ def load_run(vdd, band, where, levels=LOAD_ORDER, name="load"):
     early = time < band_at
     rise = ring.step_response(time[early], vreg[early], period, step_at)
     over = overshoot(time[early], vreg[early], period, step_at)
-    dip, recovery = band_step(time, vreg, period, band_at)
+    dip, recovery = band_step(time, vreg, period, band_at) if with_band_step else (None, None)
     small = small_signal(time, vreg, current, period, step_at, band_at)
     incremental = secant_loads(points)
     incremental[levels[-1]] = small
@@ -662,10 +666,9 @@ def dc_point(vdd, vctrl, load_ohms, where, name, enable=True):
 
 
 def band_in_use(where):
-    """Band nearest the target at VHOLD, from one sweep of the ring bench."""
-    at_hold, _ = ring.frequencies([(band, VHOLD) for band in ring.BANDS], where)
-    band = int(np.argmin(np.abs(np.asarray(at_hold) - TARGET)))
-    return band, at_hold[band]
+    """Band nearest the target at VHOLD, by the ring bench's search of the bands around the probe's guess."""
+    band, found = ring.nearest_band(TARGET, where, VHOLD)
+    return band, found[band]
 
 
 def ring_check(band):
@@ -696,7 +699,8 @@ def main():
     # RING LOAD
     band, frequency = band_in_use(where / "search")
     run = load_run(vdd, band, where)
-    fastest = load_run(vdd, FASTEST_BAND, where, levels=FASTEST_LEVELS, name=f"load_band{FASTEST_BAND}")
+    fastest = load_run(vdd, FASTEST_BAND, where, levels=FASTEST_LEVELS, name=f"load_band{FASTEST_BAND}",
+                       with_band_step=False)
     pole = 0.35 / run["rise"]
 
     # LOOP GAIN AT EVERY LOAD

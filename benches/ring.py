@@ -452,6 +452,41 @@ def frequency_at(controls, values, vctrl):
     return float(np.exp(np.interp(vctrl, controls, np.log(values))))
 
 
+def nearest_band(frequency=TARGET, folder=None, vctrl=VHOLD):
+    """Band nearest the frequency at VCTRL and the frequencies measured, without sweeping every band.
+
+    The probe guesses the band, and only that band and its neighbours are swept, with more neighbours
+    until the nearest one has both of its own measured. A band's frequency falls as its code rises,
+    so the distance to the target has one minimum over the codes, and the band found is the one that
+    a sweep of all sixteen would pick."""
+    where = Path(folder) if folder is not None else simulate.folder()
+    rough = probe(simulate.corner_parameter("vdd"), vctrl, list(BANDS), where)
+    if not rough:
+        found, _ = frequencies([(band, vctrl) for band in BANDS], where)
+        found = dict(zip(BANDS, found))
+        return min(found, key=lambda band: abs(found[band] - frequency)), found
+    guess = min(BANDS, key=lambda band: abs(rough[band] / PROBE_MARGIN - frequency))
+    found, wanted = {}, {guess}
+    while True:
+        wanted = {near for band in wanted for near in (band - 1, band, band + 1) if near in BANDS}
+        missing = sorted(wanted - found.keys())
+        if not missing:
+            return best, found
+        values, _ = frequencies([(band, vctrl) for band in missing], where,
+                                expected={band: rough[band] for band in missing})
+        found.update(zip(missing, values))
+        best = min(found, key=lambda band: abs(found[band] - frequency))
+        wanted = {best}
+
+
+def setting_near(frequency=TARGET, folder=None):
+    """setting_for, with the band from nearest_band, so two short sweeps stand in for the sweep of every band."""
+    band, found = nearest_band(frequency, folder)
+    ends, _ = frequencies([(band, vctrl) for vctrl in WINDOW], folder)
+    curve = fit([WINDOW[0], VHOLD, WINDOW[1]], [ends[0], found[band], ends[1]])
+    return band, control_for(curve, frequency)
+
+
 def setting_for(frequency=TARGET, folder=None):
     """Band and VCTRL that give the frequency at this corner: the band nearest at VHOLD, then its curve."""
     band, vctrl, _ = setting_with_gain(frequency, folder)
@@ -580,8 +615,11 @@ def step_response(time, vreg, period, start):
     return float(t90[0] - t10[0])
 
 
-def lock_run(vdd, band, vctrl, where, divider=False, name="lock"):
-    """Run at the lock point: edges of every buffer output, then a VCTRL step for the regulator."""
+def lock_run(vdd, band, vctrl, where, divider=False, name="lock", steps=FINE_STEPS):
+    """Run at the lock point: edges of every buffer output, then a VCTRL step for the regulator.
+
+    steps are the largest time steps to try in turn. A caller that reads only the step response can
+    give STEPS, since the spacings are what need 200 steps a cycle."""
     period = 1 / TARGET
     settle = 1.2 * START_SETTLE * slowing(vctrl)
     measured = settle + (FINE_CYCLES + 1) * period
@@ -591,7 +629,7 @@ def lock_run(vdd, band, vctrl, where, divider=False, name="lock"):
         f"vcontrol control_source 0 {vctrl:.5f}",
         f"vcontrol control_source 0 pwl(0 {vctrl:.5f} {step_at:.5g} {vctrl:.5f} {step_at + 20e-12:.5g} "
         f"{vctrl + CONTROL_STEP:.5f})") + "\n" + kicks([KICK_AT])
-    for step in FINE_STEPS:
+    for step in steps:
         control = [
             f"tran {step:.3g} {stop:.5g} 0 {step:.3g}",
             f"meas tran ring_current avg i(vring_return) from={settle:.5g} to={measured:.5g}",
@@ -601,7 +639,7 @@ def lock_run(vdd, band, vctrl, where, divider=False, name="lock"):
             "wrdata waves.txt " + " ".join(f"v(ph{k})" for k in range(8)) + " v(vreg)",
         ]
         text = transient_deck(f"ring bench: lock point, band {band}", body, control)
-        if run_with_retry(text, where / name, name, step == FINE_STEPS[-1]):
+        if run_with_retry(text, where / name, name, step == steps[-1]):
             break
     report = (where / name / f"{name}.log").read_text(errors="replace")
     got = simulate.values(report)

@@ -131,3 +131,36 @@ def test_the_typical_corner_starts_at_four_ps(monkeypatch):
     assert loop.steps()[0] == pytest.approx(4e-12)
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     assert loop.steps()[0] == pytest.approx(3e-12)
+
+
+def test_trim_stops_where_the_next_guess_would_repeat_a_run(monkeypatch, tmp_path):
+    # The ring follows the VCTRL that the deck holds (10 uV), and the target lies between two such values.
+    gain, lock = 17e9, 0.4250049
+    runs = []
+
+    def open_loop(vdd, band, vctrl, where, name):
+        runs.append(round(vctrl, 5))
+        return 2.5e9 + gain * (round(vctrl, 5) - lock), 7.8e-9, 240e-12
+
+    monkeypatch.setattr(loop, "open_loop", open_loop)
+    points = loop.lock_point(0.7, 7, 0.4200, tmp_path)
+    assert runs == [0.42, 0.425]
+    assert round(points[-1][0], 5) == pytest.approx(0.425)
+    assert points[-1][1] == min((point[1] for point in points), key=lambda f: abs(f - 2.5e9))
+
+
+
+def test_the_loop_decks_run_at_three_and_a_half_ps_at_fast_and_other_benches_keep_three(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    tried = []
+
+    def run(text, where, name, last, minutes=30):
+        tried.append((text, last))
+        return len(tried) != 1
+
+    monkeypatch.setattr(loop.ring, "run_with_retry", run)
+    loop.run_steps(lambda step: f"step {step:.2g}", tmp_path, "loop", table=loop.OWN_STEPS)
+    loop.run_steps(lambda step: f"step {step:.2g}", tmp_path, "power")
+    assert tried == [("step 3.5e-12", False), ("step 3e-12", True), ("step 3e-12", False)]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert loop.steps(loop.OWN_STEPS) == loop.steps() == loop.DEFAULT_STEPS

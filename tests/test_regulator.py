@@ -396,3 +396,49 @@ def test_tone_amplitudes_are_read_through_the_ring_ripple():
         regulator.tone_amplitudes(time, wave, (125e6,), 10e-9, 20e-9)          # 2.5 periods in the window
     with pytest.raises(regulator.BenchError):
         regulator.tone_amplitudes(time, wave, tones, 30e-9, 20e-9)             # past the record
+
+
+# RUN LENGTHS
+def bench_files(tmp_path, monkeypatch):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def stop_time(text):
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_load_run_without_the_band_step_stops_at_it(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    whole, windows, step_at, band_at = regulator.load_deck(0.7, 0, regulator.FASTEST_LEVELS, True)
+    short, windows_short, step_short, band_short = regulator.load_deck(0.7, 0, regulator.FASTEST_LEVELS, True,
+                                                                       with_band_step=False)
+    assert (windows_short, step_short, band_short) == (windows, step_at, band_at)
+    assert stop_time(whole) == pytest.approx(band_at + regulator.RESPONSE)
+    assert stop_time(short) == pytest.approx(band_at)
+    assert band_at - step_at == pytest.approx(regulator.RESPONSE)
+
+
+def test_startup_runs_again_at_four_ps_where_ngspice_gives_up(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    tried = []
+
+    def run(text, where, name, last, minutes=30):
+        tried.append((text.split("\ntran ", 1)[1].split()[0], last))
+        if len(tried) == 1:
+            return False
+        time = np.arange(0, stop_time(text), 10e-12)
+        wave = np.sin(2 * np.pi * 2.5e9 * time)
+        columns = [time, wave, time, -wave, time, 0.4 + 0 * time, time, 0.4 + 0 * time]
+        Path(where).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(where) / "startup.txt", np.column_stack(columns))
+        return True
+
+    monkeypatch.setattr(regulator.ring, "run_with_retry", run)
+    monkeypatch.setattr(regulator, "startup", lambda time, vreg, vctrl, period, ramp_end: {"period": period})
+    found = regulator.startup_run(0.7, 7, tmp_path)
+    assert tried == [("8e-12", False), ("4e-12", True)]
+    assert found["period"] == pytest.approx(0.4e-9, rel=1e-3)

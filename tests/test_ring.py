@@ -413,3 +413,69 @@ def test_a_sweep_falls_back_on_the_sparse_solver(tmp_path, monkeypatch):
     ring.run_sweep(0.7, 0.425, [0, 1], [1e-9, 1e-9], tmp_path, "sweep_425.0mV", temperature=-20)
     assert len(texts) == len(ring.SWEEP_STEPS) + 1
     assert f"tran {ring.SWEEP_STEPS[-1]:.3g} " in texts[-1] and " klu" not in texts[-1]
+
+
+# SEARCH AROUND THE PROBE
+def band_curve(band, vctrl=0.425):
+    return 3.4e9 - 0.1e9 * band + 10e9 * (vctrl - 0.425)
+
+
+def searched(monkeypatch, tmp_path, offset, target):
+    """nearest_band on a falling band curve, with the probe's guesses shifted by offset bands."""
+    swept = []
+
+    def probe(vdd, vctrl, bands, where, temperature=None, phase_load=None):
+        return {band: ring.PROBE_MARGIN * band_curve(band + offset) for band in bands}
+
+    def frequencies(points, folder=None, temperature=None, allow_stopped=False, expected=None, phase_load=None):
+        swept.append([band for band, _ in points])
+        assert expected is None or set(expected) == {band for band, _ in points}
+        return [band_curve(band, vctrl) for band, vctrl in points], [0.0] * len(points)
+
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(ring, "probe", probe)
+    monkeypatch.setattr(ring, "frequencies", frequencies)
+    band, found = ring.nearest_band(target, tmp_path)
+    return band, found, swept
+
+
+@pytest.mark.parametrize("offset", [0, 3, -3])
+def test_nearest_band_matches_a_sweep_of_every_band(monkeypatch, tmp_path, offset):
+    band, found, swept = searched(monkeypatch, tmp_path, offset, 2.52e9)
+    assert band == 9
+    assert found[band] == pytest.approx(2.5e9)
+    assert {8, 9, 10} <= set(found)
+    assert sum(len(bands) for bands in swept) <= abs(offset) + 3
+
+
+@pytest.mark.parametrize("target, expected", [(2.46e9, 9), (2.44e9, 10), (3.6e9, 0), (1.0e9, 15)])
+def test_nearest_band_on_either_side_and_at_the_ends(monkeypatch, tmp_path, target, expected):
+    band, found, _ = searched(monkeypatch, tmp_path, 0, target)
+    assert band == expected
+    assert all(near in found for near in (band - 1, band + 1) if near in ring.BANDS)
+
+
+def test_nearest_band_sweeps_every_band_when_the_probe_reads_nothing(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(ring, "probe", lambda *args, **kwargs: {})
+    monkeypatch.setattr(ring, "frequencies", lambda points, folder=None, **kwargs: (
+        [band_curve(band) for band, _ in points], [0.0] * len(points)))
+    band, found = ring.nearest_band(2.5e9, tmp_path)
+    assert band == 9 and sorted(found) == list(ring.BANDS)
+
+
+def test_setting_near_gives_the_setting_of_the_whole_sweep(monkeypatch, tmp_path):
+    band, vctrl, swept = None, None, []
+
+    def frequencies(points, folder=None, **kwargs):
+        swept.append(len(points))
+        values = [band_curve(band, v) + 20e9 * (v - 0.425) ** 2 for band, v in points]
+        return values, [0.0] * len(values)
+
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(ring, "probe", lambda vdd, vctrl, bands, where, *args: {
+        b: ring.PROBE_MARGIN * band_curve(b) for b in bands})
+    monkeypatch.setattr(ring, "frequencies", frequencies)
+    band, vctrl = ring.setting_near(2.52e9, tmp_path)
+    assert (band, vctrl) == ring.setting_for(2.52e9, tmp_path)
+    assert band == 9 and vctrl == pytest.approx(0.425 + (-10 + 101.6 ** 0.5) / 40, abs=1e-5)
