@@ -39,7 +39,7 @@ LOOP_SWEEP = (1e4, 20e9, 40)             # start, stop (Hz), points a decade
 FEEDBACK_INPUT = "Nfb"                   # error amplifier input whose gate closes the loop
 STOPPED_OHMS = 10e3                      # a stopped ring
 FASTEST_BAND = 0
-FASTEST_LEVELS = (0.45, 0.50)            # ends at the window top, where the small step gives the incremental load
+FASTEST_LEVELS = (0.50,)                 # the window top alone, where the small step gives the incremental load
 
 # Start-up from a cold filter
 RAMP_START = 5e-9
@@ -47,7 +47,6 @@ RAMP_SLOPE = 2.8e6                       # V/s, the bias cell's precharge into t
 RAMP_HOLD = 20e-9                        # record after the ramp
 RAMP_KICKS = (60e-9, 10e-9)              # first kick and spacing, so that the ring starts as it would on noise
 RISEN = 0.01                             # VREG above this has left 0 V
-STARTUP_STEPS = (8e-12, 4e-12)           # 50 steps a ring cycle; the second only where ngspice gives up
 SETTLE_TOLERANCE = 1e-3
 SETTLED_FOR = 5e-9                       # the end of the record that must stay within the tolerance
 
@@ -383,7 +382,7 @@ def stability_loads(run, fastest):
 
 
 # START-UP
-def startup_deck(vdd, band, step=STARTUP_STEPS[0]):
+def startup_deck(vdd, band):
     """Regulator and ring alone, VCTRL ramped from 0 V to VHOLD as the precharge drives it."""
     hold = ring.HOLD_RATIO * vdd
     ramp_end = RAMP_START + hold / RAMP_SLOPE
@@ -397,18 +396,16 @@ def startup_deck(vdd, band, step=STARTUP_STEPS[0]):
             if line.startswith("vcontrol ") else line for line in body]
     kicks = np.arange(RAMP_KICKS[0], ramp_end - RAMP_KICKS[1], RAMP_KICKS[1])
     body += ["Nbuffers ibuf ibuf 0 0 nmos_lvt l=40n nfin=8", ring.kicks(kicks)]
-    control = [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", "wrdata startup.txt v(p0) v(p4) v(vreg) v(vctrl)"]
+    control = [f"tran {ring.STEPS[0]:.3g} {stop:.6g} 0 {ring.STEPS[0]:.3g}",
+               "wrdata startup.txt v(p0) v(p4) v(vreg) v(vctrl)"]
     return ring.transient_deck(f"regulator bench: start-up, band {band}", "\n".join(body), control), ramp_end
 
 
 def startup_run(vdd, band, where, name="startup"):
     """VCTRL from 0 V to VHOLD with the ring stopped, then running: overshoot, dip and settling of VREG."""
     folder = Path(where) / name
-    # Without the buffers the deck runs at 8 ps at every corner, where the ring bench needs 4 ps.
-    for step in STARTUP_STEPS:
-        text, ramp_end = startup_deck(vdd, band, step)
-        if ring.run_with_retry(text, folder, name, step == STARTUP_STEPS[-1]):
-            break
+    text, ramp_end = startup_deck(vdd, band)
+    simulate.run_deck(text, folder, name)
     time, columns = simulate.read_wrdata(folder / "startup.txt")
     if len(columns) != 4:
         raise BenchError(f"{folder / 'startup.txt'} holds {len(columns)} waveforms, not 4")
@@ -575,7 +572,7 @@ def load_run(vdd, band, where, levels=LOAD_ORDER, name="load", with_band_step=Tr
     over = overshoot(time[early], vreg[early], period, step_at)
     dip, recovery = band_step(time, vreg, period, band_at) if with_band_step else (None, None)
     small = small_signal(time, vreg, current, period, step_at, band_at)
-    incremental = secant_loads(points)
+    incremental = secant_loads(points) if len(levels) > 1 else {}
     incremental[levels[-1]] = small
     return {"loads": loads, "powers": powers, "period": period, "rise": rise, "overshoot": over,
             "dip": dip, "recovery": recovery, "small_signal_ohms": small, "incremental": incremental}

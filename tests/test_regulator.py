@@ -421,24 +421,3 @@ def test_load_run_without_the_band_step_stops_at_it(tmp_path, monkeypatch):
     assert stop_time(short) == pytest.approx(band_at)
     assert band_at - step_at == pytest.approx(regulator.RESPONSE)
 
-
-def test_startup_runs_again_at_four_ps_where_ngspice_gives_up(tmp_path, monkeypatch):
-    bench_files(tmp_path, monkeypatch)
-    tried = []
-
-    def run(text, where, name, last, minutes=30):
-        tried.append((text.split("\ntran ", 1)[1].split()[0], last))
-        if len(tried) == 1:
-            return False
-        time = np.arange(0, stop_time(text), 10e-12)
-        wave = np.sin(2 * np.pi * 2.5e9 * time)
-        columns = [time, wave, time, -wave, time, 0.4 + 0 * time, time, 0.4 + 0 * time]
-        Path(where).mkdir(parents=True, exist_ok=True)
-        np.savetxt(Path(where) / "startup.txt", np.column_stack(columns))
-        return True
-
-    monkeypatch.setattr(regulator.ring, "run_with_retry", run)
-    monkeypatch.setattr(regulator, "startup", lambda time, vreg, vctrl, period, ramp_end: {"period": period})
-    found = regulator.startup_run(0.7, 7, tmp_path)
-    assert tried == [("8e-12", False), ("4e-12", True)]
-    assert found["period"] == pytest.approx(0.4e-9, rel=1e-3)
