@@ -231,12 +231,11 @@ def with_solver(text, solver):
     return text.replace(options[0], options[0].replace(" klu", ""))
 
 
-def run_sweep(vdd, vctrl, bands, windows, folder, name, temperature=None, stretch=1.0, phase_load=None,
-              steps=SWEEP_STEPS):
+def run_sweep(vdd, vctrl, bands, windows, folder, name, temperature=None, stretch=1.0, phase_load=None):
     # ngspice still gives up now and then at 4 ps, once at typical exactly where a band code edge
     # began. A 3 ps step takes a third less time than 2 ps. At slow and -20 C, with the buffer's long
     # mirrors, KLU found no operating point even with the node shunt, and the sparse solver found it.
-    attempts = [(step, "klu") for step in steps] + [(steps[-1], "sparse")]
+    attempts = [(step, "klu") for step in SWEEP_STEPS] + [(SWEEP_STEPS[-1], "sparse")]
     for number, (step, solver) in enumerate(attempts):
         text, starts = sweep_deck(vdd, vctrl, bands, windows, temperature, step, stretch, phase_load)
         if run_with_retry(with_solver(text, solver), folder, name, number == len(attempts) - 1):
@@ -332,7 +331,7 @@ def window_for(vctrl, lowest=None):
     return WINDOW_PERIODS / (lowest if lowest else slowest(vctrl))
 
 
-def probe(vdd, vctrl, bands, where, temperature=None, phase_load=None, steps=SWEEP_STEPS):
+def probe(vdd, vctrl, bands, where, temperature=None, phase_load=None):
     """Rough frequency of each listed band, from a short sweep of the slowest and the fastest.
 
     The period is close to linear in the band code, as the node capacitance is, so the bands
@@ -342,7 +341,7 @@ def probe(vdd, vctrl, bands, where, temperature=None, phase_load=None, steps=SWE
     windows = [window_for(vctrl)] * 2
     name = "probe_" + sweep_name(vctrl, temperature)
     time, columns, starts = run_sweep(vdd, vctrl, ends, windows, Path(where) / name, name, temperature, 1 / 3,
-                                      phase_load, steps)
+                                      phase_load)
     difference = columns[0] - columns[1]
     low, high = (rough_frequency(time, difference, start, window) for start, window in zip(starts, windows))
     if not (low and high):
@@ -350,8 +349,7 @@ def probe(vdd, vctrl, bands, where, temperature=None, phase_load=None, steps=SWE
     return {band: PROBE_MARGIN / float(np.interp(band, ends[::-1], [1 / high, 1 / low])) for band in bands}
 
 
-def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=False, phase_load=None,
-          steps=SWEEP_STEPS):
+def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=False, phase_load=None):
     """Frequency and ring power of each band at one VCTRL, each on a settled window.
 
     The bands whose windows fail run once more in a sweep of their own, every settling time doubled
@@ -363,7 +361,7 @@ def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=Fal
     for attempt in range(ATTEMPTS):
         run = name if attempt == 0 else f"{name}_again"
         time, columns, starts = run_sweep(vdd, vctrl, pending, [windows[band] for band in pending],
-                                          Path(where) / run, run, temperature, stretch, phase_load, steps)
+                                          Path(where) / run, run, temperature, stretch, phase_load)
         failures = {}
         for band, start in zip(pending, starts):
             try:
@@ -382,15 +380,14 @@ def sweep(vdd, vctrl, bands, windows, where, temperature=None, allow_stopped=Fal
     raise next(iter(failures.values()))
 
 
-def frequencies(points, folder=None, temperature=None, allow_stopped=False, expected=None, phase_load=None,
-                steps=SWEEP_STEPS):
+def frequencies(points, folder=None, temperature=None, allow_stopped=False, expected=None, phase_load=None):
     """Ring frequency (Hz) and ring power (W) at each (band, VCTRL) point, one transient a VCTRL.
 
     The sweeps run from the lowest VCTRL up, and each sizes its windows from the frequencies of the
     one before, since a band runs faster at a higher VCTRL. expected maps a band to a frequency that
     it will not run below. With allow_stopped, a band in which the ring does not oscillate reads
     0 Hz, while a ring that oscillates but has not settled still fails. phase_load goes to the
-    netlist of every sweep, and steps are the largest time steps that each sweep tries in turn."""
+    netlist of every sweep."""
     where = Path(folder) if folder is not None else simulate.folder()
     vdd = simulate.corner_parameter("vdd")
     by_control = {}
@@ -406,10 +403,10 @@ def frequencies(points, folder=None, temperature=None, allow_stopped=False, expe
         lowest = dict(floor)
         lowest.update({band: value * np.exp(LEAST_GAIN * (vctrl - level)) for band, (level, value) in below.items()})
         if len(bands) >= PROBE_BANDS and any(band not in lowest for band in bands):
-            lowest = probe(vdd, vctrl, bands, where, temperature, phase_load, steps) | lowest
+            lowest = probe(vdd, vctrl, bands, where, temperature, phase_load) | lowest
         windows = [window_for(vctrl, lowest.get(band)) for band in bands]
         for band, value in zip(bands, sweep(vdd, vctrl, bands, windows, where, temperature, allow_stopped,
-                                            phase_load, steps)):
+                                            phase_load)):
             found[band, vctrl] = value
             if value[0] > 0:
                 below[band] = (vctrl, value[0])
