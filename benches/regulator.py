@@ -39,7 +39,7 @@ LOOP_SWEEP = (1e4, 20e9, 40)             # start, stop (Hz), points a decade
 FEEDBACK_INPUT = "Nfb"                   # error amplifier input whose gate closes the loop
 STOPPED_OHMS = 10e3                      # a stopped ring
 FASTEST_BAND = 0
-FASTEST_LEVELS = (0.50,)                 # the window top alone, where the small step gives the incremental load
+FASTEST_LEVELS = (0.45, 0.50)            # ends at the window top, where the small step gives the incremental load
 
 # Start-up from a cold filter
 RAMP_START = 5e-9
@@ -572,7 +572,7 @@ def load_run(vdd, band, where, levels=LOAD_ORDER, name="load", with_band_step=Tr
     over = overshoot(time[early], vreg[early], period, step_at)
     dip, recovery = band_step(time, vreg, period, band_at) if with_band_step else (None, None)
     small = small_signal(time, vreg, current, period, step_at, band_at)
-    incremental = secant_loads(points) if len(levels) > 1 else {}
+    incremental = secant_loads(points)
     incremental[levels[-1]] = small
     return {"loads": loads, "powers": powers, "period": period, "rise": rise, "overshoot": over,
             "dip": dip, "recovery": recovery, "small_signal_ohms": small, "incremental": incremental}
