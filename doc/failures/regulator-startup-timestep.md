@@ -1,0 +1,17 @@
+# Regulator start-up stopped at an 8 ps step at the fast corner
+
+## What failed
+
+To shorten the regulator bench, its start-up run (bias, regulator and ring, VCTRL ramped from 0 V, no buffers) was tried at an 8 ps largest step, with 4 ps as the fallback. At the fast corner ngspice gave up on the 8 ps run 70 ns in, 10 ns after the first kick that starts the ring, and the bench ran the deck again at 4 ps. The figures were those of the 4 ps run, so nothing was lost but the time of the failed attempt.
+
+## Cause
+
+The deck runs at 8 ps only while the ring is stopped. Once the ring oscillates at about 2.5 GHz, ngspice loses convergence on the ring's own edges at that step, as the ring bench found at 6 ps and 8 ps with the buffers in the deck.
+
+## Fix
+
+The start-up run stays at 4 ps with no fallback, as before. The regulator bench is shortened elsewhere, by sweeping only the bands around the probe's guess at VHOLD and by ending the band 0 load run before its band step, which nothing reads.
+
+## Run
+
+`python3 tools/hand_run.py fast build/regulator_fast -- python3 benches/regulator.py` with the 8 ps start-up, schematic. Every one of the 139 figures matched the sign-off run of 25fe4fe.
