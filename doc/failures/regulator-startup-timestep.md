@@ -6,7 +6,7 @@ To shorten the regulator bench, its start-up run (bias, regulator and ring, VCTR
 
 ## Cause
 
-The deck runs at 8 ps only while the ring is stopped. Once the ring oscillates at about 2.5 GHz, ngspice loses convergence on the ring's own edges at that step, as the ring bench found at 6 ps and 8 ps with the buffers in the deck.
+The deck ran at 8 ps through the first 60 ns, with the ring stopped, and gave up 10 ns after the first kick, with VCTRL near 0.18 V. The ring bench had found bias, regulator and ring alone to run at 8 ps at fast, but with VCTRL held and the ring started by `.ic`. Here the kicks land at a low, rising VCTRL, on a supply that the regulator is still bringing up. We did not look further, since 4 ps is known to run.
 
 ## Fix
 
