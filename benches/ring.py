@@ -465,18 +465,16 @@ def nearest_band(frequency=TARGET, folder=None, vctrl=VHOLD):
         found, _ = frequencies([(band, vctrl) for band in BANDS], where)
         found = dict(zip(BANDS, found))
         return min(found, key=lambda band: abs(found[band] - frequency)), found
-    guess = min(BANDS, key=lambda band: abs(rough[band] / PROBE_MARGIN - frequency))
-    found, wanted = {}, {guess}
+    best = min(BANDS, key=lambda band: abs(rough[band] / PROBE_MARGIN - frequency))
+    found = {}
     while True:
-        wanted = {near for band in wanted for near in (band - 1, band, band + 1) if near in BANDS}
-        missing = sorted(wanted - found.keys())
+        missing = [band for band in (best - 1, best, best + 1) if band in BANDS and band not in found]
         if not missing:
             return best, found
         values, _ = frequencies([(band, vctrl) for band in missing], where,
                                 expected={band: rough[band] for band in missing})
         found.update(zip(missing, values))
         best = min(found, key=lambda band: abs(found[band] - frequency))
-        wanted = {best}
 
 
 def setting_near(frequency=TARGET, folder=None):
