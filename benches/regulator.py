@@ -40,6 +40,8 @@ FEEDBACK_INPUT = "Nfb"                   # error amplifier input whose gate clos
 STOPPED_OHMS = 10e3                      # a stopped ring
 FASTEST_BAND = 0
 FASTEST_LEVELS = (0.45, 0.50)            # ends at the window top, where the small step gives the incremental load
+# Band 0 runs near 6 GHz at the window top at fast, and at 4 ps its incremental load read half the 2 ps value.
+FASTEST_STEPS = (2e-12,)
 
 # Start-up from a cold filter
 RAMP_START = 5e-9
@@ -58,7 +60,6 @@ TONE_RECORD = 20e-9                      # two periods of the 100 MHz grid that 
 TONE_STEP = 2e-12
 
 # Transient with the ring as load
-TRAN_STEP = 2e-12
 LEVEL_SETTLE = 3e-9                      # after each VCTRL level change
 LEVEL_MEASURE = 2.4e-9                   # six ring periods at 2.5 GHz
 RESPONSE = 6e-9                          # record after the small VCTRL step and after the band step
@@ -509,7 +510,7 @@ def levels_source(vctrl_levels, lead, step_at):
     return "vcontrol control_source 0 pwl(" + " ".join(f"{t:.6g} {v:.5f}" for t, v in points) + ")"
 
 
-def load_deck(vdd, band, levels, kick, with_band_step=True):
+def load_deck(vdd, band, levels, kick, with_band_step=True, step=ring.STEPS[0]):
     """Deck and its times: measurement windows, VCTRL step, band step (left out without with_band_step)."""
     # An unkicked ring starts from numerical noise, so it gets the ring bench's extra start-up time.
     lead = 0.0 if kick else ring.UNKICKED
@@ -519,13 +520,14 @@ def load_deck(vdd, band, levels, kick, with_band_step=True):
     band_at = step_at + RESPONSE
     stop = band_at + RESPONSE if with_band_step else band_at
     stepped = band ^ (1 << STEP_BIT)
-    body = ring.oscillator_netlist(vdd, levels[0], band).split("\n")
+    # The isolating inverters carry the ring bench's 1 fF, without which ngspice gives up at 4 ps at fast.
+    body = ring.oscillator_netlist(vdd, levels[0], band, loaded=True).split("\n")
     body = [levels_source(levels, lead, step_at) if line.startswith("vcontrol") else line for line in body]
     body = [line for line in body if not line.startswith(f"vband{STEP_BIT} ")]
     start, end = (vdd if band >> STEP_BIT & 1 else 0.0), (vdd if stepped >> STEP_BIT & 1 else 0.0)
     body.append(f"vband{STEP_BIT} band{STEP_BIT}_source 0 pwl(0 {start:.4g} {band_at:.6g} {start:.4g} "
                 f"{band_at + ring.EDGE:.6g} {end:.4g})")
-    control = [f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {TRAN_STEP:.3g}"]
+    control = [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
     for k, (begin, finish) in enumerate(windows):
         control += [f"meas tran ring_current_{k} avg i(vring_return) from={begin:.6g} to={finish:.6g}",
                     f"meas tran ring_supply_{k} avg v(vreg) from={begin:.6g} to={finish:.6g}",
@@ -535,15 +537,17 @@ def load_deck(vdd, band, levels, kick, with_band_step=True):
     return text, windows, step_at, band_at
 
 
-def load_run(vdd, band, where, levels=LOAD_ORDER, name="load", with_band_step=True):
+def load_run(vdd, band, where, levels=LOAD_ORDER, name="load", with_band_step=True, steps=ring.STEPS):
     """Regulator, ring and buffers: the ring's current at each VCTRL level, then a VCTRL step and a band step.
 
     The ring is the load, so this is the only place where the regulator meets its current steps.
-    Without with_band_step the run stops before the band step, and dip and recovery are None."""
+    Without with_band_step the run stops before the band step, and dip and recovery are None. Each
+    step is tried kicked, and then each once more from the balanced state."""
     folder = Path(where) / name
-    for kick in (True, False):
-        text, windows, step_at, band_at = load_deck(vdd, band, levels, kick, with_band_step)
-        if ring.run_with_retry(text, folder, name, not kick):
+    retries = [(step, kick) for kick in (True, False) for step in steps]
+    for step, kick in retries:
+        text, windows, step_at, band_at = load_deck(vdd, band, levels, kick, with_band_step, step)
+        if ring.run_with_retry(text, folder, name, (step, kick) == retries[-1]):
             break
     got = simulate.values((folder / f"{name}.log").read_text(errors="replace"))
     missing = [f"{kind}_{k}" for k in range(len(levels)) for kind in ("ring_current", "ring_supply", "regulator_current")
@@ -697,7 +701,7 @@ def main():
     band, frequency = band_in_use(where / "search")
     run = load_run(vdd, band, where)
     fastest = load_run(vdd, FASTEST_BAND, where, levels=FASTEST_LEVELS, name=f"load_band{FASTEST_BAND}",
-                       with_band_step=False)
+                       with_band_step=False, steps=FASTEST_STEPS)
     pole = 0.35 / run["rise"]
 
     # LOOP GAIN AT EVERY LOAD

@@ -421,3 +421,33 @@ def test_load_run_without_the_band_step_stops_at_it(tmp_path, monkeypatch):
     assert stop_time(short) == pytest.approx(band_at)
     assert band_at - step_at == pytest.approx(regulator.RESPONSE)
 
+
+
+def test_load_deck_runs_at_four_ps_with_the_ring_benchs_inverter_loads(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    text, *_ = regulator.load_deck(0.7, 7, regulator.LOAD_ORDER, True)
+    assert "\ntran 4e-12 " in text and text.count("cload_iso") == 8
+    assert "\ntran 2e-12 " in regulator.load_deck(0.7, 7, regulator.LOAD_ORDER, True, step=2e-12)[0]
+
+
+def test_load_run_falls_back_on_two_ps_and_then_on_an_unkicked_start(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    tried = []
+
+    class Stop(Exception):
+        pass
+
+    def run(text, where, name, last, minutes=30):
+        tried.append((text.split("\ntran ", 1)[1].split()[0], ".ic v(p0)" in text, last))
+        if len(tried) == 4:
+            raise Stop
+        return False
+
+    monkeypatch.setattr(regulator.ring, "run_with_retry", run)
+    with pytest.raises(Stop):
+        regulator.load_run(0.7, 7, tmp_path)
+    assert tried == [("4e-12", True, False), ("2e-12", True, False), ("4e-12", False, False), ("2e-12", False, True)]
+    tried.clear()
+    with pytest.raises(Stop):
+        regulator.load_run(0.7, 0, tmp_path, regulator.FASTEST_LEVELS, steps=(1e-12, 2e-12, 3e-12, 4e-12))
+    assert [(step, kick) for step, kick, _ in tried] == [("1e-12", True), ("2e-12", True), ("3e-12", True), ("4e-12", True)]

@@ -10,7 +10,7 @@ The deck ran at 8 ps through the first 60 ns, with the ring stopped, and gave up
 
 ## Fix
 
-The start-up run stays at 4 ps with no fallback, as before. The regulator bench is shortened elsewhere, by sweeping only the bands around the probe's guess at VHOLD and by ending the band 0 load run before its band step, which nothing reads.
+The start-up run stays at 4 ps with no fallback, as before. The regulator bench is shortened elsewhere: it sweeps only the bands around the probe's guess at VHOLD, runs the load run of the band in use at 4 ps (failure note "Regulator: band 0's incremental load halved at a 4 ps step"), and ends the band 0 load run before its band step, which nothing reads.
 
 ## Run
 
