@@ -104,70 +104,114 @@ sweep of all 16 would pick. The other changes:
 - The main run is 136 ns, and 3.5 ps at fast (above).
 
 We ran the fast corner with ``make loop CORNER=fast`` at commit 59e2add (run folder
-build/loop/fast, schematic) beside about ten other ngspice runs on the 8-core machine, at a load
-average near 11. The bench took 2138 s of CPU and 42.0 minutes of wall time, and its main run
-10.61 s of CPU per simulated ns. Its figures beside those of the sign-off run of 25fe4fe:
+build/loop/fast) and the typical corner with ``python3 tools/hand_run.py typical build/loop/typical
+-- python3 benches/loop.py`` at commit 26606ac, which holds the same bench, both schematic and
+beside about ten other ngspice runs on the 8-core machine (load average near 11). The bench took
+2138 s of CPU and 42.0 minutes of wall time at fast, and 1889 s and 31.8 minutes at typical. Its
+figures beside those of the sign-off run of 25fe4fe:
 
-.. list-table:: Loop bench at fast (schematic)
+.. list-table:: Loop bench (schematic)
    :header-rows: 1
 
    * - Figure
-     - Sign-off run, 25fe4fe
-     - make loop CORNER=fast, 59e2add
+     - fast, 25fe4fe
+     - fast, 59e2add
+     - typical, 25fe4fe
+     - typical, 26606ac
    * - locked
+     - 1
+     - 1
      - 1
      - 1
    * - ref_spur_dbc
      - -78.79
      - -80.69
+     - -79.18
+     - -77.23
    * - band_in_use
      - 14
      - 14
+     - 7
+     - 7
    * - vctrl_start_v
      - 0.4261
      - 0.4261
+     - 0.4246
+     - 0.4246
    * - open_loop_ghz
      - 2.50001
      - 2.50005
+     - 2.50008
+     - 2.50008
    * - initial_error_ps
      - 22.27
      - 22.21
+     - 22.60
+     - 22.60
    * - final_error_ps
      - -0.873
      - -3.420
+     - -2.561
+     - -2.620
    * - worst_locked_error_ps
      - 1.462
      - 3.595
+     - 3.063
+     - 3.063
    * - settle_ns
      - 40.0
      - 36.0
+     - 36.0
+     - 36.0
    * - run_ns
+     - 150
+     - 136
      - 150
      - 136
    * - cpu_s_per_ns
      - 10.190
      - 10.609
+     - 8.075
+     - 7.821
    * - model_error_pct
      - 9.473
      - 4.519
+     - 9.942
+     - 9.960
    * - model_kvco_ghz_per_v
      - 17.879
      - 17.861
+     - 16.034
+     - 16.037
    * - model_icp_ua
      - 40.744
      - 40.744
+     - 40.137
+     - 40.137
    * - model_regulator_pole_mhz
      - 861.508
      - 864.077
+     - 689.106
+     - 691.695
    * - model_divider_delay_ps
      - 242.209
      - 242.605
+     - 247.288
+     - 247.292
    * - model_margin_deg
      - 65.423
      - 65.424
+     - 65.809
+     - 65.809
    * - model_bandwidth_mhz
      - 5.101
      - 5.096
+     - 5.208
+     - 5.209
+
+At typical the trim ran the same four points and left out the fifth, which repeated the fourth, and
+the main run is the sign-off run's first 136 ns. The reference spur is read over a lock window
+12 ns earlier, where the tail still moves, and the regulator pole comes from the 4 ps response.
 
 At the same VCTRL (0.42625 V) the open-loop ring read 0.036% slower at 3.5 ps than at 3 ps, so the
 trim took a different path and ended 20 ppm fast in place of 6 ppm. The step's slow tail then
@@ -195,6 +239,6 @@ run, and its largest difference is again in the tail.
      - 4572
 
 Weighted by the time that each deck of the sign-off run took for its time points, the bench takes
-0.72 of its former time at fast. With the same weights, and the trim run that repeated dropped,
-it takes 0.77 at typical and 0.81 at slow (estimates, not run). On the CPU minutes of the load plan
-(23.7, 18.5 and 18.0 for fast, typical and slow) that is about 17.1, 14.3 and 14.5 minutes.
+0.72 of its former time at fast and 0.77 at typical, and an estimated 0.81 at slow, which was not
+run. On the CPU minutes of the load plan (23.7, 18.5 and 18.0 for fast, typical and slow) that is
+about 17.1, 14.3 and 14.5 minutes.
