@@ -213,11 +213,11 @@ At typical the trim ran the same four points and left out the fifth, which repea
 the main run is the sign-off run's first 136 ns. The reference spur is read over a lock window
 12 ns earlier, where the tail still moves, and the regulator pole comes from the 4 ps response.
 
-At the same VCTRL (0.42625 V) the open-loop ring read 0.036% slower at 3.5 ps than at 3 ps, so the
-trim took a different path and ended 20 ppm fast in place of 6 ppm. The step's slow tail then
-settles near -3.6 ps in place of -1.5 ps, which sets the worst locked error and the final error.
-The trim tolerance (30 ppm) allows both. The model follows the transistors more closely in this
-run, and its largest difference is again in the tail.
+At fast the open-loop ring read 0.036% slower at 3.5 ps than at 3 ps at the same VCTRL
+(0.42625 V), so the trim took a different path and ended 20 ppm fast in place of 6 ppm. The step's
+slow tail then settles near -3.6 ps in place of -1.5 ps, which sets the worst locked error and the
+final error. The trim tolerance (30 ppm) allows both. The model follows the transistors more
+closely in the fast run, and its largest difference is again in the tail.
 
 .. list-table:: Time points of each deck at fast (schematic)
    :header-rows: 1
