@@ -213,6 +213,12 @@ At typical the trim ran the same four points and left out the fifth, which repea
 the main run is the sign-off run's first 136 ns. The reference spur is read over a lock window
 12 ns earlier, where the tail still moves, and the regulator pole comes from the 4 ps response.
 
+The slow corner was not run. Its deck is unchanged but for the stop time, so we cut the sign-off
+run's slow waveforms at 136 ns and measured them with the bench's own code, which gives exactly the
+typical figures above when applied to the typical waveforms. At slow that gives locked = 1, a worst
+locked error of 2.638 ps and a reference spur of -77.27 dBc, against 1.043 ps and -84.78 dBc over
+the last 20 cycles of 150 ns.
+
 At fast the open-loop ring read 0.036% slower at 3.5 ps than at 3 ps at the same VCTRL
 (0.42625 V), so the trim took a different path and ended 20 ppm fast in place of 6 ppm. The step's
 slow tail then settles near -3.6 ps in place of -1.5 ps, which sets the worst locked error and the
