@@ -396,3 +396,58 @@ def test_tone_amplitudes_are_read_through_the_ring_ripple():
         regulator.tone_amplitudes(time, wave, (125e6,), 10e-9, 20e-9)          # 2.5 periods in the window
     with pytest.raises(regulator.BenchError):
         regulator.tone_amplitudes(time, wave, tones, 30e-9, 20e-9)             # past the record
+
+
+# RUN LENGTHS
+def bench_files(tmp_path, monkeypatch):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def stop_time(text):
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_load_run_without_the_band_step_stops_at_it(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    whole, windows, step_at, band_at = regulator.load_deck(0.7, 0, regulator.FASTEST_LEVELS, True)
+    short, windows_short, step_short, band_short = regulator.load_deck(0.7, 0, regulator.FASTEST_LEVELS, True,
+                                                                       with_band_step=False)
+    assert (windows_short, step_short, band_short) == (windows, step_at, band_at)
+    assert stop_time(whole) == pytest.approx(band_at + regulator.RESPONSE)
+    assert stop_time(short) == pytest.approx(band_at)
+    assert band_at - step_at == pytest.approx(regulator.RESPONSE)
+
+
+
+def test_load_deck_runs_at_four_ps_with_the_ring_benchs_inverter_loads(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    text, *_ = regulator.load_deck(0.7, 7, regulator.LOAD_ORDER, True)
+    assert "\ntran 4e-12 " in text and text.count("cload_iso") == 8
+    assert "\ntran 2e-12 " in regulator.load_deck(0.7, 7, regulator.LOAD_ORDER, True, step=2e-12)[0]
+
+
+def test_load_run_falls_back_on_two_ps_and_then_on_an_unkicked_start(tmp_path, monkeypatch):
+    bench_files(tmp_path, monkeypatch)
+    tried = []
+
+    class Stop(Exception):
+        pass
+
+    def run(text, where, name, last, minutes=30):
+        tried.append((text.split("\ntran ", 1)[1].split()[0], ".ic v(p0)" in text, last))
+        if len(tried) == 4:
+            raise Stop
+        return False
+
+    monkeypatch.setattr(regulator.ring, "run_with_retry", run)
+    with pytest.raises(Stop):
+        regulator.load_run(0.7, 7, tmp_path)
+    assert tried == [("4e-12", True, False), ("2e-12", True, False), ("4e-12", False, False), ("2e-12", False, True)]
+    tried.clear()
+    with pytest.raises(Stop):
+        regulator.load_run(0.7, 0, tmp_path, regulator.FASTEST_LEVELS, steps=(1e-12, 2e-12, 3e-12, 4e-12))
+    assert [(step, kick) for step, kick, _ in tried] == [("1e-12", True), ("2e-12", True), ("3e-12", True), ("4e-12", True)]
