@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import hashlib
 import os
 import re
@@ -22,8 +23,11 @@ PHASE = 50e-12                # nominal ring phase step
 TOLERANCE = 0.4               # phases, between a measured and an expected step
 RING_TOLERANCE = 0.01         # of the nominal phase step; the loop would hold 2.5 GHz exactly
 WORDS = [0xA00000, 0xF80000, 0xA00000, 0xB80000, 0xC80000, 0xB80000]  # 10.0 15.5 10.0 11.5 12.5 11.5
-FIRST_EDGE = 4                # QUARTER edges after the logic's reset, before the first hand-off
-GROUPS_BETWEEN = 1            # whole groups of each new word before the next hand-off
+SAFE_STEP = 16                # phase step of the pointer while SAFE holds it
+# Groups of S = 16 after the logic's release before the pointer takes its words. SAFE falls midway
+# between two LOAD rises, so the pointer's two SAFE flops pass it on exactly one group late.
+SAFE_GROUPS = 2
+FIRST_EDGE = SAFE_GROUPS + 1  # QUARTER edge after the logic's reset that launches the first word group
 
 
 class BenchError(RuntimeError):
@@ -38,18 +42,20 @@ def value_of(word):
 def schedule(rounds=1):
     """One entry (QUARTER edge count, delay in ps, new word, position) a hand-off.
 
-    The FREQ write lands (delay) after the counted QUARTER edge. At that edge the running group is in
-    its last output cycle, so half a cycle later is position 3 and 1.5 to 3.5 cycles later are
-    positions 0 to 2 of the next group. The next QUARTER edge launches the new word in every case."""
+    Each FREQ write lands (delay) after the QUARTER edge that launches the word before it, so every
+    word runs for one group. The output cycle in progress at that edge is the last one of the group
+    before, so half of it later is position 3, and position p of the next group lies half a cycle
+    into its cycle p. The next QUARTER edge launches the new word in every case."""
     entries, edge, word = [], FIRST_EDGE, WORDS[0]
+    running = SAFE_STEP * PHASE  # cycle in progress at the first hand-off's edge, the last one of SAFE
     for lap in range(rounds):
         targets = WORDS[1:] + (WORDS[:1] if lap < rounds - 1 else [])
         for index, new in enumerate(targets):
             position = (index + lap) % 4
-            cycle = value_of(word) * PHASE * 1e12
-            delay = 0.5 * cycle if position == 3 else (position + 1.5) * cycle
-            entries.append((edge, int(round(delay)), new, position))
-            word, edge = new, edge + 1 + GROUPS_BETWEEN
+            cycle = value_of(word) * PHASE
+            delay = 0.5 * running if position == 3 else running + (position + 0.5) * cycle
+            entries.append((edge, int(round(delay * 1e12)), new, position))
+            running, word, edge = cycle, new, edge + 1
     return entries
 
 
@@ -255,6 +261,22 @@ def positions(clock_edges, quarter_edges, handoffs):
     return found
 
 
+def safe_groups(clock_edges, quarter_edges, phase):
+    """Whole groups of S = 16 that the pointer runs from the first of quarter_edges on, before its first word."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    measured = np.diff(clock_edges) / phase
+    count = 0
+    for edge in quarter_edges:
+        first = int(np.searchsorted(clock_edges, edge, side="right"))
+        group = measured[first:first + 4]
+        if group.size < 4:
+            raise BenchError("the record ends before the pointer takes a word")
+        if np.any(np.abs(group - SAFE_STEP) > TOLERANCE):
+            return count
+        count += 1
+    raise BenchError("the record ends before the pointer takes a word")
+
+
 def min_period(clock_edges, start):
     """Shortest CLK_OUT period, rising edge to rising edge, among the periods that begin at or after start."""
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -403,22 +425,23 @@ SEED_WORKERS = 5
 # 133 steps a ring cycle. At typical without mismatch this gave the shortest period of the 2 ps
 # step within 0.01 ps (499.18 against 499.19 ps) in 0.64 of its CPU time; 4 ps moved it 0.27 ps.
 MAX_STEP = 3e-12
-TRIM_FROM = 6e-9              # ring frequency of a seed's short run, from SAFE's release
+TRIM_FROM = 6e-9              # window of a seed's short run that sets its VCTRL
 TRIM_STOP = 9e-9
 TRIM_SPREAD = 0.005           # largest spread of the ring periods in the short run, of their mean
 # Some offsets start the regulator and ring slowly: seed synth-10 still drifted 1.7 ps a cycle at
-# 9 ns. Such a seed runs again with the releases, the trim window and so the settling time doubled.
+# 9 ns. Such a seed runs again with the trim window doubled and every release later by as much.
 STRETCHES = (1.0, 2.0)
 # Wall minutes after which a seed's run counts as hung. In a sign-off the seeds run at a lower
 # priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
 RUN_MINUTES = 90
-TIMES = {"reset": 4e-9, "logic": 5e-9, "safe": 6e-9}  # releases of the cells, the logic and SAFE
-# After the last hand-off. Seed synth-01's record of the sign-off run of a43d682 (45.5 ns) gave the
-# same figures cut at 42.3 and 40.3 ns.
-TAIL = 2e-9
-# Groups of S = 16 (3.2 ns each) after the logic's release before the pointer takes its words. The
-# pointer's two SAFE flops on LOAD pass SAFE's fall on one group late.
-SAFE_GROUPS = 2
+# Releases of the cells, the logic and SAFE. The cells leave reset while the ring is still within
+# about 1% of its final period, which S = 16 does not notice, and the first word group starts after
+# the short run's window. SAFE falls 1.2 ns or more from any LOAD rise. At 2 ns after the cells it
+# fell within 50 ps of the first LOAD rise in nine seeds of ten, and three ran one SAFE group fewer.
+TIMES = {"reset": 2e-9, "logic": 3e-9, "safe": 5.6e-9}
+RESET_CYCLES = 2              # output cycles from the cells' release to the first QUARTER edge
+FIRST_CLOCK = 0.85e-9         # cells' release to the first CLK_OUT edge, at most (0.45 to 0.84 ns seen)
+TAIL = 0.3e-9                 # past the end of the last group
 
 
 def ring_setting(where):
@@ -441,8 +464,8 @@ def cosim_backup(line):
 
 
 def stretched(stretch):
-    """Releases of the cells, the logic and SAFE, with the settling before them scaled by stretch."""
-    return {name: moment * stretch for name, moment in TIMES.items()}
+    """Releases of the cells, the logic and SAFE, moved on by as much as the short run lengthens."""
+    return {name: moment + (stretch - 1) * TRIM_STOP for name, moment in TIMES.items()}
 
 
 class Unsettled(BenchError):
@@ -465,13 +488,10 @@ def trimmed_control(time, wave, vdd, vctrl, gain, label, stretch=1.0):
 
 
 def run_length(entries, times=TIMES):
-    group = 4 * PHASE
-    length = times["logic"] + SAFE_GROUPS * 4 * 16 * PHASE + FIRST_EDGE * group * value_of(WORDS[0])
-    word = WORDS[0]
-    for _, _, new, _ in entries:
-        length += group * value_of(word) + GROUPS_BETWEEN * group * value_of(new)
-        word = new
-    return length + TAIL
+    """Stop time: the SAFE groups and one group of each word, on a ring as slow as the bench lets it run."""
+    words = [WORDS[0]] + [entry[2] for entry in entries]
+    phases = (RESET_CYCLES + 4 * SAFE_GROUPS) * SAFE_STEP + 4 * sum(value_of(word) for word in words)
+    return times["reset"] + (FIRST_CLOCK + phases * PHASE) * (1 + RING_TOLERANCE) + TAIL
 
 
 def checked_launches(time, quarter_edges, bits, vdd, release, writes, first_word):
@@ -507,6 +527,10 @@ def analyse(time, columns, vdd, entries, times=TIMES):
     if abs(phase / PHASE - 1) > RING_TOLERANCE:
         raise BenchError(f"the ring ran at {1 / (8 * phase) / 1e9:.3f} GHz, not within "
                          f"{RING_TOLERANCE:.0%} of {1 / (8 * PHASE) / 1e9:.1f} GHz")
+    held = safe_groups(clock_edges, quarter_edges, phase)
+    if held != SAFE_GROUPS:
+        raise BenchError(f"the pointer ran {held} groups of S = {SAFE_STEP} after the logic's first launch, "
+                         f"not {SAFE_GROUPS}")
     counts = switch_cycles(clock_edges, quarter_edges, handoffs, launched, phase)
     found = positions(clock_edges, quarter_edges, handoffs)
     shortest = min_period(clock_edges, times["safe"])
@@ -516,7 +540,8 @@ def analyse(time, columns, vdd, entries, times=TIMES):
 def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
     """One mismatch seed: a short run that trims VCTRL to 2.5 GHz, then the whole deck, in which every
     check of the bench must hold. The same seed draws the same offsets in both, device by device.
-    A seed whose ring has not settled in the short run runs again with every release stretched."""
+    A seed whose ring has not settled in the short run runs again with the short run stretched and
+    every release moved on by as much."""
     folder = where / seed
     extra = [ROOT / "spice" / "synthesizer.sp"]
     for stretch in STRETCHES:
@@ -533,7 +558,7 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
         except Unsettled as failure:
             if stretch == STRETCHES[-1]:
                 raise
-            print(f"{failure}; run again with the releases at {STRETCHES[-1]:g} times", file=sys.stderr)
+            print(f"{failure}; run again with the short run {STRETCHES[-1]:g} times as long", file=sys.stderr)
 
     text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries, times), times), seed, extra=extra)
     report = run_on_either_solver(text, folder, "synth", benign=cosim_backup)
@@ -552,7 +577,8 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
         word = new
     rows.append(f"ring phase step {phase * 1e12:.2f} ps, shortest period {shortest * 1e12:.2f} ps")
     rows.append(f"VCTRL trimmed from {vctrl:.5f} to {trimmed:.5f} V, the short run's ring at {untrimmed / 1e9:.4f} GHz")
-    rows.append(f"releases at {stretch:g} times their times: SAFE at {times['safe'] * 1e9:.1f} ns")
+    rows.append(f"short run {stretch:g} times as long, cells released at {times['reset'] * 1e9:.1f} ns, "
+                f"SAFE at {times['safe'] * 1e9:.1f} ns, stop at {run_length(entries, times) * 1e9:.2f} ns")
     backsteps = sum(cosim_backup(line) for line in report.splitlines())
     rows.append(f"{backsteps} back-steps of the co-simulation under {BACKUP_LIMIT * 1e12:.0f} ps")
     (folder / "handoffs.txt").write_text("\n".join(rows) + "\n")
@@ -580,13 +606,30 @@ def worst_figures(runs):
     return shortest_seed, shortest, slowest_seed, cycles
 
 
+def chosen_seeds(text):
+    """The bench's seed names, or the named ones alone for a hand run (synth-01,synth-10)."""
+    seeds = mismatch.seed_names("synth", SEEDS)
+    if text is None:
+        return seeds
+    chosen = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in chosen if name not in seeds]
+    if unknown or not chosen:
+        raise BenchError(f"--seeds takes names from {seeds[0]} to {seeds[-1]}, not {text!r}")
+    return chosen
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", help="run these seeds alone, comma-separated (a hand run, not the bench's figures)")
+    seeds = chosen_seeds(parser.parse_args().seeds)
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
     vtsigma = mismatch.vtsigma_from_environment()
     entries = schedule(ROUNDS)
     image = build_logic(entries)
+    start = mismatch.children_cpu()
     band, vctrl, gain = ring_setting(where)
+    setting_minutes = (mismatch.children_cpu() - start) / 60
 
     def deck_at(control, stop, times=TIMES):
         return circuit(image, vdd, band, control, times, stop, MAX_STEP)
@@ -595,7 +638,6 @@ def main():
         return trim_circuit(vdd, band, control, stop, MAX_STEP)
 
     # MISMATCH SEEDS
-    seeds = mismatch.seed_names("synth", SEEDS)
     before = mismatch.children_cpu()
     try:
         runs = mismatch.run_seeds(lambda seed: seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain), seeds,
@@ -618,6 +660,7 @@ def main():
     print(f"seeds = {len(runs)}")
     print(f"min_period_seed = {mismatch.seed_number(shortest_seed)}")
     print(f"switch_seed = {mismatch.seed_number(slowest_seed)}")
+    print(f"setting_cpu_minutes = {setting_minutes:.2f}")
     print(f"seed_cpu_minutes = {seed_minutes:.2f}")
     print(f"min_period_ps = {shortest * 1e12:.2f}")
     print(f"switch_cycles = {cycles}")

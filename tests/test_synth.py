@@ -13,11 +13,12 @@ PHASE = 50e-12
 DELAY = 30e-12  # CLK_OUT to QUARTER
 
 
-def flying_adder(writes, cycles=120, first_word=0xA00000, late=(), phase=PHASE):
+def flying_adder(writes, cycles=120, first_word=0xA00000, late=(), phase=PHASE, safe=0):
     """Edges of an ideal flying adder whose pointer loads each group one output cycle after its QUARTER edge.
 
-    The first cycle of a hand-off listed in late keeps the old word's integer."""
-    clock, quarter, steps = [0.0], [], {}
+    The first cycle of a hand-off listed in late keeps the old word's integer. The first cycle and the
+    groups launched at the first safe QUARTER edges step S = 16, as the pointer does under SAFE."""
+    clock, quarter, steps = [0.0], [], {0: 16} if safe else {}
     total, previous = 0, first_word
     for cycle in range(cycles):
         if cycle % 4 == 0:
@@ -30,6 +31,8 @@ def flying_adder(writes, cycles=120, first_word=0xA00000, late=(), phase=PHASE):
             for k in range(4):
                 before, total = total, total + (word & 0xFFFFF)
                 steps[cycle + 1 + k] = (word >> 20) + int((total >> 20) != (before >> 20))
+                if len(quarter) <= safe:
+                    steps[cycle + 1 + k] = 16
             for number in late:
                 when = writes[number][0]
                 if when < edge and (len(quarter) == 1 or when >= quarter[-2]):
@@ -152,6 +155,66 @@ def test_schedule_covers_each_position_and_step():
         assert seen == {0, 1, 2, 3}
 
 
+def scheduled_run(entries, safe=synth.SAFE_GROUPS):
+    """An ideal flying adder under SAFE for its first groups, written on the bench's schedule, with the
+    QUARTER edges counted from the first."""
+    writes = []
+    for edge, delay, word, _ in entries:
+        _, quarter = flying_adder(writes, safe=safe)
+        writes.append((quarter[edge - 1] + delay * 1e-12, word))
+    clock, quarter = flying_adder(writes, safe=safe)
+    return clock, quarter, writes
+
+
+def test_schedule_lands_each_hand_off_in_its_position_after_the_safe_groups():
+    for rounds in (1, 4):
+        entries = synth.schedule(rounds)
+        clock, quarter, writes = scheduled_run(entries)
+        handoffs = [when for when, _ in writes]
+        assert synth.positions(clock, quarter, handoffs) == [entry[3] for entry in entries]
+        groups = synth.reference_groups(quarter, writes, 0xA00000)
+        assert synth.switch_cycles(clock, quarter, handoffs, groups, PHASE) == [1] * len(entries)
+        assert synth.safe_groups(clock, quarter, PHASE) == synth.SAFE_GROUPS
+
+
+def test_run_stops_just_after_the_last_group():
+    entries = synth.schedule(synth.ROUNDS)
+    clock, quarter, _ = scheduled_run(entries)
+    last = int(np.searchsorted(clock, quarter[entries[-1][0]], side="right")) + 4
+    # The model's first QUARTER edge comes in its first cycle, the pointer's in its second.
+    needed = synth.FIRST_CLOCK + (synth.RESET_CYCLES - 1) * synth.SAFE_STEP * PHASE + clock[last]
+    available = synth.run_length(entries) - synth.TIMES["reset"] - synth.TAIL
+    assert needed < available < needed * (1 + synth.RING_TOLERANCE) + 0.1e-9
+
+
+def test_words_start_after_the_trim_window_and_safe_falls_between_load_rises():
+    safe_cycles = (synth.RESET_CYCLES + 4 * synth.SAFE_GROUPS) * synth.SAFE_STEP
+    cycle = synth.SAFE_STEP * PHASE
+    for stretch in synth.STRETCHES:
+        times = synth.stretched(stretch)
+        for first_clock in (0.45e-9, synth.FIRST_CLOCK):
+            start = times["reset"] + first_clock
+            assert start + safe_cycles * PHASE > synth.TRIM_STOP * stretch
+            # LOAD rises half a cycle before each group's first edge
+            rises = [start + (synth.RESET_CYCLES - 0.5 + 4 * group) * cycle for group in range(synth.SAFE_GROUPS)]
+            assert rises[0] < times["safe"] < rises[1]
+            assert min(abs(times["safe"] - rise) for rise in rises) > 1e-9
+            first_quarter = start + (synth.RESET_CYCLES - 1) * cycle
+            assert times["reset"] < times["logic"] < first_quarter - 10 * synth.RELEASE_WINDOW
+
+
+def test_safe_groups_counts_whole_groups_of_sixteen():
+    for safe in (1, 2, 3):
+        clock, quarter = flying_adder([], safe=safe)
+        assert synth.safe_groups(clock, quarter, PHASE) == safe
+    clock, quarter = flying_adder([], safe=2)
+    assert synth.safe_groups(clock, quarter[1:], PHASE) == 1
+    with pytest.raises(synth.BenchError, match="record ends"):
+        synth.safe_groups(clock[:6], quarter, PHASE)
+    with pytest.raises(synth.BenchError, match="record ends"):
+        synth.safe_groups(clock, quarter[:2], PHASE)
+
+
 def test_bench_top_writes_on_schedule(tmp_path):
     entries = synth.schedule(1)
     image = synth.build_logic(entries, tmp_path)
@@ -254,12 +317,13 @@ def test_a_slowly_settling_ring_is_trimmed_in_the_stretched_window():
     assert measured == pytest.approx(2.5e9, rel=2e-3)
 
 
-def test_stretched_releases_keep_their_order_and_lengthen_the_run():
+def test_stretched_releases_keep_their_spacing_and_lengthen_the_run():
     entries = synth.schedule(synth.ROUNDS)
     times = synth.stretched(2.0)
-    assert [times[name] for name in ("reset", "logic", "safe")] == pytest.approx([8e-9, 10e-9, 12e-9])
+    for name in ("reset", "logic", "safe"):
+        assert times[name] - synth.TIMES[name] == pytest.approx(synth.TRIM_STOP)
     assert synth.stretched(1.0) == synth.TIMES
-    assert synth.run_length(entries, times) - synth.run_length(entries) == pytest.approx(synth.TIMES["logic"])
+    assert synth.run_length(entries, times) - synth.run_length(entries) == pytest.approx(synth.TRIM_STOP)
 
 
 # CO-SIMULATION BACK-STEPS
@@ -367,7 +431,10 @@ def test_a_wrong_word_or_a_logic_stuck_in_reset_fails():
         synth.first_launch([], RELEASE)
 
 
-def test_run_length_holds_both_safe_groups():
-    entries = synth.schedule(synth.ROUNDS)
-    safe_group = 4 * 16 * synth.PHASE
-    assert synth.run_length(entries) - synth.TIMES["logic"] > synth.SAFE_GROUPS * safe_group + synth.FIRST_EDGE * 2e-9
+
+def test_seed_option_takes_only_the_bench_seeds():
+    assert synth.chosen_seeds(None) == [f"synth-{number:02d}" for number in range(1, 11)]
+    assert synth.chosen_seeds("synth-01, synth-10") == ["synth-01", "synth-10"]
+    for text in ("synth-11", "synth-1", "", "spacing-01"):
+        with pytest.raises(synth.BenchError):
+            synth.chosen_seeds(text)
