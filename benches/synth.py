@@ -262,16 +262,20 @@ def positions(clock_edges, quarter_edges, handoffs):
 
 
 def safe_groups(clock_edges, quarter_edges, phase):
-    """Whole groups of S = 16 that the pointer runs from the first of quarter_edges on, before its first word."""
+    """Whole groups of S = 16 that the pointer runs from the first of quarter_edges on, before its first word.
+
+    A cycle counts as one of S = 16 when it lies nearer 16 phases than the first word's step, because
+    the ring may still run several percent fast in the first SAFE groups."""
     clock_edges = np.asarray(clock_edges, dtype=float)
     measured = np.diff(clock_edges) / phase
+    threshold = (SAFE_STEP + value_of(WORDS[0])) / 2
     count = 0
     for edge in quarter_edges:
         first = int(np.searchsorted(clock_edges, edge, side="right"))
         group = measured[first:first + 4]
         if group.size < 4:
             raise BenchError("the record ends before the pointer takes a word")
-        if np.any(np.abs(group - SAFE_STEP) > TOLERANCE):
+        if np.any(group < threshold):
             return count
         count += 1
     raise BenchError("the record ends before the pointer takes a word")
@@ -434,14 +438,15 @@ STRETCHES = (1.0, 2.0)
 # Wall minutes after which a seed's run counts as hung. In a sign-off the seeds run at a lower
 # priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
 RUN_MINUTES = 90
-# Releases of the cells, the logic and SAFE. The cells leave reset while the ring is still within
-# about 1% of its final period, which S = 16 does not notice, and the first word group starts after
-# the short run's window. SAFE falls 1.2 ns or more from any LOAD rise. At 2 ns after the cells it
-# fell within 50 ps of the first LOAD rise in nine seeds of ten, and three ran one SAFE group fewer.
-TIMES = {"reset": 2e-9, "logic": 3e-9, "safe": 5.6e-9}
+# Releases of the cells, the logic and SAFE. The cells leave reset on a ring still settling (up to
+# 20% fast), which the groups of S = 16 do not mind, and the words start inside the short run's
+# window, by which the ring has settled. SAFE falls midway between two LOAD rises. At 2 ns after the
+# cells it fell within 50 ps of the first LOAD rise in nine seeds of ten, and three of them ran one
+# SAFE group fewer.
+TIMES = {"reset": 0.8e-9, "logic": 1.3e-9, "safe": 4.2e-9}
 RESET_CYCLES = 2              # output cycles from the cells' release to the first QUARTER edge
 FIRST_CLOCK = 0.85e-9         # cells' release to the first CLK_OUT edge, at most (0.45 to 0.84 ns seen)
-TAIL = 0.3e-9                 # past the end of the last group
+TAIL = 0.15e-9                # past the end of the last group
 
 
 def ring_setting(where):
@@ -529,8 +534,8 @@ def analyse(time, columns, vdd, entries, times=TIMES):
                          f"{RING_TOLERANCE:.0%} of {1 / (8 * PHASE) / 1e9:.1f} GHz")
     held = safe_groups(clock_edges, quarter_edges, phase)
     if held != SAFE_GROUPS:
-        raise BenchError(f"the pointer ran {held} groups of S = {SAFE_STEP} after the logic's first launch, "
-                         f"not {SAFE_GROUPS}")
+        raise BenchError(f"the pointer stepped S = {SAFE_STEP} for {held} whole groups after the logic's first "
+                         f"launch, not {SAFE_GROUPS}")
     counts = switch_cycles(clock_edges, quarter_edges, handoffs, launched, phase)
     found = positions(clock_edges, quarter_edges, handoffs)
     shortest = min_period(clock_edges, times["safe"])

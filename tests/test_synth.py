@@ -187,20 +187,21 @@ def test_run_stops_just_after_the_last_group():
     assert needed < available < needed * (1 + synth.RING_TOLERANCE) + 0.1e-9
 
 
-def test_words_start_after_the_trim_window_and_safe_falls_between_load_rises():
-    safe_cycles = (synth.RESET_CYCLES + 4 * synth.SAFE_GROUPS) * synth.SAFE_STEP
-    cycle = synth.SAFE_STEP * PHASE
+def test_words_start_in_the_trim_window_and_safe_falls_between_load_rises():
     for stretch in synth.STRETCHES:
         times = synth.stretched(stretch)
-        for first_clock in (0.45e-9, synth.FIRST_CLOCK):
-            start = times["reset"] + first_clock
-            assert start + safe_cycles * PHASE > synth.TRIM_STOP * stretch
-            # LOAD rises half a cycle before each group's first edge
-            rises = [start + (synth.RESET_CYCLES - 0.5 + 4 * group) * cycle for group in range(synth.SAFE_GROUPS)]
-            assert rises[0] < times["safe"] < rises[1]
-            assert min(abs(times["safe"] - rise) for rise in rises) > 1e-9
-            first_quarter = start + (synth.RESET_CYCLES - 1) * cycle
-            assert times["reset"] < times["logic"] < first_quarter - 10 * synth.RELEASE_WINDOW
+        # The ring may still run up to 15% fast while the pointer steps S = 16.
+        for speed in (1.0, 1 / 0.85):
+            cycle = synth.SAFE_STEP * PHASE / speed
+            for first_clock in (0.45e-9 / speed, synth.FIRST_CLOCK):
+                start = times["reset"] + first_clock
+                words = start + (synth.RESET_CYCLES + 4 * synth.SAFE_GROUPS) * cycle
+                assert words > synth.TRIM_FROM * stretch
+                first_quarter = start + (synth.RESET_CYCLES - 1) * cycle
+                assert times["reset"] < times["logic"] < first_quarter - 10 * synth.RELEASE_WINDOW
+                # LOAD rises half a cycle before each group's first edge
+                rises = [start + (synth.RESET_CYCLES - 0.5 + 4 * group) * cycle for group in range(synth.SAFE_GROUPS)]
+                assert rises[0] + 0.5e-9 < times["safe"] < rises[1] - 0.5e-9
 
 
 def test_safe_groups_counts_whole_groups_of_sixteen():
@@ -209,6 +210,9 @@ def test_safe_groups_counts_whole_groups_of_sixteen():
         assert synth.safe_groups(clock, quarter, PHASE) == safe
     clock, quarter = flying_adder([], safe=2)
     assert synth.safe_groups(clock, quarter[1:], PHASE) == 1
+    # A ring still 15% fast in the SAFE groups, or 1% slow in the words
+    assert synth.safe_groups(clock, quarter, PHASE * 1.15) == 2
+    assert synth.safe_groups(clock, quarter, PHASE * 0.99) == 2
     with pytest.raises(synth.BenchError, match="record ends"):
         synth.safe_groups(clock[:6], quarter, PHASE)
     with pytest.raises(synth.BenchError, match="record ends"):
