@@ -428,6 +428,7 @@ SEEDS = 10
 SEED_WORKERS = 5
 # 133 steps a ring cycle. At typical without mismatch this gave the shortest period of the 2 ps
 # step within 0.01 ps (499.18 against 499.19 ps) in 0.64 of its CPU time; 4 ps moved it 0.27 ps.
+# A longer step saves little, because each step then takes more iterations.
 MAX_STEP = 3e-12
 TRIM_FROM = 6e-9              # window of a seed's short run that sets its VCTRL
 TRIM_STOP = 9e-9
@@ -438,11 +439,10 @@ STRETCHES = (1.0, 2.0)
 # Wall minutes after which a seed's run counts as hung. In a sign-off the seeds run at a lower
 # priority beside every other bench, and a 2 CPU-minute short run took over 10 minutes there.
 RUN_MINUTES = 90
-# Releases of the cells, the logic and SAFE. The cells leave reset on a ring still settling (up to
-# 20% fast), which the groups of S = 16 do not mind, and the words start inside the short run's
-# window, by which the ring has settled. SAFE falls midway between two LOAD rises. At 2 ns after the
-# cells it fell within 50 ps of the first LOAD rise in nine seeds of ten, and three of them ran one
-# SAFE group fewer.
+# Releases of the cells, the logic and SAFE. The cells leave reset on a ring still up to 20% fast,
+# which S = 16 tolerates, and the words start inside the short run's window. SAFE falls midway
+# between two LOAD rises. At 2 ns after the cells it fell within 50 ps of one in nine seeds of ten,
+# and three of them ran one SAFE group fewer.
 TIMES = {"reset": 0.8e-9, "logic": 1.3e-9, "safe": 4.2e-9}
 RESET_CYCLES = 2              # output cycles from the cells' release to the first QUARTER edge
 FIRST_CLOCK = 0.85e-9         # cells' release to the first CLK_OUT edge, at most (0.45 to 0.84 ns seen)
