@@ -302,8 +302,29 @@ def kicked_run(vdd, vctrl, band, where, kicks=KICKS, spacing=KICK_SPACING, charg
             continue
         finished = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = finished.ru_utime + finished.ru_stime - began.ru_utime - began.ru_stime
-        return {"start": start, "times": times, "stop": stop, "data": where / f"kicks_{start}.txt", "cpu_s": seconds}
-    raise IsfError("the kicked run failed with every start: " + "; ".join(failures))
+        return {"start": start, "times": times, "stop": stop, "data": where / f"kicks_{start}.txt", "cpu_s": seconds,
+                "step": step}
+    raise GaveUp("the kicked run failed with every start: " + "; ".join(failures))
+
+
+def stepped_run(vdd, vctrl, band, where, steps=(STEP,), **options):
+    """kicked_run at the first step, and at each next one where ngspice gave up with every start.
+
+    Each later step runs in a folder of its own, so every attempt keeps its decks and logs."""
+    if not steps:
+        raise IsfError("the kicked run needs at least one step")
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for number, step in enumerate(steps):
+        folder = Path(where) if number == 0 else Path(where) / f"step_{step * 1e12:g}ps"
+        try:
+            run = kicked_run(vdd, vctrl, band, folder, step=step, **options)
+        except GaveUp as failure:
+            if number + 1 == len(steps):
+                raise
+            print(f"isf: {failure}; both runs are repeated at a {steps[number + 1] * 1e12:g} ps step", file=sys.stderr)
+            continue
+        finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return run | {"cpu_s": finished.ru_utime + finished.ru_stime - began.ru_utime - began.ru_stime}
 
 
 def read_kicks(path, stop):
@@ -437,10 +458,10 @@ def gate_noise(where, values, frequency_grid):
 
 
 def measure_ring(vdd, vctrl, band, where, frequency_grid, carrier=TARGET, kicks=KICKS, spacing=KICK_SPACING,
-                 charge=KICK_CHARGE, starts=STARTS):
+                 charge=KICK_CHARGE, starts=STARTS, steps=(STEP,)):
     """Impulse sensitivity of the ring at the lock point and its open-loop phase noise on the grid."""
     where = Path(where)
-    run = kicked_run(vdd, vctrl, band, where, kicks, spacing, charge, starts)
+    run = stepped_run(vdd, vctrl, band, where, steps, kicks=kicks, spacing=spacing, charge=charge, starts=starts)
     times, stop = run["times"], run["stop"]
     time, quiet, kicked, vreg, mid, current = read_kicks(run["data"], stop)
     quiet_edges = differential_edges(time, quiet)
@@ -470,7 +491,7 @@ def measure_ring(vdd, vctrl, band, where, frequency_grid, carrier=TARGET, kicks=
             "positions": positions, "sensitivity": sensitivity, "bias_positions": bias_positions,
             "white": white, "flicker": flicker, "gate_noise_1mhz": totals,
             "frequency": 1 / period, "vreg": supply, "ring_current": ring_current, "swing": swing,
-            "kicks": len(times), "cpu_s": run["cpu_s"], "start": run["start"], "copy_offset": offset,
+            "kicks": len(times), "cpu_s": run["cpu_s"], "start": run["start"], "step": run["step"], "copy_offset": offset,
             "sensitivity_rms": float(np.sqrt(np.mean(sensitivity**2))),
             "sensitivity_mean": float(np.mean(sensitivity))}
 

@@ -214,14 +214,16 @@ def rss(*values):
     return math.sqrt(sum(value**2 for value in values))
 
 
-def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENCE_CORNER), overlap=None):
+def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENCE_CORNER), overlap=None,
+           ring_steps=(isf.STEP,)):
     """Random-jitter and deterministic books at the corner in the environment, for the fitted loop.
 
     parameters is a gazfa_model.LoopParameters, vctrl the lock point, band the code in use and
     reference the assumed floor (dBc/Hz) and 1/f corner (Hz) of the reference. overlap is the PFD
     bench's UP and DN overlap (s) at this corner. It sets the pump's on fraction, and it is
     measured here when left out, since the default reset_delay of the parameters is not a
-    measurement. Returns the jitter
+    measurement. ring_steps are the time steps of the ring's kicked run, each tried where
+    ngspice gave up on the one before. Returns the jitter
     of every line and their RSS (ps), the phase noise by source (rad^2/Hz on "frequency"), and the
     deterministic figures. Every random figure is an estimate from simulated sensitivity and
     device noise, and says so in "note"."""
@@ -236,7 +238,7 @@ def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENC
     overlap = pump_overlap(vdd, p.f_ref, overlap)
     duty = overlap * p.f_ref
 
-    oscillator = isf.measure_ring(vdd, vctrl, band, folder / "ring", GRID, carrier)
+    oscillator = isf.measure_ring(vdd, vctrl, band, folder / "ring", GRID, carrier, steps=ring_steps)
     load = oscillator["vreg"] / oscillator["ring_current"]
     vreg = regulator_noise(vdd, vctrl, load, folder / "regulator")
     current = pump_noise(vctrl, duty, folder / "pump")
@@ -264,7 +266,8 @@ def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENC
                "ring_frequency_ghz": oscillator["frequency"] / 1e9,
                "ring_power_mw": oscillator["vreg"] * oscillator["ring_current"] * 1e3,
                "ring_sensitivity_rms": oscillator["sensitivity_rms"], "ring_sensitivity_mean": oscillator["sensitivity_mean"],
-               "ring_kicks": oscillator["kicks"], "ring_cpu_s": oscillator["cpu_s"], "ring_load_ohm": load,
+               "ring_kicks": oscillator["kicks"], "ring_step_ps": oscillator["step"] * 1e12,
+               "ring_cpu_s": oscillator["cpu_s"], "ring_load_ohm": load,
                "ring_start": oscillator["start"], "ring_copy_offset_fs": oscillator["copy_offset"] * 1e15,
                "vreg_noise_1mhz_nv": vreg["density_1mhz"] * 1e9, "vreg_noise_10mhz_nv": vreg["density_10mhz"] * 1e9,
                "pfd_overlap_ps": overlap * 1e12, "pump_on_fraction": duty,
