@@ -97,6 +97,10 @@ class Run:
 
 
 def deck(model, run, image):
+    # ngspice lowercases the sim_args of a .model line, quoted or not, so a capital letter in the
+    # image's path names a file that does not exist.
+    if str(image) != str(image).lower():
+        raise CosimError(f"the logic image's path {image} has a capital letter, which ngspice would lowercase")
     p = model.loop
     vdd = p.vdd
     period = 1 / p.f_ref
@@ -300,6 +304,9 @@ def run(model, run_spec, folder, image, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("events.txt", "waves.txt"):
         (folder / stale).unlink(missing_ok=True)
+    # d_cosim runs in the run folder, so the image is named from there and the path above the
+    # project (a copy in a temporary folder, say) never reaches the deck.
+    image = os.path.relpath(Path(image).resolve(), folder.resolve())
     report = simulate.run_deck(deck(model, run_spec, image), folder, "model", minutes=minutes)
     if trouble := LOG_TROUBLE.search(report):
         raise CosimError(f"{folder / 'model.log'}: {trouble.group(0).strip()[:160]}")

@@ -10,8 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner  # noqa: E402
 import cosim  # noqa: E402
 import simulate  # noqa: E402
+from behavioural import LoopParameters  # noqa: E402
 
 STUB = ROOT / "tests" / "cases" / "model_cosim_stub.sv"
 needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None,
@@ -90,3 +92,34 @@ def test_image_is_named_by_its_content(tmp_path):
     changed = tmp_path / "model_cosim_stub.sv"
     changed.write_text(STUB.read_text().replace("4'b1010", "4'b0101"))
     assert cosim.build_image(cosim.MODEL_SOURCES + [changed], tmp_path) != first
+
+
+def small_model():
+    curve_v, curve_f, curve_slope = corner.running_curve((0.31, 0.35, 0.425, 0.50), (0.9e9, 1.35e9, 2.5e9, 3.6e9))
+    hold = tuple(1.05 ** (8 - code) for code in range(16))
+    return corner.CornerModel(loop=LoopParameters(band=8, vhold=0.425), curve_v=curve_v, curve_f=curve_f,
+                              curve_slope=curve_slope, band_low=hold, band_hold=hold, band_high=hold,
+                              pump_v=(0.35, 0.50), pump_up=(40e-6,) * 2, pump_down=(40e-6,) * 2, pump_leak=0.0,
+                              switch_c1=100.0, switch_vctrl=1500.0, buffer_v=(0.0, 0.5), buffer_i=(1e-3, -1e-4))
+
+
+def test_the_deck_refuses_an_image_path_with_a_capital_letter():
+    run = cosim.Run("check", stop=1e-6)
+    assert 'sim_args=["../../cosim/model_cosim_0.vvp"' in cosim.deck(small_model(), run, "../../cosim/model_cosim_0.vvp")
+    with pytest.raises(cosim.CosimError):
+        cosim.deck(small_model(), run, "/tmp/Copy/build/model/cosim/model_cosim_0.vvp")
+
+
+def test_the_run_names_the_image_from_its_own_folder(tmp_path, monkeypatch):
+    decks = []
+
+    def stop_after_the_deck(text, where, name, minutes=30):
+        decks.append(text)
+        raise simulate.SimulationError("stopped by the test")
+
+    monkeypatch.setattr(cosim.simulate, "run_deck", stop_after_the_deck)
+    project = tmp_path / "Copy"
+    image = project / "build" / "model" / "cosim" / "model_cosim_0.vvp"
+    with pytest.raises(simulate.SimulationError):
+        cosim.run(small_model(), cosim.Run("check", stop=1e-6), project / "build" / "model" / "typical" / "check", image)
+    assert len(decks) == 1 and 'sim_args=["../../cosim/model_cosim_0.vvp"' in decks[0]

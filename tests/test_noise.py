@@ -320,18 +320,27 @@ def test_every_start_sets_both_copies():
         isf.start_lines("unkicked", 0.43, ("quiet", "kicked"))
 
 
-class FakeNgspice:
-    """Stands in for simulate.run_deck: a 400 ps ring in every period run, and a give-up or an error where told."""
+def tran_step(text):
+    return float(next(line.split()[1] for line in text.splitlines() if line.startswith("tran ")))
 
-    def __init__(self, gives_up=(), breaks=()):
-        self.gives_up, self.breaks, self.runs = set(gives_up), set(breaks), []
+
+class FakeNgspice:
+    """Stands in for simulate.run_deck: a 400 ps ring in every period run, and a give-up or an error where told.
+
+    coarse lists time steps at which every run gives up."""
+
+    def __init__(self, gives_up=(), breaks=(), coarse=()):
+        self.gives_up, self.breaks, self.coarse = set(gives_up), set(breaks), set(coarse)
+        self.runs, self.folders = [], []
 
     def __call__(self, text, where, name, minutes=30):
         where = Path(where)
         where.mkdir(parents=True, exist_ok=True)
         self.runs.append((name, text))
-        if name in self.gives_up or name in self.breaks:
-            message = "Error: Transient op failed, timestep too small" if name in self.gives_up else "Error: no such model"
+        self.folders.append(where)
+        gives_up = name in self.gives_up or tran_step(text) in self.coarse
+        if gives_up or name in self.breaks:
+            message = "Error: Transient op failed, timestep too small" if gives_up else "Error: no such model"
             (where / f"{name}.log").write_text(message + "\n")
             raise isf.simulate.SimulationError(f"{name}.log: {message}")
         if name.startswith("period_"):
@@ -367,6 +376,39 @@ def test_the_last_give_up_and_any_other_error_fail(bench, monkeypatch):
     with pytest.raises(isf.simulate.SimulationError):
         isf.kicked_run(0.7, 0.43, 7, bench / "ring")
     assert len(fake.runs) == 1
+
+
+def test_a_give_up_at_every_start_reruns_at_the_next_step_in_its_own_folder(bench, monkeypatch):
+    fake = FakeNgspice(coarse={4e-12})
+    monkeypatch.setattr(isf.simulate, "run_deck", fake)
+    run = isf.stepped_run(0.7, 0.43, 7, bench / "ring", (4e-12, 2e-12))
+    first, second = isf.STARTS
+    assert [(name, tran_step(text)) for name, text in fake.runs] == [
+        (f"period_{first}", 4e-12), (f"period_{second}", 4e-12), (f"period_{first}", 2e-12), (f"kicks_{first}", 2e-12)]
+    assert fake.folders[:2] == [bench / "ring"] * 2 and fake.folders[2:] == [bench / "ring" / "step_2ps"] * 2
+    assert run["step"] == 2e-12 and run["start"] == first
+    assert run["data"] == bench / "ring" / "step_2ps" / f"kicks_{first}.txt"
+
+
+def test_the_first_step_that_runs_is_kept(bench, monkeypatch):
+    fake = FakeNgspice()
+    monkeypatch.setattr(isf.simulate, "run_deck", fake)
+    run = isf.stepped_run(0.7, 0.43, 7, bench / "ring", (4e-12, 2e-12))
+    assert [tran_step(text) for _, text in fake.runs] == [4e-12, 4e-12]
+    assert run["step"] == 4e-12 and run["data"].parent == bench / "ring"
+
+
+def test_a_give_up_at_the_last_step_or_any_other_error_fails(bench, monkeypatch):
+    monkeypatch.setattr(isf.simulate, "run_deck", FakeNgspice(coarse={4e-12, 2e-12}))
+    with pytest.raises(isf.GaveUp):
+        isf.stepped_run(0.7, 0.43, 7, bench / "ring", (4e-12, 2e-12))
+    fake = FakeNgspice(breaks={f"kicks_{isf.STARTS[0]}"})
+    monkeypatch.setattr(isf.simulate, "run_deck", fake)
+    with pytest.raises(isf.simulate.SimulationError):
+        isf.stepped_run(0.7, 0.43, 7, bench / "ring", (4e-12, 2e-12))
+    assert len(fake.runs) == 2
+    with pytest.raises(isf.IsfError):
+        isf.stepped_run(0.7, 0.43, 7, bench / "ring", ())
 
 
 def test_periodic_interpolation_wraps():
