@@ -58,8 +58,9 @@ QUARTER_SAFE = 2e-9                     # QUARTER bound while SAFE is high
 QUARTER_RUNNING = 4 * 490e-12           # and otherwise (review F8)
 # The ring's kicked run at 4 ps, and at 2 ps where ngspice gives up. Its two copies share every step,
 # so the solver's error cancels in their edge shifts, and at typical the sensitivity came within 0.5%
-# of the 2 ps run's at 60% of its CPU time.
-RING_STEPS = (4e-12, 2e-12)
+# of the 2 ps run's at 60% of its CPU time. At the fast corner both starts gave up at 4 ps.
+RING_STEPS = {"ff": (2e-12,)}
+DEFAULT_RING_STEPS = (4e-12, 2e-12)
 
 
 class BenchError(RuntimeError):
@@ -500,7 +501,8 @@ def main():
     # NOISE BUDGET
     started = cpu_seconds()
     try:
-        book = noise.budget(linear, where / "noise", vctrl, model.loop.band, ring_steps=RING_STEPS)
+        steps = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_RING_STEPS)
+        book = noise.budget(linear, where / "noise", vctrl, model.loop.band, ring_steps=steps)
     except Exception as failure:
         raise BenchError(f"the noise budget failed: {type(failure).__name__}: {failure}") from None
     show("jitter_ps", book["jitter_ps"])
