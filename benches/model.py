@@ -56,11 +56,12 @@ RAMP_LENGTH = 6e-6
 RAMP_TAIL = 0.5e-6
 QUARTER_SAFE = 2e-9                     # QUARTER bound while SAFE is high
 QUARTER_RUNNING = 4 * 490e-12           # and otherwise (review F8)
-# The ring's kicked run at 4 ps, and at 2 ps where ngspice gives up. Its two copies share every step,
-# so the solver's error cancels in their edge shifts, and at typical the sensitivity came within 0.5%
-# of the 2 ps run's at 60% of its CPU time. At the fast corner both starts gave up at 4 ps.
-RING_STEPS = {"ff": (2e-12,)}
-DEFAULT_RING_STEPS = (4e-12, 2e-12)
+# The ring's kicked run at 4 ps at typical, and at 2 ps where ngspice gives up. Its two copies share
+# every step, so at typical the sensitivity came within 0.5% of the 2 ps run's at 60% of its CPU time.
+# Slow and fast stay at 2 ps, since at slow the 4 ps run read the sensitivity 7.7% high and at fast
+# both starts gave up at 4 ps.
+RING_STEPS = {"tt": (4e-12, 2e-12)}
+DEFAULT_RING_STEPS = (2e-12,)
 
 
 class BenchError(RuntimeError):

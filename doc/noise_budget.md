@@ -24,7 +24,7 @@ The filter resistor uses the closed form 4kTR at the corner's temperature, with 
 
 ### Impulse sensitivity
 
-The ring is simulated as the ring bench builds it (bias, regulator, ring and the eight buffers, each loaded by a mux input and an isolating inverter) at the corner's lock point and band. Two identical copies sit in one transient, so both see the same time steps and the numerical error of their edges cancels in the difference. One copy is left alone, and the other gets 24 triangular current kicks of 0.3 fC (6 ps wide, about 1% of a node's charge swing) into P0, spaced 2 + 1/24 periods apart. The kicks are placed on the period of a short run of the quiet copy alone, because a period 1% off the guess moves each kick by 2% of a cycle and leaves gaps in the cycle. The hand run of the budget keeps a 2 ps step, 200 steps a cycle. The model bench runs both at 4 ps, and repeats them at 2 ps in a folder of its own (step_2ps) where ngspice gives up at every start. Because the copies share every step, the coarser step moves little: at typical the 4 ps run read h rms 445.4 s/C and a ring line of 1.296 ps against 447.5 s/C and 1.293 ps at 2 ps, and h mean -2.3 against -13.3 s/C, under 3% of the rms in both. The kicked run took 346 s of CPU against 469 s. Both are model bench runs at typical, the 2 ps one from the sign-off run of commit 25fe4fe and the 4 ps one from `make model CORNER=typical` at commit 08c40d4 on a loaded machine.
+The ring is simulated as the ring bench builds it (bias, regulator, ring and the eight buffers, each loaded by a mux input and an isolating inverter) at the corner's lock point and band. Two identical copies sit in one transient, so both see the same time steps and the numerical error of their edges cancels in the difference. One copy is left alone, and the other gets 24 triangular current kicks of 0.3 fC (6 ps wide, about 1% of a node's charge swing) into P0, spaced 2 + 1/24 periods apart. The kicks are placed on the period of a short run of the quiet copy alone, because a period 1% off the guess moves each kick by 2% of a cycle and leaves gaps in the cycle. The hand run of the budget keeps a 2 ps step, 200 steps a cycle. At typical the model bench runs both at 4 ps, and repeats them at 2 ps in a folder of its own (step_2ps) where ngspice gives up at every start. Because the copies share every step, the coarser step moved little there: the 4 ps run read h rms 445.4 s/C and a ring line of 1.296 ps against 447.5 s/C and 1.293 ps at 2 ps, and h mean -2.3 against -13.3 s/C, under 3% of the rms in both, and its kicked run took 346 s of CPU against 469 s. At slow the same change read h rms 618.7 against 574.4 s/C and the ring's line 1.642 against 1.537 ps (jitter 2.738 against 2.676 ps), more than the bench's run-to-run spread, and at fast both starts gave up at 4 ps, so slow and fast keep 2 ps. The 2 ps figures are from the sign-off run of commit 25fe4fe and the 4 ps ones from `make model CORNER=typical` at commit 08c40d4 and `make model CORNER=slow` at commit 506bd82, all of them model bench runs.
 
 The period run and the two-copy run are built by one function from the same copy, start, options and step, and differ only in the copies placed and the kick source. Both copies must start alike:
 

@@ -143,7 +143,23 @@ Notes on these runs:
 - At slow the band sweep at -20 C found one window unsettled (band 1 at 0.4040 V, periods spread by 0.87%) and settled it in the second sweep with the waits doubled, as the ring bench does.
 - The VCTRL droop over a stopped reference comes almost whole from the 40 ns in which the PFD still pumps down before REF_LOST turns the pump off, and uses 79% to 92% of the 5 mV.
 - Every lock time is 1.774, 1.902 or 2.030 us, 32 reference cycles apart, because LOCKED can only rise at the end of one of the lock detector's 32-cycle windows, which follow the sequencer's fixed slots.
-- The whole bench takes about 26 minutes of CPU at each corner. About half of the block measurements is the band sweep at VHOLD, and the noise budget takes 9 minutes, most of it the ring's impulse sensitivity.
+- The whole bench takes about 20 to 26 minutes of CPU at each corner. About half of the block measurements is the band sweep at VHOLD, and the noise budget takes 7 to 9 minutes, most of it the ring's impulse sensitivity.
+- At typical the ring's kicked run is at 4 ps, and at 2 ps where ngspice gives up. Slow and fast keep 2 ps, because at slow the 4 ps run read the ring's sensitivity 7.7% high and at fast it gave up with both starts (doc/noise_budget.md, doc/failures/model-coarse-ring-steps.md). `make model CORNER=typical` at commit 08c40d4 gave every figure of the block measurements, the linear loop and the runs exactly as the sign-off run of 25fe4fe, the jitter at 2.454 ps against 2.453 ps and the ring's line at 1.296 ps against 1.293 ps. It took 1314 s of CPU against 1455 s (block measurements 723 s, runs 163 s, noise budget 428 s of which the kicked run 346 s), on a machine loaded to 9 to 11 runnable processes on its 8 cores, so its CPU times read high.
+- The block measurements hold little settling that their windows don't need. In the sign-off run's band sweep at VHOLD (typical) every band's period came within 0.05% of its final value 0.3 to 1.3 ns before its window opened, and the ring's decks give up at steps above 4 ps.
+
+### Planted fault
+
+The fault `pump_bias_diode` of signoff/gazfa.toml (tests/faults/pump_bias_diode.patch) draws the pump's bias diode with 2 fins instead of 4, so every mirror of the pump carries twice its current. It is aimed at bandwidth_typical, so that its rerun is the model bench at typical alone. We ran the bench by hand at typical in a patched copy of commit 69861ef (`python3 tools/hand_run.py typical build/model/typical -- python3 benches/model.py`), beside the clean `make model CORNER=typical` of commit 08c40d4, which differs only in the image path of the co-simulation:
+
+| Figure | Clean | Fault |
+|---|---|---|
+| Pump current at the lock point (icp_ua) | 40.14 uA | 76.89 uA |
+| Unity-gain frequency (bandwidth_mhz), row 4 to 6 MHz | 5.089 MHz | 9.314 MHz |
+| Phase margin (phase_margin_deg), row at least 55 deg | 66.15 deg | 59.37 deg |
+| Cold-start lock (lock_us) | 1.902 us | 1.902 us |
+| Random jitter, estimate (jitter_ps) | 2.454 ps | 1.938 ps |
+
+The faulted bench ran to its end and printed every figure, so the row fails on its figure and not on a crash.
 
 ## Linear loop
 

@@ -16,8 +16,8 @@ A 100 fF capacitor on the enable node, which ngspice named in most of these fail
 
 ## Fix
 
-None is needed in the design. The model bench keeps 4 ps in every ring deck but the ring's kicked run, whose two copies share every step, so the solver's error cancels in their difference (doc/noise_budget.md). That run goes from 2 ps to 4 ps and is repeated at 2 ps where ngspice gives up at every start. At the fast corner it starts at 2 ps, as the lock point's run does, so that no corner pays for an attempt that gives up.
+None is needed in the design. The model bench keeps 4 ps in every ring deck but the ring's kicked run, whose two copies share every step, so the solver's error cancels in their difference (doc/noise_budget.md). At typical that run goes from 2 ps to 4 ps and is repeated at 2 ps where ngspice gives up at every start. Fast keeps 2 ps, as the lock point's run there does, so that it never pays for an attempt that gives up, and slow keeps 2 ps as well, because there the 4 ps run read the ring's sensitivity 7.7% high.
 
 ## Run
 
-`python3 tools/hand_run.py typical build/exp/typical -- python3 build/exp/stairs_step.py STEP 7` and `... build/exp/ends_step.py 8e-12,4e-12,3e-12,2e-12 ends`, scripts outside the repository that call `below_window` of benches/model.py and `ring.frequencies` with the bench's arguments and the step changed, and `make model CORNER=fast` at commit 08c40d4 for the kicked run.
+`python3 tools/hand_run.py typical build/exp/typical -- python3 build/exp/stairs_step.py STEP 7` and `... build/exp/ends_step.py 8e-12,4e-12,3e-12,2e-12 ends`, scripts outside the repository that call `below_window` of benches/model.py and `ring.frequencies` with the bench's arguments and the step changed, and `make model CORNER=fast` at commit 08c40d4 and `make model CORNER=slow` at commit 506bd82 for the kicked run.
