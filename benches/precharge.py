@@ -3,6 +3,7 @@ import argparse
 import importlib.util
 import json
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,6 +42,7 @@ HYSTERESIS = 0.02             # V of P0 - P4 on either side of zero before a rin
 CLOCK_LIMIT = 490e-12         # shortest CLK_OUT period, and QUARTER period, with SAFE high
 QUARTER_LIMIT = 2e-9
 EXCESS_LIMIT = 5.0            # %, the model's ring over the transistors' at the same VREG
+LOCK_CONTROL = re.compile(r"^vcontrol control_source 0 pwl\(0 ([-+0-9.eE]+) ", re.M)
 
 # Saved node, and the name the analysis reads it by
 SAVED = {"v(vctrl)": "vctrl", "v(xgazfa.xfilter.vc1)": "vc1", "v(xgazfa.vhold)": "vhold", "v(xgazfa.vreg)": "vreg",
@@ -320,6 +322,68 @@ def model_figures(events, time, waves):
             "vreg_at_rstb": float(np.interp(rstb, time, waves["vreg"])), "stop_vreg": float(cycles[0][3])}
 
 
+# REGULATOR OFFSET
+# The model's curve is indexed by the VCTRL of the fit's decks, where the regulator holds VREG a few
+# millivolts above VCTRL, while the model's own VREG node follows VCTRL. Each model cycle is therefore
+# placed at the VREG that its curve was measured at before it is set beside the transistors.
+def stair_windows(text, vdd, band, levels):
+    """Measurement windows of the stair deck in text, found by rebuilding the model bench's decks."""
+    stairs = model_bench()
+    for step, kick in ring.RETRIES:
+        deck, windows = stairs.stair_deck(vdd, band, levels, kick, step)
+        if deck.strip() == text.strip():
+            return windows
+    raise BenchError("the fit's stair deck is none of the model bench's stair decks")
+
+
+def window_offsets(time, vreg, windows, levels):
+    """VREG less VCTRL, averaged over each stair's window."""
+    time, vreg = np.asarray(time, dtype=float), np.asarray(vreg, dtype=float)
+    if len(windows) != len(levels):
+        raise BenchError("the stair deck needs one window for each level")
+    offsets = []
+    for (start, end), level in zip(windows, levels):
+        if start < time[0] or end > time[-1]:
+            raise BenchError(f"the stair window at {level:.3f} V lies outside the record")
+        offsets.append(mean_over(time, vreg, start, end) - level)
+    return offsets
+
+
+def fitted_offsets(vdd, band, fit):
+    """(VCTRL, VREG less VCTRL) at each stair below the window and at the lock point, from the decks
+    of the fit in the folder fit."""
+    stairs = model_bench()
+    folder = Path(fit) / "stairs"
+    if not (folder / "stairs.sp").is_file():
+        raise BenchError(f"{folder / 'stairs.sp'} is missing; the offset needs the fit's own stair deck")
+    windows = stair_windows((folder / "stairs.sp").read_text(), vdd, band, stairs.BELOW)
+    time, columns = simulate.read_wrdata(folder / "stairs.txt")
+    if len(columns) != 3:
+        raise BenchError(f"{folder / 'stairs.txt'} holds {len(columns)} waveforms, not 3")
+    points = list(zip(stairs.BELOW, window_offsets(time, columns[2], windows, stairs.BELOW)))
+
+    lock = Path(fit) / "lock"
+    try:
+        control = LOCK_CONTROL.search((lock / "lock.sp").read_text())
+        supply = simulate.values((lock / "lock.log").read_text(errors="replace")).get("ring_supply")
+    except OSError as failure:
+        raise BenchError(f"the fit's lock point is missing: {failure}") from None
+    if control is None or supply is None:
+        raise BenchError(f"{lock} gives no VCTRL or no ring_supply")
+    points.append((float(control.group(1)), supply - float(control.group(1))))
+    return sorted(points)
+
+
+def offset_cycles(cycles, points):
+    """The model's cycles with each level moved by the regulator's offset at its VREG node, the
+    offset interpolated between the points and held at the end values outside them."""
+    levels, offsets = (np.array(values, dtype=float) for values in zip(*points))
+    if levels.size < 2 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(offsets)):
+        raise BenchError("the regulator offsets need two or more distinct levels and finite values")
+    return [(start, end, frequency, level + float(np.interp(level, levels, offsets)), control, full)
+            for start, end, frequency, level, control, full in cycles]
+
+
 def probe_stairs(vdd, model, where):
     """The first probe's band below the window on the model bench's own stair deck, as (VCTRL,
     transistor frequency, model frequency) rows."""
@@ -400,6 +464,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--transistors-only", action="store_true", help="the transistor run alone, no model")
     parser.add_argument("--model", metavar="JSON", help="corner model saved by an earlier run at this corner")
+    parser.add_argument("--fit", metavar="FOLDER",
+                        help="the fit's folder, for the regulator offset (default: fit beside the corner model)")
     parser.add_argument("--analyse", action="store_true",
                         help="read the transistor run already in the folder in place of running it again")
     parser.add_argument("--stairs", action="store_true",
@@ -455,9 +521,13 @@ def main():
     if "model" in done:
         _, model = done["model"]
         write_cycles(where / "model" / "cycles.csv", model["cycles"])
+        fit = Path(args.fit) if args.fit else (Path(args.model).parent if args.model else where / "model") / "fit"
+        offsets = fitted_offsets(vdd, done["model"][0].loop.band, fit)
         full = np.array([row[2:5] for row in ramp["full"]])
         ideal = np.array([row[2:5] for row in model["cycles"]])
-        excess, level, compared = model_excess(full[:, 1], full[:, 0], ideal[:, 1], ideal[:, 0])
+        placed = np.array([row[2:5] for row in offset_cycles(model["cycles"], offsets)])
+        excess, level, compared = model_excess(full[:, 1], full[:, 0], placed[:, 1], placed[:, 0])
+        by_node, node, compared_node = model_excess(full[:, 1], full[:, 0], ideal[:, 1], ideal[:, 0])
         by_control, control, compared_control = model_excess(full[:, 2], full[:, 0], ideal[:, 2], ideal[:, 0])
         show("model_cycles", len(model["cycles"]))
         show("model_first_cycle_vreg_v", model["stop_vreg"])
@@ -467,6 +537,12 @@ def main():
         show("compared_cycles", compared)
         show("model_excess_pct", excess)
         show("model_excess_vreg_v", level)
+        for point, offset in offsets:
+            show(f"regulator_offset_{round(point * 1000)}mv_mv", offset * 1e3)
+        # Against the model's own VREG node, which carries no regulator offset
+        show("compared_cycles_node", compared_node)
+        show("model_excess_node_pct", by_node)
+        show("model_excess_node_v", node)
         # At the same VCTRL the figure also holds the regulator's start-up, in which VREG sits several
         # millivolts off VCTRL for a few cycles, so it is printed but holds no limit.
         show("compared_cycles_vctrl", compared_control)

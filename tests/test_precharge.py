@@ -209,3 +209,72 @@ def test_ramp_deck_starts_from_power_up(ip_environment):
     assert ".ic v(vctrl)=0 v(xgazfa.xfilter.vc1)=0" in text
     assert "stop when v(vctrl) > v(finish)" in text
     assert " klu" not in text and ".options method=trap reltol=1e-4 rshunt=1e9 klu" in bench.ramp_deck(VDD, 200e-9, klu=True)
+
+
+# REGULATOR OFFSET
+def test_offset_places_the_model_at_the_vreg_of_its_curve():
+    # The model's curve was taken 5 mV above its node, so placed there it matches the transistors.
+    levels = np.linspace(0.27, 0.40, 30)
+    nodes = np.linspace(0.25, 0.42, 200)
+    cycles = [(0.0, 1.0, float(tuning(node + 0.005)), float(node), float(node), True) for node in nodes]
+    placed = np.array([row[2:4] for row in bench.offset_cycles(cycles, [(0.24, 0.005), (0.40, 0.005)])])
+    excess, _, _ = bench.model_excess(levels, tuning(levels), placed[:, 1], placed[:, 0])
+    assert excess == pytest.approx(0.0, abs=0.01)
+    at_node, level, _ = bench.model_excess(levels, tuning(levels), nodes, tuning(nodes + 0.005))
+    assert at_node == pytest.approx(100 * 0.05 / (tuning(level) / GHZ), rel=0.02)
+
+
+def test_offset_is_interpolated_and_held_at_the_ends():
+    cycles = [(0.0, 1.0, 1e9, level, level, True) for level in (0.20, 0.28, 0.45)]
+    placed = bench.offset_cycles(cycles, [(0.24, 0.002), (0.32, 0.004)])
+    assert [row[3] for row in placed] == pytest.approx([0.202, 0.283, 0.454])
+    assert [row[4] for row in placed] == pytest.approx([0.20, 0.28, 0.45])
+
+
+@pytest.mark.parametrize("points", [[(0.3, 0.002)], [(0.3, 0.002), (0.3, 0.003)], [(0.3, np.nan), (0.4, 0.0)]])
+def test_garbled_offsets_fail(points):
+    with pytest.raises(bench.BenchError):
+        bench.offset_cycles([(0.0, 1.0, 1e9, 0.3, 0.3, True)], points)
+
+
+def test_window_offsets_of_known_stairs():
+    time = np.linspace(0.0, 30e-9, 3001)
+    vreg = np.where(time < 15e-9, 0.313, 0.2725)
+    offsets = bench.window_offsets(time, vreg, [(5e-9, 10e-9), (20e-9, 25e-9)], (0.31, 0.27))
+    assert offsets == pytest.approx([0.003, 0.0025])
+    with pytest.raises(bench.BenchError):
+        bench.window_offsets(time, vreg, [(5e-9, 10e-9), (25e-9, 35e-9)], (0.31, 0.27))
+
+
+def fit_folder(where, vdd, band, offset=0.003, lock=0.40):
+    stairs = bench.model_bench()
+    text, windows = stairs.stair_deck(vdd, band, stairs.BELOW, kick=False, step=stairs.ring.STEPS[0])
+    (where / "stairs").mkdir(parents=True)
+    (where / "stairs" / "stairs.sp").write_text(text + "\n")
+    time = np.linspace(0.0, windows[-1][1] + 1e-9, 4001)
+    vreg = np.full(time.shape, stairs.BELOW[0] + offset)
+    for (start, _), level in zip(windows, stairs.BELOW):
+        vreg[time >= start - 1e-9] = level + offset
+    rows = np.column_stack([time, np.zeros(time.shape), time, np.zeros(time.shape), time, vreg])
+    np.savetxt(where / "stairs" / "stairs.txt", rows)
+    (where / "lock").mkdir()
+    (where / "lock" / "lock.sp").write_text(f"vcontrol control_source 0 pwl(0 {lock:.5f} 1e-08 {lock:.5f})\n")
+    (where / "lock" / "lock.log").write_text(f"ring_supply = {lock + 2 * offset:.6e}\n")
+
+
+def test_fitted_offsets_read_the_stairs_and_the_lock_point(ip_environment):
+    fit_folder(ip_environment / "fit", VDD, 1)
+    points = bench.fitted_offsets(VDD, 1, ip_environment / "fit")
+    assert [level for level, _ in points] == pytest.approx([0.24, 0.27, 0.31, 0.40])
+    assert [offset for _, offset in points] == pytest.approx([0.003, 0.003, 0.003, 0.006], abs=1e-6)
+
+
+def test_fitted_offsets_refuse_another_deck_or_a_missing_lock(ip_environment):
+    fit_folder(ip_environment / "fit", VDD, 1)
+    with pytest.raises(bench.BenchError):
+        bench.fitted_offsets(VDD, 2, ip_environment / "fit")
+    (ip_environment / "fit" / "lock" / "lock.log").write_text("no figure\n")
+    with pytest.raises(bench.BenchError):
+        bench.fitted_offsets(VDD, 1, ip_environment / "fit")
+    with pytest.raises(bench.BenchError):
+        bench.fitted_offsets(VDD, 1, ip_environment / "missing")

@@ -233,6 +233,67 @@ def test_project_configuration_rows_and_corners():
         wire_loads.jobs(found, ["logic"])
 
 
+def test_runs_keep_to_the_corners_asked_for():
+    found = wire_loads.configuration()
+    assert wire_loads.jobs(found, ["regulator"], ["typical"]) == [("regulator", "typical")]
+    assert wire_loads.jobs(found, ["regulator", "synth"], ["slow"]) == [("regulator", "slow")]
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.jobs(found, ["regulator"], ["nominal"])
+
+
+# RERUNS
+def nominal_run(out, name, corner, text):
+    folder = finished_run(out, name, corner, text)
+    record = json.loads((folder / "run.json").read_text())
+    (folder / "run.json").write_text(json.dumps(record | {"cwire": 1.5e-16, "commit": "abc1234"}))
+    return folder
+
+
+def rerun_document(path):
+    head = "Doubled wire loads\n==================\n\n- Every run at 0.30 fF, the band plan, at commit a5dbe73.\n\n"
+    rows = "Rows\n----\n\nold table\n\n"
+    tail = "Wire shares\n-----------\n\nshares\n\nRuns\n----\n\nruns\n"
+    path.write_text(head + rows + tail)
+    return rows, tail
+
+
+def test_rerun_section_takes_both_loads_from_its_own_runs(tmp_path):
+    rows = [row("gain", "gain_db", low=10.0, corners=["typical", "slow"])]
+    nominal_run(tmp_path / "nominal", "amp", "typical", "gain_db = 13\n")
+    finished_run(tmp_path / "doubled", "amp", "typical", "gain_db = 12\n")
+    document = tmp_path / "wire_loads.rst"
+    old_rows, tail = rerun_document(document)
+    assert wire_loads.replace_rerun_section(document, config(rows), ["amp"], ["typical"], tmp_path / "doubled",
+                                            tmp_path / "nominal") == 0
+    text = document.read_text()
+    assert old_rows + wire_loads.RERUN_TITLE in text and text.endswith(tail)
+    assert "- Every run of the Rows table at 0.30 fF," in text
+    assert "13 dB" in text and "12 dB" in text and "-1 dB" in text and "| slow" not in text
+    assert "amp_typical" in text and "0.15 fF" in text and "0.30 fF" in text
+    finished_run(tmp_path / "doubled", "amp", "slow", "gain_db = 9\n")
+    assert wire_loads.replace_rerun_section(document, config(rows), ["amp"], ["typical", "slow"], tmp_path / "doubled",
+                                            tmp_path / "nominal") == 1
+    again = document.read_text()
+    assert again.count(wire_loads.RERUN_TITLE) == 1 and "not run yet" in again
+
+
+def test_rerun_section_names_a_failed_run_and_refuses_a_document_without_shares(tmp_path):
+    rows = [row("gain", "gain_db", low=10.0)]
+    nominal_run(tmp_path / "nominal", "amp", "typical", "gain_db = 13\n")
+    finished_run(tmp_path / "doubled", "amp", "typical", "amp bench failed\n", exit_code=1)
+    document = tmp_path / "wire_loads.rst"
+    rerun_document(document)
+    assert wire_loads.replace_rerun_section(document, config(rows), ["amp"], ["typical"], tmp_path / "doubled",
+                                            tmp_path / "nominal") == 1
+    assert "run failed (exit 1)" in document.read_text()
+    document.write_text("Doubled wire loads\n==================\n\nRows\n----\n\ntable\n")
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.replace_rerun_section(document, config(rows), ["amp"], ["typical"], tmp_path / "doubled",
+                                         tmp_path / "nominal")
+    with pytest.raises(wire_loads.WireError):
+        wire_loads.rerun_entries(config(rows), ["amp"], ["fast"], tmp_path / "doubled", tmp_path / "nominal")
+
+
 # WIRE SHARES
 def test_share_of_a_known_pair_and_in_either_order():
     assert wire_loads.wire_share(100.0, 110.0) == pytest.approx(10.0)

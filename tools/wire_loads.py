@@ -102,9 +102,14 @@ def run_folder(out, name, corner):
     return Path(out) / f"{name}_{corner}"
 
 
-def jobs(config, benches=None):
-    """(bench, corner) runs for the listed benches, or for every bench with a wire, longest first."""
+def jobs(config, benches=None, only=None):
+    """(bench, corner) runs for the listed benches, or for every bench with a wire, longest first, at
+    every corner of their rows or at those of only."""
     corners = bench_corners(config)
+    if only:
+        if unknown := [corner for corner in only if corner not in config["corners"]]:
+            raise WireError(f"no corner {unknown[0]!r} in the configuration")
+        corners = {bench: [corner for corner in wanted if corner in only] for bench, wanted in corners.items()}
     if benches:
         for bench in benches:
             if bench not in corners:
@@ -177,8 +182,11 @@ def run_pool(todo, workers, out, cwire, seed_workers=1):
         return list(pool.map(job, todo))
 
 
-def run_benches(config, benches, workers, out, cwire=DOUBLED, seed_workers=1):
-    todo = [(bench, corner, shlex.split(config["benches"][bench]["command"])) for bench, corner in jobs(config, benches)]
+def run_benches(config, benches, workers, out, cwire=DOUBLED, seed_workers=1, corners=None):
+    todo = [(bench, corner, shlex.split(config["benches"][bench]["command"]))
+            for bench, corner in jobs(config, benches, corners)]
+    if not todo:
+        raise WireError("no bench has a row at the corners asked for")
     records = run_pool(todo, workers, out, cwire, seed_workers)
     return 0 if all(record["exit"] == 0 for record in records) else 1
 
@@ -644,6 +652,112 @@ def replace_share_section(document, out, corners):
     return 1 if missing else 0
 
 
+# RERUNS
+# The Rows table keeps the circuits of its own runs. Benches run again at both loads on later circuits
+# get a section of their own, written without the other sections' run folders.
+RERUN_TITLE = "Rows rerun on the present circuits"
+RERUN_SECTION = re.compile(r"(?ms)^" + re.escape(RERUN_TITLE) + r"\n-+\n.*?(?=^\S[^\n]*\n-+\n)")
+SHARES_HEADING = "Wire shares\n-----------\n"
+ROWS_NOTE = re.compile(r"(?m)^- Every run at 0\.30 fF,")
+NOMINAL_OUT = ROOT / "build" / "wire_loads_nominal"
+
+
+def rerun_entries(config, benches, corners, out, nominal_out):
+    """Entries of every row of the benches at the corners, both figures from runs in out and nominal_out."""
+    rows = [dict(row, corners=[corner for corner in row["corners"] if corner in corners])
+            for row in config["rows"] if row["bench"] in benches]
+    rows = [row for row in rows if row["corners"]]
+    if not rows:
+        raise WireError("no row of those benches stands at those corners")
+    references = {(row["bench"], corner): run_folder(nominal_out, row["bench"], corner)
+                  for row in rows for corner in row["corners"]}
+    found = entries(dict(config, rows=rows), out, {}, references)
+    for entry in found:
+        if entry["nominal"] is None and entry["nominal_reason"].startswith("no figures.txt"):
+            entry["nominal_reason"] = "not run yet"
+    return found
+
+
+def rerun_runs_table(folders):
+    rows = []
+    for folder in folders:
+        try:
+            record = json.loads((folder / "run.json").read_text())
+        except (OSError, json.JSONDecodeError):
+            rows.append([folder.name, "", "no readable run.json", "", "", ""])
+            continue
+        state = "did not finish" if record.get("exit") is None else (
+            "passed" if record["exit"] == 0 else f"exit {record['exit']}")
+        minutes = [f"{record[key]:.1f}" if key in record else "" for key in ("wall_minutes", "cpu_minutes")]
+        rows.append([folder.name, f"{record['cwire'] * 1e15:.2f} fF", state, *minutes, f"``{record['command']}``"])
+    return list_table(["Run", "cwire", "State", "Wall minutes", "CPU minutes", "Command"], rows)
+
+
+def rerun_section(config, benches, corners, out, nominal_out, earlier="a5dbe73"):
+    found = rerun_entries(config, benches, corners, out, nominal_out)
+    keys = sorted({(entry["row"]["bench"], entry["corner"]) for entry in found})
+    folders = [run_folder(place, bench, corner) for bench, corner in keys for place in (nominal_out, out)]
+    commits = []
+    for folder in folders:
+        try:
+            commit = json.loads((folder / "run.json").read_text()).get("commit")
+        except (OSError, json.JSONDecodeError):
+            continue
+        if commit and commit not in commits:
+            commits.append(commit)
+    circuits = sorted({circuit_commit(commit) or "unknown" for commit in commits})
+    commit_text = (f"The runs' records name commit {spoken(commits)}, and the circuits of each are those of commit "
+                   f"{spoken(circuits)}." if commits else "The runs' records name no commit.")
+    names = spoken(sorted(benches))
+    text = [
+        f"The Rows table above and its runs are of the circuits of commit {earlier}. The regulator, toggle and",
+        f"pointer have changed since, so we ran the {names} bench{'es' if len(benches) > 1 else ''} again at",
+        f"{spoken(corners)} at both loads on the present circuits, each through tools/hand_run.py from",
+        f"``python3 tools/wire_loads.py run {' '.join(sorted(benches))} --corners {' '.join(corners)} --workers 1``,",
+        f"once with ``--cwire 1.5e-16 --out {display(nominal_out)}`` and once at the default 0.30 fF. "
+        + commit_text + " Both figures of each row below come from these runs.",
+        "",
+        row_table(found),
+        "",
+        summary(found),
+        "",
+        rerun_runs_table(folders),
+    ]
+    missing = [entry for entry in found if entry["nominal"] is None or entry["doubled"] is None]
+    if missing:
+        text[-2:-2] = [f"{len(missing)} row entries lack a figure at one load, for the reason that the table gives.", ""]
+    return text, missing
+
+
+def display(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def replace_rerun_section(document, config, benches, corners, out, nominal_out):
+    """Write the section of reruns into an existing report, in place of its earlier one or ahead of the
+    Wire shares, leaving every other section as it is."""
+    path = Path(document)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise WireError(f"{path}: {failure}") from None
+    body, missing = rerun_section(config, benches, corners, out, nominal_out)
+    lines = "\n".join([RERUN_TITLE, "-" * len(RERUN_TITLE), "", *body, "", ""])
+    found = RERUN_SECTION.findall(text)
+    if len(found) > 1:
+        raise WireError(f"{path} has more than one section of reruns")
+    if found:
+        text = RERUN_SECTION.sub(lambda _: lines, text)
+    elif text.count(SHARES_HEADING) == 1:
+        text = text.replace(SHARES_HEADING, lines + SHARES_HEADING)
+    else:
+        raise WireError(f"{path} has no single Wire shares section to write the reruns ahead of")
+    path.write_text(ROWS_NOTE.sub("- Every run of the Rows table at 0.30 fF,", text))
+    print(f"wrote the section of reruns of {path}; {len(missing)} row entries lack a figure")
+    return 1 if missing else 0
+
+
 # FIGURES
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 BASELINE_COLUMNS = ("row", "where", "value")
@@ -1061,6 +1175,7 @@ def main(argv=None):
     run.add_argument("--cwire", type=float, default=DOUBLED)
     run.add_argument("--seed-workers", type=int, default=1,
                      help="threads of a bench's own seed pool (GAZFA_WORKERS), each one simulator")
+    run.add_argument("--corners", nargs="+", help="only these corners (default every corner of the bench's rows)")
     shares = modes.add_parser("shares", help="timing runs of every block at 0.15 and 0.30 fF")
     shares.add_argument("--corners", nargs="+", default=["typical"])
     shares.add_argument("--runs", nargs="+", help=f"timing runs to make (default all: {', '.join(SHARE_RUNS)})")
@@ -1081,6 +1196,12 @@ def main(argv=None):
     shares_report = modes.add_parser("shares-report", help="rewrite the Wire shares section of doc/wire_loads.rst alone")
     shares_report.add_argument("--out", type=Path, default=OUT)
     shares_report.add_argument("--document", type=Path, default=DOCUMENT)
+    rerun = modes.add_parser("rerun-report", help="write the section of benches rerun on the present circuits")
+    rerun.add_argument("benches", nargs="+")
+    rerun.add_argument("--corners", nargs="+", default=["typical"])
+    rerun.add_argument("--out", type=Path, default=OUT, help="the runs at 0.30 fF")
+    rerun.add_argument("--nominal-out", type=Path, default=NOMINAL_OUT, help="the runs at 0.15 fF")
+    rerun.add_argument("--document", type=Path, default=DOCUMENT)
     for name in ("ring-timing", "pump-timing", "synthesizer-timing"):
         modes.add_parser(name, help="(under hand_run) one timing run of the wire shares")
     modes.add_parser("band-search", help="(under hand_run) search the phase-node load")
@@ -1098,7 +1219,9 @@ def main(argv=None):
     try:
         config = configuration()
         if args.mode == "run":
-            return run_benches(config, args.benches, args.workers, args.out, args.cwire, args.seed_workers)
+            return run_benches(config, args.benches, args.workers, args.out, args.cwire, args.seed_workers, args.corners)
+        if args.mode == "rerun-report":
+            return replace_rerun_section(args.document, config, args.benches, args.corners, args.out, args.nominal_out)
         if args.mode == "shares":
             return run_shares(args.corners, args.workers, args.out, args.runs)
         if args.mode == "shares-report":
