@@ -324,8 +324,7 @@ def model_figures(events, time, waves):
 
 # REGULATOR OFFSET
 # The model's curve is indexed by the VCTRL of the fit's decks, where the regulator holds VREG a few
-# millivolts above VCTRL, while the model's own VREG node follows VCTRL. Each model cycle is therefore
-# placed at the VREG that its curve was measured at before it is set beside the transistors.
+# millivolts above VCTRL, while the model's own VREG node follows VCTRL.
 def stair_windows(text, vdd, band, levels):
     """Measurement windows of the stair deck in text, found by rebuilding the model bench's decks."""
     stairs = model_bench()
@@ -526,8 +525,8 @@ def main():
         full = np.array([row[2:5] for row in ramp["full"]])
         ideal = np.array([row[2:5] for row in model["cycles"]])
         placed = np.array([row[2:5] for row in offset_cycles(model["cycles"], offsets)])
-        excess, level, compared = model_excess(full[:, 1], full[:, 0], placed[:, 1], placed[:, 0])
-        by_node, node, compared_node = model_excess(full[:, 1], full[:, 0], ideal[:, 1], ideal[:, 0])
+        excess, level, compared = model_excess(full[:, 1], full[:, 0], ideal[:, 1], ideal[:, 0])
+        by_placed, placed_level, compared_placed = model_excess(full[:, 1], full[:, 0], placed[:, 1], placed[:, 0])
         by_control, control, compared_control = model_excess(full[:, 2], full[:, 0], ideal[:, 2], ideal[:, 0])
         show("model_cycles", len(model["cycles"]))
         show("model_first_cycle_vreg_v", model["stop_vreg"])
@@ -537,12 +536,13 @@ def main():
         show("compared_cycles", compared)
         show("model_excess_pct", excess)
         show("model_excess_vreg_v", level)
+        # With the model's cycles placed at the VREG of its fitted curve the figure leaves out the
+        # regulator's offset, which the model's VREG node lacks, so it is printed but holds no limit.
         for point, offset in offsets:
             show(f"regulator_offset_{round(point * 1000)}mv_mv", offset * 1e3)
-        # Against the model's own VREG node, which carries no regulator offset
-        show("compared_cycles_node", compared_node)
-        show("model_excess_node_pct", by_node)
-        show("model_excess_node_v", node)
+        show("compared_cycles_placed", compared_placed)
+        show("model_excess_placed_pct", by_placed)
+        show("model_excess_placed_v", placed_level)
         # At the same VCTRL the figure also holds the regulator's start-up, in which VREG sits several
         # millivolts off VCTRL for a few cycles, so it is printed but holds no limit.
         show("compared_cycles_vctrl", compared_control)
