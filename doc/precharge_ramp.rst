@@ -74,6 +74,14 @@ Measurements
   periods. Periods outside the VREG range of the model's periods are not compared. The same figure
   at the same VCTRL (``model_excess_vctrl_pct``) is printed as well. It also holds the regulator's
   start-up, in which VREG lags or leads VCTRL by several millivolts, so it carries no limit.
+- The model's curve is indexed by the VCTRL of the fit's decks, in which the regulator holds VREG
+  slightly above VCTRL, while the model's VREG node follows VCTRL with no offset. The bench reads
+  that offset (``regulator_offset_<VCTRL>mv_mv``) from the fit's own decks, as VREG averaged over
+  each stair window of the stair deck less its VCTRL, and as the lock deck's VREG less its VCTRL.
+  ``model_excess_placed_pct`` is ``model_excess_pct`` with each model period moved to its VREG plus
+  that offset, interpolated between the points and held at the end values. It shows how much of the
+  excess is the missing offset, and carries no limit. The fit's folder is the ``fit`` folder beside
+  the corner model, or the one given by ``--fit``, and the bench fails without it.
 - ``safe_clk_out_min_ps`` and ``safe_quarter_min_ps`` are the shortest rising-edge periods of
   CLK_OUT and QUARTER from RSTB to the end of the run, all with SAFE high. The model's are taken
   from RSTB to the entry into the search, over which SAFE is high and the band is 8.
@@ -102,20 +110,21 @@ Measurements
 Runs
 ----
 
-Every run is one ngspice thread on a shared 8-core machine. Every circuit file is that of
-edd1ed5, the commit that this branch starts from, except three leaf files brought in from other
-branches for the runs and not committed here: spice/regulator.sp of branch ``regulator`` at b1dead3 (its
-later commit bc04270 leaves the circuit as it is), and spice/toggle.sp and spice/pointer.sp of
-branch ``synthcells`` at d6bf12c (the reset release through two flops on the falling mux edge, and
-the second SAFE flop), with its benches/synth_cells.py for ``release_count``. The model is fitted
-by benches/model.py of edd1ed5, before the regulator branch's change to its regulator pole.
+Every run is one ngspice thread on a shared 8-core machine. The slow run is of the present circuits,
+those of commit 496f3f1: the regulator with a 7 pF compensation capacitor and a 200 uA sink, and the
+synthesizer cells with the reset release through two flops and the second SAFE flop. Its model is
+fitted by benches/model.py of bc04270, with the regulator pole taken from the ring's incremental
+load. The typical, slow-cold and fast runs are older. Every circuit file of those is that of
+edd1ed5, except spice/regulator.sp of branch ``regulator`` at b1dead3 (14 pF and a 100 uA sink),
+and spice/toggle.sp and spice/pointer.sp of branch ``synthcells`` at d6bf12c, with its
+benches/synth_cells.py for ``release_count``. Their model is fitted by benches/model.py of edd1ed5.
 
 .. list-table::
    :header-rows: 1
    :widths: 12 44 22 22
 
    * - Run
-     - Command (build/precharge/RUN, output in build/precharge/RUN.out)
+     - Command (build/precharge/RUN)
      - Corner
      - Commits
    * - typical
@@ -123,9 +132,11 @@ by benches/model.py of edd1ed5, before the regulator branch's change to its regu
      - tt, 0.70 V, 25 C
      - bench 5c6b904, regulator b1dead3, synthesizer cells d6bf12c
    * - slow
-     - ``make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"``
+     - ``make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"``, then ``python3
+       tools/hand_run.py slow build/precharge/slow -- python3 benches/precharge.py --analyse
+       --model build/precharge/slow/model/corner_model.json``
      - ss, 0.665 V, 110 C, passives +15% / +10%
-     - bench e61a992, regulator b1dead3, synthesizer cells edd1ed5
+     - bench 3c8e9e0, analysed at fa32f92, circuits 496f3f1
    * - slow_cold
      - ``make precharge CORNER=slow RUN_NAME=slow_cold HAND_OPTIONS="--temp -20"
        PRECHARGE_OPTIONS=--transistors-only``, then ``python3 tools/hand_run.py slow
@@ -138,13 +149,16 @@ by benches/model.py of edd1ed5, before the regulator branch's change to its regu
      - ff, 0.735 V, -20 C, passives -15% / -10%
      - bench c1fe22f, regulator b1dead3, synthesizer cells d6bf12c
 
-The stair deck of band 8 at slow ran as ``python3 tools/hand_run.py slow build/precharge/slow_stairs
--- python3 benches/precharge.py --analyse --stairs --model build/precharge/slow/model/corner_model.json``
-at commit 9137b64, on a copy of the slow run's transistor waves and with its corner model.
-
-The slow run went before the synthesizer cells of d6bf12c had landed. Its ring and model figures
-do not depend on them, and its release count is left out below. The slow-cold run is a transistor
+At slow the default solver found no operating point and the bench's retry on KLU ran the whole ramp
+at the 4 ps step (doc/failures/precharge-slow-operating-point.md). The second command reads that
+run's transistor waves and corner model again and runs the model's cold start once more, for the
+offset figures. Its other figures are those of the first command. The slow-cold run is a transistor
 run only, for the release count.
+
+The stair deck of band 8 at slow was run on the older circuits only, as ``python3 tools/hand_run.py
+slow build/precharge/slow_stairs -- python3 benches/precharge.py --analyse --stairs --model
+build/precharge/slow/model/corner_model.json`` at commit 9137b64, on a copy of that slow run's
+transistor waves and with its corner model.
 
 Results
 -------
@@ -162,7 +176,7 @@ Transistor figures are from the schematic and model figures from the model fitte
      - fast
    * - Length of the transistor run, and its CPU time
      - 91.0 ns, 1278 s
-     - 140.9 ns, 1769 s
+     - 141.0 ns, 1651 s
      - 155.6 ns, 2099 s
      - 60.0 ns, 1109 s
    * - VHOLD at the end, and VCTRL under it
@@ -172,98 +186,105 @@ Transistor figures are from the schematic and model figures from the model fitte
      - 0.4448 V, 1.7 mV
    * - VREG when RSTB rises
      - 0.3 mV
-     - 4.5 mV
+     - 2.3 mV
      - 0.03 mV
      - 0.0 mV
    * - VREG of the transistors' first ring period, and of the model's
      - 0.322 V, 0.280 V
-     - 0.264 V, 0.247 V
+     - 0.251 V, 0.247 V
      - 0.339 V, not run
      - 0.355 V, 0.319 V
    * - Ring periods, of them full swing
      - 94, 94
-     - 121, 121
+     - 123, 123
      - 112, 112
      - 84, 84
    * - ``model_excess_pct`` (limit 5%), and the VREG where it occurs
      - 0.98%, 0.322 V
-     - 6.17%, 0.264 V, missed
+     - 4.65%, 0.251 V
      - not run
      - -0.03%, 0.427 V
+   * - ``model_excess_placed_pct`` (no limit), and the regulator offsets of the fit
+     - not run
+     - 3.29%, 0.8 to 1.3 mV
+     - not run
+     - not run
    * - ``model_excess_vctrl_pct`` (no limit), and the VCTRL where it occurs
      - 14.97%, 0.333 V
-     - 7.15%, 0.280 V
+     - 4.14%, 0.261 V
      - not run
      - 22.19%, 0.374 V
    * - ``safe_clk_out_min_ps``, and the model's (limit 490 ps)
      - 852.4 ps, 831.5 ps
-     - 1135 ps, 1103 ps
+     - 1137 ps, 1105 ps
      - 1390 ps, not run
      - 596.9 ps, 583.4 ps
    * - ``safe_quarter_min_ps``, and the model's (limit 2 ns)
      - 3.425 ns, 3.327 ns
-     - 4.560 ns, 4.415 ns
+     - 4.569 ns, 4.420 ns
      - 5.585 ns, not run
      - 2.394 ns, 2.335 ns
    * - ``reset_release_faults`` (limit 0)
      - 0
-     - not counted
+     - 0
      - 0
      - 0
    * - Shortest CLK_OUT high and low times after RSTB
      - 434.2 ps, 418.2 ps
-     - not counted
+     - 579.5 ps, 556.8 ps
      - 704.8 ps, 685.5 ps
      - 304.3 ps, 292.0 ps
    * - Mux rising edges before the first CLK_OUT edge, and mux edges missed after it
      - 2, 0
-     - not counted
+     - 2, 0
      - 2, 0
      - 2, 0
 
 What the runs show:
 
-- The regulator holds VREG near 0 V while VCTRL rises to about 0.29 V at typical (0.23 V at slow,
+- The regulator holds VREG near 0 V while VCTRL rises to about 0.29 V at typical (0.21 V at slow,
   0.32 V at slow-cold and fast), where its input pair starts to conduct. VREG then steps up within
-  a few nanoseconds and overshoots VCTRL by up to 10 mV at typical, 15 mV at slow-cold and 9 mV at
-  fast. The ring starts on the step, so its first period already swings fully at every corner run,
-  and its load pulls VREG under VCTRL, by 11 mV over the first period at typical (17 mV at
-  slow-cold, 19 mV at fast, 2 mV at slow), less on every later one. The model's VREG follows VCTRL
-  from 0 V, and its ring starts earlier, at 0.28 V of VREG at typical.
-- At the same VREG the model lies 1% above the transistors at typical, 6.17% above at slow, where
-  it misses the plan's 5%, and under them on every period compared at fast. At typical and slow the
-  excess is largest at the transistors' first full-swing period and falls to under 1% at VHOLD.
-  At slow, band 8's ratio to the band in use is held flat below the window in the
-  model, and the curve carries the regulator's offset (doc/failures/precharge-model-band-ratio.md,
-  doc/attempts/precharge_ramp.md). With ``--stairs`` the model bench's stair deck gives band 8 at
-  slow as 0.893, 0.574 and 0.376 GHz at 0.31, 0.27 and 0.24 V of VCTRL, where the model reads
-  0.906, 0.587 and 0.386 GHz.
+  a few nanoseconds and overshoots VCTRL by up to 10 mV at typical and slow, 15 mV at slow-cold and
+  9 mV at fast. The ring starts on the step, so its first period already swings fully at every
+  corner run. With the older regulator its load pulled VREG under VCTRL over the first period, by
+  11 mV at typical, 17 mV at slow-cold and 19 mV at fast, less on every later one. With the present
+  regulator at slow, VREG lies 0.1 mV under VCTRL over the first period. The model's VREG follows
+  VCTRL from 0 V, and its ring starts earlier, at 0.28 V of VREG at typical and 0.247 V at slow.
+- At the same VREG the model lies 1% above the transistors at typical, 4.65% above at slow, and
+  under them on every period compared at fast. At typical and slow the excess is largest at the
+  transistors' first full-swing period. At slow it falls under 4% from the fourth period, under 3%
+  from 0.31 V and to 0.6% at VHOLD. The older circuits gave 6.17% at slow, from a first period at
+  0.264 V (attempt 1 of doc/attempts/precharge_ramp.md).
+- Two parts of the slow excess are known (doc/failures/precharge-model-band-ratio.md). Band 8's
+  ratio to the band in use is held flat below the window in the model, and the model's curve
+  carries the regulator's offset. With ``--stairs`` the model bench's stair deck gave band 8 at
+  slow, on the older circuits, as 0.893, 0.574 and 0.376 GHz at 0.31, 0.27 and 0.24 V of VCTRL,
+  where the model reads 0.906, 0.587 and 0.386 GHz. The present regulator's offset in the fit's
+  decks is 0.8 to 1.3 mV, against 2.3 to 2.7 mV for the older one, and with the model's periods
+  placed at the VREG of its curve the excess at slow is 3.29%.
 - At the same VCTRL the model leads by 15% at typical and 22% at fast over the first periods, while
   VREG is under VCTRL. That is the regulator's start-up, which the model's regulator (unity gain
-  and one pole) does not hold, and not the ring's curve.
-- VCTRL rises at 8.5 mV/ns at typical (5.2 at slow, 6.1 at slow-cold, 13.6 at fast), three times
-  faster than the 2.8 mV/ns of a 1 mA pull-up, because the VHOLD buffer sources 2.4 to 5 mA far from
-  VHOLD.
-- Every CLK_OUT and QUARTER period with SAFE high is far above its limit in both runs. The
-  model's shortest periods are 2% to 3% under the transistors', because the transistor run ends
-  with VCTRL 2 mV under a VHOLD node that is itself 1 to 2 mV short of its final value, while the
-  model's window covers its whole precharge.
+  and one pole) does not hold, and not the ring's curve. At slow, where the present regulator
+  tracks VCTRL, the same figure is 4.14%.
+- VCTRL rises at 8.5 mV/ns at typical (4.8 at slow from 20 to 60 ns, 6.1 at slow-cold, 13.6 at
+  fast), 1.7 to 5 times faster than the 2.8 mV/ns of a 1 mA pull-up, because the VHOLD buffer
+  sources 2.4 to 5 mA far from VHOLD.
+- Every CLK_OUT and QUARTER period with SAFE high is far above its limit in every run. The model's
+  shortest periods are 2% to 3% under the transistors', because the transistor run ends with VCTRL
+  2 mV under a VHOLD node that is itself 1 to 2 mV short of its final value, while the model's
+  window covers its whole precharge.
 - RSTB rises with the mux output low, since the balanced ring leaves every buffer output low. The
   toggle's release flops then wait for two mux edges, and CLK_OUT starts on a mux rising edge with
-  no fault, no short high or low time and no mux edge missed, at typical, slow-cold and fast.
+  no fault, no short high or low time and no mux edge missed, at every corner run.
 
 Not run
 -------
 
+- Typical and fast on the present circuits. Their figures are of the regulator with 14 pF and a
+  100 uA sink, with the model fitted by benches/model.py of edd1ed5.
 - The model's cold start at the slow-cold crossing. The model is fitted and run at the sign-off
   corners only, so the crossing gives the transistor side and its release count.
-- The model fitted by the regulator branch's benches/model.py, which changes the regulator pole
-  that the model takes from the ring's incremental load. The comparison reads the model's
-  frequency against its own VREG node, which the pole only delays, so the figure should hardly
-  move, but it was not rerun.
-- The slow corner with the synthesizer cells of d6bf12c. That run found no operating point on the
-  default solver (doc/failures/precharge-slow-operating-point.md), and the bench's retry on KLU came
-  too late to run it again, so there is no release count at slow.
 - Fixed-seed mismatch, doubled wire loads and the other crossings.
-- A model that carries band 8 below the window. The slow corner's figure with band 8's ratio put
-  in by hand is attempt 2 of doc/attempts/precharge_ramp.md, on a scratch corner model.
+- A model that carries band 8 below the window, and a model regulator that carries its offset. The
+  slow corner's figure with band 8's ratio put in by hand is attempt 2 of
+  doc/attempts/precharge_ramp.md, on a scratch corner model of the older circuits.
