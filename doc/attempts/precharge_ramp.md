@@ -24,6 +24,6 @@ The rest of the excess is the regulator's offset. In the model bench's stair dec
 
 Tried: the same comparison at slow on the present circuits (regulator with 7 pF and a 200 uA sink, synthesizer cells with the two-flop reset release), with the model fitted by the present model bench. The fit's own decks give the regulator's offset that the model's curve carries: VREG less VCTRL is 0.79, 1.14 and 1.26 mV on the stairs at 0.24, 0.27 and 0.31 V, and 0.91 mV at the lock point (0.405 V). The bench now reads these and also sets each model period at its VREG plus that offset (`model_excess_placed_pct`), which leaves band 8's ratio below the window as the only known part of the excess. The limit stays on `model_excess_pct`, taken against the model's own VREG node as before.
 
-Figure: `model_excess_pct` = 4.65% at VREG 0.251 V, the transistors' first full-swing period, under 4% from the fourth of 123 periods and 0.59% at VHOLD (model and schematic). The plan's 5% is met at slow. With the model's periods placed at the VREG of its curve the figure is 3.29% at the same period. The same VCTRL gives 4.14% at 0.261 V. The excess fell from attempt 1 because the present regulator starts the ring lower, at 0.251 V against 0.264 V, and its offset is about half the older regulator's 2.3 to 2.7 mV.
+Figure: `model_excess_pct` = 4.65% at VREG 0.251 V, the transistors' first full-swing period, under 4% from the fourth of 123 periods and 0.59% at VHOLD (model and schematic). The plan's 5% is met at slow. With the model's periods placed at the VREG of its curve the figure is 3.29% at the same period. The same VCTRL gives 4.14% at 0.261 V. Against attempt 1 the offset in the fit's decks fell from 2.3 to 2.7 mV to about 1.1 mV, which at 1.4% a millivolt is about 2% of excess, and the ring now starts at 0.251 V against 0.264 V.
 
 Run: `make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"` (build/precharge/slow) with the bench of commit 3c8e9e0 and the circuits of 496f3f1, then `python3 tools/hand_run.py slow build/precharge/slow -- python3 benches/precharge.py --analyse --model build/precharge/slow/model/corner_model.json` at commit fa32f92 for the offsets and the placed figure. Typical and fast have not been rerun on the present circuits.
