@@ -709,23 +709,26 @@ def rerun_section(config, benches, corners, out, nominal_out, earlier="a5dbe73")
     commit_text = (f"The runs' records name commit {spoken(commits)}, and the circuits of each are those of commit "
                    f"{spoken(circuits)}." if commits else "The runs' records name no commit.")
     names = spoken(sorted(benches))
+    missing = [entry for entry in found if entry["nominal"] is None or entry["doubled"] is None]
     text = [
         f"The Rows table above and its runs are of the circuits of commit {earlier}. The regulator, toggle and",
-        f"pointer have changed since, so we ran the {names} bench{'es' if len(benches) > 1 else ''} again at",
-        f"{spoken(corners)} at both loads on the present circuits, each through tools/hand_run.py from",
-        f"``python3 tools/wire_loads.py run {' '.join(sorted(benches))} --corners {' '.join(corners)} --workers 1``,",
-        f"once with ``--cwire 1.5e-16 --out {display(nominal_out)}`` and once at the default 0.30 fF. "
-        + commit_text + " Both figures of each row below come from these runs.",
+        f"pointer have changed since, so we ran the {names} bench{'es' if len(benches) > 1 else ''} again at "
+        f"{spoken(corners)} at both loads on the present circuits.",
+        f"Each ran through tools/hand_run.py from ``python3 tools/wire_loads.py run {' '.join(sorted(benches))}",
+        f"--corners {' '.join(corners)} --workers 1``, once with ``--cwire 1.5e-16 --out {display(nominal_out)}``",
+        "and once at the default 0.30 fF. " + commit_text,
+        "Both figures of each row below come from these runs.",
         "",
         row_table(found),
         "",
         summary(found),
+        *([f"{len(missing)} row entries lack a figure at one load, for the reason that the table gives."]
+          if missing else []),
+        "",
+        "Runs:",
         "",
         rerun_runs_table(folders),
     ]
-    missing = [entry for entry in found if entry["nominal"] is None or entry["doubled"] is None]
-    if missing:
-        text[-2:-2] = [f"{len(missing)} row entries lack a figure at one load, for the reason that the table gives.", ""]
     return text, missing
 
 
