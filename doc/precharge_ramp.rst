@@ -110,11 +110,11 @@ Measurements
 Runs
 ----
 
-Every run is one ngspice thread on a shared 8-core machine. The slow run is of the present circuits,
+Every run is one ngspice thread on a shared 8-core machine. The typical and slow runs are of the present circuits,
 those of commit 496f3f1: the regulator with a 7 pF compensation capacitor and a 200 uA sink, and the
-synthesizer cells with the reset release through two flops and the second SAFE flop. Its model is
-fitted by benches/model.py of bc04270, with the regulator pole taken from the ring's incremental
-load. The typical, slow-cold and fast runs are older. Every circuit file of those is that of
+synthesizer cells with the reset release through two flops and the second SAFE flop. Their model
+is fitted by benches/model.py of bc04270, with the regulator pole taken from the ring's incremental
+load. The slow-cold and fast runs are older. Every circuit file of those is that of
 edd1ed5, except spice/regulator.sp of branch ``regulator`` at b1dead3 (14 pF and a 100 uA sink),
 and spice/toggle.sp and spice/pointer.sp of branch ``synthcells`` at d6bf12c, with its
 benches/synth_cells.py for ``release_count``. Their model is fitted by benches/model.py of edd1ed5.
@@ -130,7 +130,7 @@ benches/synth_cells.py for ``release_count``. Their model is fitted by benches/m
    * - typical
      - ``make precharge CORNER=typical PRECHARGE_OPTIONS="--workers 1"``
      - tt, 0.70 V, 25 C
-     - bench 5c6b904, regulator b1dead3, synthesizer cells d6bf12c
+     - bench dbffc5f, circuits 496f3f1
    * - slow
      - ``make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"``, then ``python3
        tools/hand_run.py slow build/precharge/slow -- python3 benches/precharge.py --analyse
@@ -175,52 +175,52 @@ Transistor figures are from the schematic and model figures from the model fitte
      - slow_cold
      - fast
    * - Length of the transistor run, and its CPU time
-     - 91.0 ns, 1278 s
+     - 90.8 ns, 1222 s
      - 141.0 ns, 1651 s
      - 155.6 ns, 2099 s
      - 60.0 ns, 1109 s
    * - VHOLD at the end, and VCTRL under it
-     - 0.4236 V, 2.0 mV
+     - 0.4235 V, 2.0 mV
      - 0.4019 V, 2.0 mV
      - 0.4030 V, 2.0 mV
      - 0.4448 V, 1.7 mV
    * - VREG when RSTB rises
-     - 0.3 mV
+     - 0.1 mV
      - 2.3 mV
      - 0.03 mV
      - 0.0 mV
    * - VREG of the transistors' first ring period, and of the model's
-     - 0.322 V, 0.280 V
+     - 0.316 V, 0.281 V
      - 0.251 V, 0.247 V
      - 0.339 V, not run
      - 0.355 V, 0.319 V
    * - Ring periods, of them full swing
-     - 94, 94
+     - 97, 97
      - 123, 123
      - 112, 112
      - 84, 84
    * - ``model_excess_pct`` (limit 5%), and the VREG where it occurs
-     - 0.98%, 0.322 V
+     - 0.76%, 0.316 V
      - 4.65%, 0.251 V
      - not run
      - -0.03%, 0.427 V
    * - ``model_excess_placed_pct`` (no limit), and the regulator offsets of the fit
-     - not run
+     - 0.18%, 0.2 to 0.6 mV
      - 3.29%, 0.8 to 1.3 mV
      - not run
      - not run
    * - ``model_excess_vctrl_pct`` (no limit), and the VCTRL where it occurs
-     - 14.97%, 0.333 V
+     - 5.13%, 0.320 V
      - 4.14%, 0.261 V
      - not run
      - 22.19%, 0.374 V
    * - ``safe_clk_out_min_ps``, and the model's (limit 490 ps)
-     - 852.4 ps, 831.5 ps
+     - 853.3 ps, 831.8 ps
      - 1137 ps, 1105 ps
      - 1390 ps, not run
      - 596.9 ps, 583.4 ps
    * - ``safe_quarter_min_ps``, and the model's (limit 2 ns)
-     - 3.425 ns, 3.327 ns
+     - 3.431 ns, 3.328 ns
      - 4.569 ns, 4.420 ns
      - 5.585 ns, not run
      - 2.394 ns, 2.335 ns
@@ -230,7 +230,7 @@ Transistor figures are from the schematic and model figures from the model fitte
      - 0
      - 0
    * - Shortest CLK_OUT high and low times after RSTB
-     - 434.2 ps, 418.2 ps
+     - 435.0 ps, 418.1 ps
      - 579.5 ps, 556.8 ps
      - 704.8 ps, 685.5 ps
      - 304.3 ps, 292.0 ps
@@ -242,33 +242,33 @@ Transistor figures are from the schematic and model figures from the model fitte
 
 What the runs show:
 
-- The regulator holds VREG near 0 V while VCTRL rises to about 0.29 V at typical (0.21 V at slow,
+- The regulator holds VREG near 0 V while VCTRL rises to about 0.27 V at typical (0.21 V at slow,
   0.32 V at slow-cold and fast), where its input pair starts to conduct. VREG then steps up within
-  a few nanoseconds and overshoots VCTRL by up to 10 mV at typical and slow, 15 mV at slow-cold and
-  9 mV at fast. The ring starts on the step, so its first period already swings fully at every
-  corner run. With the older regulator its load pulled VREG under VCTRL over the first period, by
-  11 mV at typical, 17 mV at slow-cold and 19 mV at fast, less on every later one. With the present
-  regulator at slow, VREG lies 0.1 mV under VCTRL over the first period. The model's VREG follows
-  VCTRL from 0 V, and its ring starts earlier, at 0.28 V of VREG at typical and 0.247 V at slow.
-- At the same VREG the model lies 1% above the transistors at typical, 4.65% above at slow, and
+  a few nanoseconds and overshoots VCTRL by up to 19 mV at typical, 10 mV at slow, 15 mV at
+  slow-cold and 9 mV at fast. The ring starts on the step, so its first period already swings
+  fully at every corner run, and its load pulls VREG under VCTRL over the first period, by 3.9 mV
+  at typical and 0.1 mV at slow with the present regulator, and by 17 mV at slow-cold and 19 mV at
+  fast with the older one, less on every later period. The model's VREG follows VCTRL from 0 V, and
+  its ring starts earlier, at 0.281 V of VREG at typical and 0.247 V at slow.
+- At the same VREG the model lies 0.76% above the transistors at typical, 4.65% above at slow, and
   under them on every period compared at fast. At typical and slow the excess is largest at the
   transistors' first full-swing period. At slow it falls under 4% from the fourth period, under 3%
-  from 0.31 V and to 0.6% at VHOLD. The older circuits gave 6.17% at slow, from a first period at
-  0.264 V (attempt 1 of doc/attempts/precharge_ramp.md).
+  from 0.31 V and to 0.6% at VHOLD. The older circuits gave 0.98% at typical and 6.17% at slow,
+  from a first period at 0.264 V (attempt 1 of doc/attempts/precharge_ramp.md).
 - Two parts of the slow excess are known (doc/failures/precharge-model-band-ratio.md). Band 8's
   ratio to the band in use is held flat below the window in the model, and the model's curve
   carries the regulator's offset. With ``--stairs`` the model bench's stair deck gave band 8 at
   slow, on the older circuits, as 0.893, 0.574 and 0.376 GHz at 0.31, 0.27 and 0.24 V of VCTRL,
   where the model reads 0.906, 0.587 and 0.386 GHz. The present regulator's offset in the fit's
   decks is 0.8 to 1.3 mV, against 2.3 to 2.7 mV for the older one, and with the model's periods
-  placed at the VREG of its curve the excess at slow is 3.29%.
-- At the same VCTRL the model leads by 15% at typical and 22% at fast over the first periods, while
+  placed at the VREG of its curve the excess is 3.29% at slow and 0.18% at typical.
+- At the same VCTRL the model leads by 5.13% at typical and 22% at fast over the first periods, while
   VREG is under VCTRL. That is the regulator's start-up, which the model's regulator (unity gain
   and one pole) does not hold, and not the ring's curve. At slow, where the present regulator
-  tracks VCTRL, the same figure is 4.14%.
-- VCTRL rises at 8.5 mV/ns at typical (4.8 at slow from 20 to 60 ns, 6.1 at slow-cold, 13.6 at
-  fast), 1.7 to 5 times faster than the 2.8 mV/ns of a 1 mA pull-up, because the VHOLD buffer
-  sources 2.4 to 5 mA far from VHOLD.
+  tracks VCTRL, the same figure is 4.14%. The older regulator gave 15% at typical.
+- From 20 to 60 ns VCTRL rises at 6.2 mV/ns at typical and 4.8 mV/ns at slow. The older runs gave
+  6.1 at slow-cold and 13.6 at fast. That is 1.7 to 5 times faster than the 2.8 mV/ns of a 1 mA
+  pull-up, because the VHOLD buffer sources 2.4 to 5 mA far from VHOLD.
 - Every CLK_OUT and QUARTER period with SAFE high is far above its limit in every run. The model's
   shortest periods are 2% to 3% under the transistors', because the transistor run ends with VCTRL
   2 mV under a VHOLD node that is itself 1 to 2 mV short of its final value, while the model's
@@ -280,8 +280,8 @@ What the runs show:
 Not run
 -------
 
-- Typical and fast on the present circuits. Their figures are of the regulator with 14 pF and a
-  100 uA sink, with the model fitted by benches/model.py of edd1ed5.
+- Fast on the present circuits. Its figures are of the regulator with 14 pF and a 100 uA sink,
+  with the model fitted by benches/model.py of edd1ed5.
 - The model's cold start at the slow-cold crossing. The model is fitted and run at the sign-off
   corners only, so the crossing gives the transistor side and its release count.
 - Fixed-seed mismatch, doubled wire loads and the other crossings.
