@@ -267,8 +267,8 @@ What the runs show:
   and one pole) does not hold, and not the ring's curve. At slow, where the present regulator
   tracks VCTRL, the same figure is 4.14%. The older regulator gave 15% at typical.
 - From 20 to 60 ns VCTRL rises at 6.2 mV/ns at typical and 4.8 mV/ns at slow. The older runs, read
-  over their own windows, gave 6.1 at slow-cold and 13.6 at fast. That is 1.7 to 5 times faster than the 2.8 mV/ns of a 1 mA
-  pull-up, because the VHOLD buffer sources 2.4 to 5 mA far from VHOLD.
+  over their own windows, gave 6.1 at slow-cold and 13.6 at fast. That is 1.7 to 5 times faster
+  than the 2.8 mV/ns of a 1 mA pull-up, because the VHOLD buffer sources 2.4 to 5 mA far from VHOLD.
 - Every CLK_OUT and QUARTER period with SAFE high is far above its limit in every run. The model's
   shortest periods are 2% to 3% under the transistors', because the transistor run ends with VCTRL
   2 mV under a VHOLD node that is itself 1 to 2 mV short of its final value, while the model's
