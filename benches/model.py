@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import resource
 import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -62,10 +65,60 @@ QUARTER_RUNNING = 4 * 490e-12           # and otherwise (review F8)
 # both starts gave up at 4 ps.
 RING_STEPS = {"tt": (4e-12, 2e-12)}
 DEFAULT_RING_STEPS = (2e-12,)
+WORKERS = 3                             # ngspice processes at once, unless GAZFA_MODEL_WORKERS is set
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# STEPS
+def worker_count(environment=None):
+    text = (os.environ if environment is None else environment).get("GAZFA_MODEL_WORKERS")
+    if text is None:
+        return WORKERS
+    if not re.fullmatch(r"\s*[0-9]+\s*", text) or int(text) < 1:
+        raise BenchError(f"GAZFA_MODEL_WORKERS must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
+class Steps:
+    """Bench steps on a pool of threads, each running its own decks in its own folder.
+
+    Only the steps run decks, while the calling thread starts them and waits, so the pool size is
+    the number of ngspice processes. With one worker every step runs at once in the calling thread."""
+
+    def __init__(self, workers):
+        self.pool = ThreadPoolExecutor(workers, thread_name_prefix="model") if workers > 1 else None
+        self.started = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        # After a failure the queued steps are dropped. Decks already running are left to end or to
+        # reach their own time-outs, since simulate starts ngspice out of this module's reach.
+        if self.pool is not None:
+            self.pool.shutdown(wait=kind is None, cancel_futures=kind is not None)
+
+    def start(self, function, *args, **keywords):
+        if self.pool is not None:
+            future = self.pool.submit(function, *args, **keywords)
+        else:
+            future = Future()
+            future.set_result(function(*args, **keywords))
+        self.started.append(future)
+        return future
+
+    def result(self, future):
+        """The step's result, or the failure of any step started so far as soon as one fails."""
+        while True:
+            for step in self.started:
+                if step.done() and not step.cancelled() and step.exception() is not None:
+                    raise step.exception()
+            if future.done():
+                return future.result()
+            wait([step for step in self.started if not step.done()], return_when=FIRST_COMPLETED)
 
 
 # PUMP, VHOLD AND HOLD SWITCHES
@@ -323,43 +376,45 @@ def output_periods(events, start):
 
 
 # FIT
-def fit(vdd, temperature, where):
-    """Every block measurement of the corner and the corner model built from them."""
+def fit(vdd, temperature, where, steps):
+    """Every block measurement that the corner model needs, the model built from them and its lock point."""
     r, c1, c2 = loop.filter_values(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    pumped = pump_table(vdd, where / "pump")
+    pumped = steps.result(steps.start(pump_table, vdd, where / "pump"))
     vhold = pumped["vhold"]
-    held = hold_path(vdd, vhold, r, where / "hold")
+    holding = steps.start(hold_path, vdd, vhold, r, where / "hold")
 
     # BANDS AT VHOLD AND THE BAND IN USE
-    at_hold, _ = ring.frequencies([(code, vhold) for code in ring.BANDS], where / "bands")
+    at_hold, _ = steps.result(steps.start(ring.frequencies, [(code, vhold) for code in ring.BANDS], where / "bands"))
     band = int(np.argmin(np.abs(np.asarray(at_hold) - TARGET)))
 
-    # DRIFT
-    measured = {}
-    for end in (COLD, HOT):
-        if end != temperature:
-            measured[end] = ring.frequencies([(band, vhold)], where / "drift", end,
-                                             expected={band: DRIFT_FLOOR * at_hold[band]})[0][0]
+    # DRIFT AND THE STAIRS
+    drifting = {end: steps.start(ring.frequencies, [(band, vhold)], where / "drift", end,
+                                 expected={band: DRIFT_FLOOR * at_hold[band]})
+                for end in (COLD, HOT) if end != temperature}
+    stepping = steps.start(below_window, vdd, band, where)
+    measured = {end: steps.result(future)[0][0] for end, future in drifting.items()}
     ratio_cold, ratio_hot = corner.drift_ratios(temperature, at_hold[band], measured, COLD, HOT)
 
     # WINDOW ENDS
     # Only a band that a search can end in at either temperature leaves VHOLD, so only those and their
-    # neighbours are measured at the window's ends.
+    # neighbours are measured at the window's ends. Both ends stay in one call, because the 500 mV
+    # sweep sizes its windows from the 350 mV frequencies.
     cold_band = int(np.argmin(np.abs(np.asarray(at_hold) * ratio_cold - TARGET)))
     ends_of = sorted({code for centre in (band, cold_band) for code in (centre - 1, centre, centre + 1) if 0 <= code <= 15})
-    found, _ = ring.frequencies([(code, level) for level in WINDOW for code in ends_of], where / "bands",
-                                expected={code: LOW_END_FLOOR * at_hold[code] for code in ends_of})
-    at_ends = {(code, level): value for (code, level), value in
-               zip([(code, level) for level in WINDOW for code in ends_of], found)}
+    points = [(code, level) for level in WINDOW for code in ends_of]
+    found, _ = steps.result(steps.start(ring.frequencies, points, where / "bands",
+                                        expected={code: LOW_END_FLOOR * at_hold[code] for code in ends_of}))
+    at_ends = dict(zip(points, found))
     at_low = [at_ends.get((code, WINDOW[0])) for code in ring.BANDS]
     at_high = [at_ends.get((code, WINDOW[1])) for code in ring.BANDS]
     band_low, band_hold, band_high = corner.band_ratios(at_low, at_hold, at_high, band)
 
     # BELOW THE WINDOW
-    stairs = below_window(vdd, band, where)
+    stairs = steps.result(stepping)
     curve_v, curve_f, curve_slope = corner.running_curve(
         list(BELOW) + [WINDOW[0], vhold, WINDOW[1]], stairs + [at_low[band], at_hold[band], at_high[band]])
 
+    held = steps.result(holding)
     parameters = LoopParameters(kvco=(at_high[band] - at_low[band]) / (WINDOW[1] - WINDOW[0]), f_hold=TARGET, band=band,
                                 icp=float(np.mean(pumped["up"] + pumped["down"])), r=r, c1=c1, c2=c2,
                                 vhold=vhold, vdd=vdd)
@@ -368,18 +423,28 @@ def fit(vdd, temperature, where):
                                pump_v=pumped["v"], pump_up=pumped["up"], pump_down=pumped["down"],
                                pump_leak=pumped["leak"], temp_nominal=temperature, temp_cold=COLD, temp_hot=HOT,
                                ratio_cold=ratio_cold, ratio_hot=ratio_hot, **held)
+    found = {"band": band, "cold_band": cold_band, "vhold": vhold, "pumped": pumped, "held": held,
+             "filter": (r, c1, c2), "ratios": (ratio_cold, ratio_hot), "stairs": stairs}
+    return model, model.lock_voltage(TARGET), found
 
-    # LOCK POINT AND REGULATOR
-    vctrl = model.lock_voltage(TARGET)
+
+def lock_and_regulator(vdd, band, vctrl, where):
     point = lock_point(vdd, band, vctrl, where)
     # The ring's DC and incremental loads, as in the regulator bench, since the closed loop peaks on the DC load alone.
     pole, peaking = regulator.regulator_bandwidth(vdd, vctrl, point["load"], where / "regulator", point["incremental"])
+    return point, pole, peaking
+
+
+def settle(model, vctrl, found, point, pole, peaking):
+    """The model with the pump, regulator and divider delay at the lock point, and the fit's figures."""
+    pumped, held = found["pumped"], found["held"]
     icp_up, icp_down = (float(np.interp(vctrl, pumped["v"], pumped[side])) for side in ("up", "down"))
     icp = (icp_up + icp_down) / 2
-    model = replace(model, loop=replace(parameters, icp=icp, mismatch=(icp_up - icp_down) / icp, regulator_pole=pole,
+    model = replace(model, loop=replace(model.loop, icp=icp, mismatch=(icp_up - icp_down) / icp, regulator_pole=pole,
                                         divider_delay=point["buffer_delay"] + point["divider_delay"]))
-    figures = {"band_in_use": band, "band_cold": cold_band, "vhold_v": vhold, "vctrl_lock_v": vctrl,
-               "stop_vctrl_v": model.stop, "stop_frequency_ghz": model.curve_f[0] / 1e9,
+    (r, c1, c2), (ratio_cold, ratio_hot) = found["filter"], found["ratios"]
+    figures = {"band_in_use": found["band"], "band_cold": found["cold_band"], "vhold_v": found["vhold"],
+               "vctrl_lock_v": vctrl, "stop_vctrl_v": model.stop, "stop_frequency_ghz": model.curve_f[0] / 1e9,
                "lock_frequency_ghz": point["frequency"] / 1e9, "kvco_ghz_per_v": model.kvco(vctrl) / 1e9,
                "icp_ua": icp * 1e6, "pump_mismatch_pct": 100 * (icp_up - icp_down) / icp,
                "pump_leak_na": pumped["leak"] * 1e9, "switch_c1_ohm": held["switch_c1"],
@@ -388,9 +453,9 @@ def fit(vdd, temperature, where):
                "buffer_delay_ps": point["buffer_delay"] * 1e12, "divider_delay_ps": point["divider_delay"] * 1e12,
                "ring_load_ohm": point["load"], "ring_incremental_load_ohm": point["incremental"], "drift_cold_pct": 100 * (ratio_cold - 1), "drift_hot_pct": 100 * (ratio_hot - 1),
                "filter_r_ohm": r, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12}
-    for level, value in zip(BELOW, stairs):
+    for level, value in zip(BELOW, found["stairs"]):
         figures[f"below_{round(level * 1000)}mv_ghz"] = value / 1e9
-    return model, vctrl, figures
+    return model, figures
 
 
 def at_lock(model, vctrl):
@@ -442,77 +507,104 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def noise_step(function, *args, **keywords):
+    try:
+        return function(*args, **keywords)
+    except Exception as failure:
+        raise BenchError(f"the noise budget failed: {type(failure).__name__}: {failure}") from None
+
+
 def main():
+    begun_wall = time.monotonic()
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
     temperature = simulate.corner_parameter("temp")
+    workers = worker_count()
     image = cosim.build_image()
 
-    begun = started = cpu_seconds()
-    model, vctrl, fitted = fit(vdd, temperature, where)
-    measured = cpu_seconds() - started
-    (where / "corner_model.json").write_text(json.dumps({"vctrl": vctrl, **asdict(model)}, indent=1) + "\n")
-    for name, value in fitted.items():
-        show(name, value)
-    show("measure_cpu_s", measured)
+    begun = cpu_seconds()
+    with Steps(workers) as steps:
+        model, vctrl, found = fit(vdd, temperature, where, steps)
+        measured = cpu_seconds() - begun
 
-    # LINEAR LOOP
-    linear = at_lock(model, vctrl)
-    margin, bandwidth = gazfa_model.margin_and_bandwidth(linear)
-    show("phase_margin_deg", margin)
-    show("bandwidth_mhz", bandwidth / 1e6)
+        # LOCK POINT, PFD OVERLAP AND RING NOISE
+        # The ring's kicked run is the longest deck of the bench and needs only the lock voltage and the
+        # band, so it starts beside the lock point rather than after the model runs.
+        ring_steps = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_RING_STEPS)
+        band, carrier = model.loop.band, model.loop.n * model.loop.f_ref
+        locking = steps.start(lock_and_regulator, vdd, found["band"], vctrl, where)
+        overlapping = steps.start(noise_step, noise.pump_overlap, vdd, model.loop.f_ref)
+        oscillating = steps.start(noise_step, noise.ring_noise, vdd, vctrl, band, where / "noise", carrier, ring_steps)
 
-    # MODEL RUNS
-    started = cpu_seconds()
-    main_run = run_main(model, image, where)
-    warm = run_temperature(model, image, where)
-    show("runs_cpu_s", cpu_seconds() - started)
+        model, fitted = settle(model, vctrl, found, *steps.result(locking))
+        (where / "corner_model.json").write_text(json.dumps({"vctrl": vctrl, **asdict(model)}, indent=1) + "\n")
+        for name, value in fitted.items():
+            show(name, value)
 
-    start, lost = main_run["start"], main_run["lost"]
-    show("lock_us", start["lock"] * 1e6)
-    show("first_window_us", start["first_window"] * 1e6)
-    show("precharge_settled", int(start["precharge"] is not None))
-    if start["precharge"] is not None:
-        show("precharge_us", start["precharge"] * 1e6)
-    else:
-        print("model bench: VCTRL and C1 were not within 1 mV of VHOLD at the first count window", file=sys.stderr)
-    show("relock_us", main_run["relock"] * 1e6)
-    show("ref_lost_latency_ns", lost["latency"] * 1e9)
-    show("ref_lost_droop_mv", lost["droop"] * 1e3)
-    show("ref_lost_dip_mv", lost["dip"] * 1e3)
-    show("ref_relock_us", lost["relock"] * 1e6)
-    held = warm["held"]
-    show("temperature_ramp_locked", int(held["held"]))
-    if warm["lock"] is not None:
-        show("temperature_lock_us", warm["lock"] * 1e6)
-    show("temperature_band", held["band"])
-    show("temperature_vctrl_cold_v", held["vctrl_start"])
-    show("temperature_vctrl_hot_v", held["vctrl_end"])
+        # LINEAR LOOP
+        linear = at_lock(model, vctrl)
+        margin, bandwidth = gazfa_model.margin_and_bandwidth(linear)
+        show("phase_margin_deg", margin)
+        show("bandwidth_mhz", bandwidth / 1e6)
 
-    clock = [run["periods"] for run in (main_run, warm)]
-    show("min_period_ps", min(periods["clock"] for periods in clock) * 1e12)
-    safe = [periods["quarter_safe"] for periods in clock if periods["quarter_safe"] is not None]
-    running = [periods["quarter_running"] for periods in clock if periods["quarter_running"] is not None]
-    if not safe or not running:
-        raise BenchError("the runs hold no QUARTER period with SAFE high, or none with it low")
-    show("quarter_min_safe_ns", min(safe) * 1e9)
-    show("quarter_min_locked_ns", min(running) * 1e9)
-    show("quarter_violations", sum(periods["violations"] for periods in clock))
+        # MODEL RUNS AND NOISE BUDGET
+        disturbing = steps.start(run_main, model, image, where)
+        warming = steps.start(run_temperature, model, image, where)
+        overlap, oscillator = steps.result(overlapping), steps.result(oscillating)
+        booking = steps.start(noise_step, noise.budget, linear, where / "noise", vctrl, band, overlap=overlap,
+                              ring_steps=ring_steps, oscillator=oscillator)
+        main_run, warm = steps.result(disturbing), steps.result(warming)
 
-    # NOISE BUDGET
-    started = cpu_seconds()
-    try:
-        steps = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_RING_STEPS)
-        book = noise.budget(linear, where / "noise", vctrl, model.loop.band, ring_steps=steps)
-    except Exception as failure:
-        raise BenchError(f"the noise budget failed: {type(failure).__name__}: {failure}") from None
+        start, lost = main_run["start"], main_run["lost"]
+        show("lock_us", start["lock"] * 1e6)
+        show("first_window_us", start["first_window"] * 1e6)
+        show("precharge_settled", int(start["precharge"] is not None))
+        if start["precharge"] is not None:
+            show("precharge_us", start["precharge"] * 1e6)
+        else:
+            print("model bench: VCTRL and C1 were not within 1 mV of VHOLD at the first count window", file=sys.stderr)
+        show("relock_us", main_run["relock"] * 1e6)
+        show("ref_lost_latency_ns", lost["latency"] * 1e9)
+        show("ref_lost_droop_mv", lost["droop"] * 1e3)
+        show("ref_lost_dip_mv", lost["dip"] * 1e3)
+        show("ref_relock_us", lost["relock"] * 1e6)
+        held = warm["held"]
+        show("temperature_ramp_locked", int(held["held"]))
+        if warm["lock"] is not None:
+            show("temperature_lock_us", warm["lock"] * 1e6)
+        show("temperature_band", held["band"])
+        show("temperature_vctrl_cold_v", held["vctrl_start"])
+        show("temperature_vctrl_hot_v", held["vctrl_end"])
+
+        clock = [run["periods"] for run in (main_run, warm)]
+        show("min_period_ps", min(periods["clock"] for periods in clock) * 1e12)
+        safe = [periods["quarter_safe"] for periods in clock if periods["quarter_safe"] is not None]
+        running = [periods["quarter_running"] for periods in clock if periods["quarter_running"] is not None]
+        if not safe or not running:
+            raise BenchError("the runs hold no QUARTER period with SAFE high, or none with it low")
+        show("quarter_min_safe_ns", min(safe) * 1e9)
+        show("quarter_min_locked_ns", min(running) * 1e9)
+        show("quarter_violations", sum(periods["violations"] for periods in clock))
+
+        book = steps.result(booking)
     show("jitter_ps", book["jitter_ps"])
     show("frac_spur_dbc", book["frac_spur_dbc"])
     for name, value in book.items():
+        # The ring's own CPU time is a difference of the children's rusage, which takes in every other
+        # step that ended meanwhile, so it is shown only when the steps run one at a time.
+        if name == "ring_cpu_s" and workers > 1:
+            continue
         if name not in ("jitter_ps", "frac_spur_dbc", "cpu_s") and isinstance(value, (int, float)) and not isinstance(value, bool):
             show(f"noise_{name}", float(value))
-    show("noise_cpu_s", cpu_seconds() - started)
-    show("bench_cpu_s", cpu_seconds() - begun)
+
+    # CPU AND WALL TIME
+    # The fit ends before any later step starts, so its CPU time stands alone. The lock point,
+    # regulator, model runs and noise budget overlap and are only counted together.
+    finished = cpu_seconds()
+    show("measure_cpu_s", measured)
+    show("tail_cpu_s", finished - begun - measured)
+    show("bench_cpu_s", finished - begun)
+    show("bench_wall_s", time.monotonic() - begun_wall)
 
 
 if __name__ == "__main__":

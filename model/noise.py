@@ -214,8 +214,13 @@ def rss(*values):
     return math.sqrt(sum(value**2 for value in values))
 
 
+def ring_noise(vdd, vctrl, band, folder, carrier=CARRIER, ring_steps=(isf.STEP,)):
+    """The ring's sensitivity and open-loop phase noise at the lock point, from its kicked run in folder/ring."""
+    return isf.measure_ring(vdd, vctrl, band, Path(folder) / "ring", GRID, carrier, steps=ring_steps)
+
+
 def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENCE_CORNER), overlap=None,
-           ring_steps=(isf.STEP,)):
+           ring_steps=(isf.STEP,), oscillator=None):
     """Random-jitter and deterministic books at the corner in the environment, for the fitted loop.
 
     parameters is a gazfa_model.LoopParameters, vctrl the lock point, band the code in use and
@@ -223,7 +228,8 @@ def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENC
     bench's UP and DN overlap (s) at this corner. It sets the pump's on fraction, and it is
     measured here when left out, since the default reset_delay of the parameters is not a
     measurement. ring_steps are the time steps of the ring's kicked run, each tried where
-    ngspice gave up on the one before. Returns the jitter
+    ngspice gave up on the one before. oscillator, where given, is the result of ring_noise for
+    the same lock point and carrier, run beforehand. Returns the jitter
     of every line and their RSS (ps), the phase noise by source (rad^2/Hz on "frequency"), and the
     deterministic figures. Every random figure is an estimate from simulated sensitivity and
     device noise, and says so in "note"."""
@@ -238,7 +244,8 @@ def budget(parameters, folder, vctrl, band, reference=(REFERENCE_FLOOR, REFERENC
     overlap = pump_overlap(vdd, p.f_ref, overlap)
     duty = overlap * p.f_ref
 
-    oscillator = isf.measure_ring(vdd, vctrl, band, folder / "ring", GRID, carrier, steps=ring_steps)
+    if oscillator is None:
+        oscillator = ring_noise(vdd, vctrl, band, folder, carrier, ring_steps)
     load = oscillator["vreg"] / oscillator["ring_current"]
     vreg = regulator_noise(vdd, vctrl, load, folder / "regulator")
     current = pump_noise(vctrl, duty, folder / "pump")
