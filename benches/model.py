@@ -377,7 +377,7 @@ def output_periods(events, start):
 
 # FIT
 def fit(vdd, temperature, where, steps):
-    """Every block measurement that the corner model needs, the model built from them and its lock point."""
+    """Every block measurement that the corner model needs, the model built from them and its lock voltage."""
     r, c1, c2 = loop.filter_values(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     pumped = steps.result(steps.start(pump_table, vdd, where / "pump"))
     vhold = pumped["vhold"]
@@ -423,9 +423,9 @@ def fit(vdd, temperature, where, steps):
                                pump_v=pumped["v"], pump_up=pumped["up"], pump_down=pumped["down"],
                                pump_leak=pumped["leak"], temp_nominal=temperature, temp_cold=COLD, temp_hot=HOT,
                                ratio_cold=ratio_cold, ratio_hot=ratio_hot, **held)
-    found = {"band": band, "cold_band": cold_band, "vhold": vhold, "pumped": pumped, "held": held,
-             "filter": (r, c1, c2), "ratios": (ratio_cold, ratio_hot), "stairs": stairs}
-    return model, model.lock_voltage(TARGET), found
+    blocks = {"band": band, "cold_band": cold_band, "vhold": vhold, "pumped": pumped, "held": held,
+              "filter": (r, c1, c2), "ratios": (ratio_cold, ratio_hot), "stairs": stairs}
+    return model, model.lock_voltage(TARGET), blocks
 
 
 def lock_and_regulator(vdd, band, vctrl, where):
@@ -435,15 +435,15 @@ def lock_and_regulator(vdd, band, vctrl, where):
     return point, pole, peaking
 
 
-def settle(model, vctrl, found, point, pole, peaking):
+def settle(model, vctrl, blocks, point, pole, peaking):
     """The model with the pump, regulator and divider delay at the lock point, and the fit's figures."""
-    pumped, held = found["pumped"], found["held"]
+    pumped, held = blocks["pumped"], blocks["held"]
     icp_up, icp_down = (float(np.interp(vctrl, pumped["v"], pumped[side])) for side in ("up", "down"))
     icp = (icp_up + icp_down) / 2
     model = replace(model, loop=replace(model.loop, icp=icp, mismatch=(icp_up - icp_down) / icp, regulator_pole=pole,
                                         divider_delay=point["buffer_delay"] + point["divider_delay"]))
-    (r, c1, c2), (ratio_cold, ratio_hot) = found["filter"], found["ratios"]
-    figures = {"band_in_use": found["band"], "band_cold": found["cold_band"], "vhold_v": found["vhold"],
+    (r, c1, c2), (ratio_cold, ratio_hot) = blocks["filter"], blocks["ratios"]
+    figures = {"band_in_use": blocks["band"], "band_cold": blocks["cold_band"], "vhold_v": blocks["vhold"],
                "vctrl_lock_v": vctrl, "stop_vctrl_v": model.stop, "stop_frequency_ghz": model.curve_f[0] / 1e9,
                "lock_frequency_ghz": point["frequency"] / 1e9, "kvco_ghz_per_v": model.kvco(vctrl) / 1e9,
                "icp_ua": icp * 1e6, "pump_mismatch_pct": 100 * (icp_up - icp_down) / icp,
@@ -453,7 +453,7 @@ def settle(model, vctrl, found, point, pole, peaking):
                "buffer_delay_ps": point["buffer_delay"] * 1e12, "divider_delay_ps": point["divider_delay"] * 1e12,
                "ring_load_ohm": point["load"], "ring_incremental_load_ohm": point["incremental"], "drift_cold_pct": 100 * (ratio_cold - 1), "drift_hot_pct": 100 * (ratio_hot - 1),
                "filter_r_ohm": r, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12}
-    for level, value in zip(BELOW, found["stairs"]):
+    for level, value in zip(BELOW, blocks["stairs"]):
         figures[f"below_{round(level * 1000)}mv_ghz"] = value / 1e9
     return model, figures
 
@@ -524,7 +524,7 @@ def main():
 
     begun = cpu_seconds()
     with Steps(workers) as steps:
-        model, vctrl, found = fit(vdd, temperature, where, steps)
+        model, vctrl, blocks = fit(vdd, temperature, where, steps)
         measured = cpu_seconds() - begun
 
         # LOCK POINT, PFD OVERLAP AND RING NOISE
@@ -532,11 +532,11 @@ def main():
         # band, so it starts beside the lock point rather than after the model runs.
         ring_steps = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_RING_STEPS)
         band, carrier = model.loop.band, model.loop.n * model.loop.f_ref
-        locking = steps.start(lock_and_regulator, vdd, found["band"], vctrl, where)
+        locking = steps.start(lock_and_regulator, vdd, blocks["band"], vctrl, where)
         overlapping = steps.start(noise_step, noise.pump_overlap, vdd, model.loop.f_ref)
         oscillating = steps.start(noise_step, noise.ring_noise, vdd, vctrl, band, where / "noise", carrier, ring_steps)
 
-        model, fitted = settle(model, vctrl, found, *steps.result(locking))
+        model, fitted = settle(model, vctrl, blocks, *steps.result(locking))
         (where / "corner_model.json").write_text(json.dumps({"vctrl": vctrl, **asdict(model)}, indent=1) + "\n")
         for name, value in fitted.items():
             show(name, value)
