@@ -145,6 +145,7 @@ Notes on these runs:
 - Every lock time is 1.774, 1.902 or 2.030 us, 32 reference cycles apart, because LOCKED can only rise at the end of one of the lock detector's 32-cycle windows, which follow the sequencer's fixed slots.
 - The whole bench takes about 20 to 26 minutes of CPU at each corner. About half of the block measurements is the band sweep at VHOLD, and the noise budget takes 7 to 9 minutes, most of it the ring's impulse sensitivity.
 - At typical the ring's kicked run is at 4 ps, and at 2 ps where ngspice gives up. Slow and fast keep 2 ps, because at slow the 4 ps run read the ring's sensitivity 7.7% high and at fast it gave up with both starts (doc/noise_budget.md, doc/failures/model-coarse-ring-steps.md). `make model CORNER=typical` at commit 08c40d4 gave every figure of the block measurements, the linear loop and the runs exactly as the sign-off run of 25fe4fe, the jitter at 2.454 ps against 2.453 ps and the ring's line at 1.296 ps against 1.293 ps. It took 1314 s of CPU against 1455 s (block measurements 723 s, runs 163 s, noise budget 428 s of which the kicked run 346 s), on a machine loaded to 9 to 11 runnable processes on its 8 cores, so its CPU times read high.
+- The bench runs its independent decks on three workers (GAZFA_MODEL_WORKERS; with 1 they run one at a time). The fit's steps run as their inputs allow: the drift sweeps beside the stairs, the window ends once the drift is known, the ring's kicked run beside the lock point, and the co-simulated runs beside the rest of the noise budget. `make model CORNER=typical` at commit d8264ae took 705.8 s of wall time and 1151 s of CPU (the fit 562.5 s, then lock point, regulator, runs and noise budget together 588.7 s), with every figure as in the sequential run. The CPU of overlapping steps can't be split, so the bench prints measure_cpu_s for the fit, tail_cpu_s for the rest and bench_wall_s.
 - The block measurements hold little settling that their windows don't need. In the sign-off run's band sweep at VHOLD (typical) every band's period came within 0.05% of its final value 0.3 to 1.3 ns before its window opened, and the ring's decks give up at steps above 4 ps.
 
 ### Planted fault
