@@ -399,7 +399,9 @@ def model_side(vdd, temperature, where, saved=None):
         if abs(model.loop.vdd - vdd) > 1e-6:
             raise BenchError(f"{saved} was fitted at {model.loop.vdd} V, not {vdd} V")
     else:
-        model, _, _ = model_bench().fit(vdd, temperature, where / "fit")
+        bench = model_bench()
+        with bench.Steps(1) as steps:
+            model, _, _ = bench.fit(vdd, temperature, where / "fit", steps)
     where.mkdir(parents=True, exist_ok=True)
     save_model(model, where / "corner_model.json")
     events, time, waves = run_model(model, where / "cold_start")
