@@ -34,9 +34,13 @@ module synth #(
     logic [19:0] fraction;
     logic [19:0] room;
     logic [19:0] bound;
+    logic [19:0] cap [0:3];       // min(size, D), ready before the launch word
+    logic [20:0] headroom [0:3];
+    logic [3:0]  below;          // cap < room
     logic [19:0] offset [0:3];
     logic [3:0]  lower;
-    logic [20:0] dithered [0:3];
+    logic [22:0] term [0:3];
+    logic [22:0] scaled [1:4];    // k x r
     logic [22:0] sum [0:4];
     logic [3:0]  carry;
     logic [30:0] product [0:3];
@@ -90,20 +94,38 @@ module synth #(
     assign room = fraction[19] ? ~fraction + 1'b1 : fraction;
     assign bound = DITHER_ENABLE ? smaller(DITHER, room) : '0;
 
+    // The offset is min(size, D, room), taken as min(cap, room) so that only one comparison waits for
+    // the launch word. Above one half, cap < 1 - r is read as no carry out of cap + r, which needs no
+    // negation of r first.
     for (genvar k = 0; k < 4; k++) begin : g_draw
         localparam int SOURCE = k & 2;
         localparam bit SECOND = k % 2;
         assign product[k] = {lfsr[11 * k +: 10], 1'b1} * limit;
-        assign offset[k] = smaller(size[DITHER_PAIRED ? SOURCE : k], bound);
+        assign cap[k] = smaller(size[DITHER_PAIRED ? SOURCE : k], DITHER);
+        assign headroom[k] = {1'b0, cap[k]} + {1'b0, fraction};
+        assign below[k] = fraction[19] ? !headroom[k][20] : cap[k] < fraction;
+        assign offset[k] = !DITHER_ENABLE ? '0 : below[k] ? cap[k] : room;
         assign lower[k] = DITHER_PAIRED ? signs[SOURCE] ^ SECOND : signs[k];
-        assign dithered[k] = lower[k] ? {1'b0, fraction} - offset[k] : {1'b0, fraction} + offset[k];
+        assign term[k] = {3'b000, offset[k]} ^ {23{lower[k]}};
     end
 
     // CARRIES
-    assign sum[0] = {3'b000, accumulator};
+    // sum[k] = acc + k x r + the first k signed offsets, each sum a tree of its own in place of a chain
+    // of four adders. A lowering offset enters as its complement plus one, modulo 2^23.
+    assign scaled[1] = {3'b000, fraction};
+    assign scaled[2] = {2'b00, fraction, 1'b0};
+    assign scaled[3] = {3'b000, fraction} + {2'b00, fraction, 1'b0};
+    assign scaled[4] = {1'b0, fraction, 2'b00};
+
+    always_comb begin
+        sum[0] = {3'b000, accumulator};
+        for (int k = 1; k <= 4; k++) begin
+            sum[k] = {3'b000, accumulator} + scaled[k];
+            for (int j = 0; j < k; j++) sum[k] = sum[k] + term[j] + {22'd0, lower[j]};
+        end
+    end
 
     for (genvar k = 1; k <= 4; k++) begin : g_step
-        assign sum[k] = sum[k - 1] + {2'b00, dithered[k - 1]};
         assign carry[k - 1] = sum[k][22:20] != sum[k - 1][22:20];
     end
 
