@@ -12,6 +12,12 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE          = $(FLOW_DIR)/constraint.sdc
 export GAZFA_SDC         = $(FLOW_DIR)/constraint.sdc
 
+# SYNTHESIS
+# No full-adder extraction, so the adders keep their parallel-prefix carries. The extracted adders
+# ripple, and they put the synth logic's carry paths over a nanosecond past QUARTER at the slow corner.
+export ADDER_MAP_FILE    =
+export ABC_CLOCK_PERIOD_IN_PS = 1960
+
 # CORNERS
 # Synthesis maps at the slow corner, and every later step repairs both
 export CORNER            = WC

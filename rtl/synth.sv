@@ -34,13 +34,14 @@ module synth #(
     logic [19:0] fraction;
     logic [19:0] room;
     logic [19:0] bound;
-    logic [19:0] cap [0:3];       // min(size, D), ready before the launch word
-    logic [20:0] headroom [0:3];
-    logic [3:0]  below;          // cap < room
+    logic        dither_below_room;  // D < room
+    logic [3:0]  size_below_dither;  // size[j] < D
+    logic [3:0]  size_below_room;    // size[j] < room
+    logic [20:0] dither_headroom;
+    logic [19:0] clipped [0:3];      // min(size[j], D, room)
     logic [19:0] offset [0:3];
     logic [3:0]  lower;
-    logic [22:0] term [0:3];
-    logic [22:0] scaled [1:4];    // k x r
+    logic [20:0] dithered [0:3];
     logic [22:0] sum [0:4];
     logic [3:0]  carry;
     logic [30:0] product [0:3];
@@ -94,34 +95,37 @@ module synth #(
     assign room = fraction[19] ? ~fraction + 1'b1 : fraction;
     assign bound = DITHER_ENABLE ? smaller(DITHER, room) : '0;
 
-    // The offset is min(size, D, room), taken as min(cap, room) so that only one comparison waits for
-    // the launch word. Above one half, cap < 1 - r is read as no carry out of cap + r, which needs no
-    // negation of r first.
+    // The offset min(size, D, room) is picked from three comparisons made side by side, so only one
+    // comparator stands between the launch word and the offset. Above one half, x < 1 - r is read as
+    // no carry out of x + r, which needs no negation of r first.
+    assign dither_headroom = {1'b0, DITHER} + {1'b0, fraction};
+    assign dither_below_room = fraction[19] ? !dither_headroom[20] : DITHER < fraction;
+
+    for (genvar j = 0; j < 4; j++) begin : g_clip
+        logic [20:0] size_headroom;
+        assign size_headroom = {1'b0, size[j]} + {1'b0, fraction};
+        assign size_below_room[j] = fraction[19] ? !size_headroom[20] : size[j] < fraction;
+        assign size_below_dither[j] = size[j] < DITHER;
+        assign clipped[j] = size_below_dither[j] ? (size_below_room[j] ? size[j] : room)
+                                                 : (dither_below_room ? DITHER : room);
+    end
+
     for (genvar k = 0; k < 4; k++) begin : g_draw
         localparam int SOURCE = k & 2;
         localparam bit SECOND = k % 2;
         assign product[k] = {lfsr[11 * k +: 10], 1'b1} * limit;
-        assign cap[k] = smaller(size[DITHER_PAIRED ? SOURCE : k], DITHER);
-        assign headroom[k] = {1'b0, cap[k]} + {1'b0, fraction};
-        assign below[k] = fraction[19] ? !headroom[k][20] : cap[k] < fraction;
-        assign offset[k] = !DITHER_ENABLE ? '0 : below[k] ? cap[k] : room;
+        assign offset[k] = !DITHER_ENABLE ? '0 : clipped[DITHER_PAIRED ? SOURCE : k];
         assign lower[k] = DITHER_PAIRED ? signs[SOURCE] ^ SECOND : signs[k];
-        assign term[k] = {3'b000, offset[k]} ^ {23{lower[k]}};
+        assign dithered[k] = lower[k] ? {1'b0, fraction} - offset[k] : {1'b0, fraction} + offset[k];
     end
 
     // CARRIES
-    // sum[k] = acc + k x r + the first k signed offsets, each sum a tree of its own in place of a chain
-    // of four adders. A lowering offset enters as its complement plus one, modulo 2^23.
-    assign scaled[1] = {3'b000, fraction};
-    assign scaled[2] = {2'b00, fraction, 1'b0};
-    assign scaled[3] = {3'b000, fraction} + {2'b00, fraction, 1'b0};
-    assign scaled[4] = {1'b0, fraction, 2'b00};
-
+    // Each partial sum is an adder tree of its own, in place of a chain of four adders.
     always_comb begin
         sum[0] = {3'b000, accumulator};
         for (int k = 1; k <= 4; k++) begin
-            sum[k] = {3'b000, accumulator} + scaled[k];
-            for (int j = 0; j < k; j++) sum[k] = sum[k] + term[j] + {22'd0, lower[j]};
+            sum[k] = {3'b000, accumulator};
+            for (int j = 0; j < k; j++) sum[k] = sum[k] + {2'b00, dithered[j]};
         end
     end
 
