@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 export OPENBLAS_NUM_THREADS = 1
 
-BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic
+BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic flow
 
 .PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report pending clean
 

@@ -260,7 +260,7 @@ def table(powers, logic):
     rows = ["block         power_mw   source"]
     for name in BLOCKS:
         rows.append(f"{name:12s}  {powers[name] * 1e3:8.4f}   schematic, whole IP in lock at FREQ 10.0")
-    rows.append(f"{'logic':12s}  {logic * 1e3:8.4f}   OpenSTA on the synthesised logic, simulated activity")
+    rows.append(f"{'logic':12s}  {logic * 1e3:8.4f}   OpenSTA on the routed logic and its SPEF, simulated activity")
     rows.append(f"{'total':12s}  {(sum(powers.values()) + logic) * 1e3:8.4f}")
     return "\n".join(rows) + "\n"
 
@@ -310,9 +310,12 @@ def main():
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
 
-    logic = power_logic.logic_power(where / "logic")
     band, vctrl, gain = ring.setting_with_gain(TARGET, where / "search")
     powers, figures = ip_runs(where, vdd, band, vctrl, gain)
+
+    # The flow bench routes the logic at the same time, so the routed netlist is taken last to avoid
+    # waiting on its lock while the analog runs could go ahead.
+    logic = power_logic.logic_power(where / "logic")
 
     analog = sum(powers.values())
     (where / "power.txt").write_text(table(powers, logic["total"]))

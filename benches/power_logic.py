@@ -8,8 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import flow  # noqa: E402
+
 TOP = "gazfa_logic"
-SOURCES = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "synth_cosim.sv")
 
 # The platform's typical view of its default cell set: ASAP7_USE_VT unset gives RVT, and these are
 # TC_NLDM_LIB_FILES of the platform's config.mk with PLACEHOLDER set to R.
@@ -18,9 +20,6 @@ LIBRARIES = ["asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "asap7sc7p5t_SIMPLE_RVT_T
              "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"]
 MODELS = ["asap7sc7p5t_SEQ_RVT_TT_220101.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v", "asap7sc7p5t_AO_RVT_TT_201020.v",
           "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v"]
-DONT_USE = ["*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*"]  # the platform's DONT_USE_CELLS
-TIE_HIGH = "TIEHIx1_ASAP7_75t_R H"
-TIE_LOW = "TIELOx1_ASAP7_75t_R L"
 
 # CLOCKS IN LOCK AT FREQ 10.0 (ps, the library's unit)
 REF_PERIOD = 4000
@@ -31,7 +30,6 @@ RESET_RELEASE = 10_000
 LOCK_LIMIT = 6_000_000        # past the sequencer's own lock timeout
 ACTIVITY_CYCLES = 500         # REF cycles of activity recorded in lock, 2 us
 
-YOSYS_MINUTES = 10
 SIMULATION_MINUTES = 10
 STA_MINUTES = 10
 
@@ -50,7 +48,7 @@ def platform():
 
 
 def libraries(where, names=LIBRARIES):
-    """Plain copies of the typical libraries in the run folder, since abc reads no gzip."""
+    """Plain copies of the typical libraries in the run folder."""
     folder = Path(where) / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     found = []
@@ -84,44 +82,19 @@ def tool(command, where, name, minutes):
     return text
 
 
-# SYNTHESIS
-def synthesis_script(libs):
-    dont_use = " ".join(f"-dont_use {pattern}" for pattern in DONT_USE)
-    every = " ".join(f"-liberty lib/{path.name}" for path in libs)
-    return "\n".join([f"read_liberty -lib lib/{path.name}" for path in libs] + [
-        f"read_slang --top {TOP} " + " ".join(str(path) for path in SOURCES),
-        f"hierarchy -check -top {TOP}",
-        f"synth -flatten -top {TOP}",
-        "opt -purge",
-        f"dfflibmap -liberty lib/{libs[0].name} {dont_use}",
-        "opt",
-        "setundef -zero",
-        # abc maps for area with no delay target, so the flow's netlist may hold somewhat more cells
-        f"abc {every} {dont_use}",
-        "splitnets",
-        "opt_clean -purge",
-        f"hilomap -singleton -hicell {TIE_HIGH} -locell {TIE_LOW}",
-        "check -assert -mapped",
-        f"tee -o cells.txt stat {every}",
-        "write_verilog -noattr -noexpr -nohex -nodec netlist.v",
-    ]) + "\n"
-
-
-def cell_count(text):
-    """Number of cells in the mapped design, from the stat report."""
-    found = re.findall(r"(?m)^\s*(\d+)\s+[\d.]+\s+cells\s*$", text)
-    if not found:
-        raise LogicPowerError("the synthesis statistics give no cell count")
-    return int(found[-1])
-
-
-def synthesise(where, libs):
-    (where / "synth.ys").write_text(synthesis_script(libs))
-    tool(["yosys", "-q", "-l", "yosys_full.log", "-s", "synth.ys"], where, "yosys", YOSYS_MINUTES)
-    netlist = where / "netlist.v"
-    if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise LogicPowerError("yosys wrote no netlist")
-    return netlist, cell_count((where / "cells.txt").read_text())
+# ROUTED NETLIST
+def routed(where):
+    """The routed netlist and its extracted parasitics from the flow, built under the flow bench's lock."""
+    try:
+        flow.build(Path(where) / "flow.log")
+    except flow.FlowError as failure:
+        raise LogicPowerError(str(failure)) from None
+    results = flow.results_dir()
+    netlist, parasitics = results / "6_final.v", results / "6_final.spef"
+    for path in (netlist, parasitics):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise LogicPowerError(f"the flow left no {path.name}")
+    return netlist, parasitics
 
 
 # ACTIVITY
@@ -214,26 +187,38 @@ def simulate_activity(where, netlist):
 CLOCKS = {"REF": REF_PERIOD, "FB": REF_PERIOD, "QUARTER": QUARTER_PERIOD}
 
 
-def sta_script(libs, netlist, vcd, top, scope, clocks):
-    lines = [f"read_liberty lib/{path.name}" for path in libs] + [f"read_verilog {netlist.name}", f"link_design {top}"]
+def sta_script(libs, netlist, vcd, top, scope, clocks, parasitics=None):
+    lines = [f"read_liberty lib/{path.name}" for path in libs] + [f"read_verilog {netlist}", f"link_design {top}"]
     lines += [f"create_clock -name {name} -period {period} [get_ports {name}]" for name, period in clocks.items()]
     if len(clocks) > 1:
         lines.append("set_clock_groups -asynchronous " + " ".join(f"-group {name}" for name in clocks))
+    if parasitics:
+        lines += ["set_propagated_clock [all_clocks]", f"read_spef {parasitics}",
+                  'puts "CELLS [llength [get_cells *]]"', 'puts "PARASITICS"', "report_parasitic_annotation"]
     lines += [f"read_vcd -scope {scope} {vcd.name}", 'puts "ANNOTATION"', "report_activity_annotation",
               'puts "POWER"', "report_power -digits 6", "exit"]
     return "\n".join(lines) + "\n"
 
 
-def sta_power(where, libs, netlist, vcd, top=TOP, scope="power_tb/dut", clocks=CLOCKS):
-    """OpenSTA's power of the netlist with the VCD's activity, and how many pins the VCD annotated."""
+def sta_power(where, libs, netlist, vcd, top=TOP, scope="power_tb/dut", clocks=CLOCKS, parasitics=None):
+    """OpenSTA's power of the netlist with the VCD's activity, and how many pins the VCD annotated.
+
+    With parasitics, the wires of the SPEF load every net and the cell count of the netlist is returned too."""
     where = Path(where).resolve()
-    (where / "power.tcl").write_text(sta_script(libs, netlist, vcd, top, scope, clocks))
+    (where / "power.tcl").write_text(sta_script(libs, netlist, vcd, top, scope, clocks, parasitics))
     text = tool(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], where, "sta", STA_MINUTES)
     if "ANNOTATION" not in text or "POWER" not in text:
         raise LogicPowerError("OpenSTA stopped before its reports")
+    found = {}
+    if parasitics:
+        found = parse_parasitics(text.split("PARASITICS", 1)[1].split("ANNOTATION", 1)[0])
+        cells = re.findall(r"(?m)^CELLS (\d+)\s*$", text)
+        if not cells:
+            raise LogicPowerError("OpenSTA did not count the cells of the netlist")
+        found["cells"] = int(cells[0])
     annotation_text, power_text = text.split("ANNOTATION", 1)[1].split("POWER", 1)
     annotation = parse_annotation(annotation_text)
-    return parse_power(power_text) | annotation
+    return parse_power(power_text) | annotation | found
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -272,14 +257,28 @@ def parse_annotation(text):
     return {"pins": sum(counts.values()), "annotated": annotated}
 
 
+def parse_parasitics(text):
+    """Drivers left wholly or partly without parasitics, from OpenSTA's annotation report, which must name none."""
+    counts = {}
+    for kind in ("unannotated", "partially unannotated"):
+        found = re.findall(rf"(?m)^Found (\d+) {kind} drivers\.\s*$", text)
+        if len(found) != 1:
+            raise LogicPowerError("no parasitic annotation report in the OpenSTA output")
+        counts[kind] = int(found[0])
+    if any(counts.values()):
+        raise LogicPowerError(f"{counts['unannotated']} drivers of the routed netlist have no parasitics in the SPEF "
+                              f"and {counts['partially unannotated']} have only some")
+    return {"unannotated_drivers": 0}
+
+
 def logic_power(where):
-    """Power (W) of the synthesised logic in lock at FREQ 10.0, with the synthesis and annotation figures."""
+    """Power (W) of the routed logic with its clock tree and wire parasitics, in lock at FREQ 10.0."""
     where = Path(where).resolve()
     where.mkdir(parents=True, exist_ok=True)
     libs = libraries(where)
-    netlist, cells = synthesise(where, libs)
+    netlist, parasitics = routed(where)
     vcd, locked_ns = simulate_activity(where, netlist)
-    return sta_power(where, libs, netlist, vcd) | {"cells": cells, "locked_ns": locked_ns}
+    return sta_power(where, libs, netlist, vcd, parasitics=parasitics) | {"locked_ns": locked_ns}
 
 
 def main():

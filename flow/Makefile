@@ -26,8 +26,8 @@ $(REPORTS)/timing_%.rpt: $(RESULTS)/6_final.odb $(RESULTS)/6_final.spef $(PROJEC
 
 image: $(PROJECT_DIR)/doc/plots/logic_layout.png
 
-$(PROJECT_DIR)/doc/plots/logic_layout.png: $(RESULTS)/6_final.gds $(PROJECT_DIR)/flow/layout_image.py
-	$(PYTHON_EXE) $(PROJECT_DIR)/flow/layout_image.py $< $@
+$(PROJECT_DIR)/doc/plots/logic_layout.png: $(RESULTS)/6_final.gds $(PROJECT_DIR)/benches/layout_image.py
+	$(PYTHON_EXE) $(PROJECT_DIR)/benches/layout_image.py $< $@
 
 clean:
 	rm -rf $(WORK_HOME)

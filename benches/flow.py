@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+LOCK = ROOT / "build" / "flow.lock"
+DESIGN = "gazfa_logic"
+CORNERS = ["slow", "fast"]
+THREADS = 2
+FLOW_MINUTES = 40
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TIMING_KEYS = ["setup_slack_ps", "hold_slack_ps", "setup_tns_ps", "hold_tns_ps"]
+LAYOUT_INPUTS = ["Makefile", "config.mk", "constraint.sdc", "post_cts.tcl"]
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def results_dir(work=WORK):
+    return Path(work) / "results" / "asap7" / DESIGN / "base"
+
+
+def reports_dir(work=WORK):
+    return Path(work) / "reports" / "asap7" / DESIGN / "base"
+
+
+def logs_dir(work=WORK):
+    return Path(work) / "logs" / "asap7" / DESIGN / "base"
+
+
+# INPUTS
+def input_digest():
+    """Digest of the project files that shape the routed layout, and of the tools that make it.
+
+    The timing script is left out, because make reruns the timing reports when it changes."""
+    digest = hashlib.sha256()
+    files = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "flow" / name for name in LAYOUT_INPUTS]
+    for path in files:
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes())
+    for name in ("openroad", "yosys", "klayout"):
+        found = shutil.which(name)
+        if not found:
+            raise FlowError(f"{name} is not installed")
+        status = os.stat(found)
+        digest.update(f"{found} {status.st_size} {status.st_mtime_ns}".encode())
+    digest.update(os.environ.get("FLOW_HOME", "").encode())
+    return digest.hexdigest()
+
+
+# BUILD
+def build(log_path, minutes=FLOW_MINUTES):
+    """Route the logic through the flow, or wait for a bench that is already doing it.
+
+    The build is held under an exclusive lock, so the flow and power benches share one run of the flow.
+    A build whose recorded inputs differ is removed first, and make carries on with one whose inputs
+    are the same. Returns the wall time in seconds of this call, the wait for the lock included."""
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
+    LOCK.parent.mkdir(parents=True, exist_ok=True)
+    digest = input_digest()
+    stamp = WORK / "inputs.sha256"
+    script = (f"if [ \"$(cat {stamp} 2>/dev/null)\" != {digest} ]; then "
+              f"rm -rf {WORK} && mkdir -p {WORK} && echo {digest} > {stamp}; fi && "
+              f"make -C {ROOT / 'flow'} all NUM_CORES={THREADS} WORK_HOME={WORK}")
+    started = time.monotonic()
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["flock", str(LOCK), "bash", "-c", script], cwd=ROOT, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=minutes * 60, check=False)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"the flow ran past {minutes} minutes, see {log_path}") from None
+    if result.returncode != 0:
+        raise FlowError(f"the flow failed with code {result.returncode}, see {log_path}")
+    return time.monotonic() - started
+
+
+# REPORTS
+def parse_timing(text, corner):
+    """Slack and TNS (ps) from one corner's timing report, which must end with its closing line."""
+    if not text.rstrip().endswith("end of timing report"):
+        raise FlowError(f"the {corner} timing report is incomplete")
+    found = {}
+    for line in text.splitlines()[:-1]:
+        parts = line.split()
+        if len(parts) != 2:
+            raise FlowError(f"unparsed line in the {corner} timing report: {line!r}")
+        key, value = parts
+        if key == "corner":
+            if value != corner:
+                raise FlowError(f"the {corner} timing report is for the {value} corner")
+            continue
+        if key not in TIMING_KEYS or not re.fullmatch(NUMBER, value):
+            raise FlowError(f"unparsed line in the {corner} timing report: {line!r}")
+        found[key] = float(value)
+    missing = [key for key in TIMING_KEYS if key not in found]
+    if missing:
+        raise FlowError(f"the {corner} timing report lacks {', '.join(missing)}")
+    if abs(found["setup_slack_ps"]) > 1e6 or abs(found["hold_slack_ps"]) > 1e6:
+        raise FlowError(f"the {corner} timing report has no constrained path")
+    return found
+
+
+def worst(reports, key):
+    """The least value of a figure over the corners' reports, with the corner that gave it."""
+    if not reports:
+        raise FlowError("no corner was timed")
+    corner = min(reports, key=lambda name: reports[name][key])
+    return reports[corner][key], corner
+
+
+def parse_route_drc(text):
+    """Violations in the detailed router's DRC report, one `violation type:` block each."""
+    count = len(re.findall(r"(?m)^\s*violation type:", text))
+    if count == 0 and text.strip():
+        raise FlowError("the router's DRC report holds text but no violation")
+    return count
+
+
+def route_metric(text):
+    """The router's own violation count from the metrics of the routing step."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError:
+        raise FlowError("the routing metrics are not JSON") from None
+    value = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(value, int) or value < 0:
+        raise FlowError("the routing metrics give no violation count")
+    return value
+
+
+def parse_drc_count(text):
+    """The count of KLayout DRC markers that the flow writes after its DRC run."""
+    if not re.fullmatch(r"\s*\d+\s*", text):
+        raise FlowError(f"unparsed DRC count {text.strip()[:40]!r}")
+    return int(text)
+
+
+def parse_synthesis_cells(text):
+    found = re.findall(r"(?m)^\s*(\d+)\s+(?:[\d.Ee+-]+\s+)?cells\s*$", text)
+    if not found:
+        raise FlowError("the synthesis statistics give no cell count")
+    return int(found[-1])
+
+
+def parse_final_design(text):
+    """Instance count and standard-cell area (um2) from the final report's design-area line."""
+    found = re.findall(rf"(?m)^Design area ({NUMBER}) um?\^2 ({NUMBER})% utilization\.\s*$", text)
+    if not found:
+        raise FlowError("the final report gives no design area")
+    area, utilization = found[-1]
+    return float(area), float(utilization)
+
+
+def read(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no {what} ({path})")
+    return path.read_text(errors="replace")
+
+
+def figures(work=WORK):
+    reports, results, logs = reports_dir(work), results_dir(work), logs_dir(work)
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"the flow left no {name}")
+    timing = {corner: parse_timing(read(reports / f"timing_{corner}.rpt", f"{corner} timing report"), corner)
+              for corner in CORNERS}
+    router = parse_route_drc(read(reports / "5_route_drc.rpt", "router DRC report"))
+    metric = route_metric(read(logs / "5_2_route.json", "routing metrics"))
+    if metric != router:
+        raise FlowError(f"the router reports {metric} violations and its DRC report holds {router}")
+    drc = parse_drc_count(read(reports / "6_drc_count.rpt", "DRC count"))
+    if not (reports / "6_drc.lyrdb").is_file():
+        raise FlowError("the flow's DRC left no marker database")
+    area, utilization = parse_final_design(read(reports / "6_finish.rpt", "final report"))
+    return {"timing": timing, "router": router, "drc": drc, "area": area, "utilization": utilization,
+            "synthesis_cells": parse_synthesis_cells(read(reports / "synth_stat.txt", "synthesis statistics"))}
+
+
+def main():
+    where = Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]).resolve()
+    where.mkdir(parents=True, exist_ok=True)
+    wall = build(where / "flow.log")
+    found = figures()
+    for corner in CORNERS:
+        shutil.copy(reports_dir() / f"timing_{corner}_paths.rpt", where / f"timing_{corner}_paths.rpt")
+
+    setup, setup_corner = worst(found["timing"], "setup_slack_ps")
+    hold, hold_corner = worst(found["timing"], "hold_slack_ps")
+    print(f"setup_slack_ns = {setup / 1000:.4f}")
+    print(f"hold_slack_ns = {hold / 1000:.4f}")
+    print(f"violations = {found['router'] + found['drc']}")
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ns = {found['timing'][corner]['setup_slack_ps'] / 1000:.4f}")
+        print(f"hold_slack_{corner}_ns = {found['timing'][corner]['hold_slack_ps'] / 1000:.4f}")
+        print(f"setup_tns_{corner}_ns = {found['timing'][corner]['setup_tns_ps'] / 1000:.4f}")
+    print(f"router_violations = {found['router']}")
+    print(f"drc_violations = {found['drc']}")
+    print(f"synthesis_cells = {found['synthesis_cells']}")
+    print(f"cell_area_um2 = {found['area']:.1f}")
+    print(f"utilization_pct = {found['utilization']:.1f}")
+    print(f"flow_wall_min = {wall / 60:.2f}")
+    print(f"worst setup at {setup_corner}, worst hold at {hold_corner}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as failure:
+        print(f"flow bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
