@@ -13,13 +13,14 @@ import flow  # noqa: E402
 
 TOP = "gazfa_logic"
 
-# The platform's typical view of its default cell set: ASAP7_USE_VT unset gives RVT, and these are
-# TC_NLDM_LIB_FILES of the platform's config.mk with PLACEHOLDER set to R.
-LIBRARIES = ["asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
-             "asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz",
-             "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"]
+# The platform's typical views of the RVT and LVT cells that the flow places (ASAP7_USE_VT), the
+# TC_NLDM_LIB_FILES of the platform's config.mk with PLACEHOLDER set to R and L.
+LIBRARIES = [f"asap7sc7p5t_{name}_{vt}VT_TT_nldm_{date}" for vt in ("R", "L") for name, date in
+             [("SEQ", "220123.lib"), ("SIMPLE", "211120.lib.gz"), ("AO", "211120.lib.gz"), ("OA", "211120.lib.gz"),
+              ("INVBUF", "220122.lib.gz")]]
 MODELS = ["asap7sc7p5t_SEQ_RVT_TT_220101.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v", "asap7sc7p5t_AO_RVT_TT_201020.v",
           "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v"]
+PRIMITIVE = re.compile(r"(?ms)^\s*primitive\b.*?^\s*endprimitive\b[^\n]*\n?")
 
 # CLOCKS IN LOCK AT FREQ 10.0 (ps, the library's unit)
 REF_PERIOD = 4000
@@ -158,12 +159,29 @@ endmodule
 """
 
 
-def simulate_activity(where, netlist):
-    (where / "power_tb.v").write_text(testbench())
+def cell_models(where):
+    """The platform's RVT cell models, and LVT copies of them written to the run folder.
+
+    The platform ships Verilog models of the RVT cells only. An LVT cell has the same function, so its
+    model is the RVT one renamed, without the primitives that the RVT files already define."""
     models = [platform() / "verilog" / "stdcell" / name for name in MODELS]
     for path in models:
         if not path.is_file():
             raise LogicPowerError(f"no cell model {path}")
+    copies = []
+    for path in models:
+        text = PRIMITIVE.sub("", path.read_text(errors="replace")).replace("_ASAP7_75t_R", "_ASAP7_75t_L")
+        if "_ASAP7_75t_L" not in text:
+            raise LogicPowerError(f"no cell of {path.name} could be renamed to LVT")
+        copy = Path(where) / path.name.replace("_RVT_", "_LVT_")
+        copy.write_text(text)
+        copies.append(copy)
+    return models + copies
+
+
+def simulate_activity(where, netlist):
+    (where / "power_tb.v").write_text(testbench())
+    models = cell_models(where)
     tool(["iverilog", "-g2012", "-o", "power_tb.vvp", "power_tb.v", str(netlist), *map(str, models)],
          where, "iverilog", SIMULATION_MINUTES)
     text = tool(["vvp", "-n", "power_tb.vvp"], where, "vvp", SIMULATION_MINUTES)

@@ -12,6 +12,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE          = $(FLOW_DIR)/constraint.sdc
 export GAZFA_SDC         = $(FLOW_DIR)/constraint.sdc
 
+# CELLS
+# LVT cells beside the RVT set give repair a faster flavour for the synth logic's carry paths
+export ASAP7_USE_VT      = RVT LVT
+
 # SYNTHESIS
 # No full-adder extraction, so the adders keep their parallel-prefix carries. The extracted adders
 # ripple, and they put the synth logic's carry paths over a nanosecond past QUARTER at the slow corner.
