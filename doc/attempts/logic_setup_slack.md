@@ -1,0 +1,27 @@
+# logic_setup_slack
+
+The row holds the worst setup slack of the routed logic over the slow and fast corners to 0 ns or
+more. Every path that missed it in these attempts runs from the synth logic's launch word to its
+carries (C[3:0]) or accumulator, on QUARTER at 1960 ps with the 5% derate at the slow corner.
+
+## Attempt 1: the RTL as it stood, with the platform's adder extraction
+
+Tried: rtl/synth.sv with its chain of four adders and two comparisons in a row for each offset,
+through the stock flow with full-adder extraction (ADDER_MAP_FILE of the platform).
+
+Figure: -968 ps worst setup slack after the post-CTS repair (placement parasitics, both corners
+loaded), 19 failing endpoints, missed. The Yosys netlist had -1106 ps with ideal clocks and no
+wires. The run was stopped during detailed routing, so no routed figure exists.
+
+Run: `make -C flow finish NUM_CORES=2` at commit b55fd62, logs/asap7/gazfa_logic/base/4_1_cts.log.
+
+## Attempt 2: adder trees, side-by-side comparisons, no adder extraction
+
+Tried: each partial sum as an adder tree of its own, the offset picked from three comparisons made
+at once (commit 75cab11), and ADDER_MAP_FILE cleared so that the carries stay parallel-prefix. The
+Yosys netlist came to -220 ps with ideal clocks, from -474 ps for the old RTL with the same setting.
+
+Figure: -250 ps worst setup slack during the post-CTS repair (iteration 90, 11 failing endpoints),
+missed. The run was stopped there to make room for attempt 3.
+
+Run: `make -C flow all NUM_CORES=1` at commit 75cab11, with the flow's work folder in build/flow.
