@@ -25,3 +25,17 @@ Figure: -250 ps worst setup slack during the post-CTS repair (iteration 90, 11 f
 missed. The run was stopped there to make room for attempt 3.
 
 Run: `make -C flow all NUM_CORES=1` at commit 75cab11, with the flow's work folder in build/flow.
+
+## Attempt 3: LVT cells beside RVT
+
+Tried: the RTL of attempt 2 with ASAP7_USE_VT = RVT LVT, so that synthesis and repair can use LVT
+cells on the carry paths (commit a1fd38d).
+
+Figure: no routed figure yet. On the way the worst setup slack was +272.8 ps at the floorplan (wire
+load models), +0.6 ps after the post-CTS repair, where the I and C budget to the pointer binds
+(C[1]), and +3.3 ps after global routing, with hold at +19.5 ps (both corners loaded). The run was
+stopped in the second pass of the detailed router at the deadline of the work session, so the
+row's own figure, each corner on the routed design and its SPEF, was not reached.
+
+Run: `GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d, run folder
+build/flow_bench/run4, beside the layout fault's run on the other thread.
