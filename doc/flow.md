@@ -16,7 +16,7 @@ work folder under build/flow. The flow's own `make lvs` is not used, because it 
 - The core is square, at 45% utilization with a 1 um margin, and placement aims at a density of
   0.60. The power grid, tap cells and pin layers (M4 and M5) are the platform's.
 - Signals route on M2 to M7 and the clock tree on M4 to M7.
-- Global routing may finish with overflow, and the detailed router stops after 12 passes, so an
+- Global routing may finish with overflow, and the detailed router stops at its pass 12, so an
   unroutable layout ends in counted violations rather than a crash.
 
 ## Corners and repair
@@ -89,4 +89,7 @@ tests/faults/router_pass_limit.patch sets the detailed router's last pass to pas
 after two passes. The flow still ends with a routed database and a DRC report, and the violations
 left by those passes are counted in flow.violations.
 
-FAULT_PLACEHOLDER
+The fault was tried by hand on a copy of the project outside it (`patch -p1`, then
+`GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d). Its router passes 0 and 1 ran as
+in the clean flow, with 1199 violations after pass 0, and the flow bench's figures are to be read at
+the end of the run.
