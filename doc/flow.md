@@ -90,6 +90,8 @@ after two passes. The flow still ends with a routed database and a DRC report, a
 left by those passes are counted in flow.violations.
 
 The fault was tried by hand on a copy of the project outside it (`patch -p1`, then
-`GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d). Its router passes 0 and 1 ran as
-in the clean flow, with 1199 violations after pass 0, and the flow bench's figures are to be read at
-the end of the run.
+`GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d). The router stopped after pass 1
+with 155 violations, and its DRC report and its metrics agree on that count, so flow.violations
+would be at least 155. The run was stopped during the flow's KLayout DRC at the deadline of the work
+session (67 min from synthesis, one thread), so the bench printed no figures. The flow's own final
+report of that layout, both corners in one session on its SPEF, gave setup +44.3 ps and hold +17.8 ps.
