@@ -34,6 +34,11 @@ module synth #(
     logic [19:0] fraction;
     logic [19:0] room;
     logic [19:0] bound;
+    logic        dither_below_room;  // D < room
+    logic [3:0]  size_below_dither;  // size[j] < D
+    logic [3:0]  size_below_room;    // size[j] < room
+    logic [20:0] dither_headroom;
+    logic [19:0] clipped [0:3];      // min(size[j], D, room)
     logic [19:0] offset [0:3];
     logic [3:0]  lower;
     logic [20:0] dithered [0:3];
@@ -90,20 +95,41 @@ module synth #(
     assign room = fraction[19] ? ~fraction + 1'b1 : fraction;
     assign bound = DITHER_ENABLE ? smaller(DITHER, room) : '0;
 
+    // The offset min(size, D, room) is picked from three comparisons made side by side, so only one
+    // comparator stands between the launch word and the offset. Above one half, x < 1 - r is read as
+    // no carry out of x + r, which needs no negation of r first.
+    assign dither_headroom = {1'b0, DITHER} + {1'b0, fraction};
+    assign dither_below_room = fraction[19] ? !dither_headroom[20] : DITHER < fraction;
+
+    for (genvar j = 0; j < 4; j++) begin : g_clip
+        logic [20:0] size_headroom;
+        assign size_headroom = {1'b0, size[j]} + {1'b0, fraction};
+        assign size_below_room[j] = fraction[19] ? !size_headroom[20] : size[j] < fraction;
+        assign size_below_dither[j] = size[j] < DITHER;
+        assign clipped[j] = size_below_dither[j] ? (size_below_room[j] ? size[j] : room)
+                                                 : (dither_below_room ? DITHER : room);
+    end
+
     for (genvar k = 0; k < 4; k++) begin : g_draw
         localparam int SOURCE = k & 2;
         localparam bit SECOND = k % 2;
         assign product[k] = {lfsr[11 * k +: 10], 1'b1} * limit;
-        assign offset[k] = smaller(size[DITHER_PAIRED ? SOURCE : k], bound);
+        assign offset[k] = !DITHER_ENABLE ? '0 : clipped[DITHER_PAIRED ? SOURCE : k];
         assign lower[k] = DITHER_PAIRED ? signs[SOURCE] ^ SECOND : signs[k];
         assign dithered[k] = lower[k] ? {1'b0, fraction} - offset[k] : {1'b0, fraction} + offset[k];
     end
 
     // CARRIES
-    assign sum[0] = {3'b000, accumulator};
+    // Each partial sum is an adder tree of its own, in place of a chain of four adders.
+    always_comb begin
+        sum[0] = {3'b000, accumulator};
+        for (int k = 1; k <= 4; k++) begin
+            sum[k] = {3'b000, accumulator};
+            for (int j = 0; j < k; j++) sum[k] = sum[k] + {2'b00, dithered[j]};
+        end
+    end
 
     for (genvar k = 1; k <= 4; k++) begin : g_step
-        assign sum[k] = sum[k - 1] + {2'b00, dithered[k - 1]};
         assign carry[k - 1] = sum[k][22:20] != sum[k - 1][22:20];
     end
 
