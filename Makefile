@@ -16,11 +16,12 @@ test: setup osdi
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF LOAD
-# Nine slots, with the synth seeds five at a time and the spacing seeds two at a time (the benches'
-# own defaults), hold at most 15 runnable processes with the unit tests. More than about twice the
-# cores stretched every run past its time-out once anything else loaded the machine. GAZFA_WORKERS
-# is cleared so that a value left in the shell does not override the two pools.
-SLOTS ?= 9
+# Twelve slots start the three loop runs, the longest single processes, with the first runs, because
+# signoff queues them behind the ring, spacing, synth, power and model runs. The synth seeds run five
+# at a time and the spacing seeds two at a time (the benches' own defaults), and the model bench runs
+# three decks at once. GAZFA_WORKERS is cleared so that a value left in the shell does not override
+# the two pools. doc/ci_timing.rst gives the load plan.
+SLOTS ?= 12
 
 check: setup osdi
 	@mkdir -p build; status=0; unset GAZFA_WORKERS; \
