@@ -93,8 +93,8 @@ First review
        response's peak.
      - blocker
      - The loop bench measures only what it needs, trims VCTRL on its own deck, starts at the lock
-       point with a 30 ps phase error as the step, and runs 150 ns. A probe of 20 ns set its
-       length.
+       point with a 30 ps phase error as the step, and runs 136 ns, three reference cycles past the
+       latest settling plus the 20-cycle lock window. A probe of 20 ns set its first length.
      - ``benches/loop.py --probe`` and the loop bench at every corner, recorded in
        doc/loop_timing.rst.
    * - R11
@@ -130,7 +130,10 @@ Second review
      - major
      - The flow's budget is 490 ps less the mux-edge-to-QUARTER delay at the slow corner with its
        real load, less the clock tree's insertion delay, less the pointer's setup.
-     - Pending with the flow (``logic.flow``). The synth cells bench gives the delay and setup.
+     - flow/constraint.sdc budgets I and C at 383 ps from the QUARTER pin (490 ps less 27 ps
+       from CLK_OUT to QUARTER at slow and an 80 ps setup), with the tree counted through
+       propagated clocks (doc/flow.md). No flow run has finished yet, and the synth cells bench
+       does not print the setup (``logic.flow`` and the three flow rows).
    * - C3
      - SAFE rising asynchronously inside the index register's setup window could capture a
        mixed index and a 450 ps period.
@@ -231,8 +234,10 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - CI with the loop bench at fast taking 45 to 55 minutes of one core was heading past its
        time.
      - major
-     - The loop bench runs 150 ns, at 3 ps at the fast corner, and fits its gain over the whole
-       trim (doc/failures/loop-trim-gain.md). signoff queues its runs in the order of the rows,
+     - The loop bench runs 136 ns, at 3.5 ps at the fast corner (3 ps for the benches built on its
+       deck), sweeps only the bands around its probe's guess, and fits its gain over the whole
+       trim (doc/failures/loop-trim-gain.md, doc/loop_timing.rst, ``make loop CORNER=fast`` at
+       59e2add). signoff queues its runs in the order of the rows,
        which put the fast loop tenth of eleven behind eight slots, so ``make check`` gives every
        run a slot (``signoff run -j 13``) and all start at once. The crossings, the doubled
        wire loads and the SAFE sweep are make targets outside CI.
@@ -257,8 +262,8 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - major
      - Under 2 ns is checked while SAFE is high, 1.96 ns (4 x 490 ps) in lock.
      - The model bench's ``model.quarter_min_safe_ns``, ``model.quarter_min_locked_ns`` and
-       ``model.quarter_violations`` through cold start, relock and a lost reference. The flow's
-       QUARTER clock is listed with the flow (``logic.flow``).
+       ``model.quarter_violations`` through cold start, relock and a lost reference. The flow times
+       QUARTER at 1960 ps with the 5% derate (flow/constraint.sdc); no flow run has finished yet.
    * - F9
      - A tile that lost lock during a ramp jumped from 800 ps to 500 ps when SAFE fell.
      - minor
@@ -283,7 +288,8 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - minor
      - The PFD bench measures the static offset with equal and with real input edges. It is under
        1 ps at every corner, and the loop's offset is the tail of its own 30 ps step
-       (doc/failures/pfd-static-offset.md). The datasheet is to state it (``doc.datasheet``).
+       (doc/failures/pfd-static-offset.md). The datasheet states it at the crossings, and the
+       loop's phase error in lock at each corner (doc/datasheet.md, Block figures and Crossings).
      - The PFD bench's ``static_offset_ps`` and ``static_offset_real_ps`` (``make pfd``): -0.60
        and +0.64 ps at typical, -0.50 and +0.35 ps at slow, -0.33 and +0.97 ps at fast.
 
@@ -324,8 +330,8 @@ Review of the calibrated loop
 The calibrated loop (control logic, model with the logic co-simulated, noise budget, mismatch seeds,
 crossings, doubled wire loads and power) was read block by block, with broken-loop and start-up runs
 of the regulator, held-out spacing and synth seeds, the dither in Icarus and the Yosys netlist from
-an unknown state. It gave G1 to G11. G5 and G11 concern the planted faults, which are not built
-yet (``fault.*`` in signoff/pending).
+an unknown state. It gave G1 to G11. The planted faults of G5 are in signoff/gazfa.toml, except
+the layout fault of G11, which waits for the flow bench (``fault.layout``).
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +396,14 @@ yet (``fault.*`` in signoff/pending).
      - Faults on long benches would break CI's time.
      - major
      - The faults go on short runs.
-     - Not built yet (``fault.*``).
+     - Three faults are planted (doc/planted_faults.md). ring_band_bit wires the bit-2 band
+       switch to B1 and is caught by the new ``band_weights`` row (a deck of 31 to 57 s a corner,
+       220% against 20%, clean 8.2% to 10.3%). band_search_sign inverts the band search's probe
+       decision and is caught by the logic bench (14 failures, 515 s). pump_bias_diode draws the
+       pump's bias diode with 2 fins in place of 4, which doubles the pump current, and is caught by
+       ``bandwidth_typical`` in the model bench at typical (9.31 MHz against 4 to 6 MHz, 24 minutes
+       on one worker, about 12 on three). The sign-off with the faults is timed in
+       doc/ci_timing.rst. The layout fault waits for the flow bench (``fault.layout``).
    * - G6
      - The wire shares of F10 found no operating point.
      - minor
@@ -403,14 +416,20 @@ yet (``fault.*`` in signoff/pending).
      - minor
      - ``make precharge`` runs the IP on transistors from power-up through the precharge beside the
        model's cold start, on full-swing periods at the same VREG.
-     - doc/precharge_ramp.rst: the model lies 0.98% above the transistors at typical and -0.03% at
-       fast, but 6.17% at slow against the plan's 5% (``model.precharge_ramp``). No SAFE CLK_OUT
-       period under 490 ps or QUARTER period under 2 ns in either run.
+     - doc/precharge_ramp.rst: on the present circuits the model lies 0.76% above the transistors at
+       typical and 4.65% at slow (``make precharge``, commits dbffc5f and 3c8e9e0), within the
+       plan's 5%, where the older regulator gave 6.17% at slow (three attempts in
+       doc/attempts/precharge_ramp.md). Fast gave -0.03% on the older regulator and is rerun
+       (``model.precharge_ramp``). No SAFE CLK_OUT period under 490 ps or QUARTER period under
+       2 ns in any run, and no reset release fault at typical and slow.
    * - G8
      - The spacing sigma of about 1.1 ps leaves 4 ps at only 3.6 to 3.8 sigma.
      - major for the product
      - The datasheet states the sigma and the expected fraction of parts over 4 ps.
-     - Not written yet (``doc.datasheet``).
+     - doc/datasheet.md (Phase spacing under mismatch), written by tools/datasheet.py from the
+       sign-off run: a sigma of 1.072 ps as the spacing bench prints it and 1.143 ps with each
+       seed's sum held, and 1 part in 657 and 1 in 267 over 4 ps (run of 25fe4fe).
+       tests/test_datasheet.py checks the fraction and the sigma with known answers.
    * - G9
      - The synth bench's reference could start one group late.
      - minor
@@ -420,11 +439,47 @@ yet (``fault.*`` in signoff/pending).
    * - G10
      - CI failed with anything else loading the machine.
      - major
-     - Nine slots, five synth and two spacing seed workers, at most about 15 runnable processes,
-       and every time-out at least 2.5 times the quiet wall time.
-     - doc/ci_timing.rst gives each run's wall time beside its time-out, and tests/test_ci_timing.py.
+     - Every time-out at least 2.5 times the quiet wall time, and a load plan of the slots and seed
+       workers. Twelve slots now start the loops with the first runs, and the loop, synth,
+       regulator and model benches are shorter in wall time.
+     - doc/ci_timing.rst gives each run's wall time beside its time-out, the faults' runs
+       included, and tests/test_ci_timing.py. The plan does not reach 60 minutes with the faults
+       (``ci.time``, doc/attempts/ci_time.md).
    * - G11
      - A layout fault by congestion crashes in global routing.
      - major
      - Route with congestion allowed, or a slip that ends in counted violations.
-     - Not built yet (``fault.layout``).
+     - flow/config.mk routes with ``-allow_congestion`` and stops the detailed router at pass 12.
+       tests/faults/router_pass_limit.patch stops it after its second pass and left 155 router
+       violations in a trial on a copy, with a routed database and a DRC report. It joins the
+       sign-off with the flow bench (``fault.layout``).
+
+Found while shortening the sign-off
+-----------------------------------
+
+Two faults came up while the benches were made shorter. Neither was reported by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The synth bench dropped SAFE 2 ns after the cells' release, within 50 ps of the pointer's
+       first LOAD rise in nine seeds, and three seeds ran one SAFE group fewer with no check
+       noticing (doc/failures/synth-safe-load-rise.md).
+     - minor
+     - SAFE falls midway between two LOAD rises, and the bench counts the SAFE groups.
+     - tests/test_synth.py (test_safe_groups_counts_whole_groups_of_sixteen,
+       test_words_start_in_the_trim_window_and_safe_falls_between_load_rises), and all ten seeds
+       at typical at dff8303 with two SAFE groups each.
+   * - S2
+     - The model's co-simulation failed in a run folder with a capital letter in its path, since
+       ngspice lowercases d_cosim's arguments (doc/failures/model-cosim-path-case.md).
+     - minor
+     - The logic image is named relative to the run folder, and a path with capitals is refused.
+     - Two tests in tests/test_model_cosim.py, and the planted fault's copy of the project.
