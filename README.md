@@ -102,7 +102,8 @@ build/signoff/gazfa/spec/model/typical/disturbances doc/plots/cold_start_typical
 sign-off run of commit 25fe4fe above. The phase noise is the budget at typical from its own run (doc/noise_budget.md).
 
 Random jitter by source (ps rms, 10 kHz to 100 MHz, model [1]). The reference is an assumed clean
-source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet will state.
+source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet states with every other
+assumption.
 
 | Source | Typical | Slow | Fast |
 |---|---|---|---|
@@ -138,11 +139,23 @@ Power at typical, FREQ 10.0, the whole IP in lock [7]: ring 0.29 mW, regulator 0
 0.42 mW (OpenSTA), 2.19 mW in all. The logic's figure comes from the platform's typical library with
 no clock tree or wire load, so it is an estimate until the flow's routed netlist replaces it.
 
+doc/datasheet.md states every figure of the specification with its corner, margin and source, the
+pins, registers and modes with their latencies, the block figures, the spacing tail and every
+assumption. It is written by `make datasheet COMMIT=...` from a sign-off run folder
+(tools/datasheet.py), and doc/plots/tuning_curves.png gives every band's tuning curve at the three
+corners from the same run.
+
+Three planted faults run in the sign-off, each a patch that signoff applies to a copy of the
+project (tests/faults/, doc/planted_faults.md): the bit-2 band switch wired to B1, caught by the
+band_weights row; the band search's probe decision inverted, caught by the logic bench; and the
+pump's bias diode at half its fins, caught by bandwidth_typical in the model bench.
+
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points are the logic's OpenROAD flow and planted faults, the datasheet, the model's ring at
-slow during the precharge (6.17% above the transistors against the plan's 5%,
-doc/precharge_ramp.rst), the SAFE sweep of the two SAFE flops at typical and fast, and the ring's
-gain and temperature drift, both about five times the plan's.
+open points are the logic's OpenROAD flow, which is built (flow/, `make flow`, doc/flow.md) but has
+not yet finished a routed run, so its three rows and the layout fault are open; the CI time, about
+70 minutes against 60 (doc/ci_timing.rst, doc/attempts/ci_time.md); and the SAFE sweep of the two
+SAFE flops at typical and fast. The ring's gain and temperature drift, both about five times the
+plan's, are design notes of the datasheet.
 
 ## Use
 
@@ -159,8 +172,10 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 corner (`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same
 environment as signoff does. The spacing bench runs its seeds two at a time and the synth bench
 five at a time, or as many at a time as GAZFA_WORKERS says. `make pending` prints the open items.
-`make check` runs the sign-off on nine slots with the unit tests beside it, which holds about 15
-runnable processes on 8 cores (doc/ci_timing.rst has each run's wall time beside its time-out).
+`make check` runs the sign-off on twelve slots with the unit tests beside it, so that the three
+loop runs start with the first runs (doc/ci_timing.rst has each run's wall time beside its time-out
+and the load plan). `make flow` runs the logic through the OpenROAD flow (doc/flow.md), and
+`make datasheet COMMIT=...` writes doc/datasheet.md from a sign-off run folder.
 
 Some runs stay outside CI because each takes hours of CPU, and their results are recorded:
 
@@ -221,6 +236,7 @@ doc/logic.md.
 | rtl/ | SystemVerilog of the control and synth logic, one module a file, and the synth bench's co-simulation wrapper |
 | benches/ | Command benches run by signoff, and the measurement code they share |
 | model/ | Linear loop, behavioural loops with the Verilog-A oscillator, the model bench's corner model and co-simulation, and the noise budget |
-| tests/ | Unit tests of the measurement code, the model and the logic, and the logic's testbenches (tests/rtl) |
-| doc/ | Design review, logic, noise budget, timing, failure notes and design attempts |
+| tests/ | Unit tests of the measurement code, the model and the logic, the logic's testbenches (tests/rtl), and the planted faults (tests/faults) |
+| flow/ | The OpenROAD flow settings of the logic: configuration, constraints and Tcl hooks |
+| doc/ | Datasheet, design review, logic, flow, noise budget, timing, failure notes and design attempts |
 | signoff/ | The sign-off configuration, the locked limits and the open items |
