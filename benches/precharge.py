@@ -401,7 +401,9 @@ def model_side(vdd, temperature, where, saved=None):
     else:
         bench = model_bench()
         with bench.Steps(1) as steps:
-            model, _, _ = bench.fit(vdd, temperature, where / "fit", steps)
+            model, vctrl, blocks = bench.fit(vdd, temperature, where / "fit", steps)
+        # The regulator offset at the lock point is read from the fit's own lock deck
+        bench.lock_point(vdd, blocks["band"], vctrl, where / "fit")
     where.mkdir(parents=True, exist_ok=True)
     save_model(model, where / "corner_model.json")
     events, time, waves = run_model(model, where / "cold_start")
