@@ -39,3 +39,21 @@ row's own figure, each corner on the routed design and its SPEF, was not reached
 
 Run: `GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d, run folder
 build/flow_bench/run4, beside the layout fault's run on the other thread.
+
+## Attempt 4: the layout of attempt 3, routed to the end
+
+Tried: the detailed route of attempt 3 taken up again from its global-routing database with six
+threads (NUM_CORES = 6), every other setting unchanged, then fill, the final report with extraction
+and the per-corner timing of the flow bench (corner_timing.tcl).
+
+Figure: worst setup slack +43.2 ps at the slow corner (settings_block.synced[26] to
+synth_block.accumulator[19]) and +213.6 ps at the fast corner, each corner on the routed design
+and its SPEF, so the row is met. C[1] to the pointer has +53.4 ps at the slow corner. Hold is
++47.3 ps slow and +19.9 ps fast. The router reached 0 violations after pass 4.
+
+Run: `make -C build/flow -f $FLOW_HOME/Makefile ... NUM_CORES=6 do-5_2_route`, then do-5_3_fillcell,
+do-5_route, do-finish, do-gds and `make -C flow timing`, on the work folder build/flow of commit
+a1fd38d (whose settings differ from the following commit only in the comments of constraint.sdc).
+Wall times: 13:35 for the detailed route (11:41 in the router, 6 threads), 2:02 for fill and the
+final report, 0:37 for the timing of both corners. The flow bench itself was not run, because its
+input digest changed with those comments and it would have removed the build and started over.
