@@ -182,7 +182,8 @@ def figures(work=WORK):
     drc = parse_drc_count(read(reports / "6_drc_count.rpt", "DRC count"))
     if not (reports / "6_drc.lyrdb").is_file():
         raise FlowError("the flow's DRC left no marker database")
-    area, utilization = parse_final_design(read(reports / "6_finish.rpt", "final report"))
+    # The flow writes the design-area line to the final report log only, not to 6_finish.rpt
+    area, utilization = parse_final_design(read(logs / "6_report.log", "final report log"))
     return {"timing": timing, "router": router, "drc": drc, "area": area, "utilization": utilization,
             "synthesis_cells": parse_synthesis_cells(read(reports / "synth_stat.txt", "synthesis statistics"))}
 

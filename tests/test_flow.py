@@ -91,7 +91,7 @@ def run_folder(tmp_path, skip=None, router_metric=None):
              reports / "5_route_drc.rpt": case("flow_route_drc.rpt"),
              logs / "5_2_route.json": router_metric or case("flow_route_metrics.json"),
              reports / "6_drc_count.rpt": "2\n", reports / "6_drc.lyrdb": "<report-database/>\n",
-             reports / "6_finish.rpt": case("flow_finish.rpt"),
+             logs / "6_report.log": case("flow_finish.rpt"),
              reports / "synth_stat.txt": "     8826 1.05E+03 cells\n",
              results / "6_final.odb": "", results / "6_final.spef": ""}
     for path, text in files.items():
@@ -108,7 +108,7 @@ def test_a_whole_run_folder_gives_its_figures(tmp_path):
 
 
 @pytest.mark.parametrize("skip", ["timing_fast.rpt", "5_route_drc.rpt", "5_2_route.json", "6_drc_count.rpt",
-                                  "6_drc.lyrdb", "6_finish.rpt", "6_final.spef"])
+                                  "6_drc.lyrdb", "6_report.log", "6_final.spef"])
 def test_a_missing_file_fails(tmp_path, skip):
     with pytest.raises(flow.FlowError):
         flow.figures(run_folder(tmp_path, skip=skip))
