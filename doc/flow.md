@@ -112,21 +112,25 @@ Most of the violations after pass 0 are end-of-line keep-outs and shorts on M2 (
 ## Run time
 
 Wall times per stage, in minutes and seconds, from the flow's logs. The one-thread column is the
-run of commit a1fd38d, and the six-thread column is the continued route above and a run from
-scratch at this commit (`make -C flow finish NUM_CORES=6`, work folder build/flow_t6), each beside
-one other engineer's simulation on the machine.
+run of commit a1fd38d. The six-thread column is the continued route above (beside one other
+simulation on the machine) and, up to global routing, a run from scratch at this commit
+(`make -C flow finish NUM_CORES=6`, work folder build/flow_t6) on a machine loaded by other
+simulations (load average 15 to 20 on 8 cores), so its early stages came out slower than on one
+thread. Those stages are mostly single-threaded, and about 15 s of each goes to reading the RVT and
+LVT libraries of both corners.
 
 | Stage | 1 thread | 6 threads |
 |---|---|---|
-| Synthesis | 1:56 | T6_SYNTH |
-| Floorplan | 1:33 | T6_FLOOR |
-| Placement | 4:07 | T6_PLACE |
-| Clock tree and post-CTS repair | 1:25 | T6_CTS |
-| Global routing | 6:49 | T6_GRT |
-| Detailed routing | over 45 (stopped in pass 1) | 13:35 |
+| Synthesis | 1:56 | 1:41 |
+| Floorplan | 1:33 | 1:42 |
+| Placement | 4:07 | 5:58 |
+| Clock tree and post-CTS repair | 1:25 | 1:35 |
+| Global routing | 6:49 (pin access 5:00) | 4:15 (pin access 2:25, loaded) |
+| Detailed routing | 27 min when stopped in pass 1 (pin access 6:36, pass 0 18:17) | 13:35 |
 | Fill and final report with extraction | | 2:02 |
 | Timing of both corners | | 0:37 |
-| GDS and KLayout DRC | | DRC_TIME |
+| GDS | | 0:09 |
+| KLayout DRC | | over 24 min, stopped |
 
 Global routing itself takes 2 s, because the design is far from congested (M2 at 30% of its
 derated tracks, every layer without overflow). Of its 6:49, 5:00 is the pin access that the global
@@ -134,10 +138,22 @@ router now runs first, and the repair on global-routing parasitics takes 21 s. T
 runs pin access again, and then spends most of its time in passes 0 and 1. Both pin access and the
 router scale with threads (about 5 times faster on 6).
 
+The KLayout DRC is the platform's deck (asap7.lydrc), which runs in deep mode with threads(8)
+whatever NUM_CORES is. On this layout it ran for 24 min, about 20 of them in one of the GATE and
+ACTIVE rules near line 186 of the deck with about one core busy, and it was stopped at the deadline
+of the work session, so no DRC count exists yet and flow.violations was not reached.
+
+A whole run on six threads of a quiet machine should take about 28 min up to the per-corner timing
+(the one-thread figures of the stages before global routing, global routing with its pin access on
+six threads, and the measured route, fill, final report and timing), plus the KLayout DRC, whose
+length is not known. The flow bench holds the flow to FLOW_MINUTES = 40 on its default of two
+threads, and at two threads the detailed router alone (66 CPU minutes) would take over half an hour.
+
 Settings that would shorten a run, without touching any clock, derate, margin or limit:
 
 - NUM_CORES = 6 is by far the largest gain. The detailed router drops from about an hour of CPU
-  time to 13.6 min, and the pin access in global routing from 5 min to about 1 min.
+  time to 13:35 of wall time, and pin access from 5 to 6.5 min to between 1:12 (quiet) and 2:25
+  (loaded).
 - SKIP_INCREMENTAL_REPAIR = 1 would save only the 21 s of repair in global routing, and it drops
   the repair on global-routing parasitics that brought setup from +0.6 ps to +3.3 ps. We keep it.
 - A lower utilization or other routing layers would not help global routing, which has no

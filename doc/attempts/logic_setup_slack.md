@@ -55,5 +55,6 @@ Run: `make -C build/flow -f $FLOW_HOME/Makefile ... NUM_CORES=6 do-5_2_route`, t
 do-5_route, do-finish, do-gds and `make -C flow timing`, on the work folder build/flow of commit
 a1fd38d (whose settings differ from the following commit only in the comments of constraint.sdc).
 Wall times: 13:35 for the detailed route (11:41 in the router, 6 threads), 2:02 for fill and the
-final report, 0:37 for the timing of both corners. The flow bench itself was not run, because its
+final report, 0:37 for the timing of both corners. The flow's KLayout DRC was stopped after 24 min
+without a count, so the routing row is not settled by this run. The flow bench itself was not run, because its
 input digest changed with those comments and it would have removed the build and started over.
