@@ -58,7 +58,7 @@ so the tree's latency is already part of every arrival at I and C.
 
 ## Results
 
-The layout of the current settings routes clean. The global-routing database of the one-thread run
+The detailed router converges on the current settings, with no violation left. The global-routing database of the one-thread run
 (`GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d, work folder build/flow) was taken
 up again at the detailed router with six threads, every other setting unchanged:
 
