@@ -132,8 +132,10 @@ Second review
        real load, less the clock tree's insertion delay, less the pointer's setup.
      - flow/constraint.sdc budgets I and C at 383 ps from the QUARTER pin (490 ps less 27 ps
        from CLK_OUT to QUARTER at slow and an 80 ps setup), with the tree counted through
-       propagated clocks (doc/flow.md). No flow run has finished yet, and the synth cells bench
-       does not print the setup (``logic.flow`` and the three flow rows).
+       propagated clocks (doc/flow.md). On the routed layout and its SPEF the path to C[1] has
+       +53.4 ps at slow (a hand run of the flow's stages, doc/flow.md). The flow is not yet a bench
+       of the sign-off, and the synth cells bench does not print the setup (``logic.flow`` and the
+       three flow rows).
    * - C3
      - SAFE rising asynchronously inside the index register's setup window could capture a
        mixed index and a 450 ps period.
@@ -263,7 +265,8 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - Under 2 ns is checked while SAFE is high, 1.96 ns (4 x 490 ps) in lock.
      - The model bench's ``model.quarter_min_safe_ns``, ``model.quarter_min_locked_ns`` and
        ``model.quarter_violations`` through cold start, relock and a lost reference. The flow times
-       QUARTER at 1960 ps with the 5% derate (flow/constraint.sdc); no flow run has finished yet.
+       QUARTER at 1960 ps with the 5% derate (flow/constraint.sdc); the routed layout meets it with
+       +43.2 ps of setup slack at slow in a hand run (doc/flow.md).
    * - F9
      - A tile that lost lock during a ramp jumped from 800 ps to 500 ps when SAFE fell.
      - minor
