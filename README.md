@@ -151,8 +151,10 @@ band_weights row; the band search's probe decision inverted, caught by the logic
 pump's bias diode at half its fins, caught by bandwidth_typical in the model bench.
 
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points are the logic's OpenROAD flow, which is built (flow/, `make flow`, doc/flow.md) but has
-not yet finished a routed run, so its three rows and the layout fault are open; the CI time, about
+open points are the logic's OpenROAD flow, which is built (flow/, `make flow`, doc/flow.md) and
+routes with no router violation and with setup and hold met at both corners in a hand run of its
+stages (+43.2 ps and +19.9 ps), but is not yet a bench of the sign-off, so its three rows and the
+layout fault are open; the CI time, about
 70 minutes against 60 (doc/ci_timing.rst, doc/attempts/ci_time.md); and the SAFE sweep of the two
 SAFE flops at typical and fast. The ring's gain and temperature drift, both about five times the
 plan's, are design notes of the datasheet.
