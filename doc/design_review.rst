@@ -422,9 +422,9 @@ the layout fault of G11, which waits for the flow bench (``fault.layout``).
      - doc/precharge_ramp.rst: on the present circuits the model lies 0.76% above the transistors at
        typical and 4.65% at slow (``make precharge``, commits dbffc5f and 3c8e9e0), within the
        plan's 5%, where the older regulator gave 6.17% at slow (three attempts in
-       doc/attempts/precharge_ramp.md). Fast gave -0.03% on the older regulator and is rerun
-       (``model.precharge_ramp``). No SAFE CLK_OUT period under 490 ps or QUARTER period under
-       2 ns in any run, and no reset release fault at typical and slow.
+       doc/attempts/precharge_ramp.md). At fast the model lies 0.11% under the
+       transistors (ramp at fbe24c6, analysed at 3a495a6). No SAFE CLK_OUT period under 490 ps or
+       QUARTER period under 2 ns in any run, and no reset release fault at typical, slow and fast.
    * - G8
      - The spacing sigma of about 1.1 ps leaves 4 ps at only 3.6 to 3.8 sigma.
      - major for the product

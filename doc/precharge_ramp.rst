@@ -114,7 +114,9 @@ Every run is one ngspice thread on a shared 8-core machine. The typical and slow
 those of commit 496f3f1: the regulator with a 7 pF compensation capacitor and a 200 uA sink, and the
 synthesizer cells with the reset release through two flops and the second SAFE flop. Their model
 is fitted by benches/model.py of bc04270, with the regulator pole taken from the ring's incremental
-load. The slow-cold and fast runs are older. Every circuit file of those is that of
+load. The fast run is of the same circuits, its model fitted by benches/model.py with three workers
+(commit 7208245 and later). Its first run ended when the fit no longer held the lock point, so the
+bench's analysis was run again on the same transistor waves once the lock point was added. The slow-cold run is older. Every circuit file of those is that of
 edd1ed5, except spice/regulator.sp of branch ``regulator`` at b1dead3 (14 pF and a 100 uA sink),
 and spice/toggle.sp and spice/pointer.sp of branch ``synthcells`` at d6bf12c, with its
 benches/synth_cells.py for ``release_count``. Their model is fitted by benches/model.py of edd1ed5.
@@ -145,9 +147,10 @@ benches/synth_cells.py for ``release_count``. Their model is fitted by benches/m
      - ss, 0.665 V, -20 C, passives +15% / +10% (the slow-cold crossing)
      - deck of e61a992, analysed at 5c6b904, regulator b1dead3, synthesizer cells d6bf12c
    * - fast
-     - ``make precharge CORNER=fast PRECHARGE_OPTIONS="--workers 1"``
+     - ``make precharge CORNER=fast PRECHARGE_OPTIONS="--workers 1"``, then the same with
+       ``--workers 1 --analyse``
      - ff, 0.735 V, -20 C, passives -15% / -10%
-     - bench c1fe22f, regulator b1dead3, synthesizer cells d6bf12c
+     - ramp at fbe24c6, analysed at 3a495a6, circuits 496f3f1
 
 At slow the default solver found no operating point and the bench's retry on KLU ran the whole ramp
 at the 4 ps step (doc/failures/precharge-slow-operating-point.md). The second command reads that
@@ -178,7 +181,7 @@ Transistor figures are from the schematic and model figures from the model fitte
      - 90.8 ns, 1222 s
      - 141.0 ns, 1651 s
      - 155.6 ns, 2099 s
-     - 60.0 ns, 1109 s
+     - 60.0 ns, 1085 s
    * - VHOLD at the end, and VCTRL under it
      - 0.4235 V, 2.0 mV
      - 0.4019 V, 2.0 mV
@@ -193,37 +196,37 @@ Transistor figures are from the schematic and model figures from the model fitte
      - 0.316 V, 0.281 V
      - 0.251 V, 0.247 V
      - 0.339 V, not run
-     - 0.355 V, 0.319 V
+     - 0.355 V, 0.318 V
    * - Ring periods, of them full swing
      - 97, 97
      - 123, 123
      - 112, 112
-     - 84, 84
+     - 87, 87
    * - ``model_excess_pct`` (limit 5%), and the VREG where it occurs
      - 0.76%, 0.316 V
      - 4.65%, 0.251 V
      - not run
-     - -0.03%, 0.427 V
+     - -0.11%, 0.432 V
    * - ``model_excess_placed_pct`` (no limit), and the regulator offsets of the fit
      - 0.18%, 0.2 to 0.6 mV
      - 3.29%, 0.8 to 1.3 mV
      - not run
-     - not run
+     - -0.17%, 0.08 to 0.46 mV
    * - ``model_excess_vctrl_pct`` (no limit), and the VCTRL where it occurs
      - 5.13%, 0.320 V
      - 4.14%, 0.261 V
      - not run
-     - 22.19%, 0.374 V
+     - -0.90%, 0.443 V
    * - ``safe_clk_out_min_ps``, and the model's (limit 490 ps)
      - 853.3 ps, 831.8 ps
      - 1137 ps, 1105 ps
      - 1390 ps, not run
-     - 596.9 ps, 583.4 ps
+     - 597 ps, 583.2 ps
    * - ``safe_quarter_min_ps``, and the model's (limit 2 ns)
      - 3.431 ns, 3.328 ns
      - 4.569 ns, 4.420 ns
      - 5.585 ns, not run
-     - 2.394 ns, 2.335 ns
+     - 2.397 ns, 2.334 ns
    * - ``reset_release_faults`` (limit 0)
      - 0
      - 0
@@ -233,7 +236,7 @@ Transistor figures are from the schematic and model figures from the model fitte
      - 435.0 ps, 418.1 ps
      - 579.5 ps, 556.8 ps
      - 704.8 ps, 685.5 ps
-     - 304.3 ps, 292.0 ps
+     - 304.3 ps, 292.6 ps
    * - Mux rising edges before the first CLK_OUT edge, and mux edges missed after it
      - 2, 0
      - 2, 0
@@ -248,10 +251,11 @@ What the runs show:
   slow-cold and 9 mV at fast. The ring starts on the step, so its first period already swings
   fully at every corner run, and its load pulls VREG under VCTRL over the first period, by 3.9 mV
   at typical and 0.1 mV at slow with the present regulator, and by 17 mV at slow-cold and 19 mV at
-  fast with the older one, less on every later period. The model's VREG follows VCTRL from 0 V, and
+  fast with the older one (the overshoot and pull of the present fast run were not read out), less
+  on every later period. The model's VREG follows VCTRL from 0 V, and
   its ring starts earlier, at 0.281 V of VREG at typical and 0.247 V at slow.
 - At the same VREG the model lies 0.76% above the transistors at typical, 4.65% above at slow, and
-  under them on every period compared at fast. At typical and slow the excess is largest at the
+  0.11% under them at fast, where every period compared lies under. At typical and slow the excess is largest at the
   transistors' first full-swing period. At slow it falls under 4% from the fourth period, under 3%
   from 0.31 V and to 0.6% at VHOLD. The older circuits gave 0.98% at typical and 6.17% at slow,
   from a first period at 0.264 V (attempt 1 of doc/attempts/precharge_ramp.md).
@@ -262,8 +266,8 @@ What the runs show:
   where the model reads 0.906, 0.587 and 0.386 GHz. The present regulator's offset in the fit's
   decks is 0.8 to 1.3 mV, against 2.3 to 2.7 mV for the older one, and with the model's periods
   placed at the VREG of its curve the excess is 3.29% at slow and 0.18% at typical.
-- At the same VCTRL the model leads by 5.13% at typical and 22% at fast over the first periods, while
-  VREG is under VCTRL. That is the regulator's start-up, which the model's regulator (unity gain
+- At the same VCTRL the model leads by 5.13% at typical over the first periods, while VREG is under
+  VCTRL, and lies 0.90% under at fast with the present regulator (22% over with the older one). That is the regulator's start-up, which the model's regulator (unity gain
   and one pole) does not hold, and not the ring's curve. At slow, where the present regulator
   tracks VCTRL, the same figure is 4.14%. The older regulator gave 15% at typical.
 - From 20 to 60 ns VCTRL rises at 6.2 mV/ns at typical and 4.8 mV/ns at slow. The older runs, read

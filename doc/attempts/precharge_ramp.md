@@ -26,4 +26,4 @@ Tried: the same comparison at slow on the present circuits (regulator with 7 pF 
 
 Figure: `model_excess_pct` = 4.65% at VREG 0.251 V, the transistors' first full-swing period, under 4% from the fourth of 123 periods and 0.59% at VHOLD (model and schematic). The plan's 5% is met at slow. With the model's periods placed at the VREG of its curve the figure is 3.29% at the same period. The same VCTRL gives 4.14% at 0.261 V. Against attempt 1 the offset in the fit's decks fell from 2.3 to 2.7 mV to about 1.1 mV, which at 1.4% a millivolt is about 2% of excess, and the ring now starts at 0.251 V against 0.264 V.
 
-Run: `make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"` (build/precharge/slow) with the bench of commit 3c8e9e0 and the circuits of 496f3f1, then `python3 tools/hand_run.py slow build/precharge/slow -- python3 benches/precharge.py --analyse --model build/precharge/slow/model/corner_model.json` at commit fa32f92 for the offsets and the placed figure. On the same circuits typical gave 0.76% at 0.316 V, and 0.18% placed (`make precharge CORNER=typical PRECHARGE_OPTIONS="--workers 1"`, build/precharge/typical, commit dbffc5f). Fast has not been rerun on the present circuits.
+Run: `make precharge CORNER=slow PRECHARGE_OPTIONS="--workers 1"` (build/precharge/slow) with the bench of commit 3c8e9e0 and the circuits of 496f3f1, then `python3 tools/hand_run.py slow build/precharge/slow -- python3 benches/precharge.py --analyse --model build/precharge/slow/model/corner_model.json` at commit fa32f92 for the offsets and the placed figure. On the same circuits typical gave 0.76% at 0.316 V, and 0.18% placed (`make precharge CORNER=typical PRECHARGE_OPTIONS="--workers 1"`, build/precharge/typical, commit dbffc5f). On the same circuits fast gave -0.11% at 0.432 V, every compared period under the transistors, and -0.17% placed (`make precharge CORNER=fast PRECHARGE_OPTIONS="--workers 1"` with the ramp at commit fbe24c6, analysed again with `--workers 1 --analyse` at 3a495a6, build/precharge/fast). The plan's 5% is met at the three corners.
