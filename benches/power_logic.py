@@ -109,7 +109,8 @@ def synthesis_script(libs):
 
 def cell_count(text):
     """Number of cells in the mapped design, from the stat report."""
-    found = re.findall(r"(?m)^\s*(\d+)\s+[\d.]+\s+cells\s*$", text)
+    # Yosys prints the area in exponent form once it passes a thousand (8423 1.12E+03 cells)
+    found = re.findall(r"(?m)^\s*(\d+)\s+[\d.]+(?:[eE][-+]?\d+)?\s+cells\s*$", text)
     if not found:
         raise LogicPowerError("the synthesis statistics give no cell count")
     return int(found[-1])

@@ -222,3 +222,13 @@ def test_platform_needs_flow_home(monkeypatch):
         power_logic.platform()
     monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
     assert power_logic.platform() == Path("/somewhere/flow/platforms/asap7")
+
+
+# SYNTHESIS STATISTICS
+def test_the_cell_count_is_read_with_either_area_format():
+    small = "     7918  1071.82 cells\n      299   26.157   AND2x2_ASAP7_75t_R\n"
+    large = "     8423 1.12E+03 cells\n      299   26.157   AND2x2_ASAP7_75t_R\n"
+    assert power_logic.cell_count(small) == 7918
+    assert power_logic.cell_count(large) == 8423
+    with pytest.raises(power_logic.LogicPowerError):
+        power_logic.cell_count("     8423 1.12E+03 wires\n")
