@@ -79,7 +79,7 @@ def test_recorded_minutes_in_either_layout(tmp_path):
 
 def test_the_landed_document_is_read():
     found = ci_timing.recorded_minutes(ROOT / "doc" / "ci_timing.rst")
-    assert found["synth", "typical"] == 74.3 and found["loop", "fast"] == 49.3
+    assert found["synth", "typical"] == 67.1 and found["loop", "fast"] == 64.2
 
 
 def test_a_garbled_or_missing_table_fails(tmp_path):
@@ -100,7 +100,7 @@ def test_a_garbled_or_missing_table_fails(tmp_path):
 # TIME-OUTS
 def test_time_outs_of_the_project():
     found = ci_timing.time_outs()
-    assert found["loop"] == 125 and found["logic"] == 25
+    assert found["loop"] == 220 and found["logic"] == 55
 
 
 def test_a_bench_without_minutes_or_a_garbled_configuration_fails(tmp_path):
@@ -228,3 +228,13 @@ def test_the_faults_start_once_the_benches_have_ended():
     ended, whole, peak = ci_timing.whole_plan(plan, plan["settings"][0])
     assert ended["fault model typical"][0] == pytest.approx(20.0, abs=0.05)
     assert whole == pytest.approx(25.0, abs=0.1) and peak == 2
+
+
+def test_a_deck_bench_is_timed_from_its_run_log(tmp_path):
+    folder = tmp_path / "band_weights" / "fast"
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+    (folder / "run.log").write_text("weight_error_pct = 10.3\n")
+    os.utime(folder / "run.log", (1000.0 + 57, 1000.0 + 57))
+    assert ci_timing.run_minutes(tmp_path) == {("band_weights", "fast"): pytest.approx(0.95)}

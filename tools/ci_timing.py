@@ -27,7 +27,8 @@ class TimingError(RuntimeError):
 def run_minutes(spec):
     """Wall minutes of each (bench, corner) run, from its command line's file to the last write of its log."""
     found = {}
-    for command in sorted(Path(spec).glob("*/*/command.log.cmd")):
+    # A command bench logs to command.log, a deck bench to run.log
+    for command in sorted([*Path(spec).glob("*/*/command.log.cmd"), *Path(spec).glob("*/*/run.log.cmd")]):
         log = command.with_suffix("")
         if not log.is_file():
             raise TimingError(f"{log} is missing")
