@@ -32,10 +32,14 @@ specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +1
 typical, in which every transistor of the IP carries its own threshold offset drawn from 30 mV /
 sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). Every figure of the
 corner and mismatch columns comes from one sign-off run: `bash .ci/run` in a fresh clone of commit
-25fe4fe, 79 minutes on 8 cores, SIGNOFF OPEN with only the flow's three rows open
-(build/signoff/gazfa/spec/values.csv of that run, and each bench's output beside it). The last
+e19d3b4 on 8 cores (build/signoff/gazfa/spec/values.csv of that run, and each bench's output
+beside it). That run ended SIGNOFF FAIL on the power bench alone, which could not read the Yosys
+cell count once the area printed in exponent form (doc/failures/power-cell-count-exponent.md), so
+the power figure is from `make power CORNER=typical` on the fix [7]; every other row was met or
+stands open in signoff/pending. The last
 column but one is the worst corner with every wire load doubled to 0.30 fF, from the runs of
-doc/wire_loads.rst at commit a5dbe73, made before the regulator, toggle and pointer of 25fe4fe.
+doc/wire_loads.rst at commit a5dbe73, made before the present regulator, toggle and pointer,
+except where a cell names another run.
 
 | Figure | Limit | Typical | Slow | Fast | Mismatch (typical) | Wires doubled (worst) | Source |
 |---|---|---|---|---|---|---|---|
@@ -43,27 +47,28 @@ doc/wire_loads.rst at commit a5dbe73, made before the regulator, toggle and poin
 | Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.3 ps | 498.1 ps | 499.5 ps | | 498.2 ps | model [1] |
 | Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 66.2 deg | 64.5 deg | 65.6 deg | | 64.1 deg | model [1] |
 | Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.09 MHz | 5.57 MHz | 4.96 MHz | | 4.95 to 5.52 MHz | model [1] |
-| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.45 ps | 2.68 ps | 2.27 ps | | 2.96 ps | model [1] |
+| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.454 ps | 2.68 ps | 2.27 ps | | 2.96 ps | model [1] |
 | Fractional spur at FREQ 10.1 with an independent dither of +-0.1 (model.frac_spur_dbc, stretch) | <= -35 dBc | -47.55 dBc | -47.55 dBc | -47.55 dBc | | -20.05 dBc, missed (paired dither) | model [1] |
 | Relock after a forced relock, and after the reference returns | | 1.93, 1.81 us | 1.80, 1.81 us | 2.06, 2.06 us | | | model [1] |
 | VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.14 mV | 4.09 mV | 4.63 mV | | | model [1] |
 | Lock held through a ramp from -20 C to 110 C after a cold lock | 1 | 1 | 1 | 1 | | | model [1] |
-| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 3.06 ps) | 1 (worst 1.04 ps) | 1 (worst 1.46 ps) | | 1 (worst 2.77 ps) | schematic [2] |
-| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -79.2 dBc | -84.8 dBc | -78.8 dBc | | -84.9 dBc | schematic [2] |
-| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 9.9% | 10.8% | 9.5% | | 11.6% | schematic and model [2] |
+| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 3.06 ps) | 1 (worst 2.64 ps) | 1 (worst 3.60 ps) | | 1 (worst 2.77 ps) | schematic [2] |
+| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -77.2 dBc | -77.3 dBc | -80.7 dBc | | -84.9 dBc | schematic [2] |
+| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 10.0% | 10.7% | 4.5% | | 11.6% | schematic and model [2] |
 | 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.6% | 33.8% | 49.8% | | 33.9% | schematic [3] |
 | Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 45.0% | 36.9% | 48.9% | | 36.2% | schematic [3] |
 | Adjacent-phase spacing error at 2.5 GHz, untrimmed (spacing.error_ps; typical without mismatch) | <= 4 ps | row over the seeds | row at typical | row at typical | 2.97 ps over 30 seeds | 3.22 ps (seed 1, ph2 to ph3) | schematic [6] |
 | Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.000 ps | 0.001 ps | 0.001 ps | | 0.002 ps | schematic [3] |
-| Regulator phase margin, worst over the loads from no load to band 0 at the window top (regulator.phase_margin_deg, project row) | >= 45 deg | 56.8 deg | 58.4 deg | 53.1 deg | | | schematic [8] |
-| CLK_OUT edges without a mux edge, or high or low times under 245 ps, after RSTB rises (synth_release.reset_release_faults, project row) | 0 | 0 | recorded run, 0 | recorded run, 0 | | | schematic [9] |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | row over the seeds | row at typical | row at typical | 497.18 ps over 10 seeds (seed 1) | 496.43 ps (seed 4) | schematic [4] |
+| Regulator phase margin, worst over the loads from no load to band 0 at the window top (regulator.phase_margin_deg, project row) | >= 45 deg | 56.8 deg | 58.4 deg | 53.1 deg | | 56.8 deg (typical, present circuits) | schematic [8] |
+| CLK_OUT edges without a mux edge, or high or low times under 245 ps, after RSTB rises (synth_release.reset_release_faults, project row) | 0 | 0 | recorded run, 0 | recorded run, 0 | | 0 (typical, present circuits) |
+| Band bits 1 to 3 against their binary share of the bit-0 period step at VREG 0.425 V (band_weights.weight_error_pct, project row) | <= 20% | 8.33% | 8.21% | 10.28% | | 15.42% (fast, plain ngspice runs of the deck, doc/planted_faults.md) | schematic [9] |
+| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | row over the seeds | row at typical | row at typical | 497.31 ps over 10 seeds (seed 1) | 496.43 ps (seed 4) | schematic [4] |
 | Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | row over the seeds | row at typical | row at typical | 1 over 10 seeds | 1 | schematic [4] |
 | Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 2.19 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
 | Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 | Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 
-Runs, each a bench of that sign-off run (`signoff run -j 9 signoff/gazfa.toml` under `make
+Runs, each a bench of that sign-off run (`signoff run -j 12 signoff/gazfa.toml` under `make
 check`), which `signoff sim signoff/gazfa.toml BENCH --corner CORNER` or `make BENCH CORNER=...`
 repeats alone:
 
@@ -75,8 +80,8 @@ repeats alone:
 3. The ring bench: every band over the control window, drift, gain and the phase spacing without
    mismatch.
 4. The synth bench, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop would hold it.
-   The ten seeds read 497.18, 497.54, 497.78, 497.27, 498.97, 498.84, 497.53, 498.81, 498.47 and
-   500.44 ps, one switch cycle each.
+   The ten seeds read 497.31, 497.53, 497.86, 497.36, 499.01, 499.07, 497.55, 498.85, 498.33 and
+   500.21 ps, one switch cycle each.
 5. The logic bench (`python3 benches/logic.py`, `make logic`), Icarus, on the band curves that the
    ring bench measured at typical, slow, fast and the three crossings (tests/cases/band_curves_*.csv,
    each naming its run).
@@ -88,6 +93,8 @@ repeats alone:
    closed-loop peaking and a start-up transient from a cold filter.
 9. The reset-release bench: four RSTB rises across a mux period on the synthesizer cells at typical.
    Slow and fast are the recorded sweeps of `make synth_cells_release` (commit 6edb4ae circuits).
+10. The band-weights bench: a plain ngspice deck (benches/band_weights.sp) of five bare rings at
+   band codes 0, 1, 2, 4 and 8, whose period steps give each band bit's weight.
 
 ![Lock transient at typical](doc/plots/lock_typical.png)
 
@@ -99,7 +106,7 @@ The lock transient is the transistor loop at typical [2] with the fitted model b
 `python3 benches/plot_lock.py build/signoff/gazfa/spec/loop/typical doc/plots/lock_typical.png --corner typical`.
 The cold start is the model bench's run at typical [1], drawn by `python3 model/plot_cold_start.py
 build/signoff/gazfa/spec/model/typical/disturbances doc/plots/cold_start_typical.png`, both from the
-sign-off run of commit 25fe4fe above. The phase noise is the budget at typical from its own run (doc/noise_budget.md).
+sign-off run of commit e19d3b4 above. The phase noise is the budget at typical from its own run (doc/noise_budget.md).
 
 Random jitter by source (ps rms, 10 kHz to 100 MHz, model [1]). The reference is an assumed clean
 source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet states with every other

@@ -21,7 +21,12 @@ holds each word for one group (24.2 ns a seed in place of 45.5), the regulator b
 are shorter, the model bench runs three decks at once, and twelve slots start the loops with the
 first runs. The planted faults' runs were added after the benches.
 
-Figure: the load plan (tools/ci_plan.toml, CPU minutes measured under load) gives 70.7 minutes,
-of which the faults' phase is about 19. The figure of the whole run is in doc/ci_timing.rst.
+Figure: 82 minutes, of which the benches took 69 and the three planted faults 12 (the model bench's
+rerun for the pump fault 11.9). With twelve slots and the seed pools the sign-off held 18 to 24
+runnable processes, so the ring runs took 54 to 58 minutes of wall, the loops 56 to 64 and the
+spacing seeds 69. One precharge ramp ran beside it throughout, and an OpenROAD run of up to six
+threads for its first 25 minutes. The load plan (tools/ci_plan.toml, CPU minutes measured under
+load) gives 70.7 minutes.
 
-Run: `bash .ci/run` in a fresh clone of the commit that doc/ci_timing.rst names.
+Run: `bash .ci/run` in a fresh clone of commit e19d3b4 (doc/ci_timing.rst). It ended SIGNOFF FAIL
+on the power bench alone (doc/failures/power-cell-count-exponent.md).
