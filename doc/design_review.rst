@@ -405,8 +405,8 @@ the layout fault of G11, which waits for the flow bench (``fault.layout``).
        decision and is caught by the logic bench (14 failures, 515 s). pump_bias_diode draws the
        pump's bias diode with 2 fins in place of 4, which doubles the pump current, and is caught by
        ``bandwidth_typical`` in the model bench at typical (9.31 MHz against 4 to 6 MHz, 24 minutes
-       on one worker, about 12 on three). The sign-off with the faults is timed in
-       doc/ci_timing.rst. The layout fault waits for the flow bench (``fault.layout``).
+       on one worker, about 12 on three). The sign-off run of e19d3b4 caught all three (faults 3 of
+       3, 12 minutes after the benches), timed in doc/ci_timing.rst. The layout fault waits for the flow bench (``fault.layout``).
    * - G6
      - The wire shares of F10 found no operating point.
      - minor
