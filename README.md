@@ -150,7 +150,8 @@ doc/datasheet.md states every figure of the specification with its corner, margi
 pins, registers and modes with their latencies, the block figures, the spacing tail and every
 assumption. It is written by `make datasheet COMMIT=...` from a sign-off run folder
 (tools/datasheet.py), and doc/plots/tuning_curves.png gives every band's tuning curve at the three
-corners from the same run.
+corners from the same run. Both are of the sign-off run of 25fe4fe at present (``doc.datasheet`` in
+signoff/pending).
 
 Three planted faults run in the sign-off, each a patch that signoff applies to a copy of the
 project (tests/faults/, doc/planted_faults.md): the bit-2 band switch wired to B1, caught by the
