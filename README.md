@@ -64,7 +64,7 @@ except where a cell names another run.
 | Band bits 1 to 3 against their binary share of the bit-0 period step at VREG 0.425 V (band_weights.weight_error_pct, project row) | <= 20% | 8.33% | 8.21% | 10.28% | | 15.42% (fast, plain ngspice runs of the deck, doc/planted_faults.md) | schematic [9] |
 | Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | row over the seeds | row at typical | row at typical | 497.31 ps over 10 seeds (seed 1) | 496.43 ps (seed 4) | schematic [4] |
 | Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | row over the seeds | row at typical | row at typical | 1 over 10 seeds | 1 | schematic [4] |
-| Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 2.19 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
+| Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 2.18 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
 | Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 | Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 
@@ -140,11 +140,13 @@ figures before its SAFE sweep, in the sweep runs at commit a5dbe73 (build/safe/c
 | divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | [B] |
 | synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | [C] |
 
-Power at typical, FREQ 10.0, the whole IP in lock [7]: ring 0.29 mW, regulator 0.78 mW with its
+Power at typical, FREQ 10.0, the whole IP in lock, from `make power CORNER=typical` at commit
+2403ff9 (build/power/typical, schematic and OpenSTA) [7]: ring 0.29 mW, regulator 0.78 mW with its
 200 uA minimum load, eight buffers with their isolating inverters 0.45 mW, pump 0.08 mW, bias
 0.09 mW, synthesizer cells 0.08 mW, divider 0.007 mW, PFD 0.003 mW, and the control and synth logic
-0.42 mW (OpenSTA), 2.19 mW in all. The logic's figure comes from the platform's typical library with
-no clock tree or wire load, so it is an estimate until the flow's routed netlist replaces it.
+0.415 mW (OpenSTA on 8423 cells), 2.18 mW in all. The logic's figure comes from the platform's typical
+library with no clock tree or wire load, so it is an estimate until the flow's routed netlist
+replaces it.
 
 doc/datasheet.md states every figure of the specification with its corner, margin and source, the
 pins, registers and modes with their latencies, the block figures, the spacing tail and every
