@@ -10,4 +10,4 @@ The synth logic's adder trees took the Yosys netlist of the logic from 7918 to 8
 
 ## Fix
 
-The count is read with either form of the area, and tests/test_power.py holds both lines and one without a count. `make power CORNER=typical` was run again on the fix.
+The count is read with either form of the area, and tests/test_power.py holds both lines and one without a count. `make power CORNER=typical` at commit 2403ff9 then read 8423 cells and gave 2.1838 mW for the whole IP, of which 0.4151 mW is the logic (schematic and OpenSTA).
