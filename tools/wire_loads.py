@@ -524,6 +524,22 @@ def share_rows(out, corners):
     return rows
 
 
+RECORD_HEADER = ["Run", "cwire", "State", "Wall minutes", "CPU minutes", "Command"]
+
+
+def record_row(folder, cwire=None):
+    """A row of a run-record table from the run's run.json; cwire, where given, stands in for the record's."""
+    try:
+        record = json.loads((folder / "run.json").read_text())
+    except (OSError, json.JSONDecodeError):
+        return [folder.name, f"{cwire * 1e15:.2f} fF" if cwire is not None else "", "no readable run.json", "", "", ""]
+    state = "did not finish" if record.get("exit") is None else (
+        "passed" if record["exit"] == 0 else f"exit {record['exit']}")
+    minutes = [f"{record[key]:.1f}" if key in record else "" for key in ("wall_minutes", "cpu_minutes")]
+    load = cwire if cwire is not None else record["cwire"]
+    return [folder.name, f"{load * 1e15:.2f} fF", state, *minutes, f"``{record['command']}``"]
+
+
 def run_commits(out, corners):
     """Commits named in the run records of the timing runs, each once."""
     found = []
@@ -560,17 +576,8 @@ def share_runs_table(out, corners):
     for corner in corners:
         for run in SHARE_RUNS:
             for cwire in SHARE_LOADS:
-                folder = run_folder(out, share_run_name(run, cwire), corner)
-                try:
-                    record = json.loads((folder / "run.json").read_text())
-                except (OSError, json.JSONDecodeError):
-                    rows.append([folder.name, f"{cwire * 1e15:.2f} fF", "no readable run.json", "", "", ""])
-                    continue
-                state = "did not finish" if record.get("exit") is None else (
-                    "passed" if record["exit"] == 0 else f"exit {record['exit']}")
-                minutes = [f"{record[key]:.1f}" if key in record else "" for key in ("wall_minutes", "cpu_minutes")]
-                rows.append([folder.name, f"{cwire * 1e15:.2f} fF", state, *minutes, f"``{record['command']}``"])
-    return list_table(["Run", "cwire", "State", "Wall minutes", "CPU minutes", "Command"], rows)
+                rows.append(record_row(run_folder(out, share_run_name(run, cwire), corner), cwire))
+    return list_table(RECORD_HEADER, rows)
 
 
 def share_section(out, corners=("typical",)):
@@ -681,16 +688,8 @@ def rerun_entries(config, benches, corners, out, nominal_out):
 def rerun_runs_table(folders):
     rows = []
     for folder in folders:
-        try:
-            record = json.loads((folder / "run.json").read_text())
-        except (OSError, json.JSONDecodeError):
-            rows.append([folder.name, "", "no readable run.json", "", "", ""])
-            continue
-        state = "did not finish" if record.get("exit") is None else (
-            "passed" if record["exit"] == 0 else f"exit {record['exit']}")
-        minutes = [f"{record[key]:.1f}" if key in record else "" for key in ("wall_minutes", "cpu_minutes")]
-        rows.append([folder.name, f"{record['cwire'] * 1e15:.2f} fF", state, *minutes, f"``{record['command']}``"])
-    return list_table(["Run", "cwire", "State", "Wall minutes", "CPU minutes", "Command"], rows)
+        rows.append(record_row(folder))
+    return list_table(RECORD_HEADER, rows)
 
 
 def rerun_section(config, benches, corners, out, nominal_out, earlier="a5dbe73"):
