@@ -21,7 +21,7 @@ test: setup osdi
 # at a time and the spacing seeds two at a time (the benches' own defaults), and the model bench runs
 # three decks at once. GAZFA_WORKERS is cleared so that a value left in the shell does not override
 # the two pools. doc/ci_timing.rst gives the load plan.
-SLOTS ?= 12
+SLOTS ?= 14
 
 check: setup osdi
 	@mkdir -p build; status=0; unset GAZFA_WORKERS; \

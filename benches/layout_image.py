@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900
-SHOWN = {"20/0", "30/0", "40/0", "50/0", "60/0", "70/0", "100/0"}  # M2 to M7 drawing, cell boundary
+WIDTH = 560
+
+# ROUTING LAYERS
+# The cells' own shapes turn the picture into noise at this scale, so only the routing metals (GDS
+# layer, colour) and the cell boundaries are drawn, each in a solid colour of its own.
+SHOWN = [("100/0", 0xb0b0b0), ("20/0", 0x4f81bd), ("30/0", 0xc0504d), ("40/0", 0x9bbb59),
+         ("50/0", 0x8064a2), ("60/0", 0xf79646), ("70/0", 0x2c4d75)]
 
 
 def main():
@@ -19,29 +23,26 @@ def main():
     if not args.gds.is_file():
         sys.exit(f"layout image: no GDS {args.gds}")
 
-    properties = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(args.gds), True)
-    if properties.is_file():
-        view.load_layer_props(str(properties))
+    view.load_layout(str(args.gds), False)
     view.max_hier()
 
-    # ROUTING ONLY
-    # The cells' own shapes turn the picture into noise at this scale, so only the routing metals and
-    # the cell boundaries are drawn.
-    shown = 0
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        node = iterator.current()
-        visible = node.source.split("@")[0] in SHOWN
-        node.visible = visible
-        shown += visible
-        iterator.next()
-    if shown == 0:
-        sys.exit("layout image: none of the routing layers is in the layer properties in the layer properties")
+    layout = view.cellview(0).layout()
+    present = {f"{info.layer}/{info.datatype}" for info in layout.layer_infos()}
+    shown = [(source, colour) for source, colour in SHOWN if source in present]
+    if not shown:
+        sys.exit("layout image: the GDS holds none of the routing layers")
+    for source, colour in shown:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{source}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 0 if source == "100/0" else 1
+        node.transparent = True
+        view.insert_layer(view.end_layers(), node)
 
     view.zoom_fit()
     box = view.box()

@@ -10,11 +10,11 @@ ORFS = $(MAKE) --no-print-directory -C $(WORK_HOME) -f $(FLOW_HOME)/Makefile \
 RESULTS = $(WORK_HOME)/results/asap7/gazfa_logic/base
 REPORTS = $(WORK_HOME)/reports/asap7/gazfa_logic/base
 
-.PHONY: all finish drc timing image clean
+.PHONY: all synth floorplan place cts grt route finish drc timing image clean
 
-all: finish drc timing
+all: finish timing
 
-finish drc:
+synth floorplan place cts grt route finish drc:
 	@mkdir -p $(WORK_HOME)
 	$(ORFS) $@
 

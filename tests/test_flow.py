@@ -65,14 +65,6 @@ def test_the_router_metric_is_read_and_a_missing_one_fails():
         flow.route_metric("{\"detailedroute__route__drc_errors\": ")
 
 
-def test_the_drc_count_is_read_and_garbage_fails():
-    assert flow.parse_drc_count("0\n") == 0
-    assert flow.parse_drc_count("17\n") == 17
-    for text in ("", "DRC not supported on this platform\n", "-1\n"):
-        with pytest.raises(flow.FlowError):
-            flow.parse_drc_count(text)
-
-
 def test_the_design_area_is_read():
     assert flow.parse_final_design(case("flow_finish.rpt")) == (pytest.approx(1234.5), pytest.approx(46.0))
     with pytest.raises(flow.FlowError):
@@ -89,7 +81,6 @@ def run_folder(tmp_path, skip=None, router_metric=None):
              reports / "timing_fast.rpt": case("flow_timing_fast.rpt"),
              reports / "5_route_drc.rpt": case("flow_route_drc.rpt"),
              logs / "5_2_route.json": router_metric or case("flow_route_metrics.json"),
-             reports / "6_drc_count.rpt": "2\n", reports / "6_drc.lyrdb": "<report-database/>\n",
              logs / "6_report.log": case("flow_finish.rpt"),
              reports / "synth_stat.txt": "     8826 1.05E+03 cells\n",
              results / "6_final.odb": "", results / "6_final.spef": ""}
@@ -101,13 +92,13 @@ def run_folder(tmp_path, skip=None, router_metric=None):
 
 def test_a_whole_run_folder_gives_its_figures(tmp_path):
     found = flow.figures(run_folder(tmp_path))
-    assert found["router"] + found["drc"] == 5
+    assert found["router"] == 3
     assert found["synthesis_cells"] == 8826
     assert found["timing"]["fast"]["hold_slack_ps"] == pytest.approx(-6.125)
 
 
-@pytest.mark.parametrize("skip", ["timing_fast.rpt", "5_route_drc.rpt", "5_2_route.json", "6_drc_count.rpt",
-                                  "6_drc.lyrdb", "6_report.log", "6_final.spef"])
+@pytest.mark.parametrize("skip", ["timing_fast.rpt", "5_route_drc.rpt", "5_2_route.json", "6_report.log",
+                                  "6_final.spef"])
 def test_a_missing_file_fails(tmp_path, skip):
     with pytest.raises(flow.FlowError):
         flow.figures(run_folder(tmp_path, skip=skip))

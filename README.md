@@ -184,9 +184,9 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 corner (`CORNER=typical` by default) through tools/hand_run.py, which gives the bench the same
 environment as signoff does. The spacing bench runs its seeds two at a time and the synth bench
 five at a time, or as many at a time as GAZFA_WORKERS says. `make pending` prints the open items.
-`make check` runs the sign-off on twelve slots with the unit tests beside it, so that the three
-loop runs start with the first runs (doc/ci_timing.rst has each run's wall time beside its time-out
-and the load plan). `make flow` runs the logic through the OpenROAD flow (doc/flow.md), and
+`make check` runs the sign-off on fourteen slots with the unit tests beside it, so that the three
+loop runs, the logic bench and the flow start with the first runs (doc/ci_timing.rst has each run's
+wall time beside its time-out and the load plan). `make flow` runs the logic through the OpenROAD flow (doc/flow.md), and
 `make datasheet COMMIT=...` writes doc/datasheet.md from a sign-off run folder.
 
 Some runs stay outside CI because each takes hours of CPU, and their results are recorded:

@@ -3,8 +3,9 @@
 The logic (rtl/gazfa_logic.sv and the modules under it) goes through the stock OpenROAD flow scripts
 for ASAP7 in $FLOW_HOME. The project's settings are in flow/: config.mk, the constraints in
 constraint.sdc, the post-CTS repair in post_cts.tcl and the per-corner timing in corner_timing.tcl.
-`make -C flow all` builds the layout, runs the flow's KLayout DRC and times each corner, with every
-work folder under build/flow. The flow's own `make lvs` is not used, because it fails as installed.
+`make -C flow all` builds the layout and times each corner, with every work folder under build/flow.
+The sign-off runs the same steps through the flow bench (benches/flow.py), from the RTL in its own
+run folder. The flow's own `make lvs` is not used, because it fails as installed.
 
 ## Floorplan and cells
 
@@ -58,18 +59,12 @@ so the tree's latency is already part of every arrival at I and C.
 
 ## Results
 
-The detailed router converges on the current settings, with no violation left. The global-routing database of the one-thread run
-(`GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d, work folder build/flow) was taken
-up again at the detailed router with six threads, every other setting unchanged:
-
-```
-make -C build/flow -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk ... NUM_CORES=6 do-5_2_route
-```
-
-The stages after it were run the same way (do-5_3_fillcell, do-5_route, do-finish, do-gds, then
-`make -C flow timing`). The settings of commit a1fd38d differ from those of this commit only in the
-comments of constraint.sdc. All figures are from the routed layout and its extracted parasitics,
-not from the model.
+The flow bench prints the worst setup and hold slack over the slow and fast corners
+(flow.setup_slack_ns, flow.hold_slack_ns) and the detailed router's violations (flow.violations).
+The figures below are from a run from the RTL at commit 45d5de8, the settings of the bench
+(`make -C flow finish timing NUM_CORES=6`, work folder build/flow of a clone), on the routed layout
+and its extracted parasitics. They equal those of the earlier hand run of the stages, whose route
+was continued from a one-thread run.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -78,106 +73,83 @@ not from the model.
 | Setup and hold TNS | 0 | 0 |
 
 The worst setup path at the slow corner runs from the register word (settings_block.synced[26]) to
-synth_block.accumulator[19]. The I and C budget to the pointer is met with +53.4 ps at C[1]. The
-worst hold path is the REF_LOST synchroniser (control_block.ref_lost_sync) at the fast corner.
+synth_block.accumulator[19]. The I and C budget to the pointer is met with +53.4 ps at C[1]. The worst hold path is the REF_LOST synchroniser (control_block.ref_lost_sync) at the
+fast corner.
 
 | Stage | Figure |
 |---|---|
 | Synthesis | 9937 cells, 1274.6 um2 |
-| Floorplan | core 2814.8 um2, worst setup slack +272.8 ps (wire load models) |
+| Floorplan | core 2814.8 um2 |
 | After the post-CTS repair | worst setup slack +0.6 ps at C[1], no hold violation |
-| After global routing | 10976 cells, 1324.6 um2 (47% utilization), no overflow, setup +3.3 ps, hold +19.5 ps |
-| Detailed routing | 0 violations after pass 4, 31739 um of wire, 93380 vias, no antenna violation |
+| After global routing | 10976 cells, 1324 um2 (47% utilization), no overflow, setup +3.3 ps, hold +19.5 ps |
+| Detailed routing | 0 violations after pass 4 |
 | Final | 1325 um2 at 47% utilization |
 
 The setup and hold figures up to global routing are for both corners loaded in one session with
 placement or global-routing parasitics. The routed figures are each corner in a session of its own
 (corner_timing.tcl). The earlier runs that missed setup are recorded with the row's attempts.
 
-The router's count falls as below. Passes 0 and 1 of the one-thread run gave the same counts, so
-the thread count does not change the result.
+The router's count falls as below, the same in every run so far.
 
-| Pass | Violations left | Wall time, 6 threads | Wall time, 1 thread |
+| Pass | Violations left | CPU time | Wall time, 6 threads beside two other flows |
 |---|---|---|---|
-| Pin access | | 1:12 | 6:36 |
-| 0 | 1621 | 3:51 | 18:17 |
-| 1 | 155 | 4:32 | stopped |
-| 2 | 101 | 1:57 | |
-| 3 | 4 | 1:05 | |
-| 4 | 0 | 0:14 | |
+| Pin access | | 5:39 | 1:44 |
+| 0 | 1621 | 15:46 | 5:09 |
+| 1 | 155 | 15:14 | 4:40 |
+| 2 to 4 | 101, 4, 0 | | |
 
 Most of the violations after pass 0 are end-of-line keep-outs and shorts on M2 (648 and 142 of
 1621), where the ASAP7 cells put their pins.
 
+![Routed logic](plots/logic_layout.png)
+
+The picture shows M2 to M7 and the cell boundaries of that run's final GDS, drawn by
+`make -C flow image` (benches/layout_image.py).
+
+## Design rules
+
+flow.violations counts the detailed router's own check against the technology LEF's rules, read
+from its DRC report (5_route_drc.rpt) and held equal to the count in the routing metrics. The
+bench does not run the platform's KLayout deck (asap7.lydrc, `make -C flow drc`). On this layout
+the deck's latch-up rule (ACTIVE.LUP.1, which grows every device's active area by 30 um and looks
+for a tap within it) runs for over 35 minutes on one core, so the deck alone would pass the time
+the sign-off can give the bench. The flow's routing figures therefore rest on the router's check,
+and the KLayout deck is listed as an open item.
+
 ## Run time
 
-Wall times per stage, in minutes and seconds, from the flow's logs. The one-thread column is the
-run of commit a1fd38d. The six-thread column is the continued route above (beside one other
-simulation on the machine) and, up to global routing, a run from scratch at this commit
-(`make -C flow finish NUM_CORES=6`, work folder build/flow_t6) on a machine loaded by other
-simulations (load average 15 to 20 on 8 cores), so its early stages came out slower than on one
-thread. Those stages are mostly single-threaded, and about 15 s of each goes to reading the RVT and
-LVT libraries of both corners.
+The bench runs synthesis, floorplan, placement and the clock tree on one thread, and global and
+detailed routing, fill, the final report and the timing on GAZFA_FLOW_THREADS (4 by default),
+because only pin access and the detailed router scale with threads. Stage times of the run above,
+on six threads throughout and beside two other flows and a transistor simulation:
 
-| Stage | 1 thread | 6 threads |
+| Stage | Wall time | CPU time |
 |---|---|---|
-| Synthesis | 1:56 | 1:41 |
-| Floorplan | 1:33 | 1:42 |
-| Placement | 4:07 | 5:58 |
-| Clock tree and post-CTS repair | 1:25 | 1:35 |
-| Global routing | 6:49 (pin access 5:00) | 4:15 (pin access 2:25, loaded) |
-| Detailed routing | 27 min when stopped in pass 1 (pin access 6:36, pass 0 18:17) | 13:35 |
-| Fill and final report with extraction | | 2:02 |
-| Timing of both corners | | 0:37 |
-| GDS | | 0:09 |
-| KLayout DRC | | over 24 min, stopped |
+| Synthesis | 1:53 | 1:42 |
+| Floorplan | 1:27 | 1:27 |
+| Placement | 4:02 | 8:12 |
+| Clock tree and post-CTS repair | 1:06 | 1:28 |
+| Global routing (pin access first) | 2:42 | 7:26 |
+| Detailed routing | 17:19 | 46:54 |
+| Fill and final report with extraction | 2:32 | 1:34 |
+| Whole run with the timing of both corners | 32:06 | about 69 |
 
-Global routing itself takes 2 s, because the design is far from congested (M2 at 30% of its
-derated tracks, every layer without overflow). Of its 6:49, 5:00 is the pin access that the global
-router now runs first, and the repair on global-routing parasitics takes 21 s. The detailed router
-runs pin access again, and then spends most of its time in passes 0 and 1. Both pin access and the
-router scale with threads (about 5 times faster on 6).
-
-The KLayout DRC is the platform's deck (asap7.lydrc), which runs in deep mode with threads(8)
-whatever NUM_CORES is. On this layout it ran for 24 min, about 20 of them in one of the GATE and
-ACTIVE rules near line 186 of the deck with about one core busy, and it was stopped at the deadline
-of the work session, so no DRC count exists yet and flow.violations was not reached.
-
-A whole run on six threads of a quiet machine should take about 28 min up to the per-corner timing
-(the one-thread figures of the stages before global routing, global routing with its pin access on
-six threads, and the measured route, fill, final report and timing), plus the KLayout DRC, whose
-length is not known. The flow bench holds the flow to FLOW_MINUTES = 40 on its default of two
-threads, and at two threads the detailed router alone (66 CPU minutes) would take over half an hour.
-
-Settings that would shorten a run, without touching any clock, derate, margin or limit:
-
-- NUM_CORES = 6 is by far the largest gain. The detailed router drops from about an hour of CPU
-  time to 13:35 of wall time, and pin access from 5 to 6.5 min to between 1:12 (quiet) and 2:25
-  (loaded).
-- SKIP_INCREMENTAL_REPAIR = 1 would save only the 21 s of repair in global routing, and it drops
-  the repair on global-routing parasitics that brought setup from +0.6 ps to +3.3 ps. We keep it.
-- A lower utilization or other routing layers would not help global routing, which has no
-  congestion. Fewer pins per row could lower the M2 violations of pass 0, but that is not tried.
-- DETAILED_ROUTE_END_ITERATION = 12 costs nothing here, because the router stops as soon as it
-  reaches 0 violations (after pass 4).
+Six threads cut global placement's wall time by only a sixth at 2.3 times its CPU time, while pin
+access and the detailed router run about five times faster on six threads than on one. A lower
+utilization does not help: at 30% (placement density 0.45) pass 0 left 1970 violations for 14:35 of
+CPU time, against 1621 and 15:46 at 45%. That run was stopped after pass 0.
 
 ## Power
 
-The power bench still takes the logic's power from the synthesised netlist with OpenSTA and the
-activity of a gate-level run. Its routed version (6_final.v with the clock tree and the flow's SPEF)
-waits for a completed routed run. Benches share no results, so it will route the logic in its own
-run folder as the flow bench does.
+The power bench runs the flow in its own run folder up to global routing and takes the logic's power
+from that netlist, clock tree included, with the wire parasitics of the global routes, because the
+sign-off cannot pay for a second detailed route (doc/power_logic.md).
 
 ## Layout fault
 
-The flow bench and this fault are not in the sign-off configuration yet, because no clean run has
-finished. tests/faults/router_pass_limit.patch sets the detailed router's last pass to pass 1, so it stops
-after two passes. The flow still ends with a routed database and a DRC report, and the violations
-left by those passes are counted in flow.violations.
-
-The fault was tried by hand on a copy of the project outside it (`patch -p1`, then
-`GAZFA_FLOW_THREADS=1 python3 benches/flow.py` at commit a1fd38d). The router stopped after pass 1
-with 155 violations, and its DRC report and its metrics agree on that count, so flow.violations
-would be at least 155. The run was stopped during the flow's KLayout DRC, 67 min from synthesis on one thread, so the
-bench printed no figures. The flow's own final
-report of that layout, both corners in one session on its SPEF, gave setup +44.3 ps and hold +17.8 ps.
+tests/faults/router_pass_limit.patch sets the detailed router's last pass to pass 1, as a value left
+from a quick trial run would, so the router stops after two passes. The flow still ends with a
+routed database and a DRC report, and the 155 violations left by those passes are counted in
+flow.violations. It is a planted fault of the sign-off (doc/planted_faults.md). The fault was first
+tried by hand on a copy of the project at commit a1fd38d, where the router stopped after pass 1 with
+155 violations in both its DRC report and its metrics.

@@ -10,6 +10,8 @@ fault runs come after all the benches of the sign-off and lengthen CI by their o
 |---|---|---|---|
 | ring_band_bit | tests/faults/ring_band_bit.patch | the bit-2 band switch of `ring_load` (spice/ring.sp) takes its gate from B1 | band_weights |
 | band_search_sign | tests/faults/band_search_sign.patch | the band search keeps a probe's bit when the probe counts slow (`delta < PROBE` in rtl/band_search.sv) | logic_bench |
+| pump_bias_diode | tests/faults/pump_bias_diode.patch | the pump's bias diode (spice/pump.sp) drawn with 2 fins instead of 4, so every pump mirror carries twice its current | bandwidth_typical (model/README.md, Planted fault) |
+| router_pass_limit | tests/faults/router_pass_limit.patch | the detailed router's last pass left at pass 1 in flow/config.mk, as after a quick trial run | logic_routing |
 
 ## Band weights deck
 
@@ -103,3 +105,14 @@ cases that miss are every cold start (the search ends at band 14 where 7 or 8 is
 typical, and at band 1 where 14 or 15 is expected at fast), reach_13_percent, reach_25_percent,
 band_zero, midway, both calibration_fails cases, and safe_entry at fast and fast-hot-high, whose
 output period falls to 432.9 ps and 411.7 ps.
+
+## Router pass limit
+
+The flow bench routes the logic from the RTL and counts the detailed router's violations
+(doc/flow.md). On the clean settings the router reaches 0 violations after pass 4. The planted
+patch stops it after pass 1, where 155 violations are left, so logic_routing fails on a counted
+figure. Because global routing may end with overflow and the router's passes are bounded, the
+patched flow still writes its routed database, its DRC report and both corners' timing, and the
+bench prints every figure. This rerun is the longest of the planted faults: the whole flow up to
+and including two router passes, which by the stage times of the clean run takes about 45 CPU
+minutes after the clock tree.
