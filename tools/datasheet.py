@@ -1166,16 +1166,19 @@ EXISTING_PLOTS = [
     ("lock_typical.png", "Lock transient at typical",
      "The transistor loop at typical from its phase step, with the fitted model beside it (schematic and "
      "model), drawn by `python3 benches/plot_lock.py build/signoff/gazfa/spec/loop/typical "
-     "doc/plots/lock_typical.png --corner typical` from the sign-off run of commit 25fe4fe."),
+     "doc/plots/lock_typical.png --corner typical` from the sign-off run of commit e19d3b4."),
     ("cold_start_typical.png", "Cold start at typical",
      "The model's cold start at typical (model), drawn by `python3 model/plot_cold_start.py "
      "build/signoff/gazfa/spec/model/typical/disturbances doc/plots/cold_start_typical.png` from the sign-off "
-     "run of commit 25fe4fe."),
+     "run of commit e19d3b4."),
     ("phase_noise_typical.png", "Phase noise by source at typical",
      "The noise budget at typical (estimate, schematic blocks shaped by the linear loop), from the hand run "
      "`python3 tools/hand_run.py typical build/noise/budget_typical -- python3 model/noise.py` of the noise "
      "budget document (section Results), drawn by `python3 model/plot_noise.py "
      "build/noise/budget_typical/budget/noise_book.npz doc/plots/phase_noise_typical.png --corner typical`."),
+    ("logic_layout.png", "Routed logic",
+     "M2 to M7 and the cell boundaries of the logic's final GDS (routed layout), drawn by `make -C flow image` "
+     "(benches/layout_image.py) from the flow run of commit 45d5de8 in doc/flow.md."),
 ]
 
 
