@@ -12,11 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 DESIGN = "gazfa_logic"
 CORNERS = ["slow", "fast"]
-THREADS = int(os.environ.get("GAZFA_FLOW_THREADS", "4"))  # NUM_CORES of routing
-
-# Six threads cut global placement's wall time by only a sixth for 2.3 times its CPU time, while pin
-# access and the detailed router run about five times faster on six, so only routing gets the threads.
-STAGES = [(["synth", "floorplan", "place", "cts"], 1), (["finish", "timing"], THREADS)]
+THREADS = int(os.environ.get("GAZFA_FLOW_THREADS", "6"))  # NUM_CORES of the flow
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TIMING_KEYS = ["setup_slack_ps", "hold_slack_ps", "setup_tns_ps", "hold_tns_ps"]
 
@@ -50,11 +46,11 @@ def build(log_path, work):
     work.mkdir(parents=True)
     started = time.monotonic()
     with open(log_path, "w") as log:
-        for targets, threads in STAGES:
-            result = subprocess.run(["make", "-C", str(ROOT / "flow"), *targets, f"NUM_CORES={threads}", f"WORK_HOME={work}"],
-                                    cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, check=False)
-            if result.returncode != 0:
-                raise FlowError(f"the flow failed in {' '.join(targets)} with code {result.returncode}, see {log_path}")
+        result = subprocess.run(["make", "-C", str(ROOT / "flow"), "finish", "timing", f"NUM_CORES={THREADS}",
+                                 f"WORK_HOME={work}"],
+                                cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, check=False)
+        if result.returncode != 0:
+            raise FlowError(f"the flow failed with code {result.returncode}, see {log_path}")
     return time.monotonic() - started
 
 

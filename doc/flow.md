@@ -118,10 +118,8 @@ and the KLayout deck is listed as an open item.
 
 ## Run time
 
-The bench runs synthesis, floorplan, placement and the clock tree on one thread, and global and
-detailed routing, fill, the final report and the timing on GAZFA_FLOW_THREADS (4 by default),
-because only pin access and the detailed router scale with threads. Stage times of the run above,
-on six threads throughout and beside two other flows and a transistor simulation:
+The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). Stage times of the run above, on six
+threads and beside two other flows and a transistor simulation:
 
 | Stage | Wall time | CPU time |
 |---|---|---|
@@ -134,8 +132,10 @@ on six threads throughout and beside two other flows and a transistor simulation
 | Fill and final report with extraction | 2:32 | 1:34 |
 | Whole run with the timing of both corners | 32:06 | about 69 |
 
-Six threads cut global placement's wall time by only a sixth at 2.3 times its CPU time, while pin
-access and the detailed router run about five times faster on six threads than on one. A lower
+Pin access and the detailed router run about five times faster on six threads than on one, while
+global placement gains only a sixth of its wall time for 2.3 times its CPU time. In the sign-off the
+flow is the longest single run and shares the cores with about twenty others, and each thread
+counts as a process there, so the flow keeps six threads in every stage. A lower
 utilization does not help: at 30% (placement density 0.45) pass 0 left 1970 violations for 14:35 of
 CPU time, against 1621 and 15:46 at 45%. That run was stopped after pass 0.
 
