@@ -3,24 +3,23 @@ import gzip
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "gazfa_logic"
-SOURCES = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "synth_cosim.sv")
 
-# The platform's typical view of its default cell set: ASAP7_USE_VT unset gives RVT, and these are
-# TC_NLDM_LIB_FILES of the platform's config.mk with PLACEHOLDER set to R.
-LIBRARIES = ["asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
-             "asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz",
-             "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"]
+# The platform's typical views of the RVT and LVT cells that the flow places (ASAP7_USE_VT), the
+# TC_NLDM_LIB_FILES of the platform's config.mk with PLACEHOLDER set to R and L.
+LIBRARIES = [f"asap7sc7p5t_{name}_{vt}VT_TT_nldm_{date}" for vt in ("R", "L") for name, date in
+             [("SEQ", "220123.lib"), ("SIMPLE", "211120.lib.gz"), ("AO", "211120.lib.gz"), ("OA", "211120.lib.gz"),
+              ("INVBUF", "220122.lib.gz")]]
 MODELS = ["asap7sc7p5t_SEQ_RVT_TT_220101.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v", "asap7sc7p5t_AO_RVT_TT_201020.v",
           "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v"]
-DONT_USE = ["*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*"]  # the platform's DONT_USE_CELLS
-TIE_HIGH = "TIEHIx1_ASAP7_75t_R H"
-TIE_LOW = "TIELOx1_ASAP7_75t_R L"
+PRIMITIVE = re.compile(r"(?ms)^\s*primitive\b.*?^\s*endprimitive\b[^\n]*\n?")
+PHYSICAL_CELLS = ["TAPCELL*", "FILLER*", "DECAP*"]  # no logic and no Verilog model
 
 # CLOCKS IN LOCK AT FREQ 10.0 (ps, the library's unit)
 REF_PERIOD = 4000
@@ -31,7 +30,9 @@ RESET_RELEASE = 10_000
 LOCK_LIMIT = 6_000_000        # past the sequencer's own lock timeout
 ACTIVITY_CYCLES = 500         # REF cycles of activity recorded in lock, 2 us
 
-YOSYS_MINUTES = 10
+FLOW_CORES = 2
+FLOW_MINUTES = 60
+NETLIST_MINUTES = 5
 SIMULATION_MINUTES = 10
 STA_MINUTES = 10
 
@@ -50,7 +51,7 @@ def platform():
 
 
 def libraries(where, names=LIBRARIES):
-    """Plain copies of the typical libraries in the run folder, since abc reads no gzip."""
+    """Plain copies of the typical libraries in the run folder."""
     folder = Path(where) / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     found = []
@@ -69,60 +70,93 @@ def libraries(where, names=LIBRARIES):
 
 def tool(command, where, name, minutes):
     """Run a tool in the folder, its output to NAME.log; the log's text, or a failure naming the log."""
-    log = where / f"{name}.log"
+    log = Path(where) / f"{name}.log"
     try:
         with open(log, "w") as output:
-            result = subprocess.run(command, cwd=where, stdin=subprocess.DEVNULL, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=minutes * 60, check=False)
+            process = subprocess.Popen(command, cwd=where, stdin=subprocess.DEVNULL, stdout=output,
+                                       stderr=subprocess.STDOUT, start_new_session=True)
     except FileNotFoundError:
         raise LogicPowerError(f"{command[0]} is not installed") from None
+    try:
+        code = process.wait(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
+        # The flow's make leaves OpenROAD and Yosys behind unless its whole group is stopped
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
         raise LogicPowerError(f"{command[0]} ran past {minutes} minutes, see {log}") from None
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LogicPowerError(f"{command[0]} failed with code {result.returncode}, see {log}")
+    if code != 0:
+        raise LogicPowerError(f"{command[0]} failed with code {code}, see {log}")
     return text
 
 
-# SYNTHESIS
-def synthesis_script(libs):
-    dont_use = " ".join(f"-dont_use {pattern}" for pattern in DONT_USE)
-    every = " ".join(f"-liberty lib/{path.name}" for path in libs)
-    return "\n".join([f"read_liberty -lib lib/{path.name}" for path in libs] + [
-        f"read_slang --top {TOP} " + " ".join(str(path) for path in SOURCES),
-        f"hierarchy -check -top {TOP}",
-        f"synth -flatten -top {TOP}",
-        "opt -purge",
-        f"dfflibmap -liberty lib/{libs[0].name} {dont_use}",
-        "opt",
-        "setundef -zero",
-        # abc maps for area with no delay target, so the flow's netlist may hold somewhat more cells
-        f"abc {every} {dont_use}",
-        "splitnets",
-        "opt_clean -purge",
-        f"hilomap -singleton -hicell {TIE_HIGH} -locell {TIE_LOW}",
-        "check -assert -mapped",
-        f"tee -o cells.txt stat {every}",
-        "write_verilog -noattr -noexpr -nohex -nodec netlist.v",
+def count(text, name):
+    """The number on the one line `NAME number` that a Tcl script of this bench printed."""
+    found = re.findall(rf"(?m)^{name} (\S+)\s*$", text)
+    if len(found) != 1:
+        raise LogicPowerError(f"{len(found)} {name} lines in the OpenROAD output, not one")
+    if not re.fullmatch(r"\d+", found[0]) or int(found[0]) == 0:
+        raise LogicPowerError(f"unreadable {name} line {found[0]!r} in the OpenROAD output")
+    return int(found[0])
+
+
+# GLOBALLY ROUTED LOGIC
+def flow_command(work, cores=FLOW_CORES):
+    """The ORFS make of the global route, called as flow/Makefile calls ORFS."""
+    programs = {}
+    for name in ("openroad", "yosys"):
+        programs[name] = shutil.which(name)
+        if not programs[name]:
+            raise LogicPowerError(f"{name} is not installed")
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise LogicPowerError("FLOW_HOME is not set, so the flow cannot run")
+    return ["make", "--no-print-directory", "-C", str(work), "-f", str(Path(home) / "Makefile"),
+            f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"PROJECT_DIR={ROOT}", f"WORK_HOME={work}",
+            f"NUM_CORES={cores}", f"OPENROAD_EXE={programs['openroad']}", f"YOSYS_EXE={programs['yosys']}", "grt"]
+
+
+def global_route(where):
+    """Run the flow from the RTL through global routing in the run folder; the database 5_1_grt.odb."""
+    work = where / "flow"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    tool(flow_command(work), where, "flow", FLOW_MINUTES)
+    database = work / "results" / "asap7" / TOP / "base" / "5_1_grt.odb"
+    if not database.is_file() or database.stat().st_size == 0:
+        raise LogicPowerError(f"the flow left no 5_1_grt.odb, see {where / 'flow.log'}")
+    return database
+
+
+def netlist_script(database, netlist):
+    patterns = " ".join(PHYSICAL_CELLS)
+    return "\n".join([
+        f"read_db {database}",
+        "set cells 0",
+        "foreach instance [[ord::get_db_block] getInsts] {",
+        "  set master [[$instance getMaster] getName]",
+        "  set physical 0",
+        f"  foreach pattern {{{patterns}}} {{",
+        "    if {[string match $pattern $master]} { set physical 1 }",
+        "  }",
+        "  if {!$physical} { incr cells }",
+        "}",
+        'puts "CELLS $cells"',
+        f"write_verilog -remove_cells {{{patterns}}} {netlist}",
+        "exit",
     ]) + "\n"
 
 
-def cell_count(text):
-    """Number of cells in the mapped design, from the stat report."""
-    # Yosys prints the area in exponent form once it passes a thousand (8423 1.12E+03 cells)
-    found = re.findall(r"(?m)^\s*(\d+)\s+[\d.]+(?:[eE][-+]?\d+)?\s+cells\s*$", text)
-    if not found:
-        raise LogicPowerError("the synthesis statistics give no cell count")
-    return int(found[-1])
-
-
-def synthesise(where, libs):
-    (where / "synth.ys").write_text(synthesis_script(libs))
-    tool(["yosys", "-q", "-l", "yosys_full.log", "-s", "synth.ys"], where, "yosys", YOSYS_MINUTES)
+def write_netlist(where, database):
+    """Gate-level netlist of the database without its physical-only cells, and the number of its instances."""
     netlist = where / "netlist.v"
+    (where / "netlist.tcl").write_text(netlist_script(database, netlist))
+    text = tool(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "netlist.tcl"], where, "netlist",
+                NETLIST_MINUTES)
+    cells = count(text, "CELLS")
     if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise LogicPowerError("yosys wrote no netlist")
-    return netlist, cell_count((where / "cells.txt").read_text())
+        raise LogicPowerError("OpenROAD wrote no netlist of the globally routed logic")
+    return netlist, cells
 
 
 # ACTIVITY
@@ -186,18 +220,35 @@ endmodule
 """
 
 
-def simulate_activity(where, netlist):
-    (where / "power_tb.v").write_text(testbench())
+def cell_models(where):
+    """The platform's RVT cell models, and LVT copies of them written to the run folder.
+
+    The platform ships Verilog models of the RVT cells only. An LVT cell has the same function, so its
+    model is the RVT one renamed, without the primitives that the RVT files already define."""
     models = [platform() / "verilog" / "stdcell" / name for name in MODELS]
     for path in models:
         if not path.is_file():
             raise LogicPowerError(f"no cell model {path}")
+    copies = []
+    for path in models:
+        text = PRIMITIVE.sub("", path.read_text(errors="replace")).replace("_ASAP7_75t_R", "_ASAP7_75t_L")
+        if "_ASAP7_75t_L" not in text:
+            raise LogicPowerError(f"no cell of {path.name} could be renamed to LVT")
+        copy = Path(where) / path.name.replace("_RVT_", "_LVT_")
+        copy.write_text(text)
+        copies.append(copy)
+    return models + copies
+
+
+def simulate_activity(where, netlist):
+    (where / "power_tb.v").write_text(testbench())
+    models = cell_models(where)
     tool(["iverilog", "-g2012", "-o", "power_tb.vvp", "power_tb.v", str(netlist), *map(str, models)],
          where, "iverilog", SIMULATION_MINUTES)
     text = tool(["vvp", "-n", "power_tb.vvp"], where, "vvp", SIMULATION_MINUTES)
     found = dict(re.findall(r"(?m)^(\w+) = (\d+)\s*$", text))
     if found.get("locked") != "1":
-        raise LogicPowerError("the synthesised logic did not lock in its testbench")
+        raise LogicPowerError("the gate-level logic did not lock in its testbench")
     if "wrong_edges" not in found or "checked_edges" not in found:
         raise LogicPowerError("the testbench did not report its checks")
     if int(found["checked_edges"]) < ACTIVITY_CYCLES:
@@ -215,23 +266,45 @@ def simulate_activity(where, netlist):
 CLOCKS = {"REF": REF_PERIOD, "FB": REF_PERIOD, "QUARTER": QUARTER_PERIOD}
 
 
-def sta_script(libs, netlist, vcd, top, scope, clocks):
-    lines = [f"read_liberty lib/{path.name}" for path in libs] + [f"read_verilog {netlist.name}", f"link_design {top}"]
+def netlist_design(netlist, top):
+    return [f"read_verilog {netlist}", f"link_design {top}"]
+
+
+def routed_design(database):
+    """Tcl that loads the globally routed database and puts its clock tree and wires into the timing graph."""
+    return [f"read_db {database}"], [
+        "set_propagated_clock [all_clocks]",
+        f"source {platform() / 'setRC.tcl'}",
+        'if {![grt::have_routes]} { error "the database holds no global routes" }',
+        "estimate_parasitics -global_routing",
+    ]
+
+
+def sta_script(libs, design, vcd, scope, clocks, parasitics=()):
+    """Clocks at their lock periods, then the VCD's activity and the power report.
+
+    The flow's SDC times FB at 1670 ps, the fastest band at the fast corner, so the clocks are made
+    here at the periods that they have in lock at FREQ 10.0."""
+    lines = [f"read_liberty {path}" for path in libs] + list(design)
     lines += [f"create_clock -name {name} -period {period} [get_ports {name}]" for name, period in clocks.items()]
     if len(clocks) > 1:
         lines.append("set_clock_groups -asynchronous " + " ".join(f"-group {name}" for name in clocks))
-    lines += [f"read_vcd -scope {scope} {vcd.name}", 'puts "ANNOTATION"', "report_activity_annotation",
+    lines += list(parasitics)
+    lines += [f"read_vcd -scope {scope} {vcd}", 'puts "ANNOTATION"', "report_activity_annotation",
               'puts "POWER"', "report_power -digits 6", "exit"]
     return "\n".join(lines) + "\n"
 
 
-def sta_power(where, libs, netlist, vcd, top=TOP, scope="power_tb/dut", clocks=CLOCKS):
-    """OpenSTA's power of the netlist with the VCD's activity, and how many pins the VCD annotated."""
+def sta_power(where, libs, design, vcd, scope="power_tb/dut", clocks=CLOCKS, parasitics=(), program="sta"):
+    """The power of the design with the VCD's activity, and how many pins the VCD annotated.
+
+    program is sta for a netlist on its own, or openroad for a database and its wires."""
     where = Path(where).resolve()
-    (where / "power.tcl").write_text(sta_script(libs, netlist, vcd, top, scope, clocks))
-    text = tool(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], where, "sta", STA_MINUTES)
+    (where / "power.tcl").write_text(sta_script(libs, design, vcd, scope, clocks, parasitics))
+    options = ["-threads", "1"] if program == "openroad" else []
+    text = tool([program, "-no_init", "-no_splash", *options, "-exit", "power.tcl"], where, program, STA_MINUTES)
     if "ANNOTATION" not in text or "POWER" not in text:
-        raise LogicPowerError("OpenSTA stopped before its reports")
+        raise LogicPowerError(f"{program} stopped before its reports")
     annotation_text, power_text = text.split("ANNOTATION", 1)[1].split("POWER", 1)
     annotation = parse_annotation(annotation_text)
     return parse_power(power_text) | annotation
@@ -274,13 +347,16 @@ def parse_annotation(text):
 
 
 def logic_power(where):
-    """Power (W) of the synthesised logic in lock at FREQ 10.0, with the synthesis and annotation figures."""
+    """Power (W) of the placed and globally routed logic with its clock tree, in lock at FREQ 10.0."""
     where = Path(where).resolve()
     where.mkdir(parents=True, exist_ok=True)
     libs = libraries(where)
-    netlist, cells = synthesise(where, libs)
+    database = global_route(where)
+    netlist, cells = write_netlist(where, database)
     vcd, locked_ns = simulate_activity(where, netlist)
-    return sta_power(where, libs, netlist, vcd) | {"cells": cells, "locked_ns": locked_ns}
+    design, parasitics = routed_design(database)
+    found = sta_power(where, libs, design, vcd, parasitics=parasitics, program="openroad")
+    return found | {"cells": cells, "locked_ns": locked_ns}
 
 
 def main():

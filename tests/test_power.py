@@ -210,10 +210,11 @@ def test_a_vcd_that_annotates_nothing_fails(tmp_path):
     netlist.write_text((CASES / "power_tiny.v").read_text())
     vcd = tmp_path / "activity.vcd"
     vcd.write_text((CASES / "power_tiny_activity.txt").read_text())
-    found = power_logic.sta_power(tmp_path, libs, netlist, vcd, "tiny", "power_tb/dut", {"A": 2000})
+    design = power_logic.netlist_design(netlist, "tiny")
+    found = power_logic.sta_power(tmp_path, libs, design, vcd, "power_tb/dut", {"A": 2000})
     assert found["annotated"] >= 2
     with pytest.raises(power_logic.LogicPowerError):
-        power_logic.sta_power(tmp_path, libs, netlist, vcd, "tiny", "power_tb/other", {"A": 2000})
+        power_logic.sta_power(tmp_path, libs, design, vcd, "power_tb/other", {"A": 2000})
 
 
 def test_platform_needs_flow_home(monkeypatch):
@@ -224,11 +225,55 @@ def test_platform_needs_flow_home(monkeypatch):
     assert power_logic.platform() == Path("/somewhere/flow/platforms/asap7")
 
 
-# SYNTHESIS STATISTICS
-def test_the_cell_count_is_read_with_either_area_format():
-    small = "     7918  1071.82 cells\n      299   26.157   AND2x2_ASAP7_75t_R\n"
-    large = "     8423 1.12E+03 cells\n      299   26.157   AND2x2_ASAP7_75t_R\n"
-    assert power_logic.cell_count(small) == 7918
-    assert power_logic.cell_count(large) == 8423
+# GLOBALLY ROUTED LOGIC
+def test_the_cell_count_is_read():
+    assert power_logic.count((CASES / "power_netlist_cells.txt").read_text(), "CELLS") == 10379
+
+
+@pytest.mark.parametrize("text", [(CASES / "power_netlist_garbled.txt").read_text(), "CELLS 0\n",
+                                  "CELLS 10379\nCELLS 10380\n", "[ERROR ODB-0001] no database\n", ""])
+def test_a_missing_or_garbled_cell_count_fails(text):
     with pytest.raises(power_logic.LogicPowerError):
-        power_logic.cell_count("     8423 1.12E+03 wires\n")
+        power_logic.count(text, "CELLS")
+
+
+def test_the_flow_stops_at_global_routing(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
+    command = power_logic.flow_command(tmp_path / "flow")
+    assert command[-1] == "grt"
+    assert "NUM_CORES=2" in command
+    assert f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}" in command
+    assert f"WORK_HOME={tmp_path / 'flow'}" in command
+    monkeypatch.delenv("FLOW_HOME")
+    with pytest.raises(power_logic.LogicPowerError, match="FLOW_HOME"):
+        power_logic.flow_command(tmp_path / "flow")
+
+
+@pytest.mark.parametrize("command", [["true"], ["false"]])
+def test_a_flow_that_leaves_no_database_fails(monkeypatch, tmp_path, command):
+    monkeypatch.setattr(power_logic, "flow_command", lambda work: command)
+    with pytest.raises(power_logic.LogicPowerError, match="5_1_grt.odb|failed"):
+        power_logic.global_route(tmp_path)
+
+
+def test_a_tool_past_its_time_fails(tmp_path):
+    with pytest.raises(power_logic.LogicPowerError, match="ran past"):
+        power_logic.tool(["sleep", "30"], tmp_path, "sleep", 0.02)
+
+
+def test_the_netlist_leaves_out_the_physical_cells():
+    script = power_logic.netlist_script(Path("5_1_grt.odb"), Path("netlist.v"))
+    written = [line for line in script.splitlines() if line.startswith("write_verilog")]
+    assert written == ["write_verilog -remove_cells {TAPCELL* FILLER* DECAP*} netlist.v"]
+
+
+def test_the_wires_come_from_the_global_routes(monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
+    design, parasitics = power_logic.routed_design(Path("5_1_grt.odb"))
+    lines = power_logic.sta_script([Path("a.lib")], design, Path("activity.vcd"), "power_tb/dut",
+                                   power_logic.CLOCKS, parasitics).splitlines()
+    order = [next(index for index, line in enumerate(lines) if line.startswith(start)) for start in
+             ["read_liberty", "read_db", "create_clock -name QUARTER -period 2000", "set_propagated_clock",
+              "source /somewhere/flow/platforms/asap7/setRC.tcl", "estimate_parasitics -global_routing",
+              "read_vcd -scope power_tb/dut", "report_power"]]
+    assert order == sorted(order)
