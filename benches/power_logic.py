@@ -20,6 +20,7 @@ MODELS = ["asap7sc7p5t_SEQ_RVT_TT_220101.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v
           "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v"]
 PRIMITIVE = re.compile(r"(?ms)^\s*primitive\b.*?^\s*endprimitive\b[^\n]*\n?")
 PHYSICAL_CELLS = ["TAPCELL*", "FILLER*", "DECAP*"]  # no logic and no Verilog model
+MAKE_VARIABLES = {"MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL", "GNUMAKEFLAGS", "MAKEFILES"}
 
 # CLOCKS IN LOCK AT FREQ 10.0 (ps, the library's unit)
 REF_PERIOD = 4000
@@ -68,12 +69,12 @@ def libraries(where, names=LIBRARIES):
     return found
 
 
-def tool(command, where, name, minutes):
+def tool(command, where, name, minutes, environment=None):
     """Run a tool in the folder, its output to NAME.log; the log's text, or a failure naming the log."""
     log = Path(where) / f"{name}.log"
     try:
         with open(log, "w") as output:
-            process = subprocess.Popen(command, cwd=where, stdin=subprocess.DEVNULL, stdout=output,
+            process = subprocess.Popen(command, cwd=where, env=environment, stdin=subprocess.DEVNULL, stdout=output,
                                        stderr=subprocess.STDOUT, start_new_session=True)
     except FileNotFoundError:
         raise LogicPowerError(f"{command[0]} is not installed") from None
@@ -116,12 +117,20 @@ def flow_command(work, cores=FLOW_CORES):
             f"NUM_CORES={cores}", f"OPENROAD_EXE={programs['openroad']}", f"YOSYS_EXE={programs['yosys']}", "grt"]
 
 
+def flow_environment(environment):
+    """The environment without the variables of a make that runs this bench.
+
+    `make power CORNER=typical` passes CORNER=typical down to every sub-make in MAKEFLAGS, where it
+    overrides the CORNER of the flow's config.mk and leaves the flow with no libraries."""
+    return {name: value for name, value in environment.items() if name not in MAKE_VARIABLES}
+
+
 def global_route(where):
     """Run the flow from the RTL through global routing in the run folder; the database 5_1_grt.odb."""
     work = where / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    tool(flow_command(work), where, "flow", FLOW_MINUTES)
+    tool(flow_command(work), where, "flow", FLOW_MINUTES, flow_environment(os.environ))
     database = work / "results" / "asap7" / TOP / "base" / "5_1_grt.odb"
     if not database.is_file() or database.stat().st_size == 0:
         raise LogicPowerError(f"the flow left no 5_1_grt.odb, see {where / 'flow.log'}")

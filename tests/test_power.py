@@ -249,6 +249,12 @@ def test_the_flow_stops_at_global_routing(monkeypatch, tmp_path):
         power_logic.flow_command(tmp_path / "flow")
 
 
+def test_the_flow_runs_without_the_calling_make_variables():
+    outer = {"PATH": "/usr/bin", "FLOW_HOME": "/somewhere/flow", "MAKEFLAGS": " -- CORNER=typical",
+             "MAKELEVEL": "1", "MAKEOVERRIDES": "${-*-command-variables-*-}", "MFLAGS": ""}
+    assert power_logic.flow_environment(outer) == {"PATH": "/usr/bin", "FLOW_HOME": "/somewhere/flow"}
+
+
 @pytest.mark.parametrize("command", [["true"], ["false"]])
 def test_a_flow_that_leaves_no_database_fails(monkeypatch, tmp_path, command):
     monkeypatch.setattr(power_logic, "flow_command", lambda work: command)
