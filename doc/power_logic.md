@@ -41,12 +41,13 @@ build/power/typical), from the flow's layout and OpenSTA.
 | Figure | Value | Meaning |
 |---|---|---|
 | power_logic_mw | 0.7768 | total power of the logic |
-| logic_internal_mw | 0.5177 | internal power of the cells |
-| logic_switching_mw | 0.2559 | power of the nets and pins |
-| logic_leakage_mw | 0.0032 | leakage |
 | logic_cells | 10386 | instances of the netlist |
 | logic_annotated_pins | 34966 | pins that the VCD annotated |
 | logic_pins | 34966 | pins in all |
+
+Of the total, 0.5177 mW is internal power, 0.2559 mW switching and 0.0032 mW leakage. The power
+bench prints only the total, and benches/power_logic.py run on its own prints the three parts too
+(logic_internal_mw, logic_switching_mw, logic_leakage_mw).
 
 The clock tree draws 0.292 mW of the total (the Clock group of the report). The synthesised netlist
 that the bench used before had 8423 cells and no clock tree, and gave 0.415 mW at commit 2403ff9.
