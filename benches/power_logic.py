@@ -159,6 +159,7 @@ def netlist_script(database, netlist):
 def write_netlist(where, database):
     """Gate-level netlist of the database without its physical-only cells, and the number of its instances."""
     netlist = where / "netlist.v"
+    netlist.unlink(missing_ok=True)
     (where / "netlist.tcl").write_text(netlist_script(database, netlist))
     text = tool(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "netlist.tcl"], where, "netlist",
                 NETLIST_MINUTES)
