@@ -49,6 +49,10 @@ Of the total, 0.5177 mW is internal power, 0.2559 mW switching and 0.0032 mW lea
 bench prints only the total, and benches/power_logic.py run on its own prints the three parts too
 (logic_internal_mw, logic_switching_mw, logic_leakage_mw).
 
+The same run gave 2.5455 mW for the whole IP (total_mw), of which 1.7687 mW is the schematic's
+analog blocks. It took 29 minutes of wall time and 32.2 CPU minutes (bench_cpu_min), with other
+flows running on the machine. The flow's part was 10.3 minutes of wall time.
+
 The clock tree draws 0.292 mW of the total (the Clock group of the report). The synthesised netlist
 that the bench used before had 8423 cells and no clock tree, and gave 0.415 mW at commit 2403ff9.
 

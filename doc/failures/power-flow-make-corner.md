@@ -26,4 +26,4 @@ the ORFS Makefile prints an empty LIB_FILES for this design.
 ## Run
 
 `make power CORNER=typical` at commit 1a0b295 (run folder build/power/typical, log logic/flow.log),
-then again at commit e784de1, which got past synthesis.
+then again at commit e784de1, which ran to the end with the flow's figures.
