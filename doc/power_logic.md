@@ -74,15 +74,15 @@ bench's own functions at commit e784de1, and both come from the layout, not the 
 | Global-route estimate (5_1_grt.odb) | 0.5177 | 0.2559 | 0.0032 | 0.7768 |
 | Detailed route, extracted SPEF (6_final.odb) | 0.5180 | 0.2311 | 0.0032 | 0.7523 |
 
-The estimate is 1.033 times the extracted figure. Nearly all of the difference is in switching
-power, where the estimate is 1.107 times the SPEF, and 0.016 mW of it is in the clock tree. The estimate is
-therefore a little pessimistic, as a power figure should be. In the SPEF the only drivers without
-parasitics are the 34 dummy loads that CTS adds (clkload0 to clkload33), whose outputs drive no wire.
+The estimate is 1.033 times the extracted figure, so the bench's figure lies 3% above that of the
+routed layout. Nearly all of the difference is in switching power, where the estimate is 1.107 times
+the SPEF, and 0.016 mW of it is in the clock tree. In the SPEF the only drivers without parasitics
+are the 34 dummy loads that CTS adds (clkload0 to clkload33), whose outputs drive no wire.
 
 ## Limits of the figure
 
 - The gate-level run has no delays, so glitch power is not counted.
 - The activity is that of lock at FREQ 10.0 with no ramp and no dither. Other words move the synth
-  logic's datapath and will draw more.
+  logic's datapath and can draw more.
 - The outputs have no load in the power session. In lock they are static, so a load would add
   nothing.
