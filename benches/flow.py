@@ -34,6 +34,23 @@ def logs_dir(work=WORK):
 
 
 # BUILD
+MAKE_VARIABLES = {"MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL", "GNUMAKEFLAGS", "MAKEFILES"}
+
+
+def make_command(targets, threads, work):
+    """The project's flow Makefile on these targets, in a work folder of the caller's run."""
+    return ["make", "-C", str(ROOT / "flow"), *targets, f"NUM_CORES={threads}", f"WORK_HOME={work}"]
+
+
+def make_environment(environment=None):
+    """The environment without the variables of a make that runs this script.
+
+    `make flow CORNER=typical` passes CORNER=typical down to every sub-make in MAKEFLAGS, where it
+    overrides the CORNER of the flow's config.mk and leaves the flow with no libraries."""
+    environment = os.environ if environment is None else environment
+    return {name: value for name, value in environment.items() if name not in MAKE_VARIABLES}
+
+
 def build(log_path, work):
     """Route the logic through the flow in a work folder of this run, from the RTL. Returns the wall
     time in seconds."""
@@ -46,9 +63,8 @@ def build(log_path, work):
     work.mkdir(parents=True)
     started = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(["make", "-C", str(ROOT / "flow"), "finish", "timing", f"NUM_CORES={THREADS}",
-                                 f"WORK_HOME={work}"],
-                                cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, check=False)
+        result = subprocess.run(make_command(["finish", "timing"], THREADS, work), cwd=ROOT, env=make_environment(),
+                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, check=False)
         if result.returncode != 0:
             raise FlowError(f"the flow failed with code {result.returncode}, see {log_path}")
     return time.monotonic() - started

@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import flow  # noqa: E402
+
 TOP = "gazfa_logic"
 
 # The platform's typical views of the RVT and LVT cells that the flow places (ASAP7_USE_VT), the
@@ -20,7 +23,6 @@ MODELS = ["asap7sc7p5t_SEQ_RVT_TT_220101.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v
           "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v"]
 PRIMITIVE = re.compile(r"(?ms)^\s*primitive\b.*?^\s*endprimitive\b[^\n]*\n?")
 PHYSICAL_CELLS = ["TAPCELL*", "FILLER*", "DECAP*"]  # no logic and no Verilog model
-MAKE_VARIABLES = {"MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL", "GNUMAKEFLAGS", "MAKEFILES"}
 
 # CLOCKS IN LOCK AT FREQ 10.0 (ps, the library's unit)
 REF_PERIOD = 4000
@@ -69,9 +71,10 @@ def libraries(where, names=LIBRARIES):
     return found
 
 
-def tool(command, where, name, minutes, environment=None):
-    """Run a tool in the folder, its output to NAME.log; the log's text, or a failure naming the log."""
-    log = Path(where) / f"{name}.log"
+def tool(command, where, name, minutes, environment=None, log_folder=None):
+    """Run a tool in the folder, its output to NAME.log there or in log_folder; the log's text, or a failure
+    naming the log."""
+    log = Path(log_folder or where) / f"{name}.log"
     try:
         with open(log, "w") as output:
             process = subprocess.Popen(command, cwd=where, env=environment, stdin=subprocess.DEVNULL, stdout=output,
@@ -102,35 +105,18 @@ def count(text, name):
 
 
 # GLOBALLY ROUTED LOGIC
-def flow_command(work, cores=FLOW_CORES):
-    """The ORFS make of the global route, called as flow/Makefile calls ORFS."""
-    programs = {}
-    for name in ("openroad", "yosys"):
-        programs[name] = shutil.which(name)
-        if not programs[name]:
-            raise LogicPowerError(f"{name} is not installed")
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise LogicPowerError("FLOW_HOME is not set, so the flow cannot run")
-    return ["make", "--no-print-directory", "-C", str(work), "-f", str(Path(home) / "Makefile"),
-            f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"PROJECT_DIR={ROOT}", f"WORK_HOME={work}",
-            f"NUM_CORES={cores}", f"OPENROAD_EXE={programs['openroad']}", f"YOSYS_EXE={programs['yosys']}", "grt"]
-
-
-def flow_environment(environment):
-    """The environment without the variables of a make that runs this bench.
-
-    `make power CORNER=typical` passes CORNER=typical down to every sub-make in MAKEFLAGS, where it
-    overrides the CORNER of the flow's config.mk and leaves the flow with no libraries."""
-    return {name: value for name, value in environment.items() if name not in MAKE_VARIABLES}
-
-
 def global_route(where):
     """Run the flow from the RTL through global routing in the run folder; the database 5_1_grt.odb."""
     work = where / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    tool(flow_command(work), where, "flow", FLOW_MINUTES, flow_environment(os.environ))
+    for name in ("openroad", "yosys"):
+        if not shutil.which(name):
+            raise LogicPowerError(f"{name} is not installed")
+    if not os.environ.get("FLOW_HOME"):
+        raise LogicPowerError("FLOW_HOME is not set, so the flow cannot run")
+    tool(flow.make_command(["grt"], FLOW_CORES, work), ROOT, "flow", FLOW_MINUTES, flow.make_environment(),
+         log_folder=where)
     database = work / "results" / "asap7" / TOP / "base" / "5_1_grt.odb"
     if not database.is_file() or database.stat().st_size == 0:
         raise LogicPowerError(f"the flow left no 5_1_grt.odb, see {where / 'flow.log'}")

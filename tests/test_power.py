@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import power  # noqa: E402
 import power_logic  # noqa: E402
+import flow  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 4e-9
@@ -237,27 +238,28 @@ def test_a_missing_or_garbled_cell_count_fails(text):
         power_logic.count(text, "CELLS")
 
 
-def test_the_flow_stops_at_global_routing(monkeypatch, tmp_path):
-    monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
-    command = power_logic.flow_command(tmp_path / "flow")
-    assert command[-1] == "grt"
-    assert "NUM_CORES=2" in command
-    assert f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}" in command
+def test_the_flow_stops_at_global_routing(tmp_path):
+    command = flow.make_command(["grt"], power_logic.FLOW_CORES, tmp_path / "flow")
+    assert command[:3] == ["make", "-C", str(ROOT / "flow")]
+    assert "grt" in command and "NUM_CORES=2" in command
     assert f"WORK_HOME={tmp_path / 'flow'}" in command
-    monkeypatch.delenv("FLOW_HOME")
+
+
+def test_the_flow_needs_flow_home(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(power_logic.LogicPowerError, match="FLOW_HOME"):
-        power_logic.flow_command(tmp_path / "flow")
+        power_logic.global_route(tmp_path)
 
 
 def test_the_flow_runs_without_the_calling_make_variables():
     outer = {"PATH": "/usr/bin", "FLOW_HOME": "/somewhere/flow", "MAKEFLAGS": " -- CORNER=typical",
              "MAKELEVEL": "1", "MAKEOVERRIDES": "${-*-command-variables-*-}", "MFLAGS": ""}
-    assert power_logic.flow_environment(outer) == {"PATH": "/usr/bin", "FLOW_HOME": "/somewhere/flow"}
+    assert flow.make_environment(outer) == {"PATH": "/usr/bin", "FLOW_HOME": "/somewhere/flow"}
 
 
 @pytest.mark.parametrize("command", [["true"], ["false"]])
 def test_a_flow_that_leaves_no_database_fails(monkeypatch, tmp_path, command):
-    monkeypatch.setattr(power_logic, "flow_command", lambda work: command)
+    monkeypatch.setattr(flow, "make_command", lambda targets, threads, work: command)
     with pytest.raises(power_logic.LogicPowerError, match="5_1_grt.odb|failed"):
         power_logic.global_route(tmp_path)
 
