@@ -141,9 +141,12 @@ CPU time, against 1621 and 15:46 at 45%. That run was stopped after pass 0.
 
 ## Power
 
-The power bench runs the flow in its own run folder up to global routing and takes the logic's power
-from that netlist, clock tree included, with the wire parasitics of the global routes, because the
-sign-off cannot pay for a second detailed route (doc/power_logic.md).
+The power bench runs the flow in its own run folder up to global routing (`make -C flow grt`) and
+takes the logic's power from that netlist, clock tree included, with the wire parasitics of the
+global routes, because the sign-off cannot pay for a second detailed route. On the layout of the run
+above the estimate is 0.7768 mW at typical in lock at FREQ 10.0, and the detailed route's SPEF gives
+0.7523 mW with the same activity, so the bench's figure lies 3.3% above the routed one
+(doc/power_logic.md).
 
 ## Layout fault
 

@@ -3,14 +3,14 @@
 The power bench takes the logic's power from the netlist that the OpenROAD flow builds, with its
 clock tree and the wires of its global routes. Benches share no results, so the bench runs the flow
 itself, from the RTL, in its own run folder. It stops after global routing (ORFS target `grt`, result
-5_1_grt.odb) because the run to the end of detailed routing takes about 100 CPU minutes, which the
-sign-off cannot pay twice. The run to global routing takes 13 to 15 CPU minutes, or 10 to 12 minutes
+5_1_grt.odb) because the run to the end of detailed routing takes about 70 CPU minutes (doc/flow.md), which
+the sign-off cannot pay twice. The run to global routing takes 13 to 15 CPU minutes, or 10 to 12 minutes
 on the two cores that the bench gives it (NUM_CORES=2).
 
 ## Method
 
-The bench calls the ORFS Makefile as flow/Makefile does, with flow/config.mk, and then takes these
-steps on 5_1_grt.odb:
+The bench runs `make -C flow grt` in its run folder, with flow/config.mk, and then takes these steps
+on 5_1_grt.odb:
 
 - OpenROAD writes the gate-level netlist of the database without its tap, filler and decap cells.
   The number of instances in that netlist is logic_cells.
