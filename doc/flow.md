@@ -112,8 +112,9 @@ flow.violations counts the detailed router's own check against the technology LE
 from its DRC report (5_route_drc.rpt) and held equal to the count in the routing metrics. The
 bench does not run the platform's KLayout deck (asap7.lydrc, `make -C flow drc`). On this layout
 the deck's latch-up rule (ACTIVE.LUP.1, which grows every device's active area by 30 um and looks
-for a tap within it) runs for over 35 minutes on one core, so the deck alone would pass the time
-the sign-off can give the bench. The flow's routing figures therefore rest on the router's check,
+for a tap within it) holds the deck for over an hour on one core. A run of the deck as shipped on
+the hand run's GDS (`klayout -b -r asap7.lydrc`) was still in the rule's second line when it was
+stopped after 84 minutes, so the deck alone would take more than the sign-off can give the bench. The flow's routing figures therefore rest on the router's check,
 and the KLayout deck is listed as an open item.
 
 ## Run time
