@@ -971,6 +971,324 @@ def write_release_records(path, records):
             writer.writerow(row)
 
 
+# POINTER SETUP
+# Each point changes one bit of the word at a launch delay after its QUARTER edge and is judged by the
+# four output periods of the group that the LOAD edge starts. The base word is I = 15 with C0 set, so
+# every single-bit change of it is a legal word, and I0 and C0 both act on the LOAD edge itself (x is
+# I0 & C0 there). I3 is 1 in every legal word and is never changed.
+SETUP_WORD = (15, (1, 0, 0, 0))
+SETUP_BITS = ("i0", "i1", "i2", "c0", "c1", "c2", "c3")
+WORD_BITS = ("i0", "i1", "i2", "i3", "c0", "c1", "c2", "c3")
+SETUP_BRACKET = (228.0, 740.0)    # launch delay after QUARTER, ps: taken at the start, late at the end
+SETUP_STEPS = 8                   # halvings of the bracket, 2 ps at the end
+SETUP_FIRST = 2                   # QUARTER edge of the first point, after the two groups under SAFE
+ARRIVAL_TOLERANCE = 30e-12        # pin edge against QUARTER plus the launch delay
+SHORTEST_PERIOD = 490e-12         # the shortest CLK_OUT period in lock, as the flow budgets it
+
+
+def word_levels(word=SETUP_WORD):
+    integer, carries = word
+    return tuple(integer >> k & 1 for k in range(4)) + tuple(carries)
+
+
+def word_steps(levels):
+    """Steps of the four cycles of a group run on a word given as its eight bit levels (I0..I3, C0..C3)."""
+    integer = sum(level << k for k, level in enumerate(levels[:4]))
+    return [integer + carry for carry in levels[4:]]
+
+
+def setup_words(points, base=SETUP_WORD):
+    """The word on the pins before the first point and after each one. A point (bit, rising, delay)
+    changes its bit, which must be at the other level before it."""
+    levels = list(word_levels(base))
+    words = [tuple(levels)]
+    for bit, rising, _ in points:
+        index = WORD_BITS.index(bit)
+        if levels[index] == int(rising):
+            raise BenchError(f"{bit} is already {'high' if rising else 'low'} before its point")
+        levels[index] = int(rising)
+        words.append(tuple(levels))
+    return words
+
+
+def setup_outcome(periods, old, new, tolerance=TOLERANCE):
+    """(taken, odd) for the four periods of a group: taken when every period is the new word's, and odd
+    when a period lies outside the span between the old word's period and the new one's."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (4,) or len(old) != 4 or len(new) != 4 or not np.all(np.isfinite(periods)) \
+            or np.any(periods <= 0):
+        raise BenchError("a group needs four finite output periods and the steps of both words")
+    old, new = np.asarray(old, dtype=float) * PHASE, np.asarray(new, dtype=float) * PHASE
+    taken = bool(np.all(np.abs(periods - new) <= tolerance))
+    low, high = np.minimum(old, new) - tolerance, np.maximum(old, new) + tolerance
+    return taken, bool(np.any((periods < low) | (periods > high)))
+
+
+# SETUP BISECTION
+def setup_keys(bits=SETUP_BITS):
+    return [(bit, rising) for bit in bits for rising in (False, True)]
+
+
+def setup_bounds(outcomes, key, bracket=SETUP_BRACKET):
+    """(latest delay seen taken or None, earliest delay seen late or None, bisection interval) of one
+    bit and direction, from outcomes of (bit, rising, delay, taken)."""
+    taken = [delay for bit, rising, delay, was in outcomes if (bit, rising) == key and was]
+    late = [delay for bit, rising, delay, was in outcomes if (bit, rising) == key and not was]
+    last, first = max(taken, default=None), min(late, default=None)
+    if last is not None and first is not None and last >= first:
+        raise BenchError(f"{key_name(key)} is taken at {last:.2f} ps after a late point at {first:.2f} ps")
+    low = bracket[0] if last is None else last
+    high = bracket[1] if first is None else first
+    return last, first, (low, high)
+
+
+def setup_active(outcomes, keys, bracket=SETUP_BRACKET):
+    """The bits and directions that can still set the worst setup. One that was taken at a delay where
+    another was already late needs more setup than none, and it drops out."""
+    bounds = {key: setup_bounds(outcomes, key, bracket) for key in keys}
+    active = []
+    for key in keys:
+        last = bounds[key][0]
+        beaten = any(other != key and bounds[other][1] is not None and last is not None and last >= bounds[other][1]
+                     for other in keys)
+        if not beaten:
+            active.append(key)
+    return active
+
+
+def setup_points(active, outcomes, keys, bracket=SETUP_BRACKET):
+    """Points of one bisection step: each active bit and direction at the middle of its interval, with
+    the other direction of the same bit beside it so that the bit returns to the base word. An inactive
+    companion goes at the latest delay at which it was taken."""
+    points = []
+    base = word_levels()
+    for bit in dict.fromkeys(bit for bit, _ in keys):
+        if not any(key[0] == bit for key in active):
+            continue
+        away = not base[WORD_BITS.index(bit)]
+        for rising in (away, not away):
+            last, _, (low, high) = setup_bounds(outcomes, (bit, rising), bracket)
+            if (bit, rising) in active:
+                points.append((bit, rising, (low + high) / 2))
+            elif last is not None:
+                points.append((bit, rising, last))
+            else:
+                raise BenchError(f"{key_name((bit, rising))} dropped out without a taken point")
+    return points
+
+
+def split_points(points, count):
+    """Whole bits (both directions) shared among `count` chains, in order, the longest chains first."""
+    bits = list(dict.fromkeys(bit for bit, _, _ in points))
+    chains = [[] for _ in range(max(1, min(count, len(bits))))]
+    for bit in bits:
+        shortest = min(range(len(chains)), key=lambda index: len(chains[index]))
+        chains[shortest] += [point for point in points if point[0] == bit]
+    return [chain for chain in chains if chain]
+
+
+def key_name(key):
+    return f"{key[0].upper()} {'rising' if key[1] else 'falling'}"
+
+
+# SETUP DECK
+def setup_plan(points):
+    """Words, QUARTER edges and the stop time of a chain of points, one group each from SETUP_FIRST on."""
+    words = setup_words(points)
+    base = word_levels()
+    groups = [(0, *SETUP_WORD, None)] * SETUP_FIRST
+    for levels in words[1:] + [words[-1]]:
+        integer = sum(level << k for k, level in enumerate(levels[:4]))
+        groups.append((0, integer, tuple(levels[4:]), None))
+    quarter, _, loads = ideal_edges(groups)
+    if tuple(words[0]) != base:
+        raise BenchError("a chain must start from the base word")
+
+    # A late point runs the old word for one more group, which moves every later edge by the difference.
+    slip = sum(max(0, sum(word_steps(old)) - sum(word_steps(new))) for old, new in zip(words, words[1:])) * PHASE
+    return {"points": list(points), "words": words, "quarters": list(range(SETUP_FIRST, SETUP_FIRST + len(points))),
+            "stop": loads[SETUP_FIRST + len(points)] + slip + 0.5e-9}
+
+
+def setup_deck(plan, vdd, name):
+    lines = supply_lines(f"synth_cells pointer setup: {name}") + phase_lines() + reset_lines([RESET + 7.5e-12])
+    base = word_levels()
+    lines += [
+        "",
+        "* SAFE AND WORD",
+        "* SAFE is held low. A counter of QUARTER edges arms each point's launch flop, so the launch",
+        "* follows the circuit's own QUARTER edge even after a late point has moved the later groups.",
+        "vdrive_safe drive_safe 0 0",
+        "vlevel_one level_one 0 {vdd}",
+        "vlevel_zero level_zero 0 0",
+        "aquarter [quarter level_one level_zero] [quarter_d one_d zero_d] to_digital",
+    ]
+    armed = "one_d"
+    for count in range(max(plan["quarters"])):
+        lines.append(f"acount{count} {armed} quarter_d NULL NULL count{count}_d NULL count")
+        armed = f"count{count}_d"
+    toggles = {bit: [] for bit in WORD_BITS}
+    for k, ((bit, _, delay), quarter) in enumerate(zip(plan["points"], plan["quarters"])):
+        lines.append(f"alaunch{k} count{quarter - 1}_d quarter_d NULL NULL toggle{k}_d NULL launch{k}")
+        toggles[bit].append(f"toggle{k}_d")
+    for bit, level in zip(WORD_BITS, base):
+        if toggles[bit]:
+            start = "one_d" if level else "zero_d"
+            lines += [f"axor_{bit} [{start} {' '.join(toggles[bit])}] drive_{bit}_d word_xor",
+                      f"adrive_{bit} [drive_{bit}_d] [drive_{bit}] to_analog"]
+        else:
+            lines.append(f"vdrive_{bit} drive_{bit} 0 {level * vdd:.4g}")
+    lines += [
+        f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+        ".model count d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12",
+        ".model word_xor d_xor rise_delay=1e-12 fall_delay=1e-12",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4f} t_rise=15e-12 t_fall=15e-12",
+    ]
+    for k, (_, _, delay) in enumerate(plan["points"]):
+        lines.append(f".model launch{k} d_dff clk_delay={delay * 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 ic=0 "
+                     "rise_delay=1e-12 fall_delay=1e-12")
+    for bit in ("safe",) + WORD_BITS:
+        lines += [f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}", f"cwire_{bit} {bit} 0 {{cwire}}"]
+    lines += synthesizer_lines()
+    vectors = " ".join(f"v({net})" for net in ("xsynth.muxout", "clk_out", "quarter", "xsynth.load") + WORD_BITS)
+    return "\n".join(lines + run_lines(vectors, plan["stop"], name))
+
+
+# SETUP MEASUREMENT
+def setup_records(time, columns, plan, vdd):
+    """One record a point: the pin edge against the CLK_OUT rise of its LOAD edge, and the outcome."""
+    if len(columns) != 4 + len(WORD_BITS):
+        raise BenchError(f"a setup run holds {len(columns)} waveforms, not {4 + len(WORD_BITS)}")
+    mux, clock, quarter, load = columns[:4]
+    pins = dict(zip(WORD_BITS, columns[4:]))
+    mux_edges = measure.crossings(time, mux, vdd / 2)
+    clock_rises = measure.crossings(time, clock, vdd / 2)
+    quarter_rises = measure.crossings(time, quarter, vdd / 2)
+    load_rises = measure.crossings(time, load, vdd / 2)
+    load_falls = measure.crossings(time, load, vdd / 2, "fall")
+    if quarter_rises.size <= max(plan["quarters"]) + 1:
+        raise BenchError(f"{quarter_rises.size} QUARTER edges for a plan that needs {max(plan['quarters']) + 2}")
+
+    records = []
+    for k, ((bit, rising, delay), index) in enumerate(zip(plan["points"], plan["quarters"])):
+        edge, after = quarter_rises[index], quarter_rises[index + 1]
+        changes = np.concatenate([measure.crossings(time, pins[bit], vdd / 2, direction) for direction in ("rise", "fall")])
+        changes = changes[(changes > edge) & (changes < after)]
+        wanted = measure.crossings(time, pins[bit], vdd / 2, "rise" if rising else "fall")
+        wanted = wanted[(wanted > edge) & (wanted < after)]
+        if changes.size != 1 or wanted.size != 1:
+            raise BenchError(f"point {k} ({bit}) changed its pin {changes.size} times between QUARTER edges")
+        arrival = wanted[0]
+        if abs(arrival - edge - delay * 1e-12) > ARRIVAL_TOLERANCE:
+            raise BenchError(f"point {k} ({bit}) reached its pin {(arrival - edge) * 1e12:.1f} ps after QUARTER, "
+                             f"launched at {delay:.1f} ps")
+        before, later = clock_rises[clock_rises < edge], clock_rises[clock_rises > edge]
+        if before.size == 0 or later.size < 5:
+            raise BenchError(f"point {k} ({bit}) has no whole group of CLK_OUT after its QUARTER edge")
+        start = later[0]
+        fall = load_falls[load_falls > edge]
+        rise = load_rises[(load_rises > edge) & (load_rises < start)]
+        if fall.size == 0 or rise.size != 1:
+            raise BenchError(f"point {k} ({bit}) has no LOAD pulse between its QUARTER edge and the next CLK_OUT rise")
+        taking = mux_edges[mux_edges < fall[0]]
+        if taking.size == 0 or not 0 < start - taking[-1] < 100e-12:
+            raise BenchError(f"point {k} ({bit}): the LOAD edge is not the mux edge of the CLK_OUT rise after QUARTER")
+        old, new = word_steps(plan["words"][k]), word_steps(plan["words"][k + 1])
+        taken, odd = setup_outcome(np.diff(later[:5]), old, new)
+        records.append({
+            "bit": bit, "rising": rising, "delay": delay, "taken": taken, "odd": odd,
+            "setup": (start - arrival) * 1e12, "setup_mux": (taking[-1] - arrival) * 1e12,
+            "after_rise": (arrival - rise[0]) * 1e12, "lag": (edge - before[-1]) * 1e12,
+            "periods": " ".join(f"{period * 1e12:.1f}" for period in np.diff(later[:5])),
+        })
+    return records
+
+
+def setup_figures(records, keys):
+    """The setup that the data must meet: for each bit and direction, that of its latest taken point,
+    and the largest of these. The bit and direction that set it must also have a late point."""
+    outcomes = [(r["bit"], r["rising"], r["delay"], r["taken"]) for r in records]
+    found = {}
+    for key in keys:
+        last, first, _ = setup_bounds(outcomes, key)
+        if last is None:
+            raise BenchError(f"{key_name(key)} was never taken, so its setup lies beyond the bracket")
+        taken = [r for r in records if (r["bit"], r["rising"]) == key and r["taken"] and r["delay"] == last]
+        late = [r for r in records if (r["bit"], r["rising"]) == key and not r["taken"] and r["delay"] == first]
+        found[key] = (max(r["setup"] for r in taken), min((r["setup"] for r in late), default=None))
+    worst = max(keys, key=lambda key: found[key][0])
+    if found[worst][1] is None:
+        raise BenchError(f"{key_name(worst)} sets the setup but was never late, so it lies beyond the bracket")
+    return worst, found
+
+
+def write_setup_records(path, records):
+    fields = ("run", "step", "bit", "rising", "delay", "taken", "odd", "setup", "setup_mux", "after_rise", "lag",
+              "periods")
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(fields)
+        for record in records:
+            writer.writerow([f"{record[name]:.3f}" if isinstance(record[name], float) else record[name]
+                             for name in fields])
+
+
+def run_setup(where, vdd, workers=1, bits=SETUP_BITS, steps=SETUP_STEPS):
+    """SETUP_STEPS bisection steps, each a wave of transients with one point for every active bit and
+    direction, the bits shared among the workers."""
+    keys = setup_keys(bits)
+    records, outcomes, runs = [], [], 0
+
+    def run(chain, name, step):
+        plan = setup_plan(chain)
+        simulate.run_deck(setup_deck(plan, vdd, name), where, name, minutes=20 + 3 * plan["stop"] * 1e9)
+        time, columns = simulate.read_wrdata(where / f"{name}.txt")
+        found = setup_records(time, columns, plan, vdd)
+        for record in found:
+            record.update(run=name, step=step)
+        return found
+
+    for step in range(steps):
+        active = setup_active(outcomes, keys)
+        chains_of_points = split_points(setup_points(active, outcomes, keys), workers)
+        names = [f"setup_{runs + k}" for k in range(len(chains_of_points))]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            done = list(pool.map(lambda job: run(job[0], job[1], step), zip(chains_of_points, names)))
+        runs += len(chains_of_points)
+        for found in done:
+            records.extend(found)
+            outcomes.extend((r["bit"], r["rising"], r["delay"], r["taken"]) for r in found)
+        write_setup_records(where / "pointer_setup.csv", records)
+        print(f"pointer setup step {step}: {', '.join(key_name(key) for key in active)} active, "
+              f"{sum(map(len, chains_of_points))} points in {len(chains_of_points)} runs", file=sys.stderr)
+    return records, runs, keys
+
+
+def setup_main(where, vdd, bits):
+    records, runs, keys = run_setup(where, vdd, mismatch.worker_count(default=1), bits)
+    worst, found = setup_figures(records, keys)
+    setup = found[worst][0]
+    for key in keys:
+        late = found[key][1]
+        print(f"pointer setup {key_name(key)}: {found[key][0]:.2f} ps taken, "
+              + (f"{late:.2f} ps late" if late is not None else "never late"), file=sys.stderr)
+    point = max((r for r in records if (r["bit"], r["rising"]) == worst and r["taken"]), key=lambda r: r["delay"])
+    print(f"pointer setup set by {key_name(worst)}: the pin changed {point['setup']:.2f} ps before the CLK_OUT "
+          f"rise of its LOAD edge, {point['setup_mux']:.2f} ps before the mux edge and {point['after_rise']:.2f} ps "
+          f"after the LOAD rise ({point['run']})", file=sys.stderr)
+    lags_ps = [r["lag"] for r in records]
+    print_figures({
+        "pointer_setup_ps": setup,
+        "pointer_setup_late_ps": found[worst][1],
+        "pointer_setup_points": len(records),
+        "pointer_setup_transients": runs,
+        "pointer_setup_odd_groups": sum(r["odd"] for r in records),
+        "quarter_lag_ps": min(lags_ps),
+        "quarter_lag_max_ps": max(lags_ps),
+        "load_to_quarter_budget_ps": SHORTEST_PERIOD * 1e12 - max(lags_ps) - setup,
+    })
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
@@ -1002,6 +1320,8 @@ def main():
     choice.add_argument("--nominal", action="store_true", help="the word schedule only, without the SAFE sweep")
     choice.add_argument("--release", action="store_true", help="the RSTB release sweep alone")
     choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
+    choice.add_argument("--setup", action="store_true", help="the setup of I and C before the LOAD edge alone")
+    parser.add_argument("--setup-bits", help="word bits for --setup, comma-separated, in place of all but I3")
     parser.add_argument("--offsets", help="SAFE sweep offsets in ps, comma-separated, in place of the whole grid")
     parser.add_argument("--chain-points", type=int, default=CHAIN_POINTS, help="SAFE sweep points a transient")
     parser.add_argument("--load-delay-ps", type=float,
@@ -1012,6 +1332,12 @@ def main():
     vdd = simulate.corner_parameter("vdd")
     if args.release or args.release_short:
         release_main(where, vdd, args.release_short)
+        return
+    if args.setup:
+        bits = tuple(args.setup_bits.lower().split(",")) if args.setup_bits else SETUP_BITS
+        if not bits or any(bit not in SETUP_BITS for bit in bits):
+            raise BenchError(f"--setup-bits {args.setup_bits!r} names a bit outside {', '.join(SETUP_BITS)}")
+        setup_main(where, vdd, bits)
         return
     try:
         offsets = tuple(float(text) for text in args.offsets.split(",")) if args.offsets else SWEEP_OFFSETS

@@ -657,3 +657,167 @@ def test_fine_sweep_keeps_the_grid_order_within_its_offsets():
     assert len(points) == 18 and points[:2] == [(True, -20.0), (False, -20.0)]
     assert points[-2:] == [(True, 0.0), (False, 0.0)]
     assert [len(chain) for chain in cells.chains(points, 6)] == [6, 6, 6]
+
+
+# POINTER SETUP
+def test_word_steps_and_single_bit_words():
+    base = cells.word_levels()
+    assert cells.word_steps(base) == [16, 15, 15, 15]
+    words = cells.setup_words([("i2", False, 300.0), ("c3", True, 300.0)])
+    assert [cells.word_steps(word) for word in words] == [[16, 15, 15, 15], [12, 11, 11, 11], [12, 11, 11, 12]]
+    with pytest.raises(cells.BenchError):
+        cells.setup_words([("i1", True, 300.0)])
+
+
+def test_every_setup_point_gives_a_legal_word():
+    points = cells.setup_points(cells.setup_keys(), [], cells.setup_keys())
+    for word in cells.setup_words(points):
+        assert all(10 <= step <= 16 for step in cells.word_steps(word)) and word[3] == 1
+
+
+def test_setup_outcome_takes_only_the_new_word():
+    old, new = [14, 13, 13, 13], [16, 15, 15, 15]
+    assert cells.setup_outcome(np.array(new) * PHASE, old, new) == (True, False)
+    assert cells.setup_outcome(np.array(old) * PHASE, old, new) == (False, False)
+    # a first cycle between the words is late, one outside them is late and odd
+    assert cells.setup_outcome(np.array([15, 15, 15, 15]) * PHASE, old, new) == (False, False)
+    assert cells.setup_outcome(np.array([8, 15, 15, 15]) * PHASE, old, new) == (False, True)
+    assert cells.setup_outcome(np.array(new) * PHASE * 2, old, new) == (False, True)
+
+
+def test_setup_outcome_fails_on_a_short_or_garbled_group():
+    for periods in ([800e-12] * 3, [800e-12, np.nan, 750e-12, 750e-12], [800e-12, -750e-12, 750e-12, 750e-12]):
+        with pytest.raises(cells.BenchError):
+            cells.setup_outcome(periods, [16, 15, 15, 15], [14, 13, 13, 13])
+
+
+def test_setup_bounds_narrow_from_the_bracket():
+    key = ("i1", False)
+    outcomes = [("i1", False, 484.0, True), ("i1", False, 612.0, False), ("i1", True, 300.0, False)]
+    assert cells.setup_bounds(outcomes, key) == (484.0, 612.0, (484.0, 612.0))
+    assert cells.setup_bounds([], key) == (None, None, cells.SETUP_BRACKET)
+    with pytest.raises(cells.BenchError):
+        cells.setup_bounds(outcomes + [("i1", False, 650.0, True)], key)
+
+
+def test_a_bit_taken_where_another_was_late_drops_out_in_either_order():
+    first, second = ("i1", False), ("c2", True)
+    outcomes = [("i1", False, 484.0, False), ("c2", True, 484.0, True)]
+    assert cells.setup_active(outcomes, [first, second]) == [first]
+    assert cells.setup_active(outcomes, [second, first]) == [first]
+    swapped = [("i1", False, 484.0, True), ("c2", True, 484.0, False)]
+    assert cells.setup_active(swapped, [second, first]) == [second]
+
+
+def test_setup_points_keep_the_companion_at_its_taken_delay():
+    keys = cells.setup_keys(("i1",))
+    outcomes = [("i1", False, 484.0, False), ("i1", True, 484.0, True), ("i1", True, 612.0, False)]
+    # I1 rising, taken up to 484 ps, is beaten by I1 falling, late there
+    active = cells.setup_active(outcomes, keys)
+    assert active == [("i1", False)]
+    assert cells.setup_points(active, outcomes, keys) == [("i1", False, 356.0), ("i1", True, 484.0)]
+
+
+def test_split_points_keeps_each_bit_in_one_chain():
+    points = cells.setup_points(cells.setup_keys(), [], cells.setup_keys())
+    chains = cells.split_points(points, 2)
+    assert [len(chain) for chain in chains] == [8, 6]
+    for chain in chains:
+        assert all(chain[k][0] == chain[k + 1][0] for k in range(0, len(chain), 2))
+    assert cells.split_points(points[:2], 4) == [points[:2]]
+
+
+def test_setup_plan_starts_after_the_safe_groups():
+    plan = cells.setup_plan([("i1", False, 400.0), ("i1", True, 600.0)])
+    assert plan["quarters"] == [2, 3]
+    # the word without I1 runs 400 ps shorter, and the stop leaves room for it to run late
+    assert plan["stop"] == pytest.approx(cells.ideal_edges([(0, 15, (1, 0, 0, 0), None)] * 5)[2][4] + 0.5e-9,
+                                         abs=1e-13)
+
+
+def test_setup_records_of_a_known_waveform():
+    plan = cells.setup_plan([("i1", False, 400.0), ("i1", True, 600.0)])
+    time, columns = cells.simulate.read_wrdata(CASES / "synth_cells_setup_two_points.txt")
+    taken, late = cells.setup_records(time, columns, plan, VDD)
+    # I1 falls 410 ps after QUARTER, 320 ps before the CLK_OUT rise that ends a 750 ps cycle
+    assert taken["taken"] is True and taken["setup"] == pytest.approx(320.0, abs=0.5)
+    assert taken["setup_mux"] == pytest.approx(290.0, abs=0.5) and taken["after_rise"] == pytest.approx(35.0, abs=0.5)
+    assert taken["lag"] == pytest.approx(20.0, abs=0.5)
+    assert late["taken"] is False and late["odd"] is False and late["setup"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_setup_records_fail_on_a_misplaced_edge_or_a_bad_file():
+    time, columns = cells.simulate.read_wrdata(CASES / "synth_cells_setup_two_points.txt")
+    for points in ([("i1", False, 300.0), ("i1", True, 600.0)], [("i0", False, 400.0), ("i0", True, 600.0)]):
+        with pytest.raises(cells.BenchError):
+            cells.setup_records(time, columns, cells.setup_plan(points), VDD)
+    plan = cells.setup_plan([("i1", False, 400.0), ("i1", True, 600.0)])
+    with pytest.raises(cells.BenchError):
+        cells.setup_records(time, columns[:-1], plan, VDD)
+    time, columns = cells.simulate.read_wrdata(CASES / "synth_cells_setup_truncated.txt")
+    with pytest.raises(cells.BenchError):
+        cells.setup_records(time, columns, plan, VDD)
+    with pytest.raises(ValueError):
+        cells.simulate.read_wrdata(CASES / "synth_cells_setup_garbled.txt")
+    with pytest.raises(cells.simulate.SimulationError):
+        cells.simulate.read_wrdata(CASES / "synth_cells_setup_missing.txt")
+
+
+def test_setup_deck_launches_each_point_from_its_quarter_edge(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    plan = cells.setup_plan([("c0", False, 400.0), ("c0", True, 612.0)])
+    text = cells.setup_deck(plan, VDD, "setup_0")
+    assert "alaunch0 count1_d quarter_d" in text and "alaunch1 count2_d quarter_d" in text
+    assert "clk_delay=4e-10" in text and "clk_delay=6.12e-10" in text
+    assert "axor_c0 [one_d toggle0_d toggle1_d] drive_c0_d" in text
+    assert "vdrive_i1 drive_i1 0 0.7" in text and "vdrive_c1 drive_c1 0 0\n" in text
+    assert "wrdata setup_0.txt" in text and "v(c3)" in text
+
+
+def fake_setup(monkeypatch, thresholds):
+    """run_setup with every transient replaced by outcomes from thresholds in ps of launch delay; the
+    setup of a point is 700 ps less its delay."""
+    chains = []
+    monkeypatch.setattr(cells, "setup_deck", lambda plan, vdd, name: name)
+    monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * 12))
+
+    def records(time, columns, plan, vdd):
+        chains.append(plan["points"])
+        return [{"bit": bit, "rising": rising, "delay": delay, "taken": delay < thresholds[(bit, rising)],
+                 "odd": False, "setup": 700.0 - delay, "setup_mux": 670.0 - delay, "after_rise": delay - 400.0,
+                 "lag": 20.0, "periods": ""} for bit, rising, delay in plan["points"]]
+
+    monkeypatch.setattr(cells, "setup_records", records)
+    return chains
+
+
+@pytest.mark.parametrize("worst", [("i1", False), ("c0", True)])
+def test_setup_bisection_finds_the_worst_bit_within_two_ps(tmp_path, monkeypatch, worst):
+    thresholds = {key: 700.0 for key in cells.setup_keys()}
+    thresholds[("i1", False)] = thresholds[("c0", True)] = 520.0
+    thresholds[worst] = 501.3
+    chains = fake_setup(monkeypatch, thresholds)
+    records, runs, keys = cells.run_setup(tmp_path, VDD, workers=2)
+    found, setups = cells.setup_figures(records, keys)
+    assert found == worst
+    assert 198.7 < setups[worst][0] <= 200.7 and setups[worst][1] == pytest.approx(setups[worst][0] - 2.0)
+    assert len(chains) == runs and len(chains[0]) == 8 and sum(map(len, chains[:2])) == 14
+    # the bits that were never late drop out once the worst one is late where they were taken
+    assert all(point[0] in ("i1", "c0") for chain in chains[-2:] for point in chain)
+    assert (tmp_path / "pointer_setup.csv").is_file()
+
+
+def test_setup_figures_fail_outside_the_bracket(tmp_path, monkeypatch):
+    thresholds = {key: 900.0 for key in cells.setup_keys(("i1",))}
+    fake_setup(monkeypatch, thresholds)
+    records, _, keys = cells.run_setup(tmp_path, VDD, bits=("i1",))
+    with pytest.raises(cells.BenchError, match="never late"):
+        cells.setup_figures(records, keys)
+    thresholds = {key: 100.0 for key in cells.setup_keys(("i1",))}
+    fake_setup(monkeypatch, thresholds)
+    records, _, keys = cells.run_setup(tmp_path, VDD, bits=("i1",))
+    with pytest.raises(cells.BenchError, match="never taken"):
+        cells.setup_figures(records, keys)
