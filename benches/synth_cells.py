@@ -979,8 +979,12 @@ def write_release_records(path, records):
 SETUP_WORD = (15, (1, 0, 0, 0))
 SETUP_BITS = ("i0", "i1", "i2", "c0", "c1", "c2", "c3")
 WORD_BITS = ("i0", "i1", "i2", "i3", "c0", "c1", "c2", "c3")
-SETUP_BRACKET = (228.0, 740.0)    # launch delay after QUARTER, ps: taken at the start, late at the end
+LAST_CYCLE_BITS = ("i0", "i1", "i2", "i3", "c3")   # bits that set the length of a group's last cycle
+SETUP_BRACKET = (-40.0, 472.0)    # setup before the CLK_OUT rise of the LOAD edge, ps: late, taken
 SETUP_STEPS = 8                   # halvings of the bracket, 2 ps at the end
+SETUP_SPACED_FROM = 2             # first step that holds the word for a group after an uncertain point
+SETUP_MARGIN = 20.0               # ps more than its least taken setup, for a companion point
+LAUNCH_OFFSET = 35e-12            # QUARTER lag and pin delay, until a run has measured them
 SETUP_FIRST = 2                   # QUARTER edge of the first point, after the two groups under SAFE
 ARRIVAL_TOLERANCE = 30e-12        # pin edge against QUARTER plus the launch delay
 SHORTEST_PERIOD = 490e-12         # the shortest CLK_OUT period in lock, as the flow budgets it
@@ -997,16 +1001,18 @@ def word_steps(levels):
     return [integer + carry for carry in levels[4:]]
 
 
-def setup_words(points, base=SETUP_WORD):
-    """The word on the pins before the first point and after each one. A point (bit, rising, delay)
-    changes its bit, which must be at the other level before it."""
+def setup_words(items, base=SETUP_WORD):
+    """The word on the pins before the first item and after each one. A point (bit, rising, setup)
+    changes its bit, which must be at the other level before it, and a hold (None) keeps the word."""
     levels = list(word_levels(base))
     words = [tuple(levels)]
-    for bit, rising, _ in points:
-        index = WORD_BITS.index(bit)
-        if levels[index] == int(rising):
-            raise BenchError(f"{bit} is already {'high' if rising else 'low'} before its point")
-        levels[index] = int(rising)
+    for item in items:
+        if item is not None:
+            bit, rising = item[:2]
+            index = WORD_BITS.index(bit)
+            if levels[index] == int(rising):
+                raise BenchError(f"{bit} is already {'high' if rising else 'low'} before its point")
+            levels[index] = int(rising)
         words.append(tuple(levels))
     return words
 
@@ -1029,85 +1035,103 @@ def setup_keys(bits=SETUP_BITS):
     return [(bit, rising) for bit in bits for rising in (False, True)]
 
 
-def setup_bounds(outcomes, key, bracket=SETUP_BRACKET):
-    """(latest delay seen taken or None, earliest delay seen late or None, bisection interval) of one
-    bit and direction, from outcomes of (bit, rising, delay, taken)."""
-    taken = [delay for bit, rising, delay, was in outcomes if (bit, rising) == key and was]
-    late = [delay for bit, rising, delay, was in outcomes if (bit, rising) == key and not was]
-    last, first = max(taken, default=None), min(late, default=None)
-    if last is not None and first is not None and last >= first:
-        raise BenchError(f"{key_name(key)} is taken at {last:.2f} ps after a late point at {first:.2f} ps")
-    low = bracket[0] if last is None else last
-    high = bracket[1] if first is None else first
-    return last, first, (low, high)
+def key_name(key):
+    return f"{key[0].upper()} {'rising' if key[1] else 'falling'}"
 
 
-def setup_active(outcomes, keys, bracket=SETUP_BRACKET):
-    """The bits and directions that can still set the worst setup. One that was taken at a delay where
-    another was already late needs more setup than none, and it drops out."""
-    bounds = {key: setup_bounds(outcomes, key, bracket) for key in keys}
+def setup_bounds(records, key):
+    """(largest setup seen late, least setup seen taken above it, reversals) of one bit and direction,
+    in ps, None where nothing was seen. A point taken with no more setup than a late one is a reversal;
+    it is counted and left out, so the figure stays on the safe side."""
+    own = [record for record in records if (record["bit"], record["rising"]) == key]
+    late = max((record["setup"] for record in own if not record["taken"]), default=None)
+    taken = [record["setup"] for record in own if record["taken"]]
+    above = [setup for setup in taken if late is None or setup > late]
+    return late, min(above, default=None), len(taken) - len(above)
+
+
+def setup_active(records, keys):
+    """The bits and directions that can still set the worst setup. One that was taken with no more
+    setup than another one was late with needs less than that one, and it drops out."""
+    bounds = {key: setup_bounds(records, key) for key in keys}
     active = []
     for key in keys:
-        last = bounds[key][0]
-        beaten = any(other != key and bounds[other][1] is not None and last is not None and last >= bounds[other][1]
+        taken = bounds[key][1]
+        beaten = any(other != key and taken is not None and bounds[other][0] is not None and taken <= bounds[other][0]
                      for other in keys)
         if not beaten:
             active.append(key)
     return active
 
 
-def setup_points(active, outcomes, keys, bracket=SETUP_BRACKET):
-    """Points of one bisection step: each active bit and direction at the middle of its interval, with
-    the other direction of the same bit beside it so that the bit returns to the base word. An inactive
-    companion goes at the latest delay at which it was taken."""
-    points = []
+def setup_points(active, records, keys, step=0, bracket=SETUP_BRACKET):
+    """Points of one bisection step as one block a bit: each active direction at the middle of its
+    interval, and the other direction beside it at its least taken setup plus SETUP_MARGIN, so that the
+    bit returns to the base word. From SETUP_SPACED_FROM on, an active point on a bit that sets the
+    last cycle is followed by a hold, so the next point's cycle before LOAD does not hang on its outcome."""
+    blocks = []
     base = word_levels()
     for bit in dict.fromkeys(bit for bit, _ in keys):
         if not any(key[0] == bit for key in active):
             continue
         away = not base[WORD_BITS.index(bit)]
+        block = []
         for rising in (away, not away):
-            last, _, (low, high) = setup_bounds(outcomes, (bit, rising), bracket)
+            late, taken, _ = setup_bounds(records, (bit, rising))
             if (bit, rising) in active:
-                points.append((bit, rising, (low + high) / 2))
-            elif last is not None:
-                points.append((bit, rising, last))
+                low = bracket[0] if late is None else late
+                high = bracket[1] if taken is None else taken
+                block.append((bit, rising, (low + high) / 2))
+                if step >= SETUP_SPACED_FROM and bit in LAST_CYCLE_BITS:
+                    block.append(None)
+            elif taken is not None:
+                block.append((bit, rising, taken + SETUP_MARGIN))
             else:
                 raise BenchError(f"{key_name((bit, rising))} dropped out without a taken point")
-    return points
+        blocks.append(block)
+    return blocks
 
 
-def split_points(points, count):
-    """Whole bits (both directions) shared among `count` chains, in order, the longest chains first."""
-    bits = list(dict.fromkeys(bit for bit, _, _ in points))
-    chains = [[] for _ in range(max(1, min(count, len(bits))))]
-    for bit in bits:
-        shortest = min(range(len(chains)), key=lambda index: len(chains[index]))
-        chains[shortest] += [point for point in points if point[0] == bit]
+def split_points(blocks, count):
+    """Blocks shared among `count` chains, in order, each to the chain with the fewest items so far."""
+    chains = [[] for _ in range(max(1, min(count, len(blocks))))]
+    for block in blocks:
+        min(chains, key=len).extend(block)
     return [chain for chain in chains if chain]
 
 
-def key_name(key):
-    return f"{key[0].upper()} {'rising' if key[1] else 'falling'}"
+def launch_offset(records):
+    """QUARTER lag plus pin delay, the median over the points measured so far."""
+    if not records:
+        return LAUNCH_OFFSET
+    return float(np.median([record["previous"] - record["delay"] - record["setup"] for record in records])) * 1e-12
 
 
 # SETUP DECK
-def setup_plan(points):
-    """Words, QUARTER edges and the stop time of a chain of points, one group each from SETUP_FIRST on."""
-    words = setup_words(points)
-    base = word_levels()
+def setup_plan(items, offset=LAUNCH_OFFSET):
+    """Words, launch delays, QUARTER edges and stop time of a chain, one group an item from SETUP_FIRST
+    on. A point's delay puts its pin edge at its setup before the CLK_OUT rise that ends the last cycle
+    of the word before it."""
+    words = setup_words(items)
     groups = [(0, *SETUP_WORD, None)] * SETUP_FIRST
     for levels in words[1:] + [words[-1]]:
         integer = sum(level << k for k, level in enumerate(levels[:4]))
         groups.append((0, integer, tuple(levels[4:]), None))
-    quarter, _, loads = ideal_edges(groups)
-    if tuple(words[0]) != base:
-        raise BenchError("a chain must start from the base word")
+    _, _, loads = ideal_edges(groups)
+
+    points, quarters = [], []
+    for k, item in enumerate(items):
+        if item is None:
+            continue
+        delay = word_steps(words[k])[3] * PHASE * 1e12 - item[2] - offset * 1e12
+        if not 5 < delay < 2000:
+            raise BenchError(f"{key_name(item[:2])} at {item[2]:.1f} ps of setup needs a launch delay of {delay:.1f} ps")
+        points.append((*item, delay, words[k], words[k + 1]))
+        quarters.append(SETUP_FIRST + k)
 
     # A late point runs the old word for one more group, which moves every later edge by the difference.
     slip = sum(max(0, sum(word_steps(old)) - sum(word_steps(new))) for old, new in zip(words, words[1:])) * PHASE
-    return {"points": list(points), "words": words, "quarters": list(range(SETUP_FIRST, SETUP_FIRST + len(points))),
-            "stop": loads[SETUP_FIRST + len(points)] + slip + 0.5e-9}
+    return {"points": points, "quarters": quarters, "stop": loads[SETUP_FIRST + len(items)] + slip + 0.5e-9}
 
 
 def setup_deck(plan, vdd, name):
@@ -1128,9 +1152,9 @@ def setup_deck(plan, vdd, name):
         lines.append(f"acount{count} {armed} quarter_d NULL NULL count{count}_d NULL count")
         armed = f"count{count}_d"
     toggles = {bit: [] for bit in WORD_BITS}
-    for k, ((bit, _, delay), quarter) in enumerate(zip(plan["points"], plan["quarters"])):
+    for k, (point, quarter) in enumerate(zip(plan["points"], plan["quarters"])):
         lines.append(f"alaunch{k} count{quarter - 1}_d quarter_d NULL NULL toggle{k}_d NULL launch{k}")
-        toggles[bit].append(f"toggle{k}_d")
+        toggles[point[0]].append(f"toggle{k}_d")
     for bit, level in zip(WORD_BITS, base):
         if toggles[bit]:
             start = "one_d" if level else "zero_d"
@@ -1144,9 +1168,9 @@ def setup_deck(plan, vdd, name):
         ".model word_xor d_xor rise_delay=1e-12 fall_delay=1e-12",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:.4f} t_rise=15e-12 t_fall=15e-12",
     ]
-    for k, (_, _, delay) in enumerate(plan["points"]):
-        lines.append(f".model launch{k} d_dff clk_delay={delay * 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 ic=0 "
-                     "rise_delay=1e-12 fall_delay=1e-12")
+    for k, point in enumerate(plan["points"]):
+        lines.append(f".model launch{k} d_dff clk_delay={point[3] * 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 "
+                     "ic=0 rise_delay=1e-12 fall_delay=1e-12")
     for bit in ("safe",) + WORD_BITS:
         lines += [f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}", f"cwire_{bit} {bit} 0 {{cwire}}"]
     lines += synthesizer_lines()
@@ -1170,7 +1194,7 @@ def setup_records(time, columns, plan, vdd):
         raise BenchError(f"{quarter_rises.size} QUARTER edges for a plan that needs {max(plan['quarters']) + 2}")
 
     records = []
-    for k, ((bit, rising, delay), index) in enumerate(zip(plan["points"], plan["quarters"])):
+    for k, ((bit, rising, target, delay, old, new), index) in enumerate(zip(plan["points"], plan["quarters"])):
         edge, after = quarter_rises[index], quarter_rises[index + 1]
         changes = np.concatenate([measure.crossings(time, pins[bit], vdd / 2, direction) for direction in ("rise", "fall")])
         changes = changes[(changes > edge) & (changes < after)]
@@ -1193,29 +1217,26 @@ def setup_records(time, columns, plan, vdd):
         taking = mux_edges[mux_edges < fall[0]]
         if taking.size == 0 or not 0 < start - taking[-1] < 100e-12:
             raise BenchError(f"point {k} ({bit}): the LOAD edge is not the mux edge of the CLK_OUT rise after QUARTER")
-        old, new = word_steps(plan["words"][k]), word_steps(plan["words"][k + 1])
-        taken, odd = setup_outcome(np.diff(later[:5]), old, new)
+        taken, odd = setup_outcome(np.diff(later[:5]), word_steps(old), word_steps(new))
         records.append({
-            "bit": bit, "rising": rising, "delay": delay, "taken": taken, "odd": odd,
+            "bit": bit, "rising": rising, "target": target, "delay": delay, "taken": taken, "odd": odd,
             "setup": (start - arrival) * 1e12, "setup_mux": (taking[-1] - arrival) * 1e12,
             "after_rise": (arrival - rise[0]) * 1e12, "lag": (edge - before[-1]) * 1e12,
+            "previous": (start - before[-1]) * 1e12,
             "periods": " ".join(f"{period * 1e12:.1f}" for period in np.diff(later[:5])),
         })
     return records
 
 
 def setup_figures(records, keys):
-    """The setup that the data must meet: for each bit and direction, that of its latest taken point,
-    and the largest of these. The bit and direction that set it must also have a late point."""
-    outcomes = [(r["bit"], r["rising"], r["delay"], r["taken"]) for r in records]
+    """For each bit and direction, (least taken setup, largest late setup, reversals), and the one that
+    needs the most. That one must also have a late point, or its setup lies outside the bracket."""
     found = {}
     for key in keys:
-        last, first, _ = setup_bounds(outcomes, key)
-        if last is None:
+        late, taken, reversals = setup_bounds(records, key)
+        if taken is None:
             raise BenchError(f"{key_name(key)} was never taken, so its setup lies beyond the bracket")
-        taken = [r for r in records if (r["bit"], r["rising"]) == key and r["taken"] and r["delay"] == last]
-        late = [r for r in records if (r["bit"], r["rising"]) == key and not r["taken"] and r["delay"] == first]
-        found[key] = (max(r["setup"] for r in taken), min((r["setup"] for r in late), default=None))
+        found[key] = (taken, late, reversals)
     worst = max(keys, key=lambda key: found[key][0])
     if found[worst][1] is None:
         raise BenchError(f"{key_name(worst)} sets the setup but was never late, so it lies beyond the bracket")
@@ -1223,8 +1244,8 @@ def setup_figures(records, keys):
 
 
 def write_setup_records(path, records):
-    fields = ("run", "step", "bit", "rising", "delay", "taken", "odd", "setup", "setup_mux", "after_rise", "lag",
-              "periods")
+    fields = ("run", "step", "bit", "rising", "target", "delay", "taken", "odd", "setup", "setup_mux", "after_rise",
+              "lag", "previous", "periods")
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(fields)
@@ -1237,10 +1258,10 @@ def run_setup(where, vdd, workers=1, bits=SETUP_BITS, steps=SETUP_STEPS):
     """SETUP_STEPS bisection steps, each a wave of transients with one point for every active bit and
     direction, the bits shared among the workers."""
     keys = setup_keys(bits)
-    records, outcomes, runs = [], [], 0
+    records, runs = [], 0
 
-    def run(chain, name, step):
-        plan = setup_plan(chain)
+    def run(chain, name, step, offset):
+        plan = setup_plan(chain, offset)
         simulate.run_deck(setup_deck(plan, vdd, name), where, name, minutes=20 + 3 * plan["stop"] * 1e9)
         time, columns = simulate.read_wrdata(where / f"{name}.txt")
         found = setup_records(time, columns, plan, vdd)
@@ -1249,39 +1270,42 @@ def run_setup(where, vdd, workers=1, bits=SETUP_BITS, steps=SETUP_STEPS):
         return found
 
     for step in range(steps):
-        active = setup_active(outcomes, keys)
-        chains_of_points = split_points(setup_points(active, outcomes, keys), workers)
+        active = setup_active(records, keys)
+        chains_of_points = split_points(setup_points(active, records, keys, step), workers)
         names = [f"setup_{runs + k}" for k in range(len(chains_of_points))]
+        offset = launch_offset(records)
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            done = list(pool.map(lambda job: run(job[0], job[1], step), zip(chains_of_points, names)))
+            done = list(pool.map(lambda job: run(job[0], job[1], step, offset), zip(chains_of_points, names)))
         runs += len(chains_of_points)
         for found in done:
             records.extend(found)
-            outcomes.extend((r["bit"], r["rising"], r["delay"], r["taken"]) for r in found)
         write_setup_records(where / "pointer_setup.csv", records)
         print(f"pointer setup step {step}: {', '.join(key_name(key) for key in active)} active, "
-              f"{sum(map(len, chains_of_points))} points in {len(chains_of_points)} runs", file=sys.stderr)
+              f"{sum(item is not None for chain in chains_of_points for item in chain)} points in "
+              f"{len(chains_of_points)} runs", file=sys.stderr)
     return records, runs, keys
 
 
 def setup_main(where, vdd, bits):
     records, runs, keys = run_setup(where, vdd, mismatch.worker_count(default=1), bits)
     worst, found = setup_figures(records, keys)
-    setup = found[worst][0]
+    setup, late, _ = found[worst]
     for key in keys:
-        late = found[key][1]
-        print(f"pointer setup {key_name(key)}: {found[key][0]:.2f} ps taken, "
-              + (f"{late:.2f} ps late" if late is not None else "never late"), file=sys.stderr)
-    point = max((r for r in records if (r["bit"], r["rising"]) == worst and r["taken"]), key=lambda r: r["delay"])
+        taken, before, reversals = found[key]
+        print(f"pointer setup {key_name(key)}: taken at {taken:.2f} ps, "
+              + (f"late at {before:.2f} ps" if before is not None else "never late")
+              + (f", {reversals} reversals" if reversals else ""), file=sys.stderr)
+    point = next(r for r in records if (r["bit"], r["rising"]) == worst and r["taken"] and r["setup"] == setup)
     print(f"pointer setup set by {key_name(worst)}: the pin changed {point['setup']:.2f} ps before the CLK_OUT "
           f"rise of its LOAD edge, {point['setup_mux']:.2f} ps before the mux edge and {point['after_rise']:.2f} ps "
           f"after the LOAD rise ({point['run']})", file=sys.stderr)
     lags_ps = [r["lag"] for r in records]
     print_figures({
         "pointer_setup_ps": setup,
-        "pointer_setup_late_ps": found[worst][1],
+        "pointer_setup_late_ps": late,
         "pointer_setup_points": len(records),
         "pointer_setup_transients": runs,
+        "pointer_setup_reversals": sum(found[key][2] for key in keys),
         "pointer_setup_odd_groups": sum(r["odd"] for r in records),
         "quarter_lag_ps": min(lags_ps),
         "quarter_lag_max_ps": max(lags_ps),

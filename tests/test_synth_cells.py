@@ -663,15 +663,16 @@ def test_fine_sweep_keeps_the_grid_order_within_its_offsets():
 def test_word_steps_and_single_bit_words():
     base = cells.word_levels()
     assert cells.word_steps(base) == [16, 15, 15, 15]
-    words = cells.setup_words([("i2", False, 300.0), ("c3", True, 300.0)])
-    assert [cells.word_steps(word) for word in words] == [[16, 15, 15, 15], [12, 11, 11, 11], [12, 11, 11, 12]]
+    words = cells.setup_words([("i2", False, 300.0), None, ("c3", True, 300.0)])
+    assert [cells.word_steps(word) for word in words] == [[16, 15, 15, 15], [12, 11, 11, 11], [12, 11, 11, 11],
+                                                          [12, 11, 11, 12]]
     with pytest.raises(cells.BenchError):
         cells.setup_words([("i1", True, 300.0)])
 
 
 def test_every_setup_point_gives_a_legal_word():
-    points = cells.setup_points(cells.setup_keys(), [], cells.setup_keys())
-    for word in cells.setup_words(points):
+    blocks = cells.setup_points(cells.setup_keys(), [], cells.setup_keys())
+    for word in cells.setup_words([item for block in blocks for item in block]):
         assert all(10 <= step <= 16 for step in cells.word_steps(word)) and word[3] == 1
 
 
@@ -691,67 +692,92 @@ def test_setup_outcome_fails_on_a_short_or_garbled_group():
             cells.setup_outcome(periods, [16, 15, 15, 15], [14, 13, 13, 13])
 
 
-def test_setup_bounds_narrow_from_the_bracket():
+def point(bit, rising, setup, taken, delay=400.0, previous=750.0):
+    return {"bit": bit, "rising": rising, "setup": setup, "taken": taken, "delay": delay, "previous": previous}
+
+
+def test_setup_bounds_from_the_measured_setups():
     key = ("i1", False)
-    outcomes = [("i1", False, 484.0, True), ("i1", False, 612.0, False), ("i1", True, 300.0, False)]
-    assert cells.setup_bounds(outcomes, key) == (484.0, 612.0, (484.0, 612.0))
-    assert cells.setup_bounds([], key) == (None, None, cells.SETUP_BRACKET)
-    with pytest.raises(cells.BenchError):
-        cells.setup_bounds(outcomes + [("i1", False, 650.0, True)], key)
+    records = [point("i1", False, 220.0, True), point("i1", False, 90.0, False), point("i1", False, 150.0, True),
+               point("i1", True, 300.0, False)]
+    assert cells.setup_bounds(records, key) == (90.0, 150.0, 0)
+    assert cells.setup_bounds([], key) == (None, None, 0)
+    # a taken point with less setup than a late one is a reversal, left out on the safe side
+    assert cells.setup_bounds(records + [point("i1", False, 80.0, True)], key) == (90.0, 150.0, 1)
 
 
 def test_a_bit_taken_where_another_was_late_drops_out_in_either_order():
     first, second = ("i1", False), ("c2", True)
-    outcomes = [("i1", False, 484.0, False), ("c2", True, 484.0, True)]
-    assert cells.setup_active(outcomes, [first, second]) == [first]
-    assert cells.setup_active(outcomes, [second, first]) == [first]
-    swapped = [("i1", False, 484.0, True), ("c2", True, 484.0, False)]
+    records = [point("i1", False, 120.0, False), point("c2", True, 110.0, True)]
+    assert cells.setup_active(records, [first, second]) == [first]
+    assert cells.setup_active(records, [second, first]) == [first]
+    swapped = [point("i1", False, 120.0, True), point("c2", True, 110.0, False)]
+    assert cells.setup_active(swapped, [second, first]) == [second, first]
+    swapped.append(point("c2", True, 130.0, False))
     assert cells.setup_active(swapped, [second, first]) == [second]
 
 
-def test_setup_points_keep_the_companion_at_its_taken_delay():
+def test_setup_points_keep_the_companion_above_its_taken_setup():
     keys = cells.setup_keys(("i1",))
-    outcomes = [("i1", False, 484.0, False), ("i1", True, 484.0, True), ("i1", True, 612.0, False)]
-    # I1 rising, taken up to 484 ps, is beaten by I1 falling, late there
-    active = cells.setup_active(outcomes, keys)
+    records = [point("i1", False, 216.0, False), point("i1", True, 216.0, True), point("i1", True, 88.0, False)]
+    active = cells.setup_active(records, keys)
     assert active == [("i1", False)]
-    assert cells.setup_points(active, outcomes, keys) == [("i1", False, 356.0), ("i1", True, 484.0)]
+    assert cells.setup_points(active, records, keys) == [[("i1", False, 344.0), ("i1", True, 236.0)]]
+    # from the third step a hold follows an uncertain point on a bit of the last cycle
+    assert cells.setup_points(active, records, keys, step=2) == [[("i1", False, 344.0), None, ("i1", True, 236.0)]]
+    assert cells.setup_points([("c1", True)], [point("c1", False, 100.0, True)], cells.setup_keys(("c1",)),
+                              step=2) == [[("c1", True, 216.0), ("c1", False, 120.0)]]
 
 
 def test_split_points_keeps_each_bit_in_one_chain():
-    points = cells.setup_points(cells.setup_keys(), [], cells.setup_keys())
-    chains = cells.split_points(points, 2)
+    blocks = cells.setup_points(cells.setup_keys(), [], cells.setup_keys())
+    chains = cells.split_points(blocks, 2)
     assert [len(chain) for chain in chains] == [8, 6]
     for chain in chains:
         assert all(chain[k][0] == chain[k + 1][0] for k in range(0, len(chain), 2))
-    assert cells.split_points(points[:2], 4) == [points[:2]]
+    assert cells.split_points(blocks[:1], 4) == blocks[:1]
 
 
-def test_setup_plan_starts_after_the_safe_groups():
-    plan = cells.setup_plan([("i1", False, 400.0), ("i1", True, 600.0)])
+def test_setup_plan_places_each_point_against_the_cycle_before_its_load_edge():
+    plan = cells.setup_plan([("i1", False, 315.0), ("i1", True, 15.0)], offset=35e-12)
     assert plan["quarters"] == [2, 3]
+    # 750 ps and then 650 ps before the LOAD edge, less the setup and the offset
+    assert [entry[3] for entry in plan["points"]] == pytest.approx([400.0, 600.0])
+    assert cells.word_steps(plan["points"][1][4]) == [14, 13, 13, 13]
     # the word without I1 runs 400 ps shorter, and the stop leaves room for it to run late
     assert plan["stop"] == pytest.approx(cells.ideal_edges([(0, 15, (1, 0, 0, 0), None)] * 5)[2][4] + 0.5e-9,
                                          abs=1e-13)
+    held = cells.setup_plan([("i1", False, 315.0), None, ("i1", True, 15.0)], offset=35e-12)
+    assert held["quarters"] == [2, 4]
+    with pytest.raises(cells.BenchError):
+        cells.setup_plan([("i1", False, 740.0), ("i1", True, 15.0)], offset=35e-12)
+
+
+def test_launch_offset_from_the_measured_points():
+    assert cells.launch_offset([]) == cells.LAUNCH_OFFSET
+    records = [point("i1", False, 227.0, True, delay=484.0), point("i1", True, 127.0, True, delay=484.0, previous=650.0),
+               point("c0", True, 100.0, True, delay=600.0, previous=800.0)]
+    assert cells.launch_offset(records) == pytest.approx(39e-12)
 
 
 def test_setup_records_of_a_known_waveform():
-    plan = cells.setup_plan([("i1", False, 400.0), ("i1", True, 600.0)])
+    plan = cells.setup_plan([("i1", False, 315.0), ("i1", True, 15.0)], offset=35e-12)
     time, columns = cells.simulate.read_wrdata(CASES / "synth_cells_setup_two_points.txt")
     taken, late = cells.setup_records(time, columns, plan, VDD)
     # I1 falls 410 ps after QUARTER, 320 ps before the CLK_OUT rise that ends a 750 ps cycle
     assert taken["taken"] is True and taken["setup"] == pytest.approx(320.0, abs=0.5)
     assert taken["setup_mux"] == pytest.approx(290.0, abs=0.5) and taken["after_rise"] == pytest.approx(35.0, abs=0.5)
-    assert taken["lag"] == pytest.approx(20.0, abs=0.5)
+    assert taken["lag"] == pytest.approx(20.0, abs=0.5) and taken["previous"] == pytest.approx(750.0, abs=0.5)
     assert late["taken"] is False and late["odd"] is False and late["setup"] == pytest.approx(20.0, abs=0.5)
+    assert late["periods"] == "700.0 650.0 650.0 650.0"
 
 
 def test_setup_records_fail_on_a_misplaced_edge_or_a_bad_file():
     time, columns = cells.simulate.read_wrdata(CASES / "synth_cells_setup_two_points.txt")
-    for points in ([("i1", False, 300.0), ("i1", True, 600.0)], [("i0", False, 400.0), ("i0", True, 600.0)]):
+    for items in ([("i1", False, 415.0), ("i1", True, 15.0)], [("i0", False, 315.0), ("i0", True, 15.0)]):
         with pytest.raises(cells.BenchError):
-            cells.setup_records(time, columns, cells.setup_plan(points), VDD)
-    plan = cells.setup_plan([("i1", False, 400.0), ("i1", True, 600.0)])
+            cells.setup_records(time, columns, cells.setup_plan(items, offset=35e-12), VDD)
+    plan = cells.setup_plan([("i1", False, 315.0), ("i1", True, 15.0)], offset=35e-12)
     with pytest.raises(cells.BenchError):
         cells.setup_records(time, columns[:-1], plan, VDD)
     time, columns = cells.simulate.read_wrdata(CASES / "synth_cells_setup_truncated.txt")
@@ -767,7 +793,7 @@ def test_setup_deck_launches_each_point_from_its_quarter_edge(monkeypatch, tmp_p
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(name, str(tmp_path / name))
-    plan = cells.setup_plan([("c0", False, 400.0), ("c0", True, 612.0)])
+    plan = cells.setup_plan([("c0", False, 315.0), ("c0", True, 103.0)], offset=35e-12)
     text = cells.setup_deck(plan, VDD, "setup_0")
     assert "alaunch0 count1_d quarter_d" in text and "alaunch1 count2_d quarter_d" in text
     assert "clk_delay=4e-10" in text and "clk_delay=6.12e-10" in text
@@ -777,8 +803,8 @@ def test_setup_deck_launches_each_point_from_its_quarter_edge(monkeypatch, tmp_p
 
 
 def fake_setup(monkeypatch, thresholds):
-    """run_setup with every transient replaced by outcomes from thresholds in ps of launch delay; the
-    setup of a point is 700 ps less its delay."""
+    """run_setup with every transient replaced by outcomes from the least setup of each bit and
+    direction, in ps; every point lands at its planned setup."""
     chains = []
     monkeypatch.setattr(cells, "setup_deck", lambda plan, vdd, name: name)
     monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
@@ -786,9 +812,11 @@ def fake_setup(monkeypatch, thresholds):
 
     def records(time, columns, plan, vdd):
         chains.append(plan["points"])
-        return [{"bit": bit, "rising": rising, "delay": delay, "taken": delay < thresholds[(bit, rising)],
-                 "odd": False, "setup": 700.0 - delay, "setup_mux": 670.0 - delay, "after_rise": delay - 400.0,
-                 "lag": 20.0, "periods": ""} for bit, rising, delay in plan["points"]]
+        return [{"bit": bit, "rising": rising, "target": target, "delay": delay,
+                 "taken": target > thresholds[(bit, rising)], "odd": False, "setup": target,
+                 "setup_mux": target - 30.0, "after_rise": 100.0, "lag": 20.0,
+                 "previous": cells.word_steps(old)[3] * 50.0, "periods": ""}
+                for bit, rising, target, delay, old, _ in plan["points"]]
 
     monkeypatch.setattr(cells, "setup_records", records)
     return chains
@@ -796,28 +824,27 @@ def fake_setup(monkeypatch, thresholds):
 
 @pytest.mark.parametrize("worst", [("i1", False), ("c0", True)])
 def test_setup_bisection_finds_the_worst_bit_within_two_ps(tmp_path, monkeypatch, worst):
-    thresholds = {key: 700.0 for key in cells.setup_keys()}
-    thresholds[("i1", False)] = thresholds[("c0", True)] = 520.0
-    thresholds[worst] = 501.3
+    thresholds = {key: 0.0 for key in cells.setup_keys()}
+    thresholds[("i1", False)] = thresholds[("c0", True)] = 180.0
+    thresholds[worst] = 198.7
     chains = fake_setup(monkeypatch, thresholds)
     records, runs, keys = cells.run_setup(tmp_path, VDD, workers=2)
-    found, setups = cells.setup_figures(records, keys)
+    found, figures = cells.setup_figures(records, keys)
     assert found == worst
-    assert 198.7 < setups[worst][0] <= 200.7 and setups[worst][1] == pytest.approx(setups[worst][0] - 2.0)
+    taken, late, reversals = figures[worst]
+    assert 198.7 < taken <= 200.7 and late == pytest.approx(taken - 2.0) and reversals == 0
     assert len(chains) == runs and len(chains[0]) == 8 and sum(map(len, chains[:2])) == 14
-    # the bits that were never late drop out once the worst one is late where they were taken
-    assert all(point[0] in ("i1", "c0") for chain in chains[-2:] for point in chain)
+    # the bits that were never late drop out once the worst one is late with more setup
+    assert all(entry[0] in ("i1", "c0") for chain in chains[-2:] for entry in chain)
     assert (tmp_path / "pointer_setup.csv").is_file()
 
 
 def test_setup_figures_fail_outside_the_bracket(tmp_path, monkeypatch):
-    thresholds = {key: 900.0 for key in cells.setup_keys(("i1",))}
-    fake_setup(monkeypatch, thresholds)
-    records, _, keys = cells.run_setup(tmp_path, VDD, bits=("i1",))
-    with pytest.raises(cells.BenchError, match="never late"):
-        cells.setup_figures(records, keys)
-    thresholds = {key: 100.0 for key in cells.setup_keys(("i1",))}
-    fake_setup(monkeypatch, thresholds)
+    fake_setup(monkeypatch, {key: 600.0 for key in cells.setup_keys(("i1",))})
     records, _, keys = cells.run_setup(tmp_path, VDD, bits=("i1",))
     with pytest.raises(cells.BenchError, match="never taken"):
+        cells.setup_figures(records, keys)
+    fake_setup(monkeypatch, {key: -100.0 for key in cells.setup_keys(("i1",))})
+    records, _, keys = cells.run_setup(tmp_path, VDD, bits=("i1",))
+    with pytest.raises(cells.BenchError, match="never late"):
         cells.setup_figures(records, keys)
