@@ -981,7 +981,7 @@ SETUP_BITS = ("i0", "i1", "i2", "c0", "c1", "c2", "c3")
 WORD_BITS = ("i0", "i1", "i2", "i3", "c0", "c1", "c2", "c3")
 LAST_CYCLE_BITS = ("i0", "i1", "i2", "i3", "c3")   # bits that set the length of a group's last cycle
 SETUP_BRACKET = (-40.0, 472.0)    # setup before the CLK_OUT rise of the LOAD edge, ps: late, taken
-SETUP_STEPS = 8                   # halvings of the bracket, 2 ps at the end
+SETUP_RESOLUTION = 2.0            # ps, which sets the number of halvings of the bracket
 SETUP_SPACED_FROM = 2             # first step that holds the word for a group after an uncertain point
 SETUP_MARGIN = 20.0               # ps more than its least taken setup, for a companion point
 LAUNCH_OFFSET = 35e-12            # QUARTER lag and pin delay, until a run has measured them
@@ -1254,10 +1254,19 @@ def write_setup_records(path, records):
                              for name in fields])
 
 
-def run_setup(where, vdd, workers=1, bits=SETUP_BITS, steps=SETUP_STEPS):
-    """SETUP_STEPS bisection steps, each a wave of transients with one point for every active bit and
-    direction, the bits shared among the workers."""
+def setup_steps(bracket=SETUP_BRACKET, resolution=SETUP_RESOLUTION):
+    """Halvings that bring the bracket down to the resolution."""
+    low, high = bracket
+    if not high - low > resolution > 0:
+        raise BenchError(f"the setup bracket {low:g} to {high:g} ps is not wider than {resolution:g} ps")
+    return int(np.ceil(np.log2((high - low) / resolution)))
+
+
+def run_setup(where, vdd, workers=1, bits=SETUP_BITS, bracket=SETUP_BRACKET):
+    """Bisection steps down to SETUP_RESOLUTION, each a wave of transients with one point for every
+    active bit and direction, the bits shared among the workers."""
     keys = setup_keys(bits)
+    steps = setup_steps(bracket)
     records, runs = [], 0
 
     def run(chain, name, step, offset):
@@ -1271,7 +1280,7 @@ def run_setup(where, vdd, workers=1, bits=SETUP_BITS, steps=SETUP_STEPS):
 
     for step in range(steps):
         active = setup_active(records, keys)
-        chains_of_points = split_points(setup_points(active, records, keys, step), workers)
+        chains_of_points = split_points(setup_points(active, records, keys, step, bracket), workers)
         names = [f"setup_{runs + k}" for k in range(len(chains_of_points))]
         offset = launch_offset(records)
         with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -1286,8 +1295,8 @@ def run_setup(where, vdd, workers=1, bits=SETUP_BITS, steps=SETUP_STEPS):
     return records, runs, keys
 
 
-def setup_main(where, vdd, bits):
-    records, runs, keys = run_setup(where, vdd, mismatch.worker_count(default=1), bits)
+def setup_main(where, vdd, bits, bracket=SETUP_BRACKET):
+    records, runs, keys = run_setup(where, vdd, mismatch.worker_count(default=1), bits, bracket)
     worst, found = setup_figures(records, keys)
     setup, late, _ = found[worst]
     for key in keys:
@@ -1346,6 +1355,7 @@ def main():
     choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
     choice.add_argument("--setup", action="store_true", help="the setup of I and C before the LOAD edge alone")
     parser.add_argument("--setup-bits", help="word bits for --setup, comma-separated, in place of all but I3")
+    parser.add_argument("--setup-bracket", help="LATE,TAKEN setups in ps for --setup, in place of the default bracket")
     parser.add_argument("--offsets", help="SAFE sweep offsets in ps, comma-separated, in place of the whole grid")
     parser.add_argument("--chain-points", type=int, default=CHAIN_POINTS, help="SAFE sweep points a transient")
     parser.add_argument("--load-delay-ps", type=float,
@@ -1361,7 +1371,13 @@ def main():
         bits = tuple(args.setup_bits.lower().split(",")) if args.setup_bits else SETUP_BITS
         if not bits or any(bit not in SETUP_BITS for bit in bits):
             raise BenchError(f"--setup-bits {args.setup_bits!r} names a bit outside {', '.join(SETUP_BITS)}")
-        setup_main(where, vdd, bits)
+        try:
+            bracket = tuple(float(text) for text in args.setup_bracket.split(",")) if args.setup_bracket else SETUP_BRACKET
+        except ValueError:
+            raise BenchError(f"--setup-bracket {args.setup_bracket!r} is not two numbers") from None
+        if len(bracket) != 2:
+            raise BenchError(f"--setup-bracket {args.setup_bracket!r} is not two numbers")
+        setup_main(where, vdd, bits, bracket)
         return
     try:
         offsets = tuple(float(text) for text in args.offsets.split(",")) if args.offsets else SWEEP_OFFSETS

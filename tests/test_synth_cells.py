@@ -848,3 +848,19 @@ def test_setup_figures_fail_outside_the_bracket(tmp_path, monkeypatch):
     records, _, keys = cells.run_setup(tmp_path, VDD, bits=("i1",))
     with pytest.raises(cells.BenchError, match="never late"):
         cells.setup_figures(records, keys)
+
+
+def test_setup_steps_reach_the_resolution():
+    assert cells.setup_steps() == 8
+    assert cells.setup_steps((-40.0, 88.0)) == 6 and cells.setup_steps((0.0, 130.0)) == 7
+    for bracket in ((100.0, 101.0), (100.0, -40.0)):
+        with pytest.raises(cells.BenchError):
+            cells.setup_steps(bracket)
+
+
+def test_a_narrow_bracket_bisects_in_fewer_steps(tmp_path, monkeypatch):
+    chains = fake_setup(monkeypatch, {key: 50.3 for key in cells.setup_keys(("c0",))})
+    records, runs, keys = cells.run_setup(tmp_path, VDD, bits=("c0",), bracket=(-40.0, 88.0))
+    assert runs == len(chains) == 6 and chains[0][0][2] == pytest.approx(24.0)
+    taken, late, _ = cells.setup_figures(records, keys)[1][("c0", False)]
+    assert 50.3 < taken <= 52.3 and late == pytest.approx(taken - 2.0)
