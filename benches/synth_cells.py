@@ -984,6 +984,7 @@ SETUP_BRACKET = (-40.0, 472.0)    # setup before the CLK_OUT rise of the LOAD ed
 SETUP_RESOLUTION = 2.0            # ps, which sets the number of halvings of the bracket
 SETUP_SPACED_FROM = 2             # first step that holds the word for a group after an uncertain point
 SETUP_MARGIN = 20.0               # ps more than its least taken setup, for a companion point
+SETUP_TIE = 0.5                   # ps, setups closer than this count as equal when a bit drops out
 LAUNCH_OFFSET = 35e-12            # QUARTER lag and pin delay, until a run has measured them
 SETUP_FIRST = 2                   # QUARTER edge of the first point, after the two groups under SAFE
 ARRIVAL_TOLERANCE = 30e-12        # pin edge against QUARTER plus the launch delay
@@ -1050,15 +1051,17 @@ def setup_bounds(records, key):
     return late, min(above, default=None), len(taken) - len(above)
 
 
-def setup_active(records, keys):
+def setup_active(records, keys, tie=SETUP_TIE):
     """The bits and directions that can still set the worst setup. One that was taken with no more
-    setup than another one was late with needs less than that one, and it drops out."""
+    setup than another one was late with needs less than that one, and it drops out. The QUARTER lag
+    moves by a few fs from point to point, so two points aimed at the same setup land up to about
+    0.01 ps apart, and `tie` keeps that from holding a beaten bit in the bisection."""
     bounds = {key: setup_bounds(records, key) for key in keys}
     active = []
     for key in keys:
         taken = bounds[key][1]
-        beaten = any(other != key and taken is not None and bounds[other][0] is not None and taken <= bounds[other][0]
-                     for other in keys)
+        beaten = any(other != key and taken is not None and bounds[other][0] is not None
+                     and taken <= bounds[other][0] + tie for other in keys)
         if not beaten:
             active.append(key)
     return active

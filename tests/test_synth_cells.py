@@ -715,6 +715,10 @@ def test_a_bit_taken_where_another_was_late_drops_out_in_either_order():
     assert cells.setup_active(swapped, [second, first]) == [second, first]
     swapped.append(point("c2", True, 130.0, False))
     assert cells.setup_active(swapped, [second, first]) == [second]
+    # a point taken a few fs above where another was late still drops out
+    near = [point("i2", True, 117.718, True), point("c0", False, 117.711, False)]
+    assert cells.setup_active(near, [("i2", True), ("c0", False)]) == [("c0", False)]
+    assert cells.setup_active(near, [("i2", True), ("c0", False)], tie=0.0) == [("i2", True), ("c0", False)]
 
 
 def test_setup_points_keep_the_companion_above_its_taken_setup():
