@@ -1,0 +1,96 @@
+# Pointer setup of I and C
+
+The synth logic launches I[3:0] and C[3:0] on the QUARTER rising edge, which follows a CLK_OUT
+rising edge by the QUARTER lag. LOAD rises with the CLK_OUT fall half a cycle later, and the
+pointer's word latches are transparent while it is high. The index register takes the first step
+of the new word at the mux edge that ends LOAD (the LOAD edge), and the same mux edge makes the next
+CLK_OUT rise. That CLK_OUT rise comes one output cycle after the edge that made QUARTER, 490 ps at
+the shortest, and the flow's budget for the QUARTER-to-pointer path counts to it:
+
+    budget = 490 ps - QUARTER lag - setup
+
+We therefore give the setup of I and C against the CLK_OUT rise of the LOAD edge. Data that arrives
+after LOAD rises is still taken, so a setup against the LOAD rise would be negative and would not
+fit the budget.
+
+## Measurement
+
+`benches/synth_cells.py --setup` runs the pointer, mux and toggle on ideal phases, with the same
+sources, wire loads and CLK_OUT and QUARTER loads as the nominal deck. SAFE is held low and the word
+starts at I = 15 with only C0 set. Every single-bit change of that word is a legal word, and both I0
+and C0 act on the LOAD edge itself, since the half step there adds I0 & C0. I3 is 1 in every legal
+word and is not measured.
+
+Each point changes one bit, launched by an XSPICE flop at a set delay after its own QUARTER edge,
+and the group that the LOAD edge starts is judged by its four CLK_OUT periods:
+
+- taken when all four are the new word's, within 3 ps,
+- late otherwise. A change that reaches the latches before LOAD falls but misses the index register
+  gives a mixed group, which counts as late.
+
+The setup of a point is the time from its pin edge (after the 1 kohm source and the wire load) to
+the CLK_OUT rise of its LOAD edge, read from the waveform. Each bit is changed in both directions,
+away from the base word and back. A bisection over the setup, from 472 ps (taken) down to -40 ps
+(late), halves the interval of every bit and direction eight times, to 2 ps. A bit and direction
+that was taken with no more setup than another one was late with can't set the worst figure, and it
+drops out. The figure is the least taken setup of the bit and direction that needs the most, which
+must also have been late once. The QUARTER lag is read on the same transients, and the budget uses
+its largest value.
+
+## Results
+
+Schematic, ideal phases, 1 ps time step. At slow every bit but I3 was measured. The typical run was
+limited to C0, the bit that set the figure at slow, in a bracket from 40 to 168 ps, to finish in the
+time available.
+
+| Corner | Bits | pointer_setup_ps | Set by | Late at | QUARTER lag, largest | Budget to I and C | Run |
+|---|---|---|---|---|---|---|---|
+| slow | I0 to I2, C0 to C3 | 119.71 ps | C0 rising | 117.71 ps | 26.93 ps | 343.36 ps | [1] |
+| typical | C0 | not finished | | taken at 90.42 ps, late at 73.64 ps so far | 20.39 ps | | [2] |
+
+Each bit and direction at slow, as the least setup with which it was taken and the largest with
+which it was late. A bit that was never late needs less than the setup it was taken with.
+
+| Bit | Falling, taken | Falling, late | Rising, taken | Rising, late |
+|---|---|---|---|---|
+| I0 | 117.70 ps | 86.16 ps | 86.18 ps | 54.65 ps |
+| I1 | 86.16 ps | | 117.71 ps | 86.16 ps |
+| I2 | 86.15 ps | | 101.94 ps | 86.17 ps |
+| C0 | 119.64 ps | 117.67 ps | 119.71 ps | 117.71 ps |
+| C1 | 86.15 ps | | 86.17 ps | |
+| C2 | 86.14 ps | | 86.16 ps | |
+| C3 | 86.15 ps | | 23.10 ps | |
+
+C0 needs the most because it reaches the index register through the carry mux and the half-step
+majority before the adder, while I1 to I3 enter the adder directly. C1 to C3 only have to be in the
+latches when LOAD falls. At the figure's point C0 arrives 81.88 ps before the mux edge and 262.48 ps
+after the LOAD rise, so the latch is already open when it arrives. After the shortest cycle LOAD
+rises about 250 ps before the LOAD edge, and C0 would still find the latch open, but that case was
+not run.
+
+Five late groups ran periods outside both words. The worst was a late C0 falling (117.67 ps), whose
+first cycle was 550 ps where the old word gives 800 ps and the new one 750 ps. A missed setup
+therefore does not just delay the word by a group, and it can shorten a cycle.
+
+1. `GAZFA_WORKERS=2 python3 tools/hand_run.py slow build/setup/slow -- python3 benches/synth_cells.py --setup`
+   at commit c59db58, 13 transients and 56 points, records in build/setup/slow/pointer_setup.csv.
+   That commit drops a bit only on a strictly smaller setup, so I0 rising, C3 rising and I2 rising
+   stayed one step longer than they would now.
+2. `GAZFA_WORKERS=1 python3 tools/hand_run.py typical build/setup/typical_c0 -- python3 benches/synth_cells.py --setup --setup-bits c0 --setup-bracket 40,168`
+   at commit cf9192c, still running, records in build/setup/typical_c0/pointer_setup.csv.
+
+## Against the flow's budget
+
+The flow budgets 80 ps of setup for I and C before LOAD. At slow the pointer needs 119.71 ps, so
+the 80 ps is not covered, and the budget is 39.71 ps too generous. With the largest QUARTER lag of
+the same run (26.93 ps), the path from the QUARTER pin to I and C has 343.36 ps, not the 383 ps that
+the flow's constraint gives it. The routed layout in the flow notes meets the I and C budget with
++53.4 ps at C[1] at slow. Against 343.36 ps that path would keep about 13.8 ps, which is arithmetic
+on the recorded slack and not a new timing run.
+
+The flow's constraint also describes LOAD as raised on the CLK_OUT edge one output cycle after the
+edge that made QUARTER. LOAD actually rises half a cycle after QUARTER, and the word is taken at the
+mux edge that ends it. The 490 ps of the budget is the right span for that edge.
+
+The nominal synth cells run prints the least QUARTER lag (quarter_lag_ps), while the budget needs
+the largest. The two differ by less than 0.01 ps on these ideal phases.
