@@ -46,7 +46,7 @@ time available.
 | Corner | Bits | pointer_setup_ps | Set by | Late at | QUARTER lag, largest | Budget to I and C | Run |
 |---|---|---|---|---|---|---|---|
 | slow | I0 to I2, C0 to C3 | 119.71 ps | C0 rising | 117.71 ps | 26.93 ps | 343.36 ps | [1] |
-| typical | C0 | not finished | | taken at 90.42 ps, late at 73.64 ps so far | 20.39 ps | | [2] |
+| typical | C0 | 82.07 ps | C0 rising | 79.98 ps | 20.39 ps | 387.54 ps | [2] |
 
 Each bit and direction at slow, as the least setup with which it was taken and the largest with
 which it was late. A bit that was never late needs less than the setup it was taken with.
@@ -77,14 +77,14 @@ therefore does not just delay the word by a group, and it can shorten a cycle.
    That commit drops a bit only on a strictly smaller setup, so I0 rising, C3 rising and I2 rising
    stayed one step longer than they would now.
 2. `GAZFA_WORKERS=1 python3 tools/hand_run.py typical build/setup/typical_c0 -- python3 benches/synth_cells.py --setup --setup-bits c0 --setup-bracket 40,168`
-   at commit cf9192c, still running, records in build/setup/typical_c0/pointer_setup.csv.
+   at commit cf9192c, 6 transients and 12 points, records in build/setup/typical_c0/pointer_setup.csv.
 
 ## Against the flow's budget
 
 The flow budgets 80 ps of setup for I and C before LOAD. At slow the pointer needs 119.71 ps, so
 the 80 ps is not covered, and the budget is 39.71 ps too generous. With the largest QUARTER lag of
 the same run (26.93 ps), the path from the QUARTER pin to I and C has 343.36 ps, not the 383 ps that
-the flow's constraint gives it. The routed layout in the flow notes meets the I and C budget with
+the flow's constraint gives it. At typical C0 alone needs 82.07 ps, which is also more than 80 ps. The routed layout in the flow notes meets the I and C budget with
 +53.4 ps at C[1] at slow. Against 343.36 ps that path would keep about 13.8 ps, which is arithmetic
 on the recorded slack and not a new timing run.
 
