@@ -84,8 +84,8 @@ therefore does not just delay the word by a group, and it can shorten a cycle.
 The flow budgets 80 ps of setup for I and C before LOAD. At slow the pointer needs 119.71 ps, so
 the 80 ps is not covered, and the budget is 39.71 ps too generous. With the largest QUARTER lag of
 the same run (26.93 ps), the path from the QUARTER pin to I and C has 343.36 ps, not the 383 ps that
-the flow's constraint gives it. At typical C0 alone needs 82.07 ps, which is also more than 80 ps. The routed layout in the flow notes meets the I and C budget with
-+53.4 ps at C[1] at slow. Against 343.36 ps that path would keep about 13.8 ps, which is arithmetic
+the flow's constraint gives it. At typical C0 alone needs 82.07 ps, which is also more than 80 ps.
+The routed layout in the flow notes meets the I and C budget with +53.4 ps at C[1] at slow. Against 343.36 ps that path would keep about 13.8 ps, which is arithmetic
 on the recorded slack and not a new timing run.
 
 The flow's constraint also describes LOAD as raised on the CLK_OUT edge one output cycle after the
