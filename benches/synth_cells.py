@@ -971,6 +971,360 @@ def write_release_records(path, records):
             writer.writerow(row)
 
 
+# POINTER SETUP
+# Each point changes one bit of the word at a launch delay after its QUARTER edge and is judged by the
+# four output periods of the group that the LOAD edge starts. The base word is I = 15 with C0 set, so
+# every single-bit change of it is a legal word, and I0 and C0 both act on the LOAD edge itself (x is
+# I0 & C0 there). I3 is 1 in every legal word and is never changed.
+SETUP_WORD = (15, (1, 0, 0, 0))
+SETUP_BITS = ("i0", "i1", "i2", "c0", "c1", "c2", "c3")
+WORD_BITS = ("i0", "i1", "i2", "i3", "c0", "c1", "c2", "c3")
+LAST_CYCLE_BITS = ("i0", "i1", "i2", "i3", "c3")   # bits that set the length of a group's last cycle
+SETUP_BRACKET = (-40.0, 472.0)    # setup before the CLK_OUT rise of the LOAD edge, ps: late, taken
+SETUP_RESOLUTION = 2.0            # ps, which sets the number of halvings of the bracket
+SETUP_SPACED_FROM = 2             # first step that holds the word for a group after an uncertain point
+SETUP_MARGIN = 20.0               # ps more than its least taken setup, for a companion point
+SETUP_TIE = 0.5                   # ps, setups closer than this count as equal when a bit drops out
+LAUNCH_OFFSET = 35e-12            # QUARTER lag and pin delay, until a run has measured them
+SETUP_FIRST = 2                   # QUARTER edge of the first point, after the two groups under SAFE
+ARRIVAL_TOLERANCE = 30e-12        # pin edge against QUARTER plus the launch delay
+SHORTEST_PERIOD = 490e-12         # the shortest CLK_OUT period in lock, as the flow budgets it
+
+
+def word_levels(word=SETUP_WORD):
+    integer, carries = word
+    return tuple(integer >> k & 1 for k in range(4)) + tuple(carries)
+
+
+def word_steps(levels):
+    """Steps of the four cycles of a group run on a word given as its eight bit levels (I0..I3, C0..C3)."""
+    integer = sum(level << k for k, level in enumerate(levels[:4]))
+    return [integer + carry for carry in levels[4:]]
+
+
+def setup_words(items, base=SETUP_WORD):
+    """The word on the pins before the first item and after each one. A point (bit, rising, setup)
+    changes its bit, which must be at the other level before it, and a hold (None) keeps the word."""
+    levels = list(word_levels(base))
+    words = [tuple(levels)]
+    for item in items:
+        if item is not None:
+            bit, rising = item[:2]
+            index = WORD_BITS.index(bit)
+            if levels[index] == int(rising):
+                raise BenchError(f"{bit} is already {'high' if rising else 'low'} before its point")
+            levels[index] = int(rising)
+        words.append(tuple(levels))
+    return words
+
+
+def setup_outcome(periods, old, new, tolerance=TOLERANCE):
+    """(taken, odd) for the four periods of a group: taken when every period is the new word's, and odd
+    when a period lies outside the span between the old word's period and the new one's."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (4,) or len(old) != 4 or len(new) != 4 or not np.all(np.isfinite(periods)) \
+            or np.any(periods <= 0):
+        raise BenchError("a group needs four finite output periods and the steps of both words")
+    old, new = np.asarray(old, dtype=float) * PHASE, np.asarray(new, dtype=float) * PHASE
+    taken = bool(np.all(np.abs(periods - new) <= tolerance))
+    low, high = np.minimum(old, new) - tolerance, np.maximum(old, new) + tolerance
+    return taken, bool(np.any((periods < low) | (periods > high)))
+
+
+# SETUP BISECTION
+def setup_keys(bits=SETUP_BITS):
+    return [(bit, rising) for bit in bits for rising in (False, True)]
+
+
+def key_name(key):
+    return f"{key[0].upper()} {'rising' if key[1] else 'falling'}"
+
+
+def setup_bounds(records, key):
+    """(largest setup seen late, least setup seen taken above it, reversals) of one bit and direction,
+    in ps, None where nothing was seen. A point taken with no more setup than a late one is a reversal;
+    it is counted and left out, so the figure stays on the safe side."""
+    own = [record for record in records if (record["bit"], record["rising"]) == key]
+    late = max((record["setup"] for record in own if not record["taken"]), default=None)
+    taken = [record["setup"] for record in own if record["taken"]]
+    above = [setup for setup in taken if late is None or setup > late]
+    return late, min(above, default=None), len(taken) - len(above)
+
+
+def setup_active(records, keys, tie=SETUP_TIE):
+    """The bits and directions that can still set the worst setup. One that was taken with no more
+    setup than another one was late with needs less than that one, and it drops out. The QUARTER lag
+    moves by a few fs from point to point, so two points aimed at the same setup land up to about
+    0.01 ps apart, and `tie` keeps that from holding a beaten bit in the bisection."""
+    bounds = {key: setup_bounds(records, key) for key in keys}
+    active = []
+    for key in keys:
+        taken = bounds[key][1]
+        beaten = any(other != key and taken is not None and bounds[other][0] is not None
+                     and taken <= bounds[other][0] + tie for other in keys)
+        if not beaten:
+            active.append(key)
+    return active
+
+
+def setup_points(active, records, keys, step=0, bracket=SETUP_BRACKET):
+    """Points of one bisection step as one block a bit: each active direction at the middle of its
+    interval, and the other direction beside it at its least taken setup plus SETUP_MARGIN, so that the
+    bit returns to the base word. From SETUP_SPACED_FROM on, an active point on a bit that sets the
+    last cycle is followed by a hold, so the next point's cycle before LOAD does not hang on its outcome."""
+    blocks = []
+    base = word_levels()
+    for bit in dict.fromkeys(bit for bit, _ in keys):
+        if not any(key[0] == bit for key in active):
+            continue
+        away = not base[WORD_BITS.index(bit)]
+        block = []
+        for rising in (away, not away):
+            late, taken, _ = setup_bounds(records, (bit, rising))
+            if (bit, rising) in active:
+                low = bracket[0] if late is None else late
+                high = bracket[1] if taken is None else taken
+                block.append((bit, rising, (low + high) / 2))
+                if step >= SETUP_SPACED_FROM and bit in LAST_CYCLE_BITS:
+                    block.append(None)
+            elif taken is not None:
+                block.append((bit, rising, taken + SETUP_MARGIN))
+            else:
+                raise BenchError(f"{key_name((bit, rising))} dropped out without a taken point")
+        blocks.append(block)
+    return blocks
+
+
+def split_points(blocks, count):
+    """Blocks shared among `count` chains, in order, each to the chain with the fewest items so far."""
+    chains = [[] for _ in range(max(1, min(count, len(blocks))))]
+    for block in blocks:
+        min(chains, key=len).extend(block)
+    return [chain for chain in chains if chain]
+
+
+def launch_offset(records):
+    """QUARTER lag plus pin delay, the median over the points measured so far."""
+    if not records:
+        return LAUNCH_OFFSET
+    return float(np.median([record["previous"] - record["delay"] - record["setup"] for record in records])) * 1e-12
+
+
+# SETUP DECK
+def setup_plan(items, offset=LAUNCH_OFFSET):
+    """Words, launch delays, QUARTER edges and stop time of a chain, one group an item from SETUP_FIRST
+    on. A point's delay puts its pin edge at its setup before the CLK_OUT rise that ends the last cycle
+    of the word before it."""
+    words = setup_words(items)
+    groups = [(0, *SETUP_WORD, None)] * SETUP_FIRST
+    for levels in words[1:] + [words[-1]]:
+        integer = sum(level << k for k, level in enumerate(levels[:4]))
+        groups.append((0, integer, tuple(levels[4:]), None))
+    _, _, loads = ideal_edges(groups)
+
+    points, quarters = [], []
+    for k, item in enumerate(items):
+        if item is None:
+            continue
+        delay = word_steps(words[k])[3] * PHASE * 1e12 - item[2] - offset * 1e12
+        if not 5 < delay < 2000:
+            raise BenchError(f"{key_name(item[:2])} at {item[2]:.1f} ps of setup needs a launch delay of {delay:.1f} ps")
+        points.append((*item, delay, words[k], words[k + 1]))
+        quarters.append(SETUP_FIRST + k)
+
+    # A late point runs the old word for one more group, which moves every later edge by the difference.
+    slip = sum(max(0, sum(word_steps(old)) - sum(word_steps(new))) for old, new in zip(words, words[1:])) * PHASE
+    return {"points": points, "quarters": quarters, "stop": loads[SETUP_FIRST + len(items)] + slip + 0.5e-9}
+
+
+def setup_deck(plan, vdd, name):
+    lines = supply_lines(f"synth_cells pointer setup: {name}") + phase_lines() + reset_lines([RESET + 7.5e-12])
+    base = word_levels()
+    lines += [
+        "",
+        "* SAFE AND WORD",
+        "* SAFE is held low. A counter of QUARTER edges arms each point's launch flop, so the launch",
+        "* follows the circuit's own QUARTER edge even after a late point has moved the later groups.",
+        "vdrive_safe drive_safe 0 0",
+        "vlevel_one level_one 0 {vdd}",
+        "vlevel_zero level_zero 0 0",
+        "aquarter [quarter level_one level_zero] [quarter_d one_d zero_d] to_digital",
+    ]
+    armed = "one_d"
+    for count in range(max(plan["quarters"])):
+        lines.append(f"acount{count} {armed} quarter_d NULL NULL count{count}_d NULL count")
+        armed = f"count{count}_d"
+    toggles = {bit: [] for bit in WORD_BITS}
+    for k, (point, quarter) in enumerate(zip(plan["points"], plan["quarters"])):
+        lines.append(f"alaunch{k} count{quarter - 1}_d quarter_d NULL NULL toggle{k}_d NULL launch{k}")
+        toggles[point[0]].append(f"toggle{k}_d")
+    for bit, level in zip(WORD_BITS, base):
+        if toggles[bit]:
+            start = "one_d" if level else "zero_d"
+            lines += [f"axor_{bit} [{start} {' '.join(toggles[bit])}] drive_{bit}_d word_xor",
+                      f"adrive_{bit} [drive_{bit}_d] [drive_{bit}] to_analog"]
+        else:
+            lines.append(f"vdrive_{bit} drive_{bit} 0 {level * vdd:.4g}")
+    lines += [
+        f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+        ".model count d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12",
+        ".model word_xor d_xor rise_delay=1e-12 fall_delay=1e-12",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4f} t_rise=15e-12 t_fall=15e-12",
+    ]
+    for k, point in enumerate(plan["points"]):
+        lines.append(f".model launch{k} d_dff clk_delay={point[3] * 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 "
+                     "ic=0 rise_delay=1e-12 fall_delay=1e-12")
+    for bit in ("safe",) + WORD_BITS:
+        lines += [f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}", f"cwire_{bit} {bit} 0 {{cwire}}"]
+    lines += synthesizer_lines()
+    vectors = " ".join(f"v({net})" for net in ("xsynth.muxout", "clk_out", "quarter", "xsynth.load") + WORD_BITS)
+    return "\n".join(lines + run_lines(vectors, plan["stop"], name))
+
+
+# SETUP MEASUREMENT
+def setup_records(time, columns, plan, vdd):
+    """One record a point: the pin edge against the CLK_OUT rise of its LOAD edge, and the outcome."""
+    if len(columns) != 4 + len(WORD_BITS):
+        raise BenchError(f"a setup run holds {len(columns)} waveforms, not {4 + len(WORD_BITS)}")
+    mux, clock, quarter, load = columns[:4]
+    pins = dict(zip(WORD_BITS, columns[4:]))
+    mux_edges = measure.crossings(time, mux, vdd / 2)
+    clock_rises = measure.crossings(time, clock, vdd / 2)
+    quarter_rises = measure.crossings(time, quarter, vdd / 2)
+    load_rises = measure.crossings(time, load, vdd / 2)
+    load_falls = measure.crossings(time, load, vdd / 2, "fall")
+    if quarter_rises.size <= max(plan["quarters"]) + 1:
+        raise BenchError(f"{quarter_rises.size} QUARTER edges for a plan that needs {max(plan['quarters']) + 2}")
+
+    records = []
+    for k, ((bit, rising, target, delay, old, new), index) in enumerate(zip(plan["points"], plan["quarters"])):
+        edge, after = quarter_rises[index], quarter_rises[index + 1]
+        changes = np.concatenate([measure.crossings(time, pins[bit], vdd / 2, direction) for direction in ("rise", "fall")])
+        changes = changes[(changes > edge) & (changes < after)]
+        wanted = measure.crossings(time, pins[bit], vdd / 2, "rise" if rising else "fall")
+        wanted = wanted[(wanted > edge) & (wanted < after)]
+        if changes.size != 1 or wanted.size != 1:
+            raise BenchError(f"point {k} ({bit}) changed its pin {changes.size} times between QUARTER edges")
+        arrival = wanted[0]
+        if abs(arrival - edge - delay * 1e-12) > ARRIVAL_TOLERANCE:
+            raise BenchError(f"point {k} ({bit}) reached its pin {(arrival - edge) * 1e12:.1f} ps after QUARTER, "
+                             f"launched at {delay:.1f} ps")
+        before, later = clock_rises[clock_rises < edge], clock_rises[clock_rises > edge]
+        if before.size == 0 or later.size < 5:
+            raise BenchError(f"point {k} ({bit}) has no whole group of CLK_OUT after its QUARTER edge")
+        start = later[0]
+        fall = load_falls[load_falls > edge]
+        rise = load_rises[(load_rises > edge) & (load_rises < start)]
+        if fall.size == 0 or rise.size != 1:
+            raise BenchError(f"point {k} ({bit}) has no LOAD pulse between its QUARTER edge and the next CLK_OUT rise")
+        taking = mux_edges[mux_edges < fall[0]]
+        if taking.size == 0 or not 0 < start - taking[-1] < 100e-12:
+            raise BenchError(f"point {k} ({bit}): the LOAD edge is not the mux edge of the CLK_OUT rise after QUARTER")
+        taken, odd = setup_outcome(np.diff(later[:5]), word_steps(old), word_steps(new))
+        records.append({
+            "bit": bit, "rising": rising, "target": target, "delay": delay, "taken": taken, "odd": odd,
+            "setup": (start - arrival) * 1e12, "setup_mux": (taking[-1] - arrival) * 1e12,
+            "after_rise": (arrival - rise[0]) * 1e12, "lag": (edge - before[-1]) * 1e12,
+            "previous": (start - before[-1]) * 1e12,
+            "periods": " ".join(f"{period * 1e12:.1f}" for period in np.diff(later[:5])),
+        })
+    return records
+
+
+def setup_figures(records, keys):
+    """For each bit and direction, (least taken setup, largest late setup, reversals), and the one that
+    needs the most. That one must also have a late point, or its setup lies outside the bracket."""
+    found = {}
+    for key in keys:
+        late, taken, reversals = setup_bounds(records, key)
+        if taken is None:
+            raise BenchError(f"{key_name(key)} was never taken, so its setup lies beyond the bracket")
+        found[key] = (taken, late, reversals)
+    worst = max(keys, key=lambda key: found[key][0])
+    if found[worst][1] is None:
+        raise BenchError(f"{key_name(worst)} sets the setup but was never late, so it lies beyond the bracket")
+    return worst, found
+
+
+def write_setup_records(path, records):
+    fields = ("run", "step", "bit", "rising", "target", "delay", "taken", "odd", "setup", "setup_mux", "after_rise",
+              "lag", "previous", "periods")
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(fields)
+        for record in records:
+            writer.writerow([f"{record[name]:.3f}" if isinstance(record[name], float) else record[name]
+                             for name in fields])
+
+
+def setup_steps(bracket=SETUP_BRACKET, resolution=SETUP_RESOLUTION):
+    """Halvings that bring the bracket down to the resolution."""
+    low, high = bracket
+    if not high - low > resolution > 0:
+        raise BenchError(f"the setup bracket {low:g} to {high:g} ps is not wider than {resolution:g} ps")
+    return int(np.ceil(np.log2((high - low) / resolution)))
+
+
+def run_setup(where, vdd, workers=1, bits=SETUP_BITS, bracket=SETUP_BRACKET):
+    """Bisection steps down to SETUP_RESOLUTION, each a wave of transients with one point for every
+    active bit and direction, the bits shared among the workers."""
+    keys = setup_keys(bits)
+    steps = setup_steps(bracket)
+    records, runs = [], 0
+
+    def run(chain, name, step, offset):
+        plan = setup_plan(chain, offset)
+        simulate.run_deck(setup_deck(plan, vdd, name), where, name, minutes=20 + 3 * plan["stop"] * 1e9)
+        time, columns = simulate.read_wrdata(where / f"{name}.txt")
+        found = setup_records(time, columns, plan, vdd)
+        for record in found:
+            record.update(run=name, step=step)
+        return found
+
+    for step in range(steps):
+        active = setup_active(records, keys)
+        chains_of_points = split_points(setup_points(active, records, keys, step, bracket), workers)
+        names = [f"setup_{runs + k}" for k in range(len(chains_of_points))]
+        offset = launch_offset(records)
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            done = list(pool.map(lambda job: run(job[0], job[1], step, offset), zip(chains_of_points, names)))
+        runs += len(chains_of_points)
+        for found in done:
+            records.extend(found)
+        write_setup_records(where / "pointer_setup.csv", records)
+        print(f"pointer setup step {step}: {', '.join(key_name(key) for key in active)} active, "
+              f"{sum(item is not None for chain in chains_of_points for item in chain)} points in "
+              f"{len(chains_of_points)} runs", file=sys.stderr)
+    return records, runs, keys
+
+
+def setup_main(where, vdd, bits, bracket=SETUP_BRACKET):
+    records, runs, keys = run_setup(where, vdd, mismatch.worker_count(default=1), bits, bracket)
+    worst, found = setup_figures(records, keys)
+    setup, late, _ = found[worst]
+    for key in keys:
+        taken, before, reversals = found[key]
+        print(f"pointer setup {key_name(key)}: taken at {taken:.2f} ps, "
+              + (f"late at {before:.2f} ps" if before is not None else "never late")
+              + (f", {reversals} reversals" if reversals else ""), file=sys.stderr)
+    point = next(r for r in records if (r["bit"], r["rising"]) == worst and r["taken"] and r["setup"] == setup)
+    print(f"pointer setup set by {key_name(worst)}: the pin changed {point['setup']:.2f} ps before the CLK_OUT "
+          f"rise of its LOAD edge, {point['setup_mux']:.2f} ps before the mux edge and {point['after_rise']:.2f} ps "
+          f"after the LOAD rise ({point['run']})", file=sys.stderr)
+    lags_ps = [r["lag"] for r in records]
+    print_figures({
+        "pointer_setup_ps": setup,
+        "pointer_setup_late_ps": late,
+        "pointer_setup_points": len(records),
+        "pointer_setup_transients": runs,
+        "pointer_setup_reversals": sum(found[key][2] for key in keys),
+        "pointer_setup_odd_groups": sum(r["odd"] for r in records),
+        "quarter_lag_ps": min(lags_ps),
+        "quarter_lag_max_ps": max(lags_ps),
+        "load_to_quarter_budget_ps": SHORTEST_PERIOD * 1e12 - max(lags_ps) - setup,
+    })
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
@@ -1002,6 +1356,9 @@ def main():
     choice.add_argument("--nominal", action="store_true", help="the word schedule only, without the SAFE sweep")
     choice.add_argument("--release", action="store_true", help="the RSTB release sweep alone")
     choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
+    choice.add_argument("--setup", action="store_true", help="the setup of I and C before the LOAD edge alone")
+    parser.add_argument("--setup-bits", help="word bits for --setup, comma-separated, in place of all but I3")
+    parser.add_argument("--setup-bracket", help="LATE,TAKEN setups in ps for --setup, in place of the default bracket")
     parser.add_argument("--offsets", help="SAFE sweep offsets in ps, comma-separated, in place of the whole grid")
     parser.add_argument("--chain-points", type=int, default=CHAIN_POINTS, help="SAFE sweep points a transient")
     parser.add_argument("--load-delay-ps", type=float,
@@ -1012,6 +1369,18 @@ def main():
     vdd = simulate.corner_parameter("vdd")
     if args.release or args.release_short:
         release_main(where, vdd, args.release_short)
+        return
+    if args.setup:
+        bits = tuple(args.setup_bits.lower().split(",")) if args.setup_bits else SETUP_BITS
+        if not bits or any(bit not in SETUP_BITS for bit in bits):
+            raise BenchError(f"--setup-bits {args.setup_bits!r} names a bit outside {', '.join(SETUP_BITS)}")
+        try:
+            bracket = tuple(float(text) for text in args.setup_bracket.split(",")) if args.setup_bracket else SETUP_BRACKET
+        except ValueError:
+            raise BenchError(f"--setup-bracket {args.setup_bracket!r} is not two numbers") from None
+        if len(bracket) != 2:
+            raise BenchError(f"--setup-bracket {args.setup_bracket!r} is not two numbers")
+        setup_main(where, vdd, bits, bracket)
         return
     try:
         offsets = tuple(float(text) for text in args.offsets.split(",")) if args.offsets else SWEEP_OFFSETS
