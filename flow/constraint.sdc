@@ -27,12 +27,12 @@ set_output_delay 1000 -clock REF [get_ports {READ_DATA[*] BAND[*] HOLD PUMP_EN S
 set_false_path -from [get_ports RSTB]
 
 # QUARTER TO POINTER
-# The pointer loads I and C at LOAD, which the toggle raises on the CLK_OUT edge one output cycle
-# (490 ps) after the edge that made QUARTER. QUARTER follows that CLK_OUT edge by 27 ps at the
-# slow corner on its real load (synth cells bench, quarter_lag_ps, 16.2 to 26.8 ps in its crossing
-# runs), and the pointer takes I and C with 80 ps of setup before LOAD (an earlier synth cells run,
-# since the bench does not print this figure). That leaves 383 ps from the QUARTER pin to the I and C
-# pins. The clock tree's latency is part of the propagated arrival, so it is not subtracted here too.
-set quarter_to_pointer [expr 490 - 27 - 80]
+# The pointer takes I and C at the mux edge that ends LOAD, and that edge makes the CLK_OUT rise one
+# output cycle (490 ps) after the edge that made QUARTER. QUARTER follows that CLK_OUT edge by 27 ps
+# at the slow corner on its real load (synth cells bench, 26.93 ps at most in its --setup run), and
+# the pointer needs 120 ps of setup for I and C before that CLK_OUT rise (synth cells bench --setup
+# at slow, 119.71 ps for C0, doc/pointer_setup.md). That leaves 343 ps from the QUARTER pin to the I
+# and C pins. The clock tree's latency is part of the propagated arrival, so it is not subtracted here too.
+set quarter_to_pointer [expr 490 - 27 - 120]
 set_output_delay -max [expr 1960 - $quarter_to_pointer] -clock QUARTER [get_ports {I[*] C[*]}]
 set_output_delay -min 0 -clock QUARTER [get_ports {I[*] C[*]}]
