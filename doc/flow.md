@@ -41,18 +41,22 @@ other.
 
 | Pins | Constraint |
 |---|---|
-| I[3:0], C[3:0] | 383 ps from the QUARTER pin, clock tree included |
+| I[3:0], C[3:0] | 343 ps from the QUARTER pin, clock tree included |
 | WRITE, ADDRESS, WRITE_DATA | input delay 1000 ps on REF |
 | READ_DATA, BAND, HOLD, PUMP_EN, SAFE, LOCKED, REF_LOST | output delay 1000 ps on REF, 2 fF load |
 | RSTB | false path, since it is asserted asynchronously and released through synchronisers |
 
-The pointer loads I and C at LOAD, one output cycle (490 ps) after the CLK_OUT edge that made the
-launching QUARTER edge. The budget takes from that cycle:
+The pointer takes I and C at the mux edge that ends LOAD, and that edge makes the CLK_OUT rise one
+output cycle (490 ps) after the CLK_OUT edge that made the launching QUARTER edge. The budget takes
+from that cycle two figures of the synthesizer cells bench at the slow corner:
 
-- 27 ps from CLK_OUT to QUARTER at the slow corner on its real load (synth cells bench,
-  quarter_lag_ps). Its crossing runs give 16.2 to 26.8 ps.
-- 80 ps of setup for I and C before LOAD at the pointer, from an earlier synth cells run. The bench
-  does not print this figure at present.
+- 27 ps from CLK_OUT to QUARTER on its real load (quarter_lag_ps, 26.93 ps at most in the --setup
+  run). Its crossing runs give 16.2 to 26.8 ps.
+- 120 ps of setup for I and C before that CLK_OUT rise (`benches/synth_cells.py --setup`,
+  pointer_setup_ps, 119.71 ps for C0, doc/pointer_setup.md).
+
+An earlier budget of 383 ps took 80 ps of setup from an earlier synth cells run, and the --setup
+mode, which measures every bit in both directions, found 119.71 ps.
 
 The clock tree's insertion delay is not subtracted in the SDC. After CTS the clocks are propagated,
 so the tree's latency is already part of every arrival at I and C.
@@ -61,27 +65,29 @@ so the tree's latency is already part of every arrival at I and C.
 
 The flow bench prints the worst setup and hold slack over the slow and fast corners
 (flow.setup_slack_ns, flow.hold_slack_ns) and the detailed router's violations (flow.violations).
-The figures below are from a run from the RTL at commit 45d5de8, the settings of the bench
-(`make -C flow finish timing NUM_CORES=6`, work folder build/flow of a clone), on the routed layout
-and its extracted parasitics. They equal those of the earlier hand run of the stages, whose route
-was continued from a one-thread run.
+The figures below are from the bench's own run from the RTL at commit c817f67
+(`python3 benches/flow.py build/run` in a copy of the project, six threads, beside the end of a
+sign-off run), on the routed layout and its extracted parasitics. The sign-off run of commit 90e011b,
+whose budget to I and C was still 383 ps, gave the same slow-corner figures and +213.6 ps of setup
+at fast.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack, routed design on its SPEF | +43.2 ps | +213.6 ps |
+| Worst setup slack, routed design on its SPEF | +43.2 ps | +186.1 ps |
 | Worst hold slack, routed design on its SPEF | +47.3 ps | +19.9 ps |
 | Setup and hold TNS | 0 | 0 |
 
 The worst setup path at the slow corner runs from the register word (settings_block.synced[26]) to
-synth_block.accumulator[19]. The I and C budget to the pointer is met with +53.4 ps at C[1]. The worst hold path is the REF_LOST synchroniser (control_block.ref_lost_sync) at the
+synth_block.accumulator[19]. The I and C budget to the pointer is met with +51.3 ps at C[1] and
++54.3 ps at C[2]. The worst hold path is the REF_LOST synchroniser (control_block.ref_lost_sync) at the
 fast corner.
 
 | Stage | Figure |
 |---|---|
 | Synthesis | 9937 cells, 1274.6 um2 |
 | Floorplan | core 2814.8 um2 |
-| After the post-CTS repair | worst setup slack +0.6 ps at C[1], no hold violation |
-| After global routing | 10976 cells, 1324 um2 (47% utilization), no overflow, setup +3.3 ps, hold +19.5 ps |
+| After the post-CTS repair | worst setup slack -8.4 ps at C[1] (placement parasitics), no hold violation |
+| After global routing | 10976 cells, 1325 um2 (47% utilization), no overflow, setup +3.0 ps, hold +19.5 ps |
 | Detailed routing | 0 violations after pass 4 |
 | Final | 1325 um2 at 47% utilization |
 
@@ -89,9 +95,10 @@ The setup and hold figures up to global routing are for both corners loaded in o
 placement or global-routing parasitics. The routed figures are each corner in a session of its own
 (corner_timing.tcl). The earlier runs that missed setup are recorded with the row's attempts.
 
-The router's count falls as below, the same in every run so far.
+The router's count falls as below, the same in every run so far. The times are of the flow run of
+commit 45d5de8 (`make -C flow finish timing NUM_CORES=6`, beside two other flows).
 
-| Pass | Violations left | CPU time | Wall time, 6 threads beside two other flows |
+| Pass | Violations left | CPU time | Wall time, 6 threads |
 |---|---|---|---|
 | Pin access | | 5:39 | 1:44 |
 | 0 | 1621 | 15:46 | 5:09 |
@@ -103,7 +110,7 @@ Most of the violations after pass 0 are end-of-line keep-outs and shorts on M2 (
 
 ![Routed logic](plots/logic_layout.png)
 
-The picture shows M2 to M7 and the cell boundaries of that run's final GDS, drawn by
+The picture shows M2 to M7 and the cell boundaries of that run's final GDS (commit c817f67), drawn by
 `make -C flow image` (benches/layout_image.py).
 
 ## Design rules
@@ -119,8 +126,8 @@ and the KLayout deck is listed as an open item.
 
 ## Run time
 
-The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). Stage times of the run above, on six
-threads and beside two other flows and a transistor simulation:
+The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). Stage times of the flow run of commit
+45d5de8, on six threads and beside two other flows and a transistor simulation:
 
 | Stage | Wall time | CPU time |
 |---|---|---|
@@ -132,6 +139,9 @@ threads and beside two other flows and a transistor simulation:
 | Detailed routing | 17:19 | 46:54 |
 | Fill and final report with extraction | 2:32 | 1:34 |
 | Whole run with the timing of both corners | 32:06 | about 69 |
+
+The bench's own run at commit c817f67 took 25.9 minutes (flow_wall_min) beside the end of a sign-off
+run, and the flow bench of the sign-off run of commit 90e011b took 60.9 minutes among its other runs.
 
 Pin access and the detailed router run about five times faster on six threads than on one, while
 global placement gains only a sixth of its wall time for 2.3 times its CPU time. In the sign-off the
