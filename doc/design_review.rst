@@ -130,12 +130,14 @@ Second review
      - major
      - The flow's budget is 490 ps less the mux-edge-to-QUARTER delay at the slow corner with its
        real load, less the clock tree's insertion delay, less the pointer's setup.
-     - flow/constraint.sdc budgets I and C at 383 ps from the QUARTER pin (490 ps less 27 ps
-       from CLK_OUT to QUARTER at slow and an 80 ps setup), with the tree counted through
-       propagated clocks (doc/flow.md). On the routed layout and its SPEF the path to C[1] has
-       +53.4 ps at slow (a hand run of the flow's stages, doc/flow.md). The flow is not yet a bench
-       of the sign-off, and the synth cells bench does not print the setup (``logic.flow`` and the
-       three flow rows).
+     - The synth cells bench's ``--setup`` mode measures the pointer's setup of I and C against the
+       CLK_OUT rise of the LOAD edge: 119.71 ps at slow (C0 rising, late at 117.71 ps), where the
+       earlier budget had taken 80 ps (doc/pointer_setup.md). flow/constraint.sdc now budgets I and
+       C at 343 ps from the QUARTER pin (490 ps less 27 ps from CLK_OUT to QUARTER at slow and
+       120 ps of setup), with the tree counted through propagated clocks (doc/flow.md). On the
+       routed layout and its SPEF the path to C[1] has +51.3 ps at slow (the flow bench's run at
+       c817f67), and the ``logic_setup_slack`` row holds every path of the logic at both corners.
+       The setup mode has not run at fast (``pointer.setup``).
    * - C3
      - SAFE rising asynchronously inside the index register's setup window could capture a
        mixed index and a 450 ps period.
@@ -266,7 +268,7 @@ figures. Figures below come from the schematic unless they are marked as the mod
      - The model bench's ``model.quarter_min_safe_ns``, ``model.quarter_min_locked_ns`` and
        ``model.quarter_violations`` through cold start, relock and a lost reference. The flow times
        QUARTER at 1960 ps with the 5% derate (flow/constraint.sdc); the routed layout meets it with
-       +43.2 ps of setup slack at slow in a hand run (doc/flow.md).
+       +43.2 ps of setup slack at slow (flow bench, ``logic_setup_slack``, sign-off run of 90e011b, and the bench's run at c817f67).
    * - F9
      - A tile that lost lock during a ramp jumped from 800 ps to 500 ps when SAFE fell.
      - minor
@@ -333,8 +335,8 @@ Review of the calibrated loop
 The calibrated loop (control logic, model with the logic co-simulated, noise budget, mismatch seeds,
 crossings, doubled wire loads and power) was read block by block, with broken-loop and start-up runs
 of the regulator, held-out spacing and synth seeds, the dither in Icarus and the Yosys netlist from
-an unknown state. It gave G1 to G11. The planted faults of G5 are in signoff/gazfa.toml, except
-the layout fault of G11, which waits for the flow bench (``fault.layout``).
+an unknown state. It gave G1 to G11. The four planted faults of G5 and G11 are in
+signoff/gazfa.toml.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +408,9 @@ the layout fault of G11, which waits for the flow bench (``fault.layout``).
        pump's bias diode with 2 fins in place of 4, which doubles the pump current, and is caught by
        ``bandwidth_typical`` in the model bench at typical (9.31 MHz against 4 to 6 MHz, 24 minutes
        on one worker, about 12 on three). The sign-off run of e19d3b4 caught all three (faults 3 of
-       3, 12 minutes after the benches), timed in doc/ci_timing.rst. The layout fault waits for the flow bench (``fault.layout``).
+       3, 12 minutes after the benches), timed in doc/ci_timing.rst. The fourth, router_pass_limit,
+       is the layout fault of G11. The sign-off run of 90e011b caught all four (faults 4 of 4, 22.6
+       minutes after the benches, the router fault's flow rerun the longest at 22.5).
    * - G6
      - The wire shares of F10 found no operating point.
      - minor
@@ -443,19 +447,21 @@ the layout fault of G11, which waits for the flow bench (``fault.layout``).
      - CI failed with anything else loading the machine.
      - major
      - Every time-out at least 2.5 times the quiet wall time, and a load plan of the slots and seed
-       workers. Twelve slots now start the loops with the first runs, and the loop, synth,
-       regulator and model benches are shorter in wall time.
+       workers. Fourteen slots now start the loops, the logic bench and the flow with the first
+       runs, and the loop, synth, regulator and model benches are shorter in wall time.
      - doc/ci_timing.rst gives each run's wall time beside its time-out, the faults' runs
-       included, and tests/test_ci_timing.py. The plan does not reach 60 minutes with the faults
-       (``ci.time``, doc/attempts/ci_time.md).
+       included (sign-off run of 90e011b), and tests/test_ci_timing.py. With the flow and its
+       fault the plan gives 81 minutes and that run took 96, so 60 minutes is not reached
+       (``ci.time``, three attempts in doc/attempts/ci_time.md).
    * - G11
      - A layout fault by congestion crashes in global routing.
      - major
      - Route with congestion allowed, or a slip that ends in counted violations.
      - flow/config.mk routes with ``-allow_congestion`` and stops the detailed router at pass 12.
-       tests/faults/router_pass_limit.patch stops it after its second pass and left 155 router
-       violations in a trial on a copy, with a routed database and a DRC report. It joins the
-       sign-off with the flow bench (``fault.layout``).
+       tests/faults/router_pass_limit.patch stops it after its second pass. On a patched copy of the
+       project the flow bench ran to its end and printed every figure, with 155 router violations
+       (``python3 benches/flow.py`` at commit 3724383, 23.3 minutes on four threads), and the
+       sign-off catches it through ``logic_routing`` (sign-off run of 90e011b).
 
 Found while shortening the sign-off
 -----------------------------------

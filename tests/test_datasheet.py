@@ -361,3 +361,30 @@ def test_row_of_a_new_bench_takes_the_netlist_of_values(run, tmp_path):
     edit(run / "spec" / "values.csv", "precharge,typical,0.98,%,schematic", "precharge,typical,0.98,%,configured")
     with pytest.raises(datasheet.DatasheetError, match="no source is known for bench precharge"):
         sheet(run, configuration=configuration)
+
+
+# DECK BENCHES
+def bare_run(folder):
+    found = datasheet.Run.__new__(datasheet.Run)
+    found.folder, found.logs = folder, {}
+    return found
+
+
+def test_a_deck_bench_is_read_from_its_run_log_in_plain_form(tmp_path):
+    folder = tmp_path / "spec" / "band_weights" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("weight_error_pct    =  8.33454e+00\nstep_ps = 13.77\n")
+    found = bare_run(tmp_path)
+    assert found.has_log("band_weights", "typical")
+    assert found.value("band_weights", "typical", "weight_error_pct") == pytest.approx(8.33454)
+    assert found.text("band_weights", "typical", "weight_error_pct") == "8.335"
+    assert found.text("band_weights", "typical", "step_ps") == "13.77"
+    assert not found.has_log("band_weights", "slow")
+
+
+def test_a_command_log_is_read_before_a_run_log(tmp_path):
+    folder = tmp_path / "spec" / "power" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("total_mw = 9\n")
+    (folder / "command.log").write_text("total_mw = 2.5455\n")
+    assert bare_run(tmp_path).value("power", "typical", "total_mw") == pytest.approx(2.5455)

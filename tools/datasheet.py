@@ -69,7 +69,8 @@ class Log:
             elif name in self.figures:
                 self.faults[name] = f"{self.path}:{number}: {name} printed twice"
             else:
-                self.figures[name] = (value, text)
+                # ngspice's .meas prints in exponent form
+                self.figures[name] = (value, f"{value:.4g}" if "e" in text.lower() else text)
 
     def figure(self, name):
         if name in self.faults:
@@ -103,14 +104,20 @@ class Run:
         self.report = read_report(self.folder / "report.json")
         self.logs = {}
 
+    def log_path(self, bench, corner):
+        """A command bench's command.log, or a deck bench's run.log, where signoff writes what it printed."""
+        folder = self.folder / "spec" / bench / corner
+        return folder / "run.log" if (folder / "run.log").is_file() and not (folder / "command.log").is_file() \
+            else folder / "command.log"
+
     def log(self, bench, corner):
         key = (bench, corner)
         if key not in self.logs:
-            self.logs[key] = Log(self.folder / "spec" / bench / corner / "command.log")
+            self.logs[key] = Log(self.log_path(bench, corner))
         return self.logs[key]
 
     def has_log(self, bench, corner):
-        return (self.folder / "spec" / bench / corner / "command.log").is_file()
+        return self.log_path(bench, corner).is_file()
 
     def value(self, bench, corner, name):
         return self.log(bench, corner).value(name)
@@ -1178,7 +1185,7 @@ EXISTING_PLOTS = [
      "build/noise/budget_typical/budget/noise_book.npz doc/plots/phase_noise_typical.png --corner typical`."),
     ("logic_layout.png", "Routed logic",
      "M2 to M7 and the cell boundaries of the logic's final GDS (routed layout), drawn by `make -C flow image` "
-     "(benches/layout_image.py) from the flow run of commit 45d5de8 in doc/flow.md."),
+     "(benches/layout_image.py) from the flow bench's run at commit c817f67 in doc/flow.md."),
 ]
 
 

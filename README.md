@@ -32,11 +32,11 @@ specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +1
 typical, in which every transistor of the IP carries its own threshold offset drawn from 30 mV /
 sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). Every figure of the
 corner and mismatch columns comes from one sign-off run: `bash .ci/run` in a fresh clone of commit
-e19d3b4 on 8 cores (build/signoff/gazfa/spec/values.csv of that run, and each bench's output
-beside it). That run ended SIGNOFF FAIL on the power bench alone, which could not read the Yosys
-cell count once the area printed in exponent form (doc/failures/power-cell-count-exponent.md), so
-the power figure is from `make power CORNER=typical` on the fix [7]; every other row was met or
-stands open in signoff/pending. The last
+90e011b on 8 cores (build/signoff/gazfa/spec/values.csv of that run, and each bench's output
+beside it), which ended SIGNOFF PASS with every row met and the four planted faults caught. Its
+figures equal those of the earlier run of commit e19d3b4 for every row that both ran. The flow
+rows are the same at commit c817f67, whose tighter budget to the pointer moves only the fast
+corner's setup slack, to +186.1 ps (doc/flow.md). The last
 column but one is the worst corner with every wire load doubled to 0.30 fF, from the runs of
 doc/wire_loads.rst at commit a5dbe73, made before the present regulator, toggle and pointer,
 except where a cell names another run.
@@ -64,11 +64,14 @@ except where a cell names another run.
 | Band bits 1 to 3 against their binary share of the bit-0 period step at VREG 0.425 V (band_weights.weight_error_pct, project row) | <= 20% | 8.33% | 8.21% | 10.28% | | 15.42% (fast, plain ngspice runs of the deck, doc/planted_faults.md) | schematic [9] |
 | Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | row over the seeds | row at typical | row at typical | 497.31 ps over 10 seeds (seed 1) | 496.43 ps (seed 4) | schematic [4] |
 | Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | row over the seeds | row at typical | row at typical | 1 over 10 seeds | 1 | schematic [4] |
-| Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 2.18 mW | row at typical | row at typical | | 1.99 mW | schematic and OpenSTA [7] |
+| Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 2.55 mW | row at typical | row at typical | | 1.99 mW (logic from Yosys, commit a5dbe73) | schematic and OpenSTA [7] |
 | Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
 | Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
+| Worst setup slack of the routed logic, slow and fast libraries with a 5% derate (flow.setup_slack_ns) | >= 0 | +43.2 ps (slow) | +43.2 ps | +213.6 ps | | | routed layout [11] |
+| Worst hold slack of the routed logic (flow.hold_slack_ns) | >= 0 | +19.9 ps (fast) | +47.3 ps | +19.9 ps | | | routed layout [11] |
+| Detailed router's violations of the routed logic (flow.violations) | 0 | 0 | no corner | no corner | | | routed layout [11] |
 
-Runs, each a bench of that sign-off run (`signoff run -j 12 signoff/gazfa.toml` under `make
+Runs, each a bench of that sign-off run (`signoff run -j 14 signoff/gazfa.toml` under `make
 check`), which `signoff sim signoff/gazfa.toml BENCH --corner CORNER` or `make BENCH CORNER=...`
 repeats alone:
 
@@ -87,14 +90,17 @@ repeats alone:
    each naming its run).
 6. The spacing bench: the run without mismatch and 30 seeds. Seeds spacing-06 and spacing-29 ran
    again with their settling time doubled, and spacing-19 with a finer step.
-7. The power bench: the whole IP in lock, each block on its own supply, and OpenSTA on the Yosys
-   netlist of the logic with the activity of its gate-level simulation at FREQ 10.0.
+7. The power bench: the whole IP in lock, each block on its own supply, and OpenSTA on the logic
+   as the flow places it, builds its clock tree and routes it globally, with the wires of the global
+   routes and the activity of its gate-level simulation at FREQ 10.0 (doc/power_logic.md).
 8. The regulator bench: the loop opened by double injection at the feedback gate at every load, the
    closed-loop peaking and a start-up transient from a cold filter.
 9. The reset-release bench: four RSTB rises across a mux period on the synthesizer cells at typical.
    Slow and fast are the recorded sweeps of `make synth_cells_release` (commit 6edb4ae circuits).
 10. The band-weights bench: a plain ngspice deck (benches/band_weights.sp) of five bare rings at
    band codes 0, 1, 2, 4 and 8, whose period steps give each band bit's weight.
+11. The flow bench (benches/flow.py): the logic from its RTL through the stock OpenROAD flow to a
+   routed layout, timed at the slow and fast corners on its extracted parasitics (doc/flow.md).
 
 ![Lock transient at typical](doc/plots/lock_typical.png)
 
@@ -102,11 +108,15 @@ repeats alone:
 
 ![Phase noise by source at typical](doc/plots/phase_noise_typical.png)
 
+![Routed control and synth logic](doc/plots/logic_layout.png)
+
 The lock transient is the transistor loop at typical [2] with the fitted model beside it, drawn by
 `python3 benches/plot_lock.py build/signoff/gazfa/spec/loop/typical doc/plots/lock_typical.png --corner typical`.
 The cold start is the model bench's run at typical [1], drawn by `python3 model/plot_cold_start.py
 build/signoff/gazfa/spec/model/typical/disturbances doc/plots/cold_start_typical.png`, both from the
-sign-off run of commit e19d3b4 above. The phase noise is the budget at typical from its own run (doc/noise_budget.md).
+sign-off run of commit e19d3b4, whose loop and model figures equal those of the run above. The phase noise is the budget at typical from its own run (doc/noise_budget.md). The routed logic
+(M2 to M7 and the cell boundaries, about 55 um square) is the final GDS of the flow bench's run at
+commit c817f67, drawn by `make -C flow image` (doc/flow.md).
 
 Random jitter by source (ps rms, 10 kHz to 100 MHz, model [1]). The reference is an assumed clean
 source (-140 dBc/Hz floor, 1/f corner at 1 MHz), which the datasheet states with every other
@@ -140,34 +150,33 @@ figures before its SAFE sweep, in the sweep runs at commit a5dbe73 (build/safe/c
 | divider | ratio at 1, 2.5 and 4 GHz, delay at 2.5 GHz | 10, 39.6 ps | 10, 51.6 ps | 10, 32.0 ps | [B] |
 | synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | [C] |
 
-Power at typical, FREQ 10.0, the whole IP in lock, from `make power CORNER=typical` at commit
-2403ff9 (build/power/typical, schematic and OpenSTA) [7]: ring 0.29 mW, regulator 0.78 mW with its
-200 uA minimum load, eight buffers with their isolating inverters 0.45 mW, pump 0.08 mW, bias
-0.09 mW, synthesizer cells 0.08 mW, divider 0.007 mW, PFD 0.003 mW, and the control and synth logic
-0.415 mW (OpenSTA on 8423 cells), 2.18 mW in all. The logic's figure comes from the platform's typical
-library with no clock tree or wire load, so it is an estimate until the flow's routed netlist
-replaces it.
+Power at typical, FREQ 10.0, the whole IP in lock, from the power bench of the sign-off run above
+(schematic and OpenSTA) [7]: 1.77 mW for the analog blocks (the ring, the regulator with its 200 uA
+minimum load, eight buffers with their isolating inverters, pump, bias, synthesizer cells, divider
+and PFD) and 0.777 mW for the control and synth logic, 2.55 mW in all. The logic's figure is OpenSTA
+on the logic as the flow places it, builds its clock tree and routes it globally (10386 cells, 0.29
+mW in the clock tree), with the wires of the global routes. The detailed route's extracted
+parasitics give 0.752 mW with the same activity, 3% less (doc/power_logic.md).
 
 doc/datasheet.md states every figure of the specification with its corner, margin and source, the
 pins, registers and modes with their latencies, the block figures, the spacing tail and every
 assumption. It is written by `make datasheet COMMIT=...` from a sign-off run folder
 (tools/datasheet.py), and doc/plots/tuning_curves.png gives every band's tuning curve at the three
-corners from the same run. Both are of the sign-off run of 25fe4fe at present (``doc.datasheet`` in
-signoff/pending).
+corners from the same run. Both are of the sign-off run of commit 90e011b above.
 
-Three planted faults run in the sign-off, each a patch that signoff applies to a copy of the
+Four planted faults run in the sign-off, each a patch that signoff applies to a copy of the
 project (tests/faults/, doc/planted_faults.md): the bit-2 band switch wired to B1, caught by the
-band_weights row; the band search's probe decision inverted, caught by the logic bench; and the
-pump's bias diode at half its fins, caught by bandwidth_typical in the model bench.
+band_weights row; the band search's probe decision inverted, caught by the logic bench; the
+pump's bias diode at half its fins, caught by bandwidth_typical in the model bench; and the
+detailed router left at two passes, caught by logic_routing in the flow bench.
 
-What is not met or not built yet stands in signoff/pending, which `make check` prints. The largest
-open points are the logic's OpenROAD flow, which is built (flow/, `make flow`, doc/flow.md) and
-routes with no router violation and with setup and hold met at both corners in a hand run of its
-stages (+43.2 ps and +19.9 ps), but is not yet a bench of the sign-off, so its three rows and the
-layout fault are open; the CI time, about
-70 minutes against 60 (doc/ci_timing.rst, doc/attempts/ci_time.md); and the SAFE sweep of the two
-SAFE flops at typical and fast. The ring's gain and temperature drift, both about five times the
-plan's, are design notes of the datasheet.
+What is not met or not built yet stands in signoff/pending, which `make check` prints. The logic
+goes through the OpenROAD flow in the sign-off and meets setup and hold at both corners with no
+router violation (doc/flow.md), but the platform's KLayout deck has not finished on its layout
+(``flow.klayout_drc``). CI takes 96 minutes against 60 (doc/ci_timing.rst, three attempts in
+doc/attempts/ci_time.md), and the SAFE sweep of the two SAFE flops has run at slow near the LOAD
+edge only. The ring's gain and temperature drift, both about five times the plan's, are design
+notes of the datasheet.
 
 ## Use
 

@@ -30,3 +30,30 @@ load) gives 70.7 minutes.
 
 Run: `bash .ci/run` in a fresh clone of commit e19d3b4 (doc/ci_timing.rst). It ended SIGNOFF FAIL
 on the power bench alone (doc/failures/power-cell-count-exponent.md).
+
+## Attempt 3: fourteen slots with the flow and the fourth fault
+
+Tried: the flow bench (the logic from its RTL to a routed layout, about 69 CPU minutes on six
+threads) and the router fault joined the sign-off, and the power bench now runs the flow up to
+global routing for the logic's power (about 15 CPU minutes more). Fourteen slots start the three
+loops, the logic bench and the flow with the first runs, and the flow keeps six threads in every
+stage, since it is the longest single run. Every time-out is at least 2.5 times its wall time in
+this run (ring 150 and power 160 minutes after it).
+
+Figure: 96 minutes, of which the benches took 73 and the four planted faults 23 (the router
+fault's flow rerun 22.5). The flow ran 60.9 minutes among the other runs, the spacing seeds 73.1
+and the synth seeds 72.1, and the load plan (tools/ci_plan.toml) gives 81 minutes. For its first
+hour the machine also ran a transistor setup search of the synthesizer cells (up to two ngspice
+runs), and from minute 52 to 78 one more flow run on six threads.
+
+Run: `bash .ci/run` in a fresh clone of commit 90e011b (doc/ci_timing.rst), SIGNOFF PASS.
+
+## Where this leaves the row
+
+By the load plan the sign-off needs about 480 CPU minutes for its benches and 85 for its faults
+(measured under load), so on 8 cores it cannot end under about 70 minutes even with every core busy
+from the first minute to the last. Most of it is the transistor benches that the specification asks
+for at three corners (ring, loop, model) and the seed runs of the spacing and synth benches. The
+flow adds about 120 CPU minutes, since it runs once for its rows, once with its fault and up to
+global routing for the power. The shortest whole CI run on record is 62 minutes, for commit
+45d5de8, before the flow joined the sign-off.
