@@ -753,9 +753,11 @@ def sweep_figures(records, runs):
     return figures
 
 
-def write_records(path, records):
-    fields = ("run", "stage", "rising", "offset", "measured", "expected", "taken", "first_delay", "first_margin",
-              "held", "held_delay", "margin", "min_period", "runts", "select_faults", "first_changes")
+SWEEP_FIELDS = ("run", "stage", "rising", "offset", "measured", "expected", "taken", "first_delay", "first_margin",
+                "held", "held_delay", "margin", "min_period", "runts", "select_faults", "first_changes")
+
+
+def write_records(path, records, fields=SWEEP_FIELDS):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(fields)
@@ -1246,15 +1248,12 @@ def setup_figures(records, keys):
     return worst, found
 
 
+SETUP_FIELDS = ("run", "step", "bit", "rising", "target", "delay", "taken", "odd", "setup", "setup_mux", "after_rise",
+                "lag", "previous", "periods")
+
+
 def write_setup_records(path, records):
-    fields = ("run", "step", "bit", "rising", "target", "delay", "taken", "odd", "setup", "setup_mux", "after_rise",
-              "lag", "previous", "periods")
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(fields)
-        for record in records:
-            writer.writerow([f"{record[name]:.3f}" if isinstance(record[name], float) else record[name]
-                             for name in fields])
+    write_records(path, records, SETUP_FIELDS)
 
 
 def setup_steps(bracket=SETUP_BRACKET, resolution=SETUP_RESOLUTION):

@@ -79,7 +79,7 @@ def test_recorded_minutes_in_either_layout(tmp_path):
 
 def test_the_landed_document_is_read():
     found = ci_timing.recorded_minutes(ROOT / "doc" / "ci_timing.rst")
-    assert found["synth", "typical"] == 67.1 and found["loop", "fast"] == 64.2
+    assert found["synth", "typical"] == 72.1 and found["loop", "fast"] == 63.7
 
 
 def test_a_garbled_or_missing_table_fails(tmp_path):
