@@ -116,3 +116,15 @@ patched flow still writes its routed database, its DRC report and both corners' 
 bench prints every figure. This rerun is the longest of the planted faults: the whole flow up to
 and including two router passes, which by the stage times of the clean run takes about 45 CPU
 minutes after the clock tree.
+
+In the sign-off run of commit 90e011b (`bash .ci/run`, SIGNOFF PASS) every fault was caught, 22.6
+minutes after the benches:
+
+| Fault | Figure with the fault | Clean | Rerun wall time |
+|---|---|---|---|
+| ring_band_bit | weight_error_pct 220.0, 219.9, 221.8 % (typical, slow, fast) | 8.33, 8.21, 10.28 % | under 2 minutes a corner |
+| band_search_sign | logic.failures 14 | 0 | 7.2 minutes |
+| pump_bias_diode | bandwidth_mhz 9.314 at typical | 5.089 | 11.7 minutes |
+| router_pass_limit | flow.violations 155 (setup +44.3 ps, hold +20.1 ps) | 0 | 22.5 minutes |
+
+The wall times of each rerun are in doc/ci_timing.rst.
