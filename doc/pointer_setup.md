@@ -81,16 +81,12 @@ therefore does not just delay the word by a group, and it can shorten a cycle.
 
 ## Against the flow's budget
 
-The flow budgets 80 ps of setup for I and C before LOAD. At slow the pointer needs 119.71 ps, so
-the 80 ps is not covered, and the budget is 39.71 ps too generous. With the largest QUARTER lag of
-the same run (26.93 ps), the path from the QUARTER pin to I and C has 343.36 ps, not the 383 ps that
-the flow's constraint gives it. At typical C0 alone needs 82.07 ps, which is also more than 80 ps.
-The routed layout in the flow notes meets the I and C budget with +53.4 ps at C[1] at slow. Against 343.36 ps that path would keep about 13.8 ps, which is arithmetic
-on the recorded slack and not a new timing run.
-
-The flow's constraint also describes LOAD as raised on the CLK_OUT edge one output cycle after the
-edge that made QUARTER. LOAD actually rises half a cycle after QUARTER, and the word is taken at the
-mux edge that ends it. The 490 ps of the budget is the right span for that edge.
+The flow's earlier budget took 80 ps of setup for I and C, which the 119.71 ps at slow does not
+cover. flow/constraint.sdc now takes 120 ps of setup and 27 ps of QUARTER lag from the slow run
+above, which leaves 343 ps from the QUARTER pin to I and C. On that budget the flow bench's run at
+commit c817f67 meets the path with +51.3 ps at C[1] and +54.3 ps at C[2] at the slow corner, on the
+routed layout and its extracted parasitics (doc/flow.md). At typical C0 alone needs 82.07 ps, under
+the slow corner's figure, and the mode has not run at fast.
 
 The nominal synth cells run prints the least QUARTER lag (quarter_lag_ps), while the budget needs
 the largest. The two differ by less than 0.01 ps on these ideal phases.
