@@ -5,7 +5,7 @@ module synth #(
 ) (
     input  logic        QUARTER,
     input  logic        RSTB,
-    input  logic        SAFE,           // holds the logic in reset
+    input  logic        SAFE,           // holds the logic in reset, through two QUARTER flops
     input  logic [23:0] FREQ,           // target, I[23:20], r[19:0]
     input  logic        RAMP_ENABLE,
     input  logic [4:0]  RAMP_SHIFT,     // step of 2^RAMP_SHIFT LSBs a logic cycle
@@ -18,8 +18,8 @@ module synth #(
 
     localparam logic [23:0] SLOWEST = 24'hFFFFFF;  // 15.999999
 
-    logic        request_n;
     logic        reset_n;
+    logic        running;      // SAFE low, as the second QUARTER flop saw it
     logic [23:0] word;         // ramp position
     logic [19:0] accumulator;
     logic [63:0] lfsr;
@@ -58,19 +58,27 @@ module synth #(
     endfunction
 
     // RESET
-    // SAFE or RSTB asserts it at once, and it is released on the second QUARTER edge after both fall.
-    assign request_n = RSTB && !SAFE;
-
+    // RSTB clears the logic at once and is released on the second QUARTER edge after it rises. SAFE passes
+    // two QUARTER flops and then resets the registers synchronously, so entering and leaving SAFE changes I
+    // and C only on a QUARTER edge, as a launch the flow times to the pointer.
     generate
         if (SYNCHRONISE_RESET) begin : g_reset
             logic [1:0] stages;
-            always_ff @(posedge QUARTER or negedge request_n) begin
-                if (!request_n) stages <= 2'b00;
-                else stages <= {stages[0], 1'b1};
+            logic [1:0] safe_stages;
+            always_ff @(posedge QUARTER or negedge RSTB) begin
+                if (!RSTB) begin
+                    stages <= 2'b00;
+                    safe_stages <= 2'b11;
+                end else begin
+                    stages <= {stages[0], 1'b1};
+                    safe_stages <= {safe_stages[0], SAFE};
+                end
             end
             assign reset_n = stages[1];
+            assign running = !safe_stages[1];
         end else begin : g_direct
-            assign reset_n = request_n;
+            assign reset_n = RSTB;
+            assign running = !SAFE;
         end
     endgenerate
 
@@ -135,9 +143,18 @@ module synth #(
 
     // LAUNCH
     // The reset word is I = 15 with every carry set, a step of 16 like SAFE's, so leaving SAFE never shortens
-    // the period before the first word arrives.
+    // the period before the first word arrives. RSTB clears it at once and SAFE on a QUARTER edge.
     always_ff @(posedge QUARTER or negedge reset_n) begin
         if (!reset_n) begin
+            word <= SLOWEST;
+            accumulator <= '0;
+            lfsr <= SEED;
+            limit <= '0;
+            for (int k = 0; k < 4; k++) size[k] <= '0;
+            signs <= '0;
+            I <= 4'd15;
+            C <= 4'b1111;
+        end else if (!running) begin
             word <= SLOWEST;
             accumulator <= '0;
             lfsr <= SEED;

@@ -66,6 +66,16 @@ def test_safe_entry_catches_a_pointer_with_one_safe_flop(tmp_path):
     assert "two flops on LOAD need 5 to 9" in output, output
 
 
+def test_safe_entry_catches_a_word_reset_at_once(tmp_path):
+    # SAFE clearing the synth logic asynchronously, as before its QUARTER flops
+    synth = changed_copy(tmp_path, logic.ROOT / "rtl" / "synth.sv", r"assign reset_n = stages\[1\];",
+                         "assign reset_n = RSTB && !SAFE;")
+    synth = changed_copy(tmp_path, synth, r"assign running = !safe_stages\[1\];", "assign running = 1'b1;")
+    output = case_output(tmp_path, "safe_entry", [synth])
+    assert logic.case_result(output, "safe_entry") == 0
+    assert "off a QUARTER rise" in output, output
+
+
 # DITHER
 # A change of the logic alone must fail the replay. The same change made in the replay as well must still fail the
 # statistics: the mean of a dither whose signs lean one way, and the group count of pairs that do not cancel.

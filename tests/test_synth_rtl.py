@@ -44,6 +44,10 @@ def test_ramp_follows_reference(output):
     assert count(output, "ramp_failures") == 0, output
 
 
+def test_safe_changes_the_word_only_on_a_quarter_edge(output):
+    assert count(output, "off_edge_changes") == 0, output
+
+
 def test_dither_bounded_with_its_mean(output):
     assert count(output, "dither_failures") == 0, output
 

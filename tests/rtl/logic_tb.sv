@@ -162,7 +162,7 @@ module logic_tb;
     endfunction
 
     always @(posedge QUARTER) begin
-        launched_running = dut.synth_block.reset_n;
+        launched_running = dut.synth_block.reset_n && dut.synth_block.running;
         launched = dut.synth_block.launch;
         launched_target = dut.synth_block.FREQ;
         launched_shift = dut.synth_block.RAMP_SHIFT;
@@ -187,6 +187,21 @@ module logic_tb;
         end
     end
 
+    // WORD CHANGES OFF THE QUARTER EDGE
+    // With RSTB high, I and C may change only at a QUARTER rise, entering and leaving SAFE included.
+    realtime last_quarter_rise = -1.0;
+    int      changes_off_edge = 0;
+
+    always @(posedge QUARTER) last_quarter_rise = $realtime;
+
+    always @(I or C) begin
+        if (RSTB === 1'b1 && $realtime != last_quarter_rise) begin
+            changes_off_edge++;
+            if (changes_off_edge <= 5)
+                $display("I %0d C %b at %.4f us, off a QUARTER rise", I, C, $realtime / US);
+        end
+    end
+
     // DITHER REPLAY
     // Follows every group that the synth logic launches from its reset release. With replay_on set, each launched
     // I and C must be the replay's, which covers every output cycle's step.
@@ -199,7 +214,7 @@ module logic_tb;
     logic [3:0] replay_carries;
 
     always @(posedge QUARTER) begin
-        if (dut.synth_block.reset_n !== 1'b1) replay.clear();
+        if ((dut.synth_block.reset_n && dut.synth_block.running) !== 1'b1) replay.clear();
         else begin
             replay.launch(dut.synth_block.launch, dut.synth_block.DITHER_ENABLE, dut.synth_block.DITHER,
                           dut.synth_block.DITHER_PAIRED, replay_integer, replay_carries);
@@ -646,6 +661,7 @@ module logic_tb;
 
         $display("info shortest output period %.1f ps, shortest QUARTER period %.3f ns after the first lock",
                  model.shortest_period, model.shortest_quarter / NS);
+        check(changes_off_edge == 0, $sformatf("%0d changes of I or C off a QUARTER rise", changes_off_edge));
         check(model.shortest_period >= 490.0, $sformatf("output period of %.1f ps", model.shortest_period));
         check(model.shortest_quarter >= 1960.0, $sformatf("QUARTER period of %.3f ns", model.shortest_quarter / NS));
     endtask
@@ -854,8 +870,8 @@ module logic_tb;
         wait_until_unlocked(2.5 * US, found);
         check(found, "lock still flagged with the ring 2.5% fast");
 
-        // The synth's reset word reaches the pointer a group before the pointer's own SAFE does, and its step of
-        // 16 after a ramp word is the entry into SAFE, not a step of the ramp.
+        // The pointer's own SAFE and the synth's reset word both step 16, and whichever acts first after a ramp
+        // word is the entry into SAFE, not a step of the ramp.
         wait (model.safe_held === 1'b1);
         watch_steps = 1'b1;
         cycles_out_of_safe = 0;

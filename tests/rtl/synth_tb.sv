@@ -80,7 +80,7 @@ module synth_tb;
     logic [3:0] replay_carries;
 
     always @(posedge quarter) begin
-        if (ramped.reset_n !== 1'b1) replay.clear();
+        if ((ramped.reset_n && ramped.running) !== 1'b1) replay.clear();
         else begin
             replay.launch(ramped.launch, dither_enable, dither, dither_paired, replay_integer, replay_carries);
             #1;
@@ -133,6 +133,19 @@ module synth_tb;
     endtask
 
     // RAMPED INSTANCE CHECKS
+    // Out of reset the ramped word may change only at a QUARTER rise, whatever SAFE does.
+    time last_rise = 0;
+    int  off_edge_changes = 0;
+
+    always @(posedge quarter) last_rise = $time;
+
+    always @(ramped_integer or ramped_carries) begin
+        if (rstb === 1'b1 && $time != last_rise) begin
+            off_edge_changes++;
+            $display("ramped word changed to I %h C %b at %0t, off a QUARTER edge", ramped_integer, ramped_carries, $time);
+        end
+    end
+
     // Leaves SAFE, then follows the ramp for the given edges, checking every launched word against the
     // reference ramp and, with the paired dither on, every group's carry count against the undithered one.
     task automatic follow_ramp(inout logic [23:0] expected_word, inout longint sum, input int edges,
@@ -161,9 +174,11 @@ module synth_tb;
         end
     endtask
 
+    // SAFE rises between edges and passes two QUARTER flops, so the third edge after it launches the reset word.
     task automatic leave_safe(output logic [23:0] expected_word, output longint sum);
-        safe = 1'b1;
-        #(PERIOD * 2);
+        @(negedge quarter) #(PERIOD / 8) safe = 1'b1;
+        for (int n = 0; n < 3; n++) @(posedge quarter);
+        #1;
         if (ramped_integer !== 4'd15 || ramped_carries !== 4'b1111) begin
             ramp_failures++;
             $display("SAFE reset word I %h C %b, expected a step of 16", ramped_integer, ramped_carries);
@@ -380,6 +395,7 @@ module synth_tb;
         end
 
         $display("ramp_failures = %0d", ramp_failures);
+        $display("off_edge_changes = %0d", off_edge_changes);
         $display("dither_failures = %0d", dither_failures);
         $display("replay_failures = %0d", replay_failures);
         $display("failures = %0d", failures);
