@@ -74,7 +74,8 @@ wire_loads_report:
 
 # DATASHEET
 # RUN is a sign-off run folder, COMMIT the commit that it ran and RUN_COMMAND the command that made it.
-# The sheet and the tuning curves are written from the run alone, so a later run needs no other change.
+# The sheet, README's table of results and the tuning curves are written from the run alone, so a later
+# run needs no other change.
 RUN ?= build/signoff/gazfa
 RUN_COMMAND ?= bash .ci/run
 

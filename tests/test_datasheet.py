@@ -388,3 +388,52 @@ def test_a_command_log_is_read_before_a_run_log(tmp_path):
     (folder / "run.log").write_text("total_mw = 9\n")
     (folder / "command.log").write_text("total_mw = 2.5455\n")
     assert bare_run(tmp_path).value("power", "typical", "total_mw") == pytest.approx(2.5455)
+
+
+# README RESULTS
+README_TEXT = f"# GAZFA\n\nIntro.\n\n{datasheet.RESULTS_START}\nold table\n{datasheet.RESULTS_END}\n\nAfter.\n"
+
+
+def test_readme_results_from_the_same_run(run):
+    text, readme = datasheet.build(run, "25fe4fe", "bash .ci/run", configuration=CONFIGURATION, pending=PENDING,
+                                   readme=README_TEXT)
+    assert readme.startswith("# GAZFA\n\nIntro.\n\n") and readme.endswith("\n\nAfter.\n")
+    assert "old table" not in readme
+    assert "Run: bash .ci/run at commit 25fe4fe" in readme
+    line = next(line for line in readme.splitlines() if "`model.bandwidth_mhz`)" in line and "2.5 to 10" in line)
+    assert "| 5.089 MHz | 5.568 MHz | 4.955 MHz | +2.455 MHz (fast) | model |" in line
+    sheet_rows, readme_rows = row_table(text), readme_table(readme)
+    assert len(readme_rows) == len(sheet_rows) > 0
+    for sheet_row, readme_row in zip(sheet_rows, readme_rows):
+        assert readme_row[1:] == sheet_row[2:-1]
+
+
+@pytest.mark.parametrize("broken", [README_TEXT.replace(datasheet.RESULTS_END, ""),
+                                    README_TEXT.replace(datasheet.RESULTS_START, ""),
+                                    README_TEXT + datasheet.RESULTS_END + "\n"])
+def test_readme_without_one_results_block_fails(run, broken):
+    with pytest.raises(datasheet.DatasheetError, match="results block"):
+        datasheet.build(run, "25fe4fe", "bash .ci/run", configuration=CONFIGURATION, pending=PENDING, readme=broken)
+
+
+def row_table(text):
+    section = text.split("## Rows of the specification")[1].split("\n## ")[0]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
+            if line.startswith("| `")]
+
+
+def readme_table(text):
+    block = text.split(datasheet.RESULTS_START)[1].split(datasheet.RESULTS_END)[0]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in block.splitlines()
+            if line.startswith("| ") and "(`" in line]
+
+
+def test_repository_readme_and_datasheet_name_one_run():
+    readme, sheet_text = (ROOT / "README.md").read_text(), (ROOT / "doc" / "datasheet.md").read_text()
+    assert datasheet.RESULTS_START in readme and datasheet.RESULTS_END in readme, "README.md has no results block"
+    invocation = re.search(r"from a sign-off run folder: (python3 tools/datasheet.py .*?)\. Edit", sheet_text)
+    assert invocation and f"({invocation.group(1)})" in readme
+    sheet_rows, readme_rows = row_table(sheet_text), readme_table(readme)
+    assert len(sheet_rows) == len(readme_rows) > 0
+    for sheet_row, readme_row in zip(sheet_rows, readme_rows):
+        assert readme_row[1:] == sheet_row[2:-1], (sheet_row, readme_row)

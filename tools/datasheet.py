@@ -715,36 +715,42 @@ def operation_section(context):
     return lines
 
 
-def rows_section(context):
-    run, rows, names, pending = context["run"], context["rows"], context["corner_names"], context["pending"]
-    status = run.report["status"]
-    body, notes = [], []
-    for row in rows:
-        corners = row.get("corners", names)
-        key = f"gazfa:spec:{row['name']}"
-        values, cells, skipped = {}, [], []
-        for corner in names:
-            entry = run.values.get((row["name"], corner))
-            if entry is not None:
-                values[corner] = entry["value"]
-                cells.append(with_unit(check_against_log(context, row, corner, entry), row.get("unit", "")))
-            elif corner not in corners:
-                cells.append("not run")
-                skipped.append(corner)
-            elif key in pending:
-                cells.append("not measured")
-            else:
-                raise DatasheetError(f"row {row['name']}: no figure at {corner} in spec/values.csv")
-        if skipped:
-            notes.append(f"`{row['name']}` was not run at {' and '.join(skipped)}, because {row['reason']}.")
-        if values:
-            least, where = worst_margin(row, values)
-            margin_cell = with_unit(f"{least:+.4g}", row.get("unit", "")) + f" ({where})"
+def row_figures(context, row):
+    """Cells of one row at every corner, its worst margin, source and status, from the run."""
+    run, names, pending = context["run"], context["corner_names"], context["pending"]
+    corners = row.get("corners", names)
+    key = f"gazfa:spec:{row['name']}"
+    values, cells, skipped = {}, [], []
+    for corner in names:
+        entry = run.values.get((row["name"], corner))
+        if entry is not None:
+            values[corner] = entry["value"]
+            cells.append(with_unit(check_against_log(context, row, corner, entry), row.get("unit", "")))
+        elif corner not in corners:
+            cells.append("not run")
+            skipped.append(corner)
+        elif key in pending:
+            cells.append("not measured")
         else:
-            margin_cell = "none measured"
-        verdict = row_status(row, status, pending, key)
+            raise DatasheetError(f"row {row['name']}: no figure at {corner} in spec/values.csv")
+    if values:
+        least, where = worst_margin(row, values)
+        margin_cell = with_unit(f"{least:+.4g}", row.get("unit", "")) + f" ({where})"
+    else:
+        margin_cell = "none measured"
+    return {"cells": cells, "skipped": skipped, "margin": margin_cell, "source": source_of(row, run),
+            "status": row_status(row, run.report["status"], pending, key)}
+
+
+def rows_section(context):
+    body, notes = [], []
+    for row in context["rows"]:
+        figures = row_figures(context, row)
+        if figures["skipped"]:
+            notes.append(f"`{row['name']}` was not run at {' and '.join(figures['skipped'])}, because {row['reason']}.")
         name = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
-        body.append([name, row["about"], limit_text(row)] + cells + [margin_cell, source_of(row, run), verdict])
+        body.append([name, row["about"], limit_text(row)] + figures["cells"]
+                    + [figures["margin"], figures["source"], figures["status"]])
     lines = [
         "## Rows of the specification",
         "",
@@ -754,9 +760,39 @@ def rows_section(context):
         "is the sign-off run's own.",
         "",
     ]
-    lines += table(["Row", "Figure", "Limit"] + names + ["Worst margin", "Source", "Status"], body)
+    lines += table(["Row", "Figure", "Limit"] + context["corner_names"] + ["Worst margin", "Source", "Status"], body)
     lines += [""] + [f"- {note}" for note in notes] + [""]
     return lines
+
+
+# README RESULTS
+# README's table of results is written from the same run as the sheet, between these two lines.
+README = ROOT / "README.md"
+RESULTS_START = "<!-- results: written by tools/datasheet.py with the datasheet; edit the generator, not this table -->"
+RESULTS_END = "<!-- end of results -->"
+
+
+def results_table(context):
+    body = []
+    for row in context["rows"]:
+        figures = row_figures(context, row)
+        label = row["about"][0].upper() + row["about"][1:] + f" (`{row['figure']}`"
+        label += ", stretch)" if row.get("stretch") else ")"
+        body.append([label, limit_text(row)] + figures["cells"] + [figures["margin"], figures["source"]])
+    lines = [RESULTS_START, "",
+             f"Run: {context['command']} at commit {context['commit']} ({context['invocation']}).", ""]
+    lines += table(["Row", "Limit"] + [name.capitalize() for name in context["corner_names"]]
+                   + ["Worst margin", "Source"], body)
+    return lines + ["", RESULTS_END]
+
+
+def with_results(readme, context):
+    """README's text with its results block written anew; both marker lines must be there, once each."""
+    if readme.count(RESULTS_START) != 1 or readme.count(RESULTS_END) != 1:
+        raise DatasheetError("README.md must hold the results block's first and last lines once each")
+    head, rest = readme.split(RESULTS_START)
+    _, tail = rest.split(RESULTS_END)
+    return head + "\n".join(results_table(context)) + tail
 
 
 def check_against_log(context, row, corner, entry):
@@ -1239,7 +1275,8 @@ def write(context):
     return "\n".join(lines) + "\n"
 
 
-def build(folder, commit, command, configuration=None, pending=None, documents=None):
+def build(folder, commit, command, configuration=None, pending=None, documents=None, readme=None):
+    """The datasheet's text, and README's with its results written anew when readme is given."""
     corners, rows = read_configuration(configuration or ROOT / "signoff" / "gazfa.toml")
     names = [corner["name"] for corner in corners]
     run = Run(folder, names)
@@ -1251,7 +1288,9 @@ def build(folder, commit, command, configuration=None, pending=None, documents=N
     }
     context["invocation"] = (f"python3 tools/datasheet.py {context['run_shown']} --commit {commit} "
                              f"--command '{command}'")
-    return write(context)
+    if readme is None:
+        return write(context)
+    return write(context), with_results(readme, context)
 
 
 def shown_path(path):
@@ -1268,14 +1307,16 @@ def main(argv=None):
     parser.add_argument("--commit", required=True, help="commit of the run")
     parser.add_argument("--command", required=True, help="command that made the run, such as 'bash .ci/run'")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--readme", default=str(README), help="README whose results block is written from the same run")
     args = parser.parse_args(argv)
     try:
-        text = build(args.run, args.commit, args.command)
-    except DatasheetError as error:
+        text, readme = build(args.run, args.commit, args.command, readme=Path(args.readme).read_text())
+    except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(text)
-    print(f"wrote {args.output}", file=sys.stderr)
+    Path(args.readme).write_text(readme)
+    print(f"wrote {args.output} and the results of {args.readme}", file=sys.stderr)
     return 0
 
 

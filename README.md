@@ -24,52 +24,52 @@ REF --> PFD -UP/DN-> PUMP --VCTRL--> REGULATOR --VREG--> RING (4 NAND stages, BA
 
 ## Results
 
-Every figure below is from the schematic or from the behavioural model fitted to the schematic
-blocks at the corner, as the last column says. ASAP7 has no analog layout here, and the wire load
-{cwire} of 0.15 fF on every local net stands in for it. The corners are those of the
-specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and fast
-(ff, 0.735 V, -20 C, passives -15%/-10%). The mismatch column is the worst over fixed seeds at
-typical, in which every transistor of the IP carries its own threshold offset drawn from 30 mV /
-sqrt(nfin x L / 20 nm) (30 seeds of the spacing bench, 10 of the synth bench). Every figure of the
-corner and mismatch columns comes from one sign-off run: `bash .ci/run` in a fresh clone of commit
-90e011b on 8 cores (build/signoff/gazfa/spec/values.csv of that run, and each bench's output
-beside it), which ended SIGNOFF PASS with every row met and the four planted faults caught. Its
-figures equal those of the earlier run of commit e19d3b4 for every row that both ran. The flow
-rows are the same at commit c817f67, whose tighter budget to the pointer moves only the fast
-corner's setup slack, to +186.1 ps (doc/flow.md). The last
-column but one is the worst corner with every wire load doubled to 0.30 fF, from the runs of
-doc/wire_loads.rst at commit a5dbe73, made before the present regulator, toggle and pointer,
-except where a cell names another run.
+Every figure below is from the schematic, from the behavioural model fitted to the schematic blocks at
+the corner, from RTL or from the routed logic, as the last column says. ASAP7 has no analog layout
+here, and the wire load {cwire} of 0.15 fF on every local net stands in for it. The corners are those
+of the specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V, 110 C, passives +15%/+10%) and
+fast (ff, 0.735 V, -20 C, passives -15%/-10%). Rows under mismatch (spacing and synth) are the worst
+over fixed seeds at typical, in which every transistor of the IP carries its own threshold offset drawn
+from 30 mV / sqrt(nfin x L / 20 nm). The table is written with doc/datasheet.md from one sign-off run
+folder, which it names, and the datasheet gives the same rows with their status, the spread of the
+seeds, the crossings and the margins with every wire load doubled.
 
-| Figure | Limit | Typical | Slow | Fast | Mismatch (typical) | Wires doubled (worst) | Source |
-|---|---|---|---|---|---|---|---|
-| Cold start, RSTB to LOCKED, band search included (model.lock_us) | <= 3 us | 1.902 us | 1.774 us | 1.774 us | | 2.030 us | model [1] |
-| Shortest CLK_OUT period through cold start, relock and a lost reference (model.min_period_ps) | >= 490 ps | 499.3 ps | 498.1 ps | 499.5 ps | | 498.2 ps | model [1] |
-| Phase margin (model.phase_margin_deg) | >= 45 deg, 55 at typical | 66.2 deg | 64.5 deg | 65.6 deg | | 64.1 deg | model [1] |
-| Unity-gain frequency (model.bandwidth_mhz) | 2.5 to 10 MHz, 4 to 6 at typical | 5.09 MHz | 5.57 MHz | 4.96 MHz | | 4.95 to 5.52 MHz | model [1] |
-| Random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimate from device noise (model.jitter_ps) | <= 5 ps | 2.454 ps | 2.68 ps | 2.27 ps | | 2.96 ps | model [1] |
-| Fractional spur at FREQ 10.1 with an independent dither of +-0.1 (model.frac_spur_dbc, stretch) | <= -35 dBc | -47.55 dBc | -47.55 dBc | -47.55 dBc | | -20.05 dBc, missed (paired dither) | model [1] |
-| Relock after a forced relock, and after the reference returns | | 1.93, 1.81 us | 1.80, 1.81 us | 2.06, 2.06 us | | | model [1] |
-| VCTRL droop over 1 us without REF (review F5) | < 5 mV | 4.14 mV | 4.09 mV | 4.63 mV | | | model [1] |
-| Lock held through a ramp from -20 C to 110 C after a cold lock | 1 | 1 | 1 | 1 | | | model [1] |
-| Closed loop on transistors settles from a 30 ps phase step, within 5 ps over the last 20 cycles (loop.locked) | 1 | 1 (worst 3.06 ps) | 1 (worst 2.64 ps) | 1 (worst 3.60 ps) | | 1 (worst 2.77 ps) | schematic [2] |
-| Reference spur of the 2.5 GHz output (loop.ref_spur_dbc) | <= -35 dBc | -77.2 dBc | -77.3 dBc | -80.7 dBc | | -84.9 dBc | schematic [2] |
-| Largest difference of the fitted model's step response, of its peak (loop.model_error_pct) | <= 20% | 10.0% | 10.7% | 4.5% | | 11.6% | schematic and model [2] |
-| 2.5 GHz inside two adjacent bands, least distance to an edge (ring.band_overlap_pct) | >= 0% | 43.6% | 33.8% | 49.8% | | 33.9% | schematic [3] |
-| Least reach of any band from VHOLD (ring.band_reach_pct, project row) | >= 11% | 45.0% | 36.9% | 48.9% | | 36.2% | schematic [3] |
-| Adjacent-phase spacing error at 2.5 GHz, untrimmed (spacing.error_ps; typical without mismatch) | <= 4 ps | row over the seeds | row at typical | row at typical | 2.97 ps over 30 seeds | 3.22 ps (seed 1, ph2 to ph3) | schematic [6] |
-| Systematic adjacent-phase spacing error (ring.systematic_spacing_ps, project row) | <= 0.5 ps | 0.000 ps | 0.001 ps | 0.001 ps | | 0.002 ps | schematic [3] |
-| Regulator phase margin, worst over the loads from no load to band 0 at the window top (regulator.phase_margin_deg, project row) | >= 45 deg | 56.8 deg | 58.4 deg | 53.1 deg | | 56.8 deg (typical, present circuits) | schematic [8] |
-| CLK_OUT edges without a mux edge, or high or low times under 245 ps, after RSTB rises (synth_release.reset_release_faults, project row) | 0 | 0 | recorded run, 0 | recorded run, 0 | | 0 (typical, present circuits) |
-| Band bits 1 to 3 against their binary share of the bit-0 period step at VREG 0.425 V (band_weights.weight_error_pct, project row) | <= 20% | 8.33% | 8.21% | 10.28% | | 15.42% (fast, plain ngspice runs of the deck, doc/planted_faults.md) | schematic [9] |
-| Shortest CLK_OUT period, FREQ 10.0 to 15.5 to 10.0 and 11.5 to 12.5 to 11.5 (synth.min_period_ps) | >= 490 ps | row over the seeds | row at typical | row at typical | 497.31 ps over 10 seeds (seed 1) | 496.43 ps (seed 4) | schematic [4] |
-| Output cycles from hand-off to the new period (synth.switch_cycles) | <= 1 | row over the seeds | row at typical | row at typical | 1 over 10 seeds | 1 | schematic [4] |
-| Whole IP at 2.0 GHz out (FREQ 10.0), logic included (power.total_mw) | <= 14 mW (9 stretch) | 2.55 mW | row at typical | row at typical | | 1.99 mW (logic from Yosys, commit a5dbe73) | schematic and OpenSTA [7] |
-| Self-checking logic bench, every case around the behavioural loop (logic.failures) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
-| Outputs unknown after reset, from X and fixed-seed random states (logic.unknown_outputs) | 0 | 0 | no corner | no corner | | no wire | RTL [5] |
-| Worst setup slack of the routed logic, slow and fast libraries with a 5% derate (flow.setup_slack_ns) | >= 0 | +43.2 ps (slow) | +43.2 ps | +213.6 ps | | | routed layout [11] |
-| Worst hold slack of the routed logic (flow.hold_slack_ns) | >= 0 | +19.9 ps (fast) | +47.3 ps | +19.9 ps | | | routed layout [11] |
-| Detailed router's violations of the routed logic (flow.violations) | 0 | 0 | no corner | no corner | | | routed layout [11] |
+<!-- results: written by tools/datasheet.py with the datasheet; edit the generator, not this table -->
+
+Run: bash .ci/run at commit 90e011b (python3 tools/datasheet.py build/signoff/gazfa --commit 90e011b --command 'bash .ci/run').
+
+| Row | Limit | Typical | Slow | Fast | Worst margin | Source |
+|---|---|---|---|---|---|---|
+| 2.5 GHz inside two adjacent bands: least distance to an edge of either band, of 2.5 GHz (`ring.band_overlap_pct`) | >= 0 % | 43.624 % | 33.773 % | 49.820 % | +33.77 % (slow) | schematic |
+| Worst adjacent-phase spacing error at the buffer outputs, untrimmed, over the mismatch seeds (`spacing.error_ps`) | <= 4 ps | 2.969 ps | not run | not run | +1.031 ps (typical) | schematic |
+| Shortest output period with FREQ stepped 10.0 to 15.5 to 10.0, over the mismatch seeds (`synth.min_period_ps`) | >= 490 ps | 497.31 ps | not run | not run | +7.31 ps (typical) | schematic |
+| Output cycles from the hand-off of a new word until the period is the new word's (`synth.switch_cycles`) | <= 1 cycles | 1 cycles | not run | not run | +0 cycles (typical) | schematic |
+| Whole IP at 2.0 GHz output, logic included (`power.total_mw`) | <= 14 mW | 2.5455 mW | not run | not run | +11.45 mW (typical) | schematic and OpenSTA |
+| Whole IP at 2.0 GHz output, logic included (`power.total_mw`, stretch) | <= 9 mW | 2.5455 mW | not run | not run | +6.454 mW (typical) | schematic and OpenSTA |
+| Cold-start lock with band search, behavioural model fitted at the corner (`model.lock_us`) | <= 3 us | 1.902 us | 1.774 us | 1.774 us | +1.098 us (typical) | model |
+| Rms random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimated from simulated device noise (`model.jitter_ps`) | <= 5 ps | 2.454 ps | 2.676 ps | 2.267 ps | +2.324 ps (slow) | model |
+| Open-loop phase margin (`model.phase_margin_deg`) | >= 45 deg | 66.15 deg | 64.52 deg | 65.6 deg | +19.52 deg (slow) | model |
+| Open-loop phase margin (`model.phase_margin_deg`) | >= 55 deg | 66.15 deg | not run | not run | +11.15 deg (typical) | model |
+| Open-loop unity-gain frequency (`model.bandwidth_mhz`) | 2.5 to 10 MHz | 5.089 MHz | 5.568 MHz | 4.955 MHz | +2.455 MHz (fast) | model |
+| Open-loop unity-gain frequency (`model.bandwidth_mhz`) | 4 to 6 MHz | 5.089 MHz | not run | not run | +0.911 MHz (typical) | model |
+| Shortest output period through cold start, relock and a lost reference, logic co-simulated (`model.min_period_ps`) | >= 490 ps | 499.3 ps | 498.1 ps | 499.5 ps | +8.1 ps (slow) | model |
+| FREQ 10.1 with a uniform dither of +-0.1 added to the fraction each cycle (`model.frac_spur_dbc`, stretch) | <= -35 dBc | -47.55 dBc | -47.55 dBc | -47.55 dBc | +12.55 dBc (typical) | model |
+| Closed loop on transistors settles from preset codes and a phase error (`loop.locked`) | >= 1 | 1 | not run | not run | +0 (typical) | schematic |
+| Closed loop on transistors settles from preset codes and a phase error (`loop.locked`) | >= 1 | 1 | 1 | 1 | +0 (typical) | schematic |
+| Reference spur of the 2.5 GHz output in the transistor loop run (`loop.ref_spur_dbc`) | <= -35 dBc | -77.23 dBc | -77.27 dBc | -80.69 dBc | +42.23 dBc (typical) | schematic |
+| Largest difference of the model's phase-step response from the transistors', of the response's peak (`loop.model_error_pct`) | <= 20 % | 9.960 % | 10.669 % | 4.519 % | +9.331 % (slow) | schematic and model |
+| Self-checking bench around the loop model, calibration failure case included (`logic.failures`) | <= 0 | 0 | not run | not run | +0 (typical) | RTL |
+| Outputs that are unknown after reset, in Icarus (`logic.unknown_outputs`) | <= 0 | 0 | not run | not run | +0 (typical) | RTL |
+| Worst setup slack of the routed logic over the slow and fast corners (`flow.setup_slack_ns`) | >= 0 ns | 0.0432 ns | not run | not run | +0.0432 ns (typical) | routed layout |
+| Worst hold slack of the routed logic over the slow and fast corners (`flow.hold_slack_ns`) | >= 0 ns | 0.0199 ns | not run | not run | +0.0199 ns (typical) | routed layout |
+| Router and design-rule violations of the routed logic (`flow.violations`) | <= 0 | 0 | not run | not run | +0 (typical) | routed layout |
+| Least reach of any band from its frequency at VHOLD to either end of the control window (`ring.band_reach_pct`) | >= 11 % | 44.966 % | 36.900 % | 48.929 % | +25.9 % (slow) | schematic |
+| Worst adjacent-phase spacing error at the buffer outputs without mismatch, at 2.5 GHz (`ring.systematic_spacing_ps`) | <= 0.5 ps | 0.000 ps | 0.001 ps | 0.001 ps | +0.499 ps (slow) | schematic |
+| Regulator loop phase margin, worst over the loads from a stopped ring to the fastest band (`regulator.phase_margin_deg`) | >= 45 deg | 56.8 deg | 58.4 deg | 53.1 deg | +8.1 deg (fast) | schematic |
+| CLK_OUT edges without a mux edge, or high or low times under 245 ps, after RSTB rises (`synth_release.reset_release_faults`) | <= 0 | 0 | not run | not run | +0 (typical) | schematic |
+| Largest error of the period step of band bits 1 to 3 against its binary share of the bit-0 step, VREG at 0.425 V (`band_weights.weight_error_pct`) | <= 20 % | 8.335 % | 8.213 % | 10.28 % | +9.72 % (fast) | schematic |
+
+<!-- end of results -->
 
 Runs, each a bench of that sign-off run (`signoff run -j 14 signoff/gazfa.toml` under `make
 check`), which `signoff sim signoff/gazfa.toml BENCH --corner CORNER` or `make BENCH CORNER=...`
