@@ -23,10 +23,15 @@ test: setup osdi
 # the two pools. doc/ci_timing.rst gives the load plan.
 SLOTS ?= 14
 
+# GNU time counts the CPU of signoff and of every process that it ran and waited for, benches and
+# planted faults alike, which the sign-off's budget of CPU minutes is held to.
+GNU_TIME ?= /usr/bin/time
+
 check: setup osdi
-	@mkdir -p build; status=0; unset GAZFA_WORKERS; \
+	@mkdir -p build; status=0; unset GAZFA_WORKERS; rm -f build/signoff_time.txt; \
 	$(PYTHON) -m pytest -q tests > build/unit_tests.log 2>&1 & tests=$$!; \
-	signoff run -j $(SLOTS) signoff/gazfa.toml || status=$$?; \
+	$(GNU_TIME) -f '%e %U %S' -o build/signoff_time.txt signoff run -j $(SLOTS) signoff/gazfa.toml || status=$$?; \
+	echo; $(PYTHON) tools/ci_timing.py cpu build/signoff_time.txt || status=1; \
 	echo; echo "Unit tests:"; \
 	if wait $$tests; then tail -n 3 build/unit_tests.log; else status=1; cat build/unit_tests.log; fi; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; exit $$status

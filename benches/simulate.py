@@ -1,8 +1,11 @@
 """ngspice runs for the command benches, with the checks that a batch run needs."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +20,28 @@ VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU ACCOUNT
+def cpu_minutes():
+    """CPU minutes of this process and of every child process that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def print_cpu_minutes():
+    print(f"bench_cpu_min = {cpu_minutes():.3f}", flush=True)
+
+
+def started_as_bench(script):
+    return bool(script) and Path(script).resolve().parent == Path(__file__).resolve().parent
+
+
+# A bench started as a script prints its CPU minutes as it exits, failed or not, so that every
+# run's minutes stand in its log. A bench started by another one is counted in the other's minutes.
+if started_as_bench(sys.argv[0] if sys.argv else "") and "GAZFA_BENCH_PID" not in os.environ:
+    os.environ["GAZFA_BENCH_PID"] = str(os.getpid())
+    atexit.register(print_cpu_minutes)
 
 
 def header_lines():

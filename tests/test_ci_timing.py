@@ -121,7 +121,7 @@ def test_headroom_flags_under_two_and_a_half_in_either_order():
         assert [row[:2] for row in rows] == [("ring", "slow"), ("loop", "fast"), ("logic", "typical")]
         assert rows[0][4] == pytest.approx(45 / 29.4) and rows[1][4] == pytest.approx(2.5)
     table = ci_timing.list_tables(ci_timing.run_table(rows))[0]
-    assert [row[5] for row in table[1:]] == ["yes", "", ""]
+    assert [row[6] for row in table[1:]] == ["yes", "", ""]
     assert "1 of 3 runs have a time-out under 2.5 times" in ci_timing.document(rows, "a run", 41)
 
 
@@ -207,7 +207,7 @@ def test_fault_minutes_of_a_rerun_and_of_a_command(tmp_path):
     found = ci_timing.fault_minutes(tmp_path)
     assert found == {("pump_ratio", "model", "typical"): pytest.approx(12), ("band_bit", "command", ""): pytest.approx(3)}
     table = ci_timing.fault_table(found, {"model": 30.0})
-    assert "   * - pump_ratio\n     - model\n     - typical\n     - 12.0\n     - 30\n     - 2.50" in table
+    assert "   * - pump_ratio\n     - model\n     - typical\n     - 12.0\n     - \n     - 30\n     - 2.50" in table
 
 
 def test_a_fault_folder_without_a_run_or_a_bench_without_time_out_fails(tmp_path):
@@ -238,3 +238,99 @@ def test_a_deck_bench_is_timed_from_its_run_log(tmp_path):
     (folder / "run.log").write_text("weight_error_pct = 10.3\n")
     os.utime(folder / "run.log", (1000.0 + 57, 1000.0 + 57))
     assert ci_timing.run_minutes(tmp_path) == {("band_weights", "fast"): pytest.approx(0.95)}
+
+
+# CPU MINUTES
+def cpu_folder(spec, bench, corner, text, log="command.log"):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    (folder / f"{log}.cmd").write_text("cd x && run\n")
+    (folder / log).write_text(text)
+    return folder
+
+
+def test_cpu_minutes_of_a_command_bench_and_a_deck_bench(tmp_path):
+    cpu_folder(tmp_path, "loop", "fast", "locked = 1\nbench_cpu_min = 3.000\nloop bench: done\nbench_cpu_min = 12.500\n")
+    cpu_folder(tmp_path, "band_weights", "slow", "weight_error_pct = 8.2\n\nTotal analysis time (seconds) = 30.6\n"
+               "\nTotal elapsed time (seconds) = 31.2 \n", log="run.log")
+    assert ci_timing.run_cpu(tmp_path) == {("loop", "fast"): pytest.approx(12.5),
+                                           ("band_weights", "slow"): pytest.approx(0.51)}
+
+
+def test_a_run_without_a_cpu_print_or_with_a_garbled_one_fails(tmp_path):
+    cpu_folder(tmp_path, "ring", "slow", "band_overlap_pct = 33.8\n")
+    with pytest.raises(ci_timing.TimingError, match="no CPU time"):
+        ci_timing.run_cpu(tmp_path)
+    (tmp_path / "ring" / "slow" / "command.log").write_text("bench_cpu_min = many\n")
+    with pytest.raises(ci_timing.TimingError, match="no CPU time"):
+        ci_timing.run_cpu(tmp_path)
+    (tmp_path / "ring" / "slow" / "command.log").write_text("bench_cpu_min = 0\n")
+    with pytest.raises(ci_timing.TimingError, match="0.0 CPU minutes"):
+        ci_timing.run_cpu(tmp_path)
+    deck = cpu_folder(tmp_path, "band_weights", "fast", "Total elapsed time (seconds) = 31.2\n", log="run.log")
+    (tmp_path / "ring" / "slow" / "command.log").write_text("bench_cpu_min = 9\n")
+    with pytest.raises(ci_timing.TimingError, match="band_weights"):
+        ci_timing.run_cpu(tmp_path)
+    (deck / "run.log").unlink()
+    with pytest.raises(ci_timing.TimingError, match="missing"):
+        ci_timing.run_cpu(tmp_path)
+
+
+def test_cpu_minutes_of_the_faults(tmp_path):
+    cpu_folder(tmp_path / "pump_bias_diode" / "run" / "spec", "model", "typical", "bench_cpu_min = 19.25\n")
+    cpu_folder(tmp_path / "ring_band_bit" / "run" / "spec", "band_weights", "fast", "Total analysis time (seconds) = 60\n",
+               log="run.log")
+    assert ci_timing.fault_cpu(tmp_path) == {("pump_bias_diode", "model", "typical"): pytest.approx(19.25),
+                                             ("ring_band_bit", "band_weights", "fast"): pytest.approx(1.0)}
+    (tmp_path / "own").mkdir()
+    (tmp_path / "own" / "command.log").write_text("caught\n")
+    with pytest.raises(ci_timing.TimingError, match="no CPU time"):
+        ci_timing.fault_cpu(tmp_path)
+
+
+def test_the_run_table_and_the_totals_against_the_budget():
+    found = {("ring", "slow"): 29.4, ("loop", "fast"): 40.0}
+    cpu = {("ring", "slow"): 9.5, ("loop", "fast"): 14.25}
+    rows = ci_timing.headroom(found, {"ring": 75, "loop": 100}, cpu)
+    table = ci_timing.list_tables(ci_timing.run_table(rows))[0]
+    assert table[0][3] == "CPU minutes" and [row[3] for row in table[1:]] == ["14.2", "9.5"]
+    faults = {("pump_bias_diode", "model", "typical"): 12.0}
+    text = ci_timing.document(rows, "a run", 41, faults=faults, limits={"ring": 75, "loop": 100, "model": 180},
+                              fault_cpus={("pump_bias_diode", "model", "typical"): 220.0})
+    assert "took 23.8 CPU minutes and the planted faults' runs 220.0, 243.8 in all, 3.8 over the budget of 240" in text
+    text = ci_timing.document(rows, "a run", 41, faults=faults, limits={"ring": 75, "loop": 100, "model": 180},
+                              fault_cpus={("pump_bias_diode", "model", "typical"): 20.0}, whole_cpu=45.04)
+    assert "43.8 in all, within the budget of 240" in text and "counted 45.0 CPU minutes" in text
+    with pytest.raises(ci_timing.TimingError, match="no CPU minutes"):
+        ci_timing.headroom(found, {"ring": 75, "loop": 100}, {("ring", "slow"): 9.5})
+
+
+def test_cpu_of_the_whole_sign_off_from_gnu_time(tmp_path):
+    path = tmp_path / "signoff_time.txt"
+    path.write_text("Command exited with non-zero status 1\n2520.00 13200.50 199.50\n")
+    wall, cpu = ci_timing.signoff_cpu(path)
+    assert wall == pytest.approx(42) and cpu == pytest.approx(223.3333, abs=1e-3)
+    assert ci_timing.cpu_line(wall, cpu) == ("Sign-off: 223.3 CPU minutes (within the budget of 240) in 42.0 minutes "
+                                             "of wall")
+    assert "16.7 over the budget" in ci_timing.cpu_line(42.0, 256.7)
+    assert ci_timing.main(["cpu", str(path)]) == 0
+    for text in ("", "2520.00 13200.50\n", "Command terminated by signal 9\n"):
+        path.write_text(text)
+        with pytest.raises(ci_timing.TimingError):
+            ci_timing.signoff_cpu(path)
+    assert ci_timing.main(["cpu", str(path)]) == 1
+    with pytest.raises(ci_timing.TimingError, match="missing"):
+        ci_timing.signoff_cpu(tmp_path / "none.txt")
+
+
+def test_planned_cpu_of_benches_and_faults_leaves_out_the_unit_tests():
+    plan = {"runs": [{"name": "unit tests", "single": 2.3, "outside": True, "source": "x"},
+                     {"name": "spacing typical", "single": 5.0, "seeds": 30, "seed_minutes": 0.9, "pool": "spacing",
+                      "source": "x"},
+                     {"name": "loop fast", "single": 12.0, "source": "x"},
+                     {"name": "fault model typical", "single": 19.0, "after": True, "source": "x"}],
+            "settings": [{"name": "a", "slots": 4, "spacing": 2}]}
+    assert ci_timing.plan_cpu(plan) == (pytest.approx(44.0), pytest.approx(19.0))
+    text = "\n".join(ci_timing.plan_section(plan))
+    assert "the benches need 44.0 CPU minutes and the planted faults 19.0, 63.0 in all" in text
+    assert "(within it)" in text

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -119,3 +121,35 @@ def test_missing_wrdata_fails(tmp_path):
     (tmp_path / "odd.txt").write_text("0 1 2\n1 2 3\n")
     with pytest.raises(simulate.SimulationError):
         simulate.read_wrdata(tmp_path / "odd.txt")
+
+
+# CPU ACCOUNT
+BUSY = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+
+
+def test_cpu_minutes_count_a_child_that_was_waited_for():
+    before = simulate.cpu_minutes()
+    subprocess.run([sys.executable, "-c", BUSY.format(seconds=0.6)], check=True)
+    used = (simulate.cpu_minutes() - before) * 60
+    assert 0.55 < used < 0.9
+
+
+def test_a_bench_prints_its_minutes_as_it_exits_even_when_it_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_") and key != "GAZFA_BENCH_PID"}
+    script = Path(simulate.__file__).with_name("loop.py")
+    result = subprocess.run([sys.executable, str(script)], env=environment, cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    lines = result.stdout.strip().splitlines()
+    assert lines and lines[-1].startswith("bench_cpu_min = ")
+    assert 0 < float(lines[-1].split("=")[1]) < 1
+    nested = subprocess.run([sys.executable, str(script)], env=environment | {"GAZFA_BENCH_PID": "1"}, cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert nested.returncode != 0 and "bench_cpu_min" not in nested.stdout
+
+
+def test_only_a_script_of_the_benches_counts_as_a_bench():
+    benches = Path(simulate.__file__).parent
+    assert simulate.started_as_bench(str(benches / "ring.py"))
+    assert not simulate.started_as_bench(str(benches.parent / "tools" / "hand_run.py"))
+    assert not simulate.started_as_bench("")

@@ -14,6 +14,7 @@ HEADROOM = 2.5                # least time-out over quiet wall time
 CORES = 8
 RUNNABLE = 2 * CORES          # most runnable processes that make check may hold
 CI_MINUTES = 60
+CPU_BUDGET = 240              # CPU minutes of the whole sign-off, 30 minutes of the 8 cores
 NORMAL_WEIGHT = 1024          # scheduler weights at nice 0 and at nice 5, where the seed pools run
 SEED_WEIGHT = 335
 STEP = 0.02                   # minutes, of the load plan
@@ -63,6 +64,75 @@ def fault_minutes(faults):
         else:
             raise TimingError(f"{folder} holds neither a rerun sign-off nor a command log")
     return found
+
+
+# CPU MINUTES
+BENCH_CPU = re.compile(r"(?m)^bench_cpu_min\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+DECK_CPU = re.compile(r"(?m)^Total analysis time \(seconds\)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def log_cpu(log):
+    """CPU minutes of one run from its log: the last bench_cpu_min that a command bench printed as it
+    exited, or for a deck bench ngspice's own analysis time, which is its user CPU time."""
+    log = Path(log)
+    if not log.is_file():
+        raise TimingError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    found = BENCH_CPU.findall(text) if log.name == "command.log" else [str(float(value) / 60) for value in DECK_CPU.findall(text)]
+    if not found:
+        raise TimingError(f"{log} gives no CPU time")
+    minutes = float(found[-1])
+    if not minutes > 0:
+        raise TimingError(f"{log} gives {minutes} CPU minutes")
+    return minutes
+
+
+def run_cpu(spec):
+    """CPU minutes of each (bench, corner) run, from its log."""
+    found = {}
+    for command in sorted([*Path(spec).glob("*/*/command.log.cmd"), *Path(spec).glob("*/*/run.log.cmd")]):
+        found[command.parent.parent.name, command.parent.name] = log_cpu(command.with_suffix(""))
+    if not found:
+        raise TimingError(f"no run folder with a command log under {spec}")
+    return found
+
+
+def fault_cpu(faults):
+    """CPU minutes of each planted fault's runs, keyed as fault_minutes keys them."""
+    found = {}
+    folders = sorted(path for path in Path(faults).glob("*") if path.is_dir())
+    if not folders:
+        raise TimingError(f"no fault folder under {faults}")
+    for folder in folders:
+        if (folder / "run" / "spec").is_dir():
+            for (bench, corner), minutes in run_cpu(folder / "run" / "spec").items():
+                found[folder.name, bench, corner] = minutes
+        else:
+            found[folder.name, "command", ""] = log_cpu(folder / "command.log")
+    return found
+
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+))"
+TIMED = re.compile(rf"^\s*{NUMBER}\s+{NUMBER}\s+{NUMBER}\s*$")
+
+
+def signoff_cpu(path):
+    """Wall and CPU minutes of the whole sign-off from GNU time's "%e %U %S" line, which counts every
+    process that signoff waited for, and every process that those waited for in turn."""
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    match = TIMED.match(lines[-1]) if lines else None
+    if not match:
+        raise TimingError(f"{path} does not end in a line of wall, user and system seconds")
+    wall, user, system = (float(value) for value in match.groups())
+    return wall / 60, (user + system) / 60
+
+
+def cpu_line(wall, cpu, budget=CPU_BUDGET):
+    verdict = "within" if cpu <= budget else f"{cpu - budget:.1f} over"
+    return f"Sign-off: {cpu:.1f} CPU minutes ({verdict} the budget of {budget}) in {wall:.1f} minutes of wall"
 
 
 ROW = re.compile(r"^   \* - (.*)$")
@@ -137,15 +207,18 @@ def time_outs(path=ROOT / "signoff" / "gazfa.toml"):
     return found
 
 
-def headroom(found, limits):
-    """(bench, corner, wall, time-out, time-out over wall) of every run, the least headroom first."""
+def headroom(found, limits, cpu=None):
+    """(bench, corner, wall, time-out, time-out over wall, CPU) of every run, the least headroom first.
+    CPU is None where no CPU minutes are given."""
     rows = []
     for (bench, corner), wall in found.items():
         if bench not in limits:
             raise TimingError(f"bench {bench} ran but has no time-out in the configuration")
         if not wall > 0:
             raise TimingError(f"{bench} at {corner} has a wall time of {wall}")
-        rows.append((bench, corner, wall, limits[bench], limits[bench] / wall))
+        if cpu is not None and (bench, corner) not in cpu:
+            raise TimingError(f"{bench} at {corner} has no CPU minutes")
+        rows.append((bench, corner, wall, limits[bench], limits[bench] / wall, cpu[bench, corner] if cpu else None))
     order = {corner: k for k, corner in enumerate(CORNERS)}
     return sorted(rows, key=lambda row: (row[4], row[0], order.get(row[1], len(order))))
 
@@ -159,9 +232,10 @@ def list_table(header, rows):
 
 
 def run_table(rows):
-    cells = [[bench, corner, f"{wall:.1f}", f"{limit:.0f}", f"{ratio:.2f}", "yes" if ratio < HEADROOM else ""]
-             for bench, corner, wall, limit, ratio in rows]
-    return list_table(["Bench", "Corner", "Wall minutes", "Time-out minutes", "Time-out over wall",
+    cells = [[bench, corner, f"{wall:.1f}", "" if cpu is None else f"{cpu:.1f}", f"{limit:.0f}", f"{ratio:.2f}",
+              "yes" if ratio < HEADROOM else ""]
+             for bench, corner, wall, limit, ratio, cpu in rows]
+    return list_table(["Bench", "Corner", "Wall minutes", "CPU minutes", "Time-out minutes", "Time-out over wall",
                        f"Under {HEADROOM:g}x"], cells)
 
 
@@ -270,8 +344,23 @@ def whole_plan(plan, setting, new=True):
     return ended, whole, peak
 
 
+def plan_cpu(plan):
+    """Planned CPU minutes of the benches' runs and of the faults' runs, the unit tests left out."""
+    benches = faults = 0.0
+    for run in plan["runs"]:
+        if run.get("outside"):
+            continue
+        minutes = run["single"] + run.get("seeds", 0) * run.get("seed_minutes", 0)
+        if run.get("after"):
+            faults += minutes
+        else:
+            benches += minutes
+    return benches, faults
+
+
 def plan_section(plan, recorded=None, limits=None):
     runs = plan["runs"]
+    benches, faults = plan_cpu(plan)
     text = ["Load plan", "---------", "",
             f"``make check`` must finish under {CI_MINUTES} minutes on {CORES} cores and hold no more than "
             f"{RUNNABLE} runnable processes,",
@@ -289,6 +378,11 @@ def plan_section(plan, recorded=None, limits=None):
             "",
             "Runs marked new are not in the recorded sign-off, and their minutes are estimates. Each setting",
             "is planned with every run and, to check the model against the recorded run, without the new ones.",
+            "",
+            f"By this plan the benches need {benches:.1f} CPU minutes and the planted faults {faults:.1f}, "
+            f"{benches + faults:.1f} in all",
+            f"against the sign-off's budget of {CPU_BUDGET}"
+            + (" (within it)." if benches + faults <= CPU_BUDGET else f", {benches + faults - CPU_BUDGET:.1f} over it."),
             ""]
     rows, walls, ends = [], {}, {}
     for setting in plan["settings"]:
@@ -364,21 +458,40 @@ def needed_time_outs(plan, planned, recorded, factor=1.0):
 
 
 # DOCUMENT
-def fault_table(found, limits):
+def fault_table(found, limits, cpu=None):
     """The faults' runs with the time-out of the bench that each reruns; a command of its own has signoff's."""
     cells = []
-    for (fault, bench, corner), wall in sorted(found.items()):
+    for key, wall in sorted(found.items()):
+        fault, bench, corner = key
+        if cpu is not None and key not in cpu:
+            raise TimingError(f"fault {fault} at {corner or 'its command'} has no CPU minutes")
+        minutes = f"{cpu[key]:.1f}" if cpu is not None else ""
         if bench == "command":
-            cells.append([fault, "own command", "", f"{wall:.1f}", "signoff's", ""])
+            cells.append([fault, "own command", "", f"{wall:.1f}", minutes, "signoff's", ""])
             continue
         if bench not in limits:
             raise TimingError(f"fault {fault} reran bench {bench}, which has no time-out in the configuration")
         ratio = limits[bench] / wall if wall > 0 else math.inf
-        cells.append([fault, bench, corner, f"{wall:.1f}", f"{limits[bench]:.0f}", f"{ratio:.2f}"])
-    return list_table(["Fault", "Rerun", "Corner", "Wall minutes", "Time-out minutes", "Time-out over wall"], cells)
+        cells.append([fault, bench, corner, f"{wall:.1f}", minutes, f"{limits[bench]:.0f}", f"{ratio:.2f}"])
+    return list_table(["Fault", "Rerun", "Corner", "Wall minutes", "CPU minutes", "Time-out minutes",
+                       "Time-out over wall"], cells)
 
 
-def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.py", faults=None, limits=None):
+def cpu_text(benches, faults, whole=None, budget=CPU_BUDGET):
+    """Sentences on the CPU minutes of the benches and the faults against the budget."""
+    total = benches + faults
+    verdict = (f"within the budget of {budget}" if total <= budget
+               else f"{total - budget:.1f} over the budget of {budget}")
+    text = (f"The benches' runs took {benches:.1f} CPU minutes and the planted faults' runs {faults:.1f}, "
+            f"{total:.1f} in all, {verdict}.")
+    if whole is not None:
+        text += (f" GNU time counted {whole:.1f} CPU minutes for the whole of ``signoff run``, its own process and "
+                 f"every process that it ran.")
+    return text
+
+
+def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.py", faults=None, limits=None,
+             fault_cpus=None, whole_cpu=None):
     least = rows[0]
     flagged = [row for row in rows if row[4] < HEADROOM]
     longest = max(rows, key=lambda row: row[2])
@@ -392,7 +505,11 @@ def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.
         "synth benches, and the runs share the machine's 8 cores. A run's wall time is taken from the start",
         "of the run to the last line of its log. Its time-out is the bench's minutes in signoff/gazfa.toml,",
         f"which must be at least {HEADROOM:g} times the wall time of the quiet run, because anything else on",
-        "the machine stretches every run.",
+        "the machine stretches every run. A command bench prints its CPU minutes as it exits (bench_cpu_min,",
+        "its own process and every child that it waited for), and a deck bench's CPU minutes are ngspice's own",
+        "analysis time, its user CPU time. The sign-off is budgeted by its CPU minutes, at most "
+        f"{CPU_BUDGET} ({CPU_BUDGET // CORES} minutes",
+        f"of the {CORES} cores), since its wall time depends on whatever else the machine runs.",
         "",
         f"Run: {run}. The table is written by ``{command}``.",
         "",
@@ -408,11 +525,24 @@ def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.
     if faults:
         lines += ["", "Each planted fault runs once every bench has ended, in a copy of the project, and reruns the bench of",
                   "the row that must catch it at that row's corner, or a command of its own, so its wall time adds to",
-                  "the sign-off's:", "", fault_table(faults, limits), ""]
+                  "the sign-off's:", "", fault_table(faults, limits, fault_cpus), ""]
+    if all(row[5] is not None for row in rows) and (not faults or fault_cpus is not None):
+        lines += ["", cpu_text(sum(row[5] for row in rows), sum((fault_cpus or {}).values()), whole_cpu)]
     return "\n".join(lines + ["", *plan_text]).rstrip() + "\n"
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["cpu"]:
+        if len(argv) != 2:
+            print("ci_timing: give GNU time's output file after cpu", file=sys.stderr)
+            return 1
+        try:
+            print(cpu_line(*signoff_cpu(argv[1])))
+        except TimingError as failure:
+            print(f"ci_timing: {failure}", file=sys.stderr)
+            return 1
+        return 0
     parser = argparse.ArgumentParser(description=__doc__)
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--spec", type=Path, help="the sign-off run's spec folder, build/signoff/gazfa/spec")
@@ -420,18 +550,22 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="what was run, for the text")
     parser.add_argument("--elapsed", required=True, type=int, help="minutes that .ci/run printed")
     parser.add_argument("--faults", type=Path, help="the sign-off run's faults folder, build/signoff/gazfa/faults")
+    parser.add_argument("--signoff-time", type=Path, help="GNU time's output for the whole sign-off, build/signoff_time.txt")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "gazfa.toml")
     parser.add_argument("--plan", type=Path, help="a load plan (TOML) to compute and add")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "ci_timing.rst")
     args = parser.parse_args(argv)
     try:
         found = run_minutes(args.spec) if args.spec else recorded_minutes(args.recorded)
+        cpu = run_cpu(args.spec) if args.spec else None
         limits = time_outs(args.config)
-        rows = headroom(found, limits)
+        rows = headroom(found, limits, cpu)
         plan_text = plan_section(read_plan(args.plan), found, limits) if args.plan else ()
-        command = shlex.join(["python3", "tools/ci_timing.py", *(argv if argv is not None else sys.argv[1:])])
+        command = shlex.join(["python3", "tools/ci_timing.py", *argv])
         faults = fault_minutes(args.faults) if args.faults else None
-        args.out.write_text(document(rows, args.run, args.elapsed, plan_text, command, faults, limits))
+        fault_cpus = fault_cpu(args.faults) if args.faults and args.spec else None
+        whole = signoff_cpu(args.signoff_time)[1] if args.signoff_time else None
+        args.out.write_text(document(rows, args.run, args.elapsed, plan_text, command, faults, limits, fault_cpus, whole))
     except TimingError as failure:
         print(f"ci_timing: {failure}", file=sys.stderr)
         return 1
