@@ -248,3 +248,123 @@ Weighted by the time that each deck of the sign-off run took for its time points
 0.72 of its former time at fast and 0.77 at typical, and an estimated 0.81 at slow, which was not
 run. On the CPU minutes of the load plan (23.7, 18.5 and 18.0 for fast, typical and slow) that is
 about 17.1, 14.3 and 14.5 minutes.
+
+CPU minutes of a corner
+-----------------------
+
+The sign-off is budgeted by its CPU minutes, so we timed every deck of one loop bench run at
+typical: ``python3 tools/hand_run.py typical build/before/loop_typical -- python3 benches/loop.py`` at
+commit 2e67e22 (schematic), beside one other bench run on the 8-core machine (load average 3 to 5).
+GNU time gave 649 s of CPU and 10.8 minutes of wall for the whole bench. A deck's time below is
+from the write of its deck to the last write of its log, which on this nearly idle machine equals
+its CPU time within a few percent.
+
+.. list-table:: Loop bench at typical, by part (schematic)
+   :header-rows: 1
+
+   * - Part
+     - Decks
+     - Simulated
+     - Time points
+     - Seconds
+     - Share
+   * - band search near lock (probe at VHOLD, bands 6 to 8 at VHOLD, band 7 at both window ends)
+     - 4
+     - 41 ns of the ring deck
+     - 10341
+     - 62
+     - 10%
+   * - open-loop trim of VCTRL on the loop deck
+     - 4
+     - 4 x 16 ns
+     - 16072
+     - 178
+     - 27%
+   * - closed-loop transient from the phase step
+     - 1
+     - 136 ns
+     - 34435
+     - 381
+     - 59%
+   * - regulator response for the fitted model
+     - 1
+     - 18.3 ns
+     - 4586
+     - 23
+     - 4%
+   * - pump currents and the fitted model's run
+     - 2
+     - 
+     - 
+     - 2
+     - 0.3%
+
+The closed-loop run and the trim runs are held to the largest step: 136 ns at 4 ps allows 34000
+time points and the run took 34435, at 2.8 s of CPU a simulated nanosecond for every deck of the
+loop. The run's length is the step's settling (36 to 40 ns), three spare cycles and the 20-cycle
+lock window, and the trim must reach 30 ppm, near the scatter of the frequency that a 5 ns window
+reads (tens of ppm between successive 2 ns windows of one run). A shorter whole loop therefore
+needs a larger step, and ngspice gives up on every larger step that we tried, each on the typical
+decks of the run above:
+
+- The closed-loop deck at 8, 6 and 5 ps stopped with "Timestep too small" at 0.05, 0.19 and 0.82 ns,
+  at node en. With ``xmu=0.49`` it stopped at 8 and 6 ps too, and with the bench's static controls
+  (en, pump_en, hold and the band bits) driven straight from their sources it stopped at node rstb.
+- The ring bench's band sweep at 0.35 V, at 8 and 10 ps, stopped at node en, and with en and then
+  every control driven straight from its source, at the bias cell's inner node enb. With
+  ``chgtol=1e-17``, which carries the bias cell's enable edge (doc/failures/bias-enable-timestep.md),
+  it ran through at 8 ps, within 0.09% of the 4 ps frequencies, but with 82193 time points in place
+  of 23976 and 526 s of CPU in place of 125 s.
+
+The bench keeps the whole transistor loop at 4 ps (3.5 ps at fast). Each bench run now prints its
+own CPU minutes as bench_cpu_min, which the runs below give with the figures (schematic):
+
+.. list-table:: Loop bench, whole run, unchanged but for the CPU print (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - worst_locked_error_ps
+     - 3.063
+     - 2.638
+     - 3.595
+   * - ref_spur_dbc
+     - -77.23
+     - -77.27
+     - -80.69
+   * - model_error_pct
+     - 9.960
+     - 10.669
+     - 4.519
+   * - CPU minutes
+     - 10.8 (GNU time)
+     - 10.5
+     - 13.2
+   * - Wall minutes
+     - 10.8
+     - 11.3
+     - 17.2
+   * - Run
+     - commit 2e67e22, load 3 to 5
+     - commit 7a435b8, load about 11
+     - commit 7a435b8, load about 11
+
+Every figure equals, to the digits that it gives, the sign-off run of commit 90e011b at its corner.
+The runs are ``python3 tools/hand_run.py CORNER build/before/loop_CORNER -- python3 benches/loop.py``.
+
+The load plan (doc/ci_timing.rst) gives the loop 31.5 CPU minutes at typical and 35.6 at fast,
+from runs of the same bench at commits 26606ac and 59e2add on the same machine in a busier state
+(1889 s and 2138 s, against 649 s and 792 s here). The same bench's CPU time has therefore moved
+by a factor of 2.7 to 2.9 with the state of the machine, which is why the sign-off's CPU minutes
+are read from its own run.
+
+The specification allows two runs in place of the whole loop (a settling run with a behavioural
+oscillator and divider, and ten reference cycles on transistors from lock) only where the whole
+loop would take over 30 minutes a corner. The whole loop takes 10.5 to 13.2 CPU minutes a corner
+in the runs above, so the bench keeps it.

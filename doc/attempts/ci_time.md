@@ -57,3 +57,75 @@ for at three corners (ring, loop, model) and the seed runs of the spacing and sy
 flow adds about 120 CPU minutes, since it runs once for its rows, once with its fault and up to
 global routing for the power. The shortest whole CI run on record is 62 minutes, for commit
 45d5de8, before the flow joined the sign-off.
+
+## CPU budget
+
+The sign-off is now held to its CPU minutes, at most 240 (30 minutes of the 8 cores), since its
+wall time depends on whatever else the machine runs. The attempts below are single benches at
+single corners, each named with its run, and none is a whole sign-off.
+
+### Attempt 4: CPU minutes read from each run
+
+Tried: every command bench prints bench_cpu_min as it exits, failed or not (its own process and
+every child that it waited for, from benches/simulate.py, which the benches import), the deck
+bench band_weights is read from ngspice's own analysis time (its user CPU time), `make check`
+prints GNU time's count for the whole `signoff run`, planted faults included, and
+tools/ci_timing.py sets each run's CPU minutes beside its wall time and time-out and adds up the
+benches and the faults against 240.
+
+Figure: `python3 tools/hand_run.py slow build/before/ring_slow -- python3 benches/ring.py` printed
+bench_cpu_min = 9.035, and GNU time counted 9.04 minutes (540.4 s user, 1.9 s system) for the same
+run. The flow bench does not import benches/simulate.py, so it prints no CPU minutes yet. No whole
+sign-off has run with the accounting, so the sign-off's own CPU total is not known.
+
+Run: commit 7a435b8.
+
+### Attempt 5: larger time steps for the loop and the ring
+
+Tried: the loop bench's closed-loop deck at 5, 6 and 8 ps in place of 4 ps, also with
+``xmu=0.49`` and with the static controls driven straight from their sources, and the ring bench's
+band sweep at 0.35 V at 8 and 10 ps, also with every control straight from its source and with
+``chgtol=1e-17``. Both benches' runs are held to their largest step (the loop's 136 ns at 4 ps took
+34435 time points, the 34000 that the step allows and 1% more), so a larger step was the one way to
+a shorter run that keeps every band, window end, supply end, temperature point, lock cycle and
+check.
+
+Figure: every deck stopped with "Timestep too small" within 34 ns, at node en, rstb or the bias
+cell's enb, except the ring sweep with ``chgtol=1e-17``, which ran at 8 ps within 0.09% of the
+4 ps frequencies but took 526 s of CPU against 125 s (82193 time points against 23976). Both
+benches keep their steps (doc/loop_timing.rst, CPU minutes of a corner).
+
+Run: scratch copies of the typical decks of the runs below, under build/probe, at commit 2e67e22.
+
+### Attempt 6: shorter waits after a band change in the ring bench
+
+Tried: reading from the ring bench's own sweep waves, at each corner, how much of each wait after
+a band change (and after the start) passes before every period of that band stays within 0.05%
+of the window's last periods, which the band table's 1 MHz resolution needs.
+
+Figure: at slow the windows open after 0.89 to 0.97 of their waits are spent settling at every
+VCTRL, 1.06 for the start of the sweep at -20 C; at typical 0.71 at 0.35 V up to 0.93 at 0.50 V;
+at fast 0.58 to 0.93. The waits have no room at slow, and cutting them at the other corners alone
+would save at most about a sixth of the sweeps. The windows, 2.75 periods of a lower bound of each
+band's frequency, are over 10% longer than needed only in the sweep at 0.4037 V (31% at typical),
+about 2% of the bench. The bench is unchanged.
+
+Run: `python3 tools/hand_run.py CORNER build/before/ring_CORNER -- python3 benches/ring.py` at
+commit 2e67e22 (typical) and 7a435b8 (slow, fast), schematic. The rows equal those of the sign-off
+run of commit 90e011b at each corner:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| band_overlap_pct | 43.624 | 33.773 | 49.820 |
+| band_reach_pct | 44.966 | 36.900 | 48.929 |
+| systematic_spacing_ps | 0.000 | 0.001 | 0.001 |
+| band_spacing_pct, drift_pct | 5.000, 13.232 | 5.351, 12.269 | 4.511, 13.306 |
+| CPU minutes | 9.0 (GNU time) | 9.0 | 10.2 |
+| Wall minutes, machine load | 9.0, 3 to 5 | 11.2, about 10 | 12.6, about 10 |
+
+### Where the budget stands
+
+Measured on this machine as it is now, the three loop runs take 34.5 CPU minutes and the three
+ring runs 28.3, against 98.6 and 60 in the load plan, whose runs were measured on a busier machine.
+The same loop bench took 2.7 to 2.9 times the CPU time in those runs, so the plan's 480 CPU minutes
+for the benches cannot be set against the budget until a whole sign-off prints its own figures.
