@@ -34,7 +34,7 @@ def print_cpu_minutes():
 
 
 def started_as_bench(script):
-    return bool(script) and Path(script).resolve().parent == Path(__file__).resolve().parent
+    return script.endswith(".py") and Path(script).resolve().parent == Path(__file__).resolve().parent
 
 
 # A bench started as a script prints its CPU minutes as it exits, failed or not, so that every

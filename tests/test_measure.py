@@ -153,3 +153,4 @@ def test_only_a_script_of_the_benches_counts_as_a_bench():
     assert simulate.started_as_bench(str(benches / "ring.py"))
     assert not simulate.started_as_bench(str(benches.parent / "tools" / "hand_run.py"))
     assert not simulate.started_as_bench("")
+    assert not simulate.started_as_bench(str(benches / "-c"))
