@@ -334,3 +334,10 @@ def test_planned_cpu_of_benches_and_faults_leaves_out_the_unit_tests():
     text = "\n".join(ci_timing.plan_section(plan))
     assert "the benches need 44.0 CPU minutes and the planted faults 19.0, 63.0 in all" in text
     assert "(within it)" in text
+
+
+def test_make_check_times_the_sign_off_in_the_format_that_is_read():
+    makefile = (ROOT / "Makefile").read_text()
+    assert "$(GNU_TIME) -f '%e %U %S' -o build/signoff_time.txt signoff run" in makefile
+    assert "tools/ci_timing.py cpu build/signoff_time.txt" in makefile
+    assert "/usr/bin/time" in (ROOT / ".ci" / "run").read_text()
