@@ -301,6 +301,8 @@ def test_the_run_table_and_the_totals_against_the_budget():
     text = ci_timing.document(rows, "a run", 41, faults=faults, limits={"ring": 75, "loop": 100, "model": 180},
                               fault_cpus={("pump_bias_diode", "model", "typical"): 20.0}, whole_cpu=45.04)
     assert "43.8 in all, within the budget of 240" in text and "counted 45.0 CPU minutes" in text
+    assert "took 23.8 CPU minutes, within the budget of 240, with no planted fault counted" in \
+        ci_timing.document(rows, "a run", 41)
     with pytest.raises(ci_timing.TimingError, match="no CPU minutes"):
         ci_timing.headroom(found, {"ring": 75, "loop": 100}, {("ring", "slow"): 9.5})
 

@@ -477,13 +477,17 @@ def fault_table(found, limits, cpu=None):
                        "Time-out over wall"], cells)
 
 
-def cpu_text(benches, faults, whole=None, budget=CPU_BUDGET):
-    """Sentences on the CPU minutes of the benches and the faults against the budget."""
-    total = benches + faults
+def cpu_text(benches, faults=None, whole=None, budget=CPU_BUDGET):
+    """Sentences on the CPU minutes of the benches and the faults against the budget. Without the faults'
+    minutes the benches alone are set against it."""
+    total = benches + (faults or 0.0)
     verdict = (f"within the budget of {budget}" if total <= budget
                else f"{total - budget:.1f} over the budget of {budget}")
-    text = (f"The benches' runs took {benches:.1f} CPU minutes and the planted faults' runs {faults:.1f}, "
-            f"{total:.1f} in all, {verdict}.")
+    if faults is None:
+        text = f"The benches' runs took {benches:.1f} CPU minutes, {verdict}, with no planted fault counted."
+    else:
+        text = (f"The benches' runs took {benches:.1f} CPU minutes and the planted faults' runs {faults:.1f}, "
+                f"{total:.1f} in all, {verdict}.")
     if whole is not None:
         text += (f" GNU time counted {whole:.1f} CPU minutes for the whole of ``signoff run``, its own process and "
                  f"every process that it ran.")
@@ -527,7 +531,8 @@ def document(rows, run, elapsed, plan_text=(), command="python3 tools/ci_timing.
                   "the row that must catch it at that row's corner, or a command of its own, so its wall time adds to",
                   "the sign-off's:", "", fault_table(faults, limits, fault_cpus), ""]
     if all(row[5] is not None for row in rows) and (not faults or fault_cpus is not None):
-        lines += ["", cpu_text(sum(row[5] for row in rows), sum((fault_cpus or {}).values()), whole_cpu)]
+        lines += ["", cpu_text(sum(row[5] for row in rows), sum(fault_cpus.values()) if fault_cpus else None,
+                               whole_cpu)]
     return "\n".join(lines + ["", *plan_text]).rstrip() + "\n"
 
 
