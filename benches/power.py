@@ -260,8 +260,8 @@ def table(powers, logic):
     rows = ["block         power_mw   source"]
     for name in BLOCKS:
         rows.append(f"{name:12s}  {powers[name] * 1e3:8.4f}   schematic, whole IP in lock at FREQ 10.0")
-    rows.append(f"{'logic':12s}  {logic * 1e3:8.4f}   OpenSTA on the placed and globally routed logic with its clock "
-                "tree, simulated activity")
+    rows.append(f"{'logic':12s}  {logic * 1e3:8.4f}   OpenSTA on the placed logic with its clock tree, "
+                "simulated activity")
     rows.append(f"{'total':12s}  {(sum(powers.values()) + logic) * 1e3:8.4f}")
     return "\n".join(rows) + "\n"
 

@@ -33,7 +33,7 @@ RESET_RELEASE = 10_000
 LOCK_LIMIT = 6_000_000        # past the sequencer's own lock timeout
 ACTIVITY_CYCLES = 500         # REF cycles of activity recorded in lock, 2 us
 
-FLOW_CORES = 2
+FLOW_CORES = 1
 FLOW_MINUTES = 60
 NETLIST_MINUTES = 5
 SIMULATION_MINUTES = 10
@@ -104,9 +104,9 @@ def count(text, name):
     return int(found[0])
 
 
-# GLOBALLY ROUTED LOGIC
-def global_route(where):
-    """Run the flow from the RTL through global routing in the run folder; the database 5_1_grt.odb."""
+# PLACED LOGIC WITH ITS CLOCK TREE
+def clock_tree(where):
+    """Run the flow from the RTL through the clock tree in the run folder; the database 4_cts.odb."""
     work = where / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
@@ -115,11 +115,11 @@ def global_route(where):
             raise LogicPowerError(f"{name} is not installed")
     if not os.environ.get("FLOW_HOME"):
         raise LogicPowerError("FLOW_HOME is not set, so the flow cannot run")
-    tool(flow.make_command(["grt"], FLOW_CORES, work), ROOT, "flow", FLOW_MINUTES, flow.make_environment(),
+    tool(flow.make_command(["cts"], FLOW_CORES, work), ROOT, "flow", FLOW_MINUTES, flow.make_environment(),
          log_folder=where)
-    database = work / "results" / "asap7" / TOP / "base" / "5_1_grt.odb"
+    database = work / "results" / "asap7" / TOP / "base" / "4_cts.odb"
     if not database.is_file() or database.stat().st_size == 0:
-        raise LogicPowerError(f"the flow left no 5_1_grt.odb, see {where / 'flow.log'}")
+        raise LogicPowerError(f"the flow left no 4_cts.odb, see {where / 'flow.log'}")
     return database
 
 
@@ -266,14 +266,30 @@ def netlist_design(netlist, top):
     return [f"read_verilog {netlist}", f"link_design {top}"]
 
 
+def placed_design(database):
+    """Tcl that loads the database after CTS and puts its clock tree and the placement's wire estimate into the
+    timing graph."""
+    return [f"read_db {database}"], [
+        "set_propagated_clock [all_clocks]",
+        f"source {platform() / 'setRC.tcl'}",
+        'if {[llength [get_cells -quiet clkbuf_*]] == 0} { error "the database holds no clock tree" }',
+        "estimate_parasitics -placement",
+    ]
+
+
 def routed_design(database):
-    """Tcl that loads the globally routed database and puts its clock tree and wires into the timing graph."""
+    """Tcl that loads a globally routed database and puts its clock tree and wires into the timing graph."""
     return [f"read_db {database}"], [
         "set_propagated_clock [all_clocks]",
         f"source {platform() / 'setRC.tcl'}",
         'if {![grt::have_routes]} { error "the database holds no global routes" }',
         "estimate_parasitics -global_routing",
     ]
+
+
+def extracted_design(database, spef):
+    """Tcl that loads the routed database with the parasitics extracted from its detailed routes."""
+    return [f"read_db {database}"], ["set_propagated_clock [all_clocks]", f"read_spef {spef}"]
 
 
 def sta_script(libs, design, vcd, scope, clocks, parasitics=()):
@@ -342,20 +358,60 @@ def parse_annotation(text):
     return {"pins": sum(counts.values()), "annotated": annotated}
 
 
-def logic_power(where):
-    """Power (W) of the placed and globally routed logic with its clock tree, in lock at FREQ 10.0."""
+def layout_power(where, libs, database, wires):
+    """Power (W) of one database of the flow with its own netlist's activity, in lock at FREQ 10.0. wires
+    turns the database into the Tcl that loads it with its parasitics."""
     where = Path(where).resolve()
     where.mkdir(parents=True, exist_ok=True)
-    libs = libraries(where)
-    database = global_route(where)
     netlist, cells = write_netlist(where, database)
     vcd, locked_ns = simulate_activity(where, netlist)
-    design, parasitics = routed_design(database)
+    design, parasitics = wires(database)
     found = sta_power(where, libs, design, vcd, parasitics=parasitics, program="openroad")
     return found | {"cells": cells, "locked_ns": locked_ns}
 
 
+def logic_power(where):
+    """Power (W) of the placed logic with its clock tree, in lock at FREQ 10.0."""
+    where = Path(where).resolve()
+    where.mkdir(parents=True, exist_ok=True)
+    libs = libraries(where)
+    database = clock_tree(where)
+    return layout_power(where, libs, database, placed_design)
+
+
+def wire_sources(results):
+    """The three wire loads of one flow run's results folder: placement after CTS, global routes, and the
+    detailed route's extracted parasitics."""
+    results = Path(results).resolve()
+    needed = ["4_cts.odb", "5_1_grt.odb", "6_final.odb", "6_final.spef"]
+    missing = [name for name in needed if not (results / name).is_file()]
+    if missing:
+        raise LogicPowerError(f"the flow run {results} has no {', '.join(missing)}")
+    return {"placement": (results / "4_cts.odb", placed_design),
+            "global_routes": (results / "5_1_grt.odb", routed_design),
+            "extracted": (results / "6_final.odb", lambda database: extracted_design(database,
+                                                                                      results / "6_final.spef"))}
+
+
+def compare(results, where):
+    """The logic's power from each wire load of a finished flow run, each with its own netlist's activity."""
+    where = Path(where).resolve()
+    libs = libraries(where)
+    return {name: layout_power(where / name, libs, database, wires)
+            for name, (database, wires) in wire_sources(results).items()}
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--compare":
+        found = compare(sys.argv[2], sys.argv[3])
+        for name, figures in found.items():
+            for part in ("total", "internal", "switching", "leakage"):
+                print(f"{name}_{part}_mw = {figures[part] * 1e3:.4f}")
+            print(f"{name}_cells = {figures['cells']}")
+            print(f"{name}_annotated_pins = {figures['annotated']} of {figures['pins']}")
+        for name in ("placement", "global_routes"):
+            print(f"{name}_over_extracted = {found[name]['total'] / found['extracted']['total']:.4f}")
+        return
     where = Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]) / "logic"
     found = logic_power(where)
     print(f"power_logic_mw = {found['total'] * 1e3:.4f}")

@@ -238,17 +238,22 @@ def test_a_missing_or_garbled_cell_count_fails(text):
         power_logic.count(text, "CELLS")
 
 
-def test_the_flow_stops_at_global_routing(tmp_path):
-    command = flow.make_command(["grt"], power_logic.FLOW_CORES, tmp_path / "flow")
+def test_the_flow_stops_after_the_clock_tree(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
+    called = []
+    monkeypatch.setattr(power_logic, "tool", lambda command, *args, **keywords: called.append(command))
+    with pytest.raises(power_logic.LogicPowerError, match="4_cts.odb"):
+        power_logic.clock_tree(tmp_path)
+    assert "cts" in called[0] and "grt" not in called[0] and "NUM_CORES=1" in called[0]
+    command = flow.make_command(["cts"], power_logic.FLOW_CORES, tmp_path / "flow")
     assert command[:3] == ["make", "-C", str(ROOT / "flow")]
-    assert "grt" in command and "NUM_CORES=2" in command
     assert f"WORK_HOME={tmp_path / 'flow'}" in command
 
 
 def test_the_flow_needs_flow_home(monkeypatch, tmp_path):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(power_logic.LogicPowerError, match="FLOW_HOME"):
-        power_logic.global_route(tmp_path)
+        power_logic.clock_tree(tmp_path)
 
 
 def test_the_flow_runs_without_the_calling_make_variables():
@@ -260,8 +265,8 @@ def test_the_flow_runs_without_the_calling_make_variables():
 @pytest.mark.parametrize("command", [["true"], ["false"]])
 def test_a_flow_that_leaves_no_database_fails(monkeypatch, tmp_path, command):
     monkeypatch.setattr(flow, "make_command", lambda targets, threads, work: command)
-    with pytest.raises(power_logic.LogicPowerError, match="5_1_grt.odb|failed"):
-        power_logic.global_route(tmp_path)
+    with pytest.raises(power_logic.LogicPowerError, match="4_cts.odb|failed"):
+        power_logic.clock_tree(tmp_path)
 
 
 def test_a_tool_past_its_time_fails(tmp_path):
@@ -270,7 +275,7 @@ def test_a_tool_past_its_time_fails(tmp_path):
 
 
 def test_the_netlist_leaves_out_the_physical_cells():
-    script = power_logic.netlist_script(Path("5_1_grt.odb"), Path("netlist.v"))
+    script = power_logic.netlist_script(Path("4_cts.odb"), Path("netlist.v"))
     written = [line for line in script.splitlines() if line.startswith("write_verilog")]
     assert written == ["write_verilog -remove_cells {TAPCELL* FILLER* DECAP*} netlist.v"]
 
@@ -285,3 +290,33 @@ def test_the_wires_come_from_the_global_routes(monkeypatch):
               "source /somewhere/flow/platforms/asap7/setRC.tcl", "estimate_parasitics -global_routing",
               "read_vcd -scope power_tb/dut", "report_power"]]
     assert order == sorted(order)
+
+
+def test_the_wires_come_from_the_placement(monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", "/somewhere/flow")
+    design, parasitics = power_logic.placed_design(Path("4_cts.odb"))
+    lines = power_logic.sta_script([Path("a.lib")], design, Path("activity.vcd"), "power_tb/dut",
+                                   power_logic.CLOCKS, parasitics).splitlines()
+    order = [next(index for index, line in enumerate(lines) if line.startswith(start)) for start in
+             ["read_liberty", "read_db 4_cts.odb", "create_clock -name QUARTER -period 2000", "set_propagated_clock",
+              "source /somewhere/flow/platforms/asap7/setRC.tcl", "if {[llength [get_cells -quiet clkbuf_*]] == 0}",
+              "estimate_parasitics -placement", "read_vcd -scope power_tb/dut", "report_power"]]
+    assert order == sorted(order)
+    assert not any("global_routing" in line or "read_spef" in line for line in lines)
+
+
+def test_the_extracted_wires_come_from_the_spef():
+    design, parasitics = power_logic.extracted_design(Path("6_final.odb"), Path("6_final.spef"))
+    assert design == ["read_db 6_final.odb"]
+    assert parasitics == ["set_propagated_clock [all_clocks]", "read_spef 6_final.spef"]
+
+
+def test_a_comparison_needs_every_stage_of_the_flow(tmp_path):
+    for name in ["4_cts.odb", "5_1_grt.odb", "6_final.odb"]:
+        (tmp_path / name).write_text("x")
+    with pytest.raises(power_logic.LogicPowerError, match="6_final.spef"):
+        power_logic.wire_sources(tmp_path)
+    (tmp_path / "6_final.spef").write_text("x")
+    sources = power_logic.wire_sources(tmp_path)
+    assert [database.name for database, _ in sources.values()] == ["4_cts.odb", "5_1_grt.odb", "6_final.odb"]
+    assert sources["extracted"][1](sources["extracted"][0])[1][-1] == f"read_spef {tmp_path / '6_final.spef'}"
