@@ -35,6 +35,13 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
 
+# PLACEMENT
+# One site of padding on each side of every cell, so that no two cells abut. Pin access then has far
+# fewer patterns of neighbouring cells to solve, about 20 s of CPU in place of 130 s in each of global
+# and detailed routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # TIMING REPAIR
 # The post-CTS repair runs in post_cts.tcl, once the SDC has been read again with propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -43,6 +50,8 @@ export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 0
 
 # ROUTING
+export FASTROUTE_TCL     = $(FLOW_DIR)/fastroute.tcl
+
 # Global routing is allowed to finish with overflow, and the detailed router stops after a bounded
 # number of passes, so that a layout that cannot be routed ends in counted violations, not a crash.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion -verbose
