@@ -16,7 +16,10 @@ run folder. The flow's own `make lvs` is not used, because it fails as installed
   a path needs it.
 - The core is square, at 45% utilization with a 1 um margin, and placement aims at a density of
   0.60. The power grid, tap cells and pin layers (M4 and M5) are the platform's.
-- Signals route on M2 to M7 and the clock tree on M4 to M7.
+- Global and detailed placement pad every cell by one site on each side, so no two cells abut.
+- Signals route on M2 to M7 and the clock tree on M4 to M7. Global routing keeps half of M2 and 40%
+  of M3 in reserve (flow/fastroute.tcl), where the platform keeps a quarter of every layer, because
+  the cells' pin access crowds those two layers while M4 to M7 stay nearly empty.
 - Global routing may finish with overflow, and the detailed router stops at its pass 12, so an
   unroutable layout ends in counted violations rather than a crash.
 
@@ -65,48 +68,54 @@ so the tree's latency is already part of every arrival at I and C.
 
 The flow bench prints the worst setup and hold slack over the slow and fast corners
 (flow.setup_slack_ns, flow.hold_slack_ns) and the detailed router's violations (flow.violations).
-The figures below are from the bench's own run from the RTL at commit c817f67
-(`python3 benches/flow.py build/run` in a copy of the project, six threads, beside the end of a
-sign-off run), on the routed layout and its extracted parasitics. The sign-off run of commit 90e011b,
-whose budget to I and C was still 383 ps, gave the same slow-corner figures and +213.6 ps of setup
-at fast.
+The figures below are from the bench's own runs from the RTL on one thread
+(`GAZFA_FLOW_THREADS=1 python3 tools/hand_run.py typical build/flow_base -- python3 benches/flow.py`),
+on the routed layout and its extracted parasitics. The first run is of commit 2e67e22, and the second
+of the settings of commit 646768a (cell padding and the routing reserve on M2 and M3), made the same
+way in a copy of the project. That copy's 4_cts.odb is the same file as the one that the power bench
+built from the tree of commit 646768a.
 
-| Figure | Slow | Fast |
-|---|---|---|
-| Worst setup slack, routed design on its SPEF | +43.2 ps | +186.1 ps |
-| Worst hold slack, routed design on its SPEF | +47.3 ps | +19.9 ps |
-| Setup and hold TNS | 0 | 0 |
+| Figure | 2e67e22, slow | 2e67e22, fast | 646768a, slow | 646768a, fast |
+|---|---|---|---|---|
+| Worst setup slack, routed design on its SPEF | +42.5 ps | +188.1 ps | +47.4 ps | +187.7 ps |
+| Worst hold slack, routed design on its SPEF | +55.5 ps | +23.9 ps | +50.7 ps | +22.0 ps |
+| Setup and hold TNS | 0 | 0 | 0 | 0 |
+| Router violations (flow.violations) | 0 | | 0 | |
 
-The worst setup path at the slow corner runs from the register word (settings_block.synced[26]) to
-synth_block.accumulator[19]. The I and C budget to the pointer is met with +51.3 ps at C[1] and
-+54.3 ps at C[2]. The worst hold path is the REF_LOST synchroniser (control_block.ref_lost_sync) at the
-fast corner.
+The earlier run of commit c817f67 (six threads, before the synth logic took SAFE through two QUARTER
+flops) gave +43.2 and +186.1 ps of setup and +47.3 and +19.9 ps of hold. Its worst setup path at the
+slow corner ran from the register word (settings_block.synced[26]) to synth_block.accumulator[19],
+and its worst hold path was the REF_LOST synchroniser at the fast corner.
 
-| Stage | Figure |
+| Stage (run of 646768a) | Figure |
 |---|---|
-| Synthesis | 9937 cells, 1274.6 um2 |
-| Floorplan | core 2814.8 um2 |
-| After the post-CTS repair | worst setup slack -8.4 ps at C[1] (placement parasitics), no hold violation |
-| After global routing | 10976 cells, 1325 um2 (47% utilization), no overflow, setup +3.0 ps, hold +19.5 ps |
-| Detailed routing | 0 violations after pass 4 |
-| Final | 1325 um2 at 47% utilization |
+| Synthesis | 9811 cells |
+| After the post-CTS repair | 10850 cells, 1312.5 um2 (47% utilization), setup -12.0 ps (placement parasitics), hold +23.6 ps |
+| After global routing | no overflow, setup +0.7 ps, hold +21.2 ps |
+| Detailed routing | 0 violations after pass 3 |
+| Final | 1313.0 um2 at 47% utilization |
 
 The setup and hold figures up to global routing are for both corners loaded in one session with
 placement or global-routing parasitics. The routed figures are each corner in a session of its own
 (corner_timing.tcl). The earlier runs that missed setup are recorded with the row's attempts.
 
-The router's count falls as below, the same in every run so far. The times are of the flow run of
-commit 45d5de8 (`make -C flow finish timing NUM_CORES=6`, beside two other flows).
+The router's count falls as below in the two runs above, each on one thread. Pin access runs twice,
+once before global routing and again in the detailed router, and the table gives each run's time.
 
-| Pass | Violations left | CPU time | Wall time, 6 threads |
-|---|---|---|---|
-| Pin access | | 5:39 | 1:44 |
-| 0 | 1621 | 15:46 | 5:09 |
-| 1 | 155 | 15:14 | 4:40 |
-| 2 to 4 | 101, 4, 0 | | |
+| Pass | 2e67e22, left | 2e67e22, CPU | 646768a, left | 646768a, CPU |
+|---|---|---|---|---|
+| Pin access, each time | | 2:10 | | 0:24 |
+| 0 | 1708 | 6:41 | 1441 | 6:37 |
+| 1 | 182 | 7:21 | 118 | 7:29 |
+| 2 | 111 | 3:16 | 28 | 1:39 |
+| 3 | 0 | 1:03 | 0 | 0:16 |
 
-Most of the violations after pass 0 are end-of-line keep-outs and shorts on M2 (648 and 142 of
-1621), where the ASAP7 cells put their pins.
+Most of the violations after pass 0 are end-of-line keep-outs, shorts and spacing on M2 (714, 146
+and 47 of 1708 at 2e67e22), where the ASAP7 cells put their pins. The padding alone (a run stopped
+after pass 0) left 1891 violations after pass 0, and the reserve on M2 and M3 alone 1423, with
+555 keep-outs on M2. Passes 0 and 1 rework every routing clip and cost about the same whatever the
+count, so the settings save their time in pin access and in the later passes. The run of 646768a
+had four to six more runnable processes beside it than that of 2e67e22, so its CPU times read high.
 
 ![Routed logic](plots/logic_layout.png)
 
@@ -126,8 +135,23 @@ and the KLayout deck is listed as an open item.
 
 ## Run time
 
-The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). Stage times of the flow run of commit
-45d5de8, on six threads and beside two other flows and a transistor simulation:
+The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). CPU seconds of each stage in the two
+one-thread runs above, and the whole bench with the timing of both corners:
+
+| Stage | 2e67e22 | 646768a |
+|---|---|---|
+| Synthesis | 46 | 46 |
+| Floorplan | 42 | 37 |
+| Placement | 102 | 115 |
+| Clock tree and post-CTS repair | 33 | 41 |
+| Global routing (pin access first) | 175 | 76 |
+| Detailed routing | 1261 | 1020 |
+| Fill and final report with extraction | 54 | 68 |
+| Whole bench (user and system time of its process tree) | 1751 (29.2 min) | 1446 (24.1 min) |
+| Wall time (flow_wall_min) | 29.2 min | 31.5 min |
+
+Stage times of the earlier flow run of commit 45d5de8, on six threads and beside two other flows
+and a transistor simulation:
 
 | Stage | Wall time | CPU time |
 |---|---|---|
@@ -152,18 +176,16 @@ CPU time, against 1621 and 15:46 at 45%. That run was stopped after pass 0.
 
 ## Power
 
-The power bench runs the flow in its own run folder up to global routing (`make -C flow grt`) and
-takes the logic's power from that netlist, clock tree included, with the wire parasitics of the
-global routes, because the sign-off cannot pay for a second detailed route. On the layout of the run
-above the estimate is 0.7768 mW at typical in lock at FREQ 10.0, and the detailed route's SPEF gives
-0.7523 mW with the same activity, so the bench's figure lies 3.3% above the routed one
-(doc/power_logic.md).
+The power bench runs the flow in its own run folder up to the clock tree (`make -C flow cts`) and
+takes the logic's power from that netlist, clock tree included, with the placement's wire estimate,
+because the sign-off cannot pay for a second detailed route. doc/power_logic.md gives the estimate
+beside the detailed route's on the same layout.
 
 ## Layout fault
 
 tests/faults/router_pass_limit.patch sets the detailed router's last pass to pass 1, as a value left
 from a quick trial run would, so the router stops after two passes. The flow still ends with a
-routed database and a DRC report, and the 155 violations left by those passes are counted in
-flow.violations. It is a planted fault of the sign-off (doc/planted_faults.md). The fault was first
+routed database and a DRC report, and the violations left by those passes are counted in
+flow.violations (118 on the settings of commit 646768a, 155 on those of commit a1fd38d). It is a planted fault of the sign-off (doc/planted_faults.md). The fault was first
 tried by hand on a copy of the project at commit a1fd38d, where the router stopped after pass 1 with
 155 violations in both its DRC report and its metrics.

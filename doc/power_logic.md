@@ -1,16 +1,16 @@
 # Logic power
 
 The power bench takes the logic's power from the netlist that the OpenROAD flow builds, with its
-clock tree and the wires of its global routes. Benches share no results, so the bench runs the flow
-itself, from the RTL, in its own run folder. It stops after global routing (ORFS target `grt`, result
-5_1_grt.odb) because the run to the end of detailed routing takes about 70 CPU minutes (doc/flow.md), which
-the sign-off cannot pay twice. The run to global routing takes 13 to 15 CPU minutes, or 10 to 12 minutes
-on the two cores that the bench gives it (NUM_CORES=2).
+clock tree and the wires that placement estimates. Benches share no results, so the bench runs the
+flow itself, from the RTL, in its own run folder. It stops after the clock tree (ORFS target `cts`,
+result 4_cts.odb), because routing is most of the flow's CPU time (doc/flow.md) and the sign-off
+cannot pay for it twice. The run to the clock tree takes about 4 CPU minutes on the one core that the
+bench gives it (NUM_CORES=1), where the earlier run to global routing took 6.6 on one core.
 
 ## Method
 
-The bench runs `make -C flow grt` in its run folder, with flow/config.mk, and then takes these steps
-on 5_1_grt.odb:
+The bench runs `make -C flow cts` in its run folder, with flow/config.mk, and then takes these steps
+on 4_cts.odb:
 
 - OpenROAD writes the gate-level netlist of the database without its tap, filler and decap cells.
   The number of instances in that netlist is logic_cells.
@@ -18,7 +18,7 @@ on 5_1_grt.odb:
   platform's Verilog models cover the RVT cells, and the LVT cells use renamed copies of them.
 - One OpenROAD session reads the typical (TT) Liberty of the RVT and LVT cells and the database,
   creates the three clocks, propagates them through the clock tree, sources the platform's
-  setRC.tcl, estimates the wires with `estimate_parasitics -global_routing`, reads the VCD and runs
+  setRC.tcl, estimates the wires with `estimate_parasitics -placement`, reads the VCD and runs
   report_power.
 
 The clocks are created at their periods in lock (REF and FB at 4000 ps, QUARTER at 2000 ps) and not
@@ -27,57 +27,61 @@ is a timing bound and not the rate in lock.
 
 The step fails, and the bench with it, when any of these happens:
 
-- the flow fails, runs past 60 minutes or leaves no 5_1_grt.odb,
-- the database holds no global routes,
+- the flow fails, runs past 60 minutes or leaves no 4_cts.odb,
+- the database holds no clock tree (no clkbuf_ cell),
 - the logic does not lock in its testbench, or one of the 1000 QUARTER edges of the window finds it
   away from I = 10, C = 0, SAFE low, PUMP_EN high, HOLD low and LOCKED high,
 - the VCD annotates no pin, or the power report is missing, garbled or not the sum of its parts.
 
 ## Figures
 
-These are the logic's figures from `make power CORNER=typical` at commit e784de1 (run folder
-build/power/typical), from the flow's layout and OpenSTA.
+These are the logic's figures from the power bench at commit 646768a
+(`python3 tools/hand_run.py typical build/power_new -- python3 benches/power.py`), from the flow's
+layout and OpenSTA.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| power_logic_mw | 0.7768 | total power of the logic |
-| logic_cells | 10386 | instances of the netlist |
-| logic_annotated_pins | 34966 | pins that the VCD annotated |
-| logic_pins | 34966 | pins in all |
+| power_logic_mw | 0.7805 | total power of the logic |
+| logic_cells | 10263 | instances of the netlist |
+| logic_annotated_pins | 34290 | pins that the VCD annotated |
+| logic_pins | 34290 | pins in all |
 
-Of the total, 0.5177 mW is internal power, 0.2559 mW switching and 0.0032 mW leakage. The power
-bench prints only the total, and benches/power_logic.py run on its own prints the three parts too
-(logic_internal_mw, logic_switching_mw, logic_leakage_mw).
+Of the total, 0.5229 mW is internal power, 0.2545 mW switching and 0.0031 mW leakage, and the clock
+tree draws 0.296 mW (the Clock group of the report). The same run gave 2.5493 mW for the whole IP
+(total_mw), of which 1.7687 mW is the schematic's analog blocks. It took 14.1 CPU minutes
+(bench_cpu_min) and 17.9 minutes of wall time on a machine with ten to eleven runnable processes on
+its 8 cores. The flow's part was 245 s of CPU. The earlier bench, with the flow to global routing,
+gave 0.7768 and 2.5455 mW at commit e784de1 and took 32.2 CPU minutes with other flows running.
 
-The same run gave 2.5455 mW for the whole IP (total_mw), of which 1.7687 mW is the schematic's
-analog blocks. It took 29 minutes of wall time and 32.2 CPU minutes (bench_cpu_min), with other
-flows running on the machine. The flow's part was 10.3 minutes of wall time.
+The synthesised netlist that the bench used before the flow had 8423 cells and no clock tree, and
+gave 0.415 mW at commit 2403ff9.
 
-The clock tree draws 0.292 mW of the total (the Clock group of the report). The synthesised netlist
-that the bench used before had 8423 cells and no clock tree, and gave 0.415 mW at commit 2403ff9.
+The flow is deterministic here. The power bench's 4_cts.odb and that of the flow bench's run of the
+same settings (doc/flow.md) are the same file.
 
-The flow is deterministic here. The bench's own run, a separate run of the same flow command and the
-flow run of commit 45d5de8 all wrote the same 5_1_grt.odb (a787a8beed760e626d3d in the flow's
-metrics), and the first two gave the same power to seven digits as the third.
+## Wire loads against the detailed route
 
-## Global routes against the detailed route
+We took the logic's power from three wire loads of one layout, the flow bench's one-thread run of the
+settings of commit 646768a to the end of detailed routing and extraction (doc/flow.md):
 
-We compared the two sources of wire load once on the flow's routed layout, the flow run of commit
-45d5de8 to the end of detailed routing and extraction. Both figures use the same VCD, from the
-netlist of its 5_1_grt.odb, since the netlist written from 6_final.odb is the same file. The first
-figure is the bench's own session on 5_1_grt.odb. The second reads 6_final.odb and 6_final.spef in
-place of the global-route estimate, with everything else the same. Both ran by hand through the
-bench's own functions at commit e784de1, and both come from the layout, not the schematic.
+- placement, the bench's own session on 4_cts.odb,
+- the global routes on 5_1_grt.odb, the bench's method before commit 6c58232,
+- the detailed route, 6_final.odb with the parasitics extracted into 6_final.spef.
 
-| Wire load | Internal (mW) | Switching (mW) | Leakage (mW) | Total (mW) |
-|---|---|---|---|---|
-| Global-route estimate (5_1_grt.odb) | 0.5177 | 0.2559 | 0.0032 | 0.7768 |
-| Detailed route, extracted SPEF (6_final.odb) | 0.5180 | 0.2311 | 0.0032 | 0.7523 |
+Each netlist got its own gate-level run and VCD, and all three netlists have 10263 instances. The
+command was `python3 benches/power_logic.py --compare RESULTS build/compare`, with RESULTS the
+results folder of that flow run, and every figure comes from the layout, not the schematic.
 
-The estimate is 1.033 times the extracted figure, so the bench's figure lies 3% above that of the
-routed layout. Nearly all of the difference is in switching power, where the estimate is 1.107 times
-the SPEF, and 0.016 mW of it is in the clock tree. In the SPEF the only drivers without parasitics
-are the 34 dummy loads that CTS adds (clkload0 to clkload33), whose outputs drive no wire.
+| Wire load | Internal (mW) | Switching (mW) | Leakage (mW) | Total (mW) | Clock tree (mW) | Over extracted |
+|---|---|---|---|---|---|---|
+| Placement estimate (4_cts.odb) | 0.5229 | 0.2545 | 0.0031 | 0.7805 | 0.2958 | 1.015 |
+| Global-route estimate (5_1_grt.odb) | 0.5225 | 0.2713 | 0.0031 | 0.7969 | 0.3058 | 1.036 |
+| Detailed route, extracted SPEF (6_final.odb) | 0.5229 | 0.2433 | 0.0031 | 0.7693 | 0.2894 | 1 |
+
+The bench's figure lies 1.5% above the routed layout's, where the global routes gave 3.6%. All of
+the difference is in switching power, which the placement estimate puts 4.6% above the SPEF. On the
+earlier layout of commit 45d5de8 the global routes gave 0.7768 mW against the SPEF's 0.7523 mW,
+3.3% above, with one VCD for both.
 
 ## Limits of the figure
 

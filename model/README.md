@@ -148,6 +148,40 @@ Notes on these runs:
 - The bench runs its independent decks on three workers (GAZFA_MODEL_WORKERS; with 1 they run one at a time). The fit's steps run as their inputs allow: the drift sweeps beside the stairs, the window ends once the drift is known, the ring's kicked run beside the lock point, and the co-simulated runs beside the rest of the noise budget. `make model CORNER=typical` at commit d8264ae took 705.8 s of wall time and 1151 s of CPU (the fit 562.5 s, then lock point, regulator, runs and noise budget together 588.7 s), with every figure as in the sequential run. The CPU of overlapping steps can't be split, so the bench prints measure_cpu_s for the fit, tail_cpu_s for the rest and bench_wall_s.
 - The block measurements hold little settling that their windows don't need. In the sign-off run's band sweep at VHOLD (typical) every band's period came within 0.05% of its final value 0.3 to 1.3 ns before its window opened, and the ring's decks give up at steps above 4 ps.
 
+### CPU time
+
+We profiled the bench at typical on one worker (`GAZFA_MODEL_WORKERS=1 python3 tools/hand_run.py typical
+build/model_base -- python3 benches/model.py` at commit 2e67e22), sampling every ngspice process's CPU
+time every 2 s. The machine ran four to ten other processes on its 8 cores meanwhile. The bench took
+461.7 s of CPU (bench_cpu_s) and 468.7 s of wall time. Every row's figure equalled that of the sign-off run of commit 90e011b, but
+quarter_violations came out 1: in the disturbance run a QUARTER period of 1.99978 ns starting at
+2.229 us counts as one with SAFE high against the 2 ns bound. Since commit 2e67e22 the synth logic
+takes SAFE through two QUARTER flops, so it still runs the programmed word (FREQ 10.0, a 2.0 ns
+QUARTER period) for up to two periods after SAFE rises. We read the count as quarter_classes
+not allowing for that latency rather than a short cycle. The row no_short_cycle (min_period_ps 499.3 ps) is not affected.
+
+| Part | Decks | CPU (s) |
+|---|---|---|
+| Block measurements (measure_cpu_s, 216.6 s) | band sweep at VHOLD, every band | 91 |
+| | window ends at 350 and 500 mV, bands 5 to 8 | 56 |
+| | stairs below the window | 45 |
+| | drift at -20 C and 110 C | 17 |
+| | pump, hold path | under 2 |
+| Lock point and regulator | lock deck with the divider | 32 |
+| Model runs | disturbances (15 us), temperature ramp (10 us) | 39, 38 |
+| Noise budget | ring's kicked run (24 kicks, 4 ps), its free period | 92, 11 |
+| | PFD overlap (0.5 ps steps) | 16 |
+| | gate noise, pump, regulator and synthesizer books | under 4 |
+| Python, image build and reading of the waves | | about 20 |
+
+No deck ran twice and no retry was needed. Every deck gives a figure or a check of the bench, so we
+cut none of them: a shorter kicked run, shorter stair windows or coarser steps each move a figure
+(the ring's line, the running curve below the window, the PFD overlap), and the slow and fast
+corners already need 2 ps for the ring where typical runs at 4 ps (doc/failures/model-coarse-ring-steps.md).
+The band sweeps and the drift runs are the ring bench's own code (benches/ring.py). The 19 to 26 CPU
+minutes a corner of the CI timing record are those of a sign-off in which about twenty runs share the
+8 cores, which stretches the CPU time of every deck by about 2.5 against this run.
+
 ### Planted fault
 
 The fault `pump_bias_diode` of signoff/gazfa.toml (tests/faults/pump_bias_diode.patch) draws the pump's bias diode with 2 fins instead of 4, so every mirror of the pump carries twice its current. It is aimed at bandwidth_typical, so that its rerun is the model bench at typical alone. We ran the bench by hand at typical in a patched copy of commit 69861ef (`python3 tools/hand_run.py typical build/model/typical -- python3 benches/model.py`), beside the clean `make model CORNER=typical` of commit 08c40d4, which differs only in the image path of the co-simulation:
