@@ -109,13 +109,14 @@ output period falls to 432.9 ps and 411.7 ps.
 ## Router pass limit
 
 The flow bench routes the logic from the RTL and counts the detailed router's violations
-(doc/flow.md). On the clean settings the router reaches 0 violations after pass 4. The planted
-patch stops it after pass 1, where 155 violations are left, so logic_routing fails on a counted
-figure. Because global routing may end with overflow and the router's passes are bounded, the
-patched flow still writes its routed database, its DRC report and both corners' timing, and the
-bench prints every figure. This rerun is the longest of the planted faults: the whole flow up to
-and including two router passes, which by the stage times of the clean run takes about 45 CPU
-minutes after the clock tree.
+(doc/flow.md). On the clean settings of commit 646768a the router reaches 0 violations after
+pass 3. The planted patch stops it after pass 1, where 118 violations are left, so logic_routing
+fails on a counted figure. Because global routing may end with overflow and the router's passes are
+bounded, the patched flow still writes its routed database, its DRC report and both corners' timing,
+and the bench prints every figure. This rerun is the longest of the planted faults: the whole flow
+up to and including two router passes. On one thread, in a copy of the project at commit 646768a
+with the patch applied (`GAZFA_FLOW_THREADS=1 python3 benches/flow.py RUN`), it printed violations =
+118 with setup and hold met, and took 23.3 CPU minutes and 26.2 minutes of wall time.
 
 In the sign-off run of commit 90e011b (`bash .ci/run`, SIGNOFF PASS) every fault was caught, 22.6
 minutes after the benches:

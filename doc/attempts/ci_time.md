@@ -60,7 +60,7 @@ padding on every cell in placement, and half of M2 and 40% of M3 kept free in gl
 (commit 646768a, doc/flow.md). Pin access fell from 2:10 to 0:24 of CPU in each of its two runs,
 and the router needed passes 0 to 3 with 1441, 118, 28 and 0 violations left, against 1708, 182, 111
 and 0. Setup and hold slack and the router's count stayed met (doc/flow.md). The router fault's
-patch still applies, and pass 1 leaves 118 violations for it to count.
+patch still applies, and its run ended with 118 counted violations (doc/planted_faults.md).
 
 Tried, for the power bench: the logic's flow stops after the clock tree and takes its wires from the
 placement estimate (commit 6c58232, doc/power_logic.md), on one core in place of two. The logic's
@@ -73,7 +73,7 @@ deck gives a figure or a check, so nothing was cut.
 | Bench | Before | After | Runs |
 |---|---|---|---|
 | flow | 29.2 | 24.1 | flow bench on one thread at 2e67e22 and on the settings of 646768a |
-| router fault's rerun, to pass 1 | about 27 | about 22.5 | stage times of the same two runs |
+| router fault's rerun, to pass 1 | about 27 | 23.3 | stage times of the run of 2e67e22, and the fault's own run at 646768a (118 violations) |
 | power, its flow alone | 6.6 (to global routing) | 4.1 (to the clock tree) | the same flow runs, and the power bench at 646768a |
 | power, whole bench | 32.2 (loaded, e784de1) | 14.1 | `python3 tools/hand_run.py typical build/power_new -- python3 benches/power.py` at 646768a |
 | model at typical | 7.7 | 7.7 | one worker at 2e67e22, no change |
