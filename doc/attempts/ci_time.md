@@ -82,7 +82,7 @@ The flow run of 646768a had four to six more runnable processes beside it than t
 its CPU reads high against the first. The flow bench's sign-off time-out (180 minutes) and the power
 bench's (160) stay above 2.5 times their wall times alone (31.5 and 17.9 minutes).
 
-Figure: about 12 CPU minutes less for the flow, its fault and the power bench's flow together, on
+Figure: about 11 CPU minutes less for the flow, its fault and the power bench's flow together, on
 one thread. The flow is still the largest single run after the transistor benches.
 
 ## Where this leaves the row
