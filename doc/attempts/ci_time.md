@@ -48,43 +48,6 @@ runs), and from minute 52 to 78 one more flow run on six threads.
 
 Run: `bash .ci/run` in a fresh clone of commit 90e011b (doc/ci_timing.rst), SIGNOFF PASS.
 
-## Attempt 4: cheaper flow runs, measured in CPU minutes
-
-The sign-off is now held to a budget of CPU minutes (240, that is 30 minutes of 8 cores). We ran
-each bench alone on one thread, so the figures below are CPU minutes of the bench's process tree
-(user and system time). Other runs shared the machine, with a load of four to eleven, and the same
-bench reads about 2.5 times higher inside a sign-off.
-
-Tried, for the flow bench (rows logic_setup_slack, logic_hold_slack, logic_routing): one site of
-padding on every cell in placement, and half of M2 and 40% of M3 kept free in global routing
-(commit 646768a, doc/flow.md). Pin access fell from 2:10 to 0:24 of CPU in each of its two runs,
-and the router needed passes 0 to 3 with 1441, 118, 28 and 0 violations left, against 1708, 182, 111
-and 0. Setup and hold slack and the router's count stayed met (doc/flow.md). The router fault's
-patch still applies, and its run ended with 118 counted violations (doc/planted_faults.md).
-
-Tried, for the power bench: the logic's flow stops after the clock tree and takes its wires from the
-placement estimate (commit 6c58232, doc/power_logic.md), on one core in place of two. The logic's
-power is 0.7805 mW, 1.5% above the detailed route's 0.7693 mW on the same layout, and the whole IP
-2.5493 mW.
-
-Tried, for the model bench: a profile of its decks at typical (model/README.md, CPU time). Every
-deck gives a figure or a check, so nothing was cut.
-
-| Bench | Before | After | Runs |
-|---|---|---|---|
-| flow | 29.2 | 24.1 | flow bench on one thread at 2e67e22 and on the settings of 646768a |
-| router fault's rerun, to pass 1 | about 27 | 23.3 | stage times of the run of 2e67e22, and the fault's own run at 646768a (118 violations) |
-| power, its flow alone | 6.6 (to global routing) | 4.1 (to the clock tree) | the same flow runs, and the power bench at 646768a |
-| power, whole bench | 32.2 (loaded, e784de1) | 14.1 | `python3 tools/hand_run.py typical build/power_new -- python3 benches/power.py` at 646768a |
-| model at typical | 7.7 | 7.7 | one worker at 2e67e22, no change |
-
-The flow run of 646768a had four to six more runnable processes beside it than that of 2e67e22, so
-its CPU reads high against the first. The flow bench's sign-off time-out (180 minutes) and the power
-bench's (160) stay above 2.5 times their wall times alone (31.5 and 17.9 minutes).
-
-Figure: about 11 CPU minutes less for the flow, its fault and the power bench's flow together, on
-one thread. The flow is still the largest single run after the transistor benches.
-
 ## Where this leaves the row
 
 By the load plan the sign-off needs about 480 CPU minutes for its benches and 85 for its faults
@@ -159,6 +122,42 @@ run of commit 90e011b at each corner:
 | band_spacing_pct, drift_pct | 5.000, 13.232 | 5.351, 12.269 | 4.511, 13.306 |
 | CPU minutes | 9.0 (GNU time) | 9.0 | 10.2 |
 | Wall minutes, machine load | 9.0, 3 to 5 | 11.2, about 10 | 12.6, about 10 |
+
+### Attempt 7: cheaper flow runs
+
+We ran each bench alone on one thread, so the figures below are CPU minutes of the bench's process
+tree (user and system time). Other runs shared the machine, with a load of four to eleven, and the same
+bench reads about 2.5 times higher inside a sign-off.
+
+Tried, for the flow bench (rows logic_setup_slack, logic_hold_slack, logic_routing): one site of
+padding on every cell in placement, and half of M2 and 40% of M3 kept free in global routing
+(commit 646768a, doc/flow.md). Pin access fell from 2:10 to 0:24 of CPU in each of its two runs,
+and the router needed passes 0 to 3 with 1441, 118, 28 and 0 violations left, against 1708, 182, 111
+and 0. Setup and hold slack and the router's count stayed met (doc/flow.md). The router fault's
+patch still applies, and its run ended with 118 counted violations (doc/planted_faults.md).
+
+Tried, for the power bench: the logic's flow stops after the clock tree and takes its wires from the
+placement estimate (commit 6c58232, doc/power_logic.md), on one core in place of two. The logic's
+power is 0.7805 mW, 1.5% above the detailed route's 0.7693 mW on the same layout, and the whole IP
+2.5493 mW.
+
+Tried, for the model bench: a profile of its decks at typical (model/README.md, CPU time). Every
+deck gives a figure or a check, so nothing was cut.
+
+| Bench | Before | After | Runs |
+|---|---|---|---|
+| flow | 29.2 | 24.1 | flow bench on one thread at 2e67e22 and on the settings of 646768a |
+| router fault's rerun, to pass 1 | about 27 | 23.3 | stage times of the run of 2e67e22, and the fault's own run at 646768a (118 violations) |
+| power, its flow alone | 6.6 (to global routing) | 4.1 (to the clock tree) | the same flow runs, and the power bench at 646768a |
+| power, whole bench | 32.2 (loaded, e784de1) | 14.1 | `python3 tools/hand_run.py typical build/power_new -- python3 benches/power.py` at 646768a |
+| model at typical | 7.7 | 7.7 | one worker at 2e67e22, no change |
+
+The flow run of 646768a had four to six more runnable processes beside it than that of 2e67e22, so
+its CPU reads high against the first. The flow bench's sign-off time-out (180 minutes) and the power
+bench's (160) stay above 2.5 times their wall times alone (31.5 and 17.9 minutes).
+
+Figure: about 11 CPU minutes less for the flow, its fault and the power bench's flow together, on
+one thread. The flow is still the largest single run after the transistor benches.
 
 ### Where the budget stands
 
