@@ -2,11 +2,14 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import gate_level
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
@@ -164,6 +167,28 @@ def figures(work=WORK):
             "synthesis_cells": parse_synthesis_cells(read(reports / "synth_stat.txt", "synthesis statistics"))}
 
 
+# GATE-LEVEL RESET TEST
+def gate_reset(where, work):
+    """The gate-level reset test on this run's routed netlist, and the CPU minutes that it took."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        found = gate_level.reset_test(results_dir(work) / "6_final.v", where / "gates", THREADS)
+    except gate_level.GateLevelError as failure:
+        raise FlowError(f"gate-level reset test: {failure}") from None
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_min"] = (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60
+    return found
+
+
+def print_gate_figures(found):
+    print(f"gate_unknown_outputs = {found['unknown_outputs']}")
+    print(f"gate_reset_mismatches = {found['reset_mismatches']}")
+    print(f"gate_word_errors = {found['word_errors']}")
+    print(f"gate_lock_us = {found['lock_us']:.3f}")
+    print(f"gate_runs = {found['runs']}")
+    print(f"gate_cpu_min = {found['cpu_min']:.2f}")
+
+
 def main():
     where = Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]).resolve()
     where.mkdir(parents=True, exist_ok=True)
@@ -185,6 +210,7 @@ def main():
     print(f"utilization_pct = {found['utilization']:.1f}")
     print(f"flow_wall_min = {wall / 60:.2f}")
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}", file=sys.stderr)
+    print_gate_figures(gate_reset(where, work))
 
 
 if __name__ == "__main__":
