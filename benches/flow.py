@@ -210,7 +210,12 @@ def main():
     print(f"utilization_pct = {found['utilization']:.1f}")
     print(f"flow_wall_min = {wall / 60:.2f}")
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}", file=sys.stderr)
-    print_gate_figures(gate_reset(where, work))
+
+    # A gate-level run that fails leaves its figures out, so their row fails and the flow's rows still stand
+    try:
+        print_gate_figures(gate_reset(where, work))
+    except FlowError as failure:
+        print(f"flow bench: {failure}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import logic  # noqa: E402
 
 TESTBENCH = [ROOT / "tests" / "rtl" / "gate_reset_tb.sv", ROOT / "tests" / "rtl" / "loop_model.sv"]
 CURVES = ROOT / "tests" / "cases" / "band_curves_typical.csv"
+FLOOR = 0.5e9                 # Hz, least ring frequency of the loop model here
 SEEDS = [0, 11, 23, 37, 41, 53, 67, 71, 83, 97, 101]  # 0 starts from X only
 RUN_MINUTES = 30              # one vvp run, a guard against a hung simulator
 PHYSICAL_CELLS = ("TAPCELL", "FILLER", "DECAP")
@@ -109,6 +110,21 @@ def totals(runs):
             "runs": len(runs)}
 
 
+# LOOP MODEL
+def floored_table(vhold, curves, floor=FLOOR):
+    """The loop model's curve table with every band held at or above floor.
+
+    The loop model fixes each output cycle's length from the ring frequency at its start, so a cycle that
+    starts while a precharging ring barely runs holds QUARTER for microseconds, or for the rest of the run.
+    The floor lies far below every band at 0.35 V (1.04 GHz and up at typical), so the band search and the
+    loop near lock see the same ring."""
+    if not floor > 0:
+        raise GateLevelError(f"a floor of {floor} Hz is no frequency")
+    lines = logic.curve_table(vhold, curves).splitlines()
+    rows = [" ".join(f"{max(float(value), floor):.6e}" for value in line.split()) for line in lines[1:]]
+    return "\n".join([lines[0], *rows]) + "\n"
+
+
 # RUNS
 def cell_models(where):
     import power_logic
@@ -135,7 +151,7 @@ def compile_bench(netlist, where):
         vhold, curves = logic.read_curves(CURVES)
     except logic.BenchError as failure:
         raise GateLevelError(str(failure)) from None
-    (where / "curves.txt").write_text(logic.curve_table(vhold, curves))
+    (where / "curves.txt").write_text(floored_table(vhold, curves))
 
     image = where / "gate_reset_tb.vvp"
     command = ["iverilog", "-g2012", "-s", "gate_reset_tb", "-I", str(where), "-o", str(image), *map(str, TESTBENCH), str(netlist),

@@ -52,6 +52,23 @@ def test_every_flip_flop_is_forced_and_released_by_its_escaped_name():
     assert text.count("release dut.") == 2
 
 
+# LOOP MODEL
+def test_the_curve_table_is_floored_below_and_kept_above():
+    vhold, curves = gate_level.logic.read_curves(gate_level.CURVES)
+    plain = gate_level.logic.curve_table(vhold, curves).splitlines()
+    floored = gate_level.floored_table(vhold, curves, 0.5e9).splitlines()
+    assert floored[0] == plain[0]
+    assert len(floored) == len(plain) == 17
+    for before, after in zip(plain[1:], floored[1:]):
+        pairs = [(float(a), float(b)) for a, b in zip(before.split(), after.split())]
+        assert len(pairs) == 701
+        assert all(b == (a if a >= 0.5e9 else 0.5e9) for a, b in pairs)
+    band_15 = [float(value) for value in floored[16].split()]
+    assert band_15[0] == 0.5e9 and band_15[425] == pytest.approx(1.93e9, rel=0.01)
+    with pytest.raises(gate_level.GateLevelError):
+        gate_level.floored_table(vhold, curves, 0.0)
+
+
 # RESULTS
 def output(**changes):
     values = {"locked": 1, "lock_ns": 1904, "unknown_outputs": 0, "interval_checks": 473, "quarter_checks": 1657,

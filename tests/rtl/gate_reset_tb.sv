@@ -158,9 +158,8 @@ module gate_reset_tb;
     end
 
     // Checks the word launched over a time: the integer at every group, and the carries within tolerance of
-    // the fraction. The check starts eight QUARTER rises after the write, because the loop model's QUARTER can
-    // stall for microseconds after a cold start: a cycle that starts while the precharging ring is still
-    // very slow keeps that ring's period to its end.
+    // the fraction. The check starts eight QUARTER rises after the write, by when the word has passed the
+    // handshake, or the synth logic has left SAFE, and been launched.
     task automatic check_word(input string what, input int integer_part, input real fraction, input real tolerance,
                               input real duration);
         real share;
