@@ -161,3 +161,34 @@ def test_a_random_state_run_scrambles_and_locks(stub_bench):
     assert found["locked"] == 1
     assert found["unknown_outputs"] == 0 and found["reset_mismatches"] == 0
     assert "force dut.stub_flop .D" in (stub_bench[1] / "gate_flops.svh").read_text()
+
+
+# FLOW BENCH
+@pytest.fixture
+def routed_run(tmp_path, monkeypatch):
+    """The flow bench's main on a run whose flow and reports are stood in for."""
+    timing = {corner: flow.parse_timing((CASES / f"flow_timing_{corner}.rpt").read_text(), corner)
+              for corner in ("slow", "fast")}
+    monkeypatch.setattr(flow, "build", lambda log, work: 600.0)
+    monkeypatch.setattr(flow, "figures", lambda work: {"timing": timing, "router": 0, "area": 1308.0,
+                                                       "utilization": 47.0, "synthesis_cells": 9811})
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(sys, "argv", ["flow.py", str(tmp_path)])
+
+
+def test_the_flow_bench_prints_the_gate_level_figures(routed_run, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "gate_reset", lambda where, work: {
+        "unknown_outputs": 4, "reset_mismatches": 1, "word_errors": 2, "lock_us": 1.904, "runs": 11, "cpu_min": 3.3})
+    flow.main()
+    printed = capsys.readouterr().out
+    assert "setup_slack_ns = 0.0372\n" in printed
+    assert "gate_unknown_outputs = 4\n" in printed
+    assert "gate_word_errors = 2\n" in printed
+
+
+def test_a_failed_gate_level_run_drops_its_figures_and_keeps_the_flows(routed_run, capsys):
+    flow.main()
+    printed = capsys.readouterr()
+    assert "setup_slack_ns = 0.0372\n" in printed.out
+    assert "gate_" not in printed.out
+    assert "gate-level reset test: no netlist" in printed.err
