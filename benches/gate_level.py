@@ -153,9 +153,10 @@ def compile_bench(netlist, where):
         raise GateLevelError(str(failure)) from None
     (where / "curves.txt").write_text(floored_table(vhold, curves))
 
+    # The run folder's own files are named relative to it, so that a path with spaces never reaches a plusarg
     image = where / "gate_reset_tb.vvp"
-    command = ["iverilog", "-g2012", "-s", "gate_reset_tb", "-I", str(where), "-o", str(image), *map(str, TESTBENCH), str(netlist),
-               str(physical), *map(str, models)]
+    command = ["iverilog", "-g2012", "-s", "gate_reset_tb", "-I", ".", "-o", image.name, *map(str, TESTBENCH),
+               str(netlist), physical.name, *map(str, models)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, cwd=where)
     except FileNotFoundError:
@@ -170,8 +171,8 @@ def simulate(image, seed, where, arguments=()):
     """Output of one vvp run of the bench at a seed. A non-zero exit, an error line or a time-out fails."""
     label = f"gate_reset_{seed}"
     try:
-        result = subprocess.run(["vvp", "-n", str(image), f"+seed={seed}", f"+curves={Path(where) / 'curves.txt'}",
-                                 *arguments], capture_output=True, text=True, cwd=where, timeout=RUN_MINUTES * 60)
+        result = subprocess.run(["vvp", "-n", str(image), f"+seed={seed}", "+curves=curves.txt", *arguments],
+                                capture_output=True, text=True, cwd=where, timeout=RUN_MINUTES * 60)
     except FileNotFoundError:
         raise GateLevelError("vvp is not installed") from None
     except subprocess.TimeoutExpired:

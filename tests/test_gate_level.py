@@ -123,7 +123,7 @@ def test_the_flow_bench_fails_without_a_routed_netlist(tmp_path):
 def stub_bench(tmp_path_factory):
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set, so the platform's cell models cannot be found")
-    where = tmp_path_factory.mktemp("gate_stub")
+    where = tmp_path_factory.mktemp("gate_stub") / "Run Folder"  # capitals and a space, as a clone may have
     return gate_level.compile_bench(CASES / "gate_stub_logic.v", where), where
 
 
