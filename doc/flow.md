@@ -65,38 +65,47 @@ so the tree's latency is already part of every arrival at I and C.
 
 The flow bench prints the worst setup and hold slack over the slow and fast corners
 (flow.setup_slack_ns, flow.hold_slack_ns) and the detailed router's violations (flow.violations).
-The figures below are from the bench's own run from the RTL at commit c817f67
-(`python3 benches/flow.py build/run` in a copy of the project, six threads, beside the end of a
-sign-off run), on the routed layout and its extracted parasitics. The sign-off run of commit 90e011b,
-whose budget to I and C was still 383 ps, gave the same slow-corner figures and +213.6 ps of setup
-at fast.
+The figures below are from the bench's run at commit 2d2429e, in which the synth logic takes SAFE
+through two QUARTER flops and clears its registers synchronously
+(`GAZFA_FLOW_THREADS=2 signoff sim -j 1 --out build/flow_2d2429e signoff/gazfa.toml flow --corner typical`,
+two threads on a shared machine), on the routed layout and its extracted parasitics. A hand run of
+commit 2e67e22, with the same RTL and flow settings
+(`GAZFA_FLOW_THREADS=2 python3 tools/hand_run.py typical build/flow_gates/typical -- python3 benches/flow.py`),
+gave the same figures.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack, routed design on its SPEF | +43.2 ps | +186.1 ps |
-| Worst hold slack, routed design on its SPEF | +47.3 ps | +19.9 ps |
+| Worst setup slack, routed design on its SPEF | +42.5 ps | +188.1 ps |
+| Worst hold slack, routed design on its SPEF | +55.5 ps | +23.9 ps |
 | Setup and hold TNS | 0 | 0 |
 
-The worst setup path at the slow corner runs from the register word (settings_block.synced[26]) to
-synth_block.accumulator[19]. The I and C budget to the pointer is met with +51.3 ps at C[1] and
-+54.3 ps at C[2]. The worst hold path is the REF_LOST synchroniser (control_block.ref_lost_sync) at the
-fast corner.
+The three worst setup paths at the slow corner are the launches of I[1], C[2] and C[3] to the
+pointer, with +42.5, +45.4 and +51.2 ps on the 343 ps budget. The worst hold path is the handshake's
+first synchroniser stage to its second (freq_block.request_sync[0] to [1]) at the fast corner.
+
+Before the synchronous SAFE reset, the bench's run at commit c817f67 (`python3 benches/flow.py
+build/run` in a copy of the project, six threads) gave +43.2 ps of setup at slow, from the register
+word (settings_block.synced[26]) to synth_block.accumulator[19], with the I and C budget met by
++51.3 ps at C[1]. Its fast setup was +186.1 ps, and its hold +47.3 ps at slow and +19.9 ps at fast on
+the REF_LOST synchroniser. The sign-off run of commit 90e011b, whose budget to I and C was still
+383 ps, gave the same slow-corner figures and +213.6 ps of setup at fast.
 
 | Stage | Figure |
 |---|---|
-| Synthesis | 9937 cells, 1274.6 um2 |
-| Floorplan | core 2814.8 um2 |
-| After the post-CTS repair | worst setup slack -8.4 ps at C[1] (placement parasitics), no hold violation |
-| After global routing | 10976 cells, 1325 um2 (47% utilization), no overflow, setup +3.0 ps, hold +19.5 ps |
-| Detailed routing | 0 violations after pass 4 |
-| Final | 1325 um2 at 47% utilization |
+| Synthesis | 9811 cells, 1261.7 um2 |
+| Floorplan | core 2786.2 um2 |
+| After the post-CTS repair | worst setup slack +1.4 ps at C[3] (placement parasitics), from -42.4 ps at C[2] before it, no hold violation |
+| After global routing | 10813 instances, 1308 um2 (47% utilization), no overflow, setup +1.9 ps, hold +22.3 ps |
+| Detailed routing | 0 violations after pass 3 |
+| Final | 1308 um2 at 47% utilization |
 
 The setup and hold figures up to global routing are for both corners loaded in one session with
 placement or global-routing parasitics. The routed figures are each corner in a session of its own
 (corner_timing.tcl). The earlier runs that missed setup are recorded with the row's attempts.
 
-The router's count falls as below, the same in every run so far. The times are of the flow run of
-commit 45d5de8 (`make -C flow finish timing NUM_CORES=6`, beside two other flows).
+The router's count fell as below in every run before the synchronous SAFE reset. The times are of the
+flow run of commit 45d5de8 (`make -C flow finish timing NUM_CORES=6`, beside two other flows). In the
+runs of commits 2e67e22 and 2d2429e it fell from 1708 to 182, 111 and 0 after pass 3.
 
 | Pass | Violations left | CPU time | Wall time, 6 threads |
 |---|---|---|---|
@@ -112,6 +121,57 @@ Most of the violations after pass 0 are end-of-line keep-outs and shorts on M2 (
 
 The picture shows M2 to M7 and the cell boundaries of that run's final GDS (commit c817f67), drawn by
 `make -C flow image` (benches/layout_image.py).
+
+## Gate-level reset test
+
+After the timing the bench simulates the flow's final Verilog (6_final.v) in Icarus with the
+platform's cell models (platforms/asap7/verilog/stdcell under $FLOW_HOME), closed around the loop
+model of the logic bench (tests/rtl/gate_reset_tb.sv, benches/gate_level.py). The platform has Verilog
+models of its RVT cells only, so the bench writes LVT copies of them to its run folder, as the power
+bench does, and empty modules for the physical cells. Icarus prints "sorry: ifnone with an
+edge-sensitive path" for the flip-flops and runs on. The netlist carries no delays, so the test shows
+function and reset, and the timing is left to the slack rows.
+
+Each run starts from X (seed 0) or from a random state (ten fixed seeds). A random state is random
+traffic on the inputs and clocks, then every flip-flop's D forced to a random bit for 20 ns while the
+bench's clocks tick. RSTB is then asserted with the clocks running, stopped and running again, and
+every output must sit at its reset value. The loop model takes over the clocks 150 ns before RSTB
+rises and cold-starts on the typical band curves (tests/cases/band_curves_typical.csv), with every
+band held at 0.5 GHz or more so that QUARTER can't stall during the precharge (failure note "Gate-level
+reset test: QUARTER stalled by the loop model after a cold start"). After the release:
+
+- every output bit is checked for an unknown value every 10 ns, I and C also 1 ps after each QUARTER
+  rise, and the loop model counts the words it loads with an unknown bit outside SAFE,
+- LOCKED must rise with SAFE low within 4 us,
+- four words are then checked from eight QUARTER rises after each write: FREQ 10.0 (the reset word)
+  for 0.4 us, 12.0 for 0.4 us, then 10.1 for 1 us and 15.5 for 0.6 us with the dither on at D = 0.1.
+  Every launched I must be the word's integer, and the share of carries must be 0 for the integers
+  and within 0.03 of 0.1 and 0.06 of 0.5 for the fractions.
+
+| Figure | Meaning |
+|---|---|
+| gate_unknown_outputs | Unknown output bits after the release, over all runs (project row logic_gate_reset, at most 0) |
+| gate_reset_mismatches | Checks in reset at which an output was off its reset value, over all runs |
+| gate_word_errors | Launches off the word's integer, carry shares out of bounds, and lock lost during the words |
+| gate_lock_us | Latest lock after the release |
+| gate_runs | Runs, X and the ten seeds |
+| gate_cpu_min | CPU time of the simulations |
+
+A run that does not lock, or makes fewer than 400 checks every 10 ns or 800 checked groups, is a
+failed test. The bench then leaves the gate figures out, so the row fails while the flow's own rows
+are still judged.
+
+The run at commit 2d2429e above gave gate_unknown_outputs = 0, gate_reset_mismatches = 0 and
+gate_word_errors = 0 over 11 runs, with lock 1.775 to 1.904 us after the release and 1057 or 1058
+groups checked in each run (routed layout, zero-delay simulation). The simulations took 2.87 CPU
+minutes (gate_cpu_min), about 1.6 minutes of wall time on two workers. At commit 3d19792, which names
+the run folder's files relatively, the same test on that run's netlist, in a folder whose name holds
+spaces, gave the same figures in 2.86 CPU minutes (`python3 dev2.py NETLIST "run final 3d19792"` in
+build/gates_dev, a script outside the repository that calls `reset_test` with two workers). The test
+has run on the typical band curves only.
+
+tests/test_gate_level.py runs the same testbench on a stand-in netlist (tests/cases/gate_stub_logic.v)
+that holds chosen output bits unknown, and checks each count against its known answer.
 
 ## Design rules
 
@@ -142,6 +202,9 @@ The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). Stage times of the
 
 The bench's own run at commit c817f67 took 25.9 minutes (flow_wall_min) beside the end of a sign-off
 run, and the flow bench of the sign-off run of commit 90e011b took 60.9 minutes among its other runs.
+On two threads (GAZFA_FLOW_THREADS=2) the hand run of commit 2e67e22 took 17.4 minutes of wall time
+and 30.0 CPU minutes for the whole bench, before the gate-level test was added, and the run of commit
+2d2429e took 21.8 minutes of wall time (20.2 of them in the flow) and 36.8 CPU minutes with it.
 
 Pin access and the detailed router run about five times faster on six threads than on one, while
 global placement gains only a sixth of its wall time for 2.3 times its CPU time. In the sign-off the

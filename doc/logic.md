@@ -333,7 +333,9 @@ as `python3 tools/hand_run.py typical build/logic/final -- python3 benches/logic
 | registers | ideal ring | Reset values, field widths, dither_paired read back and passed to the synth logic, relock reads 0, enable, band override skips the search | pass |
 | reset_seed_0, 11, 23, 37, 41 | none | Outputs at their reset values 1 ns into RSTB, with the clocks stopped and held; no unknown output to 3 us after the release | pass, unknown_outputs = 0 |
 
-The bench prints `failures = 0` and `unknown_outputs = 0`.
+The bench prints `failures = 0` and `unknown_outputs = 0`. The routed netlist gets a reset test of
+its own in the flow bench, through a cold lock on the loop model and four launched words (Logic flow,
+section Gate-level reset test).
 
 The three independent cases draw the same first offsets, since the LFSR starts from its seed at
 every reset, and those draws happen to sit about 2.7 standard deviations below zero. Over 64
