@@ -157,7 +157,7 @@ reset test: QUARTER stalled by the loop model after a cold start"). After the re
 | gate_runs | Runs, X and the ten seeds |
 | gate_cpu_min | CPU time of the simulations |
 
-A run that does not lock, or makes fewer than 400 checks every 10 ns or 800 checked groups, is a
+A run that does not lock, or makes fewer than 400 checks every 10 ns or 500 checked groups, is a
 failed test. The bench then leaves the gate figures out, so the row fails while the flow's own rows
 are still judged.
 
@@ -169,6 +169,11 @@ the run folder's files relatively, the same test on that run's netlist, in a fol
 spaces, gave the same figures in 2.86 CPU minutes (`python3 dev2.py NETLIST "run final 3d19792"` in
 build/gates_dev, a script outside the repository that calls `reset_test` with two workers). The test
 has run on the typical band curves only.
+
+On a copy of that netlist with the D pin of synth_block.I[1]'s flip-flop left floating, the test
+counted 2848 unknown bits from X and 2854 from seed 11, with 751 word errors in each run
+(`python3 dev.py final_floating.v "run floating" 0 11` in build/gates_dev at commit c167b24 with 500
+as the least group count).
 
 tests/test_gate_level.py runs the same testbench on a stand-in netlist (tests/cases/gate_stub_logic.v)
 that holds chosen output bits unknown, and checks each count against its known answer.
