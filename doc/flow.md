@@ -172,8 +172,8 @@ has run on the typical band curves only.
 
 On a copy of that netlist with the D pin of synth_block.I[1]'s flip-flop left floating, the test
 counted 2848 unknown bits from X and 2854 from seed 11, with 751 word errors in each run
-(`python3 dev.py final_floating.v "run floating" 0 11` in build/gates_dev at commit c167b24 with 500
-as the least group count).
+(`python3 dev.py final_floating.v "run floating" 0 11` in build/gates_dev, a script outside the
+repository that calls `compile_bench` and `run_seed` of the bench at commit 55a2862).
 
 tests/test_gate_level.py runs the same testbench on a stand-in netlist (tests/cases/gate_stub_logic.v)
 that holds chosen output bits unknown, and checks each count against its known answer.
