@@ -85,7 +85,13 @@ built from the tree of commit 646768a.
 The earlier run of commit c817f67 (six threads, before the synth logic took SAFE through two QUARTER
 flops) gave +43.2 and +186.1 ps of setup and +47.3 and +19.9 ps of hold. Its worst setup path at the
 slow corner ran from the register word (settings_block.synced[26]) to synth_block.accumulator[19],
-and its worst hold path was the REF_LOST synchroniser at the fast corner.
+and its worst hold path was the REF_LOST synchroniser at the fast corner. Since the synchronous SAFE
+reset, the three worst setup paths at the slow corner are the launches of I[1], C[2] and C[3] to the
+pointer (+42.5, +45.4 and +51.2 ps on the 343 ps budget in the run of 2e67e22), and the worst hold
+path is the handshake's first synchroniser stage to its second (freq_block.request_sync[0] to [1]) at
+the fast corner. The bench's own run at commit 2d2429e, on two threads with the settings of 2e67e22
+(`GAZFA_FLOW_THREADS=2 signoff sim -j 1 --out build/flow_2d2429e signoff/gazfa.toml flow --corner
+typical`), gave the same figures as the hand run of 2e67e22.
 
 | Stage (run of 646768a) | Figure |
 |---|---|
@@ -121,6 +127,62 @@ had four to six more runnable processes beside it than that of 2e67e22, so its C
 
 The picture shows M2 to M7 and the cell boundaries of that run's final GDS (commit c817f67), drawn by
 `make -C flow image` (benches/layout_image.py).
+
+## Gate-level reset test
+
+After the timing the bench simulates the flow's final Verilog (6_final.v) in Icarus with the
+platform's cell models (platforms/asap7/verilog/stdcell under $FLOW_HOME), closed around the loop
+model of the logic bench (tests/rtl/gate_reset_tb.sv, benches/gate_level.py). The platform has Verilog
+models of its RVT cells only, so the bench writes LVT copies of them to its run folder, as the power
+bench does, and empty modules for the physical cells. Icarus prints "sorry: ifnone with an
+edge-sensitive path" for the flip-flops and runs on. The netlist carries no delays, so the test shows
+function and reset, and the timing is left to the slack rows.
+
+Each run starts from X (seed 0) or from a random state (ten fixed seeds). A random state is random
+traffic on the inputs and clocks, then every flip-flop's D forced to a random bit for 20 ns while the
+bench's clocks tick. RSTB is then asserted with the clocks running, stopped and running again, and
+every output must sit at its reset value. The loop model takes over the clocks 150 ns before RSTB
+rises and cold-starts on the typical band curves (tests/cases/band_curves_typical.csv), with every
+band held at 0.5 GHz or more so that QUARTER can't stall during the precharge (failure note "Gate-level
+reset test: QUARTER stalled by the loop model after a cold start"). After the release:
+
+- every output bit is checked for an unknown value every 10 ns, I and C also 1 ps after each QUARTER
+  rise, and the loop model counts the words it loads with an unknown bit outside SAFE,
+- LOCKED must rise with SAFE low within 4 us,
+- four words are then checked from eight QUARTER rises after each write: FREQ 10.0 (the reset word)
+  for 0.4 us, 12.0 for 0.4 us, then 10.1 for 1 us and 15.5 for 0.6 us with the dither on at D = 0.1.
+  Every launched I must be the word's integer, and the share of carries must be 0 for the integers
+  and within 0.03 of 0.1 and 0.06 of 0.5 for the fractions.
+
+| Figure | Meaning |
+|---|---|
+| gate_unknown_outputs | Unknown output bits after the release, over all runs (project row logic_gate_reset, at most 0) |
+| gate_reset_mismatches | Checks in reset at which an output was off its reset value, over all runs |
+| gate_word_errors | Launches off the word's integer, carry shares out of bounds, and lock lost during the words |
+| gate_lock_us | Latest lock after the release |
+| gate_runs | Runs, X and the ten seeds |
+| gate_cpu_min | CPU time of the simulations |
+
+A run that does not lock, or makes fewer than 400 checks every 10 ns or 500 checked groups, is a
+failed test. The bench then leaves the gate figures out, so the row fails while the flow's own rows
+are still judged.
+
+The run at commit 2d2429e above gave gate_unknown_outputs = 0, gate_reset_mismatches = 0 and
+gate_word_errors = 0 over 11 runs, with lock 1.775 to 1.904 us after the release and 1057 or 1058
+groups checked in each run (routed layout, zero-delay simulation). The simulations took 2.87 CPU
+minutes (gate_cpu_min), about 1.6 minutes of wall time on two workers. At commit 3d19792, which names
+the run folder's files relatively, the same test on that run's netlist, in a folder whose name holds
+spaces, gave the same figures in 2.86 CPU minutes (`python3 dev2.py NETLIST "run final 3d19792"` in
+build/gates_dev, a script outside the repository that calls `reset_test` with two workers). The test
+has run on the typical band curves only.
+
+On a copy of that netlist with the D pin of synth_block.I[1]'s flip-flop left floating, the test
+counted 2848 unknown bits from X and 2854 from seed 11, with 751 word errors in each run
+(`python3 dev.py final_floating.v "run floating" 0 11` in build/gates_dev, a script outside the
+repository that calls `compile_bench` and `run_seed` of the bench at commit 55a2862).
+
+tests/test_gate_level.py runs the same testbench on a stand-in netlist (tests/cases/gate_stub_logic.v)
+that holds chosen output bits unknown, and checks each count against its known answer.
 
 ## Design rules
 
@@ -166,6 +228,9 @@ and a transistor simulation:
 
 The bench's own run at commit c817f67 took 25.9 minutes (flow_wall_min) beside the end of a sign-off
 run, and the flow bench of the sign-off run of commit 90e011b took 60.9 minutes among its other runs.
+On two threads (GAZFA_FLOW_THREADS=2) the hand run of commit 2e67e22 took 17.4 minutes of wall time
+and 30.0 CPU minutes for the whole bench, before the gate-level test was added, and the run of commit
+2d2429e took 21.8 minutes of wall time (20.2 of them in the flow) and 36.8 CPU minutes with it.
 
 Pin access and the detailed router run about five times faster on six threads than on one, while
 global placement gains only a sixth of its wall time for 2.3 times its CPU time. In the sign-off the
