@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 import gate_level
+import simulate  # noqa: F401, prints the bench's CPU minutes as it exits
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
