@@ -520,7 +520,7 @@ def main():
     vdd = simulate.corner_parameter("vdd")
     temperature = simulate.corner_parameter("temp")
     workers = worker_count()
-    image = cosim.build_image()
+    image = cosim.build_image(folder=where / "cosim")
 
     begun = cpu_seconds()
     with Steps(workers) as steps:

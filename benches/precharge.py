@@ -284,7 +284,8 @@ def run_model(model, where):
     where.mkdir(parents=True, exist_ok=True)
     for stale in ("events.txt", "waves.txt"):
         (where / stale).unlink(missing_ok=True)
-    report = simulate.run_deck(model_deck(model, cosim.build_image()), where, "model", minutes=30)
+    image = simulate.cosim_image(cosim.build_image(folder=where / "cosim"), where)
+    report = simulate.run_deck(model_deck(model, image), where, "model", minutes=30)
     if trouble := cosim.LOG_TROUBLE.search(report):
         raise BenchError(f"{where / 'model.log'}: {trouble.group(0).strip()[:160]}")
     end = simulate.values(report).get("last_time")

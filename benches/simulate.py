@@ -37,6 +37,19 @@ def folder():
     return Path(path)
 
 
+def cosim_image(image, where):
+    """Path of a co-simulation image from the run folder where, as a deck run there names it.
+
+    ngspice lowercases the sim_args of a d_cosim model, quoted or not, so a capital letter in the path
+    names a file that does not exist. Build the image in the bench's own run folder to keep the path
+    clear of whatever folder holds the project."""
+    relative = os.path.relpath(Path(image).resolve(), Path(where).resolve())
+    if relative != relative.lower() or re.search(r'[\s"]', relative):
+        raise SimulationError(f"the co-simulation image {relative}, named from {where}, holds a capital letter, "
+                              "a space or a quote, which d_cosim's arguments cannot carry")
+    return relative
+
+
 def corner_parameter(name):
     """A corner parameter as a float, read from the environment that signoff sets."""
     text = os.environ.get(f"SIGNOFF_{name.upper()}")

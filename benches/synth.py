@@ -16,7 +16,6 @@ import ring  # noqa: E402
 import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-COSIM = ROOT / "build" / "synth" / "cosim"
 LOGIC_SOURCES = [ROOT / "rtl" / "synth_cosim.sv", ROOT / "rtl" / "synth.sv"]
 
 PHASE = 50e-12                # nominal ring phase step
@@ -91,10 +90,10 @@ def bench_top(entries):
     return "\n".join(lines)
 
 
-def build_logic(entries, folder=COSIM):
-    """Compile the bench top and the logic for Icarus under build/synth and return the image's path.
+def build_logic(entries, folder):
+    """Compile the bench top and the logic for Icarus into folder and return the image's path.
 
-    The image is named by its content and moved into place whole, so corners that run at once share it."""
+    The image is named by its content and moved into place whole, so a run that finds it built uses it."""
     top = bench_top(entries)
     sources = top + "".join(path.read_text() for path in LOGIC_SOURCES)
     name = "synth_bench_" + hashlib.sha1(sources.encode()).hexdigest()[:12]
@@ -114,7 +113,11 @@ def build_logic(entries, folder=COSIM):
 
 
 def logic_netlist(image, vdd):
-    """The co-simulated logic, its bridges and its output drivers, between QUARTER, LOGIC_RSTB and I0..I3, C0..C3."""
+    """The co-simulated logic, its bridges and its output drivers, between QUARTER, LOGIC_RSTB and I0..I3, C0..C3.
+
+    image is the path from the run folder (simulate.cosim_image), since ngspice lowercases an absolute one."""
+    if Path(image).is_absolute() or str(image) != str(image).lower():
+        raise BenchError(f"the logic image {image} must be named from the run folder in lower case")
     outputs = ["i3", "i2", "i1", "i0", "c3", "c2", "c1", "c0", "marker"]
     digital = " ".join(f"{name}_d" for name in outputs)
     driven = " ".join(f"{name}_drive" for name in outputs)
@@ -565,7 +568,8 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
                 raise
             print(f"{failure}; run again with the short run {STRETCHES[-1]:g} times as long", file=sys.stderr)
 
-    text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries, times), times), seed, extra=extra)
+    text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries, times), times, folder), seed,
+                                            extra=extra)
     report = run_on_either_solver(text, folder, "synth", benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "waves.txt")
     if len(columns) != 12:
@@ -631,13 +635,13 @@ def main():
     vdd = simulate.corner_parameter("vdd")
     vtsigma = mismatch.vtsigma_from_environment()
     entries = schedule(ROUNDS)
-    image = build_logic(entries)
+    image = build_logic(entries, where / "cosim")
     start = mismatch.children_cpu()
     band, vctrl, gain = ring_setting(where)
     setting_minutes = (mismatch.children_cpu() - start) / 60
 
-    def deck_at(control, stop, times=TIMES):
-        return circuit(image, vdd, band, control, times, stop, MAX_STEP)
+    def deck_at(control, stop, times, folder):
+        return circuit(simulate.cosim_image(image, folder), vdd, band, control, times, stop, MAX_STEP)
 
     def trim_at(control, stop):
         return trim_circuit(vdd, band, control, stop, MAX_STEP)

@@ -304,9 +304,7 @@ def run(model, run_spec, folder, image, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("events.txt", "waves.txt"):
         (folder / stale).unlink(missing_ok=True)
-    # d_cosim runs in the run folder, so the image is named from there and the path above the
-    # project (a copy in a temporary folder, say) never reaches the deck.
-    image = os.path.relpath(Path(image).resolve(), folder.resolve())
+    image = simulate.cosim_image(image, folder)
     report = simulate.run_deck(deck(model, run_spec, image), folder, "model", minutes=minutes)
     if trouble := LOG_TROUBLE.search(report):
         raise CosimError(f"{folder / 'model.log'}: {trouble.group(0).strip()[:160]}")

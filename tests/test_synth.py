@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -240,7 +241,7 @@ def test_worst_figures_in_either_order():
 
 def test_seed_deck_draws_the_synthesizer_too(ip_environment):
     tmp_path = ip_environment
-    deck = synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP)
+    deck = synth.circuit("../cosim/logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP)
     text, devices = synth.mismatch.draw_for_bench(deck, "synth-01", extra=[ROOT / "spice" / "synthesizer.sp"])
     assert "synthesizer.sp" not in "".join(line for line in text.splitlines() if line.startswith(".include"))
     assert any(device["path"].lower().startswith("xsynthesizer.xpointer.") for device in devices)
@@ -255,7 +256,7 @@ def test_short_run_loads_the_phases_with_the_mux_and_draws_the_same_offsets(ip_e
     tmp_path = ip_environment
     extra = [ROOT / "spice" / "synthesizer.sp"]
     full, full_devices = synth.mismatch.draw_for_bench(
-        synth.circuit(tmp_path / "logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP), "synth-04", extra=extra)
+        synth.circuit("../cosim/logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP), "synth-04", extra=extra)
     short, short_devices = synth.mismatch.draw_for_bench(
         synth.trim_circuit(0.7, 7, 0.4242, synth.TRIM_STOP, synth.MAX_STEP), "synth-04")
     oscillator = {d["path"]: d["delvtrand"] for d in full_devices if not d["path"].lower().startswith("xsynthesizer.")}
@@ -434,6 +435,73 @@ def test_a_wrong_word_or_a_logic_stuck_in_reset_fails():
     with pytest.raises(synth.BenchError):
         synth.first_launch([], RELEASE)
 
+
+
+# CO-SIMULATION FROM A FOLDER WITH CAPITALS
+def logic_deck(image, stop=36e-9):
+    """The bench's co-simulated logic alone, released at 1.3 ns and clocked by a 3.2 ns QUARTER source, which
+    is longer than the latest FREQ write of the schedule."""
+    recorded = "v(quarter) v(I3) v(I2) v(I1) v(I0) v(C3) v(C2) v(C1) v(C0) v(MARKER)"
+    return "\n".join([
+        "synth bench: co-simulated logic alone",
+        ".param cwire=0.15f",
+        "vquarter quarter_source 0 pulse(0 0.7 0.3n 20p 20p 1.58n 3.2n)",
+        "rquarter quarter_source quarter 1k",
+        "vlogic_rstb logic_rstb_source 0 pwl(0 0 1.3n 0 1.32n 0.7)",
+        "rlogic_rstb logic_rstb_source logic_rstb 1k",
+        synth.logic_netlist(image, 0.7),
+        f".tran 1p {stop:.3g} 0 10p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata waves.txt {recorded}",
+        ".endc",
+        ".end",
+    ])
+
+
+def test_the_logic_runs_from_a_folder_with_capitals_and_a_space(tmp_path):
+    simulate = synth.simulate
+    entries = synth.schedule(1)
+    where = tmp_path / "Tile Clocks" / "Synth Bench"
+    image = synth.build_logic(entries, where / "cosim")
+    folder = where / "synth-01"
+    name = simulate.cosim_image(image, folder)
+    assert name == f"../cosim/{image.name}"
+    simulate.run_deck(logic_deck(name), folder, "logic", minutes=2)
+
+    time, (quarter, *bits, marker) = simulate.read_wrdata(folder / "waves.txt")
+    edges = synth.measure.crossings(time, quarter, 0.35)
+    writes = np.sort(np.concatenate([synth.measure.crossings(time, marker, 0.35, edge) for edge in ("rise", "fall")]))
+    assert writes.size == len(entries)
+    edges, launched = synth.checked_launches(time, edges, bits, 0.7, 1.31e-9,
+                                             [(when, entry[2]) for when, entry in zip(writes, entries)], synth.WORDS[0])
+    assert len(launched) >= 8 and {group[1] for group in launched} >= {10, 15, 11, 12}
+
+    # Named by its absolute path, as the bench once did, the image is not found under a folder with
+    # capitals, and a space breaks the model line.
+    copy = tmp_path / "Projects" / image.name
+    copy.parent.mkdir()
+    copy.write_bytes(image.read_bytes())
+    # Without its image ngspice runs on with a silent logic, so the run is stopped after a few seconds and
+    # its log read.
+    for number, absolute in enumerate((copy, image)):
+        folder = where / f"absolute_{number}"
+        with pytest.raises(simulate.SimulationError):
+            simulate.run_deck(logic_deck(name).replace(f'"{name}"', f'"{absolute}"'), folder, "logic", minutes=0.1)
+        log = (folder / "logic.log").read_text()
+        assert re.search(r"(?i)unable to open input file|fatal error", log)
+
+
+def test_the_logic_netlist_refuses_an_absolute_or_capital_image_path(tmp_path):
+    assert 'sim_args=["../cosim/synth_bench_0.vvp"]' in synth.logic_netlist("../cosim/synth_bench_0.vvp", 0.7)
+    for image in (tmp_path / "synth_bench_0.vvp", "../Cosim/synth_bench_0.vvp"):
+        with pytest.raises(synth.BenchError, match="run folder"):
+            synth.logic_netlist(image, 0.7)
+    with pytest.raises(synth.simulate.SimulationError, match="capital"):
+        synth.simulate.cosim_image(tmp_path / "Cosim" / "synth_bench_0.vvp", tmp_path / "run")
+    with pytest.raises(synth.simulate.SimulationError, match="space"):
+        synth.simulate.cosim_image(tmp_path / "co sim" / "synth_bench_0.vvp", tmp_path / "run")
 
 
 def test_seed_option_takes_only_the_bench_seeds():
