@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic flow
 
-.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report datasheet pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release synth_supply crossings crossings_report wire_loads wire_loads_report datasheet pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +40,10 @@ $(BENCHES): setup osdi
 
 synth_cells_release: setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --release
+
+# A 35 mV VDD step down and up at FREQ 10.0 on the synth bench's worst seed, outside CI.
+synth_supply: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth.py --supply-step
 
 # Precharge ramp outside CI. HAND_OPTIONS go to tools/hand_run.py (--temp -20 at CORNER=slow for the
 # slow-cold crossing, with RUN_NAME=slow_cold) and PRECHARGE_OPTIONS to the bench.

@@ -294,11 +294,11 @@ def min_period(clock_edges, start):
 
 
 # CIRCUIT
-def oscillator_netlist(vdd, band, vctrl):
+def oscillator_netlist(vdd, band, vctrl, supply="vsupply vdd 0 {vdd}"):
     """Bias, regulator and ring at a fixed VCTRL, with the buffers, their isolating inverters and the divider."""
     lines = [
         "* SUPPLY, BIAS AND CONTROL",
-        "vsupply vdd 0 {vdd}",
+        supply,
         "ven en_source 0 {vdd}",
         "ren en_source en 1k",
         "xbias vdd 0 en ipump ireg ibuf vhold bias",
@@ -387,15 +387,31 @@ def run_on_either_solver(text, where, name, benign=None):
         return simulate.run_deck(ring.with_solver(text, "sparse"), where, name, minutes=RUN_MINUTES, benign=benign)
 
 
-def circuit(image, vdd, band, vctrl, times, stop, step):
-    """Deck of the regulator, ring, buffers, divider and synthesizer with the logic co-simulated."""
+def circuit(image, vdd, band, vctrl, times, stop, step, supply_step=None):
+    """Deck of the regulator, ring, buffers, divider and synthesizer with the logic co-simulated.
+
+    With supply_step (V), VDD comes through the source impedance and steps down at each odd toggle of the
+    logic top's marker and back up at each even one."""
+    supply, recorded = "vsupply vdd 0 {vdd}", RECORDED
+    if supply_step is not None:
+        supply, recorded = stepped_supply(vdd, supply_step), f"{RECORDED} v(vdd) v(dip)"
     return "\n\n".join([
         "synth bench: FREQ hand-offs on the transistor synthesizer",
         simulate.header_lines() + f'\n.include "{ROOT / "spice" / "synthesizer.sp"}"\n{OPTIONS}',
-        oscillator_netlist(vdd, band, vctrl),
+        oscillator_netlist(vdd, band, vctrl, supply),
         synthesizer_netlist(vdd, times),
         logic_netlist(image, vdd),
-        transient(stop, f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}", step),
+        transient(stop, f".ic v(p0)=0 v(p4)={vctrl:.4f} v(p1)=0 v(p5)={vctrl:.4f}", step, recorded),
+    ])
+
+
+def stepped_supply(vdd, step):
+    """The supply source behind its impedance, driven by the marker through a bridge with the step's edges."""
+    return "\n".join([
+        f"bsupply supply_source 0 v = {vdd:.5g} - {step:.5g} * v(dip)",
+        f"rsupply supply_source vdd {SUPPLY_RESISTANCE:g}",
+        "adip [marker_d] [dip] dip_bridge",
+        f".model dip_bridge dac_bridge out_low=0 out_high=1 t_rise={SUPPLY_EDGE:.3g} t_fall={SUPPLY_EDGE:.3g}",
     ])
 
 
@@ -545,13 +561,9 @@ def analyse(time, columns, vdd, entries, times=TIMES):
     return shortest, counts, found, phase
 
 
-def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
-    """One mismatch seed: a short run that trims VCTRL to 2.5 GHz, then the whole deck, in which every
-    check of the bench must hold. The same seed draws the same offsets in both, device by device.
-    A seed whose ring has not settled in the short run runs again with the short run stretched and
-    every release moved on by as much."""
-    folder = where / seed
-    extra = [ROOT / "spice" / "synthesizer.sp"]
+def trim_seed(trim_at, folder, seed, vdd, vctrl, gain):
+    """A seed's VCTRL for 2.5 GHz from its short run, the run stretched once where the ring has not settled.
+    Returns the VCTRL, the short run's frequency, the stretch and the releases that go with it."""
     for stretch in STRETCHES:
         times = stretched(stretch)
         trim = folder / ("trim" if stretch == STRETCHES[0] else "trim_again")
@@ -567,6 +579,17 @@ def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
             if stretch == STRETCHES[-1]:
                 raise
             print(f"{failure}; run again with the short run {STRETCHES[-1]:g} times as long", file=sys.stderr)
+    return trimmed, untrimmed, stretch, times
+
+
+def seed_run(deck_at, trim_at, where, seed, vdd, entries, vctrl, gain):
+    """One mismatch seed: a short run that trims VCTRL to 2.5 GHz, then the whole deck, in which every
+    check of the bench must hold. The same seed draws the same offsets in both, device by device.
+    A seed whose ring has not settled in the short run runs again with the short run stretched and
+    every release moved on by as much."""
+    folder = where / seed
+    extra = [ROOT / "spice" / "synthesizer.sp"]
+    trimmed, untrimmed, stretch, times = trim_seed(trim_at, folder, seed, vdd, vctrl, gain)
 
     text, devices = mismatch.draw_for_bench(deck_at(trimmed, run_length(entries, times), times, folder), seed,
                                             extra=extra)
@@ -627,24 +650,211 @@ def chosen_seeds(text):
     return chosen
 
 
+# SUPPLY STEP
+# The worst seed of the mismatch run, at FREQ 10.0 throughout. VDD drops by the step inside one
+# cycle and comes back inside the same position of the group two groups later, once for each of
+# the four cycle positions of a group, because each position runs on its own pair of phases.
+SUPPLY_SEED = "synth-01"
+SUPPLY_STEP = 0.035           # V, 5% of the nominal supply
+SUPPLY_EDGE = 20e-12
+SUPPLY_RESISTANCE = 1.0       # ohm, between the stepped source and the IP's VDD
+SUPPLY_SETTLE = 3             # groups of FREQ 10.0 before the first step
+SUPPLY_HOLD = 2               # groups from a step down to its step up
+SUPPLY_SPACING = 4            # groups from one step down to the next
+SUPPLY_TAIL = 2               # groups after the last step up
+STEP_CLEARANCE = 100e-12      # least time from a step to either CLK_OUT rising edge of its cycle
+LIMIT = 490e-12               # shortest period of the specification
+
+
+def supply_schedule():
+    """Marker toggles (QUARTER edge count, delay in ps, word, position) of the supply steps, the word held at
+    FREQ 10.0. Position p of the group launched at an edge lies (p + 1.5) cycles after it, since the
+    pointer loads that group one output cycle after the edge."""
+    cycle = value_of(WORDS[0]) * PHASE
+    entries = []
+    for position in range(4):
+        down = FIRST_EDGE + SUPPLY_SETTLE + SUPPLY_SPACING * position
+        delay = int(round((position + 1.5) * cycle * 1e12))
+        entries += [(down, delay, WORDS[0], position), (down + SUPPLY_HOLD, delay, WORDS[0], position)]
+    return entries
+
+
+def supply_run_length(entries, times=TIMES):
+    """Stop time: the SAFE groups and every group of FREQ 10.0 up to the tail after the last step."""
+    groups = entries[-1][0] + SUPPLY_TAIL - FIRST_EDGE + 1
+    phases = (RESET_CYCLES + 4 * SAFE_GROUPS) * SAFE_STEP + 4 * groups * value_of(WORDS[0])
+    return times["reset"] + (FIRST_CLOCK + phases * PHASE) * (1 + RING_TOLERANCE) + TAIL
+
+
+def supply_steps(clock_edges, supply_time, supply, step_times, directions):
+    """Each step's cycle and its period change against the same position one group before.
+
+    Periods run from CLK_OUT rising edge to rising edge. The step at the pin is the mean VDD over the
+    group after the step less that over the group before it, so the cells' own ripple drops out."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    periods = np.diff(clock_edges)
+    if len(step_times) != len(directions) or not len(step_times):
+        raise BenchError(f"{len(step_times)} supply steps seen, {len(directions)} scheduled")
+    steps = []
+    for when, direction in zip(step_times, directions):
+        index = int(np.searchsorted(clock_edges, when, side="right")) - 1
+        if index < 4 or index + 8 >= clock_edges.size:
+            raise BenchError(f"the supply step at {when * 1e9:.3f} ns has no whole group of cycles on both sides")
+        start, end = clock_edges[index], clock_edges[index + 1]
+        if min(when - start, end - when) < STEP_CLEARANCE:
+            raise BenchError(f"the supply step at {when * 1e9:.3f} ns lies within {STEP_CLEARANCE * 1e12:.0f} ps "
+                             "of a CLK_OUT rising edge")
+
+        def mean_supply(first, last):
+            keep = (supply_time >= clock_edges[first]) & (supply_time <= clock_edges[last])
+            if np.count_nonzero(keep) < 2:
+                raise BenchError(f"no supply record from {clock_edges[first] * 1e9:.3f} ns")
+            return float(np.trapezoid(supply[keep], supply_time[keep]) / np.ptp(supply_time[keep]))
+
+        change = mean_supply(index + 4, index + 8) - mean_supply(index - 4, index)
+        if np.sign(change) != direction or abs(change) < 1e-3:
+            raise BenchError(f"VDD moved {change * 1e3:+.1f} mV at the step at {when * 1e9:.3f} ns, "
+                             f"not {'up' if direction > 0 else 'down'}")
+        steps.append({"time": when, "start": start, "step": change, "position": (when - start) / (end - start),
+                      "before": float(periods[index - 4]), "period": float(periods[index]),
+                      "changes": periods[index:index + 4] - periods[index - 4:index],
+                      "baselines": periods[index - 4:index]})
+    return steps
+
+
+def supply_figures(steps, limit=LIMIT):
+    """Worst period change per volt of supply (dT/dVDD) for each direction, and the least step that brings
+    any of the four cycles from a step on to the limit, scaled linearly from its own change."""
+    figures = {}
+    for name, direction in (("down", -1), ("up", 1)):
+        chosen = [step for step in steps if np.sign(step["step"]) == direction]
+        if not chosen:
+            raise BenchError(f"no supply step {name}")
+        slopes = [(step["period"] - step["before"]) / step["step"] for step in chosen]
+        worst = max(range(len(slopes)), key=lambda k: abs(slopes[k]))
+        figures[f"{name}_slope"] = slopes[worst]
+        figures[f"{name}_change"] = chosen[worst]["period"] - chosen[worst]["before"]
+    allowed = np.inf
+    for step in steps:
+        for change, baseline in zip(step["changes"], step["baselines"]):
+            if change < 0:
+                allowed = min(allowed, (baseline - limit) / -change * abs(step["step"]))
+    figures["allowed"] = allowed
+    return figures
+
+
+def analyse_supply(time, columns, vdd, entries, times=TIMES):
+    """Checks of the words and the ring as in analyse, then the steps and the periods under them."""
+    clock_wave, quarter_wave, phase_wave, *bits, marker_wave, supply, dip = columns
+    # the next stage switches at half its own supply
+    clock_edges = measure.crossings(time, clock_wave - supply / 2, 0.0)
+    quarter_edges = measure.crossings(time, quarter_wave - supply / 2, 0.0)
+    quarter_edges = quarter_edges[quarter_edges > times["reset"]]
+    toggles = np.sort(np.concatenate([measure.crossings(time, marker_wave, vdd / 2, edge) for edge in ("rise", "fall")]))
+    if toggles.size != len(entries):
+        raise BenchError(f"{toggles.size} marker toggles seen, {len(entries)} scheduled")
+    writes = [(when, entry[2]) for when, entry in zip(toggles, entries)]
+    quarter_edges, _ = checked_launches(time, quarter_edges, bits, vdd, times["logic"] + RELEASE_RAMP / 2, writes,
+                                        WORDS[0])
+
+    ring_edges = measure.crossings(time, phase_wave - supply / 2, 0.0)
+    ring_edges = ring_edges[ring_edges > times["safe"]]
+    phase = float(np.mean(measure.periods(ring_edges))) / 8
+    if abs(phase / PHASE - 1) > RING_TOLERANCE:
+        raise BenchError(f"the ring ran at {1 / (8 * phase) / 1e9:.3f} GHz, not within "
+                         f"{RING_TOLERANCE:.0%} of {1 / (8 * PHASE) / 1e9:.1f} GHz")
+    held = safe_groups(clock_edges, quarter_edges, phase)
+    if held != SAFE_GROUPS:
+        raise BenchError(f"the pointer stepped S = {SAFE_STEP} for {held} whole groups after the logic's first "
+                         f"launch, not {SAFE_GROUPS}")
+
+    rises, falls = measure.crossings(time, dip, 0.5, "rise"), measure.crossings(time, dip, 0.5, "fall")
+    step_times = np.sort(np.concatenate([rises, falls]))
+    directions = [-1 if when in rises else 1 for when in step_times]
+    if directions != [-1, 1] * (len(entries) // 2):
+        raise BenchError("the supply did not step down and up in turn as scheduled")
+    steps = supply_steps(clock_edges, time, supply, step_times, directions)
+    # every cycle from one group after the first launch of FREQ 10.0 up to the first step's cycle
+    settled = clock_edges[(clock_edges >= quarter_edges[FIRST_EDGE]) & (clock_edges <= steps[0]["start"])]
+    return steps, min_period(clock_edges, steps[0]["start"]), min_period(settled, settled[0]), phase
+
+
+def supply_run(deck_at, trim_at, where, seed, vdd, vctrl, gain):
+    """The seed trimmed as in the bench, then the deck with the supply stepped, written to supply_step.txt."""
+    folder = where / seed
+    trimmed, _, stretch, times = trim_seed(trim_at, folder, seed, vdd, vctrl, gain)
+    entries = supply_schedule()
+    text, _ = mismatch.draw_for_bench(deck_at(trimmed, supply_run_length(entries, times), times, folder,
+                                              SUPPLY_STEP), seed, extra=[ROOT / "spice" / "synthesizer.sp"])
+    report = run_on_either_solver(text, folder, "supply", benign=cosim_backup)
+    time, columns = simulate.read_wrdata(folder / "waves.txt")
+    if len(columns) != 14:
+        raise BenchError(f"{seed}: waves.txt holds {len(columns)} waveforms, not 14")
+    try:
+        steps, shortest, before, phase = analyse_supply(time, columns, vdd, entries, times)
+        figures = supply_figures(steps)
+    except (BenchError, measure.MeasureError) as failure:
+        raise BenchError(f"{seed}: {failure}") from None
+
+    rows = ["step  time ns  VDD step mV  position  period before ps  period ps  change ps  next three ps"]
+    for number, step in enumerate(steps):
+        rows.append(f"{number:4d}  {step['time'] * 1e9:7.3f}  {step['step'] * 1e3:+11.2f}  {step['position']:8.2f}  "
+                    f"{step['before'] * 1e12:16.2f}  {step['period'] * 1e12:9.2f}  "
+                    f"{(step['period'] - step['before']) * 1e12:+9.2f}  "
+                    + " ".join(f"{change * 1e12:+.2f}" for change in step["changes"][1:]))
+    rows.append(f"ring phase step {phase * 1e12:.2f} ps, VCTRL {trimmed:.5f} V, short run {stretch:g} times as long")
+    backsteps = sum(cosim_backup(line) for line in report.splitlines())
+    rows.append(f"{backsteps} back-steps of the co-simulation under {BACKUP_LIMIT * 1e12:.0f} ps")
+    (folder / "supply_step.txt").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows), file=sys.stderr)
+    return {"seed": seed, "steps": steps, "figures": figures, "shortest": shortest, "before": before, "vctrl": trimmed}
+
+
+def supply_main(where, vdd, band, vctrl, gain, seeds, trim_at, deck_at, begun):
+    runs = mismatch.run_seeds(lambda seed: supply_run(deck_at, trim_at, where, seed, vdd, vctrl, gain), seeds,
+                              mismatch.worker_count(default=1))
+    for run in runs:
+        figures, steps = run["figures"], run["steps"]
+        label = f"seed{mismatch.seed_number(run['seed'])}_" if len(runs) > 1 else ""
+        print(f"{label}supply_seed = {mismatch.seed_number(run['seed'])}")
+        print(f"{label}supply_step_mv = {np.mean([abs(step['step']) for step in steps]) * 1e3:.2f}")
+        print(f"{label}supply_down_change_ps = {figures['down_change'] * 1e12:+.2f}")
+        print(f"{label}supply_up_change_ps = {figures['up_change'] * 1e12:+.2f}")
+        print(f"{label}supply_down_ps_per_mv = {figures['down_slope'] * 1e9:.4f}")
+        print(f"{label}supply_up_ps_per_mv = {figures['up_slope'] * 1e9:.4f}")
+        print(f"{label}supply_period_before_ps = {run['before'] * 1e12:.2f}")
+        print(f"{label}supply_min_period_ps = {run['shortest'] * 1e12:.2f}")
+        print(f"{label}supply_allowed_step_mv = {figures['allowed'] * 1e3:.1f}")
+    print(f"band_in_use = {band}")
+    print(f"supply_resistance_ohm = {SUPPLY_RESISTANCE:g}")
+    print(f"supply_cpu_minutes = {(mismatch.children_cpu() - begun) / 60:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", help="run these seeds alone, comma-separated (a hand run, not the bench's figures)")
-    seeds = chosen_seeds(parser.parse_args().seeds)
+    parser.add_argument("--supply-step", action="store_true",
+                        help=f"step VDD by {SUPPLY_STEP * 1e3:.0f} mV at FREQ 10.0 on {SUPPLY_SEED} (or --seeds)")
+    arguments = parser.parse_args()
+    seeds = chosen_seeds(arguments.seeds or (SUPPLY_SEED if arguments.supply_step else None))
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
     vtsigma = mismatch.vtsigma_from_environment()
-    entries = schedule(ROUNDS)
+    entries = supply_schedule() if arguments.supply_step else schedule(ROUNDS)
     image = build_logic(entries, where / "cosim")
     start = mismatch.children_cpu()
     band, vctrl, gain = ring_setting(where)
     setting_minutes = (mismatch.children_cpu() - start) / 60
 
-    def deck_at(control, stop, times, folder):
-        return circuit(simulate.cosim_image(image, folder), vdd, band, control, times, stop, MAX_STEP)
+    def deck_at(control, stop, times, folder, supply_step=None):
+        return circuit(simulate.cosim_image(image, folder), vdd, band, control, times, stop, MAX_STEP, supply_step)
 
     def trim_at(control, stop):
         return trim_circuit(vdd, band, control, stop, MAX_STEP)
+
+    if arguments.supply_step:
+        supply_main(where, vdd, band, vctrl, gain, seeds, trim_at, deck_at, start)
+        return
 
     # MISMATCH SEEDS
     before = mismatch.children_cpu()

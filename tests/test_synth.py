@@ -510,3 +510,103 @@ def test_seed_option_takes_only_the_bench_seeds():
     for text in ("synth-11", "synth-1", "", "spacing-01"):
         with pytest.raises(synth.BenchError):
             synth.chosen_seeds(text)
+
+
+# SUPPLY STEP
+PATTERN = np.array([497.3, 502.1, 499.0, 501.6]) * 1e-12   # a seed's periods at FREQ 10.0, by group position
+
+
+def stepped_clock(steps, vdd=0.7, cycles=64, start=1e-9):
+    """CLK_OUT rising edges of a seed at FREQ 10.0 and its supply, each step (time, volts, shift) moving VDD by
+    volts and every later edge by shift, as the cells' delay follows the supply."""
+    edges = start + np.concatenate([[0.0], np.cumsum(np.resize(PATTERN, cycles))])
+    time = np.arange(0, edges[-1] + 1e-9, 1e-12)
+    supply = np.full(time.size, vdd)
+    for when, volts, shift in steps:
+        edges[edges > when] += shift
+        supply[time > when] += volts
+    return edges, time, supply
+
+
+def middle_of(cycle, steps=()):
+    edges, _, _ = stepped_clock(steps)
+    return (edges[cycle] + edges[cycle + 1]) / 2
+
+
+def test_supply_schedule_steps_down_and_up_in_every_position():
+    entries = synth.supply_schedule()
+    assert len(entries) == 8 and all(word == synth.WORDS[0] for _, _, word, _ in entries)
+    downs, ups = entries[0::2], entries[1::2]
+    assert [position for *_, position in downs] == [0, 1, 2, 3]
+    for (down, delay, _, position), (up, delay_up, _, position_up) in zip(downs, ups):
+        assert up - down == synth.SUPPLY_HOLD and delay == delay_up and position == position_up
+        assert delay == pytest.approx((position + 1.5) * 500)
+    assert downs[0][0] == synth.FIRST_EDGE + synth.SUPPLY_SETTLE
+    groups = entries[-1][0] + synth.SUPPLY_TAIL - synth.FIRST_EDGE + 1
+    phases = (synth.RESET_CYCLES + 4 * synth.SAFE_GROUPS) * 16 + 40 * groups
+    assert synth.supply_run_length(entries) == pytest.approx(
+        synth.TIMES["reset"] + (synth.FIRST_CLOCK + phases * PHASE) * 1.01 + synth.TAIL)
+
+
+def test_supply_step_deck_steps_vdd_through_its_impedance(ip_environment):
+    plain = synth.circuit("../cosim/logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP)
+    stepped = synth.circuit("../cosim/logic.vvp", 0.7, 7, 0.4242, synth.TIMES, 50e-9, synth.MAX_STEP, 0.035)
+    assert "vsupply vdd 0 {vdd}" in plain and "bsupply" not in plain and "v(vdd)" not in plain
+    assert "vsupply vdd 0" not in stepped
+    assert "bsupply supply_source 0 v = 0.7 - 0.035 * v(dip)" in stepped
+    assert "rsupply supply_source vdd 1\n" in stepped and "t_rise=2e-11 t_fall=2e-11" in stepped
+    assert f"wrdata waves.txt {synth.RECORDED} v(vdd) v(dip)\n" in stepped
+
+
+def test_supply_steps_give_the_change_of_the_step_cycle():
+    down, up = middle_of(17), middle_of(30)
+    steps = [(down, -0.035, 9e-12), (up, 0.035, -7e-12)]
+    edges, time, supply = stepped_clock(steps)
+    found = synth.supply_steps(edges, time, supply, [down, up], [-1, 1])
+    assert [step["step"] for step in found] == [pytest.approx(-0.035, abs=1e-4), pytest.approx(0.035, abs=1e-4)]
+    assert found[0]["period"] - found[0]["before"] == pytest.approx(9e-12)
+    assert found[1]["period"] - found[1]["before"] == pytest.approx(-7e-12)
+    assert found[1]["before"] == pytest.approx(PATTERN[30 % 4])
+    assert found[0]["position"] == pytest.approx(0.5, abs=0.02)
+    assert np.allclose(found[1]["changes"][1:], 0, atol=1e-15)
+
+    figures = synth.supply_figures(found)
+    assert figures["down_slope"] == pytest.approx(9e-12 / -0.035, rel=1e-3)    # -0.257 ps/mV
+    assert figures["up_slope"] == pytest.approx(-7e-12 / 0.035, rel=1e-3)      # -0.200 ps/mV
+    # The up step takes position 2 (499.0 ps) down 0.2 ps a millivolt, so 45 mV reaches 490 ps.
+    assert figures["allowed"] == pytest.approx(9e-12 / 7e-12 * 0.035, rel=1e-3)
+
+
+def test_supply_figures_pick_the_worst_step_in_either_order():
+    first, second = middle_of(17), middle_of(34)
+    steps = [(first, 0.035, -4e-12), (second, 0.035, -8e-12)]
+    edges, time, supply = stepped_clock(steps)
+    found = synth.supply_steps(edges, time, supply, [first, second], [1, 1])
+    found += [{"step": -0.035, "period": 510e-12, "before": 500e-12, "changes": np.zeros(4),
+               "baselines": np.full(4, 500e-12)}]
+    for order in (found, found[::-1]):
+        figures = synth.supply_figures(order)
+        assert figures["up_slope"] == pytest.approx(-8e-12 / 0.035, rel=1e-3)
+        assert figures["up_change"] == pytest.approx(-8e-12)
+        # position 2 (499.0 ps) loses 8 ps for 35 mV: 9 ps of room is 39.4 mV
+        assert figures["allowed"] == pytest.approx(9 / 8 * 0.035, rel=1e-3)
+
+
+def test_a_step_on_an_edge_the_wrong_way_or_unmatched_fails():
+    down = middle_of(17)
+    edges, time, supply = stepped_clock([(down, -0.035, 9e-12)])
+    with pytest.raises(synth.BenchError, match="up"):
+        synth.supply_steps(edges, time, supply, [down], [1])
+    with pytest.raises(synth.BenchError, match="scheduled"):
+        synth.supply_steps(edges, time, supply, [down], [-1, 1])
+    near = edges[17] + 40e-12
+    edges, time, supply = stepped_clock([(near, -0.035, 9e-12)])
+    with pytest.raises(synth.BenchError, match="rising edge"):
+        synth.supply_steps(edges, time, supply, [near], [-1])
+    late = middle_of(60)
+    edges, time, supply = stepped_clock([(late, -0.035, 9e-12)])
+    with pytest.raises(synth.BenchError, match="whole group"):
+        synth.supply_steps(edges, time, supply, [late], [-1])
+    edges, time, supply = stepped_clock([(down, -0.035, 9e-12)])
+    with pytest.raises(synth.BenchError, match="no supply step up"):
+        synth.supply_figures(synth.supply_steps(edges, time, supply, [down], [-1]))
