@@ -658,6 +658,9 @@ SUPPLY_SEED = "synth-01"
 SUPPLY_STEP = 0.035           # V, 5% of the nominal supply
 SUPPLY_EDGE = 20e-12
 SUPPLY_RESISTANCE = 1.0       # ohm, between the stepped source and the IP's VDD
+# Behind the source impedance the fast corner stopped with a time step too small at 4.6 ns on the
+# bench's 3 ps step, and ran through on 2 ps.
+SUPPLY_MAX_STEP = 2e-12
 SUPPLY_SETTLE = 3             # groups of FREQ 10.0 before the first step
 SUPPLY_HOLD = 2               # groups from a step down to its step up
 SUPPLY_SPACING = 4            # groups from one step down to the next
@@ -785,7 +788,8 @@ def supply_run(deck_at, trim_at, where, seed, vdd, vctrl, gain):
     trimmed, _, stretch, times = trim_seed(trim_at, folder, seed, vdd, vctrl, gain)
     entries = supply_schedule()
     text, _ = mismatch.draw_for_bench(deck_at(trimmed, supply_run_length(entries, times), times, folder,
-                                              SUPPLY_STEP), seed, extra=[ROOT / "spice" / "synthesizer.sp"])
+                                              SUPPLY_STEP, SUPPLY_MAX_STEP), seed,
+                                      extra=[ROOT / "spice" / "synthesizer.sp"])
     report = run_on_either_solver(text, folder, "supply", benign=cosim_backup)
     time, columns = simulate.read_wrdata(folder / "waves.txt")
     if len(columns) != 14:
@@ -802,7 +806,8 @@ def supply_run(deck_at, trim_at, where, seed, vdd, vctrl, gain):
                     f"{step['before'] * 1e12:16.2f}  {step['period'] * 1e12:9.2f}  "
                     f"{(step['period'] - step['before']) * 1e12:+9.2f}  "
                     + " ".join(f"{change * 1e12:+.2f}" for change in step["changes"][1:]))
-    rows.append(f"ring phase step {phase * 1e12:.2f} ps, VCTRL {trimmed:.5f} V, short run {stretch:g} times as long")
+    rows.append(f"ring phase step {phase * 1e12:.2f} ps, VCTRL {trimmed:.5f} V, short run {stretch:g} times as long, "
+                f"time step {SUPPLY_MAX_STEP * 1e12:g} ps")
     backsteps = sum(cosim_backup(line) for line in report.splitlines())
     rows.append(f"{backsteps} back-steps of the co-simulation under {BACKUP_LIMIT * 1e12:.0f} ps")
     (folder / "supply_step.txt").write_text("\n".join(rows) + "\n")
@@ -846,8 +851,8 @@ def main():
     band, vctrl, gain = ring_setting(where)
     setting_minutes = (mismatch.children_cpu() - start) / 60
 
-    def deck_at(control, stop, times, folder, supply_step=None):
-        return circuit(simulate.cosim_image(image, folder), vdd, band, control, times, stop, MAX_STEP, supply_step)
+    def deck_at(control, stop, times, folder, supply_step=None, step=MAX_STEP):
+        return circuit(simulate.cosim_image(image, folder), vdd, band, control, times, stop, step, supply_step)
 
     def trim_at(control, stop):
         return trim_circuit(vdd, band, control, stop, MAX_STEP)
