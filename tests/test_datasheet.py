@@ -176,6 +176,73 @@ def test_garbled_document_table_fails(run, tmp_path):
         sheet(run, documents=documents)
 
 
+
+# SUPPLY STEP
+SUPPLY_CORNERS = {
+    "typical": {"allowed_step_mv": 61.2, "min_period_ps": 492.1, "up_ps_per_mv": -0.118},
+    "slow": {"allowed_step_mv": 28.4, "min_period_ps": 488.6, "up_ps_per_mv": -0.262},
+    "fast": {"allowed_step_mv": 83.0, "min_period_ps": 494.0, "up_ps_per_mv": -0.081},
+}
+
+
+def supply_text(corners=SUPPLY_CORNERS):
+    lines = ['command = "make synth_supply CORNER=..."', 'commit = "0123abc"', "seed = 1", "step_mv = 35",
+             "edge_ps = 20", "source_ohm = 1", "limit_ps = 490"]
+    for corner, figures in corners.items():
+        values = {"step_at_pin_mv": 34.6, "down_change_ps": 5.1, "up_change_ps": -4.2, "down_ps_per_mv": -0.147,
+                  "period_before_ps": 497.3, "cpu_minutes": 31.5} | figures
+        lines += ["", f"[{corner}]"] + [f"{name} = {value}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def supply_documents(tmp_path, text):
+    documents = tmp_path / "doc"
+    shutil.copytree(ROOT / "doc", documents)
+    (documents / "supply_step.toml").write_text(text)
+    return documents
+
+
+def test_supply_section_gives_every_corner_and_the_step_allowed(run, tmp_path):
+    text = sheet(run, documents=supply_documents(tmp_path, supply_text()))
+    section = text.split("## Supply sensitivity of the synthesizer")[1].split("\n## ")[0]
+    assert "`make synth_supply CORNER=...` at commit 0123abc" in section and "seed 1" in section
+    assert "| dT/dVDD, VDD up (largest) | -0.118 ps/mV | -0.262 ps/mV | -0.081 ps/mV |" in section
+    assert "| Shortest period under the steps | 492.10 ps | 488.60 ps | 494.00 ps |" in section
+    assert "| Change of the period holding the step, VDD down (largest) | +5.10 ps | +5.10 ps | +5.10 ps |" in section
+    assert "fell under 490 ps at slow" in section
+    assert "a step of at most 28 mV within one output cycle, at slow" in section
+
+
+def test_supply_section_picks_the_least_step_in_either_order(run, tmp_path):
+    corners = {name: dict(figures) for name, figures in SUPPLY_CORNERS.items()}
+    corners["slow"]["allowed_step_mv"], corners["fast"]["allowed_step_mv"] = 83.0, 28.4
+    corners["slow"]["min_period_ps"] = 494.0
+    section = sheet(run, documents=supply_documents(tmp_path, supply_text(corners)))
+    assert "a step of at most 28 mV within one output cycle, at fast" in section
+    assert "every period stayed at or above 490 ps" in section
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("up_ps_per_mv = -0.262", 'up_ps_per_mv = "-0.262"', "up_ps_per_mv at slow"),
+    ("[fast]", "[hot]", "no figures at fast"),
+    ('commit = "0123abc"', "", "no commit"),
+    ("seed = 1", "seed = [1", "unreadable"),
+    ("cpu_minutes = 31.5", "cpu_minutes = nan", "cpu_minutes at typical"),
+])
+def test_garbled_supply_record_fails(run, tmp_path, old, new, message):
+    text = supply_text()
+    assert old in text
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        sheet(run, documents=supply_documents(tmp_path, text.replace(old, new, 1)))
+
+
+def test_missing_supply_record_fails(run, tmp_path):
+    documents = supply_documents(tmp_path, supply_text())
+    (documents / "supply_step.toml").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="supply_step.toml: missing"):
+        sheet(run, documents=documents)
+
+
 # MARGIN
 @pytest.mark.parametrize("row, value, expected", [
     (MIN_ROW, 33.7, 33.7), (MIN_ROW, -2.0, -2.0), (MAX_ROW, 2.0, 3.0), (MAX_ROW, 7.0, -2.0),

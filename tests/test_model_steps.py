@@ -103,7 +103,7 @@ def test_a_failing_worker_fails_the_bench(tmp_path, monkeypatch, workers):
     monkeypatch.setenv("GAZFA_MODEL_WORKERS", workers)
     monkeypatch.setattr(bench.simulate, "folder", lambda: tmp_path)
     monkeypatch.setattr(bench.simulate, "corner_parameter", lambda name: {"vdd": 0.7, "temp": 25.0}[name])
-    monkeypatch.setattr(bench.cosim, "build_image", lambda: tmp_path / "image.vvp")
+    monkeypatch.setattr(bench.cosim, "build_image", lambda **options: tmp_path / "image.vvp")
     release = threading.Event()
 
     def fit(vdd, temperature, where, steps):

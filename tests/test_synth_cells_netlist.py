@@ -92,9 +92,14 @@ def test_every_local_net_has_a_wire_load(name):
         assert len(set(loaded)) == sum(1 for element, _ in elements(body) if element[0] == "C")
 
 
-def test_parent_holds_only_the_three_leaves_and_wire_loads():
+def test_parent_holds_the_three_leaves_on_their_supply_filter_and_wire_loads():
     _, found = subcircuits("synthesizer")
     _, body = found["synthesizer"]
-    cells = [element.split()[-1] for element, _ in elements(body) if element[0] == "X"]
-    assert sorted(cells) == ["mux", "pointer", "toggle"]
-    assert all(element[0] in "XC" for element, _ in elements(body))
+    cells = [element.split() for element, _ in elements(body) if element[0] == "X"]
+    assert sorted(fields[-1] for fields in cells) == ["mux", "pointer", "toggle"]
+    assert all(fields[1:3] == ["vcells", "VSS"] for fields in cells)
+    resistors = [element.split() for element, _ in elements(body) if element[0] == "R"]
+    assert [fields[1:3] for fields in resistors] == [["VDD", "vcells"]]
+    filters = [element.split() for element, _ in elements(body) if element[0] == "C" and "vcells" in element.split()]
+    assert [fields[1:3] for fields in filters] == [["vcells", "VSS"]]
+    assert all(element[0] in "XRC" for element, _ in elements(body))
