@@ -35,6 +35,17 @@ The period after the one that holds the step moves by a further 2.6 to 3.7 ps th
 
 Before the filter the cells took the whole change into one period: -8.4 to -9.3 ps for a rising step, 488.48 ps at typical and 487.32 ps at slow (Synth: a 35 mV VDD step took seed 1 under 490 ps, and Supply step attempts). The record that the datasheet reads, doc/supply_step.toml, holds the figures of the table.
 
+## Sign-off benches on the filtered cells
+
+The two sign-off benches that run the synthesizer cells were run again at typical on commit ca6acac, each by hand with the environment of the sign-off:
+
+| Bench | Command | Figures |
+|---|---|---|
+| synth | `GAZFA_WORKERS=2 python3 tools/hand_run.py typical build/synth/typical -- python3 benches/synth.py` | min_period_ps = 497.16 (seed 4), switch_cycles = 1, ten seeds, 22 minutes of wall time on two workers |
+| synth_release | `python3 tools/hand_run.py typical build/synth_release/typical -- python3 benches/synth_cells.py --release-short` | reset_release_faults = 0, shortest high 407.97 ps and low 392.02 ps |
+
+In the sign-off run of commit 90e011b the same benches gave 497.31 ps (seed 1) and 0 faults with 407.95 ps and 392.04 ps. With the filter seed 4 is now the shortest seed, 0.13 ps under seed 1 (497.29 ps). The power bench, the model bench and the pointer's setup sweep have not run on the filtered cells.
+
 ## Runs
 
 | Corner | Command | Commit | CPU minutes |
