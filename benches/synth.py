@@ -740,8 +740,10 @@ def supply_figures(steps, limit=LIMIT):
     allowed = np.inf
     for step in steps:
         for change, baseline in zip(step["changes"], step["baselines"]):
-            if change < 0:
+            if change < -1e-15:
                 allowed = min(allowed, (baseline - limit) / -change * abs(step["step"]))
+    if not np.isfinite(allowed):
+        raise BenchError("no period shortened after any supply step, so the steps did not reach the cells")
     figures["allowed"] = allowed
     return figures
 

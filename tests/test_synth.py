@@ -610,3 +610,7 @@ def test_a_step_on_an_edge_the_wrong_way_or_unmatched_fails():
     edges, time, supply = stepped_clock([(down, -0.035, 9e-12)])
     with pytest.raises(synth.BenchError, match="no supply step up"):
         synth.supply_figures(synth.supply_steps(edges, time, supply, [down], [-1]))
+    up = middle_of(30)
+    edges, time, supply = stepped_clock([(down, -0.035, 0.0), (up, 0.035, 0.0)])
+    with pytest.raises(synth.BenchError, match="no period shortened"):
+        synth.supply_figures(synth.supply_steps(edges, time, supply, [down, up], [-1, 1]))
