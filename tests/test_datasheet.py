@@ -186,7 +186,8 @@ SUPPLY_CORNERS = {
 
 
 def supply_text(corners=SUPPLY_CORNERS):
-    lines = ['command = "make synth_supply CORNER=..."', 'commit = "0123abc"', "seed = 1", "step_mv = 35",
+    lines = ['command = "make synth_supply CORNER=..."', 'commit = "0123abc"', "seed = 1", 'seed_commit = "4567def"',
+             "step_mv = 35",
              "edge_ps = 20", "source_ohm = 1", "limit_ps = 490"]
     for corner, figures in corners.items():
         values = {"step_at_pin_mv": 34.6, "down_change_ps": 5.1, "up_change_ps": -4.2, "down_ps_per_mv": -0.147,
@@ -205,7 +206,8 @@ def supply_documents(tmp_path, text):
 def test_supply_section_gives_every_corner_and_the_step_allowed(run, tmp_path):
     text = sheet(run, documents=supply_documents(tmp_path, supply_text()))
     section = text.split("## Supply sensitivity of the synthesizer")[1].split("\n## ")[0]
-    assert "`make synth_supply CORNER=...` at commit 0123abc" in section and "seed 1" in section
+    assert "`make synth_supply CORNER=...` at commit 0123abc" in section
+    assert "on seed 1, the synth bench's shortest seed in the sign-off run of commit 4567def" in section
     assert "| dT/dVDD, VDD up (largest) | -0.118 ps/mV | -0.262 ps/mV | -0.081 ps/mV |" in section
     assert "| Shortest period under the steps | 492.10 ps | 488.60 ps | 494.00 ps |" in section
     assert "| Change of the period holding the step, VDD down (largest) | +5.10 ps | +5.10 ps | +5.10 ps |" in section

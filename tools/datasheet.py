@@ -281,8 +281,8 @@ def document(path):
     return path.read_text()
 
 
-SUPPLY_RUN = {"command": str, "commit": str, "seed": int, "step_mv": float, "edge_ps": float, "source_ohm": float,
-              "limit_ps": float}
+SUPPLY_RUN = {"command": str, "commit": str, "seed": int, "seed_commit": str, "step_mv": float, "edge_ps": float,
+              "source_ohm": float, "limit_ps": float}
 SUPPLY_FIGURES = ["step_at_pin_mv", "down_change_ps", "up_change_ps", "down_ps_per_mv", "up_ps_per_mv",
                   "period_before_ps", "min_period_ps", "allowed_step_mv", "cpu_minutes"]
 
@@ -928,7 +928,8 @@ def supply_section(context):
         "supply-step mode steps VDD by "
         f"{record['step_mv']:g} mV with {record['edge_ps']:g} ps edges through {record['source_ohm']:g} ohm at "
         "FREQ 10.0, down inside one output cycle and back up two groups later, once in each cycle position of a "
-        f"group, on the worst seed of the mismatch run (seed {record['seed']}), trimmed to 2.5 GHz. The change is "
+        f"group, on seed {record['seed']}, the synth bench's shortest seed in the sign-off run of commit "
+        f"{record['seed_commit']}, trimmed to 2.5 GHz. The change is "
         "that of the period holding the step against the same position one group before. The figures are from the "
         f"schematic, `{record['command']}` at commit {record['commit']} (Supply step of the synthesizer, section "
         "Results).",
@@ -939,8 +940,8 @@ def supply_section(context):
         "",
         f"Under the {record['step_mv']:g} mV steps {held}. The supply noise that the synthesizer allows is a step "
         f"of at most {allowed[worst]:.0f} mV within one output cycle, at {worst}, scaled linearly from the "
-        "measured change of each position. The figures hold for the worst seed of the mismatch run, and slower "
-        "supply movement was not run.",
+        f"measured change of each position. The figures hold for seed {record['seed']} alone, and slower supply "
+        "movement was not run.",
         "",
     ]
     return lines

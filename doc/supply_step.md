@@ -4,7 +4,7 @@ The ring runs on VREG, but the eight phase buffers run on VDD, and so do the poi
 
 ## Bench
 
-The synth bench's supply-step mode (`python3 benches/synth.py --supply-step`, or `make synth_supply CORNER=...`) keeps the bench's own set-up: regulator, ring, buffers, divider and synthesizer on transistors, the synth logic co-simulated in Icarus, and seed 1, the worst seed of the mismatch run, with its VCTRL trimmed to 2.5 GHz by the short run.
+The synth bench's supply-step mode (`python3 benches/synth.py --supply-step`, or `make synth_supply CORNER=...`) keeps the bench's own set-up: regulator, ring, buffers, divider and synthesizer on transistors, the synth logic co-simulated in Icarus, and seed 1, the bench's shortest seed in the sign-off run of commit 90e011b (497.31 ps), with its VCTRL trimmed to 2.5 GHz by the short run.
 
 - FREQ is held at 10.0.
 - VDD comes from a source behind 1 ohm. The co-simulated top toggles a marker a set time after chosen QUARTER edges, and a bridge with 20 ps edges turns each toggle into a 35 mV step of the source.
@@ -46,6 +46,18 @@ The two sign-off benches that run the synthesizer cells were run again at typica
 
 In the sign-off run of commit 90e011b the same benches gave 497.31 ps (seed 1) and 0 faults with 407.95 ps and 392.04 ps. With the filter seed 4 is now the shortest seed, 0.13 ps under seed 1 (497.29 ps). The power bench, the model bench and the pointer's setup sweep have not run on the filtered cells.
 
+Seed 4 therefore ran through the supply-step mode as well (`python3 tools/hand_run.py CORNER build/synth_supply_seed4/CORNER -- python3 benches/synth.py --supply-step --seeds synth-04`, commit 9980b16, whose circuits and bench are those of ca6acac):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| dT/dVDD, rising step | -0.174 ps/mV | -0.139 ps/mV | -0.196 ps/mV |
+| Shortest period before the steps | 497.08 ps | 496.32 ps | 497.41 ps |
+| Shortest period under the steps | 491.28 ps | 491.46 ps | 490.95 ps |
+| Step within one cycle that keeps 490 ps | 42.0 mV | 45.1 mV | 39.2 mV |
+| CPU minutes | 10.8 | 10.4 | 10.6 |
+
+Seed 4 holds 490 ps at every corner too, with 0.95 ps to spare at fast, and it allows 1.2 mV less than seed 1 there.
+
 ## Runs
 
 | Corner | Command | Commit | CPU minutes |
@@ -54,4 +66,4 @@ In the sign-off run of commit 90e011b the same benches gave 497.31 ps (seed 1) a
 | slow | `make synth_supply CORNER=slow` | ca6acac | 11.3 |
 | fast | `make synth_supply CORNER=fast` | ca6acac | 12.5 |
 
-Each run's CPU minutes cover the ring setting, the short run and the stepped deck, on one core. The figures hold for seed 1 alone. Slower supply movement, steps in other positions of a cycle and the other nine seeds were not run.
+Each run's CPU minutes cover the ring setting, the short run and the stepped deck, on one core. The figures hold for seeds 1 and 4 alone. Slower supply movement, steps in other positions of a cycle and the other eight seeds were not run.
