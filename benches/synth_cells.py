@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -1324,6 +1325,474 @@ def setup_main(where, vdd, bits, bracket=SETUP_BRACKET):
     })
 
 
+# SAFE ENTRY
+# The synth logic runs in Icarus on the cells' own QUARTER, RSTB and SAFE, with SAFE through its two
+# QUARTER flops. A bench top around it raises SAFE at each point's delay after a counted QUARTER edge,
+# so a point keeps its place in its group whatever the points before it did. SAFE falls after the
+# second QUARTER rise after it, which leaves the reset word's launch and load as they are under a long
+# SAFE, and the next point's group is the second word after the logic leaves SAFE.
+ENTRY_FREQ = 0xA4CCCD             # 10.3, so the carries change from group to group
+ENTRY_CHANGE = 0xDB3333           # 13.7, written so that the point's reference edge launches it
+ENTRY_CASES = ("fraction", "change")
+# The reset word leaves the same I and C flops as every word, so its arrival is the flow's: 343 ps of
+# budget less the +51.3 ps of slack at C[1] puts the latest pin at 292 ps after QUARTER at slow. The
+# logic's own delay is 12 ps shorter, which the output driver and wire make up.
+ENTRY_LAUNCH = 280                # ps, QUARTER to the logic's outputs
+ENTRY_FIRST = 4                   # counted QUARTER edge of the first point's reference group
+ENTRY_NEXT = 6                    # counted QUARTER edges from a point's reference edge to the next one's
+ENTRY_HOLD = 1800                 # ps after the second QUARTER rise after SAFE, where SAFE falls
+ENTRY_WRITE = 200                 # ps after a QUARTER edge, where a FREQ write lands
+ENTRY_GRID = 16                   # points over the reference group, fraction case; the change case takes half
+ENTRY_CHAIN = 12                  # points a transient
+ENTRY_BISECT = 3                  # steps at the LOAD rise that samples SAFE
+ENTRY_SKEW = 50e-12               # LOAD rise against QUARTER beyond the ideal synthesizer, for placing points
+ENTRY_SHORT = (-10.0, 10.0)       # short case, ps from the expected LOAD rise, and one point at the LOAD edge
+ENTRY_SHORTEST = 490e-12
+ENTRY_LAG = 100e-12               # longest mux edge to CLK_OUT edge delay
+ENTRY_SETTLE = 600e-12            # QUARTER rise to a settled word on the pins
+ENTRY_VECTORS = (("xsynth.muxout", "clk_out", "quarter", "xsynth.load", "safe", "xsynth.xpointer.safe_first",
+                  "xsynth.xpointer.safe_held") + tuple(f"xsynth.s{k}" for k in range(8)) + WORD_BITS)
+RESET_WORD = (15, (1, 1, 1, 1))
+
+
+def entry_word(freq, accumulator):
+    """I, carries C0..C3 and the next accumulator that the synth logic launches for FREQ, without dither."""
+    integer, fraction = freq >> 20, freq & 0xFFFFF
+    carries, total = [], accumulator
+    for _ in range(4):
+        carries.append(int((total + fraction) >> 20 != total >> 20))
+        total += fraction
+    return integer, tuple(carries), total & 0xFFFFF
+
+
+def entry_launches(safe, freq):
+    """Words launched at QUARTER rises 1, 2, ... after RSTB, given SAFE and FREQ as the logic sees them at
+    each rise. The reset lets go at the third rise, and SAFE passes two flops, both set at reset."""
+    if len(safe) != len(freq):
+        raise BenchError("SAFE and FREQ need one level a QUARTER edge")
+    first = second = 1
+    accumulator, words = 0, []
+    for count, (level, word) in enumerate(zip(safe, freq), start=1):
+        if count < 3 or second:
+            words.append(RESET_WORD)
+            accumulator = 0
+        else:
+            integer, carries, accumulator = entry_word(word, accumulator)
+            words.append((integer, carries))
+        first, second = int(level), first
+    return words
+
+
+def entry_schedule(points):
+    """Reference edges and the top's actions by counted QUARTER edge, for points (case, offset in ps)."""
+    actions, references = {}, []
+    reference = ENTRY_FIRST
+    for case, offset in points:
+        if case not in ENTRY_CASES:
+            raise BenchError(f"no SAFE entry case named {case!r}")
+        delay = int(round(offset))
+        if delay <= 0:
+            raise BenchError(f"a SAFE entry point lies {delay} ps after its reference edge")
+        actions.setdefault(reference, []).append(f"safe <= #{delay} 1'b1;")
+        actions.setdefault(reference + 2, []).append(f"safe <= #{ENTRY_HOLD} 1'b0;")
+        if case == "change":
+            actions.setdefault(reference - 1, []).append(f"freq <= #{ENTRY_WRITE} 24'h{ENTRY_CHANGE:06X};")
+            actions.setdefault(reference + 2, []).append(f"freq <= #{ENTRY_WRITE} 24'h{ENTRY_FREQ:06X};")
+        references.append(reference)
+        reference += ENTRY_NEXT
+    return references, actions
+
+
+def entry_levels(points, references, count):
+    """SAFE at the logic's flops, SAFE at the pointer's first flop and FREQ, at counted QUARTER edges
+    1 to count. The pointer is taken to catch SAFE at the LOAD rise of its reference edge, the later of
+    the two outcomes."""
+    logic, pointer, freq = [0] * count, [0] * count, [ENTRY_FREQ] * count
+    for (case, _), reference in zip(points, references):
+        for edge in range(reference, reference + 3):
+            if edge <= count:
+                pointer[edge - 1] = 1
+                if edge > reference:
+                    logic[edge - 1] = 1
+                if case == "change":
+                    freq[edge - 1] = ENTRY_CHANGE
+    return logic, pointer, freq
+
+
+def entry_edges(points, reset=RESET, start=PHASE_START):
+    """QUARTER rises, LOAD rises and LOAD edges of the ideal synthesizer around the logic's words, to
+    three QUARTER edges past the last point's reference edge, and the words launched."""
+    references, _ = entry_schedule(points)
+    count = references[-1] + 4
+    logic, pointer, freq = entry_levels(points, references, count)
+    words = entry_launches(logic, freq)
+    edge = start + RING * (np.floor((reset - start) / RING) + 2)
+    h = m = q = l = position = 0
+    first = safe = 1
+    pins = latched = RESET_WORD
+    quarter, rises, loads = [], [], []
+    while len(quarter) < count:
+        used = pins if l else latched
+        carry = used[1][0 if l else position]
+        step = 0 if safe else (used[0] >> 1) + majority(used[0] & 1, carry, h)
+        if l:
+            latched = pins
+            loads.append(edge)
+        position = 0 if l else (position + h) % 4
+        rise_q = (1 - q) & (1 - h) & m
+        rise_l = (1 - l) & h & (1 - m) & q
+        h, m, q, l = 1 - h, m ^ (1 - h), q ^ ((1 - h) & m), h & (1 - m) & q
+        if rise_q:
+            quarter.append(edge)
+            pins = words[len(quarter) - 1]
+        if rise_l:
+            rises.append(edge)
+            safe, first = first, pointer[len(quarter) - 1] if quarter else 1
+        edge += (step or 8) * PHASE
+    return np.array(quarter), np.array(rises), np.array(loads), words
+
+
+def entry_timing(case):
+    """Length of the reference group and the ideal LOAD rise and LOAD edge in it, in ps from its edge."""
+    quarter, rises, loads, _ = entry_edges([(case, 1.0)])
+    begin, end = quarter[ENTRY_FIRST - 1], quarter[ENTRY_FIRST]
+    rise = rises[rises > begin][0]
+    load = loads[loads > begin][0]
+    return {"group": (end - begin) * 1e12, "rise": (rise - begin) * 1e12, "load": (load - begin) * 1e12}
+
+
+def entry_grid(case, count=ENTRY_GRID):
+    group = entry_timing(case)["group"]
+    return [(case, (k + 0.5) * group / count) for k in range(count)]
+
+
+def entry_points(short=False):
+    if short:
+        timing = entry_timing("fraction")
+        rise = timing["rise"] + ENTRY_SKEW * 1e12
+        return [("fraction", rise + offset) for offset in ENTRY_SHORT] + [("fraction", timing["load"] + ENTRY_SKEW * 1e12)]
+    return entry_grid("fraction") + entry_grid("change")[::2]
+
+
+def entry_plan(points):
+    references, actions = entry_schedule(points)
+    groups = {case: entry_timing(case)["group"] for case in dict.fromkeys(case for case, _ in points)}
+    for case, offset in points:
+        if offset >= groups[case]:
+            raise BenchError(f"a SAFE entry point at {offset:.1f} ps lies past its reference group")
+    quarter, _, _, words = entry_edges(points)
+    return {"points": list(points), "references": references, "actions": actions, "words": words,
+            "stop": quarter[references[-1] + 2] + 1e-9}
+
+
+def entry_top(plan):
+    """Verilog top that raises SAFE and writes FREQ at counted QUARTER edges around the synth logic."""
+    lines = [
+        "// Generated by benches/synth_cells.py: SAFE and FREQ of the SAFE entry points around the synth logic.",
+        "`timescale 1ps / 1ps",
+        "",
+        "module safe_entry (",
+        "    input  logic [2:0] inputs,   // QUARTER, RSTB, SAFE",
+        "    output logic [8:0] outputs   // I[3:0], C[3:0], SAFE source",
+        ");",
+        "",
+        f"    logic [23:0] freq = 24'h{ENTRY_FREQ:06X};",
+        "    logic        safe = 1'b0;",
+        "    logic [3:0]  integer_part;",
+        "    logic [3:0]  carries;",
+        "    int          count = 0;",
+        "",
+        "    synth logic_core (",
+        "        .QUARTER(inputs[2]), .RSTB(inputs[1]), .SAFE(inputs[0]), .FREQ(freq), .RAMP_ENABLE(1'b0),",
+        "        .RAMP_SHIFT(5'd0), .DITHER_ENABLE(1'b0), .DITHER_PAIRED(1'b0), .DITHER(20'd0),",
+        "        .I(integer_part), .C(carries)",
+        "    );",
+        "",
+        f"    assign #({ENTRY_LAUNCH}) outputs[8:1] = {{integer_part, carries}};",
+        "    assign outputs[0] = safe;",
+        "",
+        "    always @(posedge inputs[2] or negedge inputs[1]) begin",
+        "        if (!inputs[1]) count <= 0;",
+        "        else begin",
+        "            count <= count + 1;",
+        "            case (count + 1)",
+    ]
+    for count in sorted(plan["actions"]):
+        lines.append(f"                {count}: begin {' '.join(plan['actions'][count])} end")
+    lines += ["                default: ;", "            endcase", "        end", "    end", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def build_entry_logic(plan, where, name):
+    """Compile the top and the synth logic into the run folder and return the image's name in it.
+
+    ngspice lowercases d_cosim's arguments, so the image is named relative to the run folder."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    top, image = where / f"{name}_logic.sv", f"{name}_logic.vvp"
+    top.write_text(entry_top(plan))
+    result = subprocess.run(["iverilog", "-g2012", "-s", "safe_entry", "-o", image, top.name,
+                             str(ROOT / "rtl" / "synth.sv")], cwd=where, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the SAFE entry top:\n{result.stderr.strip()[:2000]}")
+    return image
+
+
+def entry_deck(plan, vdd, name, image):
+    lines = supply_lines(f"synth_cells SAFE entry: {name}") + phase_lines() + reset_lines([RESET + 7.5e-12])
+    outputs = ("i3", "i2", "i1", "i0", "c3", "c2", "c1", "c0", "safe")
+    lines += [
+        "",
+        "* SYNTH LOGIC",
+        "* The logic sees the cells' own QUARTER, RSTB and SAFE, and drives I, C and SAFE through the usual",
+        "* source and wire.",
+        "alogic_in [quarter rstb safe] [quarter_d rstb_d safe_d] to_digital",
+        "alogic [quarter_d rstb_d safe_d] [" + " ".join(f"{bit}_out_d" for bit in outputs) + "] entry_logic",
+        "alogic_out [" + " ".join(f"{bit}_out_d" for bit in outputs) + "] ["
+        + " ".join(f"drive_{bit}" for bit in outputs) + "] to_analog",
+        f".model to_digital adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+        f'.model entry_logic d_cosim simulation="ivlng" delay=1e-12 sim_args=["{image}"]',
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4f} t_rise=15e-12 t_fall=15e-12",
+    ]
+    for bit in outputs:
+        lines += [f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}", f"cwire_{bit} {bit} 0 {{cwire}}"]
+    lines += synthesizer_lines()
+    vectors = " ".join(f"v({net})" for net in ENTRY_VECTORS)
+    return "\n".join(lines + run_lines(vectors, plan["stop"], name))
+
+
+# SAFE ENTRY MEASUREMENT
+def unmatched_edges(clock_rises, clock_falls, mux_rises, lag=ENTRY_LAG):
+    """Times of CLK_OUT edges without a mux rising edge of their own at most lag before them."""
+    arrays = []
+    for what, edges in (("CLK_OUT rises", clock_rises), ("CLK_OUT falls", clock_falls), ("mux rises", mux_rises)):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise BenchError(f"the {what} are not increasing finite times")
+        arrays.append(edges)
+    rises, falls, mux = arrays
+    found, used = [], set()
+    for when in np.sort(np.concatenate([rises, falls])):
+        index = int(np.searchsorted(mux, when)) - 1
+        if index < 0 or when - mux[index] > lag or index in used:
+            found.append(when)
+        used.add(index)
+    return np.array(found)
+
+
+def rail_levels(time, waves, moments, vdd):
+    """Levels of the waveforms at each moment, None for a moment where any of them sits between rails."""
+    values = np.array([np.interp(moments, time, wave) for wave in waves])
+    between = np.any((values > 0.2 * vdd) & (values < 0.8 * vdd), axis=0)
+    high = values > vdd / 2
+    return [None if between[n] else tuple(int(bit) for bit in high[:, n]) for n in range(len(moments))]
+
+
+def word_of(bits):
+    """(I, carries) from the levels of I0..I3, C0..C3."""
+    return sum(bit << k for k, bit in enumerate(bits[:4])), tuple(bits[4:])
+
+
+def word_faults(time, columns, vdd, clock_rises, load_edges):
+    """LOAD edges whose group does not run the steps of the word and SAFE state that the pointer held there."""
+    held, pins = columns[6], columns[15:23]
+    levels = rail_levels(time, pins + [held], load_edges, vdd)
+    faults, words, edges = [], [], []
+    for edge, level in zip(load_edges, levels):
+        if level is None:
+            faults.append(edge)
+            continue
+        integer, carries = word_of(level[:8])
+        words.append((level[8], integer, carries))
+        edges.append(edge)
+    if edges:
+        rows = group_periods(clock_rises, np.array(edges), words)
+        for measured, expected, number, _ in rows:
+            if abs(measured - expected) > TOLERANCE and edges[number] not in faults:
+                faults.append(edges[number])
+    return np.sort(np.array(faults))
+
+
+def entry_launch(time, pins, quarter_rises, safe_rise, vdd, settle=ENTRY_SETTLE):
+    """QUARTER rise (1, 2 or 3 after SAFE) that first launched the reset word, that rise, and the time at
+    which the last pin that it moved crossed half the supply. Each word is read settle after its rise."""
+    later = quarter_rises[quarter_rises > safe_rise]
+    if later.size < 3 or later[2] + settle > time[-1]:
+        raise BenchError(f"the run ends before the third QUARTER rise after SAFE at {safe_rise * 1e9:.4f} ns")
+    levels = rail_levels(time, pins, later[:3] + settle, vdd)
+    if any(level is None for level in levels):
+        raise BenchError(f"a word pin sits between the rails after SAFE at {safe_rise * 1e9:.4f} ns")
+    words = [word_of(level) for level in levels]
+    index = next((k for k, word in enumerate(words) if word == RESET_WORD), None)
+    if index is None:
+        return None, np.nan, np.nan
+    edge = later[index]
+    before = levels[index - 1] if index else None
+    crossings = []
+    for bit, pin in enumerate(pins):
+        if before is None or not before[bit]:
+            found = measure.crossings(time, pin, vdd / 2)
+            crossings.extend(found[(found > edge) & (found < edge + settle)][:1])
+    return index + 1, edge, max(crossings) if crossings else np.nan
+
+
+def entry_records(time, columns, plan, vdd):
+    """One record a point, each over the time from its SAFE rise to the next point's."""
+    if len(columns) != len(ENTRY_VECTORS):
+        raise BenchError(f"a SAFE entry run holds {len(columns)} waveforms, not {len(ENTRY_VECTORS)}")
+    mux, clock, quarter, load, safe, first_flop, held = columns[:7]
+    selects, pins = columns[7:15], columns[15:23]
+    mux_rises = measure.crossings(time, mux, vdd / 2)
+    clock_rises = measure.crossings(time, clock, vdd / 2)
+    clock_falls = measure.crossings(time, clock, vdd / 2, "fall")
+    quarter_rises = measure.crossings(time, quarter, vdd / 2)
+    load_rises = measure.crossings(time, load, vdd / 2)
+    load_falls = measure.crossings(time, load, vdd / 2, "fall")
+    load_edges = np.array([mux_rises[mux_rises < fall][-1] for fall in load_falls if np.any(mux_rises < fall)])
+    safe_rises = measure.crossings(time, safe, vdd / 2)
+    safe_falls = measure.crossings(time, safe, vdd / 2, "fall")
+    if safe_rises.size != len(plan["points"]) or safe_falls.size != len(plan["points"]):
+        raise BenchError(f"SAFE rose {safe_rises.size} and fell {safe_falls.size} times for {len(plan['points'])} points")
+    if clock_rises.size < 2 or load_rises.size < 2 or load_edges.size == 0:
+        raise BenchError("the SAFE entry run has no whole output cycle or no LOAD")
+
+    first_edges = {True: measure.crossings(time, first_flop, vdd / 2), False: measure.crossings(time, first_flop, vdd / 2, "fall")}
+    held_edges = {True: measure.crossings(time, held, vdd / 2), False: measure.crossings(time, held, vdd / 2, "fall")}
+    periods, ends = np.diff(clock_rises), clock_rises[1:]
+    unmatched = unmatched_edges(clock_rises, clock_falls, mux_rises)
+    runt_starts = np.concatenate([runt_times(time, mux, vdd), runt_times(time, clock, vdd)])
+    selected = select_faults(time, selects, mux_rises - 20e-12, vdd)
+    wrong = word_faults(time, columns, vdd, clock_rises, load_edges)
+
+    records = []
+    bounds = [RESET] + list(safe_rises[1:]) + [time[-1]]
+    for k, ((case, offset), rise_time, fall_time) in enumerate(zip(plan["points"], safe_rises, safe_falls)):
+        start, end = bounds[k], bounds[k + 1]
+        if not rise_time < fall_time < end:
+            raise BenchError(f"SAFE of point {k} does not rise and fall in its own window")
+        before = quarter_rises[quarter_rises < rise_time]
+        if before.size == 0:
+            raise BenchError(f"SAFE of point {k} rose before any QUARTER edge")
+        reference = before[-1]
+        own = load_rises[load_rises > reference]
+        if own.size == 0:
+            raise BenchError(f"no LOAD rise follows the QUARTER edge of point {k}")
+        wanted = first_edges[True][(first_edges[True] > rise_time) & (first_edges[True] < fall_time)]
+        other = first_edges[False][(first_edges[False] > rise_time) & (first_edges[False] < fall_time)]
+        taken, first_delay, first_margin = taken_at(wanted, other, own[0], fall_time, load_rises, load_rises)
+        held_ok, held_delay, margin = None, np.nan, np.nan
+        if taken is not None and wanted.size:
+            held_ok, held_delay, margin = held_after(held_edges[True], held_edges[False], wanted[0], load_rises,
+                                                     load_edges)
+        launch, edge, arrival = entry_launch(time, pins, quarter_rises, rise_time, vdd)
+        setup = np.nan
+        taking = load_edges[load_edges > edge] if launch is not None else np.array([])
+        if taking.size and np.isfinite(arrival):
+            output = clock_rises[clock_rises > taking[0]]
+            if output.size:
+                setup = output[0] - arrival
+        inside = (ends >= start) & (ends < end)
+        if not np.any(inside):
+            raise BenchError(f"no output cycle ends in the window of point {k}")
+        record = {
+            "case": case, "offset": offset, "after_quarter": (rise_time - reference) * 1e12,
+            "to_rise": (rise_time - own[0]) * 1e12, "taken": taken,
+            "catch": None if taken is None else int(not taken),
+            "first_delay": first_delay * 1e12, "first_margin": first_margin * 1e12,
+            "held": held_ok, "held_delay": held_delay * 1e12, "margin": margin * 1e12,
+            "launch": launch, "launch_delay": (arrival - edge) * 1e12 if launch else np.nan,
+            "reset_setup": setup * 1e12,
+            "min_period": float(np.min(periods[inside])) * 1e12,
+            "short_periods": int(np.sum(inside & (periods < ENTRY_SHORTEST))),
+            "unmatched": within(unmatched, start, end), "runts": within(runt_starts, start, end),
+            "select_faults": within(selected, start, end), "word_faults": within(wrong, start, end),
+        }
+        record["held_faults"] = int(taken is None or held_ok is None)
+        record["launch_faults"] = int(launch != 3)
+        record["faults"] = sum(record[name] for name in ENTRY_FAULTS)
+        records.append(record)
+    return records
+
+
+def within(times, start, end):
+    return int(np.sum((np.asarray(times) >= start) & (np.asarray(times) < end)))
+
+
+ENTRY_FAULTS = ("short_periods", "unmatched", "runts", "select_faults", "word_faults", "held_faults", "launch_faults")
+ENTRY_FIELDS = ("run", "stage", "case", "offset", "after_quarter", "to_rise", "taken", "catch", "first_delay",
+                "first_margin", "held", "held_delay", "margin", "launch", "launch_delay", "reset_setup", "min_period",
+                "faults") + ENTRY_FAULTS
+
+
+def entry_bracket(records, case):
+    """The two neighbouring offsets between which SAFE stops being caught at the LOAD rise of its own group."""
+    seen = sorted((r["offset"], r["catch"]) for r in records if r["case"] == case and r["catch"] is not None)
+    changes = [(a, b) for (a, first), (b, second) in zip(seen, seen[1:]) if (first, second) == (0, 1)]
+    wrong = [(a, b) for (a, first), (b, second) in zip(seen, seen[1:]) if first > second or second - first > 1]
+    if len(changes) != 1 or wrong:
+        raise BenchError(f"the {case} case does not change once from its own LOAD rise to the next")
+    return changes[0]
+
+
+def run_entry(where, vdd, points, workers=1, bisect=ENTRY_BISECT, size=ENTRY_CHAIN):
+    """The points in chains of `size`, then `bisect` steps at each case's LOAD rise, one transient a step."""
+    names = []
+
+    def run(chain, stage, name):
+        plan = entry_plan(chain)
+        image = build_entry_logic(plan, where, name)
+        simulate.run_deck(entry_deck(plan, vdd, name, image), where, name, minutes=20 + 3 * plan["stop"] * 1e9)
+        time, columns = simulate.read_wrdata(where / f"{name}.txt")
+        found = entry_records(time, columns, plan, vdd)
+        for record in found:
+            record.update(run=name, stage=stage)
+        return found
+
+    chains_of_points = [points[start:start + size] for start in range(0, len(points), size)]
+    names = [f"entry_{k}" for k in range(len(chains_of_points))]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda job: run(job[0], "grid", job[1]), zip(chains_of_points, names)))
+    records = [record for found in done for record in found]
+    write_records(where / "safe_entry.csv", records, ENTRY_FIELDS)
+
+    cases = list(dict.fromkeys(case for case, _ in points))
+    for step in range(bisect):
+        middles = [(case, sum(entry_bracket(records, case)) / 2) for case in cases]
+        name = f"entry_{len(names)}"
+        names.append(name)
+        records += run(middles, "bisection", name)
+        write_records(where / "safe_entry.csv", records, ENTRY_FIELDS)
+    return records, len(names)
+
+
+def entry_figures(records, runs):
+    if not records:
+        raise BenchError("the SAFE entry sweep has no point")
+    worst = min(records, key=lambda record: record["min_period"])
+    figures = {
+        "safe_entry_points": len(records),
+        "safe_entry_transients": runs,
+        "safe_entry_faults": sum(record["faults"] for record in records),
+    }
+    for name in ENTRY_FAULTS:
+        figures[f"safe_entry_{name}"] = sum(record[name] for record in records)
+    figures["safe_entry_min_period_ps"] = worst["min_period"]
+    figures["safe_entry_worst_offset_ps"] = worst["offset"]
+    for name, key, pick in (("max_first_delay_ps", "first_delay", max), ("min_first_margin_ps", "first_margin", min),
+                            ("max_held_delay_ps", "held_delay", max), ("min_margin_ps", "margin", min),
+                            ("max_launch_delay_ps", "launch_delay", max), ("min_reset_setup_ps", "reset_setup", min)):
+        values = [record[key] for record in records if np.isfinite(record[key])]
+        if values:
+            figures[f"safe_entry_{name}"] = pick(values)
+    for case in dict.fromkeys(record["case"] for record in records):
+        seen = [(r["to_rise"], r["catch"]) for r in records if r["case"] == case and r["catch"] is not None]
+        own = [offset for offset, catch in seen if catch == 0]
+        next_rise = [offset for offset, catch in seen if catch == 1]
+        if own and next_rise:
+            figures[f"safe_entry_{case}_threshold_ps"] = (max(own) + min(next_rise)) / 2
+    return figures
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
@@ -1349,6 +1818,16 @@ def release_main(where, vdd, short):
     print_figures(release_figures(records, runs))
 
 
+def entry_main(where, vdd, short):
+    workers = mismatch.worker_count(default=1)
+    if short:
+        records, runs = run_entry(where, vdd, entry_points(short=True), workers, bisect=0)
+    else:
+        records, runs = run_entry(where, vdd, entry_points(), workers)
+    write_records(where / "safe_entry.csv", records, ENTRY_FIELDS)
+    print_figures(entry_figures(records, runs))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Synthesizer cells on ideal-edge phases.")
     choice = parser.add_mutually_exclusive_group()
@@ -1356,6 +1835,9 @@ def main():
     choice.add_argument("--release", action="store_true", help="the RSTB release sweep alone")
     choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
     choice.add_argument("--setup", action="store_true", help="the setup of I and C before the LOAD edge alone")
+    choice.add_argument("--entry", action="store_true",
+                        help="SAFE rising over a whole group with the synth logic co-simulated, and its bisection")
+    choice.add_argument("--entry-short", action="store_true", help="SAFE rising with the synth logic at a few points")
     parser.add_argument("--setup-bits", help="word bits for --setup, comma-separated, in place of all but I3")
     parser.add_argument("--setup-bracket", help="LATE,TAKEN setups in ps for --setup, in place of the default bracket")
     parser.add_argument("--offsets", help="SAFE sweep offsets in ps, comma-separated, in place of the whole grid")
@@ -1368,6 +1850,9 @@ def main():
     vdd = simulate.corner_parameter("vdd")
     if args.release or args.release_short:
         release_main(where, vdd, args.release_short)
+        return
+    if args.entry or args.entry_short:
+        entry_main(where, vdd, args.entry_short)
         return
     if args.setup:
         bits = tuple(args.setup_bits.lower().split(",")) if args.setup_bits else SETUP_BITS
