@@ -275,17 +275,24 @@ def periods(edge_times, start=None):
 
 
 def quarter_classes(quarter_edges, safe_times, safe_levels):
-    """Each QUARTER period with whether SAFE was high over the whole of it (True) or not (False).
+    """Each QUARTER period with whether SAFE was high over the whole of it and of the period before it
+    (True) or not (False).
 
     A period that SAFE enters or leaves counts as running, the class with the looser bound, because
-    part of it runs on the programmed word."""
+    part of it runs on the programmed word. So does the first whole period after SAFE rises: the synth
+    logic takes SAFE through two QUARTER flops and the pointer through two LOAD flops, so when SAFE
+    rises just after a LOAD rise that period still runs the programmed word in all four cycles. The
+    first period of the run looks back no further than the first SAFE record."""
     begins, lengths = periods(quarter_edges)
     safe_times, safe_levels = np.asarray(safe_times, dtype=float), np.asarray(safe_levels)
     classes = []
-    for begin, length in zip(begins, lengths):
-        index = np.searchsorted(safe_times, begin, side="right") - 1
+    for k, (begin, length) in enumerate(zip(begins, lengths)):
+        since = begin - (lengths[k - 1] if k else length)
+        if safe_times.size:
+            since = max(since, safe_times[0])
+        index = np.searchsorted(safe_times, since, side="right") - 1
         high = index >= 0 and safe_levels[index] == 1
-        changed = np.any((safe_times > begin) & (safe_times <= begin + length))
+        changed = np.any((safe_times > since) & (safe_times <= begin + length))
         classes.append(bool(high and not changed))
     return begins, lengths, np.array(classes, dtype=bool)
 

@@ -185,7 +185,8 @@ def test_quarter_classes_in_both_orders():
     early = cosim.quarter_classes(edges, np.array([0.0, 10e-9]), np.array([1, 0]))[2]
     late = cosim.quarter_classes(edges, np.array([0.0, 10e-9]), np.array([0, 1]))[2]
     assert early.tolist() == [True] * 4 + [False] * 15
-    assert late.tolist() == [False] * 5 + [True] * 14
+    # the first whole period after SAFE rises may still run the programmed word
+    assert late.tolist() == [False] * 6 + [True] * 13
 
 
 def test_output_periods_refuse_a_run_without_periods():

@@ -180,19 +180,21 @@ eight times faster than REF for a false alarm.
 ## Synth logic
 
 The synth takes the target word and its settings from the two handshakes, which no SAFE resets,
-so a FREQ written during a relock is kept. SAFE (or RSTB) resets the synth at once, and the reset
-is released on the second QUARTER edge after both fall, so the first word is launched at the third
-QUARTER edge and loaded one output cycle later. The pointer leaves S = 16 at the second LOAD after
-SAFE falls, which is one or two groups before that first word, or with it when the first SAFE flop
-takes a whole group to decide. The reset word is I = 15 with all four carries, a step of 16 like
-SAFE's, so those groups never run faster. After RSTB both SAFE flops of the pointer start set, and
-the pointer steps 16 for one group more than it would with one flop, which the reset word covers
-as well. The synth's own reset release needs no change for the second flop.
+so a FREQ written during a relock is kept. RSTB clears the synth at once and is released on the
+second QUARTER edge after it rises. SAFE passes two QUARTER flops (both set by RSTB) and then resets
+the registers synchronously, so the third QUARTER rise after SAFE rises launches the reset word, and
+leaving SAFE launches the first word at the third QUARTER rise after SAFE falls, loaded one output
+cycle later. The pointer leaves S = 16 at the second LOAD after SAFE falls, which is one or two groups
+before that first word, or with it when the first SAFE flop takes a whole group to decide. The reset
+word is I = 15 with all four carries, a step of 16 like SAFE's, so those groups never run faster.
+After RSTB both SAFE flops of the pointer start set, and the pointer steps 16 for one group more than
+it would with one flop, which the reset word covers as well.
 
-When SAFE rises the reset word reaches the pointer at the next LOAD, a group before the pointer's
-own SAFE acts, and gives the same step of 16. I and C change to all ones asynchronously to LOAD, so
-a load that catches them half way takes old bits or ones, and its step is never shorter than the
-old word's.
+When SAFE rises the pointer's own SAFE acts at the second LOAD rise after it, one or two groups
+before the reset word arrives, and until then it runs the words that the logic still launches. Every
+change of I and C, the reset word included, is a launch from a QUARTER edge that the flow times to
+the pointer, so no load can catch a mix of two words. The synthesizer cells bench's SAFE entry mode
+checks this on transistors (SAFE entry on the synthesizer cells).
 
 - Ramp: with ramp_enable the launched word is the ramp position, which starts at 15.999999 out of
   reset and moves toward the target by 2^k LSBs each logic cycle, landing on the target exactly.
@@ -229,7 +231,7 @@ old word's.
 | REF | FB | REF edge count | Gray code, two stages |
 | REF | FB | clear_ref_lost | asynchronous clear, released by reset_sync on FB |
 | REF | QUARTER | FREQ target, synth settings | freq_sync toggle handshake |
-| REF, FB | QUARTER | SAFE | asynchronous reset of the synth, released by two QUARTER stages |
+| REF, FB | QUARTER | SAFE | two QUARTER stages, then a synchronous reset of the synth |
 
 ## Testbench
 
