@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic flow
 
-.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report datasheet pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release synth_cells_entry crossings crossings_report wire_loads wire_loads_report datasheet pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +40,10 @@ $(BENCHES): setup osdi
 
 synth_cells_release: setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --release
+
+# SAFE rising over a whole group with the synth logic co-simulated, about 1.5 CPU-hours a corner
+synth_cells_entry: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --entry
 
 # Precharge ramp outside CI. HAND_OPTIONS go to tools/hand_run.py (--temp -20 at CORNER=slow for the
 # slow-cold crossing, with RUN_NAME=slow_cold) and PRECHARGE_OPTIONS to the bench.
