@@ -86,12 +86,13 @@ Schematic, ideal-edge phases, 1 ps time step. No point at either corner gave a f
 | Closest points either side of the LOAD rise, change | -29.41 ps (own group), +11.34 ps (next) | -27.07 ps (own group), +13.78 ps (next) |
 
 The reset word was launched at the third QUARTER rise after SAFE at every point, and the pointer
-stepped 16 from the LOAD edge of the second LOAD rise after SAFE, as the table above gives. Every group ran the steps of the word on the pins at its LOAD edge within 3 ps,
-including the groups of the change case whose LOAD rise sampled SAFE while the latches took 13.7.
-The shortest periods are those of the 10.0 cycles in the running words. The reset word arrives
-about 480 ps before the edge that takes it, four times the pointer's setup of 119.71 ps at slow
-(Pointer setup of I and C, Results), because it is loaded a whole 800 ps cycle after its QUARTER
-rise while the pointer steps 16.
+stepped 16 from the LOAD edge of the second LOAD rise after SAFE, as the table above gives. Every
+group ran the steps of the word on the pins at its LOAD edge within 3 ps, including the groups of
+the change case whose LOAD rise sampled SAFE while the latches took 13.7. The shortest periods are
+those of the 10.0 cycles in the running words. The reset word arrives about 480 ps before the edge
+that takes it, four times the pointer's setup of 119.71 ps at slow (Pointer setup of I and C,
+Results), because it is loaded a whole 800 ps cycle after its QUARTER rise while the pointer steps
+16.
 
 Offsets are from the SAFE pin's crossing to the LOAD net's rise of the reference group. The first
 flop decides a few picoseconds after the LOAD net's crossing (9.39 ps for a rising SAFE at slow, in
