@@ -16,13 +16,18 @@ Xcf VDD VSS CLK ckfall toggle_inv
 * flop samples it at the next falling edge, half a ring period later in the SAFE mode of reset.
 Xfr1 VDD VSS VDD ckfall RSTB release_first toggle_flop
 Xfr2 VDD VSS release_first ckfall RSTB release toggle_flop
+Xrn VDD VSS release release_n toggle_inv
 
 * COUNTER
 * h is CLK_OUT and flips on every mux edge, m flips when CLK_OUT rises and q flips when CLK_OUT
 * rises with m high, so q is CLK_OUT/4 with its rising edge on a CLK_OUT rising edge.
-Xfh VDD VSS hn ch release h hout toggle_flop2
+* The data of h and m (dh, dm) is held low until release is high. A cleared flop whose data is low
+* evaluates nothing, so release may come before or after ck and ch fall, and only the data's setup to
+* the next clock rise matters, about half a mux period.
+Xfh VDD VSS dh ch release h hout toggle_flop2
 Xhn VDD VSS h hn toggle_inv
-Xdm VDD VSS m hn dm toggle_xor2
+Xdh VDD VSS h release_n dh toggle_nor2
+Xdm VDD VSS m dh dm toggle_xor2
 Xfm VDD VSS dm ck release m toggle_flop
 Xmn VDD VSS m mn toggle_inv
 Xtq VDD VSS h mn tq toggle_nor2
@@ -82,6 +87,8 @@ Cw27 LOAD VSS {cwire}
 Cw28 ckfall VSS {cwire}
 Cw29 release_first VSS {cwire}
 Cw30 release VSS {cwire}
+Cw31 release_n VSS {cwire}
+Cw32 dh VSS {cwire}
 .ends toggle
 
 * TSPC FLIP-FLOP, RISING EDGE, CLEARED BY RSTB LOW
