@@ -64,6 +64,12 @@ RELEASE_BISECT = 4                # bisection steps at each mux edge
 RELEASE_LAG = 100e-12             # longest mux edge to CLK_OUT edge delay
 RELEASE_SHORTEST = 245e-12        # high or low time
 RELEASE_SHORT_OFFSETS = (25, 33, 150, 235)   # CI points, ps from the P0 source edge
+# Under mismatch each seed takes RSTB rises just before and just after both mux edges, where the
+# release flops decide, from its own mux edges. Away from the edges the release is the same.
+RELEASE_SEEDS = 10
+RELEASE_SEED_SIDES = (-1.0, 1.0)  # ps from each mux edge
+RELEASE_PROBE = 3                 # ring periods of the run that finds a seed's mux edges
+TOGGLE = "xsynth.xtoggle"
 
 
 class BenchError(RuntimeError):
@@ -767,6 +773,10 @@ def write_records(path, records, fields=SWEEP_FIELDS):
 
 
 # RESET RELEASE
+# Mux output, CLK_OUT and RSTB, then the gated data and clock of the h and m flops
+RELEASE_NETS = ("xsynth.muxout", "clk_out", "rstb", f"{TOGGLE}.dh", f"{TOGGLE}.ch", f"{TOGGLE}.dm", f"{TOGGLE}.ck")
+
+
 def release_count(clock_rises, clock_falls, mux_rises, release, end=np.inf, lag=RELEASE_LAG,
                   shortest=RELEASE_SHORTEST):
     """CLK_OUT after one rise of RSTB, from edge times: faults, shortest high and low times, mux edges
@@ -812,6 +822,25 @@ def release_count(clock_rises, clock_falls, mux_rises, release, end=np.inf, lag=
     return {"faults": faults, "min_high": min(highs), "min_low": min(lows), "missed": missed, "wait": wait}
 
 
+def release_margin(data_rises, clock_rises, release, end=np.inf):
+    """Time from the first rise of a released flop's data after the release to the nearest rise of the
+    flop's clock, before or after it. Both are crossings of half the supply, and the clock rise must lie
+    before end."""
+    data, clock = (np.asarray(edges, dtype=float) for edges in (data_rises, clock_rises))
+    for name, edges in (("data rises", data), ("clock rises", clock)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise BenchError(f"the {name} are not increasing finite times")
+    if not np.isfinite(release) or not end > release:
+        raise BenchError("the release window is empty")
+    data = data[(data > release) & (data < end)]
+    if data.size == 0:
+        raise BenchError(f"the released data did not rise after the release at {release * 1e9:.4f} ns")
+    clock = clock[clock < end]
+    if not np.any(clock > data[0]):
+        raise BenchError(f"no clock rise follows the data rise at {data[0] * 1e9:.4f} ns")
+    return float(np.min(np.abs(clock - data[0])))
+
+
 def release_plan(offsets):
     """RSTB rises at each offset from its own P0 rising edge and falls RELEASE_LOW before the next rise."""
     references = PHASE_START + RING * (RELEASE_FIRST + RELEASE_SPAN * np.arange(len(offsets)))
@@ -825,7 +854,10 @@ def release_plan(offsets):
 
 
 def release_deck(plan, vdd, name):
-    lines = supply_lines(f"synth_cells reset release: {name}") + phase_lines()
+    lines = supply_lines(f"synth_cells reset release: {name}")
+    # 1 Gohm shunts on every node, because at the slow-cold crossing ngspice finds no operating point
+    # of this deck without them.
+    lines += [".options rshunt=1e9"] + phase_lines()
     lines += reset_lines(plan["rises"], plan["falls"])
     lines += [
         "",
@@ -838,13 +870,17 @@ def release_deck(plan, vdd, name):
         lines += [f"vdrive_{bit} drive_{bit} 0 {level * vdd:.4g}", f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}",
                   f"cwire_{bit} {bit} 0 {{cwire}}"]
     lines += synthesizer_lines()
-    vectors = "v(xsynth.muxout) v(clk_out) v(rstb)"
+    vectors = " ".join(f"v({net})" for net in RELEASE_NETS)
     return "\n".join(lines + run_lines(vectors, plan["stop"], name))
 
 
 def release_records(time, columns, plan, vdd):
-    """One record a release of the plan, each read from its RSTB rise to the next RSTB fall."""
-    mux, clock, rstb = columns
+    """One record a release of the plan, each read from its RSTB rise to the next RSTB fall. The margin
+    is the lesser of h's data (dh) against ch and m's data (dm) against ck."""
+    if len(columns) != len(RELEASE_NETS):
+        raise BenchError(f"a release run holds {len(columns)} waveforms, not {len(RELEASE_NETS)}")
+    mux, clock, rstb = columns[:3]
+    pairs = [[measure.crossings(time, wave, vdd / 2) for wave in columns[k:k + 2]] for k in (3, 5)]
     mux_rises = measure.crossings(time, mux, vdd / 2)
     clock_rises = measure.crossings(time, clock, vdd / 2)
     clock_falls = measure.crossings(time, clock, vdd / 2, "fall")
@@ -857,10 +893,12 @@ def release_records(time, columns, plan, vdd):
         if abs(release - planned) > EDGE_TOLERANCE:
             raise BenchError(f"RSTB rose at {release * 1e9:.4f} ns, planned at {planned * 1e9:.4f} ns")
         later = asserts[asserts > release]
-        counted = release_count(clock_rises, clock_falls, mux_rises, release, later[0] if later.size else time[-1])
+        end = later[0] if later.size else time[-1]
+        counted = release_count(clock_rises, clock_falls, mux_rises, release, end)
         before = mux_rises[mux_rises <= release]
         counted.update(offset=offset, release=release,
-                       after_mux=(release - before[-1]) * 1e12 if before.size else np.nan)
+                       after_mux=(release - before[-1]) * 1e12 if before.size else np.nan,
+                       margin=min(release_margin(data, clock, release, end) for data, clock in pairs))
         records.append(counted)
     return records
 
@@ -911,8 +949,6 @@ def run_release(where, vdd, offsets, workers=1, bisect=RELEASE_BISECT):
         plan = release_plan(chain)
         simulate.run_deck(release_deck(plan, vdd, name), where, name, minutes=20 + plan["stop"] * 2e9)
         time, columns = simulate.read_wrdata(where / f"{name}.txt")
-        if len(columns) != 3:
-            raise BenchError(f"{name}.txt holds {len(columns)} waveforms, not 3")
         found = release_records(time, columns, plan, vdd)
         for record in found:
             record.update(run=name, stage=stage)
@@ -943,6 +979,40 @@ def run_release(where, vdd, offsets, workers=1, bisect=RELEASE_BISECT):
     return records, len(runs), edges
 
 
+def seed_release(where, vdd, seed, sides=RELEASE_SEED_SIDES):
+    """One mismatch seed: a short run that finds the seed's own mux edges and the delay of RSTB from its
+    source, then one transient of releases at each side of both edges."""
+    folder = where / seed
+
+    def run(plan, name):
+        text, _ = mismatch.draw_for_bench(release_deck(plan, vdd, name), seed, extra=[ROOT / "spice" / "synthesizer.sp"])
+        simulate.run_deck(text, folder, name, minutes=20 + plan["stop"] * 2e9)
+        return simulate.read_wrdata(folder / f"{name}.txt")
+
+    # PROBE
+    # RSTB rises once, midway through the last low half of P0, after the mux edges are read.
+    source = PHASE_START + (RELEASE_PROBE - 1) * RING + 0.75 * RING
+    time, columns = run({"rises": [source], "falls": [], "stop": PHASE_START + RELEASE_PROBE * RING}, "probe")
+    if len(columns) != len(RELEASE_NETS):
+        raise BenchError(f"{seed}: the probe holds {len(columns)} waveforms, not {len(RELEASE_NETS)}")
+    edges = mux_edge_offsets(time, columns[0], vdd)
+    rises = measure.crossings(time, columns[2], vdd / 2)
+    if rises.size != 1 or abs(rises[0] - source) > EDGE_TOLERANCE:
+        raise BenchError(f"{seed}: RSTB rose {rises.size} times in the probe, once planned at {source * 1e9:.4f} ns")
+    delay = (rises[0] - source) * 1e12
+
+    # RELEASES
+    plan = release_plan([edge + side - delay for edge in edges for side in sides])
+    time, columns = run(plan, "release")
+    try:
+        records = release_records(time, columns, plan, vdd)
+    except (BenchError, measure.MeasureError) as failure:
+        raise BenchError(f"{seed}: {failure}") from None
+    for record in records:
+        record.update(run=f"{seed}/release", stage=seed)
+    return {"seed": seed, "edges": edges, "records": records}
+
+
 def release_figures(records, runs):
     if not records:
         raise BenchError("the release sweep has no point")
@@ -956,11 +1026,12 @@ def release_figures(records, runs):
         "reset_release_missed_edges": sum(record["missed"] for record in records),
         "reset_release_min_wait_edges": min(waits),
         "reset_release_max_wait_edges": max(waits),
+        "release_margin_ps": min(record["margin"] for record in records) * 1e12,
     }
 
 
 def write_release_records(path, records):
-    fields = ("run", "stage", "offset", "after_mux", "wait", "faults", "missed", "min_high", "min_low")
+    fields = ("run", "stage", "offset", "after_mux", "wait", "faults", "missed", "min_high", "min_low", "margin")
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(fields)
@@ -968,7 +1039,7 @@ def write_release_records(path, records):
             row = []
             for name in fields:
                 value = record[name]
-                value = value * 1e12 if name in ("min_high", "min_low") else value
+                value = value * 1e12 if name in ("min_high", "min_low", "margin") else value
                 row.append(f"{value:.3f}" if isinstance(value, float) else value)
             writer.writerow(row)
 
@@ -1336,7 +1407,32 @@ def sweep_main(where, vdd, delay, offsets, size=CHAIN_POINTS):
     print_figures(sweep_figures(records, runs))
 
 
+def release_seeds_main(where, vdd, count=RELEASE_SEEDS):
+    before = mismatch.children_cpu()
+    seeds = mismatch.seed_names("release", count)
+    try:
+        done = mismatch.run_seeds(lambda seed: seed_release(where, vdd, seed), seeds, mismatch.worker_count(default=1))
+    except mismatch.SeedFailure as failure:
+        for seed, reason in failure.failures.items():
+            print(f"{seed} failed: {reason}", file=sys.stderr)
+        raise
+    records = [record for result in done for record in result["records"]]
+    write_release_records(where / "reset_release.csv", records)
+    for result in done:
+        rise, fall = result["edges"]
+        least = min(record["margin"] for record in result["records"]) * 1e12
+        print(f"{result['seed']}: mux edges {rise:.2f} and {fall:.2f} ps, "
+              f"{sum(record['faults'] for record in result['records'])} faults, margin {least:.2f} ps", file=sys.stderr)
+    worst, _ = mismatch.worst_seed({result["seed"]: min(record["margin"] for record in result["records"])
+                                    for result in done}, lowest=True)
+    figures = release_figures(records, 2 * len(done))
+    figures.update(release_seeds=len(done), release_margin_seed=mismatch.seed_number(worst),
+                   release_cpu_minutes=(mismatch.children_cpu() - before) / 60)
+    print_figures(figures)
+
+
 def release_main(where, vdd, short):
+    before = mismatch.children_cpu()
     workers = mismatch.worker_count(default=1)
     if short:
         records, runs, edges = run_release(where, vdd, list(RELEASE_SHORT_OFFSETS), workers, bisect=0)
@@ -1346,7 +1442,7 @@ def release_main(where, vdd, short):
     if edges:
         print(f"mux_rise_offset_ps = {edges[0]:.2f}")
         print(f"mux_fall_offset_ps = {edges[1]:.2f}")
-    print_figures(release_figures(records, runs))
+    print_figures(release_figures(records, runs) | {"release_cpu_minutes": (mismatch.children_cpu() - before) / 60})
 
 
 def main():
@@ -1355,6 +1451,7 @@ def main():
     choice.add_argument("--nominal", action="store_true", help="the word schedule only, without the SAFE sweep")
     choice.add_argument("--release", action="store_true", help="the RSTB release sweep alone")
     choice.add_argument("--release-short", action="store_true", help="the RSTB release at a few points alone")
+    choice.add_argument("--release-seeds", action="store_true", help="the RSTB release near the mux edges, mismatch seeds")
     choice.add_argument("--setup", action="store_true", help="the setup of I and C before the LOAD edge alone")
     parser.add_argument("--setup-bits", help="word bits for --setup, comma-separated, in place of all but I3")
     parser.add_argument("--setup-bracket", help="LATE,TAKEN setups in ps for --setup, in place of the default bracket")
@@ -1366,6 +1463,9 @@ def main():
     args = parser.parse_args()
     where = simulate.folder()
     vdd = simulate.corner_parameter("vdd")
+    if args.release_seeds:
+        release_seeds_main(where, vdd)
+        return
     if args.release or args.release_short:
         release_main(where, vdd, args.release_short)
         return

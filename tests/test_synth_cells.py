@@ -549,6 +549,32 @@ def test_release_count_fails_on_garbled_or_missing_edges():
         cells.release_count(rises, falls, MUX, 1.32e-9, 1.0e-9)
 
 
+def test_release_margin_to_the_nearest_clock_rise_either_side():
+    clock = [1.35e-9, 1.75e-9, 2.15e-9]
+    assert cells.release_margin([1.60e-9], clock, 1.32e-9) == pytest.approx(150e-12)
+    assert cells.release_margin([1.42e-9, 1.60e-9], clock, 1.32e-9) == pytest.approx(70e-12)
+    assert cells.release_margin([1.20e-9, 1.60e-9], clock, 1.32e-9) == pytest.approx(150e-12)
+    assert cells.release_margin([1.60e-9], clock, 1.32e-9, end=2.0e-9) == pytest.approx(150e-12)
+
+
+def test_release_margin_fails_on_missing_or_garbled_edges():
+    clock = [1.35e-9, 1.75e-9]
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([], clock, 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([1.2e-9], clock, 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([1.60e-9], [1.35e-9], 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([1.60e-9], clock, 1.32e-9, end=1.7e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([1.60e-9], [np.nan, 1.75e-9], 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([1.60e-9], clock[::-1], 1.32e-9)
+    with pytest.raises(cells.BenchError):
+        cells.release_margin([1.60e-9], clock, 1.32e-9, end=1.0e-9)
+
+
 def release_case_plan():
     return {"offsets": [-10, 170], "rises": np.array([1.32e-9, 4.3e-9])}
 
@@ -560,12 +586,34 @@ def test_release_records_from_waveforms():
     assert [record["wait"] for record in records] == [2, 0]
     assert [record["after_mux"] for record in records] == pytest.approx([390, 170], abs=0.01)
     assert [record["min_high"] * 1e12 for record in records] == pytest.approx([400, 230], abs=0.01)
+    # dm sets the first margin and dh the second, one before and one after its clock rise
+    assert [record["margin"] * 1e12 for record in records] == pytest.approx([140, 170], abs=0.01)
     for ordered in (records, records[::-1]):
         figures = cells.release_figures(ordered, 1)
         assert figures["reset_release_faults"] == 2
         assert figures["reset_release_min_high_ps"] == pytest.approx(230, abs=0.01)
         assert figures["reset_release_min_low_ps"] == pytest.approx(400, abs=0.01)
         assert figures["reset_release_min_wait_edges"] == 0
+        assert figures["release_margin_ps"] == pytest.approx(140, abs=0.01)
+
+
+def test_release_margin_reads_rises_of_the_named_nets():
+    time, columns = cells.simulate.read_wrdata(CASES / "release_two_points.txt")
+
+    def margins(waves):
+        try:
+            return [record["margin"] * 1e12 for record in cells.release_records(time, waves, release_case_plan(), VDD)]
+        except cells.BenchError:
+            return None
+
+    assert margins(columns) == pytest.approx([140, 170], abs=0.01)
+    for wrong in (columns[:3] + [columns[4], columns[3], columns[6], columns[5]],
+                  columns[:3] + [columns[3], VDD - columns[4], columns[5], VDD - columns[6]],
+                  columns[:3] + [columns[5], columns[4], columns[3], columns[6]]):
+        found = margins(wrong)
+        assert found is None or found != pytest.approx([140, 170], abs=1)
+    with pytest.raises(cells.BenchError):
+        cells.release_records(time, columns[:6], release_case_plan(), VDD)
 
 
 def test_release_records_fail_on_a_misplaced_release_or_garbled_file():
@@ -605,6 +653,7 @@ def test_release_plan_and_reset_source(monkeypatch, tmp_path):
     assert cells.measure.crossings(time, level, VDD / 2) == pytest.approx(plan["rises"], abs=1e-15)
     assert cells.measure.crossings(time, level, VDD / 2, "fall") == pytest.approx(plan["falls"], abs=1e-15)
     assert "vdrive_safe drive_safe 0 0.7" in text and "wrdata release_0.txt" in text
+    assert "v(xsynth.xtoggle.dh) v(xsynth.xtoggle.ch) v(xsynth.xtoggle.dm) v(xsynth.xtoggle.ck)" in text
     with pytest.raises(cells.BenchError):
         cells.reset_lines([1e-9, 2e-9])
 
@@ -621,13 +670,13 @@ def fake_release(monkeypatch, truth, edges=(30.0, 230.0)):
     chains = []
     monkeypatch.setattr(cells, "release_deck", lambda plan, vdd, name: name)
     monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
-    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * 3))
+    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (None, [None] * len(cells.RELEASE_NETS)))
     monkeypatch.setattr(cells, "mux_edge_offsets", lambda time, mux, vdd: edges)
 
     def records(time, columns, plan, vdd):
         chains.append(plan["offsets"])
         return [{"offset": offset, "after_mux": offset, "faults": truth(offset), "wait": 2, "missed": 0,
-                 "min_high": 400e-12, "min_low": 400e-12} for offset in plan["offsets"]]
+                 "min_high": 400e-12, "min_low": 400e-12, "margin": 150e-12} for offset in plan["offsets"]]
 
     monkeypatch.setattr(cells, "release_records", records)
     return chains

@@ -16,6 +16,12 @@ MUX_RISES = 0.13e-9 + 0.4e-9 * np.arange(15)
 RELEASES, ASSERT = (1.32e-9, 4.3e-9), 3.3e-9
 CLOCK = [(1.77e-9, 2.17e-9), (2.57e-9, 2.97e-9), (4.34e-9, 4.57e-9), (4.97e-9, 5.37e-9), (5.77e-9, STOP)]
 
+# Gated data of the h and m flops, and their clocks ch and ck 20 and 25 ps after each mux rise. The
+# first release's data rises in the mux low time, 150 ps (dh) and 140 ps (dm) before the next clock
+# rise. The second's rises 170 ps (dh) and 185 ps (dm) after the clock rise before it.
+DATA_H = [(1.60e-9, 1.79e-9), (4.32e-9, 4.36e-9)]
+DATA_M = [(1.615e-9, 2.5e-9), (4.34e-9, 5.0e-9)]
+
 
 def pulses(intervals):
     """Breakpoints of trapezoids crossing half the supply at each (rise, fall) pair."""
@@ -32,6 +38,10 @@ def waves():
         pulses([(rise, rise + 200e-12) for rise in MUX_RISES]),
         pulses(CLOCK),
         pulses([(RELEASES[0], ASSERT), (RELEASES[1], STOP)]),
+        pulses(DATA_H),
+        pulses([(rise + 20e-12, rise + 220e-12) for rise in MUX_RISES]),
+        pulses(DATA_M),
+        pulses([(rise + 25e-12, rise + 225e-12) for rise in MUX_RISES]),
     ]
     time = np.unique(np.concatenate([[when for when, _ in signal] for signal in signals]))
     columns = []
