@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic flow
 
-.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release crossings crossings_report wire_loads wire_loads_report datasheet pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release synth_cells_release_seeds crossings crossings_report wire_loads wire_loads_report datasheet pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +40,11 @@ $(BENCHES): setup osdi
 
 synth_cells_release: setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --release
+
+# Release over the mismatch seeds, GAZFA_WORKERS seeds at once. HAND_OPTIONS and RUN_NAME as for the
+# precharge ramp (--temp -20 at CORNER=slow with RUN_NAME=slow_cold for the slow-cold crossing).
+synth_cells_release_seeds: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(or $(RUN_NAME),$(CORNER)) $(HAND_OPTIONS) -- $(PYTHON) benches/synth_cells.py --release-seeds
 
 # Precharge ramp outside CI. HAND_OPTIONS go to tools/hand_run.py (--temp -20 at CORNER=slow for the
 # slow-cold crossing, with RUN_NAME=slow_cold) and PRECHARGE_OPTIONS to the bench.
