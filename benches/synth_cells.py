@@ -855,9 +855,9 @@ def release_plan(offsets):
 
 def release_deck(plan, vdd, name):
     lines = supply_lines(f"synth_cells reset release: {name}")
-    # 1 Gohm shunts on every node, because at the slow-cold crossing ngspice finds no operating point
-    # of this deck without them.
-    lines += [".options rshunt=1e9"] + phase_lines()
+    # KLU and 1 Gohm shunts on every node, because the default solver finds no operating point of this
+    # deck at the slow-cold crossing, nor for some mismatch seeds at typical even with the shunts.
+    lines += [".options rshunt=1e9 klu"] + phase_lines()
     lines += reset_lines(plan["rises"], plan["falls"])
     lines += [
         "",
