@@ -14,8 +14,10 @@ Xcf VDD VSS CLK ckfall toggle_inv
 * leaves clear while the mux output is low and its first edge is a mux rising edge. The first flop
 * evaluates at once when RSTB rises with the mux output low. That is harmless, because the second
 * flop samples it at the next falling edge, half a ring period later in the SAFE mode of reset.
-Xfr1 VDD VSS VDD ckfall RSTB release_first toggle_flop
-Xfr2 VDD VSS release_first ckfall RSTB release toggle_flop
+* Both flops keep their output stage, so that an evaluation cut short by the clock resolves to a rail
+* within the half period instead of being held half-way and finished on the second flop's own edge.
+Xfr1 VDD VSS VDD ckfall RSTB release_first toggle_flopkeep
+Xfr2 VDD VSS release_first ckfall RSTB release toggle_flopkeep
 Xrn VDD VSS release release_n toggle_inv
 
 * COUNTER
@@ -115,7 +117,33 @@ Cw6 z VSS {cwire}
 Cw7 w VSS {cwire}
 .ends toggle_flop
 
-* THE SAME, WITH A SECOND OUTPUT FOR CLK_OUT ONLY
+* THE SAME, WITH A KEEPER ON THE OUTPUT STAGE
+.subckt toggle_flopkeep VDD VSS D CK RSTB Q
+Np1 x D VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: first stage follows D while CK is low
+Np2 a CK x VDD pmos_lvt l=20n nfin=2 $ 2 fins: series with the D device
+Nn1 a D VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: matches the pull-up pair
+Np3 b CK VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: precharges b while CK is low
+Nn2 b a y VSS nmos_lvt l=20n nfin=2 $ 2 fins: evaluates b when CK rises
+Nn3 y CK VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: clock foot
+Np4 qb b VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: output stage pull-up
+Nn4 qb CK z VSS nmos_lvt l=20n nfin=3 $ 3 fins: three-high stack with the clear device
+Nn5 z b w VSS nmos_lvt l=20n nfin=3 $ 3 fins: same stack
+Nn6 w RSTB VSS VSS nmos_lvt l=20n nfin=3 $ 3 fins: opens the stack during clear
+Np5 qb RSTB VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: clear only, not timing
+Np6 Q qb VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: static output
+Nn7 Q qb VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: static output
+Nk1 qb Q VDD VDD pmos_lvt l=40n nfin=1 $ 1 fin at twice the length: keeper, weaker than the clear device and the stack
+Nk2 qb Q VSS VSS nmos_lvt l=40n nfin=1 $ 1 fin at twice the length: keeper, weaker than the output stage pull-up
+Cw1 x VSS {cwire}
+Cw2 a VSS {cwire}
+Cw3 b VSS {cwire}
+Cw4 y VSS {cwire}
+Cw5 qb VSS {cwire}
+Cw6 z VSS {cwire}
+Cw7 w VSS {cwire}
+.ends toggle_flopkeep
+
+* THE SAME AS toggle_flop, WITH A SECOND OUTPUT FOR CLK_OUT ONLY
 .subckt toggle_flop2 VDD VSS D CK RSTB Q Q2
 Np1 x D VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: first stage follows D while CK is low
 Np2 a CK x VDD pmos_lvt l=20n nfin=2 $ 2 fins: series with the D device
