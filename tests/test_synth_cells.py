@@ -701,6 +701,43 @@ def test_release_bisects_where_the_outcome_changes(monkeypatch, tmp_path):
     assert cells.release_figures(records, 1)["reset_release_faults"] == 1 + 2
 
 
+def fake_seed(monkeypatch, rstb_delay=1.5e-12, rstb_rises=1):
+    """seed_release with a probe of known mux edges (28 and 230 ps) and RSTB delay; returns the plans."""
+    plans = []
+    time = np.arange(0, 1.3e-9, 0.5e-12)
+    mux = square(time, cells.PHASE_START + 28e-12 + cells.RING * np.arange(4), 202e-12)
+    source = cells.PHASE_START + 2.75 * cells.RING
+    rstb = square(time, source + rstb_delay + np.arange(rstb_rises) * 30e-12, 10e-12 if rstb_rises > 1 else 1e-9)
+    monkeypatch.setattr(cells.mismatch, "draw_for_bench", lambda text, seed, extra=(): (text, []))
+    monkeypatch.setattr(cells, "release_deck", lambda plan, vdd, name: name)
+    monkeypatch.setattr(cells.simulate, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(cells.simulate, "read_wrdata", lambda path: (time, [mux, mux, rstb] + [mux] * 4))
+
+    def records(time, columns, plan, vdd):
+        plans.append(plan)
+        return [{"offset": offset, "faults": 0, "margin": 150e-12} for offset in plan["offsets"]]
+
+    monkeypatch.setattr(cells, "release_records", records)
+    return plans
+
+
+def test_seed_releases_sit_either_side_of_the_seeds_own_mux_edges(monkeypatch, tmp_path):
+    plans = fake_seed(monkeypatch)
+    result = cells.seed_release(tmp_path, VDD, "release-03")
+    assert result["edges"] == pytest.approx((28, 230), abs=0.05)
+    assert plans[0]["offsets"] == pytest.approx([25.5, 27.5, 227.5, 229.5], abs=0.05)
+    assert {record["stage"] for record in result["records"]} == {"release-03"}
+
+
+def test_seed_release_fails_on_a_probe_without_one_rstb_rise(monkeypatch, tmp_path):
+    fake_seed(monkeypatch, rstb_rises=2)
+    with pytest.raises(cells.BenchError):
+        cells.seed_release(tmp_path, VDD, "release-03")
+    fake_seed(monkeypatch, rstb_delay=8e-12)
+    with pytest.raises(cells.BenchError):
+        cells.seed_release(tmp_path, VDD, "release-03")
+
+
 def test_fine_sweep_keeps_the_grid_order_within_its_offsets():
     points = cells.sweep_points(tuple(float(offset) for offset in range(-20, 25, 5)))
     assert len(points) == 18 and points[:2] == [(True, -20.0), (False, -20.0)]
