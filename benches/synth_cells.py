@@ -855,8 +855,9 @@ def release_plan(offsets):
 
 def release_deck(plan, vdd, name):
     lines = supply_lines(f"synth_cells reset release: {name}")
-    # KLU and 1 Gohm shunts on every node, because the default solver finds no operating point of this
-    # deck at the slow-cold crossing, nor for some mismatch seeds at typical even with the shunts.
+    # The transient starts from zero (uic) with RSTB low, because ngspice finds no operating point of
+    # this deck at the slow-cold crossing and for some mismatch seeds at typical, with or without KLU
+    # and 1 Gohm shunts on every node. The mux output's first edges are start-up, not phase edges.
     lines += [".options rshunt=1e9 klu"] + phase_lines()
     lines += reset_lines(plan["rises"], plan["falls"])
     lines += [
@@ -871,7 +872,8 @@ def release_deck(plan, vdd, name):
                   f"cwire_{bit} {bit} 0 {{cwire}}"]
     lines += synthesizer_lines()
     vectors = " ".join(f"v({net})" for net in RELEASE_NETS)
-    return "\n".join(lines + run_lines(vectors, plan["stop"], name))
+    run = [line + " uic" if line.startswith(".tran") else line for line in run_lines(vectors, plan["stop"], name)]
+    return "\n".join(lines + run)
 
 
 def release_records(time, columns, plan, vdd):
@@ -908,6 +910,7 @@ def mux_edge_offsets(time, mux, vdd):
     found = []
     for edge, low in (("rise", -RING / 2), ("fall", 0.0)):
         crossed = measure.crossings(time, mux, vdd / 2, edge)
+        crossed = crossed[crossed > PHASE_START]
         if crossed.size == 0:
             raise BenchError(f"the mux output does not {edge}")
         found.append(float(np.median((crossed - PHASE_START - low) % RING + low)) * 1e12)

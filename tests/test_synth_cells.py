@@ -654,6 +654,7 @@ def test_release_plan_and_reset_source(monkeypatch, tmp_path):
     assert cells.measure.crossings(time, level, VDD / 2, "fall") == pytest.approx(plan["falls"], abs=1e-15)
     assert "vdrive_safe drive_safe 0 0.7" in text and "wrdata release_0.txt" in text
     assert "v(xsynth.xtoggle.dh) v(xsynth.xtoggle.ch) v(xsynth.xtoggle.dm) v(xsynth.xtoggle.ck)" in text
+    assert next(line for line in text.splitlines() if line.startswith(".tran")).endswith(" uic")
     with pytest.raises(cells.BenchError):
         cells.reset_lines([1e-9, 2e-9])
 
@@ -663,6 +664,10 @@ def test_mux_edge_offsets_fold_into_one_ring_period():
     mux = square(time, cells.PHASE_START - 10e-12 + cells.RING * np.arange(10), 200e-12)
     rise, fall = cells.mux_edge_offsets(time, mux, VDD)
     assert (rise, fall) == pytest.approx((-10, 190), abs=0.1)
+    # a start-up pulse before the first phase edge is left out
+    mux = square(time, np.concatenate([[2e-12], cells.PHASE_START + 28e-12 + cells.RING * np.arange(3)]), 150e-12)
+    rise, fall = cells.mux_edge_offsets(time[:700], mux[:700], VDD)
+    assert (rise, fall) == pytest.approx((28, 178), abs=0.1)
 
 
 def fake_release(monkeypatch, truth, edges=(30.0, 230.0)):
