@@ -100,6 +100,23 @@ at f758687 gave the same slow-cold figures to the last digit. At typical it stop
 before their transient (the failure note "Release bench: no operating point for some seeds and at
 slow-cold").
 
+## Other timing of the toggle
+
+The word schedule of the synthesizer cells bench at typical, `python3 tools/hand_run.py typical
+build/nominal/typical -- python3 benches/synth_cells.py --nominal`, ran on the present toggle (commit
+917c53d, 6.5 CPU minutes) and on a copy of the project with spice/toggle.sp and
+benches/synth_cells.py of 2e67e22 (6.7 CPU minutes). Both are of the schematic.
+
+| Figure | Before (2e67e22) | After (917c53d) |
+|---|---|---|
+| min_period_ps | 499.98 | 499.98 |
+| period_error_ps | 0.042 | 0.041 |
+| load_latency_cycles | 1 | 1 |
+| select_delay_ps, select_margin_ps | 66.7, 128.2 | 66.7, 128.2 |
+| runt_edges | 0 | 0 |
+| quarter_lag_ps | 20.3 | 20.4 |
+| power_mw | 0.079 | 0.079 |
+
 ## Not run
 
 - The full release sweep (`make synth_cells_release`, 16 points and 8 bisections a corner) on the
