@@ -4,7 +4,7 @@ export OPENBLAS_NUM_THREADS = 1
 
 BENCHES = ring spacing synth synth_cells pump pfd divider regulator power model logic flow
 
-.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release synth_cells_entry synth_supply crossings crossings_report wire_loads wire_loads_report datasheet pending clean
+.PHONY: setup osdi test check loop precharge $(BENCHES) synth_cells_release synth_cells_release_seeds synth_cells_entry synth_supply crossings crossings_report wire_loads wire_loads_report datasheet pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -53,6 +53,11 @@ synth_supply: setup osdi
 # SAFE rising over a whole group with the synth logic co-simulated, about 1.5 CPU-hours a corner
 synth_cells_entry: setup osdi
 	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(CORNER) -- $(PYTHON) benches/synth_cells.py --entry
+
+# Release over the mismatch seeds, GAZFA_WORKERS seeds at once. HAND_OPTIONS and RUN_NAME as for the
+# precharge ramp (--temp -20 at CORNER=slow with RUN_NAME=slow_cold for the slow-cold crossing).
+synth_cells_release_seeds: setup osdi
+	$(PYTHON) tools/hand_run.py $(CORNER) build/$@/$(or $(RUN_NAME),$(CORNER)) $(HAND_OPTIONS) -- $(PYTHON) benches/synth_cells.py --release-seeds
 
 # Precharge ramp outside CI. HAND_OPTIONS go to tools/hand_run.py (--temp -20 at CORNER=slow for the
 # slow-cold crossing, with RUN_NAME=slow_cold) and PRECHARGE_OPTIONS to the bench.

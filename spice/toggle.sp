@@ -14,15 +14,22 @@ Xcf VDD VSS CLK ckfall toggle_inv
 * leaves clear while the mux output is low and its first edge is a mux rising edge. The first flop
 * evaluates at once when RSTB rises with the mux output low. That is harmless, because the second
 * flop samples it at the next falling edge, half a ring period later in the SAFE mode of reset.
-Xfr1 VDD VSS VDD ckfall RSTB release_first toggle_flop
-Xfr2 VDD VSS release_first ckfall RSTB release toggle_flop
+* Both flops keep their output stage, so that an evaluation cut short by the clock resolves to a rail
+* within the half period instead of being held half-way and finished on the second flop's own edge.
+Xfr1 VDD VSS VDD ckfall RSTB release_first toggle_flopkeep
+Xfr2 VDD VSS release_first ckfall RSTB release toggle_flopkeep
+Xrn VDD VSS release release_n toggle_inv
 
 * COUNTER
 * h is CLK_OUT and flips on every mux edge, m flips when CLK_OUT rises and q flips when CLK_OUT
 * rises with m high, so q is CLK_OUT/4 with its rising edge on a CLK_OUT rising edge.
-Xfh VDD VSS hn ch release h hout toggle_flop2
+* The data of h and m (dh, dm) is held low until release is high. A cleared flop whose data is low
+* evaluates nothing, so release may come before or after ck and ch fall, and only the data's setup to
+* the next clock rise matters, about half a mux period.
+Xfh VDD VSS dh ch release h hout toggle_flop2
 Xhn VDD VSS h hn toggle_inv
-Xdm VDD VSS m hn dm toggle_xor2
+Xdh VDD VSS h release_n dh toggle_nor2
+Xdm VDD VSS m dh dm toggle_xor2
 Xfm VDD VSS dm ck release m toggle_flop
 Xmn VDD VSS m mn toggle_inv
 Xtq VDD VSS h mn tq toggle_nor2
@@ -82,6 +89,8 @@ Cw27 LOAD VSS {cwire}
 Cw28 ckfall VSS {cwire}
 Cw29 release_first VSS {cwire}
 Cw30 release VSS {cwire}
+Cw31 release_n VSS {cwire}
+Cw32 dh VSS {cwire}
 .ends toggle
 
 * TSPC FLIP-FLOP, RISING EDGE, CLEARED BY RSTB LOW
@@ -108,7 +117,33 @@ Cw6 z VSS {cwire}
 Cw7 w VSS {cwire}
 .ends toggle_flop
 
-* THE SAME, WITH A SECOND OUTPUT FOR CLK_OUT ONLY
+* THE SAME, WITH A KEEPER ON THE OUTPUT STAGE
+.subckt toggle_flopkeep VDD VSS D CK RSTB Q
+Np1 x D VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: first stage follows D while CK is low
+Np2 a CK x VDD pmos_lvt l=20n nfin=2 $ 2 fins: series with the D device
+Nn1 a D VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: matches the pull-up pair
+Np3 b CK VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: precharges b while CK is low
+Nn2 b a y VSS nmos_lvt l=20n nfin=2 $ 2 fins: evaluates b when CK rises
+Nn3 y CK VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: clock foot
+Np4 qb b VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: output stage pull-up
+Nn4 qb CK z VSS nmos_lvt l=20n nfin=3 $ 3 fins: three-high stack with the clear device
+Nn5 z b w VSS nmos_lvt l=20n nfin=3 $ 3 fins: same stack
+Nn6 w RSTB VSS VSS nmos_lvt l=20n nfin=3 $ 3 fins: opens the stack during clear
+Np5 qb RSTB VDD VDD pmos_lvt l=20n nfin=1 $ 1 fin: clear only, not timing
+Np6 Q qb VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: static output
+Nn7 Q qb VSS VSS nmos_lvt l=20n nfin=2 $ 2 fins: static output
+Nk1 qb Q VDD VDD pmos_lvt l=40n nfin=1 $ 1 fin at twice the length: keeper, weaker than the clear device and the stack
+Nk2 qb Q VSS VSS nmos_lvt l=40n nfin=1 $ 1 fin at twice the length: keeper, weaker than the output stage pull-up
+Cw1 x VSS {cwire}
+Cw2 a VSS {cwire}
+Cw3 b VSS {cwire}
+Cw4 y VSS {cwire}
+Cw5 qb VSS {cwire}
+Cw6 z VSS {cwire}
+Cw7 w VSS {cwire}
+.ends toggle_flopkeep
+
+* THE SAME AS toggle_flop, WITH A SECOND OUTPUT FOR CLK_OUT ONLY
 .subckt toggle_flop2 VDD VSS D CK RSTB Q Q2
 Np1 x D VDD VDD pmos_lvt l=20n nfin=2 $ 2 fins: first stage follows D while CK is low
 Np2 a CK x VDD pmos_lvt l=20n nfin=2 $ 2 fins: series with the D device
