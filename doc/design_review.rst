@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by readers who had only the re
 plan, and who reported only faults that they could show with a failing case. The first review gave
 R1 to R11. A second reading of the plan and the specification gave C1 to C4, which were taken up
 with the first loop. Nothing was simulated in either of these reviews. The review of the first
-closed loop on transistors then read its runs and gave F1 to F11. Each case names the test or run
+closed loop on transistors then read its runs and gave F1 to F11, the review of the calibrated loop
+gave G1 to G11, and the review of the signed-off loop gave H1 to H7. Each case names the test or run
 that now covers it, or stands on the pending list (signoff/pending) where its part is not built.
 
 First review
@@ -462,6 +463,94 @@ signoff/gazfa.toml.
        project the flow bench ran to its end and printed every figure, with 155 router violations
        (``python3 benches/flow.py`` at commit 3724383, 23.3 minutes on four threads), and the
        sign-off catches it through ``logic_routing`` (sign-off run of 90e011b).
+
+Review of the signed-off loop
+-----------------------------
+
+This review read the synthesizer cells, the synth logic and the documents of the loop that met every
+row, and reran held-out cases. H1 and H2 are hazards of the clock path that no row saw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - SAFE reset the synth logic asynchronously, so I and C jumped to 15 and 1111 at any moment
+       while the pointer still took its word, and a jump inside the pointer's setup window could
+       load a mix of old and new bits and a runt.
+     - major
+     - SAFE passes two QUARTER flops and then resets the synth registers synchronously, so the
+       third QUARTER rise after SAFE launches the reset word as a timed launch (rtl/synth.sv).
+       Leaving SAFE is unchanged.
+     - The logic bench's ``safe_entry`` case counts changes of I and C off a QUARTER rise through
+       a relock, a lost lock, enable and a stopped reference, and ``tests/test_logic_rtl.py``
+       shows it failing on the old asynchronous reset; ``tests/rtl/synth_tb.sv`` checks the same
+       on the synth logic alone. The flow times the launch (``flow.setup_slack_ns``). On
+       transistors, ``make synth_cells_entry`` with the logic co-simulated swept SAFE's rise over
+       a whole group at typical and slow (30 points each, no fault, shortest period 499.94 ps,
+       doc/safe_entry.md). Its short case costs 9.5 CPU minutes, so it is not in the sign-off
+       (``pointer.safe_entry``).
+   * - H2
+     - The toggle's release flops and the flops that they release were clocked on parallel
+       inverter paths from the mux output, one gate of margin at every RSTB phase.
+     - major
+     - The data of the h and m flops is held low until release is high, and both release flops
+       keep their output, after a slow-cold seed showed a half-evaluated release flop that cut
+       CLK_OUT's first high time to 65.4 ps (doc/failures/toggle-release-race.md,
+       doc/failures/toggle-release-half-evaluation.md).
+     - The sign-off bench synth_release prints ``release_margin_ps`` beside its faults (row
+       ``reset_release``). ``make synth_cells_release_seeds`` released RSTB 1 ps either side of
+       both mux edges over 10 mismatch seeds at typical and at the slow-cold crossing: 0 faults,
+       least margin 149.23 and 139.68 ps (commit fa6ae7a). A same-edge capture at slow-cold
+       (``toggle.release_capture``) and the whole release sweep (``toggle.release_sweep``) are
+       open items.
+   * - H3
+     - The synth bench named its logic image by absolute path, so every seed failed in a clone
+       under a folder with a capital letter, since ngspice lowercases d_cosim's arguments.
+     - minor
+     - Every bench that co-simulates builds its logic image in its run folder and names it from
+       there, and a path with capitals, spaces or quotes is refused.
+     - ``tests/test_synth.py`` runs ngspice, d_cosim and Icarus from a folder with capitals and a
+       space (doc/failures/synth-cosim-path-case.md).
+   * - H4
+     - The synthesizer cells ran on VDD, and a 35 mV VDD step inside one output cycle took the
+       worst seed to 488.48 ps at typical and 487.32 ps at slow.
+     - major
+     - The pointer, mux and toggle run from VDD through 50 ohm and 100 pF (spice/synthesizer.sp),
+       so a step moves the edges over many cycles.
+     - ``make synth_supply`` at three corners on seed 1 and seed 4 (shortest period under the
+       step 490.95 to 491.68 ps, commits ca6acac and 9980b16, doc/supply_step.md), stated in the
+       datasheet. Attempts in doc/attempts/supply_step.md.
+   * - H5
+     - README and the datasheet gave figures that differed from the run that they named.
+     - minor
+     - README's table of results is written by the datasheet's generator from the same run
+       folder.
+     - ``tests/test_datasheet.py`` holds README's table to the datasheet's rows and run.
+   * - H6
+     - The gate-level reset test never left SAFE, so I and C were never checked out of reset on
+       the netlist.
+     - major
+     - The flow bench simulates its routed netlist with the platform's cell models around the
+       logic bench's loop model, which locks, SAFE falls and four words are launched with the
+       dither on.
+     - ``flow.gate_unknown_outputs`` (project row ``logic_gate_reset``) from X and ten fixed-seed
+       random states, and ``tests/test_gate_level.py`` (doc/flow.md, Gate-level reset test).
+   * - H7
+     - CI's wall time was a machine figure, 41 minutes quietly and 78 to 96 elsewhere, with no
+       budget that a slower machine would keep.
+     - major
+     - The sign-off is budgeted at 240 CPU minutes. Every command bench prints its CPU minutes,
+       ``make check`` prints the whole sign-off's, and doc/ci_timing.rst sets them against the
+       budget. The flow pads its cells and keeps part of M2 and M3 free, and the power bench
+       stops its flow after the clock tree.
+     - doc/ci_timing.rst from the sign-off run, and the attempts in doc/attempts/ci_time.md
+       (``ci.time``).
 
 Found while shortening the sign-off
 -----------------------------------
