@@ -91,16 +91,19 @@ repeats alone:
 6. The spacing bench: the run without mismatch and 30 seeds. Seeds spacing-06 and spacing-29 ran
    again with their settling time doubled, and spacing-19 with a finer step.
 7. The power bench: the whole IP in lock, each block on its own supply, and OpenSTA on the logic
-   as the flow places it, builds its clock tree and routes it globally, with the wires of the global
-   routes and the activity of its gate-level simulation at FREQ 10.0 (doc/power_logic.md).
+   as the flow places it and builds its clock tree, with the placement's wire estimate and the
+   activity of its gate-level simulation at FREQ 10.0 (doc/power_logic.md).
 8. The regulator bench: the loop opened by double injection at the feedback gate at every load, the
    closed-loop peaking and a start-up transient from a cold filter.
-9. The reset-release bench: four RSTB rises across a mux period on the synthesizer cells at typical.
-   Slow and fast are the recorded sweeps of `make synth_cells_release` (commit 6edb4ae circuits).
+9. The reset-release bench: four RSTB rises across a mux period on the synthesizer cells at typical,
+   with the released data's margin to its clock (release_margin_ps). The mismatch seeds at typical and
+   slow-cold are the recorded runs of `make synth_cells_release_seeds`.
 10. The band-weights bench: a plain ngspice deck (benches/band_weights.sp) of five bare rings at
    band codes 0, 1, 2, 4 and 8, whose period steps give each band bit's weight.
 11. The flow bench (benches/flow.py): the logic from its RTL through the stock OpenROAD flow to a
-   routed layout, timed at the slow and fast corners on its extracted parasitics (doc/flow.md).
+   routed layout, timed at the slow and fast corners on its extracted parasitics, and its routed
+   netlist simulated in Icarus from X and ten random states through a cold lock and four launched
+   words (doc/flow.md).
 
 ![Lock transient at typical](doc/plots/lock_typical.png)
 
@@ -185,8 +188,8 @@ Verilog-A oscillator compiled by OpenVAF into build/osdi):
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the PLL on transistors at the typical corner from its lock point with a 30 ps phase step, and plots the lock transient into doc/plots/lock_typical.png (`CORNER=slow` or `fast` for the others, 20 to 40 minutes of one core) |
-| `make check` | Runs the unit tests, then `signoff run signoff/gazfa.toml`, then prints the open items |
+| `make loop` | Runs the PLL on transistors at the typical corner from its lock point with a 30 ps phase step, and plots the lock transient into doc/plots/lock_typical.png (`CORNER=slow` or `fast` for the others, 11 to 13 CPU minutes on a quiet machine, doc/loop_timing.rst) |
+| `make check` | Runs the unit tests, then `signoff run signoff/gazfa.toml`, then prints the sign-off's CPU minutes and the open items |
 
 `make ring`, `make spacing`, `make synth`, `make synth_cells`, `make pump`, `make pfd`,
 `make divider`, `make regulator`, `make power`, `make model` and `make logic` run one bench at one
@@ -208,10 +211,23 @@ Some runs stay outside CI because each takes hours of CPU, and their results are
 - `make precharge` runs the IP on transistors from power-up through the filter precharge beside the
   model's cold start, and counts the reset release from a stopped ring (doc/precharge_ramp.rst).
 - `make synth_cells_release` sweeps the RSTB rise over one mux period on the synthesizer cells, about
-  1.5 CPU-hours a corner. At typical, slow and fast (circuits of commit 6edb4ae) no CLK_OUT edge came
-  without a mux edge and no high or low time was under 406.1 and 388.9 ps
-  (doc/failures/toggle-reset-release.md). Four of its points run in the sign-off (bench
-  synth_release, project row reset_release).
+  1.5 CPU-hours a corner. At typical, slow and fast (circuits of commit 6edb4ae, before the release
+  was held and kept) no CLK_OUT edge came without a mux edge and no high or low time was under 406.1
+  and 388.9 ps (doc/failures/toggle-reset-release.md). It has not run on the present toggle
+  (`toggle.release_sweep`). Four of its points run in the sign-off (bench synth_release, project row
+  reset_release).
+- `make synth_cells_release_seeds` releases RSTB 1 ps either side of both mux edges on each of 10
+  mismatch seeds, about 25 CPU minutes a corner. At typical and at the slow-cold crossing (commit
+  fa6ae7a) it counted no fault, and the least release margin was 149.23 and 139.68 ps
+  (doc/failures/toggle-release-race.md).
+- `make synth_cells_entry` raises SAFE at points over a whole group on the synthesizer cells with
+  the synth logic co-simulated, about 1.7 CPU-hours a corner. At typical and slow (commits 2fb1386
+  and be4d5fc), 30 points each, it counted no fault, the shortest period was 499.94 ps and
+  safe_held settled at least 160.9 ps before its LOAD edge (doc/safe_entry.md).
+- `make synth_supply` steps VDD by 35 mV down and up inside FREQ 10.0 cycles on the synth bench's
+  seed 1, about 12 CPU minutes a corner. On the filtered cells (commit ca6acac) the shortest period
+  under the step was 491.42, 491.68 and 491.16 ps at typical, slow and fast, and seed 4 gave 490.95
+  ps at fast (doc/supply_step.md).
 - `make synth_cells` sweeps an asynchronous SAFE edge across the pointer's LOAD rise, in chains of
   points that run at once (GAZFA_WORKERS of them), about 3 hours of one core a corner. With the
   pointer's second SAFE flop it ran at slow over SAFE edges within 20 ps of the LOAD rise
