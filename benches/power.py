@@ -331,8 +331,6 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     print(f"average_cycles = {AVERAGE_CYCLES}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"bench_cpu_min = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.1f}")
 
 
 if __name__ == "__main__":
