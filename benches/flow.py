@@ -16,7 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 DESIGN = "gazfa_logic"
 CORNERS = ["slow", "fast"]
-THREADS = int(os.environ.get("GAZFA_FLOW_THREADS", "6"))  # NUM_CORES of the flow
+THREADS = int(os.environ.get("GAZFA_FLOW_THREADS", "6"))  # NUM_CORES of the routing stages
+
+# Placement and the clock tree run on one thread, because global placement on six gained a sixth of
+# its wall time for 2.3 times its CPU time, while the router's passes scale with their threads.
+STAGES = [(["cts"], 1), (["finish", "timing"], None)]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TIMING_KEYS = ["setup_slack_ps", "hold_slack_ps", "setup_tns_ps", "hold_tns_ps"]
 
@@ -67,10 +71,11 @@ def build(log_path, work):
     work.mkdir(parents=True)
     started = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(make_command(["finish", "timing"], THREADS, work), cwd=ROOT, env=make_environment(),
-                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, check=False)
-        if result.returncode != 0:
-            raise FlowError(f"the flow failed with code {result.returncode}, see {log_path}")
+        for targets, threads in STAGES:
+            result = subprocess.run(make_command(targets, threads or THREADS, work), cwd=ROOT, env=make_environment(),
+                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, check=False)
+            if result.returncode != 0:
+                raise FlowError(f"the flow failed with code {result.returncode} in {' '.join(targets)}, see {log_path}")
     return time.monotonic() - started
 
 

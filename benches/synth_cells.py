@@ -872,6 +872,10 @@ def release_deck(plan, vdd, name):
         lines += [f"vdrive_{bit} drive_{bit} 0 {level * vdd:.4g}", f"rdrive_{bit} drive_{bit} {bit} {SOURCE_OHMS}",
                   f"cwire_{bit} {bit} 0 {{cwire}}"]
     lines += synthesizer_lines()
+
+    # The cells' supply filter (5 ns) would still be charging at the first release after a start from
+    # zero, so its node starts at VDD, as it stands long before any release on chip.
+    lines += [f".ic v(xsynth.vcells)={vdd:.4g}"]
     vectors = " ".join(f"v({net})" for net in RELEASE_NETS)
     run = [line + " uic" if line.startswith(".tran") else line for line in run_lines(vectors, plan["stop"], name)]
     return "\n".join(lines + run)

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -120,3 +121,21 @@ def test_the_tools_are_found():
     for name in ("openroad", "yosys", "klayout"):
         assert shutil.which(name), f"{name} is not installed"
 
+
+
+def test_placement_runs_on_one_thread_and_the_routing_on_the_flow_threads(monkeypatch, tmp_path):
+    called = []
+
+    def fake_run(command, **options):
+        called.append(command)
+        return subprocess.CompletedProcess(command, 2 if "finish" in command and failing else 0)
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+    failing = False
+    flow.build(tmp_path / "flow.log", tmp_path / "work")
+    assert [command[3:-2] for command in called] == [["cts"], ["finish", "timing"]]
+    assert [command[-2] for command in called] == ["NUM_CORES=1", f"NUM_CORES={flow.THREADS}"]
+    failing = True
+    with pytest.raises(flow.FlowError, match="in finish timing"):
+        flow.build(tmp_path / "flow.log", tmp_path / "work")

@@ -655,6 +655,7 @@ def test_release_plan_and_reset_source(monkeypatch, tmp_path):
     assert "vdrive_safe drive_safe 0 0.7" in text and "wrdata release_0.txt" in text
     assert "v(xsynth.xtoggle.dh) v(xsynth.xtoggle.ch) v(xsynth.xtoggle.dm) v(xsynth.xtoggle.ck)" in text
     assert next(line for line in text.splitlines() if line.startswith(".tran")).endswith(" uic")
+    assert ".ic v(xsynth.vcells)=0.7" in text.splitlines()
     with pytest.raises(cells.BenchError):
         cells.reset_lines([1e-9, 2e-9])
 
