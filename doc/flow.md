@@ -197,8 +197,14 @@ and the KLayout deck is listed as an open item.
 
 ## Run time
 
-The bench runs the flow on GAZFA_FLOW_THREADS (6 by default). CPU seconds of each stage in the two
-one-thread runs above, and the whole bench with the timing of both corners:
+The bench builds the layout up to the clock tree on one thread and routes it on
+GAZFA_FLOW_THREADS (6 by default). In the sign-off run of commit eddec40, with every stage on six
+threads among the other runs, global placement took 437 CPU seconds at 157% of a core and its first
+pass 111 s, against 35 and 8.5 s on one thread in the bench's run of commit 4ee2ee9 (`signoff sim
+signoff/gazfa.toml flow --corner typical` on a quiet machine). That run took 25.1 CPU minutes and
+8.5 minutes of flow wall time with the gate-level test, and gave the same slack, router count and
+gate-level figures as the sign-off run. CPU seconds of each stage in the two one-thread runs above,
+and the whole bench with the timing of both corners:
 
 | Stage | 2e67e22 | 646768a |
 |---|---|---|
@@ -233,9 +239,9 @@ and 30.0 CPU minutes for the whole bench, before the gate-level test was added, 
 2d2429e took 21.8 minutes of wall time (20.2 of them in the flow) and 36.8 CPU minutes with it.
 
 Pin access and the detailed router run about five times faster on six threads than on one, while
-global placement gains only a sixth of its wall time for 2.3 times its CPU time. In the sign-off the
-flow is the longest single run and shares the cores with about twenty others, and each thread
-counts as a process there, so the flow keeps six threads in every stage. A lower
+global placement gains only a sixth of its wall time for many times its CPU time. The routing stages
+therefore keep six threads, since the flow is the longest single run of the sign-off, and the stages
+up to the clock tree run on one. A lower
 utilization does not help: at 30% (placement density 0.45) pass 0 left 1970 violations for 14:35 of
 CPU time, against 1621 and 15:46 at 45%. That run was stopped after pass 0.
 
