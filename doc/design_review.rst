@@ -547,10 +547,11 @@ row, and reran held-out cases. H1 and H2 are hazards of the clock path that no r
      - major
      - The sign-off is budgeted at 240 CPU minutes. Every command bench prints its CPU minutes,
        ``make check`` prints the whole sign-off's, and doc/ci_timing.rst sets them against the
-       budget. The flow pads its cells and keeps part of M2 and M3 free, and the power bench
-       stops its flow after the clock tree.
-     - doc/ci_timing.rst from the sign-off run, and the attempts in doc/attempts/ci_time.md
-       (``ci.time``).
+       budget. The flow pads its cells, keeps part of M2 and M3 free and places on one thread, and
+       the power bench stops its flow after the clock tree.
+     - doc/ci_timing.rst from the fresh-clone ``bash .ci/run`` of commit 4a9bbdf: SIGNOFF PASS in 38
+       minutes, 256.8 CPU minutes against 240, with attempts 4 to 9 on the CPU budget in
+       doc/attempts/ci_time.md (``ci.time``).
 
 Found while shortening the sign-off
 -----------------------------------

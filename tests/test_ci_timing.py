@@ -44,6 +44,12 @@ def test_a_log_older_than_its_command_fails(tmp_path):
         ci_timing.run_minutes(tmp_path)
 
 
+def test_a_copy_without_its_times_fails(tmp_path):
+    run_folder(tmp_path, "ring", "slow", 1000.0, 1000.0)
+    with pytest.raises(ci_timing.TimingError, match="same moment"):
+        ci_timing.run_minutes(tmp_path)
+
+
 OLD_LAYOUT = """Sign-off run times
 ==================
 
@@ -79,7 +85,7 @@ def test_recorded_minutes_in_either_layout(tmp_path):
 
 def test_the_landed_document_is_read():
     found = ci_timing.recorded_minutes(ROOT / "doc" / "ci_timing.rst")
-    assert found["synth", "typical"] == 72.1 and found["loop", "fast"] == 63.7
+    assert found["synth", "typical"] == 28.1 and found["loop", "fast"] == 26.4
 
 
 def test_a_garbled_or_missing_table_fails(tmp_path):

@@ -36,6 +36,9 @@ def run_minutes(spec):
         minutes = (log.stat().st_mtime - command.stat().st_mtime) / 60
         if minutes < 0:
             raise TimingError(f"{log} is older than its command line")
+        # A copy that did not keep the files' times reads every run as taking no time
+        if minutes == 0:
+            raise TimingError(f"{log} was written at the same moment as its command line")
         found[command.parent.parent.name, command.parent.name] = minutes
     if not found:
         raise TimingError(f"no run folder with a command log under {spec}")

@@ -517,7 +517,7 @@ def introduction(context):
         "control logic co-simulated in Icarus,",
         "- RTL: the logic in Icarus,",
         "- routed layout: the logic through the OpenROAD flow,",
-        "- OpenSTA: the power of the logic as the flow places, clock-tree-builds and globally routes it, from its simulated activity.",
+        "- OpenSTA: the power of the logic as the flow places it and builds its clock tree, with the placement's wire estimate and its simulated activity.",
         "",
         f"Unless a table names another run, every figure comes from the sign-off run of commit "
         f"{context['commit']}, made by `{context['command']}`, whose verdict was SIGNOFF {run.report['verdict']}. "
@@ -925,8 +925,8 @@ def block_section(context):
              ("bias", "power_bias_mw"), ("synthesizer cells", "power_synthesizer_mw"),
              ("logic (OpenSTA)", "power_logic_mw"), ("total", "total_mw")]
     lines += [f"Power of the whole IP in lock at FREQ 10.0 (2.0 GHz out), {names[0]} corner, power bench "
-              "(schematic, each block on its own supply, and OpenSTA on the globally routed logic with its clock tree, "
-              "the wires of its global routes and its simulated activity):", ""]
+              "(schematic, each block on its own supply, and OpenSTA on the placed logic with its clock tree, "
+              "the placement's wire estimate and its simulated activity):", ""]
     lines += table(["Block", "Power"], [[label, f"{power.text(name)} mW"] for label, name in parts])
     lines.append("")
     return lines

@@ -36,16 +36,16 @@ seeds, the crossings and the margins with every wire load doubled.
 
 <!-- results: written by tools/datasheet.py with the datasheet; edit the generator, not this table -->
 
-Run: bash .ci/run at commit 90e011b (python3 tools/datasheet.py build/signoff/gazfa --commit 90e011b --command 'bash .ci/run').
+Run: bash .ci/run at commit 4a9bbdf (python3 tools/datasheet.py build/signoff/gazfa --commit 4a9bbdf --command 'bash .ci/run').
 
 | Row | Limit | Typical | Slow | Fast | Worst margin | Source |
 |---|---|---|---|---|---|---|
 | 2.5 GHz inside two adjacent bands: least distance to an edge of either band, of 2.5 GHz (`ring.band_overlap_pct`) | >= 0 % | 43.624 % | 33.773 % | 49.820 % | +33.77 % (slow) | schematic |
 | Worst adjacent-phase spacing error at the buffer outputs, untrimmed, over the mismatch seeds (`spacing.error_ps`) | <= 4 ps | 2.969 ps | not run | not run | +1.031 ps (typical) | schematic |
-| Shortest output period with FREQ stepped 10.0 to 15.5 to 10.0, over the mismatch seeds (`synth.min_period_ps`) | >= 490 ps | 497.31 ps | not run | not run | +7.31 ps (typical) | schematic |
+| Shortest output period with FREQ stepped 10.0 to 15.5 to 10.0, over the mismatch seeds (`synth.min_period_ps`) | >= 490 ps | 497.22 ps | not run | not run | +7.22 ps (typical) | schematic |
 | Output cycles from the hand-off of a new word until the period is the new word's (`synth.switch_cycles`) | <= 1 cycles | 1 cycles | not run | not run | +0 cycles (typical) | schematic |
-| Whole IP at 2.0 GHz output, logic included (`power.total_mw`) | <= 14 mW | 2.5455 mW | not run | not run | +11.45 mW (typical) | schematic and OpenSTA |
-| Whole IP at 2.0 GHz output, logic included (`power.total_mw`, stretch) | <= 9 mW | 2.5455 mW | not run | not run | +6.454 mW (typical) | schematic and OpenSTA |
+| Whole IP at 2.0 GHz output, logic included (`power.total_mw`) | <= 14 mW | 2.5427 mW | not run | not run | +11.46 mW (typical) | schematic and OpenSTA |
+| Whole IP at 2.0 GHz output, logic included (`power.total_mw`, stretch) | <= 9 mW | 2.5427 mW | not run | not run | +6.457 mW (typical) | schematic and OpenSTA |
 | Cold-start lock with band search, behavioural model fitted at the corner (`model.lock_us`) | <= 3 us | 1.902 us | 1.774 us | 1.774 us | +1.098 us (typical) | model |
 | Rms random jitter at 2.5 GHz, 10 kHz to 100 MHz, estimated from simulated device noise (`model.jitter_ps`) | <= 5 ps | 2.454 ps | 2.676 ps | 2.267 ps | +2.324 ps (slow) | model |
 | Open-loop phase margin (`model.phase_margin_deg`) | >= 45 deg | 66.15 deg | 64.52 deg | 65.6 deg | +19.52 deg (slow) | model |
@@ -60,14 +60,15 @@ Run: bash .ci/run at commit 90e011b (python3 tools/datasheet.py build/signoff/ga
 | Largest difference of the model's phase-step response from the transistors', of the response's peak (`loop.model_error_pct`) | <= 20 % | 9.960 % | 10.669 % | 4.519 % | +9.331 % (slow) | schematic and model |
 | Self-checking bench around the loop model, calibration failure case included (`logic.failures`) | <= 0 | 0 | not run | not run | +0 (typical) | RTL |
 | Outputs that are unknown after reset, in Icarus (`logic.unknown_outputs`) | <= 0 | 0 | not run | not run | +0 (typical) | RTL |
-| Worst setup slack of the routed logic over the slow and fast corners (`flow.setup_slack_ns`) | >= 0 ns | 0.0432 ns | not run | not run | +0.0432 ns (typical) | routed layout |
-| Worst hold slack of the routed logic over the slow and fast corners (`flow.hold_slack_ns`) | >= 0 ns | 0.0199 ns | not run | not run | +0.0199 ns (typical) | routed layout |
+| Worst setup slack of the routed logic over the slow and fast corners (`flow.setup_slack_ns`) | >= 0 ns | 0.0474 ns | not run | not run | +0.0474 ns (typical) | routed layout |
+| Worst hold slack of the routed logic over the slow and fast corners (`flow.hold_slack_ns`) | >= 0 ns | 0.0220 ns | not run | not run | +0.022 ns (typical) | routed layout |
 | Router and design-rule violations of the routed logic (`flow.violations`) | <= 0 | 0 | not run | not run | +0 (typical) | routed layout |
 | Least reach of any band from its frequency at VHOLD to either end of the control window (`ring.band_reach_pct`) | >= 11 % | 44.966 % | 36.900 % | 48.929 % | +25.9 % (slow) | schematic |
 | Worst adjacent-phase spacing error at the buffer outputs without mismatch, at 2.5 GHz (`ring.systematic_spacing_ps`) | <= 0.5 ps | 0.000 ps | 0.001 ps | 0.001 ps | +0.499 ps (slow) | schematic |
 | Regulator loop phase margin, worst over the loads from a stopped ring to the fastest band (`regulator.phase_margin_deg`) | >= 45 deg | 56.8 deg | 58.4 deg | 53.1 deg | +8.1 deg (fast) | schematic |
 | CLK_OUT edges without a mux edge, or high or low times under 245 ps, after RSTB rises (`synth_release.reset_release_faults`) | <= 0 | 0 | not run | not run | +0 (typical) | schematic |
 | Largest error of the period step of band bits 1 to 3 against its binary share of the bit-0 step, VREG at 0.425 V (`band_weights.weight_error_pct`) | <= 20 % | 8.335 % | 8.213 % | 10.28 % | +9.72 % (fast) | schematic |
+| Unknown output bits of the routed logic after RSTB, from X and fixed-seed random states, through lock and launched words (`flow.gate_unknown_outputs`) | <= 0 | 0 | not run | not run | +0 (typical) | routed layout |
 
 <!-- end of results -->
 
@@ -83,8 +84,8 @@ repeats alone:
 3. The ring bench: every band over the control window, drift, gain and the phase spacing without
    mismatch.
 4. The synth bench, each seed run at its own VCTRL trimmed to 2.5 GHz as the loop would hold it.
-   The ten seeds read 497.31, 497.53, 497.86, 497.36, 499.01, 499.07, 497.55, 498.85, 498.33 and
-   500.21 ps, one switch cycle each.
+   The ten seeds read 497.30, 497.53, 497.83, 497.22, 499.01, 499.08, 497.34, 498.77, 498.52 and
+   500.26 ps, one switch cycle each.
 5. The logic bench (`python3 benches/logic.py`, `make logic`), Icarus, on the band curves that the
    ring bench measured at typical, slow, fast and the three crossings (tests/cases/band_curves_*.csv,
    each naming its run).
@@ -154,18 +155,19 @@ figures before its SAFE sweep, in the sweep runs at commit a5dbe73 (build/safe/c
 | synthesizer cells | worst period error against S x 50 ps, ideal phases | 0.03 ps | 0.06 ps | 0.01 ps | [C] |
 
 Power at typical, FREQ 10.0, the whole IP in lock, from the power bench of the sign-off run above
-(schematic and OpenSTA) [7]: 1.77 mW for the analog blocks (the ring, the regulator with its 200 uA
+(schematic and OpenSTA) [7]: 1.76 mW for the analog blocks (the ring, the regulator with its 200 uA
 minimum load, eight buffers with their isolating inverters, pump, bias, synthesizer cells, divider
-and PFD) and 0.777 mW for the control and synth logic, 2.55 mW in all. The logic's figure is OpenSTA
-on the logic as the flow places it, builds its clock tree and routes it globally (10386 cells, 0.29
-mW in the clock tree), with the wires of the global routes. The detailed route's extracted
-parasitics give 0.752 mW with the same activity, 3% less (doc/power_logic.md).
+and PFD) and 0.781 mW for the control and synth logic, 2.54 mW in all. The logic's figure is OpenSTA
+on the logic as the flow places it and builds its clock tree (10263 cells), with the placement's
+wire estimate. On the layout of one finished flow run (commit 646768a) that estimate lay 1.5% above
+the detailed route's extracted parasitics with the same activity (doc/power_logic.md).
 
 doc/datasheet.md states every figure of the specification with its corner, margin and source, the
 pins, registers and modes with their latencies, the block figures, the spacing tail and every
 assumption. It is written by `make datasheet COMMIT=...` from a sign-off run folder
 (tools/datasheet.py), and doc/plots/tuning_curves.png gives every band's tuning curve at the three
-corners from the same run. Both are of the sign-off run of commit 90e011b above.
+corners from the same run. Both, and the table of results above, are of the sign-off run of commit
+4a9bbdf.
 
 Four planted faults run in the sign-off, each a patch that signoff applies to a copy of the
 project (tests/faults/, doc/planted_faults.md): the bit-2 band switch wired to B1, caught by the
@@ -175,10 +177,12 @@ detailed router left at two passes, caught by logic_routing in the flow bench.
 
 What is not met or not built yet stands in signoff/pending, which `make check` prints. The logic
 goes through the OpenROAD flow in the sign-off and meets setup and hold at both corners with no
-router violation (doc/flow.md), but the platform's KLayout deck has not finished on its layout
-(``flow.klayout_drc``). CI takes 96 minutes against 60 (doc/ci_timing.rst, three attempts in
-doc/attempts/ci_time.md), and the SAFE sweep of the two SAFE flops has run at slow near the LOAD
-edge only. The ring's gain and temperature drift, both about five times the plan's, are design
+router violation, and its routed netlist comes out of reset with no unknown output through lock
+(doc/flow.md), but the platform's KLayout deck has not finished on its layout
+(``flow.klayout_drc``). The sign-off run of commit 4a9bbdf took 38 minutes of CI on a quiet 8-core
+machine and 256.8 CPU minutes against the budget of 240 (doc/ci_timing.rst, attempts in
+doc/attempts/ci_time.md), and the SAFE sweep of the two SAFE flops with a still word has run at slow
+near the LOAD edge only. The ring's gain and temperature drift, both about five times the plan's, are design
 notes of the datasheet.
 
 ## Use
@@ -197,8 +201,9 @@ corner (`CORNER=typical` by default) through tools/hand_run.py, which gives the 
 environment as signoff does. The spacing bench runs its seeds two at a time and the synth bench
 five at a time, or as many at a time as GAZFA_WORKERS says. `make pending` prints the open items.
 `make check` runs the sign-off on fourteen slots with the unit tests beside it, so that the three
-loop runs, the logic bench and the flow start with the first runs (doc/ci_timing.rst has each run's
-wall time beside its time-out and the load plan). `make flow` runs the logic through the OpenROAD flow (doc/flow.md), and
+loop runs, the logic bench and the flow start with the first runs, and prints the sign-off's CPU
+minutes from GNU time (doc/ci_timing.rst has each run's wall time and CPU minutes beside its time-out,
+and the load plan). `make flow` runs the logic through the OpenROAD flow (doc/flow.md), and
 `make datasheet COMMIT=...` writes doc/datasheet.md from a sign-off run folder.
 
 Some runs stay outside CI because each takes hours of CPU, and their results are recorded:

@@ -159,9 +159,37 @@ bench's (160) stay above 2.5 times their wall times alone (31.5 and 17.9 minutes
 Figure: about 11 CPU minutes less for the flow, its fault and the power bench's flow together, on
 one thread. The flow is still the largest single run after the transistor benches.
 
+### Attempt 8: the first whole sign-off with its CPU minutes
+
+Tried: every change above together, with the synchronous SAFE entry, the toggle's held release, the
+cells' supply filter and the gate-level test in the flow bench, in one whole sign-off.
+
+Figure: GNU time counted 249.0 CPU minutes for `signoff run`, in 36.1 minutes of wall, and .ci/run
+took 37 minutes. The flow bench took 34.5 CPU minutes, of which global placement on six threads
+took 7.3 (437 and 111 s in its two passes, at 157% and 170% of a core). The run ended SIGNOFF FAIL
+on synth_release alone (doc/failures/release-supply-filter-start.md).
+
+Run: `bash .ci/run` in a fresh clone of commit eddec40 with an empty HOME, on a quiet machine.
+
+### Attempt 9: placement and the clock tree on one thread
+
+Tried: the flow bench runs the stages up to the clock tree on one thread and the routing on six
+(commit 4ee2ee9). Global placement then took 35 and 8.5 s in place of 437 and 111 s, and the flow
+bench alone took 25.1 CPU minutes with the same figures (doc/flow.md, Run time).
+
+Figure: GNU time counted 256.8 CPU minutes for `signoff run`, in 37.5 minutes of wall, and .ci/run
+took 38 minutes, SIGNOFF PASS with every row met and the four faults caught. The flow bench took
+28.7 CPU minutes, 5.8 fewer than in attempt 8, but nearly every transistor bench read 5% to 10% more
+than in that run (the loop 39.3 against 36.6, the synth bench 39.5 against 35.7), so the total rose.
+The benches took 221.6 CPU minutes and the faults 35.9 (doc/ci_timing.rst).
+
+Run: `bash .ci/run` in a fresh clone of commit 4a9bbdf with an empty HOME, on a quiet machine.
+
 ### Where the budget stands
 
-Measured on this machine as it is now, the three loop runs take 34.5 CPU minutes and the three
-ring runs 28.3, against 98.6 and 60 in the load plan, whose runs were measured on a busier machine.
-The same loop bench took 2.7 to 2.9 times the CPU time in those runs, so the plan's 480 CPU minutes
-for the benches cannot be set against the budget until a whole sign-off prints its own figures.
+Two whole sign-offs of nearly the same benches read 249.0 and 256.8 CPU minutes, so the count moves
+by a few percent from run to run on the same machine, and both lie over 240. The largest runs are
+now the synth bench (39.5), the three loops (39.3), the flow (28.7) and its router fault (24.7), and
+the three ring runs (32.2). The loop and ring benches are held to their time steps (attempt 5) and
+the ring's waits (attempt 6), so a cut of the remaining 17 minutes needs fewer or shorter transistor
+runs, such as a shorter synth seed, which no attempt has tried yet.
